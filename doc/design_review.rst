@@ -1,0 +1,290 @@
+Design review
+=============
+
+The linear amplifier (``linear_amp``) is the linear half of a hybrid
+envelope-tracking supply modulator, after the linear amplifier and current
+sensing unit of "Optimized Envelope Tracking Operation of Doherty Power
+Amplifier for High Efficiency Over an Extended Dynamic Range" (Sections III-B-1
+and III-B-2). A class-AB OTA with local common-mode feedback drives a
+common-source output stage in a loop with a gain of 3 V/V, so a 0 to 1 V DAC
+signal at ``VIN`` gives 0 to 3 V at ``VOUT`` into 100 Ω ∥ 50 pF. A 1:N sense
+mirror copies the output current into a resistor at ``ISNS``. The plan of the
+linear amplifier was reviewed before any design work by reviewers who had only
+the requirements and the plan. The plan was then fixed, and each finding is
+kept here with the test or run that covers it. The numbers come from the
+design review of the architecture (Serious findings and Minor findings). If you
+change the architecture, the change gets the same review and its findings are
+added to these tables.
+
+Findings
+--------
+
+R1 to R10 are the serious findings and M1 to M7 the minor ones. The status
+column says whether the covering test or run has been run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 26 22 13
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+     - Status
+   * - R1
+     - Into 100 Ω ∥ 50 pF the output stage gain is only 2 to 7 (1.9 at the
+       ends of the range on ss), so a 2 pF Miller capacitor is barely
+       multiplied and the 3 to 4 pF at the output gates loads the OTA. With
+       Gm = 0.75 mS a two-node model gave 12.3 MHz at tt, 9.3 to 9.5 MHz on ss
+       at VIN = 0.5 V and 5.4 to 6.2 MHz at the range ends on ss, with 80 to
+       88° of phase margin.
+     - serious
+     - The loop is sized at ss at every VIN with
+       ω\ :sub:`c` = β·Gm / [Cc(1 + G2/gm2) + C1·G2/gm2], which gives Gm near
+       1.2 mS and Cc near 1.2 pF. Bandwidth is judged at VIN = 0.1, 0.5 and
+       0.9 V in the locked row.
+     - ``closed_loop`` bench at every corner, schematic and extracted, in
+       ``signoff run signoff/linear_amp.toml``, with one point compared with
+       the two-node hand model.
+     - not run yet: the amplifier is sized in a later issue
+   * - R2
+     - With the input pair in moderate or strong inversion, halving the tail
+       leaves 0.58 to 0.71 of gm. A design with 17 MHz at tt then still meets
+       the bandwidth row with the fault planted.
+     - serious
+     - The input pair runs in weak inversion (gm/ID of at least 20), so gm
+       and bandwidth scale with the tail current. Bandwidth gets no upper
+       bound, because a design is not weakened to catch a fault.
+     - Locked ``ota_tail_halved`` fault at every corner in
+       ``signoff run signoff/linear_amp.toml``. The sizing study records
+       bandwidth with the tail halved, and a fault that is not caught is
+       listed as a miss.
+     - not run yet: the amplifier is sized in a later issue
+   * - R3
+     - At VIN = 0.5 V with 15 mA into 100 Ω and a switcher pushing 20 mA into
+       ``VOUT``, the stage sinks 5 mA. The pass NMOS turns off and ``ISNS``
+       reads 0 V, so the next release's comparator would not reach its lower
+       trip point.
+     - serious
+     - No fix in this release. The ratio row covers sourcing from 1 to 30 mA
+       only, and reading sinking current with 5 % accuracy at 1 mA needs
+       either a standing bias that is large against 1 mA or folding mirrors
+       that fail at one end of the 0.1 to 3.0 V range. That trade is studied
+       in the next release with the comparator. The datasheet states that
+       ``ISNS`` reads sourcing current only.
+     - The next release's ``sense`` bench from −10 to +30 mA.
+     - not run yet: the amplifier is sized in a later issue
+   * - R4
+     - The build wrote ``netlist/`` and ``lef/`` in place, so the check of
+       committed views compared each file with itself. A stale committed LEF
+       would be overwritten in the CI clone and pass.
+     - serious
+     - The build writes only under ``build/``, ``make views`` copies into
+       ``netlist/`` and ``lef/``, and ``[[rebuilt]]`` compares each committed
+       file with the one just built.
+     - ``[[rebuilt]]`` entries in ``signoff/primitives.toml`` and
+       ``signoff/linear_amp.toml``, checked in every ``signoff run``.
+     - runs in CI from the library-core issue
+   * - R5
+     - CI judged ``signoff`` by the words ``SIGNOFF FAIL`` and
+       ``SIGNOFF ERROR`` alone. A missing tool (exit 127), a killed run
+       (exit 137), a traceback or a pipe without pipefail would pass.
+     - serious
+     - ``.ci/run`` runs under ``set -euo pipefail``, stops at once when
+       ``signoff``, Magic, netgen, ngspice, KLayout or OpenVAF is missing, and
+       fails on any non-zero exit.
+     - Unit test ``tests/test_ci_tools.py`` runs the CI tool check with a
+       PATH lacking ``signoff`` and expects a non-zero exit before any build.
+     - runs in CI from the library-core issue
+   * - R6
+     - ``signoff`` applies each fault patch to a copy of the project and
+       builds there, but a console script from an editable install imports
+       the original checkout and an up-to-date target rebuilds nothing. Every
+       planted fault would read as not caught.
+     - serious
+     - The build runs ``PYTHONPATH=. python -m tritile`` from the working
+       tree and writes relative to the working folder. ``make`` depends on
+       every source under ``tritile/``.
+     - Unit test ``tests/test_fault_copy.py`` patches a temporary copy and
+       builds there, then finds the change in that copy's netlist. The three
+       locked faults run in ``signoff run``.
+     - runs in CI from the library-core issue
+   * - R7
+     - A 10/0.5 ``nfet_g5v0d10v5`` at 50 uA has 32.8 nV/√Hz of flicker
+       noise at 1 MHz (17.5 pA/√Hz at the drain). Two such OTA loads referred
+       through Gm = 0.72 mS give 34 nV/√Hz, and the total reaches 35 nV/√Hz
+       at tt and 36 at ss against the 30 nV/√Hz row.
+     - serious
+     - Every NMOS in the signal path has L of at least 2 um and W·L of at
+       least 80 um² (a 40/2 device gave 3.8 pA/√Hz at 50 uA). Noise is
+       budgeted device by device, and the mirror poles at 100 to 150 MHz
+       enter the loop budget.
+     - ``noise`` bench at every corner with each device's contribution
+       listed, and a unit test that compares one device's noise at one point
+       with a fresh ngspice run.
+     - not run yet: the amplifier is sized in a later issue
+   * - R8
+     - A row with mismatch samples ran only at tt, so gain, ratio and
+       quiescent current were not judged at ss, ff, sf or fs, and the 30 mA
+       ratio was not judged on ss, where VDS is 112 to 135 mV. Ten samples
+       that must all pass screen only about 1.8σ.
+     - serious
+     - The locked limits hold each of these rows at every corner without
+       samples. A separate mismatch row takes 10 samples judged as
+       mean ± 3σ at tt (and at ss for the ratio), and a 300-sample
+       characterisation at tt and ss gives the real σ.
+     - ``signoff run -v signoff/linear_amp.toml`` lists each row at each
+       corner. The σ of the characterisation run is printed in the
+       datasheet.
+     - not run yet: the amplifier is sized in a later issue
+   * - R9
+     - The sense budget left out the NMOS replica, the class-AB current and
+       the VDS-amplifier offset. At 1 mA, with I_N near 0.3 mA, a 40 um² NMOS
+       replica adds 0.85 % and brings 3σ to about 5.7 %. At 30 mA on ss each
+       mV of VDS offset costs 0.7 to 0.85 %.
+     - serious
+     - Term-by-term budget at 1 mA and 30 mA, NMOS replica of at least
+       200 um², class-AB minimum current under 0.2 mA at light load,
+       VDS-amplifier offset σ of at most 1.5 mV and the replica strap scaled
+       to 1/N.
+     - 300-sample ``sense`` runs at tt and ss. A deliberate test-bug patch
+       that adds 3 mV at the VDS amplifier's input must move the 30 mA ratio
+       on ss by 2.1 to 2.6 %.
+     - not run yet: the amplifier is sized in a later issue
+   * - R10
+     - At 30 mA on ss the output has 165 mV to reach 2.97 V from 3.135 V.
+       A 2.5 mm PMOS channel needs 112 to 133 mV, the contacts drop about
+       9.5 mV and the strap drop was expected to be comparable to VDS, so
+       ``VOUT`` would miss by 60 mV or more.
+     - serious
+     - The output PMOS is sized for a 100 mV channel drop with its gate at
+       0.6 V (about 3.3 mm). The ``VDD`` pin to ``VOUT`` pin resistance is
+       held within 0.7 Ω. Current density is limited to 0.5 mA/um on metal 1
+       and 2 and 1.0 mA/um on metal 3 and 4, a rule of the project's own
+       because the PDK here gives none.
+     - The project's ``swing`` row on ss on the RC-extracted netlist, and the
+       extracted pin-to-pin resistance compared with the hand figure.
+     - not run yet: the amplifier is sized in a later issue
+   * - M1
+     - If the sense bench ties ``VFB`` on the amplifier side of the ``VOUT``
+       meter, the divider current biases the ratio by +0.67 %.
+     - minor
+     - The ``sense`` bench ties ``VFB`` on the load side of the meter.
+     - ``sense`` bench at every corner in
+       ``signoff run signoff/linear_amp.toml``.
+     - not run yet: the amplifier is sized in a later issue
+   * - M2
+     - ``load_ma`` was not judged, so the 30 mA point could be measured at a
+       lower current and still pass.
+     - minor
+     - The swing row judges the full-scale point, and ``sense.load_ma`` is
+       printed at every ratio point.
+     - The project's ``swing`` row in ``signoff/linear_amp.toml``.
+     - not run yet: the amplifier is sized in a later issue
+   * - M3
+     - The quiescent row was written for 3.3 V, but the benches take VDD
+       from the corner (3.135 V on ss, 3.465 V on ff).
+     - minor
+     - The locked row sets ``at = {vdd = 3.3}``.
+     - ``supply`` bench at every corner in
+       ``signoff run signoff/linear_amp.toml``.
+     - not run yet: the amplifier is sized in a later issue
+   * - M4
+     - A 0.5 um NMOS has an Early voltage of about 4 V, so an OTA of short
+       devices has too little gain at VIN = 0.9 V on ss.
+     - minor
+     - OTA devices are long (as for R7) and the OTA gain is at least 70 dB.
+     - Gain row of the ``closed_loop`` bench at VIN = 0.9 V on ss, and the
+       OTA gain recorded by the sizing study.
+     - not run yet: the amplifier is sized in a later issue
+   * - M5
+     - A 1:5 replica of a 0.4 mm NMOS is 1.6 fingers of 50 um.
+     - minor
+     - The tiler refuses a ratio that cannot be drawn in whole fingers.
+     - Unit test ``tests/test_refusals.py``.
+     - the tiler refuses a ratio that cannot be drawn in whole fingers;
+       unit test ``tests/test_refusals.py``
+   * - M6
+     - The CI time table left only an 8 % margin against 60 minutes on
+       2 cores.
+     - minor
+     - CI time is measured at every landing and must stay under 30 minutes
+       on 8 cores.
+     - CI run time on this machine.
+     - CI time measured on this machine and written in the README
+   * - M7
+     - At VIN = 1.0 V on ss the loop gain falls to about 23 and the gain
+       error to about 4 %.
+     - minor
+     - The gain row stops at 0.9 V, and the swing row judges the 1.0 V point.
+     - ``closed_loop`` gain at VIN = 0.1, 0.5 and 0.9 V and the project's
+       ``swing`` row at every corner.
+     - not run yet: the amplifier is sized in a later issue
+
+Second review
+-------------
+
+A second review of the plan raised the three cases below. They came from
+reading the plan and the specification, and nothing was simulated. Each is
+kept on the pending list until its run exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 20 12
+
+   * - ID
+     - Case
+     - Severity
+     - Planned fix
+     - Covering run
+     - Status
+   * - S1
+     - The quiescent row removes the load but is DC only, and every AC and
+       transient row keeps the 100 Ω. Unloaded, G2/gm2 is near zero and the
+       crossover moves toward 53 MHz, where the 100 and 150 MHz mirror poles
+       take 47° of margin. With the 50 pF still present (power amplifier
+       biased off) the output pole falls to about 10 MHz at gm2 = 14 mS,
+       which leaves about 4° at a 22 MHz crossover.
+     - serious
+     - Binding rows of the project's own hold the loop probe and a small
+       step with the 100 Ω removed, at 0 and 50 pF, at every corner. The
+       compensation is sized for these rows.
+     - ``loop`` probe and small-step transient without the 100 Ω, at 0 and
+       50 pF, at every corner in ``signoff run signoff/linear_amp.toml``.
+     - not built yet: listed in ``signoff/pending`` under key
+       ``review:unloaded_stability``
+   * - S2
+     - The sense loop runs from the VDS amplifier output through the pass
+       gate and the replica drains back to the amplifier input, all inside
+       the block. The testbenches reach the block only by its seven pins,
+       ``VFB`` opens only the main loop and a probe at ``ISNS_RTN`` has
+       ground on one side, so the ``sense_loop`` row cannot be measured on
+       the extracted netlist. The locked ratio row is DC only, so a sense
+       loop that oscillates at VOUT = 3.0 V after layout still passes.
+     - serious
+     - The VDS amplifier output and the pass gate are brought out as two
+       pins joined outside the block, and the loop probe opens the sense
+       loop there. A limit on ringing at ``ISNS`` after a small load-current
+       step on the extracted netlist is added as well.
+     - ``sense_loop`` bench with the probe between the two pins at
+       VOUT = 0.1, 1.0 and 3.0 V, and the ``ISNS`` ringing after a
+       load-current step, both on the extracted netlist.
+     - not built yet: listed in ``signoff/pending`` under key
+       ``review:sense_loop_probe``
+   * - S3
+     - The start-up bench ramps VDD in 10 us (0.33 V/us), so 1 pF of
+       coupling into a bias gate injects 0.33 uA and can start the
+       constant-gm reference even when its start-up branch is too weak at one
+       corner. On a 10 ms ramp the same coupling gives 0.33 nA, comparable
+       with leakage, and the reference can stay at zero current with ``VOUT``
+       dead. The DC and AC benches miss this because the operating point may
+       settle on the live solution.
+     - serious
+     - A 10 ms supply ramp in the start-up bench at every corner, and a
+       transient that starts from full VDD with the bias nodes held at the
+       zero-current state.
+     - ``startup`` bench with the 10 ms ramp and the transient from full
+       VDD, at every corner in ``signoff run signoff/linear_amp.toml``.
+     - not built yet: listed in ``signoff/pending`` under key
+       ``review:slow_startup``

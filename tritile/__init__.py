@@ -1,0 +1,1 @@
+"""SKY130 layout primitives for 3.3 V analog power blocks"""

@@ -1,0 +1,13 @@
+"""Cells that the build writes"""
+
+from .primitives import mos
+from .primitives.output_stage import out_nmos, out_pmos
+
+
+def catalogue():
+    """Every cell of the build, by name."""
+    cells = [out_pmos(), out_nmos()]
+    for kind in ("pfet", "nfet"):
+        for fingers in (1, 7, 40):
+            cells.append(mos(kind, 5, 0.5, fingers))
+    return {cell.name: cell for cell in cells}

@@ -1,0 +1,118 @@
+"""Layout primitives"""
+
+from .. import guard, tech, tiler
+from ..cell import Box, Cell, DrawError
+from ..tech import Rule
+
+DEVICE_CLEARANCE = 600
+NWELL_TO_PTAP = 500
+
+
+def tag(value_um):
+    return f"{value_um:g}".replace(".", "p")
+
+
+def check_count(name, value, minimum=1):
+    if not isinstance(value, int) or isinstance(value, bool) or value < minimum:
+        raise DrawError(f"{name} = {value!r} must be a whole number of at least {minimum}")
+    return value
+
+
+def array(kind, width, length, pattern, drains, gate="G", source="S", bulk="B", dummies=1,
+          currents=None, name=None):
+    """A row of fingers: one letter of the pattern for each finger, each letter one device."""
+    tiler.check_kind(kind)
+    width_nm = tiler.check_length("width", width, Rule.mv_diff_width / 1000)
+    length_nm = tiler.check_length("length", length, Rule.gate_length_min / 1000)
+    tiler.check_pattern(pattern)
+    check_count("dummies", dummies, 0)
+    letters = sorted(set(pattern))
+    if sorted(drains) != letters:
+        raise DrawError(f"drains name {sorted(drains)} but the pattern has {letters}")
+    nets = dict(drains)
+    ports = [nets[letter] for letter in letters] + [gate, source, bulk]
+    if len(set(ports)) != len(ports):
+        raise DrawError(f"nets {ports} repeat")
+    name = name or f"{kind[0]}array_w{tag(width)}_l{tag(length)}_{pattern.lower() if len(pattern) <= 8 else len(pattern)}"
+    cell = Cell(name, ports)
+    fingers = tiler.DUMMY * dummies + pattern + tiler.DUMMY * dummies
+    tiler.draw_row(cell, kind, width_nm, length_nm, fingers, nets, gate, source, bulk, currents)
+    return cell
+
+
+def guard_ring(cell, kind, bulk="B", substrate="SUB", double=False, name=None):
+    """Enclose a cell in a tap ring: p+ in the substrate, or n+ in an n-well with an optional outer p+ ring."""
+    if kind not in ("p", "n"):
+        raise DrawError(f"guard ring kind = {kind!r} must be p or n")
+    ports = list(cell.ports) + ([substrate] if double else [])
+    if double and kind != "n":
+        raise DrawError("a double ring is an n+ ring in an n-well inside a p+ ring")
+    ringed = Cell(name or cell.name, ports)
+    ringed.place(cell)
+    ringed.pins = list(cell.pins)
+    inner = cell.bbox().grow(DEVICE_CLEARANCE)
+    outer = guard.draw_ring(ringed, inner, kind, bulk)
+    for y0, y1 in cell.tap_rows:
+        guard.draw_tap_row(ringed, inner, y0, y1, kind, bulk)
+    if kind == "n":
+        well = outer.grow(Rule.nwell_over_mv)
+        ringed.add("nwell", well, bulk)
+        outer = well
+        if double:
+            outer = guard.draw_ring(ringed, well.grow(NWELL_TO_PTAP), "p", substrate)
+    ringed.add("hvi", outer)
+    return ringed
+
+
+def mos(kind, width, length, fingers, dummies=1):
+    """One multi-finger thick-oxide transistor in its own ring."""
+    check_count("fingers", fingers)
+    name = f"{kind[0]}mos_w{tag(width)}_l{tag(length)}_f{fingers}"
+    core = array(kind, width, length, "A" * fingers, {"A": "D"}, dummies=dummies, name=name)
+    return guard_ring(core, "n" if kind == "pfet" else "p")
+
+
+def spread(counts):
+    """Letters spread evenly over len = sum(counts), in order of a running deficit."""
+    total = sum(counts.values())
+    placed = {letter: 0 for letter in counts}
+    sequence = []
+    for slot in range(total):
+        letter = max(sorted(counts), key=lambda key: counts[key] * (slot + 1) / total - placed[key])
+        placed[letter] += 1
+        sequence.append(letter)
+    return sequence
+
+
+def mirror_pattern(counts):
+    """Fingers of each device in shared-drain pairs, spread evenly and symmetric about the centre."""
+    pairs = {letter: count // 2 for letter, count in counts.items()}
+    centre = [letter for letter, count in pairs.items() if count % 2]
+    if any(count % 2 for count in counts.values()) or len(centre) > 1:
+        return "".join(spread(counts))
+    half = spread({letter: count // 2 for letter, count in pairs.items() if count // 2})
+    return "".join(letter * 2 for letter in half + centre + half[::-1])
+
+
+def mirror(kind, width, length, fingers, ratio, drains, currents=None, dummies=1, name=None):
+    """A ratioed mirror: device k has fingers * ratio[k] / ratio[0] fingers, all sharing gate and source."""
+    check_count("fingers", fingers)
+    if (not isinstance(ratio, (list, tuple)) or len(ratio) < 2
+            or not all(isinstance(part, int) and not isinstance(part, bool) and part > 0 for part in ratio)):
+        raise DrawError(f"ratio = {ratio!r} must list two or more whole numbers")
+    if len(drains) != len(ratio):
+        raise DrawError(f"ratio {ratio} needs {len(ratio)} drain nets")
+    letters = [chr(ord("A") + index) for index in range(len(ratio))]
+    counts = {}
+    for letter, part in zip(letters, ratio):
+        if (fingers * part) % ratio[0]:
+            raise DrawError(f"ratio = {ratio} of {fingers} fingers gives {fingers * part / ratio[0]:g} "
+                            "fingers, which is not whole")
+        counts[letter] = fingers * part // ratio[0]
+    pattern = mirror_pattern(counts)
+    device_currents = None
+    if currents is not None:
+        device_currents = {letter: currents * part / ratio[0] for letter, part in zip(letters, ratio)}
+    name = name or f"{kind[0]}mirror_w{tag(width)}_l{tag(length)}_f{fingers}_r{'_'.join(map(str, ratio))}"
+    return array(kind, width, length, pattern, dict(zip(letters, drains)), dummies=dummies,
+                 currents=device_currents, name=name)

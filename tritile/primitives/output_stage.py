@@ -1,0 +1,34 @@
+"""Output-stage arrays of the linear amplifier"""
+
+from ..cell import Box
+from . import guard_ring, mirror
+
+KELVIN_WIDTH = 1000
+KELVIN_REACH = 1000
+
+
+def out_pmos(sense_ratio=4, finger_width=20, length=0.5, fingers=168, current_ma=30.0):
+    """Output PMOS and its 1:N replica, in an n+ ring and an outer p+ ring."""
+    core = mirror("pfet", finger_width, length, fingers, [sense_ratio, 1], ["D", "DS"],
+                  currents=current_ma, name="out_pmos")
+    cell = guard_ring(core, "n", double=True)
+    add_kelvin_tap(cell, "D")
+    return cell
+
+
+def out_nmos(sense_ratio=4, finger_width=10, length=2, fingers=40, current_ma=30.0):
+    """Output NMOS and its 1:N replica, in a p+ ring."""
+    core = mirror("nfet", finger_width, length, fingers, [sense_ratio, 1], ["D", "DS"],
+                  currents=current_ma, name="out_nmos")
+    cell = guard_ring(core, "p")
+    add_kelvin_tap(cell, "D")
+    return cell
+
+
+def add_kelvin_tap(cell, net):
+    """Take a sense tap off the centre of the outermost drain strap, out past the rings."""
+    strap = max((pin.box for pin in cell.pins if pin.net == net and pin.layer == "met4"), key=lambda box: box.y1)
+    top = cell.bbox().y1
+    centre = (strap.x0 + strap.x1) // 2 // 5 * 5
+    cell.add("met4", Box(centre - KELVIN_WIDTH // 2, strap.y1, centre + KELVIN_WIDTH // 2, top + KELVIN_REACH), net)
+    cell.pin(net, "met4", Box(centre - KELVIN_WIDTH // 2, top, centre + KELVIN_WIDTH // 2, top + KELVIN_REACH))

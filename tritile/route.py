@@ -1,0 +1,56 @@
+"""Straps, via stacks and pins"""
+
+from . import tech
+from .cell import Box, DrawError
+from .tech import Rule
+
+# cut layer, its size, spacing, and the layers below and above
+CUTS = {
+    "licon": ("licon", Rule.licon, Rule.licon_space),
+    "mcon": ("mcon", Rule.mcon, Rule.mcon_space),
+    "via1": ("via1", Rule.via["via1"], Rule.via_space["via1"]),
+    "via2": ("via2", Rule.via["via2"], Rule.via_space["via2"]),
+    "via3": ("via3", Rule.via["via3"], Rule.via_space["via3"]),
+}
+STACK = ["li", "met1", "met2", "met3", "met4"]
+VIA_BETWEEN = {("li", "met1"): "mcon", ("met1", "met2"): "via1",
+               ("met2", "met3"): "via2", ("met3", "met4"): "via3"}
+
+
+def positions(start, stop, size, pitch):
+    """Centred cut positions (lower edges) in [start, stop] at the given pitch."""
+    count = (stop - start - size) // pitch + 1
+    if count < 1:
+        return []
+    used = (count - 1) * pitch + size
+    first = start + ((stop - start - used) // 2 // tech.GRID_NM) * tech.GRID_NM
+    return [first + index * pitch for index in range(count)]
+
+
+def cuts(cell, cut, area, pitch=None, net=None):
+    """Fill an area with cuts of one kind; return how many were placed."""
+    layer, size, space = CUTS[cut]
+    pitch = pitch or size + space
+    if pitch < size + space:
+        raise DrawError(f"{cut} pitch {pitch} under the rule")
+    xs = positions(area.x0, area.x1, size, pitch)
+    ys = positions(area.y0, area.y1, size, pitch)
+    for x in xs:
+        for y in ys:
+            cell.add(layer, Box(x, y, x + size, y + size), net)
+    return len(xs) * len(ys)
+
+
+def stack(cell, box, bottom, top, net, pitch=None):
+    """Draw a box on every metal from bottom to top, joined by vias between each pair."""
+    layers = STACK[STACK.index(bottom):STACK.index(top) + 1]
+    for layer in layers:
+        cell.add(layer, box, net)
+    for lower, upper in zip(layers, layers[1:]):
+        via = VIA_BETWEEN[(lower, upper)]
+        inset = tech.up(max(Rule.via_enclosure.get(via, (Rule.met1_over_mcon, 0))))
+        area = box.grow(-inset)
+        if area.width < CUTS[via][1] or area.height < CUTS[via][1]:
+            raise DrawError(f"{net}: box too small for {via}")
+        if not cuts(cell, via, area, pitch.get(via) if isinstance(pitch, dict) else pitch, net):
+            raise DrawError(f"{net}: no {via} fits")
