@@ -4,24 +4,27 @@ import math
 import re
 from dataclasses import dataclass
 
-from . import route, tech
-from .cell import Box, Cell, DrawError, Finger
+from . import mos, route, tech
+from .cell import Box, DrawError, Finger
 from .tech import Rule
 
 SOURCE = "S"
 DUMMY = "."
 BREAK_COST = 100
 SD_WIDTH = 290                  # contact region between gates
-BAR_TOP = -300                  # gate poly bar, below the diffusion
-BAR_BOTTOM = -630
 GATE_STRAP_BOTTOM = -1200
+GATE_STRAP_HALF = 255
 STRAP_GAP = 600                 # diffusion top to the first strap
+STRAP_SPACE = 500
 TAP_ROW_GAP = 400               # diffusion top to the body tap row
 TAP_ROW_WIDTH = 410
-STRAP_SPACE = 500
 STRIPE_SPACE = 280
+MIN_STRIPE = 260
 MIN_STRAP = 1000
+STRIPE_VIA_INSET = 85
+STRAP_VIA_INSET = 100
 VIA1_PITCH = 500
+VIA2_PITCH = 400
 VIA3_PITCH = 800
 PATTERN = re.compile(r"^[A-Z]+$")
 
@@ -105,112 +108,96 @@ def assign_regions(fingers):
 
 def draw_row(cell, kind, width, length, fingers, nets, gate, source, bulk, currents=None):
     """Draw one row of fingers with its straps; return the box of everything drawn."""
+    letters = sorted({key for key in fingers if key != DUMMY})
+    if not letters:
+        raise DrawError("fingers = 0: the pattern has no active finger")
+    for letter in letters:
+        if letter not in nets:
+            raise DrawError(f"pattern letter {letter} has no drain net")
+    net_of = lambda key: source if key == SOURCE else nets[key]
+
+    # place regions and gates along x
     sides = assign_regions(fingers)
-    regions, gates = [], []
+    regions, gates, islands = [], [], []
     x = 0
     for index, (key, (left, right, broken)) in enumerate(zip(fingers, sides)):
         if index == 0 or broken:
-            if broken:
-                x += Rule.mv_diff_space
+            x += Rule.mv_diff_space if broken else 0
+            islands.append([x, x])
             regions.append(Region(left, x))
             x += SD_WIDTH
         gates.append(Gate(key, x, len(regions) - 1, len(regions)))
         x += length
         regions.append(Region(right, x))
         x += SD_WIDTH
-    islands = []
-    for index, region in enumerate(regions):
-        if index == 0 or region.x0 != regions[index - 1].x0 + SD_WIDTH + length:
-            islands.append([region.x0, region.x0 + SD_WIDTH])
-        else:
-            islands[-1][1] = region.x0 + SD_WIDTH
+        islands[-1][1] = x
 
-    # stripe widths
+    # stripe widths, narrowed beside a diffusion break
     pitch = SD_WIDTH + length
     default_stripe = (pitch - STRIPE_SPACE) // 10 * 10
-    for index, region in enumerate(regions):
+    for region in regions:
         region.centre = region.x0 + SD_WIDTH // 2
+    for index, region in enumerate(regions):
         room = [default_stripe]
         if index:
             room.append(region.centre - regions[index - 1].centre - STRIPE_SPACE)
         if index + 1 < len(regions):
-            room.append(regions[index + 1].x0 + SD_WIDTH // 2 - region.centre - STRIPE_SPACE)
+            room.append(regions[index + 1].centre - region.centre - STRIPE_SPACE)
         region.stripe = min(room) // 10 * 10
-        if region.stripe < 260:
-            raise DrawError("stripe width under 0.26 um: the row is too tight for via1")
+        if region.stripe < MIN_STRIPE:
+            raise DrawError(f"stripe width under {MIN_STRIPE / 1000} um: the row is too tight for via1")
 
-    # currents and strap heights
-    letters = sorted({key for key in fingers if key != DUMMY})
+    # strap heights from the current-density rule
     currents = currents or {}
-    for letter in letters:
-        if letter not in nets:
-            raise DrawError(f"pattern letter {letter} has no drain net")
     counts = {letter: fingers.count(letter) for letter in letters}
-    total = sum(currents.get(letter, 0.0) for letter in letters)
-    strap_current = {SOURCE: total, **{letter: currents.get(letter, 0.0) for letter in letters}}
-    heights = {}
-    for key, current in strap_current.items():
-        density = tech.CURRENT_DENSITY_MA_PER_UM["met3"] + tech.CURRENT_DENSITY_MA_PER_UM["met4"]
-        heights[key] = max(MIN_STRAP, tech.up(math.ceil(current / density * 1000)))
+    strap_current = {SOURCE: sum(currents.get(letter, 0.0) for letter in letters),
+                     **{letter: currents.get(letter, 0.0) for letter in letters}}
+    strap_density = tech.CURRENT_DENSITY_MA_PER_UM["met3"] + tech.CURRENT_DENSITY_MA_PER_UM["met4"]
+    heights = {key: max(MIN_STRAP, tech.up(math.ceil(current / strap_density * 1000)))
+               for key, current in strap_current.items()}
 
     # per-stripe current against the current-density rule
     stripe_density = tech.CURRENT_DENSITY_MA_PER_UM["met1"] + tech.CURRENT_DENSITY_MA_PER_UM["met2"]
     for index, region in enumerate(regions):
-        load = 0.0
-        for gate_ in gates:
-            if gate_.key != DUMMY and index in (gate_.left, gate_.right):
-                if region.key in (SOURCE, gate_.key):
-                    load += currents.get(gate_.key, 0.0) / counts[gate_.key]
+        load = sum(currents.get(gate_.key, 0.0) / counts[gate_.key] for gate_ in gates
+                   if gate_.key != DUMMY and index in (gate_.left, gate_.right))
         capacity = stripe_density * region.stripe / 1000
         if load > capacity + 1e-9:
             raise DrawError(f"stripe current {load:.3f} mA over {capacity:.3f} mA: finger width too large "
                             "for the current-density rule")
 
-    # diffusion and implants
-    implant = "psdm" if kind == "pfet" else "nsdm"
-    for x0, x1 in islands:
-        island = Box(x0, 0, x1, width)
-        cell.add("diff", island)
-        cell.add(implant, island.grow(Rule.implant_over_diff))
-        if kind == "nfet":
-            cell.add("hvntm", island.grow(Rule.hvntm_over_ndiff))
+    # diffusion
+    for island in islands:
+        mos.draw_diffusion(cell, kind, island, width)
 
-    # gates
-    poly_top = width + Rule.poly_over_gate
-    licon_y0 = BAR_BOTTOM + Rule.poly_over_licon
-    licon_box = lambda centre: Box(centre - Rule.licon // 2, licon_y0, centre + Rule.licon // 2, licon_y0 + Rule.licon)
-    active = [gate_ for gate_ in gates if gate_.key != DUMMY]
-    if not active:
-        raise DrawError("fingers = 0: the pattern has no active finger")
+    # gates, with dummies tied to the source
+    ties = {}
+    middle = (regions[0].centre + regions[-1].centre) // 2
     for gate_ in gates:
-        cell.add("poly", Box(gate_.x0, BAR_BOTTOM, gate_.x0 + length, poly_top))
         centre = gate_.x0 + length // 2
-        net = gate if gate_.key != DUMMY else source
-        cell.add("licon", licon_box(centre), net)
-        left, right = (source if regions[side].key == SOURCE else nets[regions[side].key]
-                       for side in (gate_.left, gate_.right))
-        if left == source:
-            left, right = right, left
-        cell.device(Finger(kind, width, length, left, net, right, bulk))
-    first, last = active[0], active[-1]
-    bar = Box(first.x0, BAR_BOTTOM, last.x0 + length, BAR_TOP)
-    cell.add("poly", bar)
-    cell.add("npc", Box(gates[0].x0 + length // 2 - Rule.licon // 2 - Rule.npc_over_licon,
-                        licon_y0 - Rule.npc_over_licon,
-                        gates[-1].x0 + length // 2 + Rule.licon // 2 + Rule.npc_over_licon,
-                        licon_y0 + Rule.licon + Rule.npc_over_licon))
-    first_centre, last_centre = first.x0 + length // 2, last.x0 + length // 2
-    cell.add("li", Box(first_centre - Rule.licon // 2, BAR_BOTTOM, last_centre + Rule.licon // 2, BAR_TOP), gate)
-    route.cuts(cell, "mcon", Box(first_centre - Rule.licon // 2, licon_y0, last_centre + Rule.licon // 2,
-                                 licon_y0 + Rule.licon), net=gate)
-    strap = Box(first_centre - 255, GATE_STRAP_BOTTOM, last_centre + 255, BAR_TOP)
-    route.stack(cell, strap, "met1", "met3", gate, pitch={"via1": VIA1_PITCH, "via2": 400})
+        if gate_.key == DUMMY:
+            beside = [side for side in (gate_.left, gate_.right) if regions[side].key == SOURCE]
+            if not beside:
+                raise DrawError("a dummy finger has no source region beside it")
+            outer = max(beside, key=lambda side: abs(regions[side].centre - middle))
+            ties[outer] = centre
+        mos.draw_gate(cell, gate_.x0, length, width, gate if gate_.key != DUMMY else source)
+        nets_beside = sorted((net_of(regions[side].key) for side in (gate_.left, gate_.right)),
+                             key=lambda net: net == source)
+        cell.device(Finger(kind, width, length, nets_beside[0], gate if gate_.key != DUMMY else source,
+                           nets_beside[1], bulk))
+    active = [gate_.x0 for gate_ in gates if gate_.key != DUMMY]
+    mos.draw_gate_bar(cell, active[0], active[-1], length, gate)
+    mos.draw_npc(cell, gates[0].x0 + length // 2, gates[-1].x0 + length // 2)
+    strap = Box(active[0] + length // 2 - GATE_STRAP_HALF, GATE_STRAP_BOTTOM,
+                active[-1] + length // 2 + GATE_STRAP_HALF, mos.BAR_TOP)
+    route.stack(cell, strap, "met1", "met3", gate, pitch={"via1": VIA1_PITCH, "via2": VIA2_PITCH})
     cell.pin(gate, "met3", strap)
 
     # body tap row above the fingers, joined to the guard ring later
     cell.tap_rows.append((width + TAP_ROW_GAP, width + TAP_ROW_GAP + TAP_ROW_WIDTH))
 
-    # straps above the row, source first
+    # straps above the row, source first and the largest drain outermost
     order = [SOURCE] + sorted(letters, key=lambda letter: (counts[letter], letter))
     strap_boxes = {}
     y = width + STRAP_GAP
@@ -219,44 +206,27 @@ def draw_row(cell, kind, width, length, fingers, nets, gate, source, bulk, curre
     for key in order:
         box = Box(row_x0, y, row_x1, y + heights[key])
         strap_boxes[key] = box
-        net = source if key == SOURCE else nets[key]
-        route.stack(cell, box, "met3", "met4", net, pitch={"via3": VIA3_PITCH})
-        cell.pin(net, "met4", box)
+        route.stack(cell, box, "met3", "met4", net_of(key), pitch={"via3": VIA3_PITCH})
+        cell.pin(net_of(key), "met4", box)
         y = box.y1 + STRAP_SPACE
 
-    # source and drain stripes
+    # source and drain stripes on metal 1 and 2, up to their own strap
     for index, region in enumerate(regions):
-        net = source if region.key == SOURCE else nets[region.key]
-        centre, half = region.centre, region.stripe // 2
-        contacts = Box(centre - Rule.licon // 2, Rule.diff_over_licon, centre + Rule.licon // 2,
-                       width - Rule.diff_over_licon)
-        count = route.cuts(cell, "licon", contacts, net=net)
-        if not count:
-            raise DrawError(f"width = {width / 1000} um leaves no room for a contact")
-        li_box = contacts.grow(0, Rule.li_over_licon)
-        dummy_side = [gate_ for gate_ in gates if gate_.key == DUMMY and index in (gate_.left, gate_.right)]
-        if dummy_side and region.key == SOURCE:
-            li_box = Box(li_box.x0, BAR_BOTTOM, li_box.x1, li_box.y1)
-        cell.add("li", li_box, net)
-        route.cuts(cell, "mcon", contacts, net=net)
-        top = strap_boxes[region.key].y1
-        stripe = Box(centre - half, contacts.y0 - Rule.li_over_licon - Rule.met1_over_mcon, centre + half, top)
+        net = net_of(region.key)
+        span = mos.draw_contacts(cell, region.centre, width, net, to_bar=index in ties)
+        if index in ties:
+            mos.tie_dummy(cell, ties[index], region.centre, net)
+        strap = strap_boxes[region.key]
+        half = region.stripe // 2
+        stripe = Box(region.centre - half, span.y0 - Rule.li_over_licon - Rule.met1_over_mcon,
+                     region.centre + half, strap.y1)
         cell.add("met1", stripe, net)
         cell.add("met2", stripe, net)
-        route.cuts(cell, "via1", Box(centre - 75, stripe.y0 + 85, centre + 75, top - 85), pitch=VIA1_PITCH, net=net)
-        strap = strap_boxes[region.key]
-        route.cuts(cell, "via2", Box(centre - 100, strap.y0 + 100, centre + 100, strap.y1 - 100), pitch=400, net=net)
-
-    # dummy gates tied to the source
-    for gate_ in gates:
-        if gate_.key != DUMMY:
-            continue
-        sides = [index for index in (gate_.left, gate_.right) if regions[index].key == SOURCE]
-        if not sides:
-            raise DrawError("a dummy finger has no source region beside it")
-        centre = gate_.x0 + length // 2
-        region = regions[sides[0]]
-        x0, x1 = sorted((centre, region.centre))
-        cell.add("li", Box(x0 - Rule.licon // 2, BAR_BOTTOM, x1 + Rule.licon // 2, BAR_TOP), source)
+        via = Rule.via["via1"] // 2
+        route.cuts(cell, "via1", Box(region.centre - via, stripe.y0 + STRIPE_VIA_INSET, region.centre + via,
+                                     stripe.y1 - STRIPE_VIA_INSET), pitch=VIA1_PITCH, net=net)
+        via = Rule.via["via2"] // 2
+        route.cuts(cell, "via2", Box(region.centre - via, strap.y0 + STRAP_VIA_INSET, region.centre + via,
+                                     strap.y1 - STRAP_VIA_INSET), pitch=VIA2_PITCH, net=net)
 
     return cell.bbox()

@@ -1,0 +1,81 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO nmos_w5_l0p5_f1
+  CLASS BLOCK ;
+  ORIGIN 0 0 ;
+  FOREIGN nmos_w5_l0p5_f1 0 0 ;
+  SIZE 5.300 BY 11.570 ;
+  PIN D
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met4 ;
+        RECT 1.210 9.435 4.090 10.435 ;
+    END
+  END D
+  PIN G
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met3 ;
+        RECT 2.395 1.135 2.905 2.035 ;
+    END
+  END G
+  PIN S
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met4 ;
+        RECT 1.210 7.935 4.090 8.935 ;
+    END
+  END S
+  PIN B
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 0.125 0.125 5.175 0.535 ;
+      LAYER met1 ;
+        RECT 0.125 11.035 5.175 11.445 ;
+      LAYER met1 ;
+        RECT 0.125 0.535 0.535 11.035 ;
+      LAYER met1 ;
+        RECT 4.765 0.535 5.175 11.035 ;
+    END
+  END B
+  OBS
+    LAYER li1 ;
+      RECT 2.565 1.705 2.735 2.035 ;
+      RECT 1.380 1.705 1.945 2.035 ;
+      RECT 1.380 2.035 1.550 7.355 ;
+      RECT 2.170 2.315 2.340 7.355 ;
+      RECT 2.960 2.315 3.130 7.355 ;
+      RECT 3.355 1.705 3.920 2.035 ;
+      RECT 3.750 2.035 3.920 7.355 ;
+      RECT 0.125 0.125 5.175 0.535 ;
+      RECT 0.125 0.535 0.535 7.735 ;
+      RECT 4.765 0.535 5.175 7.735 ;
+      RECT 0.125 7.735 5.175 8.145 ;
+      RECT 0.125 8.145 0.535 11.035 ;
+      RECT 4.765 8.145 5.175 11.035 ;
+      RECT 0.125 11.035 5.175 11.445 ;
+    LAYER met1 ;
+      RECT 2.395 1.135 2.905 2.035 ;
+      RECT 1.210 2.255 1.720 8.935 ;
+      RECT 2.790 2.255 3.300 8.935 ;
+      RECT 3.580 2.255 4.090 8.935 ;
+      RECT 2.000 2.255 2.510 10.435 ;
+    LAYER met2 ;
+      RECT 2.395 1.135 2.905 2.035 ;
+      RECT 1.210 2.255 1.720 8.935 ;
+      RECT 2.790 2.255 3.300 8.935 ;
+      RECT 3.580 2.255 4.090 8.935 ;
+      RECT 2.000 2.255 2.510 10.435 ;
+    LAYER met3 ;
+      RECT 1.210 7.935 4.090 8.935 ;
+      RECT 1.210 9.435 4.090 10.435 ;
+  END
+END nmos_w5_l0p5_f1
+
+END LIBRARY

@@ -1,0 +1,198 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO nmos_w5_l0p5_f40
+  CLASS BLOCK ;
+  ORIGIN 0 0 ;
+  FOREIGN nmos_w5_l0p5_f40 0 0 ;
+  SIZE 36.110 BY 11.570 ;
+  PIN D
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met4 ;
+        RECT 1.210 9.435 34.900 10.435 ;
+    END
+  END D
+  PIN G
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met3 ;
+        RECT 2.395 1.135 33.715 2.035 ;
+    END
+  END G
+  PIN S
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met4 ;
+        RECT 1.210 7.935 34.900 8.935 ;
+    END
+  END S
+  PIN B
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 0.125 0.125 35.985 0.535 ;
+      LAYER met1 ;
+        RECT 0.125 11.035 35.985 11.445 ;
+      LAYER met1 ;
+        RECT 0.125 0.535 0.535 11.035 ;
+      LAYER met1 ;
+        RECT 35.575 0.535 35.985 11.035 ;
+    END
+  END B
+  OBS
+    LAYER li1 ;
+      RECT 2.565 1.705 33.545 2.035 ;
+      RECT 1.380 1.705 1.945 2.035 ;
+      RECT 1.380 2.035 1.550 7.355 ;
+      RECT 2.170 2.315 2.340 7.355 ;
+      RECT 2.960 2.315 3.130 7.355 ;
+      RECT 3.750 2.315 3.920 7.355 ;
+      RECT 4.540 2.315 4.710 7.355 ;
+      RECT 5.330 2.315 5.500 7.355 ;
+      RECT 6.120 2.315 6.290 7.355 ;
+      RECT 6.910 2.315 7.080 7.355 ;
+      RECT 7.700 2.315 7.870 7.355 ;
+      RECT 8.490 2.315 8.660 7.355 ;
+      RECT 9.280 2.315 9.450 7.355 ;
+      RECT 10.070 2.315 10.240 7.355 ;
+      RECT 10.860 2.315 11.030 7.355 ;
+      RECT 11.650 2.315 11.820 7.355 ;
+      RECT 12.440 2.315 12.610 7.355 ;
+      RECT 13.230 2.315 13.400 7.355 ;
+      RECT 14.020 2.315 14.190 7.355 ;
+      RECT 14.810 2.315 14.980 7.355 ;
+      RECT 15.600 2.315 15.770 7.355 ;
+      RECT 16.390 2.315 16.560 7.355 ;
+      RECT 17.180 2.315 17.350 7.355 ;
+      RECT 17.970 2.315 18.140 7.355 ;
+      RECT 18.760 2.315 18.930 7.355 ;
+      RECT 19.550 2.315 19.720 7.355 ;
+      RECT 20.340 2.315 20.510 7.355 ;
+      RECT 21.130 2.315 21.300 7.355 ;
+      RECT 21.920 2.315 22.090 7.355 ;
+      RECT 22.710 2.315 22.880 7.355 ;
+      RECT 23.500 2.315 23.670 7.355 ;
+      RECT 24.290 2.315 24.460 7.355 ;
+      RECT 25.080 2.315 25.250 7.355 ;
+      RECT 25.870 2.315 26.040 7.355 ;
+      RECT 26.660 2.315 26.830 7.355 ;
+      RECT 27.450 2.315 27.620 7.355 ;
+      RECT 28.240 2.315 28.410 7.355 ;
+      RECT 29.030 2.315 29.200 7.355 ;
+      RECT 29.820 2.315 29.990 7.355 ;
+      RECT 30.610 2.315 30.780 7.355 ;
+      RECT 31.400 2.315 31.570 7.355 ;
+      RECT 32.190 2.315 32.360 7.355 ;
+      RECT 32.980 2.315 33.150 7.355 ;
+      RECT 33.770 2.315 33.940 7.355 ;
+      RECT 34.165 1.705 34.730 2.035 ;
+      RECT 34.560 2.035 34.730 7.355 ;
+      RECT 0.125 0.125 35.985 0.535 ;
+      RECT 0.125 0.535 0.535 7.735 ;
+      RECT 35.575 0.535 35.985 7.735 ;
+      RECT 0.125 7.735 35.985 8.145 ;
+      RECT 0.125 8.145 0.535 11.035 ;
+      RECT 35.575 8.145 35.985 11.035 ;
+      RECT 0.125 11.035 35.985 11.445 ;
+    LAYER met1 ;
+      RECT 2.395 1.135 33.715 2.035 ;
+      RECT 1.210 2.255 1.720 8.935 ;
+      RECT 2.000 2.255 2.510 8.935 ;
+      RECT 3.580 2.255 4.090 8.935 ;
+      RECT 5.160 2.255 5.670 8.935 ;
+      RECT 6.740 2.255 7.250 8.935 ;
+      RECT 8.320 2.255 8.830 8.935 ;
+      RECT 9.900 2.255 10.410 8.935 ;
+      RECT 11.480 2.255 11.990 8.935 ;
+      RECT 13.060 2.255 13.570 8.935 ;
+      RECT 14.640 2.255 15.150 8.935 ;
+      RECT 16.220 2.255 16.730 8.935 ;
+      RECT 17.800 2.255 18.310 8.935 ;
+      RECT 19.380 2.255 19.890 8.935 ;
+      RECT 20.960 2.255 21.470 8.935 ;
+      RECT 22.540 2.255 23.050 8.935 ;
+      RECT 24.120 2.255 24.630 8.935 ;
+      RECT 25.700 2.255 26.210 8.935 ;
+      RECT 27.280 2.255 27.790 8.935 ;
+      RECT 28.860 2.255 29.370 8.935 ;
+      RECT 30.440 2.255 30.950 8.935 ;
+      RECT 32.020 2.255 32.530 8.935 ;
+      RECT 33.600 2.255 34.110 8.935 ;
+      RECT 34.390 2.255 34.900 8.935 ;
+      RECT 2.790 2.255 3.300 10.435 ;
+      RECT 4.370 2.255 4.880 10.435 ;
+      RECT 5.950 2.255 6.460 10.435 ;
+      RECT 7.530 2.255 8.040 10.435 ;
+      RECT 9.110 2.255 9.620 10.435 ;
+      RECT 10.690 2.255 11.200 10.435 ;
+      RECT 12.270 2.255 12.780 10.435 ;
+      RECT 13.850 2.255 14.360 10.435 ;
+      RECT 15.430 2.255 15.940 10.435 ;
+      RECT 17.010 2.255 17.520 10.435 ;
+      RECT 18.590 2.255 19.100 10.435 ;
+      RECT 20.170 2.255 20.680 10.435 ;
+      RECT 21.750 2.255 22.260 10.435 ;
+      RECT 23.330 2.255 23.840 10.435 ;
+      RECT 24.910 2.255 25.420 10.435 ;
+      RECT 26.490 2.255 27.000 10.435 ;
+      RECT 28.070 2.255 28.580 10.435 ;
+      RECT 29.650 2.255 30.160 10.435 ;
+      RECT 31.230 2.255 31.740 10.435 ;
+      RECT 32.810 2.255 33.320 10.435 ;
+    LAYER met2 ;
+      RECT 2.395 1.135 33.715 2.035 ;
+      RECT 1.210 2.255 1.720 8.935 ;
+      RECT 2.000 2.255 2.510 8.935 ;
+      RECT 3.580 2.255 4.090 8.935 ;
+      RECT 5.160 2.255 5.670 8.935 ;
+      RECT 6.740 2.255 7.250 8.935 ;
+      RECT 8.320 2.255 8.830 8.935 ;
+      RECT 9.900 2.255 10.410 8.935 ;
+      RECT 11.480 2.255 11.990 8.935 ;
+      RECT 13.060 2.255 13.570 8.935 ;
+      RECT 14.640 2.255 15.150 8.935 ;
+      RECT 16.220 2.255 16.730 8.935 ;
+      RECT 17.800 2.255 18.310 8.935 ;
+      RECT 19.380 2.255 19.890 8.935 ;
+      RECT 20.960 2.255 21.470 8.935 ;
+      RECT 22.540 2.255 23.050 8.935 ;
+      RECT 24.120 2.255 24.630 8.935 ;
+      RECT 25.700 2.255 26.210 8.935 ;
+      RECT 27.280 2.255 27.790 8.935 ;
+      RECT 28.860 2.255 29.370 8.935 ;
+      RECT 30.440 2.255 30.950 8.935 ;
+      RECT 32.020 2.255 32.530 8.935 ;
+      RECT 33.600 2.255 34.110 8.935 ;
+      RECT 34.390 2.255 34.900 8.935 ;
+      RECT 2.790 2.255 3.300 10.435 ;
+      RECT 4.370 2.255 4.880 10.435 ;
+      RECT 5.950 2.255 6.460 10.435 ;
+      RECT 7.530 2.255 8.040 10.435 ;
+      RECT 9.110 2.255 9.620 10.435 ;
+      RECT 10.690 2.255 11.200 10.435 ;
+      RECT 12.270 2.255 12.780 10.435 ;
+      RECT 13.850 2.255 14.360 10.435 ;
+      RECT 15.430 2.255 15.940 10.435 ;
+      RECT 17.010 2.255 17.520 10.435 ;
+      RECT 18.590 2.255 19.100 10.435 ;
+      RECT 20.170 2.255 20.680 10.435 ;
+      RECT 21.750 2.255 22.260 10.435 ;
+      RECT 23.330 2.255 23.840 10.435 ;
+      RECT 24.910 2.255 25.420 10.435 ;
+      RECT 26.490 2.255 27.000 10.435 ;
+      RECT 28.070 2.255 28.580 10.435 ;
+      RECT 29.650 2.255 30.160 10.435 ;
+      RECT 31.230 2.255 31.740 10.435 ;
+      RECT 32.810 2.255 33.320 10.435 ;
+    LAYER met3 ;
+      RECT 1.210 7.935 34.900 8.935 ;
+      RECT 1.210 9.435 34.900 10.435 ;
+  END
+END nmos_w5_l0p5_f40
+
+END LIBRARY

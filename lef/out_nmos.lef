@@ -1,0 +1,241 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO out_nmos
+  CLASS BLOCK ;
+  ORIGIN 0 0 ;
+  FOREIGN out_nmos 0 0 ;
+  SIZE 123.360 BY 53.570 ;
+  PIN D
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met4 ;
+        RECT 1.135 36.435 122.225 51.435 ;
+      LAYER met4 ;
+        RECT 61.180 52.570 62.180 53.570 ;
+    END
+  END D
+  PIN DS
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met4 ;
+        RECT 1.135 32.185 122.225 35.935 ;
+    END
+  END DS
+  PIN G
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met3 ;
+        RECT 5.320 1.135 118.040 2.035 ;
+    END
+  END G
+  PIN S
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met4 ;
+        RECT 1.135 12.935 122.225 31.685 ;
+    END
+  END S
+  PIN B
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 0.125 0.125 123.235 0.535 ;
+      LAYER met1 ;
+        RECT 0.125 52.035 123.235 52.445 ;
+      LAYER met1 ;
+        RECT 0.125 0.535 0.535 52.035 ;
+      LAYER met1 ;
+        RECT 122.825 0.535 123.235 52.035 ;
+    END
+  END B
+  OBS
+    LAYER li1 ;
+      RECT 5.490 1.705 117.870 2.035 ;
+      RECT 2.055 1.705 3.370 2.035 ;
+      RECT 2.055 2.035 2.225 12.355 ;
+      RECT 4.345 2.315 4.515 12.355 ;
+      RECT 6.635 2.315 6.805 12.355 ;
+      RECT 8.925 2.315 9.095 12.355 ;
+      RECT 11.215 2.315 11.385 12.355 ;
+      RECT 13.505 2.315 13.675 12.355 ;
+      RECT 15.795 2.315 15.965 12.355 ;
+      RECT 18.085 2.315 18.255 12.355 ;
+      RECT 20.375 2.315 20.545 12.355 ;
+      RECT 22.665 2.315 22.835 12.355 ;
+      RECT 24.955 2.315 25.125 12.355 ;
+      RECT 27.245 2.315 27.415 12.355 ;
+      RECT 29.535 2.315 29.705 12.355 ;
+      RECT 31.825 2.315 31.995 12.355 ;
+      RECT 34.115 2.315 34.285 12.355 ;
+      RECT 36.405 2.315 36.575 12.355 ;
+      RECT 38.695 2.315 38.865 12.355 ;
+      RECT 40.985 2.315 41.155 12.355 ;
+      RECT 43.275 2.315 43.445 12.355 ;
+      RECT 45.565 2.315 45.735 12.355 ;
+      RECT 47.855 2.315 48.025 12.355 ;
+      RECT 50.145 2.315 50.315 12.355 ;
+      RECT 52.435 2.315 52.605 12.355 ;
+      RECT 54.725 2.315 54.895 12.355 ;
+      RECT 57.015 2.315 57.185 12.355 ;
+      RECT 59.305 2.315 59.475 12.355 ;
+      RECT 61.595 2.315 61.765 12.355 ;
+      RECT 63.885 2.315 64.055 12.355 ;
+      RECT 66.175 2.315 66.345 12.355 ;
+      RECT 68.465 2.315 68.635 12.355 ;
+      RECT 70.755 2.315 70.925 12.355 ;
+      RECT 73.045 2.315 73.215 12.355 ;
+      RECT 75.335 2.315 75.505 12.355 ;
+      RECT 77.625 2.315 77.795 12.355 ;
+      RECT 79.915 2.315 80.085 12.355 ;
+      RECT 82.205 2.315 82.375 12.355 ;
+      RECT 84.495 2.315 84.665 12.355 ;
+      RECT 86.785 2.315 86.955 12.355 ;
+      RECT 89.075 2.315 89.245 12.355 ;
+      RECT 91.365 2.315 91.535 12.355 ;
+      RECT 93.655 2.315 93.825 12.355 ;
+      RECT 95.945 2.315 96.115 12.355 ;
+      RECT 98.235 2.315 98.405 12.355 ;
+      RECT 100.525 2.315 100.695 12.355 ;
+      RECT 102.815 2.315 102.985 12.355 ;
+      RECT 105.105 2.315 105.275 12.355 ;
+      RECT 107.395 2.315 107.565 12.355 ;
+      RECT 109.685 2.315 109.855 12.355 ;
+      RECT 111.975 2.315 112.145 12.355 ;
+      RECT 114.265 2.315 114.435 12.355 ;
+      RECT 116.555 2.315 116.725 12.355 ;
+      RECT 118.845 2.315 119.015 12.355 ;
+      RECT 119.990 1.705 121.305 2.035 ;
+      RECT 121.135 2.035 121.305 12.355 ;
+      RECT 0.125 0.125 123.235 0.535 ;
+      RECT 0.125 0.535 0.535 12.735 ;
+      RECT 122.825 0.535 123.235 12.735 ;
+      RECT 0.125 12.735 123.235 13.145 ;
+      RECT 0.125 13.145 0.535 52.035 ;
+      RECT 122.825 13.145 123.235 52.035 ;
+      RECT 0.125 52.035 123.235 52.445 ;
+    LAYER met1 ;
+      RECT 5.320 1.135 118.040 2.035 ;
+      RECT 1.135 2.255 3.145 31.685 ;
+      RECT 3.425 2.255 5.435 31.685 ;
+      RECT 8.005 2.255 10.015 31.685 ;
+      RECT 12.585 2.255 14.595 31.685 ;
+      RECT 17.165 2.255 19.175 31.685 ;
+      RECT 21.745 2.255 23.755 31.685 ;
+      RECT 26.325 2.255 28.335 31.685 ;
+      RECT 30.905 2.255 32.915 31.685 ;
+      RECT 35.485 2.255 37.495 31.685 ;
+      RECT 40.065 2.255 42.075 31.685 ;
+      RECT 44.645 2.255 46.655 31.685 ;
+      RECT 49.225 2.255 51.235 31.685 ;
+      RECT 53.805 2.255 55.815 31.685 ;
+      RECT 58.385 2.255 60.395 31.685 ;
+      RECT 62.965 2.255 64.975 31.685 ;
+      RECT 67.545 2.255 69.555 31.685 ;
+      RECT 72.125 2.255 74.135 31.685 ;
+      RECT 76.705 2.255 78.715 31.685 ;
+      RECT 81.285 2.255 83.295 31.685 ;
+      RECT 85.865 2.255 87.875 31.685 ;
+      RECT 90.445 2.255 92.455 31.685 ;
+      RECT 95.025 2.255 97.035 31.685 ;
+      RECT 99.605 2.255 101.615 31.685 ;
+      RECT 104.185 2.255 106.195 31.685 ;
+      RECT 108.765 2.255 110.775 31.685 ;
+      RECT 113.345 2.255 115.355 31.685 ;
+      RECT 117.925 2.255 119.935 31.685 ;
+      RECT 120.215 2.255 122.225 31.685 ;
+      RECT 19.455 2.255 21.465 35.935 ;
+      RECT 46.935 2.255 48.945 35.935 ;
+      RECT 60.675 2.255 62.685 35.935 ;
+      RECT 74.415 2.255 76.425 35.935 ;
+      RECT 101.895 2.255 103.905 35.935 ;
+      RECT 5.715 2.255 7.725 51.435 ;
+      RECT 10.295 2.255 12.305 51.435 ;
+      RECT 14.875 2.255 16.885 51.435 ;
+      RECT 24.035 2.255 26.045 51.435 ;
+      RECT 28.615 2.255 30.625 51.435 ;
+      RECT 33.195 2.255 35.205 51.435 ;
+      RECT 37.775 2.255 39.785 51.435 ;
+      RECT 42.355 2.255 44.365 51.435 ;
+      RECT 51.515 2.255 53.525 51.435 ;
+      RECT 56.095 2.255 58.105 51.435 ;
+      RECT 65.255 2.255 67.265 51.435 ;
+      RECT 69.835 2.255 71.845 51.435 ;
+      RECT 78.995 2.255 81.005 51.435 ;
+      RECT 83.575 2.255 85.585 51.435 ;
+      RECT 88.155 2.255 90.165 51.435 ;
+      RECT 92.735 2.255 94.745 51.435 ;
+      RECT 97.315 2.255 99.325 51.435 ;
+      RECT 106.475 2.255 108.485 51.435 ;
+      RECT 111.055 2.255 113.065 51.435 ;
+      RECT 115.635 2.255 117.645 51.435 ;
+    LAYER met2 ;
+      RECT 5.320 1.135 118.040 2.035 ;
+      RECT 1.135 2.255 3.145 31.685 ;
+      RECT 3.425 2.255 5.435 31.685 ;
+      RECT 8.005 2.255 10.015 31.685 ;
+      RECT 12.585 2.255 14.595 31.685 ;
+      RECT 17.165 2.255 19.175 31.685 ;
+      RECT 21.745 2.255 23.755 31.685 ;
+      RECT 26.325 2.255 28.335 31.685 ;
+      RECT 30.905 2.255 32.915 31.685 ;
+      RECT 35.485 2.255 37.495 31.685 ;
+      RECT 40.065 2.255 42.075 31.685 ;
+      RECT 44.645 2.255 46.655 31.685 ;
+      RECT 49.225 2.255 51.235 31.685 ;
+      RECT 53.805 2.255 55.815 31.685 ;
+      RECT 58.385 2.255 60.395 31.685 ;
+      RECT 62.965 2.255 64.975 31.685 ;
+      RECT 67.545 2.255 69.555 31.685 ;
+      RECT 72.125 2.255 74.135 31.685 ;
+      RECT 76.705 2.255 78.715 31.685 ;
+      RECT 81.285 2.255 83.295 31.685 ;
+      RECT 85.865 2.255 87.875 31.685 ;
+      RECT 90.445 2.255 92.455 31.685 ;
+      RECT 95.025 2.255 97.035 31.685 ;
+      RECT 99.605 2.255 101.615 31.685 ;
+      RECT 104.185 2.255 106.195 31.685 ;
+      RECT 108.765 2.255 110.775 31.685 ;
+      RECT 113.345 2.255 115.355 31.685 ;
+      RECT 117.925 2.255 119.935 31.685 ;
+      RECT 120.215 2.255 122.225 31.685 ;
+      RECT 19.455 2.255 21.465 35.935 ;
+      RECT 46.935 2.255 48.945 35.935 ;
+      RECT 60.675 2.255 62.685 35.935 ;
+      RECT 74.415 2.255 76.425 35.935 ;
+      RECT 101.895 2.255 103.905 35.935 ;
+      RECT 5.715 2.255 7.725 51.435 ;
+      RECT 10.295 2.255 12.305 51.435 ;
+      RECT 14.875 2.255 16.885 51.435 ;
+      RECT 24.035 2.255 26.045 51.435 ;
+      RECT 28.615 2.255 30.625 51.435 ;
+      RECT 33.195 2.255 35.205 51.435 ;
+      RECT 37.775 2.255 39.785 51.435 ;
+      RECT 42.355 2.255 44.365 51.435 ;
+      RECT 51.515 2.255 53.525 51.435 ;
+      RECT 56.095 2.255 58.105 51.435 ;
+      RECT 65.255 2.255 67.265 51.435 ;
+      RECT 69.835 2.255 71.845 51.435 ;
+      RECT 78.995 2.255 81.005 51.435 ;
+      RECT 83.575 2.255 85.585 51.435 ;
+      RECT 88.155 2.255 90.165 51.435 ;
+      RECT 92.735 2.255 94.745 51.435 ;
+      RECT 97.315 2.255 99.325 51.435 ;
+      RECT 106.475 2.255 108.485 51.435 ;
+      RECT 111.055 2.255 113.065 51.435 ;
+      RECT 115.635 2.255 117.645 51.435 ;
+    LAYER met3 ;
+      RECT 1.135 12.935 122.225 31.685 ;
+      RECT 1.135 32.185 122.225 35.935 ;
+      RECT 1.135 36.435 122.225 51.435 ;
+    LAYER met4 ;
+      RECT 61.180 51.435 62.180 52.570 ;
+  END
+END out_nmos
+
+END LIBRARY

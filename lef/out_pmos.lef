@@ -1,0 +1,739 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO out_pmos
+  CLASS BLOCK ;
+  ORIGIN 0 0 ;
+  FOREIGN out_pmos 0 0 ;
+  SIZE 172.770 BY 66.050 ;
+  PIN D
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met4 ;
+        RECT 2.390 47.675 170.380 62.675 ;
+      LAYER met4 ;
+        RECT 85.885 65.050 86.885 66.050 ;
+    END
+  END D
+  PIN DS
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met4 ;
+        RECT 2.390 43.425 170.380 47.175 ;
+    END
+  END DS
+  PIN G
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met3 ;
+        RECT 3.575 2.375 169.195 3.275 ;
+    END
+  END G
+  PIN S
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met4 ;
+        RECT 2.390 24.175 170.380 42.925 ;
+    END
+  END S
+  PIN B
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 1.365 1.365 171.405 1.775 ;
+      LAYER met1 ;
+        RECT 1.365 63.275 171.405 63.685 ;
+      LAYER met1 ;
+        RECT 1.365 1.775 1.775 63.275 ;
+      LAYER met1 ;
+        RECT 170.995 1.775 171.405 63.275 ;
+    END
+  END B
+  PIN SUB
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 0.125 0.125 172.645 0.535 ;
+      LAYER met1 ;
+        RECT 0.125 64.515 172.645 64.925 ;
+      LAYER met1 ;
+        RECT 0.125 0.535 0.535 64.515 ;
+      LAYER met1 ;
+        RECT 172.235 0.535 172.645 64.515 ;
+    END
+  END SUB
+  OBS
+    LAYER li1 ;
+      RECT 3.745 2.945 169.025 3.275 ;
+      RECT 86.300 3.555 86.470 23.595 ;
+      RECT 1.365 1.365 171.405 1.775 ;
+      RECT 1.365 1.775 1.775 23.975 ;
+      RECT 170.995 1.775 171.405 23.975 ;
+      RECT 1.365 23.975 171.405 24.385 ;
+      RECT 1.365 24.385 1.775 63.275 ;
+      RECT 170.995 24.385 171.405 63.275 ;
+      RECT 1.365 63.275 171.405 63.685 ;
+      RECT 0.125 0.125 172.645 0.535 ;
+      RECT 0.125 0.535 0.535 64.515 ;
+      RECT 172.235 0.535 172.645 64.515 ;
+      RECT 0.125 64.515 172.645 64.925 ;
+      RECT 4.930 3.555 5.100 23.595 ;
+      RECT 5.720 3.555 5.890 23.595 ;
+      RECT 6.510 3.555 6.680 23.595 ;
+      RECT 7.300 3.555 7.470 23.595 ;
+      RECT 8.090 3.555 8.260 23.595 ;
+      RECT 8.880 3.555 9.050 23.595 ;
+      RECT 9.670 3.555 9.840 23.595 ;
+      RECT 10.460 3.555 10.630 23.595 ;
+      RECT 11.250 3.555 11.420 23.595 ;
+      RECT 12.040 3.555 12.210 23.595 ;
+      RECT 12.830 3.555 13.000 23.595 ;
+      RECT 13.620 3.555 13.790 23.595 ;
+      RECT 14.410 3.555 14.580 23.595 ;
+      RECT 15.200 3.555 15.370 23.595 ;
+      RECT 15.990 3.555 16.160 23.595 ;
+      RECT 16.780 3.555 16.950 23.595 ;
+      RECT 17.570 3.555 17.740 23.595 ;
+      RECT 18.360 3.555 18.530 23.595 ;
+      RECT 19.150 3.555 19.320 23.595 ;
+      RECT 19.940 3.555 20.110 23.595 ;
+      RECT 20.730 3.555 20.900 23.595 ;
+      RECT 21.520 3.555 21.690 23.595 ;
+      RECT 22.310 3.555 22.480 23.595 ;
+      RECT 23.100 3.555 23.270 23.595 ;
+      RECT 23.890 3.555 24.060 23.595 ;
+      RECT 24.680 3.555 24.850 23.595 ;
+      RECT 25.470 3.555 25.640 23.595 ;
+      RECT 26.260 3.555 26.430 23.595 ;
+      RECT 27.050 3.555 27.220 23.595 ;
+      RECT 27.840 3.555 28.010 23.595 ;
+      RECT 28.630 3.555 28.800 23.595 ;
+      RECT 29.420 3.555 29.590 23.595 ;
+      RECT 30.210 3.555 30.380 23.595 ;
+      RECT 31.000 3.555 31.170 23.595 ;
+      RECT 31.790 3.555 31.960 23.595 ;
+      RECT 32.580 3.555 32.750 23.595 ;
+      RECT 33.370 3.555 33.540 23.595 ;
+      RECT 34.160 3.555 34.330 23.595 ;
+      RECT 34.950 3.555 35.120 23.595 ;
+      RECT 35.740 3.555 35.910 23.595 ;
+      RECT 36.530 3.555 36.700 23.595 ;
+      RECT 37.320 3.555 37.490 23.595 ;
+      RECT 38.110 3.555 38.280 23.595 ;
+      RECT 38.900 3.555 39.070 23.595 ;
+      RECT 39.690 3.555 39.860 23.595 ;
+      RECT 40.480 3.555 40.650 23.595 ;
+      RECT 41.270 3.555 41.440 23.595 ;
+      RECT 42.060 3.555 42.230 23.595 ;
+      RECT 42.850 3.555 43.020 23.595 ;
+      RECT 43.640 3.555 43.810 23.595 ;
+      RECT 44.430 3.555 44.600 23.595 ;
+      RECT 45.220 3.555 45.390 23.595 ;
+      RECT 46.010 3.555 46.180 23.595 ;
+      RECT 46.800 3.555 46.970 23.595 ;
+      RECT 47.590 3.555 47.760 23.595 ;
+      RECT 48.380 3.555 48.550 23.595 ;
+      RECT 49.170 3.555 49.340 23.595 ;
+      RECT 49.960 3.555 50.130 23.595 ;
+      RECT 50.750 3.555 50.920 23.595 ;
+      RECT 51.540 3.555 51.710 23.595 ;
+      RECT 52.330 3.555 52.500 23.595 ;
+      RECT 53.120 3.555 53.290 23.595 ;
+      RECT 53.910 3.555 54.080 23.595 ;
+      RECT 54.700 3.555 54.870 23.595 ;
+      RECT 55.490 3.555 55.660 23.595 ;
+      RECT 56.280 3.555 56.450 23.595 ;
+      RECT 57.070 3.555 57.240 23.595 ;
+      RECT 57.860 3.555 58.030 23.595 ;
+      RECT 58.650 3.555 58.820 23.595 ;
+      RECT 59.440 3.555 59.610 23.595 ;
+      RECT 60.230 3.555 60.400 23.595 ;
+      RECT 61.020 3.555 61.190 23.595 ;
+      RECT 61.810 3.555 61.980 23.595 ;
+      RECT 62.600 3.555 62.770 23.595 ;
+      RECT 63.390 3.555 63.560 23.595 ;
+      RECT 64.180 3.555 64.350 23.595 ;
+      RECT 64.970 3.555 65.140 23.595 ;
+      RECT 65.760 3.555 65.930 23.595 ;
+      RECT 66.550 3.555 66.720 23.595 ;
+      RECT 67.340 3.555 67.510 23.595 ;
+      RECT 68.130 3.555 68.300 23.595 ;
+      RECT 68.920 3.555 69.090 23.595 ;
+      RECT 69.710 3.555 69.880 23.595 ;
+      RECT 70.500 3.555 70.670 23.595 ;
+      RECT 71.290 3.555 71.460 23.595 ;
+      RECT 72.080 3.555 72.250 23.595 ;
+      RECT 72.870 3.555 73.040 23.595 ;
+      RECT 73.660 3.555 73.830 23.595 ;
+      RECT 74.450 3.555 74.620 23.595 ;
+      RECT 75.240 3.555 75.410 23.595 ;
+      RECT 76.030 3.555 76.200 23.595 ;
+      RECT 76.820 3.555 76.990 23.595 ;
+      RECT 77.610 3.555 77.780 23.595 ;
+      RECT 78.400 3.555 78.570 23.595 ;
+      RECT 79.190 3.555 79.360 23.595 ;
+      RECT 79.980 3.555 80.150 23.595 ;
+      RECT 80.770 3.555 80.940 23.595 ;
+      RECT 81.560 3.555 81.730 23.595 ;
+      RECT 82.350 3.555 82.520 23.595 ;
+      RECT 83.140 3.555 83.310 23.595 ;
+      RECT 83.930 3.555 84.100 23.595 ;
+      RECT 84.720 3.555 84.890 23.595 ;
+      RECT 85.510 3.555 85.680 23.595 ;
+      RECT 2.560 2.945 3.125 3.275 ;
+      RECT 2.560 3.275 2.730 23.595 ;
+      RECT 3.350 3.555 3.520 23.595 ;
+      RECT 4.140 3.555 4.310 23.595 ;
+      RECT 88.670 3.555 88.840 23.595 ;
+      RECT 89.460 3.555 89.630 23.595 ;
+      RECT 90.250 3.555 90.420 23.595 ;
+      RECT 91.040 3.555 91.210 23.595 ;
+      RECT 91.830 3.555 92.000 23.595 ;
+      RECT 92.620 3.555 92.790 23.595 ;
+      RECT 93.410 3.555 93.580 23.595 ;
+      RECT 94.200 3.555 94.370 23.595 ;
+      RECT 94.990 3.555 95.160 23.595 ;
+      RECT 95.780 3.555 95.950 23.595 ;
+      RECT 96.570 3.555 96.740 23.595 ;
+      RECT 97.360 3.555 97.530 23.595 ;
+      RECT 98.150 3.555 98.320 23.595 ;
+      RECT 98.940 3.555 99.110 23.595 ;
+      RECT 99.730 3.555 99.900 23.595 ;
+      RECT 100.520 3.555 100.690 23.595 ;
+      RECT 101.310 3.555 101.480 23.595 ;
+      RECT 102.100 3.555 102.270 23.595 ;
+      RECT 102.890 3.555 103.060 23.595 ;
+      RECT 103.680 3.555 103.850 23.595 ;
+      RECT 104.470 3.555 104.640 23.595 ;
+      RECT 105.260 3.555 105.430 23.595 ;
+      RECT 106.050 3.555 106.220 23.595 ;
+      RECT 106.840 3.555 107.010 23.595 ;
+      RECT 107.630 3.555 107.800 23.595 ;
+      RECT 108.420 3.555 108.590 23.595 ;
+      RECT 109.210 3.555 109.380 23.595 ;
+      RECT 110.000 3.555 110.170 23.595 ;
+      RECT 110.790 3.555 110.960 23.595 ;
+      RECT 111.580 3.555 111.750 23.595 ;
+      RECT 112.370 3.555 112.540 23.595 ;
+      RECT 113.160 3.555 113.330 23.595 ;
+      RECT 113.950 3.555 114.120 23.595 ;
+      RECT 114.740 3.555 114.910 23.595 ;
+      RECT 115.530 3.555 115.700 23.595 ;
+      RECT 116.320 3.555 116.490 23.595 ;
+      RECT 117.110 3.555 117.280 23.595 ;
+      RECT 117.900 3.555 118.070 23.595 ;
+      RECT 118.690 3.555 118.860 23.595 ;
+      RECT 119.480 3.555 119.650 23.595 ;
+      RECT 120.270 3.555 120.440 23.595 ;
+      RECT 121.060 3.555 121.230 23.595 ;
+      RECT 121.850 3.555 122.020 23.595 ;
+      RECT 122.640 3.555 122.810 23.595 ;
+      RECT 123.430 3.555 123.600 23.595 ;
+      RECT 124.220 3.555 124.390 23.595 ;
+      RECT 125.010 3.555 125.180 23.595 ;
+      RECT 125.800 3.555 125.970 23.595 ;
+      RECT 126.590 3.555 126.760 23.595 ;
+      RECT 127.380 3.555 127.550 23.595 ;
+      RECT 128.170 3.555 128.340 23.595 ;
+      RECT 128.960 3.555 129.130 23.595 ;
+      RECT 129.750 3.555 129.920 23.595 ;
+      RECT 130.540 3.555 130.710 23.595 ;
+      RECT 131.330 3.555 131.500 23.595 ;
+      RECT 132.120 3.555 132.290 23.595 ;
+      RECT 132.910 3.555 133.080 23.595 ;
+      RECT 133.700 3.555 133.870 23.595 ;
+      RECT 134.490 3.555 134.660 23.595 ;
+      RECT 135.280 3.555 135.450 23.595 ;
+      RECT 136.070 3.555 136.240 23.595 ;
+      RECT 136.860 3.555 137.030 23.595 ;
+      RECT 137.650 3.555 137.820 23.595 ;
+      RECT 138.440 3.555 138.610 23.595 ;
+      RECT 139.230 3.555 139.400 23.595 ;
+      RECT 140.020 3.555 140.190 23.595 ;
+      RECT 140.810 3.555 140.980 23.595 ;
+      RECT 141.600 3.555 141.770 23.595 ;
+      RECT 142.390 3.555 142.560 23.595 ;
+      RECT 143.180 3.555 143.350 23.595 ;
+      RECT 143.970 3.555 144.140 23.595 ;
+      RECT 144.760 3.555 144.930 23.595 ;
+      RECT 145.550 3.555 145.720 23.595 ;
+      RECT 146.340 3.555 146.510 23.595 ;
+      RECT 147.130 3.555 147.300 23.595 ;
+      RECT 147.920 3.555 148.090 23.595 ;
+      RECT 148.710 3.555 148.880 23.595 ;
+      RECT 149.500 3.555 149.670 23.595 ;
+      RECT 150.290 3.555 150.460 23.595 ;
+      RECT 151.080 3.555 151.250 23.595 ;
+      RECT 151.870 3.555 152.040 23.595 ;
+      RECT 152.660 3.555 152.830 23.595 ;
+      RECT 153.450 3.555 153.620 23.595 ;
+      RECT 154.240 3.555 154.410 23.595 ;
+      RECT 155.030 3.555 155.200 23.595 ;
+      RECT 155.820 3.555 155.990 23.595 ;
+      RECT 156.610 3.555 156.780 23.595 ;
+      RECT 157.400 3.555 157.570 23.595 ;
+      RECT 158.190 3.555 158.360 23.595 ;
+      RECT 158.980 3.555 159.150 23.595 ;
+      RECT 159.770 3.555 159.940 23.595 ;
+      RECT 160.560 3.555 160.730 23.595 ;
+      RECT 161.350 3.555 161.520 23.595 ;
+      RECT 162.140 3.555 162.310 23.595 ;
+      RECT 162.930 3.555 163.100 23.595 ;
+      RECT 163.720 3.555 163.890 23.595 ;
+      RECT 164.510 3.555 164.680 23.595 ;
+      RECT 165.300 3.555 165.470 23.595 ;
+      RECT 166.090 3.555 166.260 23.595 ;
+      RECT 166.880 3.555 167.050 23.595 ;
+      RECT 167.670 3.555 167.840 23.595 ;
+      RECT 168.460 3.555 168.630 23.595 ;
+      RECT 169.250 3.555 169.420 23.595 ;
+      RECT 169.645 2.945 170.210 3.275 ;
+      RECT 170.040 3.275 170.210 23.595 ;
+      RECT 87.090 3.555 87.260 23.595 ;
+      RECT 87.880 3.555 88.050 23.595 ;
+    LAYER met1 ;
+      RECT 3.575 2.375 169.195 3.275 ;
+      RECT 2.390 3.495 2.900 42.925 ;
+      RECT 3.180 3.495 3.690 42.925 ;
+      RECT 4.760 3.495 5.270 42.925 ;
+      RECT 6.340 3.495 6.850 42.925 ;
+      RECT 7.920 3.495 8.430 42.925 ;
+      RECT 9.500 3.495 10.010 42.925 ;
+      RECT 11.080 3.495 11.590 42.925 ;
+      RECT 12.660 3.495 13.170 42.925 ;
+      RECT 14.240 3.495 14.750 42.925 ;
+      RECT 15.820 3.495 16.330 42.925 ;
+      RECT 17.400 3.495 17.910 42.925 ;
+      RECT 18.980 3.495 19.490 42.925 ;
+      RECT 20.560 3.495 21.070 42.925 ;
+      RECT 22.140 3.495 22.650 42.925 ;
+      RECT 23.720 3.495 24.230 42.925 ;
+      RECT 25.300 3.495 25.810 42.925 ;
+      RECT 26.880 3.495 27.390 42.925 ;
+      RECT 28.460 3.495 28.970 42.925 ;
+      RECT 30.040 3.495 30.550 42.925 ;
+      RECT 31.620 3.495 32.130 42.925 ;
+      RECT 33.200 3.495 33.710 42.925 ;
+      RECT 34.780 3.495 35.290 42.925 ;
+      RECT 36.360 3.495 36.870 42.925 ;
+      RECT 37.940 3.495 38.450 42.925 ;
+      RECT 39.520 3.495 40.030 42.925 ;
+      RECT 41.100 3.495 41.610 42.925 ;
+      RECT 42.680 3.495 43.190 42.925 ;
+      RECT 44.260 3.495 44.770 42.925 ;
+      RECT 45.840 3.495 46.350 42.925 ;
+      RECT 47.420 3.495 47.930 42.925 ;
+      RECT 49.000 3.495 49.510 42.925 ;
+      RECT 50.580 3.495 51.090 42.925 ;
+      RECT 52.160 3.495 52.670 42.925 ;
+      RECT 53.740 3.495 54.250 42.925 ;
+      RECT 55.320 3.495 55.830 42.925 ;
+      RECT 56.900 3.495 57.410 42.925 ;
+      RECT 58.480 3.495 58.990 42.925 ;
+      RECT 60.060 3.495 60.570 42.925 ;
+      RECT 61.640 3.495 62.150 42.925 ;
+      RECT 63.220 3.495 63.730 42.925 ;
+      RECT 64.800 3.495 65.310 42.925 ;
+      RECT 66.380 3.495 66.890 42.925 ;
+      RECT 67.960 3.495 68.470 42.925 ;
+      RECT 69.540 3.495 70.050 42.925 ;
+      RECT 71.120 3.495 71.630 42.925 ;
+      RECT 72.700 3.495 73.210 42.925 ;
+      RECT 74.280 3.495 74.790 42.925 ;
+      RECT 75.860 3.495 76.370 42.925 ;
+      RECT 77.440 3.495 77.950 42.925 ;
+      RECT 79.020 3.495 79.530 42.925 ;
+      RECT 80.600 3.495 81.110 42.925 ;
+      RECT 82.180 3.495 82.690 42.925 ;
+      RECT 83.760 3.495 84.270 42.925 ;
+      RECT 85.340 3.495 85.850 42.925 ;
+      RECT 86.920 3.495 87.430 42.925 ;
+      RECT 88.500 3.495 89.010 42.925 ;
+      RECT 90.080 3.495 90.590 42.925 ;
+      RECT 91.660 3.495 92.170 42.925 ;
+      RECT 93.240 3.495 93.750 42.925 ;
+      RECT 94.820 3.495 95.330 42.925 ;
+      RECT 96.400 3.495 96.910 42.925 ;
+      RECT 97.980 3.495 98.490 42.925 ;
+      RECT 99.560 3.495 100.070 42.925 ;
+      RECT 101.140 3.495 101.650 42.925 ;
+      RECT 102.720 3.495 103.230 42.925 ;
+      RECT 104.300 3.495 104.810 42.925 ;
+      RECT 105.880 3.495 106.390 42.925 ;
+      RECT 107.460 3.495 107.970 42.925 ;
+      RECT 109.040 3.495 109.550 42.925 ;
+      RECT 110.620 3.495 111.130 42.925 ;
+      RECT 112.200 3.495 112.710 42.925 ;
+      RECT 113.780 3.495 114.290 42.925 ;
+      RECT 115.360 3.495 115.870 42.925 ;
+      RECT 116.940 3.495 117.450 42.925 ;
+      RECT 118.520 3.495 119.030 42.925 ;
+      RECT 120.100 3.495 120.610 42.925 ;
+      RECT 121.680 3.495 122.190 42.925 ;
+      RECT 123.260 3.495 123.770 42.925 ;
+      RECT 124.840 3.495 125.350 42.925 ;
+      RECT 126.420 3.495 126.930 42.925 ;
+      RECT 128.000 3.495 128.510 42.925 ;
+      RECT 129.580 3.495 130.090 42.925 ;
+      RECT 131.160 3.495 131.670 42.925 ;
+      RECT 132.740 3.495 133.250 42.925 ;
+      RECT 134.320 3.495 134.830 42.925 ;
+      RECT 135.900 3.495 136.410 42.925 ;
+      RECT 137.480 3.495 137.990 42.925 ;
+      RECT 139.060 3.495 139.570 42.925 ;
+      RECT 140.640 3.495 141.150 42.925 ;
+      RECT 142.220 3.495 142.730 42.925 ;
+      RECT 143.800 3.495 144.310 42.925 ;
+      RECT 145.380 3.495 145.890 42.925 ;
+      RECT 146.960 3.495 147.470 42.925 ;
+      RECT 148.540 3.495 149.050 42.925 ;
+      RECT 150.120 3.495 150.630 42.925 ;
+      RECT 151.700 3.495 152.210 42.925 ;
+      RECT 153.280 3.495 153.790 42.925 ;
+      RECT 154.860 3.495 155.370 42.925 ;
+      RECT 156.440 3.495 156.950 42.925 ;
+      RECT 158.020 3.495 158.530 42.925 ;
+      RECT 159.600 3.495 160.110 42.925 ;
+      RECT 161.180 3.495 161.690 42.925 ;
+      RECT 162.760 3.495 163.270 42.925 ;
+      RECT 164.340 3.495 164.850 42.925 ;
+      RECT 165.920 3.495 166.430 42.925 ;
+      RECT 167.500 3.495 168.010 42.925 ;
+      RECT 169.080 3.495 169.590 42.925 ;
+      RECT 169.870 3.495 170.380 42.925 ;
+      RECT 7.130 3.495 7.640 47.175 ;
+      RECT 15.030 3.495 15.540 47.175 ;
+      RECT 24.510 3.495 25.020 47.175 ;
+      RECT 32.410 3.495 32.920 47.175 ;
+      RECT 40.310 3.495 40.820 47.175 ;
+      RECT 48.210 3.495 48.720 47.175 ;
+      RECT 56.110 3.495 56.620 47.175 ;
+      RECT 65.590 3.495 66.100 47.175 ;
+      RECT 73.490 3.495 74.000 47.175 ;
+      RECT 81.390 3.495 81.900 47.175 ;
+      RECT 86.130 3.495 86.640 47.175 ;
+      RECT 90.870 3.495 91.380 47.175 ;
+      RECT 98.770 3.495 99.280 47.175 ;
+      RECT 106.670 3.495 107.180 47.175 ;
+      RECT 116.150 3.495 116.660 47.175 ;
+      RECT 124.050 3.495 124.560 47.175 ;
+      RECT 131.950 3.495 132.460 47.175 ;
+      RECT 139.850 3.495 140.360 47.175 ;
+      RECT 147.750 3.495 148.260 47.175 ;
+      RECT 157.230 3.495 157.740 47.175 ;
+      RECT 165.130 3.495 165.640 47.175 ;
+      RECT 3.970 3.495 4.480 62.675 ;
+      RECT 5.550 3.495 6.060 62.675 ;
+      RECT 8.710 3.495 9.220 62.675 ;
+      RECT 10.290 3.495 10.800 62.675 ;
+      RECT 11.870 3.495 12.380 62.675 ;
+      RECT 13.450 3.495 13.960 62.675 ;
+      RECT 16.610 3.495 17.120 62.675 ;
+      RECT 18.190 3.495 18.700 62.675 ;
+      RECT 19.770 3.495 20.280 62.675 ;
+      RECT 21.350 3.495 21.860 62.675 ;
+      RECT 22.930 3.495 23.440 62.675 ;
+      RECT 26.090 3.495 26.600 62.675 ;
+      RECT 27.670 3.495 28.180 62.675 ;
+      RECT 29.250 3.495 29.760 62.675 ;
+      RECT 30.830 3.495 31.340 62.675 ;
+      RECT 33.990 3.495 34.500 62.675 ;
+      RECT 35.570 3.495 36.080 62.675 ;
+      RECT 37.150 3.495 37.660 62.675 ;
+      RECT 38.730 3.495 39.240 62.675 ;
+      RECT 41.890 3.495 42.400 62.675 ;
+      RECT 43.470 3.495 43.980 62.675 ;
+      RECT 45.050 3.495 45.560 62.675 ;
+      RECT 46.630 3.495 47.140 62.675 ;
+      RECT 49.790 3.495 50.300 62.675 ;
+      RECT 51.370 3.495 51.880 62.675 ;
+      RECT 52.950 3.495 53.460 62.675 ;
+      RECT 54.530 3.495 55.040 62.675 ;
+      RECT 57.690 3.495 58.200 62.675 ;
+      RECT 59.270 3.495 59.780 62.675 ;
+      RECT 60.850 3.495 61.360 62.675 ;
+      RECT 62.430 3.495 62.940 62.675 ;
+      RECT 64.010 3.495 64.520 62.675 ;
+      RECT 67.170 3.495 67.680 62.675 ;
+      RECT 68.750 3.495 69.260 62.675 ;
+      RECT 70.330 3.495 70.840 62.675 ;
+      RECT 71.910 3.495 72.420 62.675 ;
+      RECT 75.070 3.495 75.580 62.675 ;
+      RECT 76.650 3.495 77.160 62.675 ;
+      RECT 78.230 3.495 78.740 62.675 ;
+      RECT 79.810 3.495 80.320 62.675 ;
+      RECT 82.970 3.495 83.480 62.675 ;
+      RECT 84.550 3.495 85.060 62.675 ;
+      RECT 87.710 3.495 88.220 62.675 ;
+      RECT 89.290 3.495 89.800 62.675 ;
+      RECT 92.450 3.495 92.960 62.675 ;
+      RECT 94.030 3.495 94.540 62.675 ;
+      RECT 95.610 3.495 96.120 62.675 ;
+      RECT 97.190 3.495 97.700 62.675 ;
+      RECT 100.350 3.495 100.860 62.675 ;
+      RECT 101.930 3.495 102.440 62.675 ;
+      RECT 103.510 3.495 104.020 62.675 ;
+      RECT 105.090 3.495 105.600 62.675 ;
+      RECT 108.250 3.495 108.760 62.675 ;
+      RECT 109.830 3.495 110.340 62.675 ;
+      RECT 111.410 3.495 111.920 62.675 ;
+      RECT 112.990 3.495 113.500 62.675 ;
+      RECT 114.570 3.495 115.080 62.675 ;
+      RECT 117.730 3.495 118.240 62.675 ;
+      RECT 119.310 3.495 119.820 62.675 ;
+      RECT 120.890 3.495 121.400 62.675 ;
+      RECT 122.470 3.495 122.980 62.675 ;
+      RECT 125.630 3.495 126.140 62.675 ;
+      RECT 127.210 3.495 127.720 62.675 ;
+      RECT 128.790 3.495 129.300 62.675 ;
+      RECT 130.370 3.495 130.880 62.675 ;
+      RECT 133.530 3.495 134.040 62.675 ;
+      RECT 135.110 3.495 135.620 62.675 ;
+      RECT 136.690 3.495 137.200 62.675 ;
+      RECT 138.270 3.495 138.780 62.675 ;
+      RECT 141.430 3.495 141.940 62.675 ;
+      RECT 143.010 3.495 143.520 62.675 ;
+      RECT 144.590 3.495 145.100 62.675 ;
+      RECT 146.170 3.495 146.680 62.675 ;
+      RECT 149.330 3.495 149.840 62.675 ;
+      RECT 150.910 3.495 151.420 62.675 ;
+      RECT 152.490 3.495 153.000 62.675 ;
+      RECT 154.070 3.495 154.580 62.675 ;
+      RECT 155.650 3.495 156.160 62.675 ;
+      RECT 158.810 3.495 159.320 62.675 ;
+      RECT 160.390 3.495 160.900 62.675 ;
+      RECT 161.970 3.495 162.480 62.675 ;
+      RECT 163.550 3.495 164.060 62.675 ;
+      RECT 166.710 3.495 167.220 62.675 ;
+      RECT 168.290 3.495 168.800 62.675 ;
+    LAYER met2 ;
+      RECT 3.575 2.375 169.195 3.275 ;
+      RECT 2.390 3.495 2.900 42.925 ;
+      RECT 3.180 3.495 3.690 42.925 ;
+      RECT 4.760 3.495 5.270 42.925 ;
+      RECT 6.340 3.495 6.850 42.925 ;
+      RECT 7.920 3.495 8.430 42.925 ;
+      RECT 9.500 3.495 10.010 42.925 ;
+      RECT 11.080 3.495 11.590 42.925 ;
+      RECT 12.660 3.495 13.170 42.925 ;
+      RECT 14.240 3.495 14.750 42.925 ;
+      RECT 15.820 3.495 16.330 42.925 ;
+      RECT 17.400 3.495 17.910 42.925 ;
+      RECT 18.980 3.495 19.490 42.925 ;
+      RECT 20.560 3.495 21.070 42.925 ;
+      RECT 22.140 3.495 22.650 42.925 ;
+      RECT 23.720 3.495 24.230 42.925 ;
+      RECT 25.300 3.495 25.810 42.925 ;
+      RECT 26.880 3.495 27.390 42.925 ;
+      RECT 28.460 3.495 28.970 42.925 ;
+      RECT 30.040 3.495 30.550 42.925 ;
+      RECT 31.620 3.495 32.130 42.925 ;
+      RECT 33.200 3.495 33.710 42.925 ;
+      RECT 34.780 3.495 35.290 42.925 ;
+      RECT 36.360 3.495 36.870 42.925 ;
+      RECT 37.940 3.495 38.450 42.925 ;
+      RECT 39.520 3.495 40.030 42.925 ;
+      RECT 41.100 3.495 41.610 42.925 ;
+      RECT 42.680 3.495 43.190 42.925 ;
+      RECT 44.260 3.495 44.770 42.925 ;
+      RECT 45.840 3.495 46.350 42.925 ;
+      RECT 47.420 3.495 47.930 42.925 ;
+      RECT 49.000 3.495 49.510 42.925 ;
+      RECT 50.580 3.495 51.090 42.925 ;
+      RECT 52.160 3.495 52.670 42.925 ;
+      RECT 53.740 3.495 54.250 42.925 ;
+      RECT 55.320 3.495 55.830 42.925 ;
+      RECT 56.900 3.495 57.410 42.925 ;
+      RECT 58.480 3.495 58.990 42.925 ;
+      RECT 60.060 3.495 60.570 42.925 ;
+      RECT 61.640 3.495 62.150 42.925 ;
+      RECT 63.220 3.495 63.730 42.925 ;
+      RECT 64.800 3.495 65.310 42.925 ;
+      RECT 66.380 3.495 66.890 42.925 ;
+      RECT 67.960 3.495 68.470 42.925 ;
+      RECT 69.540 3.495 70.050 42.925 ;
+      RECT 71.120 3.495 71.630 42.925 ;
+      RECT 72.700 3.495 73.210 42.925 ;
+      RECT 74.280 3.495 74.790 42.925 ;
+      RECT 75.860 3.495 76.370 42.925 ;
+      RECT 77.440 3.495 77.950 42.925 ;
+      RECT 79.020 3.495 79.530 42.925 ;
+      RECT 80.600 3.495 81.110 42.925 ;
+      RECT 82.180 3.495 82.690 42.925 ;
+      RECT 83.760 3.495 84.270 42.925 ;
+      RECT 85.340 3.495 85.850 42.925 ;
+      RECT 86.920 3.495 87.430 42.925 ;
+      RECT 88.500 3.495 89.010 42.925 ;
+      RECT 90.080 3.495 90.590 42.925 ;
+      RECT 91.660 3.495 92.170 42.925 ;
+      RECT 93.240 3.495 93.750 42.925 ;
+      RECT 94.820 3.495 95.330 42.925 ;
+      RECT 96.400 3.495 96.910 42.925 ;
+      RECT 97.980 3.495 98.490 42.925 ;
+      RECT 99.560 3.495 100.070 42.925 ;
+      RECT 101.140 3.495 101.650 42.925 ;
+      RECT 102.720 3.495 103.230 42.925 ;
+      RECT 104.300 3.495 104.810 42.925 ;
+      RECT 105.880 3.495 106.390 42.925 ;
+      RECT 107.460 3.495 107.970 42.925 ;
+      RECT 109.040 3.495 109.550 42.925 ;
+      RECT 110.620 3.495 111.130 42.925 ;
+      RECT 112.200 3.495 112.710 42.925 ;
+      RECT 113.780 3.495 114.290 42.925 ;
+      RECT 115.360 3.495 115.870 42.925 ;
+      RECT 116.940 3.495 117.450 42.925 ;
+      RECT 118.520 3.495 119.030 42.925 ;
+      RECT 120.100 3.495 120.610 42.925 ;
+      RECT 121.680 3.495 122.190 42.925 ;
+      RECT 123.260 3.495 123.770 42.925 ;
+      RECT 124.840 3.495 125.350 42.925 ;
+      RECT 126.420 3.495 126.930 42.925 ;
+      RECT 128.000 3.495 128.510 42.925 ;
+      RECT 129.580 3.495 130.090 42.925 ;
+      RECT 131.160 3.495 131.670 42.925 ;
+      RECT 132.740 3.495 133.250 42.925 ;
+      RECT 134.320 3.495 134.830 42.925 ;
+      RECT 135.900 3.495 136.410 42.925 ;
+      RECT 137.480 3.495 137.990 42.925 ;
+      RECT 139.060 3.495 139.570 42.925 ;
+      RECT 140.640 3.495 141.150 42.925 ;
+      RECT 142.220 3.495 142.730 42.925 ;
+      RECT 143.800 3.495 144.310 42.925 ;
+      RECT 145.380 3.495 145.890 42.925 ;
+      RECT 146.960 3.495 147.470 42.925 ;
+      RECT 148.540 3.495 149.050 42.925 ;
+      RECT 150.120 3.495 150.630 42.925 ;
+      RECT 151.700 3.495 152.210 42.925 ;
+      RECT 153.280 3.495 153.790 42.925 ;
+      RECT 154.860 3.495 155.370 42.925 ;
+      RECT 156.440 3.495 156.950 42.925 ;
+      RECT 158.020 3.495 158.530 42.925 ;
+      RECT 159.600 3.495 160.110 42.925 ;
+      RECT 161.180 3.495 161.690 42.925 ;
+      RECT 162.760 3.495 163.270 42.925 ;
+      RECT 164.340 3.495 164.850 42.925 ;
+      RECT 165.920 3.495 166.430 42.925 ;
+      RECT 167.500 3.495 168.010 42.925 ;
+      RECT 169.080 3.495 169.590 42.925 ;
+      RECT 169.870 3.495 170.380 42.925 ;
+      RECT 7.130 3.495 7.640 47.175 ;
+      RECT 15.030 3.495 15.540 47.175 ;
+      RECT 24.510 3.495 25.020 47.175 ;
+      RECT 32.410 3.495 32.920 47.175 ;
+      RECT 40.310 3.495 40.820 47.175 ;
+      RECT 48.210 3.495 48.720 47.175 ;
+      RECT 56.110 3.495 56.620 47.175 ;
+      RECT 65.590 3.495 66.100 47.175 ;
+      RECT 73.490 3.495 74.000 47.175 ;
+      RECT 81.390 3.495 81.900 47.175 ;
+      RECT 86.130 3.495 86.640 47.175 ;
+      RECT 90.870 3.495 91.380 47.175 ;
+      RECT 98.770 3.495 99.280 47.175 ;
+      RECT 106.670 3.495 107.180 47.175 ;
+      RECT 116.150 3.495 116.660 47.175 ;
+      RECT 124.050 3.495 124.560 47.175 ;
+      RECT 131.950 3.495 132.460 47.175 ;
+      RECT 139.850 3.495 140.360 47.175 ;
+      RECT 147.750 3.495 148.260 47.175 ;
+      RECT 157.230 3.495 157.740 47.175 ;
+      RECT 165.130 3.495 165.640 47.175 ;
+      RECT 3.970 3.495 4.480 62.675 ;
+      RECT 5.550 3.495 6.060 62.675 ;
+      RECT 8.710 3.495 9.220 62.675 ;
+      RECT 10.290 3.495 10.800 62.675 ;
+      RECT 11.870 3.495 12.380 62.675 ;
+      RECT 13.450 3.495 13.960 62.675 ;
+      RECT 16.610 3.495 17.120 62.675 ;
+      RECT 18.190 3.495 18.700 62.675 ;
+      RECT 19.770 3.495 20.280 62.675 ;
+      RECT 21.350 3.495 21.860 62.675 ;
+      RECT 22.930 3.495 23.440 62.675 ;
+      RECT 26.090 3.495 26.600 62.675 ;
+      RECT 27.670 3.495 28.180 62.675 ;
+      RECT 29.250 3.495 29.760 62.675 ;
+      RECT 30.830 3.495 31.340 62.675 ;
+      RECT 33.990 3.495 34.500 62.675 ;
+      RECT 35.570 3.495 36.080 62.675 ;
+      RECT 37.150 3.495 37.660 62.675 ;
+      RECT 38.730 3.495 39.240 62.675 ;
+      RECT 41.890 3.495 42.400 62.675 ;
+      RECT 43.470 3.495 43.980 62.675 ;
+      RECT 45.050 3.495 45.560 62.675 ;
+      RECT 46.630 3.495 47.140 62.675 ;
+      RECT 49.790 3.495 50.300 62.675 ;
+      RECT 51.370 3.495 51.880 62.675 ;
+      RECT 52.950 3.495 53.460 62.675 ;
+      RECT 54.530 3.495 55.040 62.675 ;
+      RECT 57.690 3.495 58.200 62.675 ;
+      RECT 59.270 3.495 59.780 62.675 ;
+      RECT 60.850 3.495 61.360 62.675 ;
+      RECT 62.430 3.495 62.940 62.675 ;
+      RECT 64.010 3.495 64.520 62.675 ;
+      RECT 67.170 3.495 67.680 62.675 ;
+      RECT 68.750 3.495 69.260 62.675 ;
+      RECT 70.330 3.495 70.840 62.675 ;
+      RECT 71.910 3.495 72.420 62.675 ;
+      RECT 75.070 3.495 75.580 62.675 ;
+      RECT 76.650 3.495 77.160 62.675 ;
+      RECT 78.230 3.495 78.740 62.675 ;
+      RECT 79.810 3.495 80.320 62.675 ;
+      RECT 82.970 3.495 83.480 62.675 ;
+      RECT 84.550 3.495 85.060 62.675 ;
+      RECT 87.710 3.495 88.220 62.675 ;
+      RECT 89.290 3.495 89.800 62.675 ;
+      RECT 92.450 3.495 92.960 62.675 ;
+      RECT 94.030 3.495 94.540 62.675 ;
+      RECT 95.610 3.495 96.120 62.675 ;
+      RECT 97.190 3.495 97.700 62.675 ;
+      RECT 100.350 3.495 100.860 62.675 ;
+      RECT 101.930 3.495 102.440 62.675 ;
+      RECT 103.510 3.495 104.020 62.675 ;
+      RECT 105.090 3.495 105.600 62.675 ;
+      RECT 108.250 3.495 108.760 62.675 ;
+      RECT 109.830 3.495 110.340 62.675 ;
+      RECT 111.410 3.495 111.920 62.675 ;
+      RECT 112.990 3.495 113.500 62.675 ;
+      RECT 114.570 3.495 115.080 62.675 ;
+      RECT 117.730 3.495 118.240 62.675 ;
+      RECT 119.310 3.495 119.820 62.675 ;
+      RECT 120.890 3.495 121.400 62.675 ;
+      RECT 122.470 3.495 122.980 62.675 ;
+      RECT 125.630 3.495 126.140 62.675 ;
+      RECT 127.210 3.495 127.720 62.675 ;
+      RECT 128.790 3.495 129.300 62.675 ;
+      RECT 130.370 3.495 130.880 62.675 ;
+      RECT 133.530 3.495 134.040 62.675 ;
+      RECT 135.110 3.495 135.620 62.675 ;
+      RECT 136.690 3.495 137.200 62.675 ;
+      RECT 138.270 3.495 138.780 62.675 ;
+      RECT 141.430 3.495 141.940 62.675 ;
+      RECT 143.010 3.495 143.520 62.675 ;
+      RECT 144.590 3.495 145.100 62.675 ;
+      RECT 146.170 3.495 146.680 62.675 ;
+      RECT 149.330 3.495 149.840 62.675 ;
+      RECT 150.910 3.495 151.420 62.675 ;
+      RECT 152.490 3.495 153.000 62.675 ;
+      RECT 154.070 3.495 154.580 62.675 ;
+      RECT 155.650 3.495 156.160 62.675 ;
+      RECT 158.810 3.495 159.320 62.675 ;
+      RECT 160.390 3.495 160.900 62.675 ;
+      RECT 161.970 3.495 162.480 62.675 ;
+      RECT 163.550 3.495 164.060 62.675 ;
+      RECT 166.710 3.495 167.220 62.675 ;
+      RECT 168.290 3.495 168.800 62.675 ;
+    LAYER met3 ;
+      RECT 2.390 24.175 170.380 42.925 ;
+      RECT 2.390 43.425 170.380 47.175 ;
+      RECT 2.390 47.675 170.380 62.675 ;
+    LAYER met4 ;
+      RECT 85.885 62.675 86.885 65.050 ;
+  END
+END out_pmos
+
+END LIBRARY

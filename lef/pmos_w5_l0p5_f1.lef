@@ -1,0 +1,81 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO pmos_w5_l0p5_f1
+  CLASS BLOCK ;
+  ORIGIN 0 0 ;
+  FOREIGN pmos_w5_l0p5_f1 0 0 ;
+  SIZE 5.590 BY 11.980 ;
+  PIN D
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met4 ;
+        RECT 1.355 9.640 4.235 10.640 ;
+    END
+  END D
+  PIN G
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met3 ;
+        RECT 2.540 1.340 3.050 2.240 ;
+    END
+  END G
+  PIN S
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met4 ;
+        RECT 1.355 8.140 4.235 9.140 ;
+    END
+  END S
+  PIN B
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 0.330 0.330 5.260 0.740 ;
+      LAYER met1 ;
+        RECT 0.330 11.240 5.260 11.650 ;
+      LAYER met1 ;
+        RECT 0.330 0.740 0.740 11.240 ;
+      LAYER met1 ;
+        RECT 4.850 0.740 5.260 11.240 ;
+    END
+  END B
+  OBS
+    LAYER li1 ;
+      RECT 2.710 1.910 2.880 2.240 ;
+      RECT 1.525 1.910 2.090 2.240 ;
+      RECT 1.525 2.240 1.695 7.560 ;
+      RECT 2.315 2.520 2.485 7.560 ;
+      RECT 3.105 2.520 3.275 7.560 ;
+      RECT 3.500 1.910 4.065 2.240 ;
+      RECT 3.895 2.240 4.065 7.560 ;
+      RECT 0.330 0.330 5.260 0.740 ;
+      RECT 0.330 0.740 0.740 7.940 ;
+      RECT 4.850 0.740 5.260 7.940 ;
+      RECT 0.330 7.940 5.260 8.350 ;
+      RECT 0.330 8.350 0.740 11.240 ;
+      RECT 4.850 8.350 5.260 11.240 ;
+      RECT 0.330 11.240 5.260 11.650 ;
+    LAYER met1 ;
+      RECT 2.540 1.340 3.050 2.240 ;
+      RECT 1.355 2.460 1.865 9.140 ;
+      RECT 2.935 2.460 3.445 9.140 ;
+      RECT 3.725 2.460 4.235 9.140 ;
+      RECT 2.145 2.460 2.655 10.640 ;
+    LAYER met2 ;
+      RECT 2.540 1.340 3.050 2.240 ;
+      RECT 1.355 2.460 1.865 9.140 ;
+      RECT 2.935 2.460 3.445 9.140 ;
+      RECT 3.725 2.460 4.235 9.140 ;
+      RECT 2.145 2.460 2.655 10.640 ;
+    LAYER met3 ;
+      RECT 1.355 8.140 4.235 9.140 ;
+      RECT 1.355 9.640 4.235 10.640 ;
+  END
+END pmos_w5_l0p5_f1
+
+END LIBRARY

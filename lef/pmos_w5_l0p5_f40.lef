@@ -1,0 +1,198 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO pmos_w5_l0p5_f40
+  CLASS BLOCK ;
+  ORIGIN 0 0 ;
+  FOREIGN pmos_w5_l0p5_f40 0 0 ;
+  SIZE 36.400 BY 11.980 ;
+  PIN D
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met4 ;
+        RECT 1.355 9.640 35.045 10.640 ;
+    END
+  END D
+  PIN G
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met3 ;
+        RECT 2.540 1.340 33.860 2.240 ;
+    END
+  END G
+  PIN S
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met4 ;
+        RECT 1.355 8.140 35.045 9.140 ;
+    END
+  END S
+  PIN B
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 0.330 0.330 36.070 0.740 ;
+      LAYER met1 ;
+        RECT 0.330 11.240 36.070 11.650 ;
+      LAYER met1 ;
+        RECT 0.330 0.740 0.740 11.240 ;
+      LAYER met1 ;
+        RECT 35.660 0.740 36.070 11.240 ;
+    END
+  END B
+  OBS
+    LAYER li1 ;
+      RECT 2.710 1.910 33.690 2.240 ;
+      RECT 1.525 1.910 2.090 2.240 ;
+      RECT 1.525 2.240 1.695 7.560 ;
+      RECT 2.315 2.520 2.485 7.560 ;
+      RECT 3.105 2.520 3.275 7.560 ;
+      RECT 3.895 2.520 4.065 7.560 ;
+      RECT 4.685 2.520 4.855 7.560 ;
+      RECT 5.475 2.520 5.645 7.560 ;
+      RECT 6.265 2.520 6.435 7.560 ;
+      RECT 7.055 2.520 7.225 7.560 ;
+      RECT 7.845 2.520 8.015 7.560 ;
+      RECT 8.635 2.520 8.805 7.560 ;
+      RECT 9.425 2.520 9.595 7.560 ;
+      RECT 10.215 2.520 10.385 7.560 ;
+      RECT 11.005 2.520 11.175 7.560 ;
+      RECT 11.795 2.520 11.965 7.560 ;
+      RECT 12.585 2.520 12.755 7.560 ;
+      RECT 13.375 2.520 13.545 7.560 ;
+      RECT 14.165 2.520 14.335 7.560 ;
+      RECT 14.955 2.520 15.125 7.560 ;
+      RECT 15.745 2.520 15.915 7.560 ;
+      RECT 16.535 2.520 16.705 7.560 ;
+      RECT 17.325 2.520 17.495 7.560 ;
+      RECT 18.115 2.520 18.285 7.560 ;
+      RECT 18.905 2.520 19.075 7.560 ;
+      RECT 19.695 2.520 19.865 7.560 ;
+      RECT 20.485 2.520 20.655 7.560 ;
+      RECT 21.275 2.520 21.445 7.560 ;
+      RECT 22.065 2.520 22.235 7.560 ;
+      RECT 22.855 2.520 23.025 7.560 ;
+      RECT 23.645 2.520 23.815 7.560 ;
+      RECT 24.435 2.520 24.605 7.560 ;
+      RECT 25.225 2.520 25.395 7.560 ;
+      RECT 26.015 2.520 26.185 7.560 ;
+      RECT 26.805 2.520 26.975 7.560 ;
+      RECT 27.595 2.520 27.765 7.560 ;
+      RECT 28.385 2.520 28.555 7.560 ;
+      RECT 29.175 2.520 29.345 7.560 ;
+      RECT 29.965 2.520 30.135 7.560 ;
+      RECT 30.755 2.520 30.925 7.560 ;
+      RECT 31.545 2.520 31.715 7.560 ;
+      RECT 32.335 2.520 32.505 7.560 ;
+      RECT 33.125 2.520 33.295 7.560 ;
+      RECT 33.915 2.520 34.085 7.560 ;
+      RECT 34.310 1.910 34.875 2.240 ;
+      RECT 34.705 2.240 34.875 7.560 ;
+      RECT 0.330 0.330 36.070 0.740 ;
+      RECT 0.330 0.740 0.740 7.940 ;
+      RECT 35.660 0.740 36.070 7.940 ;
+      RECT 0.330 7.940 36.070 8.350 ;
+      RECT 0.330 8.350 0.740 11.240 ;
+      RECT 35.660 8.350 36.070 11.240 ;
+      RECT 0.330 11.240 36.070 11.650 ;
+    LAYER met1 ;
+      RECT 2.540 1.340 33.860 2.240 ;
+      RECT 1.355 2.460 1.865 9.140 ;
+      RECT 2.145 2.460 2.655 9.140 ;
+      RECT 3.725 2.460 4.235 9.140 ;
+      RECT 5.305 2.460 5.815 9.140 ;
+      RECT 6.885 2.460 7.395 9.140 ;
+      RECT 8.465 2.460 8.975 9.140 ;
+      RECT 10.045 2.460 10.555 9.140 ;
+      RECT 11.625 2.460 12.135 9.140 ;
+      RECT 13.205 2.460 13.715 9.140 ;
+      RECT 14.785 2.460 15.295 9.140 ;
+      RECT 16.365 2.460 16.875 9.140 ;
+      RECT 17.945 2.460 18.455 9.140 ;
+      RECT 19.525 2.460 20.035 9.140 ;
+      RECT 21.105 2.460 21.615 9.140 ;
+      RECT 22.685 2.460 23.195 9.140 ;
+      RECT 24.265 2.460 24.775 9.140 ;
+      RECT 25.845 2.460 26.355 9.140 ;
+      RECT 27.425 2.460 27.935 9.140 ;
+      RECT 29.005 2.460 29.515 9.140 ;
+      RECT 30.585 2.460 31.095 9.140 ;
+      RECT 32.165 2.460 32.675 9.140 ;
+      RECT 33.745 2.460 34.255 9.140 ;
+      RECT 34.535 2.460 35.045 9.140 ;
+      RECT 2.935 2.460 3.445 10.640 ;
+      RECT 4.515 2.460 5.025 10.640 ;
+      RECT 6.095 2.460 6.605 10.640 ;
+      RECT 7.675 2.460 8.185 10.640 ;
+      RECT 9.255 2.460 9.765 10.640 ;
+      RECT 10.835 2.460 11.345 10.640 ;
+      RECT 12.415 2.460 12.925 10.640 ;
+      RECT 13.995 2.460 14.505 10.640 ;
+      RECT 15.575 2.460 16.085 10.640 ;
+      RECT 17.155 2.460 17.665 10.640 ;
+      RECT 18.735 2.460 19.245 10.640 ;
+      RECT 20.315 2.460 20.825 10.640 ;
+      RECT 21.895 2.460 22.405 10.640 ;
+      RECT 23.475 2.460 23.985 10.640 ;
+      RECT 25.055 2.460 25.565 10.640 ;
+      RECT 26.635 2.460 27.145 10.640 ;
+      RECT 28.215 2.460 28.725 10.640 ;
+      RECT 29.795 2.460 30.305 10.640 ;
+      RECT 31.375 2.460 31.885 10.640 ;
+      RECT 32.955 2.460 33.465 10.640 ;
+    LAYER met2 ;
+      RECT 2.540 1.340 33.860 2.240 ;
+      RECT 1.355 2.460 1.865 9.140 ;
+      RECT 2.145 2.460 2.655 9.140 ;
+      RECT 3.725 2.460 4.235 9.140 ;
+      RECT 5.305 2.460 5.815 9.140 ;
+      RECT 6.885 2.460 7.395 9.140 ;
+      RECT 8.465 2.460 8.975 9.140 ;
+      RECT 10.045 2.460 10.555 9.140 ;
+      RECT 11.625 2.460 12.135 9.140 ;
+      RECT 13.205 2.460 13.715 9.140 ;
+      RECT 14.785 2.460 15.295 9.140 ;
+      RECT 16.365 2.460 16.875 9.140 ;
+      RECT 17.945 2.460 18.455 9.140 ;
+      RECT 19.525 2.460 20.035 9.140 ;
+      RECT 21.105 2.460 21.615 9.140 ;
+      RECT 22.685 2.460 23.195 9.140 ;
+      RECT 24.265 2.460 24.775 9.140 ;
+      RECT 25.845 2.460 26.355 9.140 ;
+      RECT 27.425 2.460 27.935 9.140 ;
+      RECT 29.005 2.460 29.515 9.140 ;
+      RECT 30.585 2.460 31.095 9.140 ;
+      RECT 32.165 2.460 32.675 9.140 ;
+      RECT 33.745 2.460 34.255 9.140 ;
+      RECT 34.535 2.460 35.045 9.140 ;
+      RECT 2.935 2.460 3.445 10.640 ;
+      RECT 4.515 2.460 5.025 10.640 ;
+      RECT 6.095 2.460 6.605 10.640 ;
+      RECT 7.675 2.460 8.185 10.640 ;
+      RECT 9.255 2.460 9.765 10.640 ;
+      RECT 10.835 2.460 11.345 10.640 ;
+      RECT 12.415 2.460 12.925 10.640 ;
+      RECT 13.995 2.460 14.505 10.640 ;
+      RECT 15.575 2.460 16.085 10.640 ;
+      RECT 17.155 2.460 17.665 10.640 ;
+      RECT 18.735 2.460 19.245 10.640 ;
+      RECT 20.315 2.460 20.825 10.640 ;
+      RECT 21.895 2.460 22.405 10.640 ;
+      RECT 23.475 2.460 23.985 10.640 ;
+      RECT 25.055 2.460 25.565 10.640 ;
+      RECT 26.635 2.460 27.145 10.640 ;
+      RECT 28.215 2.460 28.725 10.640 ;
+      RECT 29.795 2.460 30.305 10.640 ;
+      RECT 31.375 2.460 31.885 10.640 ;
+      RECT 32.955 2.460 33.465 10.640 ;
+    LAYER met3 ;
+      RECT 1.355 8.140 35.045 9.140 ;
+      RECT 1.355 9.640 35.045 10.640 ;
+  END
+END pmos_w5_l0p5_f40
+
+END LIBRARY

@@ -1,0 +1,28 @@
+"""A patch planted in a copy changes what the copy builds"""
+
+import hashlib
+import subprocess
+from pathlib import Path
+
+from copies import ROOT, copy_project
+
+
+def digest(path):
+    return hashlib.sha256(path.read_bytes()).hexdigest() if path.exists() else None
+
+
+def test_patched_copy_builds_its_own_netlist(tmp_path):
+    original = ROOT / "build" / "netlist" / "out_pmos.spice"
+    before = digest(original)
+    project = copy_project(tmp_path / "project")
+
+    print("applying the test patch to the copy")
+    patch = ROOT / "tests" / "cases" / "out_pmos_fingers.patch"
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=project, check=True)
+
+    print("building in the copy")
+    subprocess.run(["make", "build/stamp"], cwd=project, check=True, capture_output=True)
+    netlist = (project / "build" / "netlist" / "out_pmos.spice").read_text()
+    assert "m=164" in netlist and "m=168" not in netlist
+    assert "m=41" in netlist
+    assert digest(original) == before
