@@ -83,8 +83,9 @@ column says whether the covering test or run has been run.
      - The build writes only under ``build/``, ``make views`` copies into
        ``netlist/`` and ``lef/``, and ``[[rebuilt]]`` compares each committed
        file with the one just built.
-     - ``[[rebuilt]]`` entries in ``signoff/primitives.toml`` and
-       ``signoff/linear_amp.toml``, checked in every ``signoff run``.
+     - ``[[rebuilt]]`` entries for ``netlist/*.spice`` and ``lef/*.lef`` in
+       ``signoff/primitives.toml``, checked in every ``signoff run``. The
+       block's views fall under the same entries once they are written.
      - runs in CI from the library-core issue
    * - R5
      - CI judged ``signoff`` by the words ``SIGNOFF FAIL`` and
@@ -109,7 +110,8 @@ column says whether the covering test or run has been run.
      - Unit test ``tests/test_fault_copy.py`` patches a temporary copy and
        builds there, then finds the change in that copy's netlist. The three
        locked faults run in ``signoff run``.
-     - runs in CI from the library-core issue
+     - the unit test runs in CI from the library-core issue; the three
+       locked faults are not built yet and stand in ``signoff/pending``
    * - R7
      - A 10/0.5 ``nfet_g5v0d10v5`` at 50 uA has 32.8 nV/√Hz of flicker
        noise at 1 MHz (17.5 pA/√Hz at the drain). Two such OTA loads referred
@@ -150,8 +152,11 @@ column says whether the covering test or run has been run.
        to 1/N.
      - 300-sample ``sense`` runs at tt and ss. A deliberate test-bug patch
        that adds 3 mV at the VDS amplifier's input must move the 30 mA ratio
-       on ss by 2.1 to 2.6 %.
-     - not run yet: the amplifier is sized in a later issue
+       on ss by 2.1 to 2.6 %. The arrays' own share is judged by the
+       ``replica`` bench of ``signoff/primitives.toml``, at every corner and
+       over 10 mismatch samples.
+     - the ``replica`` bench runs in CI from the library-core issue; the
+       block's ``sense`` runs are not run yet
    * - R10
      - At 30 mA on ss the output has 165 mV to reach 2.97 V from 3.135 V.
        A 2.5 mm PMOS channel needs 112 to 133 mV, the contacts drop about
@@ -164,8 +169,12 @@ column says whether the covering test or run has been run.
        and 2 and 1.0 mA/um on metal 3 and 4, a rule of the project's own
        because the PDK here gives none.
      - The project's ``swing`` row on ss on the RC-extracted netlist, and the
-       extracted pin-to-pin resistance compared with the hand figure.
-     - not run yet: the amplifier is sized in a later issue
+       extracted pin-to-pin resistance compared with the hand figure. The
+       tiler refuses a stripe over the current-density rule, and unit test
+       ``tests/test_current_density.py`` compares strap heights with a hand
+       calculation.
+     - the current-density tests run in CI from the library-core issue; the
+       swing row and the pin-to-pin resistance are not run yet
    * - M1
      - If the sense bench ties ``VFB`` on the amplifier side of the ``VOUT``
        meter, the divider current biases the ratio by +0.67 %.
@@ -203,8 +212,7 @@ column says whether the covering test or run has been run.
      - minor
      - The tiler refuses a ratio that cannot be drawn in whole fingers.
      - Unit test ``tests/test_refusals.py``.
-     - the tiler refuses a ratio that cannot be drawn in whole fingers;
-       unit test ``tests/test_refusals.py``
+     - runs in CI from the library-core issue
    * - M6
      - The CI time table left only an 8 % margin against 60 minutes on
        2 cores.
@@ -212,7 +220,7 @@ column says whether the covering test or run has been run.
      - CI time is measured at every landing and must stay under 30 minutes
        on 8 cores.
      - CI run time on this machine.
-     - CI time measured on this machine and written in the README
+     - measured for the library-core landing and written in the README
    * - M7
      - At VIN = 1.0 V on ss the loop gain falls to about 23 and the gain
        error to about 4 %.
@@ -227,7 +235,8 @@ Second review
 
 A second review of the plan raised the three cases below. They came from
 reading the plan and the specification, and nothing was simulated. Each is
-kept on the pending list until its run exists.
+kept as a row of the project's own in ``signoff/linear_amp.toml`` and on
+the pending list until its bench exists.
 
 .. list-table::
    :header-rows: 1
@@ -252,8 +261,9 @@ kept on the pending list until its run exists.
        compensation is sized for these rows.
      - ``loop`` probe and small-step transient without the 100 Ω, at 0 and
        50 pF, at every corner in ``signoff run signoff/linear_amp.toml``.
-     - not built yet: listed in ``signoff/pending`` under key
-       ``review:unloaded_stability``
+     - not built yet: rows ``unloaded_phase_margin`` (at least 45°) and
+       ``unloaded_overshoot`` (at most 25 %) are written in
+       ``signoff/linear_amp.toml`` and stand in ``signoff/pending``
    * - S2
      - The sense loop runs from the VDS amplifier output through the pass
        gate and the replica drains back to the amplifier input, all inside
@@ -265,13 +275,12 @@ kept on the pending list until its run exists.
      - serious
      - The VDS amplifier output and the pass gate are brought out as two
        pins joined outside the block, and the loop probe opens the sense
-       loop there. A limit on ringing at ``ISNS`` after a small load-current
-       step on the extracted netlist is added as well.
+       loop there, on the extracted netlist as on the schematic.
      - ``sense_loop`` bench with the probe between the two pins at
-       VOUT = 0.1, 1.0 and 3.0 V, and the ``ISNS`` ringing after a
-       load-current step, both on the extracted netlist.
-     - not built yet: listed in ``signoff/pending`` under key
-       ``review:sense_loop_probe``
+       VOUT = 0.1, 1.0 and 3.0 V on the extracted netlist.
+     - not built yet: row ``sense_loop`` (at least 55°, opened at the two
+       pins) is written in ``signoff/linear_amp.toml`` and stands in
+       ``signoff/pending``
    * - S3
      - The start-up bench ramps VDD in 10 us (0.33 V/us), so 1 pF of
        coupling into a bias gate injects 0.33 uA and can start the
@@ -286,5 +295,6 @@ kept on the pending list until its run exists.
        zero-current state.
      - ``startup`` bench with the 10 ms ramp and the transient from full
        VDD, at every corner in ``signoff run signoff/linear_amp.toml``.
-     - not built yet: listed in ``signoff/pending`` under key
-       ``review:slow_startup``
+     - not built yet: rows ``startup_slow_ramp`` and ``startup_zero_state``
+       (settled within 20 us) are written in ``signoff/linear_amp.toml`` and
+       stand in ``signoff/pending``

@@ -2,30 +2,32 @@
 
 tritile is a Python library that draws SKY130 layout primitives for 3.3 V analog power blocks in the
 thick-oxide devices `sky130_fd_pr__pfet_g5v0d10v5` and `sky130_fd_pr__nfet_g5v0d10v5`, together with the
-blocks built from them. Each primitive is one Python description, and from it the library writes the GDS
+blocks built from them. Each primitive is one Python description. From it the library writes the GDS
 (through `klayout.db`), the SPICE subcircuit and the LEF abstract, so a device drawn is a device netlisted.
-Magic extracts, netgen compares and ngspice simulates, all in batch, through the sign-off command `signoff`.
+Magic extracts, netgen compares and ngspice simulates, all in batch, under the sign-off command `signoff`.
 
 The first block is the linear amplifier of a hybrid envelope-tracking supply modulator. This release holds
-the library core and the block's output-stage arrays. The amplifier itself is sized and drawn in later
-work, and every part of it that is not built yet is listed in `signoff/pending`.
+the library core and the block's output-stage arrays. The amplifier itself is sized and drawn later, and
+every part of it that is not built yet stands in `signoff/pending`.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | installs any missing Python package, then builds every GDS, netlist and LEF under `build/` |
+| `make` | installs a missing Python package, then builds every GDS, netlist and LEF under `build/` |
 | `make test` | what CI runs: the build, the unit tests, `signoff run` on both configurations, and the open items |
 | `make views` | copies the built netlists and LEF into the committed `netlist/` and `lef/` |
+| `.ci/run` | checks the tools, installs the Python packages of `requirements.txt`, then runs `make test` |
 
-Both `make` and `make test` set up a fresh machine of this kind on their own: they install `klayout` and
-`pytest` from `requirements.txt` when either is missing. The EDA tools are not installed by the project and
-must be on `PATH`: `signoff`, Magic, netgen, ngspice, KLayout and OpenVAF. `.ci/run` stops at once, before any
-build, when one of them is missing.
+`make` and `make test` set up a fresh machine of this kind on their own. They install `klayout` and `pytest`
+from `requirements.txt` when either is missing. The EDA tools are not installed by the project and must be on
+`PATH`: `signoff`, Magic, netgen, ngspice, KLayout and OpenVAF. `.ci/run` stops before any build when one of
+them is missing.
 
 The build always runs the package from the working tree (`PYTHONPATH=. python3 -m tritile build`) and writes
 only under `build/`. It never uses an installed copy, so a fault patch that `signoff` applies to a copy of
-the project changes what that copy builds.
+the project changes what that copy builds. After a change to a cell, run `make views` and commit the netlists
+and LEF, because CI holds the committed views to the ones just built.
 
 ## Sign-off
 
@@ -33,15 +35,68 @@ the project changes what that copy builds.
 configures it in `signoff/primitives.toml` and `signoff/linear_amp.toml`. It runs the kit's DRC in KLayout and
 Magic, LVS in netgen, the extraction, the LEF check, the comparison of committed views with the ones just
 built, and the benches on the extracted netlists at every corner and over mismatch. Only a run whose last line
-is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`,
+and no release is cut while that list holds a row.
 
-The linear amplifier's limits and corners are locked in `signoff/linear_amp.limits.toml`. They are copied
-unchanged from the lock and never edited. The primitives use the same three corners tt, ss and ff.
+The linear amplifier's limits and corners are in `signoff/linear_amp.limits.toml`, copied unchanged from the
+lock. The primitives use its tt, ss and ff corners.
 
 ## Cells
 
 | cell | contents |
 |---|---|
-| `out_pmos` | output PMOS, 168 fingers of 20/0.5 um (3.36 mm), with a 1:4 replica of 42 fingers, in an n+ ring inside an outer p+ ring |
-| `out_nmos` | output NMOS, 40 fingers of 10/2 um (0.4 mm), with a 1:4 replica of 42 fingers... |
+| `out_pmos` | output PMOS of 168 fingers of 20/0.5 um (3.36 mm) and a 1:4 replica of 42 fingers, in an n+ ring inside a p+ ring |
+| `out_nmos` | output NMOS of 40 fingers of 10/2 um (0.4 mm) and a 1:4 replica of 10 fingers (200 um²), in a p+ ring |
 | `pmos_w5_l0p5_fN`, `nmos_w5_l0p5_fN` | one transistor of N = 1, 7 or 40 fingers of 5/0.5 um in its ring |
+
+| port | `out_pmos` | `out_nmos` | single transistor |
+|---|---|---|---|
+| `D` | main drain, strap and Kelvin tap on metal 4 | main drain, strap and Kelvin tap on metal 4 | drain strap on metal 4 |
+| `DS` | replica drain strap on metal 4 | replica drain strap on metal 4 | |
+| `G` | gate strap on metal 3 | gate strap on metal 3 | gate strap on metal 3 |
+| `S` | source strap on metal 4 | source strap on metal 4 | source strap on metal 4 |
+| `B` | n+ ring and n-well on metal 1 | p+ ring on metal 1 | ring on metal 1 |
+| `SUB` | outer p+ ring on metal 1 | | |
+
+## Layout
+
+A row of fingers is drawn from a pattern string with one capital letter for each finger, each letter one
+device, and one dummy at each end with its gate tied to the source. Adjacent fingers share a diffusion where
+their nets allow it, and the tiler breaks the diffusion only where no choice of source and drain works (the
+pattern `ABA`, for example). `mirror` spreads each device's fingers in shared-drain pairs, symmetric about the
+centre of the row. The gates are joined by a poly bar below the row, strapped on li and on metals 1 to 3.
+Every source and drain region has a stripe on metals 1 and 2 that runs up to its own strap on metals 3 and 4.
+The source strap is nearest the row and the largest drain strap outermost, so that the Kelvin tap of `D`
+leaves from the centre of its strap. An n+ or p+ body tap row runs between the fingers and the straps and
+joins the guard ring, which keeps every diffusion within the kit's latch-up distance of a tap.
+
+The kit on this machine gives no current-density rule, so the project uses its own: 0.5 mA per um of width on
+metals 1 and 2, and 1.0 mA per um on metals 3 and 4. Strap heights follow from the current given to each
+device, and the tiler refuses a finger width whose stripe would carry more than the rule allows. Every array
+is drawn as a single row in this release.
+
+The library refuses, before any file is written, a gate length under 0.5 um, a width under 0.29 um, any size
+off the 5 nm grid, a finger count under 1, an unknown device, a ratio that cannot be drawn in whole fingers,
+and a pattern that is not one capital letter a finger. Views are written to temporary files and renamed, so a
+failed build leaves no partial view.
+
+## Benches and results
+
+The `replica` bench forces the main and replica drains of `out_pmos` and `out_nmos` to one voltage with ideal
+sources, sweeps the gate, and prints `ratio_error_pct`, N · I(replica) / I(main) − 1, at VDS of 0.1, 0.5, 1.0
+and 2.0 V. The PMOS is measured at 1, 3, 10 and 30 mA. The NMOS is measured from 0.1 to 3 mA at every VDS,
+and also at 10 mA from 0.5 V and at 30 mA at 2 V, because with its gate at VDD on ss it cannot carry 10 mA at
+0.1 V or 30 mA below 2 V. Mismatch is judged at three fixed points (PMOS at 1 mA and 2 V, PMOS at 30 mA and
+0.1 V, NMOS at 0.3 mA and 0.1 V) over 10 fixed-seed samples.
+
+RESULTS
+
+## Continuous integration
+
+RUNTIME
+
+## Open items
+
+`signoff/pending` lists every item that is not met or not built, with its reason. CI prints it at the end of
+`make test`. The design review of the plan and the covering test of each finding are in
+`doc/design_review.rst`.
