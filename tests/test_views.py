@@ -98,16 +98,19 @@ def test_shared_diffusion_needs_no_break_for_abba():
     assert sum(broken for _, _, broken in sides) == 1
 
 
-def test_stripes_beside_a_break_narrow_on_both_sides():
+def test_stripes_beside_a_break_keep_their_width():
     cell = array("nfet", 5, 0.5, "ABA", {"A": "D", "B": "E"})
-    region = db.Region()
+    stripes = db.Region()
     for box in cell.shapes["met1"]:
         if box.y0 > -100 and box.y1 > 5000:
-            region.insert(db.Box(box.x0, box.y0, box.x1, box.y1))
-    widths = sorted(polygon.bbox().width() for polygon in region.merged().each())
+            stripes.insert(db.Box(box.x0, box.y0, box.x1, box.y1))
+    widths = [polygon.bbox().width() for polygon in stripes.merged().each()]
     print(f"stripe widths {widths}")
-    assert widths.count(310) == 2
-    assert widths.count(510) == len(widths) - 2
+    assert widths == [510] * len(widths)
+    diffusion = db.Region([db.Box(box.x0, box.y0, box.x1, box.y1) for box in cell.shapes["diff"]]).merged()
+    assert diffusion.count() == 2
+    assert not diffusion.space_check(500).count()
+    assert diffusion.space_check(505).count()
 
 
 def test_every_port_has_a_pin_in_the_gds(tmp_path):

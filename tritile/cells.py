@@ -1,6 +1,6 @@
 """Cells that the build writes"""
 
-from .primitives import mos
+from .primitives import array, guard_ring, mos
 from .primitives.output_stage import out_nmos, out_pmos
 
 
@@ -10,4 +10,6 @@ def catalogue():
     for kind in ("pfet", "nfet"):
         for fingers in (1, 7, 40):
             cells.append(mos(kind, 5, 0.5, fingers))
+    cells.append(guard_ring(array("nfet", 5, 0.5, "ABA", {"A": "D", "B": "E"}), "p"))
+    cells.append(guard_ring(array("pfet", 5, 0.5, "ABBA", {"A": "D", "B": "E"}), "n"))
     return {cell.name: cell for cell in cells}

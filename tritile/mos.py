@@ -10,13 +10,16 @@ BAR_BOTTOM = -630
 CONTACT_Y0 = BAR_BOTTOM + Rule.poly_over_licon
 
 
-def draw_diffusion(cell, kind, island, width):
-    """Diffusion of one island with its implant and thick-oxide markings."""
-    box = Box(island[0], 0, island[1], width)
-    cell.add("diff", box)
-    cell.add("psdm" if kind == "pfet" else "nsdm", box.grow(Rule.implant_over_diff))
+def draw_diffusion(cell, kind, islands, width):
+    """Diffusion islands of one row, with implant and thick-oxide markings over the whole row."""
+    for x0, x1 in islands:
+        cell.add("diff", Box(x0, 0, x1, width))
+
+    # cover the breaks too, which keeps implant and hvntm spacing rules out of the gaps
+    row = Box(islands[0][0], 0, islands[-1][1], width)
+    cell.add("psdm" if kind == "pfet" else "nsdm", row.grow(Rule.implant_over_diff))
     if kind == "nfet":
-        cell.add("hvntm", box.grow(Rule.hvntm_over_ndiff))
+        cell.add("hvntm", row.grow(Rule.hvntm_over_ndiff))
 
 
 def gate_contact(centre):

@@ -116,13 +116,16 @@ def draw_row(cell, kind, width, length, fingers, nets, gate, source, bulk, curre
             raise DrawError(f"pattern letter {letter} has no drain net")
     net_of = lambda key: source if key == SOURCE else nets[key]
 
-    # place regions and gates along x
+    # place regions and gates along x, with breaks wide enough to keep full stripes
+    pitch = SD_WIDTH + length
+    default_stripe = (pitch - STRIPE_SPACE) // 10 * 10
+    gap = max(Rule.mv_diff_space, default_stripe + STRIPE_SPACE - SD_WIDTH)
     sides = assign_regions(fingers)
     regions, gates, islands = [], [], []
     x = 0
     for index, (key, (left, right, broken)) in enumerate(zip(fingers, sides)):
         if index == 0 or broken:
-            x += Rule.mv_diff_space if broken else 0
+            x += gap if broken else 0
             islands.append([x, x])
             regions.append(Region(left, x))
             x += SD_WIDTH
@@ -132,9 +135,7 @@ def draw_row(cell, kind, width, length, fingers, nets, gate, source, bulk, curre
         x += SD_WIDTH
         islands[-1][1] = x
 
-    # stripe widths, narrowed beside a diffusion break
-    pitch = SD_WIDTH + length
-    default_stripe = (pitch - STRIPE_SPACE) // 10 * 10
+    # stripe widths
     for region in regions:
         region.centre = region.x0 + SD_WIDTH // 2
     for index, region in enumerate(regions):
@@ -167,8 +168,7 @@ def draw_row(cell, kind, width, length, fingers, nets, gate, source, bulk, curre
                             "for the current-density rule")
 
     # diffusion
-    for island in islands:
-        mos.draw_diffusion(cell, kind, island, width)
+    mos.draw_diffusion(cell, kind, islands, width)
 
     # gates, with dummies tied to the source
     ties = {}

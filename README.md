@@ -48,6 +48,7 @@ lock. The primitives use its tt, ss and ff corners.
 | `out_pmos` | output PMOS of 168 fingers of 20/0.5 um (3.36 mm) and a 1:4 replica of 42 fingers, in an n+ ring inside a p+ ring |
 | `out_nmos` | output NMOS of 40 fingers of 10/2 um (0.4 mm) and a 1:4 replica of 10 fingers (200 um²), in a p+ ring |
 | `pmos_w5_l0p5_fN`, `nmos_w5_l0p5_fN` | one transistor of N = 1, 7 or 40 fingers of 5/0.5 um in its ring |
+| `narray_w5_l0p5_aba`, `parray_w5_l0p5_abba` | two-device rows of 5/0.5 um, with a diffusion break (`ABA`) and without (`ABBA`) |
 
 | port | `out_pmos` | `out_nmos` | single transistor |
 |---|---|---|---|
@@ -89,7 +90,27 @@ and also at 10 mA from 0.5 V and at 30 mA at 2 V, because with its gate at VDD o
 0.1 V or 30 mA below 2 V. Mismatch is judged at three fixed points (PMOS at 1 mA and 2 V, PMOS at 30 mA and
 0.1 V, NMOS at 0.3 mA and 0.1 V) over 10 fixed-seed samples.
 
-RESULTS
+The table gives the figures of `signoff run signoff/primitives.toml` on the extracted netlists (wire
+resistance included for the two output arrays) at this landing. The replica error without mismatch is
+largest at 30 mA and VDS = 0.1 V, where the strap drops matter most.
+
+| row | limit | tt | ss | ff |
+|---|---|---|---|---|
+| `replica_ratio`, all points | −1 to +1 % | −0.025 to +0.334 % | −0.022 to +0.338 % | −0.031 to +0.327 % |
+
+| mismatch row (10 samples at tt) | limit | mean | mean ± 3σ |
+|---|---|---|---|
+| `replica_light_mismatch`, PMOS at 1 mA and 2 V | −4 to +4 % | −0.66 % | −3.67 to +2.35 % |
+| `replica_heavy_mismatch`, PMOS at 30 mA and 0.1 V | −4 to +4 % | +0.31 % | +0.18 to +0.44 % |
+| `replica_nmos_mismatch`, NMOS at 0.3 mA and 0.1 V | −4 to +4 % | −0.06 % | −2.32 to +2.19 % |
+
+Note that the PMOS at 1 mA leaves only 0.33 % of margin at 3σ. At that current the 3.36 mm device runs in weak
+inversion, so the V_T mismatch of the replica is multiplied by a high gm/ID. The sizing of the block decides
+whether the replica grows or the light-load point moves.
+
+The planted fault `replica_finger_dropped` (`tests/faults/replica_finger_dropped.patch`) removes one replica
+finger from every mirror, and the `replica_ratio` row catches it at every corner (−2.3 % for the PMOS and
+−10 % for the NMOS).
 
 ## Continuous integration
 
