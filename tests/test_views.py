@@ -98,6 +98,17 @@ def test_shared_diffusion_needs_no_break_for_abba():
     assert sum(broken for _, _, broken in sides) == 1
 
 
+def test_region_choice_in_both_orders():
+    for pattern in (".AAB.", ".BAA."):
+        sides = tiler.assign_regions(list(pattern))
+        assert not any(broken for _, _, broken in sides)
+        edges = [sides[0][0], sides[-1][1]]
+        beside_dummies = [sides[0][1], sides[-1][0]]
+        print(f"{pattern}: {sides}")
+        assert edges == [tiler.SOURCE, tiler.SOURCE]
+        assert sum(key != tiler.SOURCE for key in beside_dummies) == 1
+
+
 def test_stripes_beside_a_break_keep_their_width():
     cell = array("nfet", 5, 0.5, "ABA", {"A": "D", "B": "E"})
     stripes = db.Region()

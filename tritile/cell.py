@@ -123,13 +123,6 @@ class Cell:
             result = result.union(box)
         return result
 
-    def layer_bbox(self, *layers):
-        boxes = [box for layer in layers for box in self.shapes.get(layer, [])]
-        result = boxes[0]
-        for box in boxes[1:]:
-            result = result.union(box)
-        return result
-
     # checks before any view is written
     def check(self):
         pinned = {pin.net for pin in self.pins}

@@ -1,10 +1,5 @@
 """SKY130 technology data"""
 
-import os
-from pathlib import Path
-
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT = "sky130A"
 GRID_NM = 5
 
 # GDS layer and datatype, from the KLayout layer map sky130A.map
@@ -28,7 +23,6 @@ LAYERS = {
     "psdm": (94, 20),
     "hvi": (75, 20),
     "hvntm": (125, 20),
-    "boundary": (235, 4),
 }
 LABEL_DATATYPE = 5
 PIN_DATATYPE = 16
@@ -59,34 +53,19 @@ class Rule:
     gate_length_min = 500          # poly.1b, thick-oxide gate length
     mv_diff_width = 290            # difftap.14
     mv_diff_space = 300            # difftap.15a
-    mv_diff_to_tap = 270           # difftap.3
-    mv_ndiff_to_ptap = 370         # difftap.15b
-    mv_pdiff_to_ptap = 760         # difftap.20
-    ndiff_to_nwell = 340           # difftap.9
-    ptap_to_nwell = 130            # difftap.11
     nwell_over_mv = 330            # difftap.17, difftap.19
-    nwell_width = 840              # nwell.1
-    diff_over_gate = 250           # poly.7
     poly_over_gate = 130           # poly.8
-    poly_space = 210               # poly.2
-    poly_to_diff = 75              # poly.4
     licon = 170                    # licon.1
     licon_space = 170              # licon.2
     licon_to_gate = 55             # licon.11
     diff_over_licon = 60           # licon.5a
     tap_over_licon = 120           # licon.7
     poly_over_licon = 80           # licon.8a
-    poly_licon_to_pdiff = 235      # licon.9
     npc_over_licon = 100           # licon.15
-    li_width = 170                 # li.1
-    li_space = 170                 # li.3
     li_over_licon = 80             # li.5
     mcon = 170                     # ct.1
     mcon_space = 190               # ct.2
     met1_over_mcon = 60            # m1.5
-    met_width = {"met1": 140, "met2": 140, "met3": 300, "met4": 300}    # m1.1 m2.1 m3.1 m4.1
-    met_space = {"met1": 140, "met2": 140, "met3": 300, "met4": 300}    # m1.2 m2.2 m3.2 m4.2
-    wide_met_space = {"met1": 280, "met2": 280, "met3": 400, "met4": 400}  # m1.3ab m2.3ab m3.3cd m4.5ab
     via = {"via1": 150, "via2": 200, "via3": 200}                        # via.1a via2.1a via3.1
     via_space = {"via1": 170, "via2": 200, "via3": 200}                  # via.2 via2.2 via3.2
     via_enclosure = {                                                   # below, above
@@ -95,10 +74,7 @@ class Rule:
         "via3": (90, 65),          # via3.5, m4.3
     }
     implant_over_diff = 125        # nsd.5a, psd.5a
-    implant_width = 380            # nsd.2, psd.2
-    hvi_over_nwell = 0             # hvi.4
     hvntm_over_ndiff = 185         # hvntm.3
-    hvntm_width = 700              # hvntm.1
 
 
 # Current density of the project, because the kit here gives no such rule (mA per um of width)

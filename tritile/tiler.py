@@ -10,8 +10,10 @@ from .tech import Rule
 
 SOURCE = "S"
 DUMMY = "."
+
+# A break costs far more than a drain beside a dummy, so the diffusion breaks only where sharing fails.
 BREAK_COST = 100
-SD_WIDTH = 290                  # contact region between gates
+SD_WIDTH = Rule.licon + 2 * max(Rule.licon_to_gate, Rule.diff_over_licon)
 GATE_STRAP_BOTTOM = -1200
 GATE_STRAP_HALF = 255
 STRAP_GAP = 600                 # diffusion top to the first strap
