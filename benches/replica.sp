@@ -3,7 +3,8 @@
 .param vdd={vdd}
 .param sense_ratio=4
 
-* Use KLU, because Sparse takes minutes a sweep on the 15,000 wire resistors of the extracted arrays.
+* Use KLU: with Sparse, one sweep over the 15,000 wire resistors of the extracted arrays had not
+* finished after a minute.
 .option klu
 
 * supplies

@@ -24,6 +24,7 @@ def devices(spice):
             continue
         fields = line.split()
         values = dict(field.split("=") for field in fields[6:])
+        assert values["mult"] == values["m"]
         result.append((*fields[1:6], float(values["W"]), float(values["L"]), int(values["m"])))
     return result
 

@@ -155,10 +155,11 @@ class Cell:
     def spice(self):
         lines = [f"* {self.name}, written by tritile from its description",
                  f".subckt {self.name} {' '.join(self.ports)}"]
+        # give mult along with m, because the kit scales mismatch by 1/sqrt(l*w*mult) and ignores m
         for index, (key, count) in enumerate(self.device_groups().items()):
             kind, width, length, drain, gate, source, bulk = key
             lines.append(f"X{index} {drain} {gate} {source} {bulk} {tech.DEVICES[kind]} "
-                         f"W={width / 1000:g} L={length / 1000:g} nf=1 m={count}")
+                         f"W={width / 1000:g} L={length / 1000:g} nf=1 m={count} mult={count}")
         lines.append(f".ends {self.name}")
         return "\n".join(lines) + "\n"
 

@@ -4,13 +4,13 @@ from . import tech
 from .cell import Box, DrawError
 from .tech import Rule
 
-# cut layer, its size, spacing, and the layers below and above
+# size and spacing of each cut layer
 CUTS = {
-    "licon": ("licon", Rule.licon, Rule.licon_space),
-    "mcon": ("mcon", Rule.mcon, Rule.mcon_space),
-    "via1": ("via1", Rule.via["via1"], Rule.via_space["via1"]),
-    "via2": ("via2", Rule.via["via2"], Rule.via_space["via2"]),
-    "via3": ("via3", Rule.via["via3"], Rule.via_space["via3"]),
+    "licon": (Rule.licon, Rule.licon_space),
+    "mcon": (Rule.mcon, Rule.mcon_space),
+    "via1": (Rule.via["via1"], Rule.via_space["via1"]),
+    "via2": (Rule.via["via2"], Rule.via_space["via2"]),
+    "via3": (Rule.via["via3"], Rule.via_space["via3"]),
 }
 STACK = ["li", "met1", "met2", "met3", "met4"]
 VIA_BETWEEN = {("li", "met1"): "mcon", ("met1", "met2"): "via1",
@@ -29,7 +29,7 @@ def positions(start, stop, size, pitch):
 
 def cuts(cell, cut, area, pitch=None, net=None):
     """Fill an area with cuts of one kind; return how many were placed."""
-    layer, size, space = CUTS[cut]
+    size, space = CUTS[cut]
     pitch = pitch or size + space
     if pitch < size + space:
         raise DrawError(f"{cut} pitch {pitch} under the rule")
@@ -37,7 +37,7 @@ def cuts(cell, cut, area, pitch=None, net=None):
     ys = positions(area.y0, area.y1, size, pitch)
     for x in xs:
         for y in ys:
-            cell.add(layer, Box(x, y, x + size, y + size), net)
+            cell.add(cut, Box(x, y, x + size, y + size), net)
     return len(xs) * len(ys)
 
 
@@ -50,7 +50,7 @@ def stack(cell, box, bottom, top, net, pitch=None):
         via = VIA_BETWEEN[(lower, upper)]
         inset = tech.up(max(Rule.via_enclosure.get(via, (Rule.met1_over_mcon, 0))))
         area = box.grow(-inset)
-        if area.width < CUTS[via][1] or area.height < CUTS[via][1]:
+        if area.width < CUTS[via][0] or area.height < CUTS[via][0]:
             raise DrawError(f"{net}: box too small for {via}")
         if not cuts(cell, via, area, pitch.get(via) if isinstance(pitch, dict) else pitch, net):
             raise DrawError(f"{net}: no {via} fits")

@@ -4,7 +4,10 @@ from .. import guard, tech, tiler
 from ..cell import Box, Cell, DrawError
 from ..tech import Rule
 
+# Keep rings 0.6 um clear of a device's drawing, above every diffusion, poly and metal spacing to a tap.
 DEVICE_CLEARANCE = 600
+
+# An outer p+ ring must be 0.76 um from the n+ ring (difftap.20), which sits 0.33 um inside the well.
 NWELL_TO_PTAP = 500
 
 

@@ -91,7 +91,7 @@ and also at 10 mA from 0.5 V and at 30 mA at 2 V, because with its gate at VDD o
 0.1 V, NMOS at 0.3 mA and 0.1 V) over 10 fixed-seed samples.
 
 The table gives the figures of `signoff run signoff/primitives.toml` on the extracted netlists (wire
-resistance included for the two output arrays) at this landing. The replica error without mismatch is
+resistance included for the two output arrays) at commit e98f093. The replica error without mismatch is
 largest at 30 mA and VDS = 0.1 V, where the strap drops matter most.
 
 | row | limit | tt | ss | ff |
@@ -114,7 +114,18 @@ finger from every mirror, and the `replica_ratio` row catches it at every corner
 
 ## Continuous integration
 
-RUNTIME
+`.ci/run` must end within 60 minutes on a machine with 2 cores. These times were measured on a clean clone
+with an empty HOME, running `env -i PATH=... HOME=<empty folder> PDK_ROOT=/opt/pdk .ci/run`:
+
+| commit | cores | wall time | CPU time |
+|---|---|---|---|
+| e98f093 | all 8 of this machine | 5 min 40 s | 20 min 46 s |
+| de1e2ff | 2, under `taskset -c 0,1` | 12 min 31 s | 21 min 9 s |
+
+Most of the time goes into `signoff run signoff/primitives.toml`. Its `replica` bench runs 13 times (three
+corners and ten mismatch samples) on the RC-extracted arrays, and the planted fault adds three more. The bench
+uses ngspice's KLU solver, because with Sparse one sweep over the arrays' 15,000 wire resistors had not finished
+after a minute.
 
 ## Open items
 
