@@ -1,3 +1,4 @@
+# narray_w5_l0p5_aba, written by tritile from its description
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

@@ -1,3 +1,4 @@
+# out_nmos, written by tritile from its description
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

@@ -1,3 +1,4 @@
+# out_pmos, written by tritile from its description
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

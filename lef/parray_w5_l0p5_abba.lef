@@ -1,3 +1,4 @@
+# parray_w5_l0p5_abba, written by tritile from its description
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

@@ -1,3 +1,4 @@
+# pmos_w5_l0p5_f7, written by tritile from its description
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

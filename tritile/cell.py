@@ -189,7 +189,8 @@ class Cell:
         def rect(box):
             return (f"RECT {um(box.x0 - bbox.x0)} {um(box.y0 - bbox.y0)} "
                     f"{um(box.x1 - bbox.x0)} {um(box.y1 - bbox.y0)} ;")
-        lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;',
+        lines = [f"# {self.name}, written by tritile from its description",
+                 "VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;',
                  f"MACRO {self.name}", "  CLASS BLOCK ;", "  ORIGIN 0 0 ;",
                  f"  FOREIGN {self.name} 0 0 ;",
                  f"  SIZE {um(bbox.width)} BY {um(bbox.height)} ;"]
