@@ -1,8 +1,5 @@
 * replica ratio of the output-stage arrays at matched drain voltage
 
-.param vdd={vdd}
-.param sense_ratio=4
-
 * Use KLU: with Sparse, one sweep over the 15,000 wire resistors of the extracted arrays had not
 * finished after a minute.
 .option klu

@@ -60,8 +60,7 @@ def check_pattern(pattern):
 class Region:
     key: str            # SOURCE or a device letter
     x0: int
-    centre: int = 0
-    stripe: int = 0
+    centre: int
 
 
 @dataclass
@@ -118,10 +117,13 @@ def draw_row(cell, kind, width, length, fingers, nets, gate, source, bulk, curre
             raise DrawError(f"pattern letter {letter} has no drain net")
     net_of = lambda key: source if key == SOURCE else nets[key]
 
-    # place regions and gates along x, with breaks wide enough to keep full stripes
-    pitch = SD_WIDTH + length
-    default_stripe = (pitch - STRIPE_SPACE) // 10 * 10
-    gap = max(Rule.mv_diff_space, default_stripe + STRIPE_SPACE - SD_WIDTH)
+    # one stripe width for the row, and breaks wide enough that stripes keep it
+    stripe_width = (SD_WIDTH + length - STRIPE_SPACE) // 10 * 10
+    if stripe_width < MIN_STRIPE:
+        raise DrawError(f"stripe width under {MIN_STRIPE / 1000} um: the row is too tight for via1")
+    gap = max(Rule.mv_diff_space, stripe_width + STRIPE_SPACE - SD_WIDTH)
+
+    # place regions and gates along x
     sides = assign_regions(fingers)
     regions, gates, islands = [], [], []
     x = 0
@@ -129,26 +131,13 @@ def draw_row(cell, kind, width, length, fingers, nets, gate, source, bulk, curre
         if index == 0 or broken:
             x += gap if broken else 0
             islands.append([x, x])
-            regions.append(Region(left, x))
+            regions.append(Region(left, x, x + SD_WIDTH // 2))
             x += SD_WIDTH
         gates.append(Gate(key, x, len(regions) - 1, len(regions)))
         x += length
-        regions.append(Region(right, x))
+        regions.append(Region(right, x, x + SD_WIDTH // 2))
         x += SD_WIDTH
         islands[-1][1] = x
-
-    # stripe widths
-    for region in regions:
-        region.centre = region.x0 + SD_WIDTH // 2
-    for index, region in enumerate(regions):
-        room = [default_stripe]
-        if index:
-            room.append(region.centre - regions[index - 1].centre - STRIPE_SPACE)
-        if index + 1 < len(regions):
-            room.append(regions[index + 1].centre - region.centre - STRIPE_SPACE)
-        region.stripe = min(room) // 10 * 10
-        if region.stripe < MIN_STRIPE:
-            raise DrawError(f"stripe width under {MIN_STRIPE / 1000} um: the row is too tight for via1")
 
     # strap heights from the current-density rule
     currents = currents or {}
@@ -164,7 +153,7 @@ def draw_row(cell, kind, width, length, fingers, nets, gate, source, bulk, curre
     for index, region in enumerate(regions):
         load = sum(currents.get(gate_.key, 0.0) / counts[gate_.key] for gate_ in gates
                    if gate_.key != DUMMY and index in (gate_.left, gate_.right))
-        capacity = stripe_density * region.stripe / 1000
+        capacity = stripe_density * stripe_width / 1000
         if load > capacity + 1e-9:
             raise DrawError(f"stripe current {load:.3f} mA over {capacity:.3f} mA: finger width too large "
                             "for the current-density rule")
@@ -203,8 +192,8 @@ def draw_row(cell, kind, width, length, fingers, nets, gate, source, bulk, curre
     order = [SOURCE] + sorted(letters, key=lambda letter: (counts[letter], letter))
     strap_boxes = {}
     y = width + STRAP_GAP
-    row_x0 = regions[0].centre - regions[0].stripe // 2
-    row_x1 = regions[-1].centre + regions[-1].stripe // 2
+    row_x0 = regions[0].centre - stripe_width // 2
+    row_x1 = regions[-1].centre + stripe_width // 2
     for key in order:
         box = Box(row_x0, y, row_x1, y + heights[key])
         strap_boxes[key] = box
@@ -219,7 +208,7 @@ def draw_row(cell, kind, width, length, fingers, nets, gate, source, bulk, curre
         if index in ties:
             mos.tie_dummy(cell, ties[index], region.centre, net)
         strap = strap_boxes[region.key]
-        half = region.stripe // 2
+        half = stripe_width // 2
         stripe = Box(region.centre - half, span.y0 - Rule.li_over_licon - Rule.met1_over_mcon,
                      region.centre + half, strap.y1)
         cell.add("met1", stripe, net)
