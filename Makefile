@@ -4,7 +4,7 @@ PYTHON ?= python3
 SOURCES := $(shell find tritile -name '*.py' -o -name '*.json')
 TRITILE := PYTHONPATH=. $(PYTHON) -m tritile
 
-.PHONY: all views test unit signoff setup clean size characterize
+.PHONY: all views test unit signoff setup clean size characterize benchmark
 
 all: build/stamp
 
@@ -25,6 +25,9 @@ size: setup
 
 characterize: build/stamp
 	$(PYTHON) -m tritile.characterize
+
+benchmark: setup
+	benchmark/run.sh
 
 unit: setup
 	$(PYTHON) -m pytest -v tests

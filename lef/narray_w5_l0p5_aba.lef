@@ -74,22 +74,22 @@ MACRO narray_w5_l0p5_aba
       RECT 0.125 12.535 7.545 12.945 ;
     LAYER met1 ;
       RECT 2.395 1.135 5.275 2.035 ;
-      RECT 1.210 2.255 1.720 8.935 ;
-      RECT 2.790 2.255 3.300 8.935 ;
-      RECT 5.160 2.255 5.670 8.935 ;
-      RECT 5.950 2.255 6.460 8.935 ;
-      RECT 3.580 2.255 4.090 10.435 ;
-      RECT 2.000 2.255 2.510 11.935 ;
-      RECT 4.370 2.255 4.880 11.935 ;
+      RECT 1.210 2.335 1.720 8.935 ;
+      RECT 2.790 2.335 3.300 8.935 ;
+      RECT 5.160 2.335 5.670 8.935 ;
+      RECT 5.950 2.335 6.460 8.935 ;
+      RECT 3.580 2.335 4.090 10.435 ;
+      RECT 2.000 2.335 2.510 11.935 ;
+      RECT 4.370 2.335 4.880 11.935 ;
     LAYER met2 ;
       RECT 2.395 1.135 5.275 2.035 ;
-      RECT 1.210 2.255 1.720 8.935 ;
-      RECT 2.790 2.255 3.300 8.935 ;
-      RECT 5.160 2.255 5.670 8.935 ;
-      RECT 5.950 2.255 6.460 8.935 ;
-      RECT 3.580 2.255 4.090 10.435 ;
-      RECT 2.000 2.255 2.510 11.935 ;
-      RECT 4.370 2.255 4.880 11.935 ;
+      RECT 1.210 2.335 1.720 8.935 ;
+      RECT 2.790 2.335 3.300 8.935 ;
+      RECT 5.160 2.335 5.670 8.935 ;
+      RECT 5.950 2.335 6.460 8.935 ;
+      RECT 3.580 2.335 4.090 10.435 ;
+      RECT 2.000 2.335 2.510 11.935 ;
+      RECT 4.370 2.335 4.880 11.935 ;
     LAYER met3 ;
       RECT 1.210 7.935 6.460 8.935 ;
       RECT 1.210 9.435 6.460 10.435 ;

@@ -63,16 +63,16 @@ MACRO nmos_w5_l0p5_f1
       RECT 0.125 11.035 5.175 11.445 ;
     LAYER met1 ;
       RECT 2.395 1.135 2.905 2.035 ;
-      RECT 1.210 2.255 1.720 8.935 ;
-      RECT 2.790 2.255 3.300 8.935 ;
-      RECT 3.580 2.255 4.090 8.935 ;
-      RECT 2.000 2.255 2.510 10.435 ;
+      RECT 1.210 2.335 1.720 8.935 ;
+      RECT 2.790 2.335 3.300 8.935 ;
+      RECT 3.580 2.335 4.090 8.935 ;
+      RECT 2.000 2.335 2.510 10.435 ;
     LAYER met2 ;
       RECT 2.395 1.135 2.905 2.035 ;
-      RECT 1.210 2.255 1.720 8.935 ;
-      RECT 2.790 2.255 3.300 8.935 ;
-      RECT 3.580 2.255 4.090 8.935 ;
-      RECT 2.000 2.255 2.510 10.435 ;
+      RECT 1.210 2.335 1.720 8.935 ;
+      RECT 2.790 2.335 3.300 8.935 ;
+      RECT 3.580 2.335 4.090 8.935 ;
+      RECT 2.000 2.335 2.510 10.435 ;
     LAYER met3 ;
       RECT 1.210 7.935 4.090 8.935 ;
       RECT 1.210 9.435 4.090 10.435 ;

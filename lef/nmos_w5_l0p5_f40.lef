@@ -102,94 +102,94 @@ MACRO nmos_w5_l0p5_f40
       RECT 0.125 11.035 35.985 11.445 ;
     LAYER met1 ;
       RECT 2.395 1.135 33.715 2.035 ;
-      RECT 1.210 2.255 1.720 8.935 ;
-      RECT 2.000 2.255 2.510 8.935 ;
-      RECT 3.580 2.255 4.090 8.935 ;
-      RECT 5.160 2.255 5.670 8.935 ;
-      RECT 6.740 2.255 7.250 8.935 ;
-      RECT 8.320 2.255 8.830 8.935 ;
-      RECT 9.900 2.255 10.410 8.935 ;
-      RECT 11.480 2.255 11.990 8.935 ;
-      RECT 13.060 2.255 13.570 8.935 ;
-      RECT 14.640 2.255 15.150 8.935 ;
-      RECT 16.220 2.255 16.730 8.935 ;
-      RECT 17.800 2.255 18.310 8.935 ;
-      RECT 19.380 2.255 19.890 8.935 ;
-      RECT 20.960 2.255 21.470 8.935 ;
-      RECT 22.540 2.255 23.050 8.935 ;
-      RECT 24.120 2.255 24.630 8.935 ;
-      RECT 25.700 2.255 26.210 8.935 ;
-      RECT 27.280 2.255 27.790 8.935 ;
-      RECT 28.860 2.255 29.370 8.935 ;
-      RECT 30.440 2.255 30.950 8.935 ;
-      RECT 32.020 2.255 32.530 8.935 ;
-      RECT 33.600 2.255 34.110 8.935 ;
-      RECT 34.390 2.255 34.900 8.935 ;
-      RECT 2.790 2.255 3.300 10.435 ;
-      RECT 4.370 2.255 4.880 10.435 ;
-      RECT 5.950 2.255 6.460 10.435 ;
-      RECT 7.530 2.255 8.040 10.435 ;
-      RECT 9.110 2.255 9.620 10.435 ;
-      RECT 10.690 2.255 11.200 10.435 ;
-      RECT 12.270 2.255 12.780 10.435 ;
-      RECT 13.850 2.255 14.360 10.435 ;
-      RECT 15.430 2.255 15.940 10.435 ;
-      RECT 17.010 2.255 17.520 10.435 ;
-      RECT 18.590 2.255 19.100 10.435 ;
-      RECT 20.170 2.255 20.680 10.435 ;
-      RECT 21.750 2.255 22.260 10.435 ;
-      RECT 23.330 2.255 23.840 10.435 ;
-      RECT 24.910 2.255 25.420 10.435 ;
-      RECT 26.490 2.255 27.000 10.435 ;
-      RECT 28.070 2.255 28.580 10.435 ;
-      RECT 29.650 2.255 30.160 10.435 ;
-      RECT 31.230 2.255 31.740 10.435 ;
-      RECT 32.810 2.255 33.320 10.435 ;
+      RECT 1.210 2.335 1.720 8.935 ;
+      RECT 2.000 2.335 2.510 8.935 ;
+      RECT 3.580 2.335 4.090 8.935 ;
+      RECT 5.160 2.335 5.670 8.935 ;
+      RECT 6.740 2.335 7.250 8.935 ;
+      RECT 8.320 2.335 8.830 8.935 ;
+      RECT 9.900 2.335 10.410 8.935 ;
+      RECT 11.480 2.335 11.990 8.935 ;
+      RECT 13.060 2.335 13.570 8.935 ;
+      RECT 14.640 2.335 15.150 8.935 ;
+      RECT 16.220 2.335 16.730 8.935 ;
+      RECT 17.800 2.335 18.310 8.935 ;
+      RECT 19.380 2.335 19.890 8.935 ;
+      RECT 20.960 2.335 21.470 8.935 ;
+      RECT 22.540 2.335 23.050 8.935 ;
+      RECT 24.120 2.335 24.630 8.935 ;
+      RECT 25.700 2.335 26.210 8.935 ;
+      RECT 27.280 2.335 27.790 8.935 ;
+      RECT 28.860 2.335 29.370 8.935 ;
+      RECT 30.440 2.335 30.950 8.935 ;
+      RECT 32.020 2.335 32.530 8.935 ;
+      RECT 33.600 2.335 34.110 8.935 ;
+      RECT 34.390 2.335 34.900 8.935 ;
+      RECT 2.790 2.335 3.300 10.435 ;
+      RECT 4.370 2.335 4.880 10.435 ;
+      RECT 5.950 2.335 6.460 10.435 ;
+      RECT 7.530 2.335 8.040 10.435 ;
+      RECT 9.110 2.335 9.620 10.435 ;
+      RECT 10.690 2.335 11.200 10.435 ;
+      RECT 12.270 2.335 12.780 10.435 ;
+      RECT 13.850 2.335 14.360 10.435 ;
+      RECT 15.430 2.335 15.940 10.435 ;
+      RECT 17.010 2.335 17.520 10.435 ;
+      RECT 18.590 2.335 19.100 10.435 ;
+      RECT 20.170 2.335 20.680 10.435 ;
+      RECT 21.750 2.335 22.260 10.435 ;
+      RECT 23.330 2.335 23.840 10.435 ;
+      RECT 24.910 2.335 25.420 10.435 ;
+      RECT 26.490 2.335 27.000 10.435 ;
+      RECT 28.070 2.335 28.580 10.435 ;
+      RECT 29.650 2.335 30.160 10.435 ;
+      RECT 31.230 2.335 31.740 10.435 ;
+      RECT 32.810 2.335 33.320 10.435 ;
     LAYER met2 ;
       RECT 2.395 1.135 33.715 2.035 ;
-      RECT 1.210 2.255 1.720 8.935 ;
-      RECT 2.000 2.255 2.510 8.935 ;
-      RECT 3.580 2.255 4.090 8.935 ;
-      RECT 5.160 2.255 5.670 8.935 ;
-      RECT 6.740 2.255 7.250 8.935 ;
-      RECT 8.320 2.255 8.830 8.935 ;
-      RECT 9.900 2.255 10.410 8.935 ;
-      RECT 11.480 2.255 11.990 8.935 ;
-      RECT 13.060 2.255 13.570 8.935 ;
-      RECT 14.640 2.255 15.150 8.935 ;
-      RECT 16.220 2.255 16.730 8.935 ;
-      RECT 17.800 2.255 18.310 8.935 ;
-      RECT 19.380 2.255 19.890 8.935 ;
-      RECT 20.960 2.255 21.470 8.935 ;
-      RECT 22.540 2.255 23.050 8.935 ;
-      RECT 24.120 2.255 24.630 8.935 ;
-      RECT 25.700 2.255 26.210 8.935 ;
-      RECT 27.280 2.255 27.790 8.935 ;
-      RECT 28.860 2.255 29.370 8.935 ;
-      RECT 30.440 2.255 30.950 8.935 ;
-      RECT 32.020 2.255 32.530 8.935 ;
-      RECT 33.600 2.255 34.110 8.935 ;
-      RECT 34.390 2.255 34.900 8.935 ;
-      RECT 2.790 2.255 3.300 10.435 ;
-      RECT 4.370 2.255 4.880 10.435 ;
-      RECT 5.950 2.255 6.460 10.435 ;
-      RECT 7.530 2.255 8.040 10.435 ;
-      RECT 9.110 2.255 9.620 10.435 ;
-      RECT 10.690 2.255 11.200 10.435 ;
-      RECT 12.270 2.255 12.780 10.435 ;
-      RECT 13.850 2.255 14.360 10.435 ;
-      RECT 15.430 2.255 15.940 10.435 ;
-      RECT 17.010 2.255 17.520 10.435 ;
-      RECT 18.590 2.255 19.100 10.435 ;
-      RECT 20.170 2.255 20.680 10.435 ;
-      RECT 21.750 2.255 22.260 10.435 ;
-      RECT 23.330 2.255 23.840 10.435 ;
-      RECT 24.910 2.255 25.420 10.435 ;
-      RECT 26.490 2.255 27.000 10.435 ;
-      RECT 28.070 2.255 28.580 10.435 ;
-      RECT 29.650 2.255 30.160 10.435 ;
-      RECT 31.230 2.255 31.740 10.435 ;
-      RECT 32.810 2.255 33.320 10.435 ;
+      RECT 1.210 2.335 1.720 8.935 ;
+      RECT 2.000 2.335 2.510 8.935 ;
+      RECT 3.580 2.335 4.090 8.935 ;
+      RECT 5.160 2.335 5.670 8.935 ;
+      RECT 6.740 2.335 7.250 8.935 ;
+      RECT 8.320 2.335 8.830 8.935 ;
+      RECT 9.900 2.335 10.410 8.935 ;
+      RECT 11.480 2.335 11.990 8.935 ;
+      RECT 13.060 2.335 13.570 8.935 ;
+      RECT 14.640 2.335 15.150 8.935 ;
+      RECT 16.220 2.335 16.730 8.935 ;
+      RECT 17.800 2.335 18.310 8.935 ;
+      RECT 19.380 2.335 19.890 8.935 ;
+      RECT 20.960 2.335 21.470 8.935 ;
+      RECT 22.540 2.335 23.050 8.935 ;
+      RECT 24.120 2.335 24.630 8.935 ;
+      RECT 25.700 2.335 26.210 8.935 ;
+      RECT 27.280 2.335 27.790 8.935 ;
+      RECT 28.860 2.335 29.370 8.935 ;
+      RECT 30.440 2.335 30.950 8.935 ;
+      RECT 32.020 2.335 32.530 8.935 ;
+      RECT 33.600 2.335 34.110 8.935 ;
+      RECT 34.390 2.335 34.900 8.935 ;
+      RECT 2.790 2.335 3.300 10.435 ;
+      RECT 4.370 2.335 4.880 10.435 ;
+      RECT 5.950 2.335 6.460 10.435 ;
+      RECT 7.530 2.335 8.040 10.435 ;
+      RECT 9.110 2.335 9.620 10.435 ;
+      RECT 10.690 2.335 11.200 10.435 ;
+      RECT 12.270 2.335 12.780 10.435 ;
+      RECT 13.850 2.335 14.360 10.435 ;
+      RECT 15.430 2.335 15.940 10.435 ;
+      RECT 17.010 2.335 17.520 10.435 ;
+      RECT 18.590 2.335 19.100 10.435 ;
+      RECT 20.170 2.335 20.680 10.435 ;
+      RECT 21.750 2.335 22.260 10.435 ;
+      RECT 23.330 2.335 23.840 10.435 ;
+      RECT 24.910 2.335 25.420 10.435 ;
+      RECT 26.490 2.335 27.000 10.435 ;
+      RECT 28.070 2.335 28.580 10.435 ;
+      RECT 29.650 2.335 30.160 10.435 ;
+      RECT 31.230 2.335 31.740 10.435 ;
+      RECT 32.810 2.335 33.320 10.435 ;
     LAYER met3 ;
       RECT 1.210 7.935 34.900 8.935 ;
       RECT 1.210 9.435 34.900 10.435 ;

@@ -69,28 +69,28 @@ MACRO nmos_w5_l0p5_f7
       RECT 0.125 11.035 9.915 11.445 ;
     LAYER met1 ;
       RECT 2.395 1.135 7.645 2.035 ;
-      RECT 1.210 2.255 1.720 8.935 ;
-      RECT 2.790 2.255 3.300 8.935 ;
-      RECT 4.370 2.255 4.880 8.935 ;
-      RECT 5.950 2.255 6.460 8.935 ;
-      RECT 7.530 2.255 8.040 8.935 ;
-      RECT 8.320 2.255 8.830 8.935 ;
-      RECT 2.000 2.255 2.510 10.435 ;
-      RECT 3.580 2.255 4.090 10.435 ;
-      RECT 5.160 2.255 5.670 10.435 ;
-      RECT 6.740 2.255 7.250 10.435 ;
+      RECT 1.210 2.335 1.720 8.935 ;
+      RECT 2.790 2.335 3.300 8.935 ;
+      RECT 4.370 2.335 4.880 8.935 ;
+      RECT 5.950 2.335 6.460 8.935 ;
+      RECT 7.530 2.335 8.040 8.935 ;
+      RECT 8.320 2.335 8.830 8.935 ;
+      RECT 2.000 2.335 2.510 10.435 ;
+      RECT 3.580 2.335 4.090 10.435 ;
+      RECT 5.160 2.335 5.670 10.435 ;
+      RECT 6.740 2.335 7.250 10.435 ;
     LAYER met2 ;
       RECT 2.395 1.135 7.645 2.035 ;
-      RECT 1.210 2.255 1.720 8.935 ;
-      RECT 2.790 2.255 3.300 8.935 ;
-      RECT 4.370 2.255 4.880 8.935 ;
-      RECT 5.950 2.255 6.460 8.935 ;
-      RECT 7.530 2.255 8.040 8.935 ;
-      RECT 8.320 2.255 8.830 8.935 ;
-      RECT 2.000 2.255 2.510 10.435 ;
-      RECT 3.580 2.255 4.090 10.435 ;
-      RECT 5.160 2.255 5.670 10.435 ;
-      RECT 6.740 2.255 7.250 10.435 ;
+      RECT 1.210 2.335 1.720 8.935 ;
+      RECT 2.790 2.335 3.300 8.935 ;
+      RECT 4.370 2.335 4.880 8.935 ;
+      RECT 5.950 2.335 6.460 8.935 ;
+      RECT 7.530 2.335 8.040 8.935 ;
+      RECT 8.320 2.335 8.830 8.935 ;
+      RECT 2.000 2.335 2.510 10.435 ;
+      RECT 3.580 2.335 4.090 10.435 ;
+      RECT 5.160 2.335 5.670 10.435 ;
+      RECT 6.740 2.335 7.250 10.435 ;
     LAYER met3 ;
       RECT 1.210 7.935 8.830 8.935 ;
       RECT 1.210 9.435 8.830 10.435 ;

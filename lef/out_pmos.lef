@@ -300,434 +300,434 @@ MACRO out_pmos
       RECT 87.880 3.555 88.050 23.595 ;
     LAYER met1 ;
       RECT 3.575 2.375 169.195 3.275 ;
-      RECT 2.390 3.495 2.900 42.925 ;
-      RECT 3.180 3.495 3.690 42.925 ;
-      RECT 4.760 3.495 5.270 42.925 ;
-      RECT 6.340 3.495 6.850 42.925 ;
-      RECT 7.920 3.495 8.430 42.925 ;
-      RECT 9.500 3.495 10.010 42.925 ;
-      RECT 11.080 3.495 11.590 42.925 ;
-      RECT 12.660 3.495 13.170 42.925 ;
-      RECT 14.240 3.495 14.750 42.925 ;
-      RECT 15.820 3.495 16.330 42.925 ;
-      RECT 17.400 3.495 17.910 42.925 ;
-      RECT 18.980 3.495 19.490 42.925 ;
-      RECT 20.560 3.495 21.070 42.925 ;
-      RECT 22.140 3.495 22.650 42.925 ;
-      RECT 23.720 3.495 24.230 42.925 ;
-      RECT 25.300 3.495 25.810 42.925 ;
-      RECT 26.880 3.495 27.390 42.925 ;
-      RECT 28.460 3.495 28.970 42.925 ;
-      RECT 30.040 3.495 30.550 42.925 ;
-      RECT 31.620 3.495 32.130 42.925 ;
-      RECT 33.200 3.495 33.710 42.925 ;
-      RECT 34.780 3.495 35.290 42.925 ;
-      RECT 36.360 3.495 36.870 42.925 ;
-      RECT 37.940 3.495 38.450 42.925 ;
-      RECT 39.520 3.495 40.030 42.925 ;
-      RECT 41.100 3.495 41.610 42.925 ;
-      RECT 42.680 3.495 43.190 42.925 ;
-      RECT 44.260 3.495 44.770 42.925 ;
-      RECT 45.840 3.495 46.350 42.925 ;
-      RECT 47.420 3.495 47.930 42.925 ;
-      RECT 49.000 3.495 49.510 42.925 ;
-      RECT 50.580 3.495 51.090 42.925 ;
-      RECT 52.160 3.495 52.670 42.925 ;
-      RECT 53.740 3.495 54.250 42.925 ;
-      RECT 55.320 3.495 55.830 42.925 ;
-      RECT 56.900 3.495 57.410 42.925 ;
-      RECT 58.480 3.495 58.990 42.925 ;
-      RECT 60.060 3.495 60.570 42.925 ;
-      RECT 61.640 3.495 62.150 42.925 ;
-      RECT 63.220 3.495 63.730 42.925 ;
-      RECT 64.800 3.495 65.310 42.925 ;
-      RECT 66.380 3.495 66.890 42.925 ;
-      RECT 67.960 3.495 68.470 42.925 ;
-      RECT 69.540 3.495 70.050 42.925 ;
-      RECT 71.120 3.495 71.630 42.925 ;
-      RECT 72.700 3.495 73.210 42.925 ;
-      RECT 74.280 3.495 74.790 42.925 ;
-      RECT 75.860 3.495 76.370 42.925 ;
-      RECT 77.440 3.495 77.950 42.925 ;
-      RECT 79.020 3.495 79.530 42.925 ;
-      RECT 80.600 3.495 81.110 42.925 ;
-      RECT 82.180 3.495 82.690 42.925 ;
-      RECT 83.760 3.495 84.270 42.925 ;
-      RECT 85.340 3.495 85.850 42.925 ;
-      RECT 86.920 3.495 87.430 42.925 ;
-      RECT 88.500 3.495 89.010 42.925 ;
-      RECT 90.080 3.495 90.590 42.925 ;
-      RECT 91.660 3.495 92.170 42.925 ;
-      RECT 93.240 3.495 93.750 42.925 ;
-      RECT 94.820 3.495 95.330 42.925 ;
-      RECT 96.400 3.495 96.910 42.925 ;
-      RECT 97.980 3.495 98.490 42.925 ;
-      RECT 99.560 3.495 100.070 42.925 ;
-      RECT 101.140 3.495 101.650 42.925 ;
-      RECT 102.720 3.495 103.230 42.925 ;
-      RECT 104.300 3.495 104.810 42.925 ;
-      RECT 105.880 3.495 106.390 42.925 ;
-      RECT 107.460 3.495 107.970 42.925 ;
-      RECT 109.040 3.495 109.550 42.925 ;
-      RECT 110.620 3.495 111.130 42.925 ;
-      RECT 112.200 3.495 112.710 42.925 ;
-      RECT 113.780 3.495 114.290 42.925 ;
-      RECT 115.360 3.495 115.870 42.925 ;
-      RECT 116.940 3.495 117.450 42.925 ;
-      RECT 118.520 3.495 119.030 42.925 ;
-      RECT 120.100 3.495 120.610 42.925 ;
-      RECT 121.680 3.495 122.190 42.925 ;
-      RECT 123.260 3.495 123.770 42.925 ;
-      RECT 124.840 3.495 125.350 42.925 ;
-      RECT 126.420 3.495 126.930 42.925 ;
-      RECT 128.000 3.495 128.510 42.925 ;
-      RECT 129.580 3.495 130.090 42.925 ;
-      RECT 131.160 3.495 131.670 42.925 ;
-      RECT 132.740 3.495 133.250 42.925 ;
-      RECT 134.320 3.495 134.830 42.925 ;
-      RECT 135.900 3.495 136.410 42.925 ;
-      RECT 137.480 3.495 137.990 42.925 ;
-      RECT 139.060 3.495 139.570 42.925 ;
-      RECT 140.640 3.495 141.150 42.925 ;
-      RECT 142.220 3.495 142.730 42.925 ;
-      RECT 143.800 3.495 144.310 42.925 ;
-      RECT 145.380 3.495 145.890 42.925 ;
-      RECT 146.960 3.495 147.470 42.925 ;
-      RECT 148.540 3.495 149.050 42.925 ;
-      RECT 150.120 3.495 150.630 42.925 ;
-      RECT 151.700 3.495 152.210 42.925 ;
-      RECT 153.280 3.495 153.790 42.925 ;
-      RECT 154.860 3.495 155.370 42.925 ;
-      RECT 156.440 3.495 156.950 42.925 ;
-      RECT 158.020 3.495 158.530 42.925 ;
-      RECT 159.600 3.495 160.110 42.925 ;
-      RECT 161.180 3.495 161.690 42.925 ;
-      RECT 162.760 3.495 163.270 42.925 ;
-      RECT 164.340 3.495 164.850 42.925 ;
-      RECT 165.920 3.495 166.430 42.925 ;
-      RECT 167.500 3.495 168.010 42.925 ;
-      RECT 169.080 3.495 169.590 42.925 ;
-      RECT 169.870 3.495 170.380 42.925 ;
-      RECT 7.130 3.495 7.640 47.175 ;
-      RECT 15.030 3.495 15.540 47.175 ;
-      RECT 24.510 3.495 25.020 47.175 ;
-      RECT 32.410 3.495 32.920 47.175 ;
-      RECT 40.310 3.495 40.820 47.175 ;
-      RECT 48.210 3.495 48.720 47.175 ;
-      RECT 56.110 3.495 56.620 47.175 ;
-      RECT 65.590 3.495 66.100 47.175 ;
-      RECT 73.490 3.495 74.000 47.175 ;
-      RECT 81.390 3.495 81.900 47.175 ;
-      RECT 86.130 3.495 86.640 47.175 ;
-      RECT 90.870 3.495 91.380 47.175 ;
-      RECT 98.770 3.495 99.280 47.175 ;
-      RECT 106.670 3.495 107.180 47.175 ;
-      RECT 116.150 3.495 116.660 47.175 ;
-      RECT 124.050 3.495 124.560 47.175 ;
-      RECT 131.950 3.495 132.460 47.175 ;
-      RECT 139.850 3.495 140.360 47.175 ;
-      RECT 147.750 3.495 148.260 47.175 ;
-      RECT 157.230 3.495 157.740 47.175 ;
-      RECT 165.130 3.495 165.640 47.175 ;
-      RECT 3.970 3.495 4.480 62.675 ;
-      RECT 5.550 3.495 6.060 62.675 ;
-      RECT 8.710 3.495 9.220 62.675 ;
-      RECT 10.290 3.495 10.800 62.675 ;
-      RECT 11.870 3.495 12.380 62.675 ;
-      RECT 13.450 3.495 13.960 62.675 ;
-      RECT 16.610 3.495 17.120 62.675 ;
-      RECT 18.190 3.495 18.700 62.675 ;
-      RECT 19.770 3.495 20.280 62.675 ;
-      RECT 21.350 3.495 21.860 62.675 ;
-      RECT 22.930 3.495 23.440 62.675 ;
-      RECT 26.090 3.495 26.600 62.675 ;
-      RECT 27.670 3.495 28.180 62.675 ;
-      RECT 29.250 3.495 29.760 62.675 ;
-      RECT 30.830 3.495 31.340 62.675 ;
-      RECT 33.990 3.495 34.500 62.675 ;
-      RECT 35.570 3.495 36.080 62.675 ;
-      RECT 37.150 3.495 37.660 62.675 ;
-      RECT 38.730 3.495 39.240 62.675 ;
-      RECT 41.890 3.495 42.400 62.675 ;
-      RECT 43.470 3.495 43.980 62.675 ;
-      RECT 45.050 3.495 45.560 62.675 ;
-      RECT 46.630 3.495 47.140 62.675 ;
-      RECT 49.790 3.495 50.300 62.675 ;
-      RECT 51.370 3.495 51.880 62.675 ;
-      RECT 52.950 3.495 53.460 62.675 ;
-      RECT 54.530 3.495 55.040 62.675 ;
-      RECT 57.690 3.495 58.200 62.675 ;
-      RECT 59.270 3.495 59.780 62.675 ;
-      RECT 60.850 3.495 61.360 62.675 ;
-      RECT 62.430 3.495 62.940 62.675 ;
-      RECT 64.010 3.495 64.520 62.675 ;
-      RECT 67.170 3.495 67.680 62.675 ;
-      RECT 68.750 3.495 69.260 62.675 ;
-      RECT 70.330 3.495 70.840 62.675 ;
-      RECT 71.910 3.495 72.420 62.675 ;
-      RECT 75.070 3.495 75.580 62.675 ;
-      RECT 76.650 3.495 77.160 62.675 ;
-      RECT 78.230 3.495 78.740 62.675 ;
-      RECT 79.810 3.495 80.320 62.675 ;
-      RECT 82.970 3.495 83.480 62.675 ;
-      RECT 84.550 3.495 85.060 62.675 ;
-      RECT 87.710 3.495 88.220 62.675 ;
-      RECT 89.290 3.495 89.800 62.675 ;
-      RECT 92.450 3.495 92.960 62.675 ;
-      RECT 94.030 3.495 94.540 62.675 ;
-      RECT 95.610 3.495 96.120 62.675 ;
-      RECT 97.190 3.495 97.700 62.675 ;
-      RECT 100.350 3.495 100.860 62.675 ;
-      RECT 101.930 3.495 102.440 62.675 ;
-      RECT 103.510 3.495 104.020 62.675 ;
-      RECT 105.090 3.495 105.600 62.675 ;
-      RECT 108.250 3.495 108.760 62.675 ;
-      RECT 109.830 3.495 110.340 62.675 ;
-      RECT 111.410 3.495 111.920 62.675 ;
-      RECT 112.990 3.495 113.500 62.675 ;
-      RECT 114.570 3.495 115.080 62.675 ;
-      RECT 117.730 3.495 118.240 62.675 ;
-      RECT 119.310 3.495 119.820 62.675 ;
-      RECT 120.890 3.495 121.400 62.675 ;
-      RECT 122.470 3.495 122.980 62.675 ;
-      RECT 125.630 3.495 126.140 62.675 ;
-      RECT 127.210 3.495 127.720 62.675 ;
-      RECT 128.790 3.495 129.300 62.675 ;
-      RECT 130.370 3.495 130.880 62.675 ;
-      RECT 133.530 3.495 134.040 62.675 ;
-      RECT 135.110 3.495 135.620 62.675 ;
-      RECT 136.690 3.495 137.200 62.675 ;
-      RECT 138.270 3.495 138.780 62.675 ;
-      RECT 141.430 3.495 141.940 62.675 ;
-      RECT 143.010 3.495 143.520 62.675 ;
-      RECT 144.590 3.495 145.100 62.675 ;
-      RECT 146.170 3.495 146.680 62.675 ;
-      RECT 149.330 3.495 149.840 62.675 ;
-      RECT 150.910 3.495 151.420 62.675 ;
-      RECT 152.490 3.495 153.000 62.675 ;
-      RECT 154.070 3.495 154.580 62.675 ;
-      RECT 155.650 3.495 156.160 62.675 ;
-      RECT 158.810 3.495 159.320 62.675 ;
-      RECT 160.390 3.495 160.900 62.675 ;
-      RECT 161.970 3.495 162.480 62.675 ;
-      RECT 163.550 3.495 164.060 62.675 ;
-      RECT 166.710 3.495 167.220 62.675 ;
-      RECT 168.290 3.495 168.800 62.675 ;
+      RECT 2.390 3.575 2.900 42.925 ;
+      RECT 3.180 3.575 3.690 42.925 ;
+      RECT 4.760 3.575 5.270 42.925 ;
+      RECT 6.340 3.575 6.850 42.925 ;
+      RECT 7.920 3.575 8.430 42.925 ;
+      RECT 9.500 3.575 10.010 42.925 ;
+      RECT 11.080 3.575 11.590 42.925 ;
+      RECT 12.660 3.575 13.170 42.925 ;
+      RECT 14.240 3.575 14.750 42.925 ;
+      RECT 15.820 3.575 16.330 42.925 ;
+      RECT 17.400 3.575 17.910 42.925 ;
+      RECT 18.980 3.575 19.490 42.925 ;
+      RECT 20.560 3.575 21.070 42.925 ;
+      RECT 22.140 3.575 22.650 42.925 ;
+      RECT 23.720 3.575 24.230 42.925 ;
+      RECT 25.300 3.575 25.810 42.925 ;
+      RECT 26.880 3.575 27.390 42.925 ;
+      RECT 28.460 3.575 28.970 42.925 ;
+      RECT 30.040 3.575 30.550 42.925 ;
+      RECT 31.620 3.575 32.130 42.925 ;
+      RECT 33.200 3.575 33.710 42.925 ;
+      RECT 34.780 3.575 35.290 42.925 ;
+      RECT 36.360 3.575 36.870 42.925 ;
+      RECT 37.940 3.575 38.450 42.925 ;
+      RECT 39.520 3.575 40.030 42.925 ;
+      RECT 41.100 3.575 41.610 42.925 ;
+      RECT 42.680 3.575 43.190 42.925 ;
+      RECT 44.260 3.575 44.770 42.925 ;
+      RECT 45.840 3.575 46.350 42.925 ;
+      RECT 47.420 3.575 47.930 42.925 ;
+      RECT 49.000 3.575 49.510 42.925 ;
+      RECT 50.580 3.575 51.090 42.925 ;
+      RECT 52.160 3.575 52.670 42.925 ;
+      RECT 53.740 3.575 54.250 42.925 ;
+      RECT 55.320 3.575 55.830 42.925 ;
+      RECT 56.900 3.575 57.410 42.925 ;
+      RECT 58.480 3.575 58.990 42.925 ;
+      RECT 60.060 3.575 60.570 42.925 ;
+      RECT 61.640 3.575 62.150 42.925 ;
+      RECT 63.220 3.575 63.730 42.925 ;
+      RECT 64.800 3.575 65.310 42.925 ;
+      RECT 66.380 3.575 66.890 42.925 ;
+      RECT 67.960 3.575 68.470 42.925 ;
+      RECT 69.540 3.575 70.050 42.925 ;
+      RECT 71.120 3.575 71.630 42.925 ;
+      RECT 72.700 3.575 73.210 42.925 ;
+      RECT 74.280 3.575 74.790 42.925 ;
+      RECT 75.860 3.575 76.370 42.925 ;
+      RECT 77.440 3.575 77.950 42.925 ;
+      RECT 79.020 3.575 79.530 42.925 ;
+      RECT 80.600 3.575 81.110 42.925 ;
+      RECT 82.180 3.575 82.690 42.925 ;
+      RECT 83.760 3.575 84.270 42.925 ;
+      RECT 85.340 3.575 85.850 42.925 ;
+      RECT 86.920 3.575 87.430 42.925 ;
+      RECT 88.500 3.575 89.010 42.925 ;
+      RECT 90.080 3.575 90.590 42.925 ;
+      RECT 91.660 3.575 92.170 42.925 ;
+      RECT 93.240 3.575 93.750 42.925 ;
+      RECT 94.820 3.575 95.330 42.925 ;
+      RECT 96.400 3.575 96.910 42.925 ;
+      RECT 97.980 3.575 98.490 42.925 ;
+      RECT 99.560 3.575 100.070 42.925 ;
+      RECT 101.140 3.575 101.650 42.925 ;
+      RECT 102.720 3.575 103.230 42.925 ;
+      RECT 104.300 3.575 104.810 42.925 ;
+      RECT 105.880 3.575 106.390 42.925 ;
+      RECT 107.460 3.575 107.970 42.925 ;
+      RECT 109.040 3.575 109.550 42.925 ;
+      RECT 110.620 3.575 111.130 42.925 ;
+      RECT 112.200 3.575 112.710 42.925 ;
+      RECT 113.780 3.575 114.290 42.925 ;
+      RECT 115.360 3.575 115.870 42.925 ;
+      RECT 116.940 3.575 117.450 42.925 ;
+      RECT 118.520 3.575 119.030 42.925 ;
+      RECT 120.100 3.575 120.610 42.925 ;
+      RECT 121.680 3.575 122.190 42.925 ;
+      RECT 123.260 3.575 123.770 42.925 ;
+      RECT 124.840 3.575 125.350 42.925 ;
+      RECT 126.420 3.575 126.930 42.925 ;
+      RECT 128.000 3.575 128.510 42.925 ;
+      RECT 129.580 3.575 130.090 42.925 ;
+      RECT 131.160 3.575 131.670 42.925 ;
+      RECT 132.740 3.575 133.250 42.925 ;
+      RECT 134.320 3.575 134.830 42.925 ;
+      RECT 135.900 3.575 136.410 42.925 ;
+      RECT 137.480 3.575 137.990 42.925 ;
+      RECT 139.060 3.575 139.570 42.925 ;
+      RECT 140.640 3.575 141.150 42.925 ;
+      RECT 142.220 3.575 142.730 42.925 ;
+      RECT 143.800 3.575 144.310 42.925 ;
+      RECT 145.380 3.575 145.890 42.925 ;
+      RECT 146.960 3.575 147.470 42.925 ;
+      RECT 148.540 3.575 149.050 42.925 ;
+      RECT 150.120 3.575 150.630 42.925 ;
+      RECT 151.700 3.575 152.210 42.925 ;
+      RECT 153.280 3.575 153.790 42.925 ;
+      RECT 154.860 3.575 155.370 42.925 ;
+      RECT 156.440 3.575 156.950 42.925 ;
+      RECT 158.020 3.575 158.530 42.925 ;
+      RECT 159.600 3.575 160.110 42.925 ;
+      RECT 161.180 3.575 161.690 42.925 ;
+      RECT 162.760 3.575 163.270 42.925 ;
+      RECT 164.340 3.575 164.850 42.925 ;
+      RECT 165.920 3.575 166.430 42.925 ;
+      RECT 167.500 3.575 168.010 42.925 ;
+      RECT 169.080 3.575 169.590 42.925 ;
+      RECT 169.870 3.575 170.380 42.925 ;
+      RECT 7.130 3.575 7.640 47.175 ;
+      RECT 15.030 3.575 15.540 47.175 ;
+      RECT 24.510 3.575 25.020 47.175 ;
+      RECT 32.410 3.575 32.920 47.175 ;
+      RECT 40.310 3.575 40.820 47.175 ;
+      RECT 48.210 3.575 48.720 47.175 ;
+      RECT 56.110 3.575 56.620 47.175 ;
+      RECT 65.590 3.575 66.100 47.175 ;
+      RECT 73.490 3.575 74.000 47.175 ;
+      RECT 81.390 3.575 81.900 47.175 ;
+      RECT 86.130 3.575 86.640 47.175 ;
+      RECT 90.870 3.575 91.380 47.175 ;
+      RECT 98.770 3.575 99.280 47.175 ;
+      RECT 106.670 3.575 107.180 47.175 ;
+      RECT 116.150 3.575 116.660 47.175 ;
+      RECT 124.050 3.575 124.560 47.175 ;
+      RECT 131.950 3.575 132.460 47.175 ;
+      RECT 139.850 3.575 140.360 47.175 ;
+      RECT 147.750 3.575 148.260 47.175 ;
+      RECT 157.230 3.575 157.740 47.175 ;
+      RECT 165.130 3.575 165.640 47.175 ;
+      RECT 3.970 3.575 4.480 62.675 ;
+      RECT 5.550 3.575 6.060 62.675 ;
+      RECT 8.710 3.575 9.220 62.675 ;
+      RECT 10.290 3.575 10.800 62.675 ;
+      RECT 11.870 3.575 12.380 62.675 ;
+      RECT 13.450 3.575 13.960 62.675 ;
+      RECT 16.610 3.575 17.120 62.675 ;
+      RECT 18.190 3.575 18.700 62.675 ;
+      RECT 19.770 3.575 20.280 62.675 ;
+      RECT 21.350 3.575 21.860 62.675 ;
+      RECT 22.930 3.575 23.440 62.675 ;
+      RECT 26.090 3.575 26.600 62.675 ;
+      RECT 27.670 3.575 28.180 62.675 ;
+      RECT 29.250 3.575 29.760 62.675 ;
+      RECT 30.830 3.575 31.340 62.675 ;
+      RECT 33.990 3.575 34.500 62.675 ;
+      RECT 35.570 3.575 36.080 62.675 ;
+      RECT 37.150 3.575 37.660 62.675 ;
+      RECT 38.730 3.575 39.240 62.675 ;
+      RECT 41.890 3.575 42.400 62.675 ;
+      RECT 43.470 3.575 43.980 62.675 ;
+      RECT 45.050 3.575 45.560 62.675 ;
+      RECT 46.630 3.575 47.140 62.675 ;
+      RECT 49.790 3.575 50.300 62.675 ;
+      RECT 51.370 3.575 51.880 62.675 ;
+      RECT 52.950 3.575 53.460 62.675 ;
+      RECT 54.530 3.575 55.040 62.675 ;
+      RECT 57.690 3.575 58.200 62.675 ;
+      RECT 59.270 3.575 59.780 62.675 ;
+      RECT 60.850 3.575 61.360 62.675 ;
+      RECT 62.430 3.575 62.940 62.675 ;
+      RECT 64.010 3.575 64.520 62.675 ;
+      RECT 67.170 3.575 67.680 62.675 ;
+      RECT 68.750 3.575 69.260 62.675 ;
+      RECT 70.330 3.575 70.840 62.675 ;
+      RECT 71.910 3.575 72.420 62.675 ;
+      RECT 75.070 3.575 75.580 62.675 ;
+      RECT 76.650 3.575 77.160 62.675 ;
+      RECT 78.230 3.575 78.740 62.675 ;
+      RECT 79.810 3.575 80.320 62.675 ;
+      RECT 82.970 3.575 83.480 62.675 ;
+      RECT 84.550 3.575 85.060 62.675 ;
+      RECT 87.710 3.575 88.220 62.675 ;
+      RECT 89.290 3.575 89.800 62.675 ;
+      RECT 92.450 3.575 92.960 62.675 ;
+      RECT 94.030 3.575 94.540 62.675 ;
+      RECT 95.610 3.575 96.120 62.675 ;
+      RECT 97.190 3.575 97.700 62.675 ;
+      RECT 100.350 3.575 100.860 62.675 ;
+      RECT 101.930 3.575 102.440 62.675 ;
+      RECT 103.510 3.575 104.020 62.675 ;
+      RECT 105.090 3.575 105.600 62.675 ;
+      RECT 108.250 3.575 108.760 62.675 ;
+      RECT 109.830 3.575 110.340 62.675 ;
+      RECT 111.410 3.575 111.920 62.675 ;
+      RECT 112.990 3.575 113.500 62.675 ;
+      RECT 114.570 3.575 115.080 62.675 ;
+      RECT 117.730 3.575 118.240 62.675 ;
+      RECT 119.310 3.575 119.820 62.675 ;
+      RECT 120.890 3.575 121.400 62.675 ;
+      RECT 122.470 3.575 122.980 62.675 ;
+      RECT 125.630 3.575 126.140 62.675 ;
+      RECT 127.210 3.575 127.720 62.675 ;
+      RECT 128.790 3.575 129.300 62.675 ;
+      RECT 130.370 3.575 130.880 62.675 ;
+      RECT 133.530 3.575 134.040 62.675 ;
+      RECT 135.110 3.575 135.620 62.675 ;
+      RECT 136.690 3.575 137.200 62.675 ;
+      RECT 138.270 3.575 138.780 62.675 ;
+      RECT 141.430 3.575 141.940 62.675 ;
+      RECT 143.010 3.575 143.520 62.675 ;
+      RECT 144.590 3.575 145.100 62.675 ;
+      RECT 146.170 3.575 146.680 62.675 ;
+      RECT 149.330 3.575 149.840 62.675 ;
+      RECT 150.910 3.575 151.420 62.675 ;
+      RECT 152.490 3.575 153.000 62.675 ;
+      RECT 154.070 3.575 154.580 62.675 ;
+      RECT 155.650 3.575 156.160 62.675 ;
+      RECT 158.810 3.575 159.320 62.675 ;
+      RECT 160.390 3.575 160.900 62.675 ;
+      RECT 161.970 3.575 162.480 62.675 ;
+      RECT 163.550 3.575 164.060 62.675 ;
+      RECT 166.710 3.575 167.220 62.675 ;
+      RECT 168.290 3.575 168.800 62.675 ;
     LAYER met2 ;
       RECT 3.575 2.375 169.195 3.275 ;
-      RECT 2.390 3.495 2.900 42.925 ;
-      RECT 3.180 3.495 3.690 42.925 ;
-      RECT 4.760 3.495 5.270 42.925 ;
-      RECT 6.340 3.495 6.850 42.925 ;
-      RECT 7.920 3.495 8.430 42.925 ;
-      RECT 9.500 3.495 10.010 42.925 ;
-      RECT 11.080 3.495 11.590 42.925 ;
-      RECT 12.660 3.495 13.170 42.925 ;
-      RECT 14.240 3.495 14.750 42.925 ;
-      RECT 15.820 3.495 16.330 42.925 ;
-      RECT 17.400 3.495 17.910 42.925 ;
-      RECT 18.980 3.495 19.490 42.925 ;
-      RECT 20.560 3.495 21.070 42.925 ;
-      RECT 22.140 3.495 22.650 42.925 ;
-      RECT 23.720 3.495 24.230 42.925 ;
-      RECT 25.300 3.495 25.810 42.925 ;
-      RECT 26.880 3.495 27.390 42.925 ;
-      RECT 28.460 3.495 28.970 42.925 ;
-      RECT 30.040 3.495 30.550 42.925 ;
-      RECT 31.620 3.495 32.130 42.925 ;
-      RECT 33.200 3.495 33.710 42.925 ;
-      RECT 34.780 3.495 35.290 42.925 ;
-      RECT 36.360 3.495 36.870 42.925 ;
-      RECT 37.940 3.495 38.450 42.925 ;
-      RECT 39.520 3.495 40.030 42.925 ;
-      RECT 41.100 3.495 41.610 42.925 ;
-      RECT 42.680 3.495 43.190 42.925 ;
-      RECT 44.260 3.495 44.770 42.925 ;
-      RECT 45.840 3.495 46.350 42.925 ;
-      RECT 47.420 3.495 47.930 42.925 ;
-      RECT 49.000 3.495 49.510 42.925 ;
-      RECT 50.580 3.495 51.090 42.925 ;
-      RECT 52.160 3.495 52.670 42.925 ;
-      RECT 53.740 3.495 54.250 42.925 ;
-      RECT 55.320 3.495 55.830 42.925 ;
-      RECT 56.900 3.495 57.410 42.925 ;
-      RECT 58.480 3.495 58.990 42.925 ;
-      RECT 60.060 3.495 60.570 42.925 ;
-      RECT 61.640 3.495 62.150 42.925 ;
-      RECT 63.220 3.495 63.730 42.925 ;
-      RECT 64.800 3.495 65.310 42.925 ;
-      RECT 66.380 3.495 66.890 42.925 ;
-      RECT 67.960 3.495 68.470 42.925 ;
-      RECT 69.540 3.495 70.050 42.925 ;
-      RECT 71.120 3.495 71.630 42.925 ;
-      RECT 72.700 3.495 73.210 42.925 ;
-      RECT 74.280 3.495 74.790 42.925 ;
-      RECT 75.860 3.495 76.370 42.925 ;
-      RECT 77.440 3.495 77.950 42.925 ;
-      RECT 79.020 3.495 79.530 42.925 ;
-      RECT 80.600 3.495 81.110 42.925 ;
-      RECT 82.180 3.495 82.690 42.925 ;
-      RECT 83.760 3.495 84.270 42.925 ;
-      RECT 85.340 3.495 85.850 42.925 ;
-      RECT 86.920 3.495 87.430 42.925 ;
-      RECT 88.500 3.495 89.010 42.925 ;
-      RECT 90.080 3.495 90.590 42.925 ;
-      RECT 91.660 3.495 92.170 42.925 ;
-      RECT 93.240 3.495 93.750 42.925 ;
-      RECT 94.820 3.495 95.330 42.925 ;
-      RECT 96.400 3.495 96.910 42.925 ;
-      RECT 97.980 3.495 98.490 42.925 ;
-      RECT 99.560 3.495 100.070 42.925 ;
-      RECT 101.140 3.495 101.650 42.925 ;
-      RECT 102.720 3.495 103.230 42.925 ;
-      RECT 104.300 3.495 104.810 42.925 ;
-      RECT 105.880 3.495 106.390 42.925 ;
-      RECT 107.460 3.495 107.970 42.925 ;
-      RECT 109.040 3.495 109.550 42.925 ;
-      RECT 110.620 3.495 111.130 42.925 ;
-      RECT 112.200 3.495 112.710 42.925 ;
-      RECT 113.780 3.495 114.290 42.925 ;
-      RECT 115.360 3.495 115.870 42.925 ;
-      RECT 116.940 3.495 117.450 42.925 ;
-      RECT 118.520 3.495 119.030 42.925 ;
-      RECT 120.100 3.495 120.610 42.925 ;
-      RECT 121.680 3.495 122.190 42.925 ;
-      RECT 123.260 3.495 123.770 42.925 ;
-      RECT 124.840 3.495 125.350 42.925 ;
-      RECT 126.420 3.495 126.930 42.925 ;
-      RECT 128.000 3.495 128.510 42.925 ;
-      RECT 129.580 3.495 130.090 42.925 ;
-      RECT 131.160 3.495 131.670 42.925 ;
-      RECT 132.740 3.495 133.250 42.925 ;
-      RECT 134.320 3.495 134.830 42.925 ;
-      RECT 135.900 3.495 136.410 42.925 ;
-      RECT 137.480 3.495 137.990 42.925 ;
-      RECT 139.060 3.495 139.570 42.925 ;
-      RECT 140.640 3.495 141.150 42.925 ;
-      RECT 142.220 3.495 142.730 42.925 ;
-      RECT 143.800 3.495 144.310 42.925 ;
-      RECT 145.380 3.495 145.890 42.925 ;
-      RECT 146.960 3.495 147.470 42.925 ;
-      RECT 148.540 3.495 149.050 42.925 ;
-      RECT 150.120 3.495 150.630 42.925 ;
-      RECT 151.700 3.495 152.210 42.925 ;
-      RECT 153.280 3.495 153.790 42.925 ;
-      RECT 154.860 3.495 155.370 42.925 ;
-      RECT 156.440 3.495 156.950 42.925 ;
-      RECT 158.020 3.495 158.530 42.925 ;
-      RECT 159.600 3.495 160.110 42.925 ;
-      RECT 161.180 3.495 161.690 42.925 ;
-      RECT 162.760 3.495 163.270 42.925 ;
-      RECT 164.340 3.495 164.850 42.925 ;
-      RECT 165.920 3.495 166.430 42.925 ;
-      RECT 167.500 3.495 168.010 42.925 ;
-      RECT 169.080 3.495 169.590 42.925 ;
-      RECT 169.870 3.495 170.380 42.925 ;
-      RECT 7.130 3.495 7.640 47.175 ;
-      RECT 15.030 3.495 15.540 47.175 ;
-      RECT 24.510 3.495 25.020 47.175 ;
-      RECT 32.410 3.495 32.920 47.175 ;
-      RECT 40.310 3.495 40.820 47.175 ;
-      RECT 48.210 3.495 48.720 47.175 ;
-      RECT 56.110 3.495 56.620 47.175 ;
-      RECT 65.590 3.495 66.100 47.175 ;
-      RECT 73.490 3.495 74.000 47.175 ;
-      RECT 81.390 3.495 81.900 47.175 ;
-      RECT 86.130 3.495 86.640 47.175 ;
-      RECT 90.870 3.495 91.380 47.175 ;
-      RECT 98.770 3.495 99.280 47.175 ;
-      RECT 106.670 3.495 107.180 47.175 ;
-      RECT 116.150 3.495 116.660 47.175 ;
-      RECT 124.050 3.495 124.560 47.175 ;
-      RECT 131.950 3.495 132.460 47.175 ;
-      RECT 139.850 3.495 140.360 47.175 ;
-      RECT 147.750 3.495 148.260 47.175 ;
-      RECT 157.230 3.495 157.740 47.175 ;
-      RECT 165.130 3.495 165.640 47.175 ;
-      RECT 3.970 3.495 4.480 62.675 ;
-      RECT 5.550 3.495 6.060 62.675 ;
-      RECT 8.710 3.495 9.220 62.675 ;
-      RECT 10.290 3.495 10.800 62.675 ;
-      RECT 11.870 3.495 12.380 62.675 ;
-      RECT 13.450 3.495 13.960 62.675 ;
-      RECT 16.610 3.495 17.120 62.675 ;
-      RECT 18.190 3.495 18.700 62.675 ;
-      RECT 19.770 3.495 20.280 62.675 ;
-      RECT 21.350 3.495 21.860 62.675 ;
-      RECT 22.930 3.495 23.440 62.675 ;
-      RECT 26.090 3.495 26.600 62.675 ;
-      RECT 27.670 3.495 28.180 62.675 ;
-      RECT 29.250 3.495 29.760 62.675 ;
-      RECT 30.830 3.495 31.340 62.675 ;
-      RECT 33.990 3.495 34.500 62.675 ;
-      RECT 35.570 3.495 36.080 62.675 ;
-      RECT 37.150 3.495 37.660 62.675 ;
-      RECT 38.730 3.495 39.240 62.675 ;
-      RECT 41.890 3.495 42.400 62.675 ;
-      RECT 43.470 3.495 43.980 62.675 ;
-      RECT 45.050 3.495 45.560 62.675 ;
-      RECT 46.630 3.495 47.140 62.675 ;
-      RECT 49.790 3.495 50.300 62.675 ;
-      RECT 51.370 3.495 51.880 62.675 ;
-      RECT 52.950 3.495 53.460 62.675 ;
-      RECT 54.530 3.495 55.040 62.675 ;
-      RECT 57.690 3.495 58.200 62.675 ;
-      RECT 59.270 3.495 59.780 62.675 ;
-      RECT 60.850 3.495 61.360 62.675 ;
-      RECT 62.430 3.495 62.940 62.675 ;
-      RECT 64.010 3.495 64.520 62.675 ;
-      RECT 67.170 3.495 67.680 62.675 ;
-      RECT 68.750 3.495 69.260 62.675 ;
-      RECT 70.330 3.495 70.840 62.675 ;
-      RECT 71.910 3.495 72.420 62.675 ;
-      RECT 75.070 3.495 75.580 62.675 ;
-      RECT 76.650 3.495 77.160 62.675 ;
-      RECT 78.230 3.495 78.740 62.675 ;
-      RECT 79.810 3.495 80.320 62.675 ;
-      RECT 82.970 3.495 83.480 62.675 ;
-      RECT 84.550 3.495 85.060 62.675 ;
-      RECT 87.710 3.495 88.220 62.675 ;
-      RECT 89.290 3.495 89.800 62.675 ;
-      RECT 92.450 3.495 92.960 62.675 ;
-      RECT 94.030 3.495 94.540 62.675 ;
-      RECT 95.610 3.495 96.120 62.675 ;
-      RECT 97.190 3.495 97.700 62.675 ;
-      RECT 100.350 3.495 100.860 62.675 ;
-      RECT 101.930 3.495 102.440 62.675 ;
-      RECT 103.510 3.495 104.020 62.675 ;
-      RECT 105.090 3.495 105.600 62.675 ;
-      RECT 108.250 3.495 108.760 62.675 ;
-      RECT 109.830 3.495 110.340 62.675 ;
-      RECT 111.410 3.495 111.920 62.675 ;
-      RECT 112.990 3.495 113.500 62.675 ;
-      RECT 114.570 3.495 115.080 62.675 ;
-      RECT 117.730 3.495 118.240 62.675 ;
-      RECT 119.310 3.495 119.820 62.675 ;
-      RECT 120.890 3.495 121.400 62.675 ;
-      RECT 122.470 3.495 122.980 62.675 ;
-      RECT 125.630 3.495 126.140 62.675 ;
-      RECT 127.210 3.495 127.720 62.675 ;
-      RECT 128.790 3.495 129.300 62.675 ;
-      RECT 130.370 3.495 130.880 62.675 ;
-      RECT 133.530 3.495 134.040 62.675 ;
-      RECT 135.110 3.495 135.620 62.675 ;
-      RECT 136.690 3.495 137.200 62.675 ;
-      RECT 138.270 3.495 138.780 62.675 ;
-      RECT 141.430 3.495 141.940 62.675 ;
-      RECT 143.010 3.495 143.520 62.675 ;
-      RECT 144.590 3.495 145.100 62.675 ;
-      RECT 146.170 3.495 146.680 62.675 ;
-      RECT 149.330 3.495 149.840 62.675 ;
-      RECT 150.910 3.495 151.420 62.675 ;
-      RECT 152.490 3.495 153.000 62.675 ;
-      RECT 154.070 3.495 154.580 62.675 ;
-      RECT 155.650 3.495 156.160 62.675 ;
-      RECT 158.810 3.495 159.320 62.675 ;
-      RECT 160.390 3.495 160.900 62.675 ;
-      RECT 161.970 3.495 162.480 62.675 ;
-      RECT 163.550 3.495 164.060 62.675 ;
-      RECT 166.710 3.495 167.220 62.675 ;
-      RECT 168.290 3.495 168.800 62.675 ;
+      RECT 2.390 3.575 2.900 42.925 ;
+      RECT 3.180 3.575 3.690 42.925 ;
+      RECT 4.760 3.575 5.270 42.925 ;
+      RECT 6.340 3.575 6.850 42.925 ;
+      RECT 7.920 3.575 8.430 42.925 ;
+      RECT 9.500 3.575 10.010 42.925 ;
+      RECT 11.080 3.575 11.590 42.925 ;
+      RECT 12.660 3.575 13.170 42.925 ;
+      RECT 14.240 3.575 14.750 42.925 ;
+      RECT 15.820 3.575 16.330 42.925 ;
+      RECT 17.400 3.575 17.910 42.925 ;
+      RECT 18.980 3.575 19.490 42.925 ;
+      RECT 20.560 3.575 21.070 42.925 ;
+      RECT 22.140 3.575 22.650 42.925 ;
+      RECT 23.720 3.575 24.230 42.925 ;
+      RECT 25.300 3.575 25.810 42.925 ;
+      RECT 26.880 3.575 27.390 42.925 ;
+      RECT 28.460 3.575 28.970 42.925 ;
+      RECT 30.040 3.575 30.550 42.925 ;
+      RECT 31.620 3.575 32.130 42.925 ;
+      RECT 33.200 3.575 33.710 42.925 ;
+      RECT 34.780 3.575 35.290 42.925 ;
+      RECT 36.360 3.575 36.870 42.925 ;
+      RECT 37.940 3.575 38.450 42.925 ;
+      RECT 39.520 3.575 40.030 42.925 ;
+      RECT 41.100 3.575 41.610 42.925 ;
+      RECT 42.680 3.575 43.190 42.925 ;
+      RECT 44.260 3.575 44.770 42.925 ;
+      RECT 45.840 3.575 46.350 42.925 ;
+      RECT 47.420 3.575 47.930 42.925 ;
+      RECT 49.000 3.575 49.510 42.925 ;
+      RECT 50.580 3.575 51.090 42.925 ;
+      RECT 52.160 3.575 52.670 42.925 ;
+      RECT 53.740 3.575 54.250 42.925 ;
+      RECT 55.320 3.575 55.830 42.925 ;
+      RECT 56.900 3.575 57.410 42.925 ;
+      RECT 58.480 3.575 58.990 42.925 ;
+      RECT 60.060 3.575 60.570 42.925 ;
+      RECT 61.640 3.575 62.150 42.925 ;
+      RECT 63.220 3.575 63.730 42.925 ;
+      RECT 64.800 3.575 65.310 42.925 ;
+      RECT 66.380 3.575 66.890 42.925 ;
+      RECT 67.960 3.575 68.470 42.925 ;
+      RECT 69.540 3.575 70.050 42.925 ;
+      RECT 71.120 3.575 71.630 42.925 ;
+      RECT 72.700 3.575 73.210 42.925 ;
+      RECT 74.280 3.575 74.790 42.925 ;
+      RECT 75.860 3.575 76.370 42.925 ;
+      RECT 77.440 3.575 77.950 42.925 ;
+      RECT 79.020 3.575 79.530 42.925 ;
+      RECT 80.600 3.575 81.110 42.925 ;
+      RECT 82.180 3.575 82.690 42.925 ;
+      RECT 83.760 3.575 84.270 42.925 ;
+      RECT 85.340 3.575 85.850 42.925 ;
+      RECT 86.920 3.575 87.430 42.925 ;
+      RECT 88.500 3.575 89.010 42.925 ;
+      RECT 90.080 3.575 90.590 42.925 ;
+      RECT 91.660 3.575 92.170 42.925 ;
+      RECT 93.240 3.575 93.750 42.925 ;
+      RECT 94.820 3.575 95.330 42.925 ;
+      RECT 96.400 3.575 96.910 42.925 ;
+      RECT 97.980 3.575 98.490 42.925 ;
+      RECT 99.560 3.575 100.070 42.925 ;
+      RECT 101.140 3.575 101.650 42.925 ;
+      RECT 102.720 3.575 103.230 42.925 ;
+      RECT 104.300 3.575 104.810 42.925 ;
+      RECT 105.880 3.575 106.390 42.925 ;
+      RECT 107.460 3.575 107.970 42.925 ;
+      RECT 109.040 3.575 109.550 42.925 ;
+      RECT 110.620 3.575 111.130 42.925 ;
+      RECT 112.200 3.575 112.710 42.925 ;
+      RECT 113.780 3.575 114.290 42.925 ;
+      RECT 115.360 3.575 115.870 42.925 ;
+      RECT 116.940 3.575 117.450 42.925 ;
+      RECT 118.520 3.575 119.030 42.925 ;
+      RECT 120.100 3.575 120.610 42.925 ;
+      RECT 121.680 3.575 122.190 42.925 ;
+      RECT 123.260 3.575 123.770 42.925 ;
+      RECT 124.840 3.575 125.350 42.925 ;
+      RECT 126.420 3.575 126.930 42.925 ;
+      RECT 128.000 3.575 128.510 42.925 ;
+      RECT 129.580 3.575 130.090 42.925 ;
+      RECT 131.160 3.575 131.670 42.925 ;
+      RECT 132.740 3.575 133.250 42.925 ;
+      RECT 134.320 3.575 134.830 42.925 ;
+      RECT 135.900 3.575 136.410 42.925 ;
+      RECT 137.480 3.575 137.990 42.925 ;
+      RECT 139.060 3.575 139.570 42.925 ;
+      RECT 140.640 3.575 141.150 42.925 ;
+      RECT 142.220 3.575 142.730 42.925 ;
+      RECT 143.800 3.575 144.310 42.925 ;
+      RECT 145.380 3.575 145.890 42.925 ;
+      RECT 146.960 3.575 147.470 42.925 ;
+      RECT 148.540 3.575 149.050 42.925 ;
+      RECT 150.120 3.575 150.630 42.925 ;
+      RECT 151.700 3.575 152.210 42.925 ;
+      RECT 153.280 3.575 153.790 42.925 ;
+      RECT 154.860 3.575 155.370 42.925 ;
+      RECT 156.440 3.575 156.950 42.925 ;
+      RECT 158.020 3.575 158.530 42.925 ;
+      RECT 159.600 3.575 160.110 42.925 ;
+      RECT 161.180 3.575 161.690 42.925 ;
+      RECT 162.760 3.575 163.270 42.925 ;
+      RECT 164.340 3.575 164.850 42.925 ;
+      RECT 165.920 3.575 166.430 42.925 ;
+      RECT 167.500 3.575 168.010 42.925 ;
+      RECT 169.080 3.575 169.590 42.925 ;
+      RECT 169.870 3.575 170.380 42.925 ;
+      RECT 7.130 3.575 7.640 47.175 ;
+      RECT 15.030 3.575 15.540 47.175 ;
+      RECT 24.510 3.575 25.020 47.175 ;
+      RECT 32.410 3.575 32.920 47.175 ;
+      RECT 40.310 3.575 40.820 47.175 ;
+      RECT 48.210 3.575 48.720 47.175 ;
+      RECT 56.110 3.575 56.620 47.175 ;
+      RECT 65.590 3.575 66.100 47.175 ;
+      RECT 73.490 3.575 74.000 47.175 ;
+      RECT 81.390 3.575 81.900 47.175 ;
+      RECT 86.130 3.575 86.640 47.175 ;
+      RECT 90.870 3.575 91.380 47.175 ;
+      RECT 98.770 3.575 99.280 47.175 ;
+      RECT 106.670 3.575 107.180 47.175 ;
+      RECT 116.150 3.575 116.660 47.175 ;
+      RECT 124.050 3.575 124.560 47.175 ;
+      RECT 131.950 3.575 132.460 47.175 ;
+      RECT 139.850 3.575 140.360 47.175 ;
+      RECT 147.750 3.575 148.260 47.175 ;
+      RECT 157.230 3.575 157.740 47.175 ;
+      RECT 165.130 3.575 165.640 47.175 ;
+      RECT 3.970 3.575 4.480 62.675 ;
+      RECT 5.550 3.575 6.060 62.675 ;
+      RECT 8.710 3.575 9.220 62.675 ;
+      RECT 10.290 3.575 10.800 62.675 ;
+      RECT 11.870 3.575 12.380 62.675 ;
+      RECT 13.450 3.575 13.960 62.675 ;
+      RECT 16.610 3.575 17.120 62.675 ;
+      RECT 18.190 3.575 18.700 62.675 ;
+      RECT 19.770 3.575 20.280 62.675 ;
+      RECT 21.350 3.575 21.860 62.675 ;
+      RECT 22.930 3.575 23.440 62.675 ;
+      RECT 26.090 3.575 26.600 62.675 ;
+      RECT 27.670 3.575 28.180 62.675 ;
+      RECT 29.250 3.575 29.760 62.675 ;
+      RECT 30.830 3.575 31.340 62.675 ;
+      RECT 33.990 3.575 34.500 62.675 ;
+      RECT 35.570 3.575 36.080 62.675 ;
+      RECT 37.150 3.575 37.660 62.675 ;
+      RECT 38.730 3.575 39.240 62.675 ;
+      RECT 41.890 3.575 42.400 62.675 ;
+      RECT 43.470 3.575 43.980 62.675 ;
+      RECT 45.050 3.575 45.560 62.675 ;
+      RECT 46.630 3.575 47.140 62.675 ;
+      RECT 49.790 3.575 50.300 62.675 ;
+      RECT 51.370 3.575 51.880 62.675 ;
+      RECT 52.950 3.575 53.460 62.675 ;
+      RECT 54.530 3.575 55.040 62.675 ;
+      RECT 57.690 3.575 58.200 62.675 ;
+      RECT 59.270 3.575 59.780 62.675 ;
+      RECT 60.850 3.575 61.360 62.675 ;
+      RECT 62.430 3.575 62.940 62.675 ;
+      RECT 64.010 3.575 64.520 62.675 ;
+      RECT 67.170 3.575 67.680 62.675 ;
+      RECT 68.750 3.575 69.260 62.675 ;
+      RECT 70.330 3.575 70.840 62.675 ;
+      RECT 71.910 3.575 72.420 62.675 ;
+      RECT 75.070 3.575 75.580 62.675 ;
+      RECT 76.650 3.575 77.160 62.675 ;
+      RECT 78.230 3.575 78.740 62.675 ;
+      RECT 79.810 3.575 80.320 62.675 ;
+      RECT 82.970 3.575 83.480 62.675 ;
+      RECT 84.550 3.575 85.060 62.675 ;
+      RECT 87.710 3.575 88.220 62.675 ;
+      RECT 89.290 3.575 89.800 62.675 ;
+      RECT 92.450 3.575 92.960 62.675 ;
+      RECT 94.030 3.575 94.540 62.675 ;
+      RECT 95.610 3.575 96.120 62.675 ;
+      RECT 97.190 3.575 97.700 62.675 ;
+      RECT 100.350 3.575 100.860 62.675 ;
+      RECT 101.930 3.575 102.440 62.675 ;
+      RECT 103.510 3.575 104.020 62.675 ;
+      RECT 105.090 3.575 105.600 62.675 ;
+      RECT 108.250 3.575 108.760 62.675 ;
+      RECT 109.830 3.575 110.340 62.675 ;
+      RECT 111.410 3.575 111.920 62.675 ;
+      RECT 112.990 3.575 113.500 62.675 ;
+      RECT 114.570 3.575 115.080 62.675 ;
+      RECT 117.730 3.575 118.240 62.675 ;
+      RECT 119.310 3.575 119.820 62.675 ;
+      RECT 120.890 3.575 121.400 62.675 ;
+      RECT 122.470 3.575 122.980 62.675 ;
+      RECT 125.630 3.575 126.140 62.675 ;
+      RECT 127.210 3.575 127.720 62.675 ;
+      RECT 128.790 3.575 129.300 62.675 ;
+      RECT 130.370 3.575 130.880 62.675 ;
+      RECT 133.530 3.575 134.040 62.675 ;
+      RECT 135.110 3.575 135.620 62.675 ;
+      RECT 136.690 3.575 137.200 62.675 ;
+      RECT 138.270 3.575 138.780 62.675 ;
+      RECT 141.430 3.575 141.940 62.675 ;
+      RECT 143.010 3.575 143.520 62.675 ;
+      RECT 144.590 3.575 145.100 62.675 ;
+      RECT 146.170 3.575 146.680 62.675 ;
+      RECT 149.330 3.575 149.840 62.675 ;
+      RECT 150.910 3.575 151.420 62.675 ;
+      RECT 152.490 3.575 153.000 62.675 ;
+      RECT 154.070 3.575 154.580 62.675 ;
+      RECT 155.650 3.575 156.160 62.675 ;
+      RECT 158.810 3.575 159.320 62.675 ;
+      RECT 160.390 3.575 160.900 62.675 ;
+      RECT 161.970 3.575 162.480 62.675 ;
+      RECT 163.550 3.575 164.060 62.675 ;
+      RECT 166.710 3.575 167.220 62.675 ;
+      RECT 168.290 3.575 168.800 62.675 ;
     LAYER met3 ;
       RECT 2.390 24.175 170.380 42.925 ;
       RECT 2.390 43.425 170.380 47.175 ;

@@ -74,22 +74,22 @@ MACRO parray_w5_l0p5_abba
       RECT 0.330 12.740 7.630 13.150 ;
     LAYER met1 ;
       RECT 2.540 1.340 5.420 2.240 ;
-      RECT 1.355 2.460 1.865 9.140 ;
-      RECT 2.935 2.460 3.445 9.140 ;
-      RECT 4.515 2.460 5.025 9.140 ;
-      RECT 6.095 2.460 6.605 9.140 ;
-      RECT 2.145 2.460 2.655 10.640 ;
-      RECT 5.305 2.460 5.815 10.640 ;
-      RECT 3.725 2.460 4.235 12.140 ;
+      RECT 1.355 2.540 1.865 9.140 ;
+      RECT 2.935 2.540 3.445 9.140 ;
+      RECT 4.515 2.540 5.025 9.140 ;
+      RECT 6.095 2.540 6.605 9.140 ;
+      RECT 2.145 2.540 2.655 10.640 ;
+      RECT 5.305 2.540 5.815 10.640 ;
+      RECT 3.725 2.540 4.235 12.140 ;
     LAYER met2 ;
       RECT 2.540 1.340 5.420 2.240 ;
-      RECT 1.355 2.460 1.865 9.140 ;
-      RECT 2.935 2.460 3.445 9.140 ;
-      RECT 4.515 2.460 5.025 9.140 ;
-      RECT 6.095 2.460 6.605 9.140 ;
-      RECT 2.145 2.460 2.655 10.640 ;
-      RECT 5.305 2.460 5.815 10.640 ;
-      RECT 3.725 2.460 4.235 12.140 ;
+      RECT 1.355 2.540 1.865 9.140 ;
+      RECT 2.935 2.540 3.445 9.140 ;
+      RECT 4.515 2.540 5.025 9.140 ;
+      RECT 6.095 2.540 6.605 9.140 ;
+      RECT 2.145 2.540 2.655 10.640 ;
+      RECT 5.305 2.540 5.815 10.640 ;
+      RECT 3.725 2.540 4.235 12.140 ;
     LAYER met3 ;
       RECT 1.355 8.140 6.605 9.140 ;
       RECT 1.355 9.640 6.605 10.640 ;

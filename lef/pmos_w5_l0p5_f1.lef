@@ -63,16 +63,16 @@ MACRO pmos_w5_l0p5_f1
       RECT 0.330 11.240 5.260 11.650 ;
     LAYER met1 ;
       RECT 2.540 1.340 3.050 2.240 ;
-      RECT 1.355 2.460 1.865 9.140 ;
-      RECT 2.935 2.460 3.445 9.140 ;
-      RECT 3.725 2.460 4.235 9.140 ;
-      RECT 2.145 2.460 2.655 10.640 ;
+      RECT 1.355 2.540 1.865 9.140 ;
+      RECT 2.935 2.540 3.445 9.140 ;
+      RECT 3.725 2.540 4.235 9.140 ;
+      RECT 2.145 2.540 2.655 10.640 ;
     LAYER met2 ;
       RECT 2.540 1.340 3.050 2.240 ;
-      RECT 1.355 2.460 1.865 9.140 ;
-      RECT 2.935 2.460 3.445 9.140 ;
-      RECT 3.725 2.460 4.235 9.140 ;
-      RECT 2.145 2.460 2.655 10.640 ;
+      RECT 1.355 2.540 1.865 9.140 ;
+      RECT 2.935 2.540 3.445 9.140 ;
+      RECT 3.725 2.540 4.235 9.140 ;
+      RECT 2.145 2.540 2.655 10.640 ;
     LAYER met3 ;
       RECT 1.355 8.140 4.235 9.140 ;
       RECT 1.355 9.640 4.235 10.640 ;

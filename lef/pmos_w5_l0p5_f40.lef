@@ -102,94 +102,94 @@ MACRO pmos_w5_l0p5_f40
       RECT 0.330 11.240 36.070 11.650 ;
     LAYER met1 ;
       RECT 2.540 1.340 33.860 2.240 ;
-      RECT 1.355 2.460 1.865 9.140 ;
-      RECT 2.145 2.460 2.655 9.140 ;
-      RECT 3.725 2.460 4.235 9.140 ;
-      RECT 5.305 2.460 5.815 9.140 ;
-      RECT 6.885 2.460 7.395 9.140 ;
-      RECT 8.465 2.460 8.975 9.140 ;
-      RECT 10.045 2.460 10.555 9.140 ;
-      RECT 11.625 2.460 12.135 9.140 ;
-      RECT 13.205 2.460 13.715 9.140 ;
-      RECT 14.785 2.460 15.295 9.140 ;
-      RECT 16.365 2.460 16.875 9.140 ;
-      RECT 17.945 2.460 18.455 9.140 ;
-      RECT 19.525 2.460 20.035 9.140 ;
-      RECT 21.105 2.460 21.615 9.140 ;
-      RECT 22.685 2.460 23.195 9.140 ;
-      RECT 24.265 2.460 24.775 9.140 ;
-      RECT 25.845 2.460 26.355 9.140 ;
-      RECT 27.425 2.460 27.935 9.140 ;
-      RECT 29.005 2.460 29.515 9.140 ;
-      RECT 30.585 2.460 31.095 9.140 ;
-      RECT 32.165 2.460 32.675 9.140 ;
-      RECT 33.745 2.460 34.255 9.140 ;
-      RECT 34.535 2.460 35.045 9.140 ;
-      RECT 2.935 2.460 3.445 10.640 ;
-      RECT 4.515 2.460 5.025 10.640 ;
-      RECT 6.095 2.460 6.605 10.640 ;
-      RECT 7.675 2.460 8.185 10.640 ;
-      RECT 9.255 2.460 9.765 10.640 ;
-      RECT 10.835 2.460 11.345 10.640 ;
-      RECT 12.415 2.460 12.925 10.640 ;
-      RECT 13.995 2.460 14.505 10.640 ;
-      RECT 15.575 2.460 16.085 10.640 ;
-      RECT 17.155 2.460 17.665 10.640 ;
-      RECT 18.735 2.460 19.245 10.640 ;
-      RECT 20.315 2.460 20.825 10.640 ;
-      RECT 21.895 2.460 22.405 10.640 ;
-      RECT 23.475 2.460 23.985 10.640 ;
-      RECT 25.055 2.460 25.565 10.640 ;
-      RECT 26.635 2.460 27.145 10.640 ;
-      RECT 28.215 2.460 28.725 10.640 ;
-      RECT 29.795 2.460 30.305 10.640 ;
-      RECT 31.375 2.460 31.885 10.640 ;
-      RECT 32.955 2.460 33.465 10.640 ;
+      RECT 1.355 2.540 1.865 9.140 ;
+      RECT 2.145 2.540 2.655 9.140 ;
+      RECT 3.725 2.540 4.235 9.140 ;
+      RECT 5.305 2.540 5.815 9.140 ;
+      RECT 6.885 2.540 7.395 9.140 ;
+      RECT 8.465 2.540 8.975 9.140 ;
+      RECT 10.045 2.540 10.555 9.140 ;
+      RECT 11.625 2.540 12.135 9.140 ;
+      RECT 13.205 2.540 13.715 9.140 ;
+      RECT 14.785 2.540 15.295 9.140 ;
+      RECT 16.365 2.540 16.875 9.140 ;
+      RECT 17.945 2.540 18.455 9.140 ;
+      RECT 19.525 2.540 20.035 9.140 ;
+      RECT 21.105 2.540 21.615 9.140 ;
+      RECT 22.685 2.540 23.195 9.140 ;
+      RECT 24.265 2.540 24.775 9.140 ;
+      RECT 25.845 2.540 26.355 9.140 ;
+      RECT 27.425 2.540 27.935 9.140 ;
+      RECT 29.005 2.540 29.515 9.140 ;
+      RECT 30.585 2.540 31.095 9.140 ;
+      RECT 32.165 2.540 32.675 9.140 ;
+      RECT 33.745 2.540 34.255 9.140 ;
+      RECT 34.535 2.540 35.045 9.140 ;
+      RECT 2.935 2.540 3.445 10.640 ;
+      RECT 4.515 2.540 5.025 10.640 ;
+      RECT 6.095 2.540 6.605 10.640 ;
+      RECT 7.675 2.540 8.185 10.640 ;
+      RECT 9.255 2.540 9.765 10.640 ;
+      RECT 10.835 2.540 11.345 10.640 ;
+      RECT 12.415 2.540 12.925 10.640 ;
+      RECT 13.995 2.540 14.505 10.640 ;
+      RECT 15.575 2.540 16.085 10.640 ;
+      RECT 17.155 2.540 17.665 10.640 ;
+      RECT 18.735 2.540 19.245 10.640 ;
+      RECT 20.315 2.540 20.825 10.640 ;
+      RECT 21.895 2.540 22.405 10.640 ;
+      RECT 23.475 2.540 23.985 10.640 ;
+      RECT 25.055 2.540 25.565 10.640 ;
+      RECT 26.635 2.540 27.145 10.640 ;
+      RECT 28.215 2.540 28.725 10.640 ;
+      RECT 29.795 2.540 30.305 10.640 ;
+      RECT 31.375 2.540 31.885 10.640 ;
+      RECT 32.955 2.540 33.465 10.640 ;
     LAYER met2 ;
       RECT 2.540 1.340 33.860 2.240 ;
-      RECT 1.355 2.460 1.865 9.140 ;
-      RECT 2.145 2.460 2.655 9.140 ;
-      RECT 3.725 2.460 4.235 9.140 ;
-      RECT 5.305 2.460 5.815 9.140 ;
-      RECT 6.885 2.460 7.395 9.140 ;
-      RECT 8.465 2.460 8.975 9.140 ;
-      RECT 10.045 2.460 10.555 9.140 ;
-      RECT 11.625 2.460 12.135 9.140 ;
-      RECT 13.205 2.460 13.715 9.140 ;
-      RECT 14.785 2.460 15.295 9.140 ;
-      RECT 16.365 2.460 16.875 9.140 ;
-      RECT 17.945 2.460 18.455 9.140 ;
-      RECT 19.525 2.460 20.035 9.140 ;
-      RECT 21.105 2.460 21.615 9.140 ;
-      RECT 22.685 2.460 23.195 9.140 ;
-      RECT 24.265 2.460 24.775 9.140 ;
-      RECT 25.845 2.460 26.355 9.140 ;
-      RECT 27.425 2.460 27.935 9.140 ;
-      RECT 29.005 2.460 29.515 9.140 ;
-      RECT 30.585 2.460 31.095 9.140 ;
-      RECT 32.165 2.460 32.675 9.140 ;
-      RECT 33.745 2.460 34.255 9.140 ;
-      RECT 34.535 2.460 35.045 9.140 ;
-      RECT 2.935 2.460 3.445 10.640 ;
-      RECT 4.515 2.460 5.025 10.640 ;
-      RECT 6.095 2.460 6.605 10.640 ;
-      RECT 7.675 2.460 8.185 10.640 ;
-      RECT 9.255 2.460 9.765 10.640 ;
-      RECT 10.835 2.460 11.345 10.640 ;
-      RECT 12.415 2.460 12.925 10.640 ;
-      RECT 13.995 2.460 14.505 10.640 ;
-      RECT 15.575 2.460 16.085 10.640 ;
-      RECT 17.155 2.460 17.665 10.640 ;
-      RECT 18.735 2.460 19.245 10.640 ;
-      RECT 20.315 2.460 20.825 10.640 ;
-      RECT 21.895 2.460 22.405 10.640 ;
-      RECT 23.475 2.460 23.985 10.640 ;
-      RECT 25.055 2.460 25.565 10.640 ;
-      RECT 26.635 2.460 27.145 10.640 ;
-      RECT 28.215 2.460 28.725 10.640 ;
-      RECT 29.795 2.460 30.305 10.640 ;
-      RECT 31.375 2.460 31.885 10.640 ;
-      RECT 32.955 2.460 33.465 10.640 ;
+      RECT 1.355 2.540 1.865 9.140 ;
+      RECT 2.145 2.540 2.655 9.140 ;
+      RECT 3.725 2.540 4.235 9.140 ;
+      RECT 5.305 2.540 5.815 9.140 ;
+      RECT 6.885 2.540 7.395 9.140 ;
+      RECT 8.465 2.540 8.975 9.140 ;
+      RECT 10.045 2.540 10.555 9.140 ;
+      RECT 11.625 2.540 12.135 9.140 ;
+      RECT 13.205 2.540 13.715 9.140 ;
+      RECT 14.785 2.540 15.295 9.140 ;
+      RECT 16.365 2.540 16.875 9.140 ;
+      RECT 17.945 2.540 18.455 9.140 ;
+      RECT 19.525 2.540 20.035 9.140 ;
+      RECT 21.105 2.540 21.615 9.140 ;
+      RECT 22.685 2.540 23.195 9.140 ;
+      RECT 24.265 2.540 24.775 9.140 ;
+      RECT 25.845 2.540 26.355 9.140 ;
+      RECT 27.425 2.540 27.935 9.140 ;
+      RECT 29.005 2.540 29.515 9.140 ;
+      RECT 30.585 2.540 31.095 9.140 ;
+      RECT 32.165 2.540 32.675 9.140 ;
+      RECT 33.745 2.540 34.255 9.140 ;
+      RECT 34.535 2.540 35.045 9.140 ;
+      RECT 2.935 2.540 3.445 10.640 ;
+      RECT 4.515 2.540 5.025 10.640 ;
+      RECT 6.095 2.540 6.605 10.640 ;
+      RECT 7.675 2.540 8.185 10.640 ;
+      RECT 9.255 2.540 9.765 10.640 ;
+      RECT 10.835 2.540 11.345 10.640 ;
+      RECT 12.415 2.540 12.925 10.640 ;
+      RECT 13.995 2.540 14.505 10.640 ;
+      RECT 15.575 2.540 16.085 10.640 ;
+      RECT 17.155 2.540 17.665 10.640 ;
+      RECT 18.735 2.540 19.245 10.640 ;
+      RECT 20.315 2.540 20.825 10.640 ;
+      RECT 21.895 2.540 22.405 10.640 ;
+      RECT 23.475 2.540 23.985 10.640 ;
+      RECT 25.055 2.540 25.565 10.640 ;
+      RECT 26.635 2.540 27.145 10.640 ;
+      RECT 28.215 2.540 28.725 10.640 ;
+      RECT 29.795 2.540 30.305 10.640 ;
+      RECT 31.375 2.540 31.885 10.640 ;
+      RECT 32.955 2.540 33.465 10.640 ;
     LAYER met3 ;
       RECT 1.355 8.140 35.045 9.140 ;
       RECT 1.355 9.640 35.045 10.640 ;

@@ -69,28 +69,28 @@ MACRO pmos_w5_l0p5_f7
       RECT 0.330 11.240 10.000 11.650 ;
     LAYER met1 ;
       RECT 2.540 1.340 7.790 2.240 ;
-      RECT 1.355 2.460 1.865 9.140 ;
-      RECT 2.935 2.460 3.445 9.140 ;
-      RECT 4.515 2.460 5.025 9.140 ;
-      RECT 6.095 2.460 6.605 9.140 ;
-      RECT 7.675 2.460 8.185 9.140 ;
-      RECT 8.465 2.460 8.975 9.140 ;
-      RECT 2.145 2.460 2.655 10.640 ;
-      RECT 3.725 2.460 4.235 10.640 ;
-      RECT 5.305 2.460 5.815 10.640 ;
-      RECT 6.885 2.460 7.395 10.640 ;
+      RECT 1.355 2.540 1.865 9.140 ;
+      RECT 2.935 2.540 3.445 9.140 ;
+      RECT 4.515 2.540 5.025 9.140 ;
+      RECT 6.095 2.540 6.605 9.140 ;
+      RECT 7.675 2.540 8.185 9.140 ;
+      RECT 8.465 2.540 8.975 9.140 ;
+      RECT 2.145 2.540 2.655 10.640 ;
+      RECT 3.725 2.540 4.235 10.640 ;
+      RECT 5.305 2.540 5.815 10.640 ;
+      RECT 6.885 2.540 7.395 10.640 ;
     LAYER met2 ;
       RECT 2.540 1.340 7.790 2.240 ;
-      RECT 1.355 2.460 1.865 9.140 ;
-      RECT 2.935 2.460 3.445 9.140 ;
-      RECT 4.515 2.460 5.025 9.140 ;
-      RECT 6.095 2.460 6.605 9.140 ;
-      RECT 7.675 2.460 8.185 9.140 ;
-      RECT 8.465 2.460 8.975 9.140 ;
-      RECT 2.145 2.460 2.655 10.640 ;
-      RECT 3.725 2.460 4.235 10.640 ;
-      RECT 5.305 2.460 5.815 10.640 ;
-      RECT 6.885 2.460 7.395 10.640 ;
+      RECT 1.355 2.540 1.865 9.140 ;
+      RECT 2.935 2.540 3.445 9.140 ;
+      RECT 4.515 2.540 5.025 9.140 ;
+      RECT 6.095 2.540 6.605 9.140 ;
+      RECT 7.675 2.540 8.185 9.140 ;
+      RECT 8.465 2.540 8.975 9.140 ;
+      RECT 2.145 2.540 2.655 10.640 ;
+      RECT 3.725 2.540 4.235 10.640 ;
+      RECT 5.305 2.540 5.815 10.640 ;
+      RECT 6.885 2.540 7.395 10.640 ;
     LAYER met3 ;
       RECT 1.355 8.140 8.975 9.140 ;
       RECT 1.355 9.640 8.975 10.640 ;

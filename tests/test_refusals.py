@@ -2,20 +2,51 @@
 
 import pytest
 
+from tritile import guard
 from tritile.cell import DrawError
 from tritile.primitives import array, mirror, mos
 
 
-def test_length_at_and_under_minimum():
-    assert mos("nfet", 5, 0.5, 1).fingers
-    with pytest.raises(DrawError, match="length"):
-        mos("nfet", 5, 0.495, 1)
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+def test_length_at_and_past_the_model(kind):
+    assert mos(kind, 5, 0.5, 1).fingers
+    assert mos(kind, 5, 100, 1).fingers
+    for length in (0.495, 100.005):
+        print(f"{kind} length {length} um")
+        with pytest.raises(DrawError, match=f"length = {length} um is outside the 0.5 to 100 um that the kit's "
+                                            f"sky130_fd_pr__{kind}_g5v0d10v5 model covers"):
+            mos(kind, 5, length, 1)
 
 
-def test_width_at_and_under_minimum():
-    assert mos("pfet", 0.29, 0.5, 1).fingers
-    with pytest.raises(DrawError, match="width"):
-        mos("pfet", 0.285, 0.5, 1)
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+def test_width_at_and_past_the_model(kind):
+    assert mos(kind, 0.42, 0.5, 1).fingers
+    assert mos(kind, 100, 0.5, 1).fingers
+    for width in (0.415, 100.005, 0.29):
+        print(f"{kind} width {width} um")
+        with pytest.raises(DrawError, match=f"width = {width} um is outside the 0.42 to 100 um"):
+            mos(kind, width, 0.5, 1)
+
+
+@pytest.mark.parametrize("length", [2.335, 3.535, 3.845, 5.375])
+def test_length_of_odd_grid_steps_draws(length):
+    cell = mos("nfet", 2, length, 3)
+    print(f"{cell.name}: {len(cell.fingers)} fingers")
+    assert {finger.length for finger in cell.fingers} == {round(length * 1000)}
+
+
+@pytest.mark.parametrize("kind, rule", [("nfet", "LU.2"), ("pfet", "LU.3")])
+def test_finger_width_at_and_past_the_latch_up_distance(kind, rule):
+    # a row of 40 fingers is too long for the ring's sides to reach its middle, so the tap row above the
+    # fingers and the ring below them must reach every point of a finger between them
+    assert mos(kind, 27.39, 0.5, 40).fingers
+    with pytest.raises(DrawError, match=f"width = 27.395 um puts .* more than 15 um from .* tap contact "
+                                        f"\\(latch-up rule {rule}\\)"):
+        mos(kind, 27.395, 0.5, 40)
+
+
+def test_short_row_takes_wide_fingers_from_its_ring_sides():
+    assert mos("nfet", 40, 0.5, 10).fingers
 
 
 def test_off_grid_sizes():
@@ -62,8 +93,26 @@ def test_pattern_and_nets_disagree():
         array("nfet", 5, 0.5, "ABBA", {"A": "D"})
 
 
+def test_mirror_current_at_and_past_the_rule():
+    # eight fingers of A share drain stripes in pairs, so 2.04 mA puts 0.51 mA on each 0.51 um stripe
+    assert mirror("pfet", 20, 0.5, 8, [4, 1], ["D", "DS"], currents=2.04).fingers
+    with pytest.raises(DrawError, match="stripe current 0.510[1-9] mA over 0.5100 mA"):
+        mirror("pfet", 20, 0.5, 8, [4, 1], ["D", "DS"], currents=2.041)
+
+
 def test_stripe_current_at_and_past_the_rule():
     # two fingers share one drain stripe of 0.51 um on metal 1 and metal 2 at 0.5 mA/um each
     assert array("nfet", 5, 0.5, "AA", {"A": "D"}, currents={"A": 0.51}).fingers
     with pytest.raises(DrawError, match="current-density rule"):
         array("nfet", 5, 0.5, "AA", {"A": "D"}, currents={"A": 0.52})
+
+
+def test_latch_up_check_refuses_a_cell_without_taps():
+    bare = array("nfet", 5, 0.5, "AA", {"A": "D"})
+    assert not bare.tap_contacts
+    with pytest.raises(DrawError, match="LU.2"):
+        guard.check_latchup(bare, "p")
+    ringed = mos("nfet", 5, 0.5, 2)
+    guard.check_latchup(ringed, "p")
+    with pytest.raises(DrawError, match="LU.3"):
+        guard.check_latchup(ringed, "n")

@@ -14,38 +14,67 @@ class DrawError(ValueError):
     """A parameter or drawing that the library refuses."""
 
 
-@dataclass(frozen=True)
-class Box:
-    x0: int
-    y0: int
-    x1: int
-    y1: int
+class Box(tuple):
+    """A rectangle in nm, x0 < x1 and y0 < y1, on the grid."""
+    __slots__ = ()
 
-    def __post_init__(self):
-        if self.x1 <= self.x0 or self.y1 <= self.y0:
-            raise DrawError(f"empty box {self}")
-        for value in (self.x0, self.y0, self.x1, self.y1):
-            if value % tech.GRID_NM:
-                raise DrawError(f"box {self} is off the {tech.GRID_NM} nm grid")
+    def __new__(cls, x0, y0, x1, y1):
+        if x1 <= x0 or y1 <= y0:
+            raise DrawError(f"empty box {(x0, y0, x1, y1)}")
+        if x0 % tech.GRID_NM or y0 % tech.GRID_NM or x1 % tech.GRID_NM or y1 % tech.GRID_NM:
+            raise DrawError(f"box {(x0, y0, x1, y1)} is off the {tech.GRID_NM} nm grid")
+        return tuple.__new__(cls, (x0, y0, x1, y1))
+
+    def __repr__(self):
+        return f"Box{tuple(self)}"
+
+    x0 = property(lambda self: self[0])
+    y0 = property(lambda self: self[1])
+    x1 = property(lambda self: self[2])
+    y1 = property(lambda self: self[3])
 
     @property
     def width(self):
-        return self.x1 - self.x0
+        return self[2] - self[0]
 
     @property
     def height(self):
-        return self.y1 - self.y0
+        return self[3] - self[1]
 
     def grow(self, dx, dy=None):
         dy = dx if dy is None else dy
-        return Box(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
+        return Box(self[0] - dx, self[1] - dy, self[2] + dx, self[3] + dy)
 
     def moved(self, dx, dy):
-        return Box(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+        return Box(self[0] + dx, self[1] + dy, self[2] + dx, self[3] + dy)
 
     def union(self, other):
-        return Box(min(self.x0, other.x0), min(self.y0, other.y0),
-                   max(self.x1, other.x1), max(self.y1, other.y1))
+        return Box(min(self[0], other[0]), min(self[1], other[1]), max(self[2], other[2]), max(self[3], other[3]))
+
+
+@dataclass(frozen=True)
+class CutArray:
+    """A regular array of square cuts, nx by ny, from the lower left corner of the first."""
+    x0: int
+    y0: int
+    size: int
+    pitch_x: int
+    pitch_y: int
+    nx: int
+    ny: int
+
+    @property
+    def box(self):
+        return Box(self.x0, self.y0, self.x0 + (self.nx - 1) * self.pitch_x + self.size,
+                   self.y0 + (self.ny - 1) * self.pitch_y + self.size)
+
+    def moved(self, dx, dy):
+        return CutArray(self.x0 + dx, self.y0 + dy, self.size, self.pitch_x, self.pitch_y, self.nx, self.ny)
+
+    def boxes(self):
+        return [Box(self.x0 + i * self.pitch_x, self.y0 + j * self.pitch_y,
+                    self.x0 + i * self.pitch_x + self.size, self.y0 + j * self.pitch_y + self.size)
+                for i in range(self.nx) for j in range(self.ny)]
 
 
 @dataclass
@@ -72,18 +101,34 @@ class Cell:
     name: str
     ports: list
     shapes: dict = field(default_factory=dict)
+    cuts: dict = field(default_factory=dict)
     nets: dict = field(default_factory=dict)
     pins: list = field(default_factory=list)
     fingers: list = field(default_factory=list)
     tap_rows: list = field(default_factory=list)
+    tap_contacts: list = field(default_factory=list)
+    bounds: Box = None
+
+    def grow_bounds(self, box):
+        self.bounds = box if self.bounds is None else self.bounds.union(box)
 
     def add(self, layer, box, net=None):
         if layer not in tech.LAYERS:
             raise DrawError(f"unknown layer {layer}")
         self.shapes.setdefault(layer, []).append(box)
+        self.grow_bounds(box)
         if net is not None:
             self.nets.setdefault(net, set()).add(layer)
         return box
+
+    def add_cuts(self, layer, array, net=None):
+        if layer not in tech.LAYERS:
+            raise DrawError(f"unknown layer {layer}")
+        self.cuts.setdefault(layer, []).append(array)
+        self.grow_bounds(array.box)
+        if net is not None:
+            self.nets.setdefault(net, set()).add(layer)
+        return array
 
     def pin(self, net, layer, box):
         self.add(layer, box, net)
@@ -96,12 +141,16 @@ class Cell:
         """Copy a child cell's drawing and devices into this cell, renaming its nets."""
         nets = nets or {}
         rename = lambda net: nets.get(net, net)
+        moved = (lambda item: item.moved(dx, dy)) if dx or dy else (lambda item: item)
         for layer, boxes in child.shapes.items():
-            for box in boxes:
-                self.shapes.setdefault(layer, []).append(box.moved(dx, dy))
+            self.shapes.setdefault(layer, []).extend(map(moved, boxes))
+        for layer, arrays in child.cuts.items():
+            self.cuts.setdefault(layer, []).extend(map(moved, arrays))
+        self.grow_bounds(child.bbox().moved(dx, dy))
         for net, layers in child.nets.items():
             self.nets.setdefault(rename(net), set()).update(layers)
         self.tap_rows += [(y0 + dy, y1 + dy) for y0, y1 in child.tap_rows]
+        self.tap_contacts += [(kind, moved(box)) for kind, box in child.tap_contacts]
         for finger in child.fingers:
             self.fingers.append(Finger(finger.kind, finger.width, finger.length, rename(finger.drain),
                                        rename(finger.gate), rename(finger.source), rename(finger.bulk)))
@@ -109,19 +158,23 @@ class Cell:
     def normalise(self):
         """Move the drawing so that its bounding box starts at the origin."""
         origin = self.bbox()
+        dx, dy = -origin.x0, -origin.y0
+        if not dx and not dy:
+            return
         for layer, boxes in self.shapes.items():
-            self.shapes[layer] = [box.moved(-origin.x0, -origin.y0) for box in boxes]
+            self.shapes[layer] = [box.moved(dx, dy) for box in boxes]
+        for layer, arrays in self.cuts.items():
+            self.cuts[layer] = [array.moved(dx, dy) for array in arrays]
         for pin in self.pins:
-            pin.box = pin.box.moved(-origin.x0, -origin.y0)
+            pin.box = pin.box.moved(dx, dy)
+        self.tap_rows = [(y0 + dy, y1 + dy) for y0, y1 in self.tap_rows]
+        self.tap_contacts = [(kind, box.moved(dx, dy)) for kind, box in self.tap_contacts]
+        self.bounds = origin.moved(dx, dy)
 
     def bbox(self):
-        boxes = [box for boxes in self.shapes.values() for box in boxes]
-        if not boxes:
+        if self.bounds is None:
             raise DrawError(f"cell {self.name} has no drawing")
-        result = boxes[0]
-        for box in boxes[1:]:
-            result = result.union(box)
-        return result
+        return self.bounds
 
     # checks before any view is written
     def check(self):
@@ -163,17 +216,37 @@ class Cell:
         lines.append(f".ends {self.name}")
         return "\n".join(lines) + "\n"
 
-    def layout(self):
+    def regions(self):
+        """The drawing of each layer, merged."""
+        result = {}
+        for layer, boxes in self.shapes.items():
+            region = db.Region()
+            for box in boxes:
+                region.insert(db.Box(*box))
+            result[layer] = region.merged()
+        return result
+
+    def layout(self, regions=None):
+        regions = regions or self.regions()
         layout = db.Layout()
         layout.dbu = 0.001
         top = layout.create_cell(self.name)
-        for layer in sorted(self.shapes):
+        for layer in sorted(regions):
+            number, datatype = tech.LAYERS[layer]
+            top.shapes(layout.layer(number, datatype)).insert(regions[layer])
+
+        # place each cut array as one array instance of a cell that holds a single cut
+        for layer in sorted(self.cuts):
             number, datatype = tech.LAYERS[layer]
             index = layout.layer(number, datatype)
-            region = db.Region()
-            for box in self.shapes[layer]:
-                region.insert(db.Box(box.x0, box.y0, box.x1, box.y1))
-            top.shapes(index).insert(region.merged())
+            for size in sorted({array.size for array in self.cuts[layer]}):
+                cut = layout.create_cell(f"{self.name}_{layer}_{size}")
+                cut.shapes(index).insert(db.Box(0, 0, size, size))
+                for array in self.cuts[layer]:
+                    if array.size == size:
+                        top.insert(db.CellInstArray(cut.cell_index(), db.Trans(array.x0, array.y0),
+                                                    db.Vector(array.pitch_x, 0), db.Vector(0, array.pitch_y),
+                                                    array.nx, array.ny))
         for pin in self.pins:
             number, _ = tech.LAYERS[pin.layer]
             box = pin.box
@@ -182,13 +255,14 @@ class Cell:
             top.shapes(layout.layer(number, tech.LABEL_DATATYPE)).insert(db.Text(pin.net, centre))
         return layout
 
-    def lef(self):
+    def lef(self, regions=None):
+        regions = regions or self.regions()
         bbox = self.bbox()
         def um(value):
             return f"{value / 1000:.3f}"
-        def rect(box):
-            return (f"RECT {um(box.x0 - bbox.x0)} {um(box.y0 - bbox.y0)} "
-                    f"{um(box.x1 - bbox.x0)} {um(box.y1 - bbox.y0)} ;")
+        def rect(x0, y0, x1, y1):
+            return (f"RECT {(x0 - bbox.x0) / 1000:.3f} {(y0 - bbox.y0) / 1000:.3f} "
+                    f"{(x1 - bbox.x0) / 1000:.3f} {(y1 - bbox.y0) / 1000:.3f} ;")
         lines = [f"# {self.name}, written by tritile from its description",
                  "VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;',
                  f"MACRO {self.name}", "  CLASS BLOCK ;", "  ORIGIN 0 0 ;",
@@ -199,23 +273,21 @@ class Cell:
             lines += [f"  PIN {port}", "    DIRECTION INOUT ;", "    USE SIGNAL ;", "    PORT"]
             for pin in self.pins:
                 if pin.net == port:
-                    lines += [f"      LAYER {tech.LEF_NAMES[pin.layer]} ;", f"        {rect(pin.box)}"]
-                    pinned.setdefault(pin.layer, []).append(pin.box)
+                    lines += [f"      LAYER {tech.LEF_NAMES[pin.layer]} ;", f"        {rect(*pin.box)}"]
+                    pinned.setdefault(pin.layer, db.Region()).insert(db.Box(*pin.box))
             lines += ["    END", f"  END {port}"]
         lines.append("  OBS")
         for layer in tech.METALS:
-            region = db.Region()
-            for box in self.shapes.get(layer, []):
-                region.insert(db.Box(box.x0, box.y0, box.x1, box.y1))
-            for box in pinned.get(layer, []):
-                region -= db.Region(db.Box(box.x0, box.y0, box.x1, box.y1))
+            if layer not in regions:
+                continue
+            region = regions[layer] - pinned[layer] if layer in pinned else regions[layer]
             if region.is_empty():
                 continue
             lines.append(f"    LAYER {tech.LEF_NAMES[layer]} ;")
             for polygon in region.merged().each():
                 for part in polygon.decompose_trapezoids():
                     b = part.bbox()
-                    lines.append(f"      {rect(Box(b.left, b.bottom, b.right, b.top))}")
+                    lines.append(f"      {rect(b.left, b.bottom, b.right, b.top)}")
         lines += ["  END", f"END {self.name}", "", "END LIBRARY"]
         return "\n".join(lines) + "\n"
 
@@ -225,8 +297,9 @@ class Cell:
         self.normalise()
         root = Path(root)
         spice = self.spice()
-        lef = self.lef()
-        layout = self.layout()
+        regions = self.regions()
+        lef = self.lef(regions)
+        layout = self.layout(regions)
         targets = {"gds": root / "gds" / f"{self.name}.gds",
                    "netlist": root / "netlist" / f"{self.name}.spice",
                    "lef": root / "lef" / f"{self.name}.lef"}

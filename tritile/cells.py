@@ -1,20 +1,48 @@
 """Cells that the build writes"""
 
 from .blocks.linear_amp import linear_amp, load_sizes
-from .primitives import array, guard_ring, mos
+from .primitives import array, guard_ring, mirror, mos
 from .primitives.output_stage import out_nmos, out_pmos
+
+# Edge sizes of the primitives, each drawn and signed off with the library.  The widest fingers are the
+# last that the latch-up distance allows in a row of 40, and the 20 um mirror carries the most current that
+# the current-density rule allows its shared drain stripes (0.51 mA each).
+EDGES = [
+    ("nmos_w0p42_l0p5_f1", lambda: mos("nfet", 0.42, 0.5, 1)),
+    ("pmos_w0p42_l0p5_f1", lambda: mos("pfet", 0.42, 0.5, 1)),
+    ("pmos_w0p42_l0p5_f1_double", lambda: mos("pfet", 0.42, 0.5, 1, double=True)),
+    ("nmos_w0p425_l0p505_f2", lambda: mos("nfet", 0.425, 0.505, 2)),
+    ("pmos_w0p425_l0p505_f2", lambda: mos("pfet", 0.425, 0.505, 2)),
+    ("nmos_w2_l2p335_f3", lambda: mos("nfet", 2, 2.335, 3)),
+    ("pmos_w3_l3p535_f5", lambda: mos("pfet", 3, 3.535, 5)),
+    ("pmos_w3_l3p535_f5_double", lambda: mos("pfet", 3, 3.535, 5, double=True)),
+    ("pmos_w5_l4_f2", lambda: mos("pfet", 5, 4, 2)),
+    ("nmos_w5_l8_f2", lambda: mos("nfet", 5, 8, 2)),
+    ("nmos_w2_l20_f1", lambda: mos("nfet", 2, 20, 1)),
+    ("pmos_w2_l20_f2", lambda: mos("pfet", 2, 20, 2)),
+    ("nmos_w27p39_l0p5_f40", lambda: mos("nfet", 27.39, 0.5, 40)),
+    ("pmos_w27p39_l0p5_f40", lambda: mos("pfet", 27.39, 0.5, 40)),
+    ("nmirror_w2_l1_f3_r3_2", lambda: guard_ring(mirror("nfet", 2, 1, 3, [3, 2], ["D", "DS"]), "p")),
+    ("pmirror_w20_l0p5_f8_r4_1",
+     lambda: guard_ring(mirror("pfet", 20, 0.5, 8, [4, 1], ["D", "DS"], currents=2.04), "n", double=True)),
+    ("narray_w0p42_l2p335_aba", lambda: guard_ring(array("nfet", 0.42, 2.335, "ABA", {"A": "D", "B": "E"}), "p")),
+]
 
 
 def catalogue():
-    """Every cell of the build, by name."""
+    """Every cell of the build, by name, each drawn only when it is called."""
     output = load_sizes()["output"]
     ratio = output["sense_ratio"]
-    cells = [out_pmos(ratio, output["pmos"]["width"], output["pmos"]["length"], output["pmos"]["fingers"]),
-             out_nmos(ratio, output["nmos"]["width"], output["nmos"]["length"], output["nmos"]["fingers"])]
+    pmos, nmos = output["pmos"], output["nmos"]
+    cells = {
+        "out_pmos": lambda: out_pmos(ratio, pmos["width"], pmos["length"], pmos["fingers"]),
+        "out_nmos": lambda: out_nmos(ratio, nmos["width"], nmos["length"], nmos["fingers"]),
+        "narray_w5_l0p5_aba": lambda: guard_ring(array("nfet", 5, 0.5, "ABA", {"A": "D", "B": "E"}), "p"),
+        "parray_w5_l0p5_abba": lambda: guard_ring(array("pfet", 5, 0.5, "ABBA", {"A": "D", "B": "E"}), "n"),
+        "linear_amp": linear_amp,
+    }
     for kind in ("pfet", "nfet"):
         for fingers in (1, 7, 40):
-            cells.append(mos(kind, 5, 0.5, fingers))
-    cells.append(guard_ring(array("nfet", 5, 0.5, "ABA", {"A": "D", "B": "E"}), "p"))
-    cells.append(guard_ring(array("pfet", 5, 0.5, "ABBA", {"A": "D", "B": "E"}), "n"))
-    cells.append(linear_amp())
-    return {cell.name: cell for cell in cells}
+            cells[f"{kind[0]}mos_w5_l0p5_f{fingers}"] = lambda kind=kind, fingers=fingers: mos(kind, 5, 0.5, fingers)
+    cells.update(EDGES)
+    return cells

@@ -14,7 +14,10 @@ def build(arguments):
         if name not in cells:
             raise DrawError(f"no cell named {name}")
     for name in chosen:
-        targets = cells[name].write(arguments.out)
+        cell = cells[name]()
+        if cell.name != name:
+            raise DrawError(f"catalogue entry {name} draws a cell named {cell.name}")
+        targets = cell.write(arguments.out)
         print(f"built {name}: {', '.join(str(path) for path in targets.values())}")
 
 

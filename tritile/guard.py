@@ -1,6 +1,8 @@
 """Guard rings"""
 
-from . import route
+import klayout.db as db
+
+from . import route, tech
 from .cell import Box, DrawError
 from .tech import Rule
 
@@ -43,7 +45,8 @@ def draw_ring(cell, inner, kind, net, width=RING_WIDTH):
     for row in rows:
         if row.height < Rule.licon or row.width < Rule.licon:
             continue
-        route.cuts(cell, "licon", row, net=net)
+        if route.cuts(cell, "licon", row, net=net):
+            cell.tap_contacts.append((kind, cell.cuts["licon"][-1].box))
         route.cuts(cell, "mcon", row, net=net)
     return outer
 
@@ -56,5 +59,25 @@ def draw_tap_row(cell, inner, y0, y1, kind, net):
     cell.add("li", row, net)
     cell.add(implant, row.grow(0, Rule.implant_over_diff))
     inset = (row.height - Rule.licon) // 2
-    route.cuts(cell, "licon", Box(row.x0 + Rule.tap_over_licon, row.y0 + inset, row.x1 - Rule.tap_over_licon,
-                                  row.y1 - inset), net=net)
+    if route.cuts(cell, "licon", Box(row.x0 + Rule.tap_over_licon, row.y0 + inset, row.x1 - Rule.tap_over_licon,
+                                     row.y1 - inset), net=net):
+        cell.tap_contacts.append((kind, cell.cuts["licon"][-1].box))
+
+
+def check_latchup(cell, kind):
+    """Refuse a cell whose device diffusion lies beyond the latch-up distance from a contact on a tap of kind."""
+    reach = tech.LATCHUP_REACH - Rule.licon // 2
+    covered = db.Region()
+    for tap_kind, box in cell.tap_contacts:
+        if tap_kind == kind:
+            grown = box.grow(reach)
+            covered.insert(db.Box(grown.x0, grown.y0, grown.x1, grown.y1))
+    diffusion = db.Region()
+    for box in cell.shapes.get("diff", []):
+        diffusion.insert(db.Box(box.x0, box.y0, box.x1, box.y1))
+    if (diffusion - covered).is_empty():
+        return
+    rule, device = ("LU.2", "n-diffusion") if kind == "p" else ("LU.3", "p-diffusion")
+    widest = max(finger.width for finger in cell.fingers) / 1000
+    raise DrawError(f"width = {widest:g} um puts {device} of {cell.name} more than {tech.LATCHUP_REACH / 1000:g} um "
+                    f"from {'a p+' if kind == 'p' else 'an n+'} tap contact (latch-up rule {rule}); use more fingers of a smaller width")

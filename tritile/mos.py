@@ -1,6 +1,6 @@
 """Thick-oxide transistor geometry"""
 
-from . import route
+from . import route, tech
 from .cell import Box, DrawError
 from .tech import Rule
 
@@ -22,6 +22,11 @@ def draw_diffusion(cell, kind, islands, width):
         cell.add("hvntm", row.grow(Rule.hvntm_over_ndiff))
 
 
+def gate_centre(x0, length):
+    """Centre line of a gate, on the grid; an odd number of grid steps puts it half a step left."""
+    return (x0 + length // 2) // tech.GRID_NM * tech.GRID_NM
+
+
 def gate_contact(centre):
     return Box(centre - Rule.licon // 2, CONTACT_Y0, centre + Rule.licon // 2, CONTACT_Y0 + Rule.licon)
 
@@ -29,13 +34,13 @@ def gate_contact(centre):
 def draw_gate(cell, x0, length, width, net):
     """One gate finger, from the bar line to past the diffusion, contacted on the bar line."""
     cell.add("poly", Box(x0, BAR_BOTTOM, x0 + length, width + Rule.poly_over_gate))
-    cell.add("licon", gate_contact(x0 + length // 2), net)
+    cell.add("licon", gate_contact(gate_centre(x0, length)), net)
 
 
 def draw_gate_bar(cell, first, last, length, net):
     """Poly bar joining the gates from first to last, strapped on li."""
     cell.add("poly", Box(first, BAR_BOTTOM, last + length, BAR_TOP))
-    first_centre, last_centre = first + length // 2, last + length // 2
+    first_centre, last_centre = gate_centre(first, length), gate_centre(last, length)
     cell.add("li", Box(first_centre - Rule.licon // 2, BAR_BOTTOM, last_centre + Rule.licon // 2, BAR_TOP), net)
     route.cuts(cell, "mcon", Box(first_centre - Rule.licon // 2, CONTACT_Y0, last_centre + Rule.licon // 2,
                                  CONTACT_Y0 + Rule.licon), net=net)

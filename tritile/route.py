@@ -1,7 +1,7 @@
 """Straps, via stacks and pins"""
 
 from . import tech
-from .cell import Box, DrawError
+from .cell import CutArray, DrawError
 from .tech import Rule
 
 # size and spacing of each cut layer
@@ -18,13 +18,12 @@ VIA_BETWEEN = {("li", "met1"): "mcon", ("met1", "met2"): "via1",
 
 
 def positions(start, stop, size, pitch):
-    """Centred cut positions (lower edges) in [start, stop] at the given pitch."""
+    """Lower edge of the first of a centred run of cuts in [start, stop] at the given pitch, and their count."""
     count = (stop - start - size) // pitch + 1
     if count < 1:
-        return []
+        return start, 0
     used = (count - 1) * pitch + size
-    first = start + ((stop - start - used) // 2 // tech.GRID_NM) * tech.GRID_NM
-    return [first + index * pitch for index in range(count)]
+    return start + ((stop - start - used) // 2 // tech.GRID_NM) * tech.GRID_NM, count
 
 
 def cuts(cell, cut, area, pitch=None, net=None):
@@ -33,12 +32,12 @@ def cuts(cell, cut, area, pitch=None, net=None):
     pitch = pitch or size + space
     if pitch < size + space:
         raise DrawError(f"{cut} pitch {pitch} under the rule")
-    xs = positions(area.x0, area.x1, size, pitch)
-    ys = positions(area.y0, area.y1, size, pitch)
-    for x in xs:
-        for y in ys:
-            cell.add(cut, Box(x, y, x + size, y + size), net)
-    return len(xs) * len(ys)
+    x, nx = positions(area.x0, area.x1, size, pitch)
+    y, ny = positions(area.y0, area.y1, size, pitch)
+    if not nx or not ny:
+        return 0
+    cell.add_cuts(cut, CutArray(x, y, size, pitch, pitch, nx, ny), net)
+    return nx * ny
 
 
 def stack(cell, box, bottom, top, net, pitch=None):

@@ -35,6 +35,14 @@ DEVICES = {
 }
 
 
+# Finger sizes that the kit's thick-oxide models cover (their bins' wmin, wmax, lmin and lmax), in nm
+MODEL_WIDTH = (420, 100000)
+MODEL_LENGTH = (500, 100000)
+
+# Latch-up rules LU.2 and LU.3: every diffusion within 15 um of the centre of a contact on a tap
+LATCHUP_REACH = 15000
+
+
 def nm(um):
     """Return a length in um as integer nm on the 5 nm grid, or fail."""
     value = round(um * 1000)
@@ -50,8 +58,6 @@ def up(value_nm):
 
 # Rules used, in nm, each with its rule name in the kit's decks
 class Rule:
-    gate_length_min = 500          # poly.1b, thick-oxide gate length
-    mv_diff_width = 290            # difftap.14
     mv_diff_space = 300            # difftap.15a
     nwell_over_mv = 330            # difftap.17, difftap.19
     poly_over_gate = 130           # poly.8

@@ -31,17 +31,28 @@ VIA3_PITCH = 800
 PATTERN = re.compile(r"^[A-Z]+$")
 
 
-def check_length(name, value_um, minimum_um=None):
-    """Convert a parameter in um to nm, refusing off-grid or small values by name."""
+def check_length(name, value_um):
+    """Convert a parameter in um to nm, refusing a value that is not a length on the grid by name."""
     if not isinstance(value_um, (int, float)) or isinstance(value_um, bool) or not math.isfinite(value_um):
         raise DrawError(f"{name} = {value_um!r} is not a length in um")
     try:
-        value = tech.nm(value_um)
+        return tech.nm(value_um)
     except ValueError:
         raise DrawError(f"{name} = {value_um} um is off the {tech.GRID_NM} nm grid") from None
-    if minimum_um is not None and value < tech.nm(minimum_um):
-        raise DrawError(f"{name} = {value_um} um is under the minimum of {minimum_um} um")
-    return value
+
+
+def check_size(kind, width_um, length_um):
+    """Refuse a finger that the kit's model does not cover, by name; return width and length in nm."""
+    model = tech.DEVICES[check_kind(kind)]
+    sizes = []
+    for name, value_um, (low, high) in (("width", width_um, tech.MODEL_WIDTH),
+                                         ("length", length_um, tech.MODEL_LENGTH)):
+        value = check_length(name, value_um)
+        if not low <= value <= high:
+            raise DrawError(f"{name} = {value_um} um is outside the {low / 1000:g} to {high / 1000:g} um "
+                            f"that the kit's {model} model covers")
+        sizes.append(value)
+    return tuple(sizes)
 
 
 def check_kind(kind):
@@ -150,12 +161,15 @@ def draw_row(cell, kind, width, length, fingers, nets, gate, source, bulk, curre
 
     # per-stripe current against the current-density rule
     stripe_density = tech.CURRENT_DENSITY_MA_PER_UM["met1"] + tech.CURRENT_DENSITY_MA_PER_UM["met2"]
-    for index, region in enumerate(regions):
-        load = sum(currents.get(gate_.key, 0.0) / counts[gate_.key] for gate_ in gates
-                   if gate_.key != DUMMY and index in (gate_.left, gate_.right))
-        capacity = stripe_density * stripe_width / 1000
+    loads = [0.0] * len(regions)
+    for gate_ in gates:
+        if gate_.key != DUMMY:
+            for side in (gate_.left, gate_.right):
+                loads[side] += currents.get(gate_.key, 0.0) / counts[gate_.key]
+    capacity = stripe_density * stripe_width / 1000
+    for load in loads:
         if load > capacity + 1e-9:
-            raise DrawError(f"stripe current {load:.3f} mA over {capacity:.3f} mA: finger width too large "
+            raise DrawError(f"stripe current {load:.4f} mA over {capacity:.4f} mA: finger width too large "
                             "for the current-density rule")
 
     # diffusion
@@ -165,7 +179,7 @@ def draw_row(cell, kind, width, length, fingers, nets, gate, source, bulk, curre
     ties = {}
     middle = (regions[0].centre + regions[-1].centre) // 2
     for gate_ in gates:
-        centre = gate_.x0 + length // 2
+        centre = mos.gate_centre(gate_.x0, length)
         if gate_.key == DUMMY:
             beside = [side for side in (gate_.left, gate_.right) if regions[side].key == SOURCE]
             if not beside:
@@ -179,9 +193,9 @@ def draw_row(cell, kind, width, length, fingers, nets, gate, source, bulk, curre
                            nets_beside[1], bulk))
     active = [gate_.x0 for gate_ in gates if gate_.key != DUMMY]
     mos.draw_gate_bar(cell, active[0], active[-1], length, gate)
-    mos.draw_npc(cell, gates[0].x0 + length // 2, gates[-1].x0 + length // 2)
-    strap = Box(active[0] + length // 2 - GATE_STRAP_HALF, GATE_STRAP_BOTTOM,
-                active[-1] + length // 2 + GATE_STRAP_HALF, mos.BAR_TOP)
+    mos.draw_npc(cell, mos.gate_centre(gates[0].x0, length), mos.gate_centre(gates[-1].x0, length))
+    strap = Box(mos.gate_centre(active[0], length) - GATE_STRAP_HALF, GATE_STRAP_BOTTOM,
+                mos.gate_centre(active[-1], length) + GATE_STRAP_HALF, mos.BAR_TOP)
     route.stack(cell, strap, "met1", "met3", gate, pitch={"via1": VIA1_PITCH, "via2": VIA2_PITCH})
     cell.pin(gate, "met3", strap)
 
@@ -209,8 +223,7 @@ def draw_row(cell, kind, width, length, fingers, nets, gate, source, bulk, curre
             mos.tie_dummy(cell, ties[index], region.centre, net)
         strap = strap_boxes[region.key]
         half = stripe_width // 2
-        stripe = Box(region.centre - half, span.y0 - Rule.li_over_licon - Rule.met1_over_mcon,
-                     region.centre + half, strap.y1)
+        stripe = Box(region.centre - half, span.y0 - Rule.met1_over_mcon, region.centre + half, strap.y1)
         cell.add("met1", stripe, net)
         cell.add("met2", stripe, net)
         via = Rule.via["via1"] // 2

@@ -24,9 +24,7 @@ def check_count(name, value, minimum=1):
 def array(kind, width, length, pattern, drains, gate="G", source="S", bulk="B", dummies=1,
           currents=None, name=None):
     """A row of fingers: one letter of the pattern for each finger, each letter one device."""
-    tiler.check_kind(kind)
-    width_nm = tiler.check_length("width", width, Rule.mv_diff_width / 1000)
-    length_nm = tiler.check_length("length", length, Rule.gate_length_min / 1000)
+    width_nm, length_nm = tiler.check_size(kind, width, length)
     tiler.check_pattern(pattern)
     check_count("dummies", dummies, 0)
     letters = sorted(set(pattern))
@@ -57,6 +55,7 @@ def guard_ring(cell, kind, bulk="B", substrate="SUB", double=False, name=None):
     outer = guard.draw_ring(ringed, inner, kind, bulk)
     for y0, y1 in cell.tap_rows:
         guard.draw_tap_row(ringed, inner, y0, y1, kind, bulk)
+    guard.check_latchup(ringed, kind)
     if kind == "n":
         well = outer.grow(Rule.nwell_over_mv)
         ringed.add("nwell", well, bulk)
@@ -67,12 +66,12 @@ def guard_ring(cell, kind, bulk="B", substrate="SUB", double=False, name=None):
     return ringed
 
 
-def mos(kind, width, length, fingers, dummies=1):
-    """One multi-finger thick-oxide transistor in its own ring."""
+def mos(kind, width, length, fingers, dummies=1, double=False, name=None):
+    """One multi-finger thick-oxide transistor in its own ring; a PMOS may have an outer p+ ring too."""
     check_count("fingers", fingers)
-    name = f"{kind[0]}mos_w{tag(width)}_l{tag(length)}_f{fingers}"
+    name = name or f"{kind[0]}mos_w{tag(width)}_l{tag(length)}_f{fingers}{'_double' if double else ''}"
     core = array(kind, width, length, "A" * fingers, {"A": "D"}, dummies=dummies, name=name)
-    return guard_ring(core, "n" if kind == "pfet" else "p")
+    return guard_ring(core, "n" if kind == "pfet" else "p", double=double)
 
 
 def spread(counts):

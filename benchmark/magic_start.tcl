@@ -1,0 +1,2 @@
+# Magic starts with the kit's technology and stops
+quit -noprompt

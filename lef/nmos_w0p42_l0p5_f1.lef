@@ -1,0 +1,82 @@
+# nmos_w0p42_l0p5_f1, written by tritile from its description
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO nmos_w0p42_l0p5_f1
+  CLASS BLOCK ;
+  ORIGIN 0 0 ;
+  FOREIGN nmos_w0p42_l0p5_f1 0 0 ;
+  SIZE 5.300 BY 6.990 ;
+  PIN D
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met4 ;
+        RECT 1.210 4.855 4.090 5.855 ;
+    END
+  END D
+  PIN G
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met3 ;
+        RECT 2.395 1.135 2.905 2.035 ;
+    END
+  END G
+  PIN S
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met4 ;
+        RECT 1.210 3.355 4.090 4.355 ;
+    END
+  END S
+  PIN B
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 0.125 0.125 5.175 0.535 ;
+      LAYER met1 ;
+        RECT 0.125 6.455 5.175 6.865 ;
+      LAYER met1 ;
+        RECT 0.125 0.535 0.535 6.455 ;
+      LAYER met1 ;
+        RECT 4.765 0.535 5.175 6.455 ;
+    END
+  END B
+  OBS
+    LAYER li1 ;
+      RECT 2.565 1.705 2.735 2.035 ;
+      RECT 1.380 1.705 1.945 2.035 ;
+      RECT 1.380 2.035 1.550 2.775 ;
+      RECT 2.170 2.315 2.340 2.775 ;
+      RECT 2.960 2.315 3.130 2.775 ;
+      RECT 3.355 1.705 3.920 2.035 ;
+      RECT 3.750 2.035 3.920 2.775 ;
+      RECT 0.125 0.125 5.175 0.535 ;
+      RECT 0.125 0.535 0.535 3.155 ;
+      RECT 4.765 0.535 5.175 3.155 ;
+      RECT 0.125 3.155 5.175 3.565 ;
+      RECT 0.125 3.565 0.535 6.455 ;
+      RECT 4.765 3.565 5.175 6.455 ;
+      RECT 0.125 6.455 5.175 6.865 ;
+    LAYER met1 ;
+      RECT 2.395 1.135 2.905 2.035 ;
+      RECT 1.210 2.335 1.720 4.355 ;
+      RECT 2.790 2.335 3.300 4.355 ;
+      RECT 3.580 2.335 4.090 4.355 ;
+      RECT 2.000 2.335 2.510 5.855 ;
+    LAYER met2 ;
+      RECT 2.395 1.135 2.905 2.035 ;
+      RECT 1.210 2.335 1.720 4.355 ;
+      RECT 2.790 2.335 3.300 4.355 ;
+      RECT 3.580 2.335 4.090 4.355 ;
+      RECT 2.000 2.335 2.510 5.855 ;
+    LAYER met3 ;
+      RECT 1.210 3.355 4.090 4.355 ;
+      RECT 1.210 4.855 4.090 5.855 ;
+  END
+END nmos_w0p42_l0p5_f1
+
+END LIBRARY

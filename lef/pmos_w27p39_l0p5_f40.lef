@@ -1,0 +1,199 @@
+# pmos_w27p39_l0p5_f40, written by tritile from its description
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO pmos_w27p39_l0p5_f40
+  CLASS BLOCK ;
+  ORIGIN 0 0 ;
+  FOREIGN pmos_w27p39_l0p5_f40 0 0 ;
+  SIZE 36.400 BY 34.370 ;
+  PIN D
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met4 ;
+        RECT 1.355 32.030 35.045 33.030 ;
+    END
+  END D
+  PIN G
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met3 ;
+        RECT 2.540 1.340 33.860 2.240 ;
+    END
+  END G
+  PIN S
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met4 ;
+        RECT 1.355 30.530 35.045 31.530 ;
+    END
+  END S
+  PIN B
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 0.330 0.330 36.070 0.740 ;
+      LAYER met1 ;
+        RECT 0.330 33.630 36.070 34.040 ;
+      LAYER met1 ;
+        RECT 0.330 0.740 0.740 33.630 ;
+      LAYER met1 ;
+        RECT 35.660 0.740 36.070 33.630 ;
+    END
+  END B
+  OBS
+    LAYER li1 ;
+      RECT 2.710 1.910 33.690 2.240 ;
+      RECT 1.525 1.910 2.090 2.240 ;
+      RECT 1.525 2.240 1.695 29.950 ;
+      RECT 2.315 2.520 2.485 29.950 ;
+      RECT 3.105 2.520 3.275 29.950 ;
+      RECT 3.895 2.520 4.065 29.950 ;
+      RECT 4.685 2.520 4.855 29.950 ;
+      RECT 5.475 2.520 5.645 29.950 ;
+      RECT 6.265 2.520 6.435 29.950 ;
+      RECT 7.055 2.520 7.225 29.950 ;
+      RECT 7.845 2.520 8.015 29.950 ;
+      RECT 8.635 2.520 8.805 29.950 ;
+      RECT 9.425 2.520 9.595 29.950 ;
+      RECT 10.215 2.520 10.385 29.950 ;
+      RECT 11.005 2.520 11.175 29.950 ;
+      RECT 11.795 2.520 11.965 29.950 ;
+      RECT 12.585 2.520 12.755 29.950 ;
+      RECT 13.375 2.520 13.545 29.950 ;
+      RECT 14.165 2.520 14.335 29.950 ;
+      RECT 14.955 2.520 15.125 29.950 ;
+      RECT 15.745 2.520 15.915 29.950 ;
+      RECT 16.535 2.520 16.705 29.950 ;
+      RECT 17.325 2.520 17.495 29.950 ;
+      RECT 18.115 2.520 18.285 29.950 ;
+      RECT 18.905 2.520 19.075 29.950 ;
+      RECT 19.695 2.520 19.865 29.950 ;
+      RECT 20.485 2.520 20.655 29.950 ;
+      RECT 21.275 2.520 21.445 29.950 ;
+      RECT 22.065 2.520 22.235 29.950 ;
+      RECT 22.855 2.520 23.025 29.950 ;
+      RECT 23.645 2.520 23.815 29.950 ;
+      RECT 24.435 2.520 24.605 29.950 ;
+      RECT 25.225 2.520 25.395 29.950 ;
+      RECT 26.015 2.520 26.185 29.950 ;
+      RECT 26.805 2.520 26.975 29.950 ;
+      RECT 27.595 2.520 27.765 29.950 ;
+      RECT 28.385 2.520 28.555 29.950 ;
+      RECT 29.175 2.520 29.345 29.950 ;
+      RECT 29.965 2.520 30.135 29.950 ;
+      RECT 30.755 2.520 30.925 29.950 ;
+      RECT 31.545 2.520 31.715 29.950 ;
+      RECT 32.335 2.520 32.505 29.950 ;
+      RECT 33.125 2.520 33.295 29.950 ;
+      RECT 33.915 2.520 34.085 29.950 ;
+      RECT 34.310 1.910 34.875 2.240 ;
+      RECT 34.705 2.240 34.875 29.950 ;
+      RECT 0.330 0.330 36.070 0.740 ;
+      RECT 0.330 0.740 0.740 30.330 ;
+      RECT 35.660 0.740 36.070 30.330 ;
+      RECT 0.330 30.330 36.070 30.740 ;
+      RECT 0.330 30.740 0.740 33.630 ;
+      RECT 35.660 30.740 36.070 33.630 ;
+      RECT 0.330 33.630 36.070 34.040 ;
+    LAYER met1 ;
+      RECT 2.540 1.340 33.860 2.240 ;
+      RECT 1.355 2.540 1.865 31.530 ;
+      RECT 2.145 2.540 2.655 31.530 ;
+      RECT 3.725 2.540 4.235 31.530 ;
+      RECT 5.305 2.540 5.815 31.530 ;
+      RECT 6.885 2.540 7.395 31.530 ;
+      RECT 8.465 2.540 8.975 31.530 ;
+      RECT 10.045 2.540 10.555 31.530 ;
+      RECT 11.625 2.540 12.135 31.530 ;
+      RECT 13.205 2.540 13.715 31.530 ;
+      RECT 14.785 2.540 15.295 31.530 ;
+      RECT 16.365 2.540 16.875 31.530 ;
+      RECT 17.945 2.540 18.455 31.530 ;
+      RECT 19.525 2.540 20.035 31.530 ;
+      RECT 21.105 2.540 21.615 31.530 ;
+      RECT 22.685 2.540 23.195 31.530 ;
+      RECT 24.265 2.540 24.775 31.530 ;
+      RECT 25.845 2.540 26.355 31.530 ;
+      RECT 27.425 2.540 27.935 31.530 ;
+      RECT 29.005 2.540 29.515 31.530 ;
+      RECT 30.585 2.540 31.095 31.530 ;
+      RECT 32.165 2.540 32.675 31.530 ;
+      RECT 33.745 2.540 34.255 31.530 ;
+      RECT 34.535 2.540 35.045 31.530 ;
+      RECT 2.935 2.540 3.445 33.030 ;
+      RECT 4.515 2.540 5.025 33.030 ;
+      RECT 6.095 2.540 6.605 33.030 ;
+      RECT 7.675 2.540 8.185 33.030 ;
+      RECT 9.255 2.540 9.765 33.030 ;
+      RECT 10.835 2.540 11.345 33.030 ;
+      RECT 12.415 2.540 12.925 33.030 ;
+      RECT 13.995 2.540 14.505 33.030 ;
+      RECT 15.575 2.540 16.085 33.030 ;
+      RECT 17.155 2.540 17.665 33.030 ;
+      RECT 18.735 2.540 19.245 33.030 ;
+      RECT 20.315 2.540 20.825 33.030 ;
+      RECT 21.895 2.540 22.405 33.030 ;
+      RECT 23.475 2.540 23.985 33.030 ;
+      RECT 25.055 2.540 25.565 33.030 ;
+      RECT 26.635 2.540 27.145 33.030 ;
+      RECT 28.215 2.540 28.725 33.030 ;
+      RECT 29.795 2.540 30.305 33.030 ;
+      RECT 31.375 2.540 31.885 33.030 ;
+      RECT 32.955 2.540 33.465 33.030 ;
+    LAYER met2 ;
+      RECT 2.540 1.340 33.860 2.240 ;
+      RECT 1.355 2.540 1.865 31.530 ;
+      RECT 2.145 2.540 2.655 31.530 ;
+      RECT 3.725 2.540 4.235 31.530 ;
+      RECT 5.305 2.540 5.815 31.530 ;
+      RECT 6.885 2.540 7.395 31.530 ;
+      RECT 8.465 2.540 8.975 31.530 ;
+      RECT 10.045 2.540 10.555 31.530 ;
+      RECT 11.625 2.540 12.135 31.530 ;
+      RECT 13.205 2.540 13.715 31.530 ;
+      RECT 14.785 2.540 15.295 31.530 ;
+      RECT 16.365 2.540 16.875 31.530 ;
+      RECT 17.945 2.540 18.455 31.530 ;
+      RECT 19.525 2.540 20.035 31.530 ;
+      RECT 21.105 2.540 21.615 31.530 ;
+      RECT 22.685 2.540 23.195 31.530 ;
+      RECT 24.265 2.540 24.775 31.530 ;
+      RECT 25.845 2.540 26.355 31.530 ;
+      RECT 27.425 2.540 27.935 31.530 ;
+      RECT 29.005 2.540 29.515 31.530 ;
+      RECT 30.585 2.540 31.095 31.530 ;
+      RECT 32.165 2.540 32.675 31.530 ;
+      RECT 33.745 2.540 34.255 31.530 ;
+      RECT 34.535 2.540 35.045 31.530 ;
+      RECT 2.935 2.540 3.445 33.030 ;
+      RECT 4.515 2.540 5.025 33.030 ;
+      RECT 6.095 2.540 6.605 33.030 ;
+      RECT 7.675 2.540 8.185 33.030 ;
+      RECT 9.255 2.540 9.765 33.030 ;
+      RECT 10.835 2.540 11.345 33.030 ;
+      RECT 12.415 2.540 12.925 33.030 ;
+      RECT 13.995 2.540 14.505 33.030 ;
+      RECT 15.575 2.540 16.085 33.030 ;
+      RECT 17.155 2.540 17.665 33.030 ;
+      RECT 18.735 2.540 19.245 33.030 ;
+      RECT 20.315 2.540 20.825 33.030 ;
+      RECT 21.895 2.540 22.405 33.030 ;
+      RECT 23.475 2.540 23.985 33.030 ;
+      RECT 25.055 2.540 25.565 33.030 ;
+      RECT 26.635 2.540 27.145 33.030 ;
+      RECT 28.215 2.540 28.725 33.030 ;
+      RECT 29.795 2.540 30.305 33.030 ;
+      RECT 31.375 2.540 31.885 33.030 ;
+      RECT 32.955 2.540 33.465 33.030 ;
+    LAYER met3 ;
+      RECT 1.355 30.530 35.045 31.530 ;
+      RECT 1.355 32.030 35.045 33.030 ;
+  END
+END pmos_w27p39_l0p5_f40
+
+END LIBRARY

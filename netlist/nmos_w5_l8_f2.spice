@@ -1,0 +1,5 @@
+* nmos_w5_l8_f2, written by tritile from its description
+.subckt nmos_w5_l8_f2 D G S B
+X0 S S S B sky130_fd_pr__nfet_g5v0d10v5 W=5 L=8 nf=1 m=2 mult=2
+X1 D G S B sky130_fd_pr__nfet_g5v0d10v5 W=5 L=8 nf=1 m=2 mult=2
+.ends nmos_w5_l8_f2

@@ -1,0 +1,6 @@
+* pmos_w0p42_l0p5_f1, written by tritile from its description
+.subckt pmos_w0p42_l0p5_f1 D G S B
+X0 D S S B sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 nf=1 m=1 mult=1
+X1 D G S B sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 nf=1 m=1 mult=1
+X2 S S S B sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 nf=1 m=1 mult=1
+.ends pmos_w0p42_l0p5_f1
