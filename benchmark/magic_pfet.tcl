@@ -2,5 +2,7 @@
 load pfet_g5v0d10v5_f168 -silent
 box 0 0 0 0
 set parameters [dict merge [sky130::sky130_fd_pr__pfet_g5v0d10v5_defaults] {w 20 l 0.5 nf 168 m 1 guard 1}]
+set start [::tcl::clock::microseconds]
 sky130::sky130_fd_pr__pfet_g5v0d10v5_draw $parameters
+puts [format "drawn in %.3f s" [expr {([::tcl::clock::microseconds] - $start) / 1e6}]]
 quit -noprompt

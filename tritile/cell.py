@@ -110,7 +110,11 @@ class Cell:
     bounds: Box = None
 
     def grow_bounds(self, box):
-        self.bounds = box if self.bounds is None else self.bounds.union(box)
+        bounds = self.bounds
+        if bounds is None:
+            self.bounds = box
+        elif box[0] < bounds[0] or box[1] < bounds[1] or box[2] > bounds[2] or box[3] > bounds[3]:
+            self.bounds = bounds.union(box)
 
     def add(self, layer, box, net=None):
         if layer not in tech.LAYERS:
