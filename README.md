@@ -52,6 +52,7 @@ lock. The primitives use its tt, ss and ff corners.
 | `out_nmos` | output NMOS of 40 fingers of 10/2 um (0.4 mm) and a 1:4 replica of 10 fingers (200 um²), in a p+ ring |
 | `pmos_w5_l0p5_fN`, `nmos_w5_l0p5_fN` | one transistor of N = 1, 7 or 40 fingers of 5/0.5 um in its ring |
 | `narray_w5_l0p5_aba`, `parray_w5_l0p5_abba` | two-device rows of 5/0.5 um, with a diffusion break (`ABA`) and without (`ABBA`) |
+| edge sizes | 17 cells at the edges of what the primitives accept, listed in `EDGES` in `tritile/cells.py` (below) |
 
 | port | `out_pmos` | `out_nmos` | single transistor |
 |---|---|---|---|
@@ -122,10 +123,68 @@ metals 1 and 2, and 1.0 mA per um on metals 3 and 4. Strap heights follow from t
 device, and the tiler refuses a finger width whose stripe would carry more than the rule allows. Every array
 is drawn as a single row in this release.
 
-The library refuses, before any file is written, a gate length under 0.5 um, a width under 0.29 um, any size
-off the 5 nm grid, a finger count under 1, an unknown device, a ratio that cannot be drawn in whole fingers,
-and a pattern that is not one capital letter a finger. Views are written to temporary files and renamed, so a
-failed build leaves no partial view.
+The library refuses, before any file is written, a finger width outside 0.42 to 100 um or a gate length outside
+0.5 to 100 um (the sizes that the kit's `pfet_g5v0d10v5` and `nfet_g5v0d10v5` models cover), any size off the
+5 nm grid, a finger count under 1, an unknown device, a ratio that cannot be drawn in whole fingers, and a
+pattern that is not one capital letter a finger. It also refuses a stripe current over the current-density
+rule, and a finger so wide that part of its diffusion lies more than 15 um from a tap contact (LU.2 for NMOS,
+LU.3 for PMOS). That distance is measured on the drawing, as the kit's Magic rules measure it, from every
+contact of the ring and the tap row. In a short row the ring's sides reach every finger, so a few fingers may
+be up to 100 um wide, while a long row takes fingers of at most 27.39 um between its tap row and its ring.
+Views are written to temporary files and renamed, so a failed build leaves no partial view.
+
+A gate length of an odd number of grid steps puts the gate contact half a step left of the gate's centre. The
+source and drain stripes start 0.3 um above the gate strap, because once the gate length passes 3 um the
+stripes are wide metal, which needs 0.28 um of space (met1.3b and met2.3b). Each array of contacts or vias is
+written to the GDS as one array instance of a cell that holds a single cut, named after the cell, the layer and
+the cut size (`out_pmos_via1_150`).
+
+### Edge sizes
+
+The edge list in `tritile/cells.py` is signed off with the other cells in `signoff/primitives.toml` (DRC, LVS,
+extraction, LEF and committed views). It holds, for both devices:
+
+| case | cells |
+|---|---|
+| minimum width and length, and one grid step above | `nmos_w0p42_l0p5_f1`, `pmos_w0p42_l0p5_f1`, `nmos_w0p425_l0p505_f2`, `pmos_w0p425_l0p505_f2` |
+| lengths of an odd number of grid steps, odd finger counts | `nmos_w2_l2p335_f3`, `pmos_w3_l3p535_f5`, `narray_w0p42_l2p335_aba` |
+| lengths of 4, 8 and 20 um | `pmos_w5_l4_f2`, `nmos_w5_l8_f2`, `nmos_w2_l20_f1`, `pmos_w2_l20_f2` |
+| the widest finger that the latch-up distance allows in a row of 40 | `nmos_w27p39_l0p5_f40`, `pmos_w27p39_l0p5_f40` |
+| the largest current that the current-density rule allows (2.04 mA in 8 fingers of 20 um) | `pmirror_w20_l0p5_f8_r4_1` |
+| a mirror ratio that splits oddly (3 fingers against 2) | `nmirror_w2_l1_f3_r3_2` |
+| an outer p+ ring | `pmos_w0p42_l0p5_f1_double`, `pmos_w3_l3p535_f5_double`, `pmirror_w20_l0p5_f8_r4_1` |
+
+Finger counts of 1, 2 and odd numbers are among them. The `edges` bench holds every gate and drain at the
+supply (ground for PMOS) and prints the current of each drain, and the `edge_on_current` row asks for at least
+1 uA at every corner, so a size without a model or an open device fails. At 27.395 um in a row of 40, one grid
+step past the widest edge cell, the library refuses the finger, and Magic's full rules flag LU.2 and LU.3 on
+the same cell drawn with the refusal taken out (run once while the rule was written, not in CI).
+
+### Build time
+
+`make benchmark` (`benchmark/run.sh`) times, under `/usr/bin/time`, the build of `out_pmos` against Magic's
+own generator drawing the same 168-finger 20/0.5 um `pfet_g5v0d10v5` with its guard ring, and the build of
+single PMOS arrays of 100, 500 and 2000 fingers. Each figure is the least of `REPEATS` runs (five unless you
+set it). It runs the interpreter that `python3` names directly, because a version manager's shim adds 0.15 s of
+its own. These figures were measured on this machine with nothing else running:
+
+| run | whole run | drawing and writing |
+|---|---|---|
+| Magic, start-up only | 0.59 | - |
+| Magic, pfet_g5v0d10v5 of 168 fingers with its guard ring | 1.18 | 0.530 |
+| Python, start-up and import of tritile | 0.34 | - |
+| tritile, out_pmos | 0.31 | 0.041 |
+| tritile, PMOS of 100 fingers | 0.32 | 0.022 |
+| tritile, PMOS of 500 fingers | 0.39 | 0.089 |
+| tritile, PMOS of 2000 fingers | 0.65 | 0.368 |
+
+The figures come from `REPEATS=15 make benchmark` at commit e51045e. The second column is the time that each
+run prints for its own work: Magic's generator call alone, and tritile's drawing with the writing of the GDS,
+SPICE and LEF. `out_pmos` was built 3.8 times faster than Magic drew the device in whole runs, and 12.9 times
+faster in that second column. The whole runs depend on the start-up of each tool, 0.6 s for Magic with the
+kit's technology and 0.3 s for Python with `klayout.db`, and they vary by about 20 % from one set of runs to
+the next on this machine, where other runs gave 2.5 to 3.8 times. The build time grows linearly with the finger
+count, at about 0.2 ms a finger from 500 to 2000 fingers.
 
 ## Benches and results
 
@@ -155,7 +214,7 @@ inversion, so the V_T mismatch of the replica is multiplied by a high gm/ID. The
 whether the replica grows or the light-load point moves.
 
 The planted fault `replica_finger_dropped` (`tests/faults/replica_finger_dropped.patch`) removes one replica
-finger from every mirror, and the `replica_ratio` row catches it at every corner (−2.3 % for the PMOS and
+finger from each of the two output-stage mirrors, and the `replica_ratio` row catches it at every corner (−2.3 % for the PMOS and
 −10 % for the NMOS).
 
 ## Continuous integration
