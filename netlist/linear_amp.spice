@@ -9,8 +9,8 @@ Xst_pu bias_st VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=20 nf=1 m=1 mult
 Xst_sense bias_st bias_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 nf=1 m=4 mult=4
 Xst_kick bias_p bias_st VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 nf=1 m=1 mult=1
 Xota_tail ota_tail bias_p VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 nf=1 m=10 mult=10
-Xota_in_p ota_dp VIN ota_tail VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 nf=1 m=27 mult=27
-Xota_in_n ota_dn fb ota_tail VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 nf=1 m=27 mult=27
+Xota_in_p ota_dp VIN ota_tail VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 nf=1 m=28 mult=28
+Xota_in_n ota_dn fb ota_tail VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 nf=1 m=28 mult=28
 Xota_ld_p ota_dp ota_cm VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 nf=1 m=4 mult=4
 Xota_ld_n ota_dn ota_cm VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 nf=1 m=4 mult=4
 Xota_rcm_p ota_dp ota_cm VSS sky130_fd_pr__res_high_po w=1.41 l=34.4 m=1 mult=1

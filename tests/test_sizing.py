@@ -46,6 +46,20 @@ def test_check_fails_on_a_changed_value(tmp_path):
     assert str(copy) in result.stderr and "from a fresh sizing" in result.stderr
 
 
+# input pair finger count
+
+@pytest.mark.parametrize("count, drawn", [(1, 2), (27, 28), (2, 2), (28, 28)])
+def test_even_fingers_rounds_odd_counts_up(count, drawn):
+    print(f"{count} fingers drawn as {sizing.even_fingers(count)}")
+    assert sizing.even_fingers(count) == drawn
+
+
+def test_committed_input_pair_is_even():
+    fingers = committed_sizes()["ota"]["input"]["fingers"]
+    print(f"input pair: {fingers} fingers a device")
+    assert fingers % 2 == 0
+
+
 # high-resistance poly units
 
 def head_ohms(width=sizing.POLY_WIDTH):

@@ -75,6 +75,11 @@ def fingers_of(width, finger):
     return max(1, math.ceil(width / finger - 1e-9))
 
 
+def even_fingers(count):
+    # The common-centroid pair in two rows (ABBA over BAAB) needs an even count per device
+    return count + count % 2
+
+
 def snap(value, step=0.05):
     return round(round(value / step) * step, 3)
 
@@ -186,7 +191,9 @@ def ota(record, unit_p):
     branch = TAIL_A / 2
     table = gmid.load("pfet", "tt", INPUT_LENGTH)
     width = gmid.width_for(table, INPUT_GM_ID, branch)
-    input_fingers = fingers_of(width, 10)
+    needed = fingers_of(width, 10)
+    input_fingers = even_fingers(needed)
+    drawn_gm_id = gmid.at_current_density(table, branch / (10 * input_fingers))["gm_id"]
     load_width = SIGNAL_NMOS_AREA_UM2 / SIGNAL_NMOS_LENGTH
     loads = fingers_of(load_width, 10)
 
@@ -196,7 +203,8 @@ def ota(record, unit_p):
     drain_c = 2 * load_row["cgg_f_per_um"] * 10 * loads
     crossover = CROSSOVER_HZ
     ohms = 1 / (2 * math.pi * POLE_SPREAD * crossover * drain_c)
-    record["input pair"] = f"{input_fingers} fingers of 10/{INPUT_LENGTH:g} um at gm/ID {INPUT_GM_ID:g} (tt)"
+    record["input pair"] = (f"{input_fingers} fingers of 10/{INPUT_LENGTH:g} um ({needed} for gm/ID {INPUT_GM_ID:g} "
+                            f"at tt, rounded up to even), gm/ID {drawn_gm_id:.2f} as drawn")
     record["OTA drain capacitance"] = f"{drain_c * 1e15:.0f} fF, common-mode resistors {ohms / 1e3:.2f} kohm"
     return {"unit_p": unit_p, "tail_units": round(TAIL_A / REFERENCE_A),
             "input": {"width": 10, "length": INPUT_LENGTH, "fingers": input_fingers},
