@@ -36,7 +36,7 @@ Circuit
        running reference overrides through ``st_sense``)
      - 10 uA a branch
    * - OTA
-     - PMOS input pair (27 fingers of 10/1 um), NMOS loads of 40/2 um whose
+     - PMOS input pair (28 fingers of 10/1 um), NMOS loads of 40/2 um whose
        gates are joined to the drains through two 8.2 kΩ resistors (local
        common-mode feedback), and NMOS and PMOS mirrors that drive both
        output gates push-pull
@@ -105,7 +105,7 @@ Each size comes from one budget of the plan, in
   about 1 mm wide. The halved-tail fault is still caught with a wide margin,
   because the OTA's transconductance is gm_in · gm_load · R_cm and both
   transconductances follow the tail current: with the tail halved, the
-  bandwidth falls from 14.9 to 4.7 MHz on ss.
+  bandwidth falls from 15.2 to 4.8 MHz on ss.
 - The common-mode resistors put the pole of the OTA drains five times above
   a 10 MHz crossover (8.2 kΩ against 0.39 pF).
 - The Miller capacitors are the largest pair that keeps the plan's
@@ -136,11 +136,11 @@ fresh simulation at one point (``tests/test_sizing_predictions.py``).
      - sizing
      - simulation
    * - input-referred noise at 1 MHz, tt
-     - 11.6 nV/√Hz (divider 7.4, loads 6.7, input pair 4.9)
-     - 11.5 nV/√Hz (``noise`` bench)
+     - 11.6 nV/√Hz (divider 7.4, loads 6.6, input pair 4.8)
+     - 11.4 nV/√Hz (``noise`` bench)
    * - loop crossover on ss, VIN = 0.5 V
      - 12.9 MHz
-     - 12.8 MHz (``loop`` bench)
+     - 12.9 MHz (``loop`` bench)
    * - input pair saturation margin at VIN = 0, fs
      - 258 mV
      - 257 mV (``headroom`` bench)
@@ -156,7 +156,7 @@ Results
 
 The table gives the worst value of each row at each corner and its least
 margin, from ``signoff run signoff/linear_amp.toml`` on the schematic at
-commit 2556a16 (the same netlist as this document's commit), tabulated by ``python3 -m tritile.spec_table signoff/linear_amp.toml
+commit bd97ba1 (the same netlist as this document's commit), tabulated by ``python3 -m tritile.spec_table signoff/linear_amp.toml
 build/signoff/linear_amp/spec/values.csv``. Mismatch rows show mean - 3σ
 or mean + 3σ of 10 samples, whichever is nearer its limit.
 
@@ -202,7 +202,7 @@ Unloaded stability
 
 The project's rows ``unloaded_phase_margin`` (at least 45°) and
 ``unloaded_overshoot`` (at most 25 %) are not met at 50 pF without the
-100 Ω load. The figures are 35° and 36 % at ff. At 0 pF both rows are met
+100 Ω load. The figures are 34° and 37 % at ff. At 0 pF both rows are met
 at every corner. The best figure reached was 49.5° (attempt 2 below), at a
 cost that breaks a locked row.
 
@@ -248,7 +248,7 @@ Other figures
 
 The slew rate is 37 V/us at tt against the 50 V/us stretch target, because
 the OTA's mirror current charges about 8 pF of gate and Miller capacitance
-at each output gate. THD is -61.5 dB at tt against -40 dB. Both are stretch
+at each output gate. THD is -61.7 dB at tt against -40 dB. Both are stretch
 rows.
 
 The kit's sf corner has the fast NMOS and the slow PMOS (an NMOS at
