@@ -6,13 +6,13 @@ MACRO narray_w0p42_l2p335_aba
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN narray_w0p42_l2p335_aba 0 0 ;
-  SIZE 20.355 BY 8.490 ;
+  SIZE 20.355 BY 7.570 ;
   PIN D
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.135 6.355 19.220 7.355 ;
+        RECT 1.135 5.435 19.220 6.435 ;
     END
   END D
   PIN E
@@ -20,7 +20,7 @@ MACRO narray_w0p42_l2p335_aba
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.135 4.855 19.220 5.855 ;
+        RECT 1.135 3.935 19.220 4.935 ;
     END
   END E
   PIN G
@@ -36,7 +36,7 @@ MACRO narray_w0p42_l2p335_aba
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.135 3.355 19.220 4.355 ;
+        RECT 1.135 2.435 19.220 3.435 ;
     END
   END S
   PIN B
@@ -46,11 +46,11 @@ MACRO narray_w0p42_l2p335_aba
       LAYER met1 ;
         RECT 0.125 0.125 20.230 0.535 ;
       LAYER met1 ;
-        RECT 0.125 7.955 20.230 8.365 ;
+        RECT 0.125 7.035 20.230 7.445 ;
       LAYER met1 ;
-        RECT 0.125 0.535 0.535 7.955 ;
+        RECT 0.125 0.535 0.535 7.035 ;
       LAYER met1 ;
-        RECT 19.820 0.535 20.230 7.955 ;
+        RECT 19.820 0.535 20.230 7.035 ;
     END
   END B
   OBS
@@ -69,31 +69,31 @@ MACRO narray_w0p42_l2p335_aba
       RECT 0.125 0.535 0.535 3.155 ;
       RECT 19.820 0.535 20.230 3.155 ;
       RECT 0.125 3.155 20.230 3.565 ;
-      RECT 0.125 3.565 0.535 7.955 ;
-      RECT 19.820 3.565 20.230 7.955 ;
-      RECT 0.125 7.955 20.230 8.365 ;
+      RECT 0.125 3.565 0.535 7.035 ;
+      RECT 19.820 3.565 20.230 7.035 ;
+      RECT 0.125 7.035 20.230 7.445 ;
     LAYER met1 ;
       RECT 5.985 1.135 14.365 2.035 ;
-      RECT 1.135 2.335 3.475 4.355 ;
-      RECT 6.385 2.335 8.725 4.355 ;
-      RECT 14.255 2.335 16.595 4.355 ;
-      RECT 16.880 2.335 19.220 4.355 ;
-      RECT 9.010 2.335 11.350 5.855 ;
-      RECT 3.760 2.335 6.100 7.355 ;
-      RECT 11.630 2.335 13.970 7.355 ;
+      RECT 1.135 2.335 3.475 3.435 ;
+      RECT 6.385 2.335 8.725 3.435 ;
+      RECT 14.255 2.335 16.595 3.435 ;
+      RECT 16.880 2.335 19.220 3.435 ;
+      RECT 9.010 2.335 11.350 4.935 ;
+      RECT 3.760 2.335 6.100 6.435 ;
+      RECT 11.630 2.335 13.970 6.435 ;
     LAYER met2 ;
       RECT 5.985 1.135 14.365 2.035 ;
-      RECT 1.135 2.335 3.475 4.355 ;
-      RECT 6.385 2.335 8.725 4.355 ;
-      RECT 14.255 2.335 16.595 4.355 ;
-      RECT 16.880 2.335 19.220 4.355 ;
-      RECT 9.010 2.335 11.350 5.855 ;
-      RECT 3.760 2.335 6.100 7.355 ;
-      RECT 11.630 2.335 13.970 7.355 ;
+      RECT 1.135 2.335 3.475 3.435 ;
+      RECT 6.385 2.335 8.725 3.435 ;
+      RECT 14.255 2.335 16.595 3.435 ;
+      RECT 16.880 2.335 19.220 3.435 ;
+      RECT 9.010 2.335 11.350 4.935 ;
+      RECT 3.760 2.335 6.100 6.435 ;
+      RECT 11.630 2.335 13.970 6.435 ;
     LAYER met3 ;
-      RECT 1.135 3.355 19.220 4.355 ;
-      RECT 1.135 4.855 19.220 5.855 ;
-      RECT 1.135 6.355 19.220 7.355 ;
+      RECT 1.135 2.435 19.220 3.435 ;
+      RECT 1.135 3.935 19.220 4.935 ;
+      RECT 1.135 5.435 19.220 6.435 ;
   END
 END narray_w0p42_l2p335_aba
 

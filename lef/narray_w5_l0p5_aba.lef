@@ -6,13 +6,13 @@ MACRO narray_w5_l0p5_aba
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN narray_w5_l0p5_aba 0 0 ;
-  SIZE 7.670 BY 13.070 ;
+  SIZE 7.670 BY 9.410 ;
   PIN D
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.210 10.935 6.460 11.935 ;
+        RECT 1.210 5.435 6.460 6.435 ;
     END
   END D
   PIN E
@@ -20,7 +20,7 @@ MACRO narray_w5_l0p5_aba
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.210 9.435 6.460 10.435 ;
+        RECT 1.210 3.935 6.460 4.935 ;
     END
   END E
   PIN G
@@ -36,7 +36,7 @@ MACRO narray_w5_l0p5_aba
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.210 7.935 6.460 8.935 ;
+        RECT 1.210 2.435 6.460 3.435 ;
     END
   END S
   PIN B
@@ -46,11 +46,11 @@ MACRO narray_w5_l0p5_aba
       LAYER met1 ;
         RECT 0.125 0.125 7.545 0.535 ;
       LAYER met1 ;
-        RECT 0.125 12.535 7.545 12.945 ;
+        RECT 0.125 8.875 7.545 9.285 ;
       LAYER met1 ;
-        RECT 0.125 0.535 0.535 12.535 ;
+        RECT 0.125 0.535 0.535 8.875 ;
       LAYER met1 ;
-        RECT 7.135 0.535 7.545 12.535 ;
+        RECT 7.135 0.535 7.545 8.875 ;
     END
   END B
   OBS
@@ -69,31 +69,31 @@ MACRO narray_w5_l0p5_aba
       RECT 0.125 0.535 0.535 7.735 ;
       RECT 7.135 0.535 7.545 7.735 ;
       RECT 0.125 7.735 7.545 8.145 ;
-      RECT 0.125 8.145 0.535 12.535 ;
-      RECT 7.135 8.145 7.545 12.535 ;
-      RECT 0.125 12.535 7.545 12.945 ;
+      RECT 0.125 8.145 0.535 8.875 ;
+      RECT 7.135 8.145 7.545 8.875 ;
+      RECT 0.125 8.875 7.545 9.285 ;
     LAYER met1 ;
       RECT 2.395 1.135 5.275 2.035 ;
-      RECT 1.210 2.335 1.720 8.935 ;
-      RECT 2.790 2.335 3.300 8.935 ;
-      RECT 5.160 2.335 5.670 8.935 ;
-      RECT 5.950 2.335 6.460 8.935 ;
-      RECT 3.580 2.335 4.090 10.435 ;
-      RECT 2.000 2.335 2.510 11.935 ;
-      RECT 4.370 2.335 4.880 11.935 ;
+      RECT 1.210 2.335 1.720 7.335 ;
+      RECT 2.000 2.335 2.510 7.335 ;
+      RECT 2.790 2.335 3.300 7.335 ;
+      RECT 3.580 2.335 4.090 7.335 ;
+      RECT 4.370 2.335 4.880 7.335 ;
+      RECT 5.160 2.335 5.670 7.335 ;
+      RECT 5.950 2.335 6.460 7.335 ;
     LAYER met2 ;
       RECT 2.395 1.135 5.275 2.035 ;
-      RECT 1.210 2.335 1.720 8.935 ;
-      RECT 2.790 2.335 3.300 8.935 ;
-      RECT 5.160 2.335 5.670 8.935 ;
-      RECT 5.950 2.335 6.460 8.935 ;
-      RECT 3.580 2.335 4.090 10.435 ;
-      RECT 2.000 2.335 2.510 11.935 ;
-      RECT 4.370 2.335 4.880 11.935 ;
+      RECT 1.210 2.335 1.720 7.335 ;
+      RECT 2.000 2.335 2.510 7.335 ;
+      RECT 2.790 2.335 3.300 7.335 ;
+      RECT 3.580 2.335 4.090 7.335 ;
+      RECT 4.370 2.335 4.880 7.335 ;
+      RECT 5.160 2.335 5.670 7.335 ;
+      RECT 5.950 2.335 6.460 7.335 ;
     LAYER met3 ;
-      RECT 1.210 7.935 6.460 8.935 ;
-      RECT 1.210 9.435 6.460 10.435 ;
-      RECT 1.210 10.935 6.460 11.935 ;
+      RECT 1.210 2.435 6.460 3.435 ;
+      RECT 1.210 3.935 6.460 4.935 ;
+      RECT 1.210 5.435 6.460 6.435 ;
   END
 END narray_w5_l0p5_aba
 

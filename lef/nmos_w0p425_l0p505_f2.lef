@@ -6,13 +6,13 @@ MACRO nmos_w0p425_l0p505_f2
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN nmos_w0p425_l0p505_f2 0 0 ;
-  SIZE 6.110 BY 6.995 ;
+  SIZE 6.110 BY 6.070 ;
   PIN D
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.210 4.860 4.900 5.860 ;
+        RECT 1.210 3.935 4.900 4.935 ;
     END
   END D
   PIN G
@@ -28,7 +28,7 @@ MACRO nmos_w0p425_l0p505_f2
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.210 3.360 4.900 4.360 ;
+        RECT 1.210 2.435 4.900 3.435 ;
     END
   END S
   PIN B
@@ -38,11 +38,11 @@ MACRO nmos_w0p425_l0p505_f2
       LAYER met1 ;
         RECT 0.125 0.125 5.985 0.535 ;
       LAYER met1 ;
-        RECT 0.125 6.460 5.985 6.870 ;
+        RECT 0.125 5.535 5.985 5.945 ;
       LAYER met1 ;
-        RECT 0.125 0.535 0.535 6.460 ;
+        RECT 0.125 0.535 0.535 5.535 ;
       LAYER met1 ;
-        RECT 5.575 0.535 5.985 6.460 ;
+        RECT 5.575 0.535 5.985 5.535 ;
     END
   END B
   OBS
@@ -59,26 +59,26 @@ MACRO nmos_w0p425_l0p505_f2
       RECT 0.125 0.535 0.535 3.160 ;
       RECT 5.575 0.535 5.985 3.160 ;
       RECT 0.125 3.160 5.985 3.570 ;
-      RECT 0.125 3.570 0.535 6.460 ;
-      RECT 5.575 3.570 5.985 6.460 ;
-      RECT 0.125 6.460 5.985 6.870 ;
+      RECT 0.125 3.570 0.535 5.535 ;
+      RECT 5.575 3.570 5.985 5.535 ;
+      RECT 0.125 5.535 5.985 5.945 ;
     LAYER met1 ;
       RECT 2.400 1.135 3.705 2.035 ;
-      RECT 1.210 2.335 1.720 4.360 ;
-      RECT 2.005 2.335 2.515 4.360 ;
-      RECT 3.595 2.335 4.105 4.360 ;
-      RECT 4.390 2.335 4.900 4.360 ;
-      RECT 2.800 2.335 3.310 5.860 ;
+      RECT 1.210 2.335 1.720 3.435 ;
+      RECT 2.005 2.335 2.515 3.435 ;
+      RECT 3.595 2.335 4.105 3.435 ;
+      RECT 4.390 2.335 4.900 3.435 ;
+      RECT 2.800 2.335 3.310 4.935 ;
     LAYER met2 ;
       RECT 2.400 1.135 3.705 2.035 ;
-      RECT 1.210 2.335 1.720 4.360 ;
-      RECT 2.005 2.335 2.515 4.360 ;
-      RECT 3.595 2.335 4.105 4.360 ;
-      RECT 4.390 2.335 4.900 4.360 ;
-      RECT 2.800 2.335 3.310 5.860 ;
+      RECT 1.210 2.335 1.720 3.435 ;
+      RECT 2.005 2.335 2.515 3.435 ;
+      RECT 3.595 2.335 4.105 3.435 ;
+      RECT 4.390 2.335 4.900 3.435 ;
+      RECT 2.800 2.335 3.310 4.935 ;
     LAYER met3 ;
-      RECT 1.210 3.360 4.900 4.360 ;
-      RECT 1.210 4.860 4.900 5.860 ;
+      RECT 1.210 2.435 4.900 3.435 ;
+      RECT 1.210 3.935 4.900 4.935 ;
   END
 END nmos_w0p425_l0p505_f2
 

@@ -6,13 +6,13 @@ MACRO nmos_w0p42_l0p5_f1
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN nmos_w0p42_l0p5_f1 0 0 ;
-  SIZE 5.300 BY 6.990 ;
+  SIZE 5.300 BY 6.070 ;
   PIN D
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.210 4.855 4.090 5.855 ;
+        RECT 1.210 3.935 4.090 4.935 ;
     END
   END D
   PIN G
@@ -28,7 +28,7 @@ MACRO nmos_w0p42_l0p5_f1
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.210 3.355 4.090 4.355 ;
+        RECT 1.210 2.435 4.090 3.435 ;
     END
   END S
   PIN B
@@ -38,11 +38,11 @@ MACRO nmos_w0p42_l0p5_f1
       LAYER met1 ;
         RECT 0.125 0.125 5.175 0.535 ;
       LAYER met1 ;
-        RECT 0.125 6.455 5.175 6.865 ;
+        RECT 0.125 5.535 5.175 5.945 ;
       LAYER met1 ;
-        RECT 0.125 0.535 0.535 6.455 ;
+        RECT 0.125 0.535 0.535 5.535 ;
       LAYER met1 ;
-        RECT 4.765 0.535 5.175 6.455 ;
+        RECT 4.765 0.535 5.175 5.535 ;
     END
   END B
   OBS
@@ -58,24 +58,24 @@ MACRO nmos_w0p42_l0p5_f1
       RECT 0.125 0.535 0.535 3.155 ;
       RECT 4.765 0.535 5.175 3.155 ;
       RECT 0.125 3.155 5.175 3.565 ;
-      RECT 0.125 3.565 0.535 6.455 ;
-      RECT 4.765 3.565 5.175 6.455 ;
-      RECT 0.125 6.455 5.175 6.865 ;
+      RECT 0.125 3.565 0.535 5.535 ;
+      RECT 4.765 3.565 5.175 5.535 ;
+      RECT 0.125 5.535 5.175 5.945 ;
     LAYER met1 ;
       RECT 2.395 1.135 2.905 2.035 ;
-      RECT 1.210 2.335 1.720 4.355 ;
-      RECT 2.790 2.335 3.300 4.355 ;
-      RECT 3.580 2.335 4.090 4.355 ;
-      RECT 2.000 2.335 2.510 5.855 ;
+      RECT 1.210 2.335 1.720 3.435 ;
+      RECT 2.790 2.335 3.300 3.435 ;
+      RECT 3.580 2.335 4.090 3.435 ;
+      RECT 2.000 2.335 2.510 4.935 ;
     LAYER met2 ;
       RECT 2.395 1.135 2.905 2.035 ;
-      RECT 1.210 2.335 1.720 4.355 ;
-      RECT 2.790 2.335 3.300 4.355 ;
-      RECT 3.580 2.335 4.090 4.355 ;
-      RECT 2.000 2.335 2.510 5.855 ;
+      RECT 1.210 2.335 1.720 3.435 ;
+      RECT 2.790 2.335 3.300 3.435 ;
+      RECT 3.580 2.335 4.090 3.435 ;
+      RECT 2.000 2.335 2.510 4.935 ;
     LAYER met3 ;
-      RECT 1.210 3.355 4.090 4.355 ;
-      RECT 1.210 4.855 4.090 5.855 ;
+      RECT 1.210 2.435 4.090 3.435 ;
+      RECT 1.210 3.935 4.090 4.935 ;
   END
 END nmos_w0p42_l0p5_f1
 

@@ -6,13 +6,13 @@ MACRO nmos_w27p39_l0p5_f40
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN nmos_w27p39_l0p5_f40 0 0 ;
-  SIZE 36.110 BY 33.960 ;
+  SIZE 36.110 BY 31.800 ;
   PIN D
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.210 31.825 34.900 32.825 ;
+        RECT 1.210 3.935 34.900 4.935 ;
     END
   END D
   PIN G
@@ -28,7 +28,7 @@ MACRO nmos_w27p39_l0p5_f40
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.210 30.325 34.900 31.325 ;
+        RECT 1.210 2.435 34.900 3.435 ;
     END
   END S
   PIN B
@@ -38,11 +38,11 @@ MACRO nmos_w27p39_l0p5_f40
       LAYER met1 ;
         RECT 0.125 0.125 35.985 0.535 ;
       LAYER met1 ;
-        RECT 0.125 33.425 35.985 33.835 ;
+        RECT 0.125 31.265 35.985 31.675 ;
       LAYER met1 ;
-        RECT 0.125 0.535 0.535 33.425 ;
+        RECT 0.125 0.535 0.535 31.265 ;
       LAYER met1 ;
-        RECT 35.575 0.535 35.985 33.425 ;
+        RECT 35.575 0.535 35.985 31.265 ;
     END
   END B
   OBS
@@ -97,102 +97,102 @@ MACRO nmos_w27p39_l0p5_f40
       RECT 0.125 0.535 0.535 30.125 ;
       RECT 35.575 0.535 35.985 30.125 ;
       RECT 0.125 30.125 35.985 30.535 ;
-      RECT 0.125 30.535 0.535 33.425 ;
-      RECT 35.575 30.535 35.985 33.425 ;
-      RECT 0.125 33.425 35.985 33.835 ;
+      RECT 0.125 30.535 0.535 31.265 ;
+      RECT 35.575 30.535 35.985 31.265 ;
+      RECT 0.125 31.265 35.985 31.675 ;
     LAYER met1 ;
       RECT 2.395 1.135 33.715 2.035 ;
-      RECT 1.210 2.335 1.720 31.325 ;
-      RECT 2.000 2.335 2.510 31.325 ;
-      RECT 3.580 2.335 4.090 31.325 ;
-      RECT 5.160 2.335 5.670 31.325 ;
-      RECT 6.740 2.335 7.250 31.325 ;
-      RECT 8.320 2.335 8.830 31.325 ;
-      RECT 9.900 2.335 10.410 31.325 ;
-      RECT 11.480 2.335 11.990 31.325 ;
-      RECT 13.060 2.335 13.570 31.325 ;
-      RECT 14.640 2.335 15.150 31.325 ;
-      RECT 16.220 2.335 16.730 31.325 ;
-      RECT 17.800 2.335 18.310 31.325 ;
-      RECT 19.380 2.335 19.890 31.325 ;
-      RECT 20.960 2.335 21.470 31.325 ;
-      RECT 22.540 2.335 23.050 31.325 ;
-      RECT 24.120 2.335 24.630 31.325 ;
-      RECT 25.700 2.335 26.210 31.325 ;
-      RECT 27.280 2.335 27.790 31.325 ;
-      RECT 28.860 2.335 29.370 31.325 ;
-      RECT 30.440 2.335 30.950 31.325 ;
-      RECT 32.020 2.335 32.530 31.325 ;
-      RECT 33.600 2.335 34.110 31.325 ;
-      RECT 34.390 2.335 34.900 31.325 ;
-      RECT 2.790 2.335 3.300 32.825 ;
-      RECT 4.370 2.335 4.880 32.825 ;
-      RECT 5.950 2.335 6.460 32.825 ;
-      RECT 7.530 2.335 8.040 32.825 ;
-      RECT 9.110 2.335 9.620 32.825 ;
-      RECT 10.690 2.335 11.200 32.825 ;
-      RECT 12.270 2.335 12.780 32.825 ;
-      RECT 13.850 2.335 14.360 32.825 ;
-      RECT 15.430 2.335 15.940 32.825 ;
-      RECT 17.010 2.335 17.520 32.825 ;
-      RECT 18.590 2.335 19.100 32.825 ;
-      RECT 20.170 2.335 20.680 32.825 ;
-      RECT 21.750 2.335 22.260 32.825 ;
-      RECT 23.330 2.335 23.840 32.825 ;
-      RECT 24.910 2.335 25.420 32.825 ;
-      RECT 26.490 2.335 27.000 32.825 ;
-      RECT 28.070 2.335 28.580 32.825 ;
-      RECT 29.650 2.335 30.160 32.825 ;
-      RECT 31.230 2.335 31.740 32.825 ;
-      RECT 32.810 2.335 33.320 32.825 ;
+      RECT 1.210 2.335 1.720 29.725 ;
+      RECT 2.000 2.335 2.510 29.725 ;
+      RECT 2.790 2.335 3.300 29.725 ;
+      RECT 3.580 2.335 4.090 29.725 ;
+      RECT 4.370 2.335 4.880 29.725 ;
+      RECT 5.160 2.335 5.670 29.725 ;
+      RECT 5.950 2.335 6.460 29.725 ;
+      RECT 6.740 2.335 7.250 29.725 ;
+      RECT 7.530 2.335 8.040 29.725 ;
+      RECT 8.320 2.335 8.830 29.725 ;
+      RECT 9.110 2.335 9.620 29.725 ;
+      RECT 9.900 2.335 10.410 29.725 ;
+      RECT 10.690 2.335 11.200 29.725 ;
+      RECT 11.480 2.335 11.990 29.725 ;
+      RECT 12.270 2.335 12.780 29.725 ;
+      RECT 13.060 2.335 13.570 29.725 ;
+      RECT 13.850 2.335 14.360 29.725 ;
+      RECT 14.640 2.335 15.150 29.725 ;
+      RECT 15.430 2.335 15.940 29.725 ;
+      RECT 16.220 2.335 16.730 29.725 ;
+      RECT 17.010 2.335 17.520 29.725 ;
+      RECT 17.800 2.335 18.310 29.725 ;
+      RECT 18.590 2.335 19.100 29.725 ;
+      RECT 19.380 2.335 19.890 29.725 ;
+      RECT 20.170 2.335 20.680 29.725 ;
+      RECT 20.960 2.335 21.470 29.725 ;
+      RECT 21.750 2.335 22.260 29.725 ;
+      RECT 22.540 2.335 23.050 29.725 ;
+      RECT 23.330 2.335 23.840 29.725 ;
+      RECT 24.120 2.335 24.630 29.725 ;
+      RECT 24.910 2.335 25.420 29.725 ;
+      RECT 25.700 2.335 26.210 29.725 ;
+      RECT 26.490 2.335 27.000 29.725 ;
+      RECT 27.280 2.335 27.790 29.725 ;
+      RECT 28.070 2.335 28.580 29.725 ;
+      RECT 28.860 2.335 29.370 29.725 ;
+      RECT 29.650 2.335 30.160 29.725 ;
+      RECT 30.440 2.335 30.950 29.725 ;
+      RECT 31.230 2.335 31.740 29.725 ;
+      RECT 32.020 2.335 32.530 29.725 ;
+      RECT 32.810 2.335 33.320 29.725 ;
+      RECT 33.600 2.335 34.110 29.725 ;
+      RECT 34.390 2.335 34.900 29.725 ;
     LAYER met2 ;
       RECT 2.395 1.135 33.715 2.035 ;
-      RECT 1.210 2.335 1.720 31.325 ;
-      RECT 2.000 2.335 2.510 31.325 ;
-      RECT 3.580 2.335 4.090 31.325 ;
-      RECT 5.160 2.335 5.670 31.325 ;
-      RECT 6.740 2.335 7.250 31.325 ;
-      RECT 8.320 2.335 8.830 31.325 ;
-      RECT 9.900 2.335 10.410 31.325 ;
-      RECT 11.480 2.335 11.990 31.325 ;
-      RECT 13.060 2.335 13.570 31.325 ;
-      RECT 14.640 2.335 15.150 31.325 ;
-      RECT 16.220 2.335 16.730 31.325 ;
-      RECT 17.800 2.335 18.310 31.325 ;
-      RECT 19.380 2.335 19.890 31.325 ;
-      RECT 20.960 2.335 21.470 31.325 ;
-      RECT 22.540 2.335 23.050 31.325 ;
-      RECT 24.120 2.335 24.630 31.325 ;
-      RECT 25.700 2.335 26.210 31.325 ;
-      RECT 27.280 2.335 27.790 31.325 ;
-      RECT 28.860 2.335 29.370 31.325 ;
-      RECT 30.440 2.335 30.950 31.325 ;
-      RECT 32.020 2.335 32.530 31.325 ;
-      RECT 33.600 2.335 34.110 31.325 ;
-      RECT 34.390 2.335 34.900 31.325 ;
-      RECT 2.790 2.335 3.300 32.825 ;
-      RECT 4.370 2.335 4.880 32.825 ;
-      RECT 5.950 2.335 6.460 32.825 ;
-      RECT 7.530 2.335 8.040 32.825 ;
-      RECT 9.110 2.335 9.620 32.825 ;
-      RECT 10.690 2.335 11.200 32.825 ;
-      RECT 12.270 2.335 12.780 32.825 ;
-      RECT 13.850 2.335 14.360 32.825 ;
-      RECT 15.430 2.335 15.940 32.825 ;
-      RECT 17.010 2.335 17.520 32.825 ;
-      RECT 18.590 2.335 19.100 32.825 ;
-      RECT 20.170 2.335 20.680 32.825 ;
-      RECT 21.750 2.335 22.260 32.825 ;
-      RECT 23.330 2.335 23.840 32.825 ;
-      RECT 24.910 2.335 25.420 32.825 ;
-      RECT 26.490 2.335 27.000 32.825 ;
-      RECT 28.070 2.335 28.580 32.825 ;
-      RECT 29.650 2.335 30.160 32.825 ;
-      RECT 31.230 2.335 31.740 32.825 ;
-      RECT 32.810 2.335 33.320 32.825 ;
+      RECT 1.210 2.335 1.720 29.725 ;
+      RECT 2.000 2.335 2.510 29.725 ;
+      RECT 2.790 2.335 3.300 29.725 ;
+      RECT 3.580 2.335 4.090 29.725 ;
+      RECT 4.370 2.335 4.880 29.725 ;
+      RECT 5.160 2.335 5.670 29.725 ;
+      RECT 5.950 2.335 6.460 29.725 ;
+      RECT 6.740 2.335 7.250 29.725 ;
+      RECT 7.530 2.335 8.040 29.725 ;
+      RECT 8.320 2.335 8.830 29.725 ;
+      RECT 9.110 2.335 9.620 29.725 ;
+      RECT 9.900 2.335 10.410 29.725 ;
+      RECT 10.690 2.335 11.200 29.725 ;
+      RECT 11.480 2.335 11.990 29.725 ;
+      RECT 12.270 2.335 12.780 29.725 ;
+      RECT 13.060 2.335 13.570 29.725 ;
+      RECT 13.850 2.335 14.360 29.725 ;
+      RECT 14.640 2.335 15.150 29.725 ;
+      RECT 15.430 2.335 15.940 29.725 ;
+      RECT 16.220 2.335 16.730 29.725 ;
+      RECT 17.010 2.335 17.520 29.725 ;
+      RECT 17.800 2.335 18.310 29.725 ;
+      RECT 18.590 2.335 19.100 29.725 ;
+      RECT 19.380 2.335 19.890 29.725 ;
+      RECT 20.170 2.335 20.680 29.725 ;
+      RECT 20.960 2.335 21.470 29.725 ;
+      RECT 21.750 2.335 22.260 29.725 ;
+      RECT 22.540 2.335 23.050 29.725 ;
+      RECT 23.330 2.335 23.840 29.725 ;
+      RECT 24.120 2.335 24.630 29.725 ;
+      RECT 24.910 2.335 25.420 29.725 ;
+      RECT 25.700 2.335 26.210 29.725 ;
+      RECT 26.490 2.335 27.000 29.725 ;
+      RECT 27.280 2.335 27.790 29.725 ;
+      RECT 28.070 2.335 28.580 29.725 ;
+      RECT 28.860 2.335 29.370 29.725 ;
+      RECT 29.650 2.335 30.160 29.725 ;
+      RECT 30.440 2.335 30.950 29.725 ;
+      RECT 31.230 2.335 31.740 29.725 ;
+      RECT 32.020 2.335 32.530 29.725 ;
+      RECT 32.810 2.335 33.320 29.725 ;
+      RECT 33.600 2.335 34.110 29.725 ;
+      RECT 34.390 2.335 34.900 29.725 ;
     LAYER met3 ;
-      RECT 1.210 30.325 34.900 31.325 ;
-      RECT 1.210 31.825 34.900 32.825 ;
+      RECT 1.210 2.435 34.900 3.435 ;
+      RECT 1.210 3.935 34.900 4.935 ;
   END
 END nmos_w27p39_l0p5_f40
 

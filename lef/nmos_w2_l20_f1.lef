@@ -6,13 +6,13 @@ MACRO nmos_w2_l20_f1
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN nmos_w2_l20_f1 0 0 ;
-  SIZE 83.150 BY 8.570 ;
+  SIZE 83.150 BY 6.410 ;
   PIN D
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.135 6.435 82.015 7.435 ;
+        RECT 1.135 3.935 82.015 4.935 ;
     END
   END D
   PIN G
@@ -28,7 +28,7 @@ MACRO nmos_w2_l20_f1
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.135 4.935 82.015 5.935 ;
+        RECT 1.135 2.435 82.015 3.435 ;
     END
   END S
   PIN B
@@ -38,11 +38,11 @@ MACRO nmos_w2_l20_f1
       LAYER met1 ;
         RECT 0.125 0.125 83.025 0.535 ;
       LAYER met1 ;
-        RECT 0.125 8.035 83.025 8.445 ;
+        RECT 0.125 5.875 83.025 6.285 ;
       LAYER met1 ;
-        RECT 0.125 0.535 0.535 8.035 ;
+        RECT 0.125 0.535 0.535 5.875 ;
       LAYER met1 ;
-        RECT 82.615 0.535 83.025 8.035 ;
+        RECT 82.615 0.535 83.025 5.875 ;
     END
   END B
   OBS
@@ -58,24 +58,24 @@ MACRO nmos_w2_l20_f1
       RECT 0.125 0.535 0.535 4.735 ;
       RECT 82.615 0.535 83.025 4.735 ;
       RECT 0.125 4.735 83.025 5.145 ;
-      RECT 0.125 5.145 0.535 8.035 ;
-      RECT 82.615 5.145 83.025 8.035 ;
-      RECT 0.125 8.035 83.025 8.445 ;
+      RECT 0.125 5.145 0.535 5.875 ;
+      RECT 82.615 5.145 83.025 5.875 ;
+      RECT 0.125 5.875 83.025 6.285 ;
     LAYER met1 ;
       RECT 41.320 1.135 41.830 2.035 ;
-      RECT 1.135 2.335 21.145 5.935 ;
-      RECT 41.715 2.335 61.725 5.935 ;
-      RECT 62.005 2.335 82.015 5.935 ;
-      RECT 21.425 2.335 41.435 7.435 ;
+      RECT 1.135 2.335 21.145 4.335 ;
+      RECT 41.715 2.335 61.725 4.335 ;
+      RECT 62.005 2.335 82.015 4.335 ;
+      RECT 21.425 2.335 41.435 4.935 ;
     LAYER met2 ;
       RECT 41.320 1.135 41.830 2.035 ;
-      RECT 1.135 2.335 21.145 5.935 ;
-      RECT 41.715 2.335 61.725 5.935 ;
-      RECT 62.005 2.335 82.015 5.935 ;
-      RECT 21.425 2.335 41.435 7.435 ;
+      RECT 1.135 2.335 21.145 4.335 ;
+      RECT 41.715 2.335 61.725 4.335 ;
+      RECT 62.005 2.335 82.015 4.335 ;
+      RECT 21.425 2.335 41.435 4.935 ;
     LAYER met3 ;
-      RECT 1.135 4.935 82.015 5.935 ;
-      RECT 1.135 6.435 82.015 7.435 ;
+      RECT 1.135 2.435 82.015 3.435 ;
+      RECT 1.135 3.935 82.015 4.935 ;
   END
 END nmos_w2_l20_f1
 

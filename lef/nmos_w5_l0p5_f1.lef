@@ -6,13 +6,13 @@ MACRO nmos_w5_l0p5_f1
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN nmos_w5_l0p5_f1 0 0 ;
-  SIZE 5.300 BY 11.570 ;
+  SIZE 5.300 BY 9.410 ;
   PIN D
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.210 9.435 4.090 10.435 ;
+        RECT 1.210 3.935 4.090 4.935 ;
     END
   END D
   PIN G
@@ -28,7 +28,7 @@ MACRO nmos_w5_l0p5_f1
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.210 7.935 4.090 8.935 ;
+        RECT 1.210 2.435 4.090 3.435 ;
     END
   END S
   PIN B
@@ -38,11 +38,11 @@ MACRO nmos_w5_l0p5_f1
       LAYER met1 ;
         RECT 0.125 0.125 5.175 0.535 ;
       LAYER met1 ;
-        RECT 0.125 11.035 5.175 11.445 ;
+        RECT 0.125 8.875 5.175 9.285 ;
       LAYER met1 ;
-        RECT 0.125 0.535 0.535 11.035 ;
+        RECT 0.125 0.535 0.535 8.875 ;
       LAYER met1 ;
-        RECT 4.765 0.535 5.175 11.035 ;
+        RECT 4.765 0.535 5.175 8.875 ;
     END
   END B
   OBS
@@ -58,24 +58,24 @@ MACRO nmos_w5_l0p5_f1
       RECT 0.125 0.535 0.535 7.735 ;
       RECT 4.765 0.535 5.175 7.735 ;
       RECT 0.125 7.735 5.175 8.145 ;
-      RECT 0.125 8.145 0.535 11.035 ;
-      RECT 4.765 8.145 5.175 11.035 ;
-      RECT 0.125 11.035 5.175 11.445 ;
+      RECT 0.125 8.145 0.535 8.875 ;
+      RECT 4.765 8.145 5.175 8.875 ;
+      RECT 0.125 8.875 5.175 9.285 ;
     LAYER met1 ;
       RECT 2.395 1.135 2.905 2.035 ;
-      RECT 1.210 2.335 1.720 8.935 ;
-      RECT 2.790 2.335 3.300 8.935 ;
-      RECT 3.580 2.335 4.090 8.935 ;
-      RECT 2.000 2.335 2.510 10.435 ;
+      RECT 1.210 2.335 1.720 7.335 ;
+      RECT 2.000 2.335 2.510 7.335 ;
+      RECT 2.790 2.335 3.300 7.335 ;
+      RECT 3.580 2.335 4.090 7.335 ;
     LAYER met2 ;
       RECT 2.395 1.135 2.905 2.035 ;
-      RECT 1.210 2.335 1.720 8.935 ;
-      RECT 2.790 2.335 3.300 8.935 ;
-      RECT 3.580 2.335 4.090 8.935 ;
-      RECT 2.000 2.335 2.510 10.435 ;
+      RECT 1.210 2.335 1.720 7.335 ;
+      RECT 2.000 2.335 2.510 7.335 ;
+      RECT 2.790 2.335 3.300 7.335 ;
+      RECT 3.580 2.335 4.090 7.335 ;
     LAYER met3 ;
-      RECT 1.210 7.935 4.090 8.935 ;
-      RECT 1.210 9.435 4.090 10.435 ;
+      RECT 1.210 2.435 4.090 3.435 ;
+      RECT 1.210 3.935 4.090 4.935 ;
   END
 END nmos_w5_l0p5_f1
 

@@ -6,13 +6,13 @@ MACRO nmos_w5_l0p5_f40
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN nmos_w5_l0p5_f40 0 0 ;
-  SIZE 36.110 BY 11.570 ;
+  SIZE 36.110 BY 9.410 ;
   PIN D
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.210 9.435 34.900 10.435 ;
+        RECT 1.210 3.935 34.900 4.935 ;
     END
   END D
   PIN G
@@ -28,7 +28,7 @@ MACRO nmos_w5_l0p5_f40
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.210 7.935 34.900 8.935 ;
+        RECT 1.210 2.435 34.900 3.435 ;
     END
   END S
   PIN B
@@ -38,11 +38,11 @@ MACRO nmos_w5_l0p5_f40
       LAYER met1 ;
         RECT 0.125 0.125 35.985 0.535 ;
       LAYER met1 ;
-        RECT 0.125 11.035 35.985 11.445 ;
+        RECT 0.125 8.875 35.985 9.285 ;
       LAYER met1 ;
-        RECT 0.125 0.535 0.535 11.035 ;
+        RECT 0.125 0.535 0.535 8.875 ;
       LAYER met1 ;
-        RECT 35.575 0.535 35.985 11.035 ;
+        RECT 35.575 0.535 35.985 8.875 ;
     END
   END B
   OBS
@@ -97,102 +97,102 @@ MACRO nmos_w5_l0p5_f40
       RECT 0.125 0.535 0.535 7.735 ;
       RECT 35.575 0.535 35.985 7.735 ;
       RECT 0.125 7.735 35.985 8.145 ;
-      RECT 0.125 8.145 0.535 11.035 ;
-      RECT 35.575 8.145 35.985 11.035 ;
-      RECT 0.125 11.035 35.985 11.445 ;
+      RECT 0.125 8.145 0.535 8.875 ;
+      RECT 35.575 8.145 35.985 8.875 ;
+      RECT 0.125 8.875 35.985 9.285 ;
     LAYER met1 ;
       RECT 2.395 1.135 33.715 2.035 ;
-      RECT 1.210 2.335 1.720 8.935 ;
-      RECT 2.000 2.335 2.510 8.935 ;
-      RECT 3.580 2.335 4.090 8.935 ;
-      RECT 5.160 2.335 5.670 8.935 ;
-      RECT 6.740 2.335 7.250 8.935 ;
-      RECT 8.320 2.335 8.830 8.935 ;
-      RECT 9.900 2.335 10.410 8.935 ;
-      RECT 11.480 2.335 11.990 8.935 ;
-      RECT 13.060 2.335 13.570 8.935 ;
-      RECT 14.640 2.335 15.150 8.935 ;
-      RECT 16.220 2.335 16.730 8.935 ;
-      RECT 17.800 2.335 18.310 8.935 ;
-      RECT 19.380 2.335 19.890 8.935 ;
-      RECT 20.960 2.335 21.470 8.935 ;
-      RECT 22.540 2.335 23.050 8.935 ;
-      RECT 24.120 2.335 24.630 8.935 ;
-      RECT 25.700 2.335 26.210 8.935 ;
-      RECT 27.280 2.335 27.790 8.935 ;
-      RECT 28.860 2.335 29.370 8.935 ;
-      RECT 30.440 2.335 30.950 8.935 ;
-      RECT 32.020 2.335 32.530 8.935 ;
-      RECT 33.600 2.335 34.110 8.935 ;
-      RECT 34.390 2.335 34.900 8.935 ;
-      RECT 2.790 2.335 3.300 10.435 ;
-      RECT 4.370 2.335 4.880 10.435 ;
-      RECT 5.950 2.335 6.460 10.435 ;
-      RECT 7.530 2.335 8.040 10.435 ;
-      RECT 9.110 2.335 9.620 10.435 ;
-      RECT 10.690 2.335 11.200 10.435 ;
-      RECT 12.270 2.335 12.780 10.435 ;
-      RECT 13.850 2.335 14.360 10.435 ;
-      RECT 15.430 2.335 15.940 10.435 ;
-      RECT 17.010 2.335 17.520 10.435 ;
-      RECT 18.590 2.335 19.100 10.435 ;
-      RECT 20.170 2.335 20.680 10.435 ;
-      RECT 21.750 2.335 22.260 10.435 ;
-      RECT 23.330 2.335 23.840 10.435 ;
-      RECT 24.910 2.335 25.420 10.435 ;
-      RECT 26.490 2.335 27.000 10.435 ;
-      RECT 28.070 2.335 28.580 10.435 ;
-      RECT 29.650 2.335 30.160 10.435 ;
-      RECT 31.230 2.335 31.740 10.435 ;
-      RECT 32.810 2.335 33.320 10.435 ;
+      RECT 1.210 2.335 1.720 7.335 ;
+      RECT 2.000 2.335 2.510 7.335 ;
+      RECT 2.790 2.335 3.300 7.335 ;
+      RECT 3.580 2.335 4.090 7.335 ;
+      RECT 4.370 2.335 4.880 7.335 ;
+      RECT 5.160 2.335 5.670 7.335 ;
+      RECT 5.950 2.335 6.460 7.335 ;
+      RECT 6.740 2.335 7.250 7.335 ;
+      RECT 7.530 2.335 8.040 7.335 ;
+      RECT 8.320 2.335 8.830 7.335 ;
+      RECT 9.110 2.335 9.620 7.335 ;
+      RECT 9.900 2.335 10.410 7.335 ;
+      RECT 10.690 2.335 11.200 7.335 ;
+      RECT 11.480 2.335 11.990 7.335 ;
+      RECT 12.270 2.335 12.780 7.335 ;
+      RECT 13.060 2.335 13.570 7.335 ;
+      RECT 13.850 2.335 14.360 7.335 ;
+      RECT 14.640 2.335 15.150 7.335 ;
+      RECT 15.430 2.335 15.940 7.335 ;
+      RECT 16.220 2.335 16.730 7.335 ;
+      RECT 17.010 2.335 17.520 7.335 ;
+      RECT 17.800 2.335 18.310 7.335 ;
+      RECT 18.590 2.335 19.100 7.335 ;
+      RECT 19.380 2.335 19.890 7.335 ;
+      RECT 20.170 2.335 20.680 7.335 ;
+      RECT 20.960 2.335 21.470 7.335 ;
+      RECT 21.750 2.335 22.260 7.335 ;
+      RECT 22.540 2.335 23.050 7.335 ;
+      RECT 23.330 2.335 23.840 7.335 ;
+      RECT 24.120 2.335 24.630 7.335 ;
+      RECT 24.910 2.335 25.420 7.335 ;
+      RECT 25.700 2.335 26.210 7.335 ;
+      RECT 26.490 2.335 27.000 7.335 ;
+      RECT 27.280 2.335 27.790 7.335 ;
+      RECT 28.070 2.335 28.580 7.335 ;
+      RECT 28.860 2.335 29.370 7.335 ;
+      RECT 29.650 2.335 30.160 7.335 ;
+      RECT 30.440 2.335 30.950 7.335 ;
+      RECT 31.230 2.335 31.740 7.335 ;
+      RECT 32.020 2.335 32.530 7.335 ;
+      RECT 32.810 2.335 33.320 7.335 ;
+      RECT 33.600 2.335 34.110 7.335 ;
+      RECT 34.390 2.335 34.900 7.335 ;
     LAYER met2 ;
       RECT 2.395 1.135 33.715 2.035 ;
-      RECT 1.210 2.335 1.720 8.935 ;
-      RECT 2.000 2.335 2.510 8.935 ;
-      RECT 3.580 2.335 4.090 8.935 ;
-      RECT 5.160 2.335 5.670 8.935 ;
-      RECT 6.740 2.335 7.250 8.935 ;
-      RECT 8.320 2.335 8.830 8.935 ;
-      RECT 9.900 2.335 10.410 8.935 ;
-      RECT 11.480 2.335 11.990 8.935 ;
-      RECT 13.060 2.335 13.570 8.935 ;
-      RECT 14.640 2.335 15.150 8.935 ;
-      RECT 16.220 2.335 16.730 8.935 ;
-      RECT 17.800 2.335 18.310 8.935 ;
-      RECT 19.380 2.335 19.890 8.935 ;
-      RECT 20.960 2.335 21.470 8.935 ;
-      RECT 22.540 2.335 23.050 8.935 ;
-      RECT 24.120 2.335 24.630 8.935 ;
-      RECT 25.700 2.335 26.210 8.935 ;
-      RECT 27.280 2.335 27.790 8.935 ;
-      RECT 28.860 2.335 29.370 8.935 ;
-      RECT 30.440 2.335 30.950 8.935 ;
-      RECT 32.020 2.335 32.530 8.935 ;
-      RECT 33.600 2.335 34.110 8.935 ;
-      RECT 34.390 2.335 34.900 8.935 ;
-      RECT 2.790 2.335 3.300 10.435 ;
-      RECT 4.370 2.335 4.880 10.435 ;
-      RECT 5.950 2.335 6.460 10.435 ;
-      RECT 7.530 2.335 8.040 10.435 ;
-      RECT 9.110 2.335 9.620 10.435 ;
-      RECT 10.690 2.335 11.200 10.435 ;
-      RECT 12.270 2.335 12.780 10.435 ;
-      RECT 13.850 2.335 14.360 10.435 ;
-      RECT 15.430 2.335 15.940 10.435 ;
-      RECT 17.010 2.335 17.520 10.435 ;
-      RECT 18.590 2.335 19.100 10.435 ;
-      RECT 20.170 2.335 20.680 10.435 ;
-      RECT 21.750 2.335 22.260 10.435 ;
-      RECT 23.330 2.335 23.840 10.435 ;
-      RECT 24.910 2.335 25.420 10.435 ;
-      RECT 26.490 2.335 27.000 10.435 ;
-      RECT 28.070 2.335 28.580 10.435 ;
-      RECT 29.650 2.335 30.160 10.435 ;
-      RECT 31.230 2.335 31.740 10.435 ;
-      RECT 32.810 2.335 33.320 10.435 ;
+      RECT 1.210 2.335 1.720 7.335 ;
+      RECT 2.000 2.335 2.510 7.335 ;
+      RECT 2.790 2.335 3.300 7.335 ;
+      RECT 3.580 2.335 4.090 7.335 ;
+      RECT 4.370 2.335 4.880 7.335 ;
+      RECT 5.160 2.335 5.670 7.335 ;
+      RECT 5.950 2.335 6.460 7.335 ;
+      RECT 6.740 2.335 7.250 7.335 ;
+      RECT 7.530 2.335 8.040 7.335 ;
+      RECT 8.320 2.335 8.830 7.335 ;
+      RECT 9.110 2.335 9.620 7.335 ;
+      RECT 9.900 2.335 10.410 7.335 ;
+      RECT 10.690 2.335 11.200 7.335 ;
+      RECT 11.480 2.335 11.990 7.335 ;
+      RECT 12.270 2.335 12.780 7.335 ;
+      RECT 13.060 2.335 13.570 7.335 ;
+      RECT 13.850 2.335 14.360 7.335 ;
+      RECT 14.640 2.335 15.150 7.335 ;
+      RECT 15.430 2.335 15.940 7.335 ;
+      RECT 16.220 2.335 16.730 7.335 ;
+      RECT 17.010 2.335 17.520 7.335 ;
+      RECT 17.800 2.335 18.310 7.335 ;
+      RECT 18.590 2.335 19.100 7.335 ;
+      RECT 19.380 2.335 19.890 7.335 ;
+      RECT 20.170 2.335 20.680 7.335 ;
+      RECT 20.960 2.335 21.470 7.335 ;
+      RECT 21.750 2.335 22.260 7.335 ;
+      RECT 22.540 2.335 23.050 7.335 ;
+      RECT 23.330 2.335 23.840 7.335 ;
+      RECT 24.120 2.335 24.630 7.335 ;
+      RECT 24.910 2.335 25.420 7.335 ;
+      RECT 25.700 2.335 26.210 7.335 ;
+      RECT 26.490 2.335 27.000 7.335 ;
+      RECT 27.280 2.335 27.790 7.335 ;
+      RECT 28.070 2.335 28.580 7.335 ;
+      RECT 28.860 2.335 29.370 7.335 ;
+      RECT 29.650 2.335 30.160 7.335 ;
+      RECT 30.440 2.335 30.950 7.335 ;
+      RECT 31.230 2.335 31.740 7.335 ;
+      RECT 32.020 2.335 32.530 7.335 ;
+      RECT 32.810 2.335 33.320 7.335 ;
+      RECT 33.600 2.335 34.110 7.335 ;
+      RECT 34.390 2.335 34.900 7.335 ;
     LAYER met3 ;
-      RECT 1.210 7.935 34.900 8.935 ;
-      RECT 1.210 9.435 34.900 10.435 ;
+      RECT 1.210 2.435 34.900 3.435 ;
+      RECT 1.210 3.935 34.900 4.935 ;
   END
 END nmos_w5_l0p5_f40
 

@@ -6,13 +6,13 @@ MACRO nmos_w5_l0p5_f7
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN nmos_w5_l0p5_f7 0 0 ;
-  SIZE 10.040 BY 11.570 ;
+  SIZE 10.040 BY 9.410 ;
   PIN D
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.210 9.435 8.830 10.435 ;
+        RECT 1.210 3.935 8.830 4.935 ;
     END
   END D
   PIN G
@@ -28,7 +28,7 @@ MACRO nmos_w5_l0p5_f7
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.210 7.935 8.830 8.935 ;
+        RECT 1.210 2.435 8.830 3.435 ;
     END
   END S
   PIN B
@@ -38,11 +38,11 @@ MACRO nmos_w5_l0p5_f7
       LAYER met1 ;
         RECT 0.125 0.125 9.915 0.535 ;
       LAYER met1 ;
-        RECT 0.125 11.035 9.915 11.445 ;
+        RECT 0.125 8.875 9.915 9.285 ;
       LAYER met1 ;
-        RECT 0.125 0.535 0.535 11.035 ;
+        RECT 0.125 0.535 0.535 8.875 ;
       LAYER met1 ;
-        RECT 9.505 0.535 9.915 11.035 ;
+        RECT 9.505 0.535 9.915 8.875 ;
     END
   END B
   OBS
@@ -64,36 +64,36 @@ MACRO nmos_w5_l0p5_f7
       RECT 0.125 0.535 0.535 7.735 ;
       RECT 9.505 0.535 9.915 7.735 ;
       RECT 0.125 7.735 9.915 8.145 ;
-      RECT 0.125 8.145 0.535 11.035 ;
-      RECT 9.505 8.145 9.915 11.035 ;
-      RECT 0.125 11.035 9.915 11.445 ;
+      RECT 0.125 8.145 0.535 8.875 ;
+      RECT 9.505 8.145 9.915 8.875 ;
+      RECT 0.125 8.875 9.915 9.285 ;
     LAYER met1 ;
       RECT 2.395 1.135 7.645 2.035 ;
-      RECT 1.210 2.335 1.720 8.935 ;
-      RECT 2.790 2.335 3.300 8.935 ;
-      RECT 4.370 2.335 4.880 8.935 ;
-      RECT 5.950 2.335 6.460 8.935 ;
-      RECT 7.530 2.335 8.040 8.935 ;
-      RECT 8.320 2.335 8.830 8.935 ;
-      RECT 2.000 2.335 2.510 10.435 ;
-      RECT 3.580 2.335 4.090 10.435 ;
-      RECT 5.160 2.335 5.670 10.435 ;
-      RECT 6.740 2.335 7.250 10.435 ;
+      RECT 1.210 2.335 1.720 7.335 ;
+      RECT 2.000 2.335 2.510 7.335 ;
+      RECT 2.790 2.335 3.300 7.335 ;
+      RECT 3.580 2.335 4.090 7.335 ;
+      RECT 4.370 2.335 4.880 7.335 ;
+      RECT 5.160 2.335 5.670 7.335 ;
+      RECT 5.950 2.335 6.460 7.335 ;
+      RECT 6.740 2.335 7.250 7.335 ;
+      RECT 7.530 2.335 8.040 7.335 ;
+      RECT 8.320 2.335 8.830 7.335 ;
     LAYER met2 ;
       RECT 2.395 1.135 7.645 2.035 ;
-      RECT 1.210 2.335 1.720 8.935 ;
-      RECT 2.790 2.335 3.300 8.935 ;
-      RECT 4.370 2.335 4.880 8.935 ;
-      RECT 5.950 2.335 6.460 8.935 ;
-      RECT 7.530 2.335 8.040 8.935 ;
-      RECT 8.320 2.335 8.830 8.935 ;
-      RECT 2.000 2.335 2.510 10.435 ;
-      RECT 3.580 2.335 4.090 10.435 ;
-      RECT 5.160 2.335 5.670 10.435 ;
-      RECT 6.740 2.335 7.250 10.435 ;
+      RECT 1.210 2.335 1.720 7.335 ;
+      RECT 2.000 2.335 2.510 7.335 ;
+      RECT 2.790 2.335 3.300 7.335 ;
+      RECT 3.580 2.335 4.090 7.335 ;
+      RECT 4.370 2.335 4.880 7.335 ;
+      RECT 5.160 2.335 5.670 7.335 ;
+      RECT 5.950 2.335 6.460 7.335 ;
+      RECT 6.740 2.335 7.250 7.335 ;
+      RECT 7.530 2.335 8.040 7.335 ;
+      RECT 8.320 2.335 8.830 7.335 ;
     LAYER met3 ;
-      RECT 1.210 7.935 8.830 8.935 ;
-      RECT 1.210 9.435 8.830 10.435 ;
+      RECT 1.210 2.435 8.830 3.435 ;
+      RECT 1.210 3.935 8.830 4.935 ;
   END
 END nmos_w5_l0p5_f7
 

@@ -6,13 +6,13 @@ MACRO nmos_w5_l8_f2
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN nmos_w5_l8_f2 0 0 ;
-  SIZE 43.440 BY 11.570 ;
+  SIZE 43.440 BY 9.410 ;
   PIN D
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.135 9.435 42.305 10.435 ;
+        RECT 1.135 3.935 42.305 4.935 ;
     END
   END D
   PIN G
@@ -28,7 +28,7 @@ MACRO nmos_w5_l8_f2
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.135 7.935 42.305 8.935 ;
+        RECT 1.135 2.435 42.305 3.435 ;
     END
   END S
   PIN B
@@ -38,11 +38,11 @@ MACRO nmos_w5_l8_f2
       LAYER met1 ;
         RECT 0.125 0.125 43.315 0.535 ;
       LAYER met1 ;
-        RECT 0.125 11.035 43.315 11.445 ;
+        RECT 0.125 8.875 43.315 9.285 ;
       LAYER met1 ;
-        RECT 0.125 0.535 0.535 11.035 ;
+        RECT 0.125 0.535 0.535 8.875 ;
       LAYER met1 ;
-        RECT 42.905 0.535 43.315 11.035 ;
+        RECT 42.905 0.535 43.315 8.875 ;
     END
   END B
   OBS
@@ -59,26 +59,26 @@ MACRO nmos_w5_l8_f2
       RECT 0.125 0.535 0.535 7.735 ;
       RECT 42.905 0.535 43.315 7.735 ;
       RECT 0.125 7.735 43.315 8.145 ;
-      RECT 0.125 8.145 0.535 11.035 ;
-      RECT 42.905 8.145 43.315 11.035 ;
-      RECT 0.125 11.035 43.315 11.445 ;
+      RECT 0.125 8.145 0.535 8.875 ;
+      RECT 42.905 8.145 43.315 8.875 ;
+      RECT 0.125 8.875 43.315 9.285 ;
     LAYER met1 ;
       RECT 17.320 1.135 26.120 2.035 ;
-      RECT 1.135 2.335 9.145 8.935 ;
-      RECT 9.425 2.335 17.435 8.935 ;
-      RECT 26.005 2.335 34.015 8.935 ;
-      RECT 34.295 2.335 42.305 8.935 ;
-      RECT 17.715 2.335 25.725 10.435 ;
+      RECT 1.135 2.335 9.145 7.335 ;
+      RECT 9.425 2.335 17.435 7.335 ;
+      RECT 17.715 2.335 25.725 7.335 ;
+      RECT 26.005 2.335 34.015 7.335 ;
+      RECT 34.295 2.335 42.305 7.335 ;
     LAYER met2 ;
       RECT 17.320 1.135 26.120 2.035 ;
-      RECT 1.135 2.335 9.145 8.935 ;
-      RECT 9.425 2.335 17.435 8.935 ;
-      RECT 26.005 2.335 34.015 8.935 ;
-      RECT 34.295 2.335 42.305 8.935 ;
-      RECT 17.715 2.335 25.725 10.435 ;
+      RECT 1.135 2.335 9.145 7.335 ;
+      RECT 9.425 2.335 17.435 7.335 ;
+      RECT 17.715 2.335 25.725 7.335 ;
+      RECT 26.005 2.335 34.015 7.335 ;
+      RECT 34.295 2.335 42.305 7.335 ;
     LAYER met3 ;
-      RECT 1.135 7.935 42.305 8.935 ;
-      RECT 1.135 9.435 42.305 10.435 ;
+      RECT 1.135 2.435 42.305 3.435 ;
+      RECT 1.135 3.935 42.305 4.935 ;
   END
 END nmos_w5_l8_f2
 

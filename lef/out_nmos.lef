@@ -6,15 +6,15 @@ MACRO out_nmos
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN out_nmos 0 0 ;
-  SIZE 123.360 BY 53.570 ;
+  SIZE 123.360 BY 43.070 ;
   PIN D
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.135 36.435 122.225 51.435 ;
+        RECT 1.135 25.935 122.225 40.935 ;
       LAYER met4 ;
-        RECT 61.180 52.570 62.180 53.570 ;
+        RECT 61.180 42.070 62.180 43.070 ;
     END
   END D
   PIN DS
@@ -22,7 +22,7 @@ MACRO out_nmos
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.135 32.185 122.225 35.935 ;
+        RECT 1.135 21.685 122.225 25.435 ;
     END
   END DS
   PIN G
@@ -38,7 +38,7 @@ MACRO out_nmos
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.135 12.935 122.225 31.685 ;
+        RECT 1.135 2.435 122.225 21.185 ;
     END
   END S
   PIN B
@@ -48,11 +48,11 @@ MACRO out_nmos
       LAYER met1 ;
         RECT 0.125 0.125 123.235 0.535 ;
       LAYER met1 ;
-        RECT 0.125 52.035 123.235 52.445 ;
+        RECT 0.125 41.535 123.235 41.945 ;
       LAYER met1 ;
-        RECT 0.125 0.535 0.535 52.035 ;
+        RECT 0.125 0.535 0.535 41.535 ;
       LAYER met1 ;
-        RECT 122.825 0.535 123.235 52.035 ;
+        RECT 122.825 0.535 123.235 41.535 ;
     END
   END B
   OBS
@@ -117,125 +117,125 @@ MACRO out_nmos
       RECT 0.125 0.535 0.535 12.735 ;
       RECT 122.825 0.535 123.235 12.735 ;
       RECT 0.125 12.735 123.235 13.145 ;
-      RECT 0.125 13.145 0.535 52.035 ;
-      RECT 122.825 13.145 123.235 52.035 ;
-      RECT 0.125 52.035 123.235 52.445 ;
+      RECT 0.125 13.145 0.535 41.535 ;
+      RECT 122.825 13.145 123.235 41.535 ;
+      RECT 0.125 41.535 123.235 41.945 ;
     LAYER met1 ;
       RECT 5.320 1.135 118.040 2.035 ;
-      RECT 1.135 2.335 3.145 31.685 ;
-      RECT 3.425 2.335 5.435 31.685 ;
-      RECT 8.005 2.335 10.015 31.685 ;
-      RECT 12.585 2.335 14.595 31.685 ;
-      RECT 17.165 2.335 19.175 31.685 ;
-      RECT 21.745 2.335 23.755 31.685 ;
-      RECT 26.325 2.335 28.335 31.685 ;
-      RECT 30.905 2.335 32.915 31.685 ;
-      RECT 35.485 2.335 37.495 31.685 ;
-      RECT 40.065 2.335 42.075 31.685 ;
-      RECT 44.645 2.335 46.655 31.685 ;
-      RECT 49.225 2.335 51.235 31.685 ;
-      RECT 53.805 2.335 55.815 31.685 ;
-      RECT 58.385 2.335 60.395 31.685 ;
-      RECT 62.965 2.335 64.975 31.685 ;
-      RECT 67.545 2.335 69.555 31.685 ;
-      RECT 72.125 2.335 74.135 31.685 ;
-      RECT 76.705 2.335 78.715 31.685 ;
-      RECT 81.285 2.335 83.295 31.685 ;
-      RECT 85.865 2.335 87.875 31.685 ;
-      RECT 90.445 2.335 92.455 31.685 ;
-      RECT 95.025 2.335 97.035 31.685 ;
-      RECT 99.605 2.335 101.615 31.685 ;
-      RECT 104.185 2.335 106.195 31.685 ;
-      RECT 108.765 2.335 110.775 31.685 ;
-      RECT 113.345 2.335 115.355 31.685 ;
-      RECT 117.925 2.335 119.935 31.685 ;
-      RECT 120.215 2.335 122.225 31.685 ;
-      RECT 19.455 2.335 21.465 35.935 ;
-      RECT 46.935 2.335 48.945 35.935 ;
-      RECT 60.675 2.335 62.685 35.935 ;
-      RECT 74.415 2.335 76.425 35.935 ;
-      RECT 101.895 2.335 103.905 35.935 ;
-      RECT 5.715 2.335 7.725 51.435 ;
-      RECT 10.295 2.335 12.305 51.435 ;
-      RECT 14.875 2.335 16.885 51.435 ;
-      RECT 24.035 2.335 26.045 51.435 ;
-      RECT 28.615 2.335 30.625 51.435 ;
-      RECT 33.195 2.335 35.205 51.435 ;
-      RECT 37.775 2.335 39.785 51.435 ;
-      RECT 42.355 2.335 44.365 51.435 ;
-      RECT 51.515 2.335 53.525 51.435 ;
-      RECT 56.095 2.335 58.105 51.435 ;
-      RECT 65.255 2.335 67.265 51.435 ;
-      RECT 69.835 2.335 71.845 51.435 ;
-      RECT 78.995 2.335 81.005 51.435 ;
-      RECT 83.575 2.335 85.585 51.435 ;
-      RECT 88.155 2.335 90.165 51.435 ;
-      RECT 92.735 2.335 94.745 51.435 ;
-      RECT 97.315 2.335 99.325 51.435 ;
-      RECT 106.475 2.335 108.485 51.435 ;
-      RECT 111.055 2.335 113.065 51.435 ;
-      RECT 115.635 2.335 117.645 51.435 ;
+      RECT 1.135 2.335 3.145 21.185 ;
+      RECT 3.425 2.335 5.435 21.185 ;
+      RECT 8.005 2.335 10.015 21.185 ;
+      RECT 12.585 2.335 14.595 21.185 ;
+      RECT 17.165 2.335 19.175 21.185 ;
+      RECT 21.745 2.335 23.755 21.185 ;
+      RECT 26.325 2.335 28.335 21.185 ;
+      RECT 30.905 2.335 32.915 21.185 ;
+      RECT 35.485 2.335 37.495 21.185 ;
+      RECT 40.065 2.335 42.075 21.185 ;
+      RECT 44.645 2.335 46.655 21.185 ;
+      RECT 49.225 2.335 51.235 21.185 ;
+      RECT 53.805 2.335 55.815 21.185 ;
+      RECT 58.385 2.335 60.395 21.185 ;
+      RECT 62.965 2.335 64.975 21.185 ;
+      RECT 67.545 2.335 69.555 21.185 ;
+      RECT 72.125 2.335 74.135 21.185 ;
+      RECT 76.705 2.335 78.715 21.185 ;
+      RECT 81.285 2.335 83.295 21.185 ;
+      RECT 85.865 2.335 87.875 21.185 ;
+      RECT 90.445 2.335 92.455 21.185 ;
+      RECT 95.025 2.335 97.035 21.185 ;
+      RECT 99.605 2.335 101.615 21.185 ;
+      RECT 104.185 2.335 106.195 21.185 ;
+      RECT 108.765 2.335 110.775 21.185 ;
+      RECT 113.345 2.335 115.355 21.185 ;
+      RECT 117.925 2.335 119.935 21.185 ;
+      RECT 120.215 2.335 122.225 21.185 ;
+      RECT 19.455 2.335 21.465 25.435 ;
+      RECT 46.935 2.335 48.945 25.435 ;
+      RECT 60.675 2.335 62.685 25.435 ;
+      RECT 74.415 2.335 76.425 25.435 ;
+      RECT 101.895 2.335 103.905 25.435 ;
+      RECT 5.715 2.335 7.725 40.935 ;
+      RECT 10.295 2.335 12.305 40.935 ;
+      RECT 14.875 2.335 16.885 40.935 ;
+      RECT 24.035 2.335 26.045 40.935 ;
+      RECT 28.615 2.335 30.625 40.935 ;
+      RECT 33.195 2.335 35.205 40.935 ;
+      RECT 37.775 2.335 39.785 40.935 ;
+      RECT 42.355 2.335 44.365 40.935 ;
+      RECT 51.515 2.335 53.525 40.935 ;
+      RECT 56.095 2.335 58.105 40.935 ;
+      RECT 65.255 2.335 67.265 40.935 ;
+      RECT 69.835 2.335 71.845 40.935 ;
+      RECT 78.995 2.335 81.005 40.935 ;
+      RECT 83.575 2.335 85.585 40.935 ;
+      RECT 88.155 2.335 90.165 40.935 ;
+      RECT 92.735 2.335 94.745 40.935 ;
+      RECT 97.315 2.335 99.325 40.935 ;
+      RECT 106.475 2.335 108.485 40.935 ;
+      RECT 111.055 2.335 113.065 40.935 ;
+      RECT 115.635 2.335 117.645 40.935 ;
     LAYER met2 ;
       RECT 5.320 1.135 118.040 2.035 ;
-      RECT 1.135 2.335 3.145 31.685 ;
-      RECT 3.425 2.335 5.435 31.685 ;
-      RECT 8.005 2.335 10.015 31.685 ;
-      RECT 12.585 2.335 14.595 31.685 ;
-      RECT 17.165 2.335 19.175 31.685 ;
-      RECT 21.745 2.335 23.755 31.685 ;
-      RECT 26.325 2.335 28.335 31.685 ;
-      RECT 30.905 2.335 32.915 31.685 ;
-      RECT 35.485 2.335 37.495 31.685 ;
-      RECT 40.065 2.335 42.075 31.685 ;
-      RECT 44.645 2.335 46.655 31.685 ;
-      RECT 49.225 2.335 51.235 31.685 ;
-      RECT 53.805 2.335 55.815 31.685 ;
-      RECT 58.385 2.335 60.395 31.685 ;
-      RECT 62.965 2.335 64.975 31.685 ;
-      RECT 67.545 2.335 69.555 31.685 ;
-      RECT 72.125 2.335 74.135 31.685 ;
-      RECT 76.705 2.335 78.715 31.685 ;
-      RECT 81.285 2.335 83.295 31.685 ;
-      RECT 85.865 2.335 87.875 31.685 ;
-      RECT 90.445 2.335 92.455 31.685 ;
-      RECT 95.025 2.335 97.035 31.685 ;
-      RECT 99.605 2.335 101.615 31.685 ;
-      RECT 104.185 2.335 106.195 31.685 ;
-      RECT 108.765 2.335 110.775 31.685 ;
-      RECT 113.345 2.335 115.355 31.685 ;
-      RECT 117.925 2.335 119.935 31.685 ;
-      RECT 120.215 2.335 122.225 31.685 ;
-      RECT 19.455 2.335 21.465 35.935 ;
-      RECT 46.935 2.335 48.945 35.935 ;
-      RECT 60.675 2.335 62.685 35.935 ;
-      RECT 74.415 2.335 76.425 35.935 ;
-      RECT 101.895 2.335 103.905 35.935 ;
-      RECT 5.715 2.335 7.725 51.435 ;
-      RECT 10.295 2.335 12.305 51.435 ;
-      RECT 14.875 2.335 16.885 51.435 ;
-      RECT 24.035 2.335 26.045 51.435 ;
-      RECT 28.615 2.335 30.625 51.435 ;
-      RECT 33.195 2.335 35.205 51.435 ;
-      RECT 37.775 2.335 39.785 51.435 ;
-      RECT 42.355 2.335 44.365 51.435 ;
-      RECT 51.515 2.335 53.525 51.435 ;
-      RECT 56.095 2.335 58.105 51.435 ;
-      RECT 65.255 2.335 67.265 51.435 ;
-      RECT 69.835 2.335 71.845 51.435 ;
-      RECT 78.995 2.335 81.005 51.435 ;
-      RECT 83.575 2.335 85.585 51.435 ;
-      RECT 88.155 2.335 90.165 51.435 ;
-      RECT 92.735 2.335 94.745 51.435 ;
-      RECT 97.315 2.335 99.325 51.435 ;
-      RECT 106.475 2.335 108.485 51.435 ;
-      RECT 111.055 2.335 113.065 51.435 ;
-      RECT 115.635 2.335 117.645 51.435 ;
+      RECT 1.135 2.335 3.145 21.185 ;
+      RECT 3.425 2.335 5.435 21.185 ;
+      RECT 8.005 2.335 10.015 21.185 ;
+      RECT 12.585 2.335 14.595 21.185 ;
+      RECT 17.165 2.335 19.175 21.185 ;
+      RECT 21.745 2.335 23.755 21.185 ;
+      RECT 26.325 2.335 28.335 21.185 ;
+      RECT 30.905 2.335 32.915 21.185 ;
+      RECT 35.485 2.335 37.495 21.185 ;
+      RECT 40.065 2.335 42.075 21.185 ;
+      RECT 44.645 2.335 46.655 21.185 ;
+      RECT 49.225 2.335 51.235 21.185 ;
+      RECT 53.805 2.335 55.815 21.185 ;
+      RECT 58.385 2.335 60.395 21.185 ;
+      RECT 62.965 2.335 64.975 21.185 ;
+      RECT 67.545 2.335 69.555 21.185 ;
+      RECT 72.125 2.335 74.135 21.185 ;
+      RECT 76.705 2.335 78.715 21.185 ;
+      RECT 81.285 2.335 83.295 21.185 ;
+      RECT 85.865 2.335 87.875 21.185 ;
+      RECT 90.445 2.335 92.455 21.185 ;
+      RECT 95.025 2.335 97.035 21.185 ;
+      RECT 99.605 2.335 101.615 21.185 ;
+      RECT 104.185 2.335 106.195 21.185 ;
+      RECT 108.765 2.335 110.775 21.185 ;
+      RECT 113.345 2.335 115.355 21.185 ;
+      RECT 117.925 2.335 119.935 21.185 ;
+      RECT 120.215 2.335 122.225 21.185 ;
+      RECT 19.455 2.335 21.465 25.435 ;
+      RECT 46.935 2.335 48.945 25.435 ;
+      RECT 60.675 2.335 62.685 25.435 ;
+      RECT 74.415 2.335 76.425 25.435 ;
+      RECT 101.895 2.335 103.905 25.435 ;
+      RECT 5.715 2.335 7.725 40.935 ;
+      RECT 10.295 2.335 12.305 40.935 ;
+      RECT 14.875 2.335 16.885 40.935 ;
+      RECT 24.035 2.335 26.045 40.935 ;
+      RECT 28.615 2.335 30.625 40.935 ;
+      RECT 33.195 2.335 35.205 40.935 ;
+      RECT 37.775 2.335 39.785 40.935 ;
+      RECT 42.355 2.335 44.365 40.935 ;
+      RECT 51.515 2.335 53.525 40.935 ;
+      RECT 56.095 2.335 58.105 40.935 ;
+      RECT 65.255 2.335 67.265 40.935 ;
+      RECT 69.835 2.335 71.845 40.935 ;
+      RECT 78.995 2.335 81.005 40.935 ;
+      RECT 83.575 2.335 85.585 40.935 ;
+      RECT 88.155 2.335 90.165 40.935 ;
+      RECT 92.735 2.335 94.745 40.935 ;
+      RECT 97.315 2.335 99.325 40.935 ;
+      RECT 106.475 2.335 108.485 40.935 ;
+      RECT 111.055 2.335 113.065 40.935 ;
+      RECT 115.635 2.335 117.645 40.935 ;
     LAYER met3 ;
-      RECT 1.135 12.935 122.225 31.685 ;
-      RECT 1.135 32.185 122.225 35.935 ;
-      RECT 1.135 36.435 122.225 51.435 ;
+      RECT 1.135 2.435 122.225 21.185 ;
+      RECT 1.135 21.685 122.225 25.435 ;
+      RECT 1.135 25.935 122.225 40.935 ;
     LAYER met4 ;
-      RECT 61.180 51.435 62.180 52.570 ;
+      RECT 61.180 40.935 62.180 42.070 ;
   END
 END out_nmos
 

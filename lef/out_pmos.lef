@@ -6,15 +6,15 @@ MACRO out_pmos
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN out_pmos 0 0 ;
-  SIZE 172.770 BY 66.050 ;
+  SIZE 91.505 BY 49.360 ;
   PIN D
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 2.390 47.675 170.380 62.675 ;
+        RECT 3.285 27.175 89.115 42.175 ;
       LAYER met4 ;
-        RECT 85.885 65.050 86.885 66.050 ;
+        RECT 45.700 48.360 46.700 49.360 ;
     END
   END D
   PIN DS
@@ -22,7 +22,7 @@ MACRO out_pmos
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 2.390 43.425 170.380 47.175 ;
+        RECT 3.285 22.925 89.115 26.675 ;
     END
   END DS
   PIN G
@@ -30,7 +30,7 @@ MACRO out_pmos
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 3.575 2.375 169.195 3.275 ;
+        RECT 2.375 2.375 87.930 3.275 ;
     END
   END G
   PIN S
@@ -38,7 +38,7 @@ MACRO out_pmos
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 2.390 24.175 170.380 42.925 ;
+        RECT 3.285 3.675 89.115 22.425 ;
     END
   END S
   PIN B
@@ -46,13 +46,13 @@ MACRO out_pmos
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.365 1.365 171.405 1.775 ;
+        RECT 1.365 1.365 90.140 1.775 ;
       LAYER met1 ;
-        RECT 1.365 63.275 171.405 63.685 ;
+        RECT 1.365 46.585 90.140 46.995 ;
       LAYER met1 ;
-        RECT 1.365 1.775 1.775 63.275 ;
+        RECT 1.365 1.775 1.775 46.585 ;
       LAYER met1 ;
-        RECT 170.995 1.775 171.405 63.275 ;
+        RECT 89.730 1.775 90.140 46.585 ;
     END
   END B
   PIN SUB
@@ -60,680 +60,486 @@ MACRO out_pmos
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0.125 0.125 172.645 0.535 ;
+        RECT 0.125 0.125 91.380 0.535 ;
       LAYER met1 ;
-        RECT 0.125 64.515 172.645 64.925 ;
+        RECT 0.125 47.825 91.380 48.235 ;
       LAYER met1 ;
-        RECT 0.125 0.535 0.535 64.515 ;
+        RECT 0.125 0.535 0.535 47.825 ;
       LAYER met1 ;
-        RECT 172.235 0.535 172.645 64.515 ;
+        RECT 90.970 0.535 91.380 47.825 ;
     END
   END SUB
   OBS
     LAYER li1 ;
-      RECT 3.745 2.945 169.025 3.275 ;
-      RECT 86.300 3.555 86.470 23.595 ;
-      RECT 1.365 1.365 171.405 1.775 ;
+      RECT 4.640 2.945 87.760 3.275 ;
+      RECT 4.640 45.085 87.760 45.415 ;
+      RECT 1.365 1.365 90.140 1.775 ;
       RECT 1.365 1.775 1.775 23.975 ;
-      RECT 170.995 1.775 171.405 23.975 ;
-      RECT 1.365 23.975 171.405 24.385 ;
-      RECT 1.365 24.385 1.775 63.275 ;
-      RECT 170.995 24.385 171.405 63.275 ;
-      RECT 1.365 63.275 171.405 63.685 ;
-      RECT 0.125 0.125 172.645 0.535 ;
-      RECT 0.125 0.535 0.535 64.515 ;
-      RECT 172.235 0.535 172.645 64.515 ;
-      RECT 0.125 64.515 172.645 64.925 ;
-      RECT 4.930 3.555 5.100 23.595 ;
-      RECT 5.720 3.555 5.890 23.595 ;
-      RECT 6.510 3.555 6.680 23.595 ;
-      RECT 7.300 3.555 7.470 23.595 ;
-      RECT 8.090 3.555 8.260 23.595 ;
-      RECT 8.880 3.555 9.050 23.595 ;
-      RECT 9.670 3.555 9.840 23.595 ;
-      RECT 10.460 3.555 10.630 23.595 ;
-      RECT 11.250 3.555 11.420 23.595 ;
-      RECT 12.040 3.555 12.210 23.595 ;
-      RECT 12.830 3.555 13.000 23.595 ;
-      RECT 13.620 3.555 13.790 23.595 ;
-      RECT 14.410 3.555 14.580 23.595 ;
-      RECT 15.200 3.555 15.370 23.595 ;
-      RECT 15.990 3.555 16.160 23.595 ;
-      RECT 16.780 3.555 16.950 23.595 ;
-      RECT 17.570 3.555 17.740 23.595 ;
-      RECT 18.360 3.555 18.530 23.595 ;
-      RECT 19.150 3.555 19.320 23.595 ;
-      RECT 19.940 3.555 20.110 23.595 ;
-      RECT 20.730 3.555 20.900 23.595 ;
-      RECT 21.520 3.555 21.690 23.595 ;
-      RECT 22.310 3.555 22.480 23.595 ;
-      RECT 23.100 3.555 23.270 23.595 ;
-      RECT 23.890 3.555 24.060 23.595 ;
-      RECT 24.680 3.555 24.850 23.595 ;
-      RECT 25.470 3.555 25.640 23.595 ;
-      RECT 26.260 3.555 26.430 23.595 ;
-      RECT 27.050 3.555 27.220 23.595 ;
-      RECT 27.840 3.555 28.010 23.595 ;
-      RECT 28.630 3.555 28.800 23.595 ;
-      RECT 29.420 3.555 29.590 23.595 ;
-      RECT 30.210 3.555 30.380 23.595 ;
-      RECT 31.000 3.555 31.170 23.595 ;
-      RECT 31.790 3.555 31.960 23.595 ;
-      RECT 32.580 3.555 32.750 23.595 ;
-      RECT 33.370 3.555 33.540 23.595 ;
-      RECT 34.160 3.555 34.330 23.595 ;
-      RECT 34.950 3.555 35.120 23.595 ;
-      RECT 35.740 3.555 35.910 23.595 ;
-      RECT 36.530 3.555 36.700 23.595 ;
-      RECT 37.320 3.555 37.490 23.595 ;
-      RECT 38.110 3.555 38.280 23.595 ;
-      RECT 38.900 3.555 39.070 23.595 ;
-      RECT 39.690 3.555 39.860 23.595 ;
-      RECT 40.480 3.555 40.650 23.595 ;
-      RECT 41.270 3.555 41.440 23.595 ;
-      RECT 42.060 3.555 42.230 23.595 ;
-      RECT 42.850 3.555 43.020 23.595 ;
-      RECT 43.640 3.555 43.810 23.595 ;
-      RECT 44.430 3.555 44.600 23.595 ;
-      RECT 45.220 3.555 45.390 23.595 ;
-      RECT 46.010 3.555 46.180 23.595 ;
-      RECT 46.800 3.555 46.970 23.595 ;
-      RECT 47.590 3.555 47.760 23.595 ;
-      RECT 48.380 3.555 48.550 23.595 ;
-      RECT 49.170 3.555 49.340 23.595 ;
-      RECT 49.960 3.555 50.130 23.595 ;
-      RECT 50.750 3.555 50.920 23.595 ;
-      RECT 51.540 3.555 51.710 23.595 ;
-      RECT 52.330 3.555 52.500 23.595 ;
-      RECT 53.120 3.555 53.290 23.595 ;
-      RECT 53.910 3.555 54.080 23.595 ;
-      RECT 54.700 3.555 54.870 23.595 ;
-      RECT 55.490 3.555 55.660 23.595 ;
-      RECT 56.280 3.555 56.450 23.595 ;
-      RECT 57.070 3.555 57.240 23.595 ;
-      RECT 57.860 3.555 58.030 23.595 ;
-      RECT 58.650 3.555 58.820 23.595 ;
-      RECT 59.440 3.555 59.610 23.595 ;
-      RECT 60.230 3.555 60.400 23.595 ;
-      RECT 61.020 3.555 61.190 23.595 ;
-      RECT 61.810 3.555 61.980 23.595 ;
-      RECT 62.600 3.555 62.770 23.595 ;
-      RECT 63.390 3.555 63.560 23.595 ;
-      RECT 64.180 3.555 64.350 23.595 ;
-      RECT 64.970 3.555 65.140 23.595 ;
-      RECT 65.760 3.555 65.930 23.595 ;
-      RECT 66.550 3.555 66.720 23.595 ;
-      RECT 67.340 3.555 67.510 23.595 ;
-      RECT 68.130 3.555 68.300 23.595 ;
-      RECT 68.920 3.555 69.090 23.595 ;
-      RECT 69.710 3.555 69.880 23.595 ;
-      RECT 70.500 3.555 70.670 23.595 ;
-      RECT 71.290 3.555 71.460 23.595 ;
-      RECT 72.080 3.555 72.250 23.595 ;
-      RECT 72.870 3.555 73.040 23.595 ;
-      RECT 73.660 3.555 73.830 23.595 ;
-      RECT 74.450 3.555 74.620 23.595 ;
-      RECT 75.240 3.555 75.410 23.595 ;
-      RECT 76.030 3.555 76.200 23.595 ;
-      RECT 76.820 3.555 76.990 23.595 ;
-      RECT 77.610 3.555 77.780 23.595 ;
-      RECT 78.400 3.555 78.570 23.595 ;
-      RECT 79.190 3.555 79.360 23.595 ;
-      RECT 79.980 3.555 80.150 23.595 ;
-      RECT 80.770 3.555 80.940 23.595 ;
-      RECT 81.560 3.555 81.730 23.595 ;
-      RECT 82.350 3.555 82.520 23.595 ;
-      RECT 83.140 3.555 83.310 23.595 ;
-      RECT 83.930 3.555 84.100 23.595 ;
-      RECT 84.720 3.555 84.890 23.595 ;
-      RECT 85.510 3.555 85.680 23.595 ;
-      RECT 2.560 2.945 3.125 3.275 ;
-      RECT 2.560 3.275 2.730 23.595 ;
-      RECT 3.350 3.555 3.520 23.595 ;
-      RECT 4.140 3.555 4.310 23.595 ;
-      RECT 88.670 3.555 88.840 23.595 ;
-      RECT 89.460 3.555 89.630 23.595 ;
-      RECT 90.250 3.555 90.420 23.595 ;
-      RECT 91.040 3.555 91.210 23.595 ;
-      RECT 91.830 3.555 92.000 23.595 ;
-      RECT 92.620 3.555 92.790 23.595 ;
-      RECT 93.410 3.555 93.580 23.595 ;
-      RECT 94.200 3.555 94.370 23.595 ;
-      RECT 94.990 3.555 95.160 23.595 ;
-      RECT 95.780 3.555 95.950 23.595 ;
-      RECT 96.570 3.555 96.740 23.595 ;
-      RECT 97.360 3.555 97.530 23.595 ;
-      RECT 98.150 3.555 98.320 23.595 ;
-      RECT 98.940 3.555 99.110 23.595 ;
-      RECT 99.730 3.555 99.900 23.595 ;
-      RECT 100.520 3.555 100.690 23.595 ;
-      RECT 101.310 3.555 101.480 23.595 ;
-      RECT 102.100 3.555 102.270 23.595 ;
-      RECT 102.890 3.555 103.060 23.595 ;
-      RECT 103.680 3.555 103.850 23.595 ;
-      RECT 104.470 3.555 104.640 23.595 ;
-      RECT 105.260 3.555 105.430 23.595 ;
-      RECT 106.050 3.555 106.220 23.595 ;
-      RECT 106.840 3.555 107.010 23.595 ;
-      RECT 107.630 3.555 107.800 23.595 ;
-      RECT 108.420 3.555 108.590 23.595 ;
-      RECT 109.210 3.555 109.380 23.595 ;
-      RECT 110.000 3.555 110.170 23.595 ;
-      RECT 110.790 3.555 110.960 23.595 ;
-      RECT 111.580 3.555 111.750 23.595 ;
-      RECT 112.370 3.555 112.540 23.595 ;
-      RECT 113.160 3.555 113.330 23.595 ;
-      RECT 113.950 3.555 114.120 23.595 ;
-      RECT 114.740 3.555 114.910 23.595 ;
-      RECT 115.530 3.555 115.700 23.595 ;
-      RECT 116.320 3.555 116.490 23.595 ;
-      RECT 117.110 3.555 117.280 23.595 ;
-      RECT 117.900 3.555 118.070 23.595 ;
-      RECT 118.690 3.555 118.860 23.595 ;
-      RECT 119.480 3.555 119.650 23.595 ;
-      RECT 120.270 3.555 120.440 23.595 ;
-      RECT 121.060 3.555 121.230 23.595 ;
-      RECT 121.850 3.555 122.020 23.595 ;
-      RECT 122.640 3.555 122.810 23.595 ;
-      RECT 123.430 3.555 123.600 23.595 ;
-      RECT 124.220 3.555 124.390 23.595 ;
-      RECT 125.010 3.555 125.180 23.595 ;
-      RECT 125.800 3.555 125.970 23.595 ;
-      RECT 126.590 3.555 126.760 23.595 ;
-      RECT 127.380 3.555 127.550 23.595 ;
-      RECT 128.170 3.555 128.340 23.595 ;
-      RECT 128.960 3.555 129.130 23.595 ;
-      RECT 129.750 3.555 129.920 23.595 ;
-      RECT 130.540 3.555 130.710 23.595 ;
-      RECT 131.330 3.555 131.500 23.595 ;
-      RECT 132.120 3.555 132.290 23.595 ;
-      RECT 132.910 3.555 133.080 23.595 ;
-      RECT 133.700 3.555 133.870 23.595 ;
-      RECT 134.490 3.555 134.660 23.595 ;
-      RECT 135.280 3.555 135.450 23.595 ;
-      RECT 136.070 3.555 136.240 23.595 ;
-      RECT 136.860 3.555 137.030 23.595 ;
-      RECT 137.650 3.555 137.820 23.595 ;
-      RECT 138.440 3.555 138.610 23.595 ;
-      RECT 139.230 3.555 139.400 23.595 ;
-      RECT 140.020 3.555 140.190 23.595 ;
-      RECT 140.810 3.555 140.980 23.595 ;
-      RECT 141.600 3.555 141.770 23.595 ;
-      RECT 142.390 3.555 142.560 23.595 ;
-      RECT 143.180 3.555 143.350 23.595 ;
-      RECT 143.970 3.555 144.140 23.595 ;
-      RECT 144.760 3.555 144.930 23.595 ;
-      RECT 145.550 3.555 145.720 23.595 ;
-      RECT 146.340 3.555 146.510 23.595 ;
-      RECT 147.130 3.555 147.300 23.595 ;
-      RECT 147.920 3.555 148.090 23.595 ;
-      RECT 148.710 3.555 148.880 23.595 ;
-      RECT 149.500 3.555 149.670 23.595 ;
-      RECT 150.290 3.555 150.460 23.595 ;
-      RECT 151.080 3.555 151.250 23.595 ;
-      RECT 151.870 3.555 152.040 23.595 ;
-      RECT 152.660 3.555 152.830 23.595 ;
-      RECT 153.450 3.555 153.620 23.595 ;
-      RECT 154.240 3.555 154.410 23.595 ;
-      RECT 155.030 3.555 155.200 23.595 ;
-      RECT 155.820 3.555 155.990 23.595 ;
-      RECT 156.610 3.555 156.780 23.595 ;
-      RECT 157.400 3.555 157.570 23.595 ;
-      RECT 158.190 3.555 158.360 23.595 ;
-      RECT 158.980 3.555 159.150 23.595 ;
-      RECT 159.770 3.555 159.940 23.595 ;
-      RECT 160.560 3.555 160.730 23.595 ;
-      RECT 161.350 3.555 161.520 23.595 ;
-      RECT 162.140 3.555 162.310 23.595 ;
-      RECT 162.930 3.555 163.100 23.595 ;
-      RECT 163.720 3.555 163.890 23.595 ;
-      RECT 164.510 3.555 164.680 23.595 ;
-      RECT 165.300 3.555 165.470 23.595 ;
-      RECT 166.090 3.555 166.260 23.595 ;
-      RECT 166.880 3.555 167.050 23.595 ;
-      RECT 167.670 3.555 167.840 23.595 ;
-      RECT 168.460 3.555 168.630 23.595 ;
-      RECT 169.250 3.555 169.420 23.595 ;
-      RECT 169.645 2.945 170.210 3.275 ;
-      RECT 170.040 3.275 170.210 23.595 ;
-      RECT 87.090 3.555 87.260 23.595 ;
-      RECT 87.880 3.555 88.050 23.595 ;
+      RECT 89.730 1.775 90.140 23.975 ;
+      RECT 1.365 23.975 90.140 24.385 ;
+      RECT 1.365 24.385 1.775 46.585 ;
+      RECT 89.730 24.385 90.140 46.585 ;
+      RECT 1.365 46.585 90.140 46.995 ;
+      RECT 0.125 0.125 91.380 0.535 ;
+      RECT 0.125 0.535 0.535 47.825 ;
+      RECT 90.970 0.535 91.380 47.825 ;
+      RECT 0.125 47.825 91.380 48.235 ;
+      RECT 48.485 24.765 48.655 44.805 ;
+      RECT 49.275 24.765 49.445 44.805 ;
+      RECT 50.065 24.765 50.235 44.805 ;
+      RECT 50.855 24.765 51.025 44.805 ;
+      RECT 51.645 24.765 51.815 44.805 ;
+      RECT 52.435 24.765 52.605 44.805 ;
+      RECT 53.225 24.765 53.395 44.805 ;
+      RECT 54.015 24.765 54.185 44.805 ;
+      RECT 54.805 24.765 54.975 44.805 ;
+      RECT 55.595 24.765 55.765 44.805 ;
+      RECT 56.385 24.765 56.555 44.805 ;
+      RECT 57.175 24.765 57.345 44.805 ;
+      RECT 57.965 24.765 58.135 44.805 ;
+      RECT 58.755 24.765 58.925 44.805 ;
+      RECT 59.545 24.765 59.715 44.805 ;
+      RECT 60.335 24.765 60.505 44.805 ;
+      RECT 61.125 24.765 61.295 44.805 ;
+      RECT 61.915 24.765 62.085 44.805 ;
+      RECT 62.705 24.765 62.875 44.805 ;
+      RECT 63.495 24.765 63.665 44.805 ;
+      RECT 64.285 24.765 64.455 44.805 ;
+      RECT 65.075 24.765 65.245 44.805 ;
+      RECT 65.865 24.765 66.035 44.805 ;
+      RECT 66.655 24.765 66.825 44.805 ;
+      RECT 67.445 24.765 67.615 44.805 ;
+      RECT 68.235 24.765 68.405 44.805 ;
+      RECT 69.025 24.765 69.195 44.805 ;
+      RECT 69.815 24.765 69.985 44.805 ;
+      RECT 70.605 24.765 70.775 44.805 ;
+      RECT 71.395 24.765 71.565 44.805 ;
+      RECT 72.185 24.765 72.355 44.805 ;
+      RECT 72.975 24.765 73.145 44.805 ;
+      RECT 73.765 24.765 73.935 44.805 ;
+      RECT 74.555 24.765 74.725 44.805 ;
+      RECT 75.345 24.765 75.515 44.805 ;
+      RECT 76.135 24.765 76.305 44.805 ;
+      RECT 76.925 24.765 77.095 44.805 ;
+      RECT 77.715 24.765 77.885 44.805 ;
+      RECT 78.505 24.765 78.675 44.805 ;
+      RECT 79.295 24.765 79.465 44.805 ;
+      RECT 80.085 24.765 80.255 44.805 ;
+      RECT 80.875 24.765 81.045 44.805 ;
+      RECT 81.665 24.765 81.835 44.805 ;
+      RECT 82.455 24.765 82.625 44.805 ;
+      RECT 83.245 24.765 83.415 44.805 ;
+      RECT 84.035 24.765 84.205 44.805 ;
+      RECT 84.825 24.765 84.995 44.805 ;
+      RECT 85.615 24.765 85.785 44.805 ;
+      RECT 86.405 24.765 86.575 44.805 ;
+      RECT 87.195 24.765 87.365 44.805 ;
+      RECT 87.985 24.765 88.155 44.805 ;
+      RECT 46.115 24.765 46.285 44.805 ;
+      RECT 88.775 24.765 88.945 45.085 ;
+      RECT 88.380 45.085 88.945 45.415 ;
+      RECT 46.905 24.765 47.075 44.805 ;
+      RECT 47.695 24.765 47.865 44.805 ;
+      RECT 8.195 24.765 8.365 44.805 ;
+      RECT 8.985 24.765 9.155 44.805 ;
+      RECT 9.775 24.765 9.945 44.805 ;
+      RECT 10.565 24.765 10.735 44.805 ;
+      RECT 11.355 24.765 11.525 44.805 ;
+      RECT 12.145 24.765 12.315 44.805 ;
+      RECT 12.935 24.765 13.105 44.805 ;
+      RECT 13.725 24.765 13.895 44.805 ;
+      RECT 14.515 24.765 14.685 44.805 ;
+      RECT 15.305 24.765 15.475 44.805 ;
+      RECT 16.095 24.765 16.265 44.805 ;
+      RECT 16.885 24.765 17.055 44.805 ;
+      RECT 17.675 24.765 17.845 44.805 ;
+      RECT 18.465 24.765 18.635 44.805 ;
+      RECT 19.255 24.765 19.425 44.805 ;
+      RECT 20.045 24.765 20.215 44.805 ;
+      RECT 20.835 24.765 21.005 44.805 ;
+      RECT 21.625 24.765 21.795 44.805 ;
+      RECT 22.415 24.765 22.585 44.805 ;
+      RECT 23.205 24.765 23.375 44.805 ;
+      RECT 23.995 24.765 24.165 44.805 ;
+      RECT 24.785 24.765 24.955 44.805 ;
+      RECT 25.575 24.765 25.745 44.805 ;
+      RECT 26.365 24.765 26.535 44.805 ;
+      RECT 27.155 24.765 27.325 44.805 ;
+      RECT 27.945 24.765 28.115 44.805 ;
+      RECT 28.735 24.765 28.905 44.805 ;
+      RECT 29.525 24.765 29.695 44.805 ;
+      RECT 30.315 24.765 30.485 44.805 ;
+      RECT 31.105 24.765 31.275 44.805 ;
+      RECT 31.895 24.765 32.065 44.805 ;
+      RECT 32.685 24.765 32.855 44.805 ;
+      RECT 33.475 24.765 33.645 44.805 ;
+      RECT 34.265 24.765 34.435 44.805 ;
+      RECT 35.055 24.765 35.225 44.805 ;
+      RECT 35.845 24.765 36.015 44.805 ;
+      RECT 36.635 24.765 36.805 44.805 ;
+      RECT 37.425 24.765 37.595 44.805 ;
+      RECT 38.215 24.765 38.385 44.805 ;
+      RECT 39.005 24.765 39.175 44.805 ;
+      RECT 39.795 24.765 39.965 44.805 ;
+      RECT 40.585 24.765 40.755 44.805 ;
+      RECT 41.375 24.765 41.545 44.805 ;
+      RECT 42.165 24.765 42.335 44.805 ;
+      RECT 42.955 24.765 43.125 44.805 ;
+      RECT 43.745 24.765 43.915 44.805 ;
+      RECT 44.535 24.765 44.705 44.805 ;
+      RECT 45.325 24.765 45.495 44.805 ;
+      RECT 4.245 24.765 4.415 44.805 ;
+      RECT 3.455 24.765 3.625 45.085 ;
+      RECT 3.455 45.085 4.020 45.415 ;
+      RECT 5.035 24.765 5.205 44.805 ;
+      RECT 5.825 24.765 5.995 44.805 ;
+      RECT 6.615 24.765 6.785 44.805 ;
+      RECT 7.405 24.765 7.575 44.805 ;
+      RECT 6.615 3.555 6.785 23.595 ;
+      RECT 7.405 3.555 7.575 23.595 ;
+      RECT 8.195 3.555 8.365 23.595 ;
+      RECT 8.985 3.555 9.155 23.595 ;
+      RECT 9.775 3.555 9.945 23.595 ;
+      RECT 10.565 3.555 10.735 23.595 ;
+      RECT 11.355 3.555 11.525 23.595 ;
+      RECT 12.145 3.555 12.315 23.595 ;
+      RECT 12.935 3.555 13.105 23.595 ;
+      RECT 13.725 3.555 13.895 23.595 ;
+      RECT 14.515 3.555 14.685 23.595 ;
+      RECT 15.305 3.555 15.475 23.595 ;
+      RECT 16.095 3.555 16.265 23.595 ;
+      RECT 16.885 3.555 17.055 23.595 ;
+      RECT 17.675 3.555 17.845 23.595 ;
+      RECT 18.465 3.555 18.635 23.595 ;
+      RECT 19.255 3.555 19.425 23.595 ;
+      RECT 20.045 3.555 20.215 23.595 ;
+      RECT 20.835 3.555 21.005 23.595 ;
+      RECT 21.625 3.555 21.795 23.595 ;
+      RECT 22.415 3.555 22.585 23.595 ;
+      RECT 23.205 3.555 23.375 23.595 ;
+      RECT 23.995 3.555 24.165 23.595 ;
+      RECT 24.785 3.555 24.955 23.595 ;
+      RECT 25.575 3.555 25.745 23.595 ;
+      RECT 26.365 3.555 26.535 23.595 ;
+      RECT 27.155 3.555 27.325 23.595 ;
+      RECT 27.945 3.555 28.115 23.595 ;
+      RECT 28.735 3.555 28.905 23.595 ;
+      RECT 29.525 3.555 29.695 23.595 ;
+      RECT 30.315 3.555 30.485 23.595 ;
+      RECT 31.105 3.555 31.275 23.595 ;
+      RECT 31.895 3.555 32.065 23.595 ;
+      RECT 32.685 3.555 32.855 23.595 ;
+      RECT 33.475 3.555 33.645 23.595 ;
+      RECT 34.265 3.555 34.435 23.595 ;
+      RECT 35.055 3.555 35.225 23.595 ;
+      RECT 35.845 3.555 36.015 23.595 ;
+      RECT 36.635 3.555 36.805 23.595 ;
+      RECT 37.425 3.555 37.595 23.595 ;
+      RECT 38.215 3.555 38.385 23.595 ;
+      RECT 39.005 3.555 39.175 23.595 ;
+      RECT 39.795 3.555 39.965 23.595 ;
+      RECT 40.585 3.555 40.755 23.595 ;
+      RECT 41.375 3.555 41.545 23.595 ;
+      RECT 42.165 3.555 42.335 23.595 ;
+      RECT 42.955 3.555 43.125 23.595 ;
+      RECT 43.745 3.555 43.915 23.595 ;
+      RECT 44.535 3.555 44.705 23.595 ;
+      RECT 45.325 3.555 45.495 23.595 ;
+      RECT 3.455 2.945 4.020 3.275 ;
+      RECT 3.455 3.275 3.625 23.595 ;
+      RECT 4.245 3.555 4.415 23.595 ;
+      RECT 5.035 3.555 5.205 23.595 ;
+      RECT 5.825 3.555 5.995 23.595 ;
+      RECT 47.695 3.555 47.865 23.595 ;
+      RECT 48.485 3.555 48.655 23.595 ;
+      RECT 49.275 3.555 49.445 23.595 ;
+      RECT 50.065 3.555 50.235 23.595 ;
+      RECT 50.855 3.555 51.025 23.595 ;
+      RECT 51.645 3.555 51.815 23.595 ;
+      RECT 52.435 3.555 52.605 23.595 ;
+      RECT 53.225 3.555 53.395 23.595 ;
+      RECT 54.015 3.555 54.185 23.595 ;
+      RECT 54.805 3.555 54.975 23.595 ;
+      RECT 55.595 3.555 55.765 23.595 ;
+      RECT 56.385 3.555 56.555 23.595 ;
+      RECT 57.175 3.555 57.345 23.595 ;
+      RECT 57.965 3.555 58.135 23.595 ;
+      RECT 58.755 3.555 58.925 23.595 ;
+      RECT 59.545 3.555 59.715 23.595 ;
+      RECT 60.335 3.555 60.505 23.595 ;
+      RECT 61.125 3.555 61.295 23.595 ;
+      RECT 61.915 3.555 62.085 23.595 ;
+      RECT 62.705 3.555 62.875 23.595 ;
+      RECT 63.495 3.555 63.665 23.595 ;
+      RECT 64.285 3.555 64.455 23.595 ;
+      RECT 65.075 3.555 65.245 23.595 ;
+      RECT 65.865 3.555 66.035 23.595 ;
+      RECT 66.655 3.555 66.825 23.595 ;
+      RECT 67.445 3.555 67.615 23.595 ;
+      RECT 68.235 3.555 68.405 23.595 ;
+      RECT 69.025 3.555 69.195 23.595 ;
+      RECT 69.815 3.555 69.985 23.595 ;
+      RECT 70.605 3.555 70.775 23.595 ;
+      RECT 71.395 3.555 71.565 23.595 ;
+      RECT 72.185 3.555 72.355 23.595 ;
+      RECT 72.975 3.555 73.145 23.595 ;
+      RECT 73.765 3.555 73.935 23.595 ;
+      RECT 74.555 3.555 74.725 23.595 ;
+      RECT 75.345 3.555 75.515 23.595 ;
+      RECT 76.135 3.555 76.305 23.595 ;
+      RECT 76.925 3.555 77.095 23.595 ;
+      RECT 77.715 3.555 77.885 23.595 ;
+      RECT 78.505 3.555 78.675 23.595 ;
+      RECT 79.295 3.555 79.465 23.595 ;
+      RECT 80.085 3.555 80.255 23.595 ;
+      RECT 80.875 3.555 81.045 23.595 ;
+      RECT 81.665 3.555 81.835 23.595 ;
+      RECT 82.455 3.555 82.625 23.595 ;
+      RECT 83.245 3.555 83.415 23.595 ;
+      RECT 84.035 3.555 84.205 23.595 ;
+      RECT 84.825 3.555 84.995 23.595 ;
+      RECT 85.615 3.555 85.785 23.595 ;
+      RECT 86.405 3.555 86.575 23.595 ;
+      RECT 87.195 3.555 87.365 23.595 ;
+      RECT 87.985 3.555 88.155 23.595 ;
+      RECT 88.380 2.945 88.945 3.275 ;
+      RECT 88.775 3.275 88.945 23.595 ;
+      RECT 46.115 3.555 46.285 23.595 ;
+      RECT 46.905 3.555 47.075 23.595 ;
     LAYER met1 ;
-      RECT 3.575 2.375 169.195 3.275 ;
-      RECT 2.390 3.575 2.900 42.925 ;
-      RECT 3.180 3.575 3.690 42.925 ;
-      RECT 4.760 3.575 5.270 42.925 ;
-      RECT 6.340 3.575 6.850 42.925 ;
-      RECT 7.920 3.575 8.430 42.925 ;
-      RECT 9.500 3.575 10.010 42.925 ;
-      RECT 11.080 3.575 11.590 42.925 ;
-      RECT 12.660 3.575 13.170 42.925 ;
-      RECT 14.240 3.575 14.750 42.925 ;
-      RECT 15.820 3.575 16.330 42.925 ;
-      RECT 17.400 3.575 17.910 42.925 ;
-      RECT 18.980 3.575 19.490 42.925 ;
-      RECT 20.560 3.575 21.070 42.925 ;
-      RECT 22.140 3.575 22.650 42.925 ;
-      RECT 23.720 3.575 24.230 42.925 ;
-      RECT 25.300 3.575 25.810 42.925 ;
-      RECT 26.880 3.575 27.390 42.925 ;
-      RECT 28.460 3.575 28.970 42.925 ;
-      RECT 30.040 3.575 30.550 42.925 ;
-      RECT 31.620 3.575 32.130 42.925 ;
-      RECT 33.200 3.575 33.710 42.925 ;
-      RECT 34.780 3.575 35.290 42.925 ;
-      RECT 36.360 3.575 36.870 42.925 ;
-      RECT 37.940 3.575 38.450 42.925 ;
-      RECT 39.520 3.575 40.030 42.925 ;
-      RECT 41.100 3.575 41.610 42.925 ;
-      RECT 42.680 3.575 43.190 42.925 ;
-      RECT 44.260 3.575 44.770 42.925 ;
-      RECT 45.840 3.575 46.350 42.925 ;
-      RECT 47.420 3.575 47.930 42.925 ;
-      RECT 49.000 3.575 49.510 42.925 ;
-      RECT 50.580 3.575 51.090 42.925 ;
-      RECT 52.160 3.575 52.670 42.925 ;
-      RECT 53.740 3.575 54.250 42.925 ;
-      RECT 55.320 3.575 55.830 42.925 ;
-      RECT 56.900 3.575 57.410 42.925 ;
-      RECT 58.480 3.575 58.990 42.925 ;
-      RECT 60.060 3.575 60.570 42.925 ;
-      RECT 61.640 3.575 62.150 42.925 ;
-      RECT 63.220 3.575 63.730 42.925 ;
-      RECT 64.800 3.575 65.310 42.925 ;
-      RECT 66.380 3.575 66.890 42.925 ;
-      RECT 67.960 3.575 68.470 42.925 ;
-      RECT 69.540 3.575 70.050 42.925 ;
-      RECT 71.120 3.575 71.630 42.925 ;
-      RECT 72.700 3.575 73.210 42.925 ;
-      RECT 74.280 3.575 74.790 42.925 ;
-      RECT 75.860 3.575 76.370 42.925 ;
-      RECT 77.440 3.575 77.950 42.925 ;
-      RECT 79.020 3.575 79.530 42.925 ;
-      RECT 80.600 3.575 81.110 42.925 ;
-      RECT 82.180 3.575 82.690 42.925 ;
-      RECT 83.760 3.575 84.270 42.925 ;
-      RECT 85.340 3.575 85.850 42.925 ;
-      RECT 86.920 3.575 87.430 42.925 ;
-      RECT 88.500 3.575 89.010 42.925 ;
-      RECT 90.080 3.575 90.590 42.925 ;
-      RECT 91.660 3.575 92.170 42.925 ;
-      RECT 93.240 3.575 93.750 42.925 ;
-      RECT 94.820 3.575 95.330 42.925 ;
-      RECT 96.400 3.575 96.910 42.925 ;
-      RECT 97.980 3.575 98.490 42.925 ;
-      RECT 99.560 3.575 100.070 42.925 ;
-      RECT 101.140 3.575 101.650 42.925 ;
-      RECT 102.720 3.575 103.230 42.925 ;
-      RECT 104.300 3.575 104.810 42.925 ;
-      RECT 105.880 3.575 106.390 42.925 ;
-      RECT 107.460 3.575 107.970 42.925 ;
-      RECT 109.040 3.575 109.550 42.925 ;
-      RECT 110.620 3.575 111.130 42.925 ;
-      RECT 112.200 3.575 112.710 42.925 ;
-      RECT 113.780 3.575 114.290 42.925 ;
-      RECT 115.360 3.575 115.870 42.925 ;
-      RECT 116.940 3.575 117.450 42.925 ;
-      RECT 118.520 3.575 119.030 42.925 ;
-      RECT 120.100 3.575 120.610 42.925 ;
-      RECT 121.680 3.575 122.190 42.925 ;
-      RECT 123.260 3.575 123.770 42.925 ;
-      RECT 124.840 3.575 125.350 42.925 ;
-      RECT 126.420 3.575 126.930 42.925 ;
-      RECT 128.000 3.575 128.510 42.925 ;
-      RECT 129.580 3.575 130.090 42.925 ;
-      RECT 131.160 3.575 131.670 42.925 ;
-      RECT 132.740 3.575 133.250 42.925 ;
-      RECT 134.320 3.575 134.830 42.925 ;
-      RECT 135.900 3.575 136.410 42.925 ;
-      RECT 137.480 3.575 137.990 42.925 ;
-      RECT 139.060 3.575 139.570 42.925 ;
-      RECT 140.640 3.575 141.150 42.925 ;
-      RECT 142.220 3.575 142.730 42.925 ;
-      RECT 143.800 3.575 144.310 42.925 ;
-      RECT 145.380 3.575 145.890 42.925 ;
-      RECT 146.960 3.575 147.470 42.925 ;
-      RECT 148.540 3.575 149.050 42.925 ;
-      RECT 150.120 3.575 150.630 42.925 ;
-      RECT 151.700 3.575 152.210 42.925 ;
-      RECT 153.280 3.575 153.790 42.925 ;
-      RECT 154.860 3.575 155.370 42.925 ;
-      RECT 156.440 3.575 156.950 42.925 ;
-      RECT 158.020 3.575 158.530 42.925 ;
-      RECT 159.600 3.575 160.110 42.925 ;
-      RECT 161.180 3.575 161.690 42.925 ;
-      RECT 162.760 3.575 163.270 42.925 ;
-      RECT 164.340 3.575 164.850 42.925 ;
-      RECT 165.920 3.575 166.430 42.925 ;
-      RECT 167.500 3.575 168.010 42.925 ;
-      RECT 169.080 3.575 169.590 42.925 ;
-      RECT 169.870 3.575 170.380 42.925 ;
-      RECT 7.130 3.575 7.640 47.175 ;
-      RECT 15.030 3.575 15.540 47.175 ;
-      RECT 24.510 3.575 25.020 47.175 ;
-      RECT 32.410 3.575 32.920 47.175 ;
-      RECT 40.310 3.575 40.820 47.175 ;
-      RECT 48.210 3.575 48.720 47.175 ;
-      RECT 56.110 3.575 56.620 47.175 ;
-      RECT 65.590 3.575 66.100 47.175 ;
-      RECT 73.490 3.575 74.000 47.175 ;
-      RECT 81.390 3.575 81.900 47.175 ;
-      RECT 86.130 3.575 86.640 47.175 ;
-      RECT 90.870 3.575 91.380 47.175 ;
-      RECT 98.770 3.575 99.280 47.175 ;
-      RECT 106.670 3.575 107.180 47.175 ;
-      RECT 116.150 3.575 116.660 47.175 ;
-      RECT 124.050 3.575 124.560 47.175 ;
-      RECT 131.950 3.575 132.460 47.175 ;
-      RECT 139.850 3.575 140.360 47.175 ;
-      RECT 147.750 3.575 148.260 47.175 ;
-      RECT 157.230 3.575 157.740 47.175 ;
-      RECT 165.130 3.575 165.640 47.175 ;
-      RECT 3.970 3.575 4.480 62.675 ;
-      RECT 5.550 3.575 6.060 62.675 ;
-      RECT 8.710 3.575 9.220 62.675 ;
-      RECT 10.290 3.575 10.800 62.675 ;
-      RECT 11.870 3.575 12.380 62.675 ;
-      RECT 13.450 3.575 13.960 62.675 ;
-      RECT 16.610 3.575 17.120 62.675 ;
-      RECT 18.190 3.575 18.700 62.675 ;
-      RECT 19.770 3.575 20.280 62.675 ;
-      RECT 21.350 3.575 21.860 62.675 ;
-      RECT 22.930 3.575 23.440 62.675 ;
-      RECT 26.090 3.575 26.600 62.675 ;
-      RECT 27.670 3.575 28.180 62.675 ;
-      RECT 29.250 3.575 29.760 62.675 ;
-      RECT 30.830 3.575 31.340 62.675 ;
-      RECT 33.990 3.575 34.500 62.675 ;
-      RECT 35.570 3.575 36.080 62.675 ;
-      RECT 37.150 3.575 37.660 62.675 ;
-      RECT 38.730 3.575 39.240 62.675 ;
-      RECT 41.890 3.575 42.400 62.675 ;
-      RECT 43.470 3.575 43.980 62.675 ;
-      RECT 45.050 3.575 45.560 62.675 ;
-      RECT 46.630 3.575 47.140 62.675 ;
-      RECT 49.790 3.575 50.300 62.675 ;
-      RECT 51.370 3.575 51.880 62.675 ;
-      RECT 52.950 3.575 53.460 62.675 ;
-      RECT 54.530 3.575 55.040 62.675 ;
-      RECT 57.690 3.575 58.200 62.675 ;
-      RECT 59.270 3.575 59.780 62.675 ;
-      RECT 60.850 3.575 61.360 62.675 ;
-      RECT 62.430 3.575 62.940 62.675 ;
-      RECT 64.010 3.575 64.520 62.675 ;
-      RECT 67.170 3.575 67.680 62.675 ;
-      RECT 68.750 3.575 69.260 62.675 ;
-      RECT 70.330 3.575 70.840 62.675 ;
-      RECT 71.910 3.575 72.420 62.675 ;
-      RECT 75.070 3.575 75.580 62.675 ;
-      RECT 76.650 3.575 77.160 62.675 ;
-      RECT 78.230 3.575 78.740 62.675 ;
-      RECT 79.810 3.575 80.320 62.675 ;
-      RECT 82.970 3.575 83.480 62.675 ;
-      RECT 84.550 3.575 85.060 62.675 ;
-      RECT 87.710 3.575 88.220 62.675 ;
-      RECT 89.290 3.575 89.800 62.675 ;
-      RECT 92.450 3.575 92.960 62.675 ;
-      RECT 94.030 3.575 94.540 62.675 ;
-      RECT 95.610 3.575 96.120 62.675 ;
-      RECT 97.190 3.575 97.700 62.675 ;
-      RECT 100.350 3.575 100.860 62.675 ;
-      RECT 101.930 3.575 102.440 62.675 ;
-      RECT 103.510 3.575 104.020 62.675 ;
-      RECT 105.090 3.575 105.600 62.675 ;
-      RECT 108.250 3.575 108.760 62.675 ;
-      RECT 109.830 3.575 110.340 62.675 ;
-      RECT 111.410 3.575 111.920 62.675 ;
-      RECT 112.990 3.575 113.500 62.675 ;
-      RECT 114.570 3.575 115.080 62.675 ;
-      RECT 117.730 3.575 118.240 62.675 ;
-      RECT 119.310 3.575 119.820 62.675 ;
-      RECT 120.890 3.575 121.400 62.675 ;
-      RECT 122.470 3.575 122.980 62.675 ;
-      RECT 125.630 3.575 126.140 62.675 ;
-      RECT 127.210 3.575 127.720 62.675 ;
-      RECT 128.790 3.575 129.300 62.675 ;
-      RECT 130.370 3.575 130.880 62.675 ;
-      RECT 133.530 3.575 134.040 62.675 ;
-      RECT 135.110 3.575 135.620 62.675 ;
-      RECT 136.690 3.575 137.200 62.675 ;
-      RECT 138.270 3.575 138.780 62.675 ;
-      RECT 141.430 3.575 141.940 62.675 ;
-      RECT 143.010 3.575 143.520 62.675 ;
-      RECT 144.590 3.575 145.100 62.675 ;
-      RECT 146.170 3.575 146.680 62.675 ;
-      RECT 149.330 3.575 149.840 62.675 ;
-      RECT 150.910 3.575 151.420 62.675 ;
-      RECT 152.490 3.575 153.000 62.675 ;
-      RECT 154.070 3.575 154.580 62.675 ;
-      RECT 155.650 3.575 156.160 62.675 ;
-      RECT 158.810 3.575 159.320 62.675 ;
-      RECT 160.390 3.575 160.900 62.675 ;
-      RECT 161.970 3.575 162.480 62.675 ;
-      RECT 163.550 3.575 164.060 62.675 ;
-      RECT 166.710 3.575 167.220 62.675 ;
-      RECT 168.290 3.575 168.800 62.675 ;
+      RECT 3.285 3.575 3.795 44.785 ;
+      RECT 4.075 3.575 4.585 44.785 ;
+      RECT 4.865 3.575 5.375 44.785 ;
+      RECT 5.655 3.575 6.165 44.785 ;
+      RECT 6.445 3.575 6.955 44.785 ;
+      RECT 7.235 3.575 7.745 44.785 ;
+      RECT 8.025 3.575 8.535 44.785 ;
+      RECT 8.815 3.575 9.325 44.785 ;
+      RECT 9.605 3.575 10.115 44.785 ;
+      RECT 10.395 3.575 10.905 44.785 ;
+      RECT 11.185 3.575 11.695 44.785 ;
+      RECT 11.975 3.575 12.485 44.785 ;
+      RECT 12.765 3.575 13.275 44.785 ;
+      RECT 13.555 3.575 14.065 44.785 ;
+      RECT 14.345 3.575 14.855 44.785 ;
+      RECT 15.135 3.575 15.645 44.785 ;
+      RECT 15.925 3.575 16.435 44.785 ;
+      RECT 16.715 3.575 17.225 44.785 ;
+      RECT 17.505 3.575 18.015 44.785 ;
+      RECT 18.295 3.575 18.805 44.785 ;
+      RECT 19.085 3.575 19.595 44.785 ;
+      RECT 19.875 3.575 20.385 44.785 ;
+      RECT 20.665 3.575 21.175 44.785 ;
+      RECT 21.455 3.575 21.965 44.785 ;
+      RECT 22.245 3.575 22.755 44.785 ;
+      RECT 23.035 3.575 23.545 44.785 ;
+      RECT 23.825 3.575 24.335 44.785 ;
+      RECT 24.615 3.575 25.125 44.785 ;
+      RECT 25.405 3.575 25.915 44.785 ;
+      RECT 26.195 3.575 26.705 44.785 ;
+      RECT 26.985 3.575 27.495 44.785 ;
+      RECT 27.775 3.575 28.285 44.785 ;
+      RECT 28.565 3.575 29.075 44.785 ;
+      RECT 29.355 3.575 29.865 44.785 ;
+      RECT 30.145 3.575 30.655 44.785 ;
+      RECT 30.935 3.575 31.445 44.785 ;
+      RECT 31.725 3.575 32.235 44.785 ;
+      RECT 32.515 3.575 33.025 44.785 ;
+      RECT 33.305 3.575 33.815 44.785 ;
+      RECT 34.095 3.575 34.605 44.785 ;
+      RECT 34.885 3.575 35.395 44.785 ;
+      RECT 35.675 3.575 36.185 44.785 ;
+      RECT 36.465 3.575 36.975 44.785 ;
+      RECT 37.255 3.575 37.765 44.785 ;
+      RECT 38.045 3.575 38.555 44.785 ;
+      RECT 38.835 3.575 39.345 44.785 ;
+      RECT 39.625 3.575 40.135 44.785 ;
+      RECT 40.415 3.575 40.925 44.785 ;
+      RECT 41.205 3.575 41.715 44.785 ;
+      RECT 41.995 3.575 42.505 44.785 ;
+      RECT 42.785 3.575 43.295 44.785 ;
+      RECT 43.575 3.575 44.085 44.785 ;
+      RECT 44.365 3.575 44.875 44.785 ;
+      RECT 45.155 3.575 45.665 44.785 ;
+      RECT 45.945 3.575 46.455 44.785 ;
+      RECT 46.735 3.575 47.245 44.785 ;
+      RECT 47.525 3.575 48.035 44.785 ;
+      RECT 48.315 3.575 48.825 44.785 ;
+      RECT 49.105 3.575 49.615 44.785 ;
+      RECT 49.895 3.575 50.405 44.785 ;
+      RECT 50.685 3.575 51.195 44.785 ;
+      RECT 51.475 3.575 51.985 44.785 ;
+      RECT 52.265 3.575 52.775 44.785 ;
+      RECT 53.055 3.575 53.565 44.785 ;
+      RECT 53.845 3.575 54.355 44.785 ;
+      RECT 54.635 3.575 55.145 44.785 ;
+      RECT 55.425 3.575 55.935 44.785 ;
+      RECT 56.215 3.575 56.725 44.785 ;
+      RECT 57.005 3.575 57.515 44.785 ;
+      RECT 57.795 3.575 58.305 44.785 ;
+      RECT 58.585 3.575 59.095 44.785 ;
+      RECT 59.375 3.575 59.885 44.785 ;
+      RECT 60.165 3.575 60.675 44.785 ;
+      RECT 60.955 3.575 61.465 44.785 ;
+      RECT 61.745 3.575 62.255 44.785 ;
+      RECT 62.535 3.575 63.045 44.785 ;
+      RECT 63.325 3.575 63.835 44.785 ;
+      RECT 64.115 3.575 64.625 44.785 ;
+      RECT 64.905 3.575 65.415 44.785 ;
+      RECT 65.695 3.575 66.205 44.785 ;
+      RECT 66.485 3.575 66.995 44.785 ;
+      RECT 67.275 3.575 67.785 44.785 ;
+      RECT 68.065 3.575 68.575 44.785 ;
+      RECT 68.855 3.575 69.365 44.785 ;
+      RECT 69.645 3.575 70.155 44.785 ;
+      RECT 70.435 3.575 70.945 44.785 ;
+      RECT 71.225 3.575 71.735 44.785 ;
+      RECT 72.015 3.575 72.525 44.785 ;
+      RECT 72.805 3.575 73.315 44.785 ;
+      RECT 73.595 3.575 74.105 44.785 ;
+      RECT 74.385 3.575 74.895 44.785 ;
+      RECT 75.175 3.575 75.685 44.785 ;
+      RECT 75.965 3.575 76.475 44.785 ;
+      RECT 76.755 3.575 77.265 44.785 ;
+      RECT 77.545 3.575 78.055 44.785 ;
+      RECT 78.335 3.575 78.845 44.785 ;
+      RECT 79.125 3.575 79.635 44.785 ;
+      RECT 79.915 3.575 80.425 44.785 ;
+      RECT 80.705 3.575 81.215 44.785 ;
+      RECT 81.495 3.575 82.005 44.785 ;
+      RECT 82.285 3.575 82.795 44.785 ;
+      RECT 83.075 3.575 83.585 44.785 ;
+      RECT 83.865 3.575 84.375 44.785 ;
+      RECT 84.655 3.575 85.165 44.785 ;
+      RECT 85.445 3.575 85.955 44.785 ;
+      RECT 86.235 3.575 86.745 44.785 ;
+      RECT 87.025 3.575 87.535 44.785 ;
+      RECT 87.815 3.575 88.325 44.785 ;
+      RECT 88.605 3.575 89.115 44.785 ;
+      RECT 2.375 2.375 87.930 3.275 ;
+      RECT 2.375 3.275 2.885 45.085 ;
+      RECT 2.375 45.085 87.930 45.985 ;
     LAYER met2 ;
-      RECT 3.575 2.375 169.195 3.275 ;
-      RECT 2.390 3.575 2.900 42.925 ;
-      RECT 3.180 3.575 3.690 42.925 ;
-      RECT 4.760 3.575 5.270 42.925 ;
-      RECT 6.340 3.575 6.850 42.925 ;
-      RECT 7.920 3.575 8.430 42.925 ;
-      RECT 9.500 3.575 10.010 42.925 ;
-      RECT 11.080 3.575 11.590 42.925 ;
-      RECT 12.660 3.575 13.170 42.925 ;
-      RECT 14.240 3.575 14.750 42.925 ;
-      RECT 15.820 3.575 16.330 42.925 ;
-      RECT 17.400 3.575 17.910 42.925 ;
-      RECT 18.980 3.575 19.490 42.925 ;
-      RECT 20.560 3.575 21.070 42.925 ;
-      RECT 22.140 3.575 22.650 42.925 ;
-      RECT 23.720 3.575 24.230 42.925 ;
-      RECT 25.300 3.575 25.810 42.925 ;
-      RECT 26.880 3.575 27.390 42.925 ;
-      RECT 28.460 3.575 28.970 42.925 ;
-      RECT 30.040 3.575 30.550 42.925 ;
-      RECT 31.620 3.575 32.130 42.925 ;
-      RECT 33.200 3.575 33.710 42.925 ;
-      RECT 34.780 3.575 35.290 42.925 ;
-      RECT 36.360 3.575 36.870 42.925 ;
-      RECT 37.940 3.575 38.450 42.925 ;
-      RECT 39.520 3.575 40.030 42.925 ;
-      RECT 41.100 3.575 41.610 42.925 ;
-      RECT 42.680 3.575 43.190 42.925 ;
-      RECT 44.260 3.575 44.770 42.925 ;
-      RECT 45.840 3.575 46.350 42.925 ;
-      RECT 47.420 3.575 47.930 42.925 ;
-      RECT 49.000 3.575 49.510 42.925 ;
-      RECT 50.580 3.575 51.090 42.925 ;
-      RECT 52.160 3.575 52.670 42.925 ;
-      RECT 53.740 3.575 54.250 42.925 ;
-      RECT 55.320 3.575 55.830 42.925 ;
-      RECT 56.900 3.575 57.410 42.925 ;
-      RECT 58.480 3.575 58.990 42.925 ;
-      RECT 60.060 3.575 60.570 42.925 ;
-      RECT 61.640 3.575 62.150 42.925 ;
-      RECT 63.220 3.575 63.730 42.925 ;
-      RECT 64.800 3.575 65.310 42.925 ;
-      RECT 66.380 3.575 66.890 42.925 ;
-      RECT 67.960 3.575 68.470 42.925 ;
-      RECT 69.540 3.575 70.050 42.925 ;
-      RECT 71.120 3.575 71.630 42.925 ;
-      RECT 72.700 3.575 73.210 42.925 ;
-      RECT 74.280 3.575 74.790 42.925 ;
-      RECT 75.860 3.575 76.370 42.925 ;
-      RECT 77.440 3.575 77.950 42.925 ;
-      RECT 79.020 3.575 79.530 42.925 ;
-      RECT 80.600 3.575 81.110 42.925 ;
-      RECT 82.180 3.575 82.690 42.925 ;
-      RECT 83.760 3.575 84.270 42.925 ;
-      RECT 85.340 3.575 85.850 42.925 ;
-      RECT 86.920 3.575 87.430 42.925 ;
-      RECT 88.500 3.575 89.010 42.925 ;
-      RECT 90.080 3.575 90.590 42.925 ;
-      RECT 91.660 3.575 92.170 42.925 ;
-      RECT 93.240 3.575 93.750 42.925 ;
-      RECT 94.820 3.575 95.330 42.925 ;
-      RECT 96.400 3.575 96.910 42.925 ;
-      RECT 97.980 3.575 98.490 42.925 ;
-      RECT 99.560 3.575 100.070 42.925 ;
-      RECT 101.140 3.575 101.650 42.925 ;
-      RECT 102.720 3.575 103.230 42.925 ;
-      RECT 104.300 3.575 104.810 42.925 ;
-      RECT 105.880 3.575 106.390 42.925 ;
-      RECT 107.460 3.575 107.970 42.925 ;
-      RECT 109.040 3.575 109.550 42.925 ;
-      RECT 110.620 3.575 111.130 42.925 ;
-      RECT 112.200 3.575 112.710 42.925 ;
-      RECT 113.780 3.575 114.290 42.925 ;
-      RECT 115.360 3.575 115.870 42.925 ;
-      RECT 116.940 3.575 117.450 42.925 ;
-      RECT 118.520 3.575 119.030 42.925 ;
-      RECT 120.100 3.575 120.610 42.925 ;
-      RECT 121.680 3.575 122.190 42.925 ;
-      RECT 123.260 3.575 123.770 42.925 ;
-      RECT 124.840 3.575 125.350 42.925 ;
-      RECT 126.420 3.575 126.930 42.925 ;
-      RECT 128.000 3.575 128.510 42.925 ;
-      RECT 129.580 3.575 130.090 42.925 ;
-      RECT 131.160 3.575 131.670 42.925 ;
-      RECT 132.740 3.575 133.250 42.925 ;
-      RECT 134.320 3.575 134.830 42.925 ;
-      RECT 135.900 3.575 136.410 42.925 ;
-      RECT 137.480 3.575 137.990 42.925 ;
-      RECT 139.060 3.575 139.570 42.925 ;
-      RECT 140.640 3.575 141.150 42.925 ;
-      RECT 142.220 3.575 142.730 42.925 ;
-      RECT 143.800 3.575 144.310 42.925 ;
-      RECT 145.380 3.575 145.890 42.925 ;
-      RECT 146.960 3.575 147.470 42.925 ;
-      RECT 148.540 3.575 149.050 42.925 ;
-      RECT 150.120 3.575 150.630 42.925 ;
-      RECT 151.700 3.575 152.210 42.925 ;
-      RECT 153.280 3.575 153.790 42.925 ;
-      RECT 154.860 3.575 155.370 42.925 ;
-      RECT 156.440 3.575 156.950 42.925 ;
-      RECT 158.020 3.575 158.530 42.925 ;
-      RECT 159.600 3.575 160.110 42.925 ;
-      RECT 161.180 3.575 161.690 42.925 ;
-      RECT 162.760 3.575 163.270 42.925 ;
-      RECT 164.340 3.575 164.850 42.925 ;
-      RECT 165.920 3.575 166.430 42.925 ;
-      RECT 167.500 3.575 168.010 42.925 ;
-      RECT 169.080 3.575 169.590 42.925 ;
-      RECT 169.870 3.575 170.380 42.925 ;
-      RECT 7.130 3.575 7.640 47.175 ;
-      RECT 15.030 3.575 15.540 47.175 ;
-      RECT 24.510 3.575 25.020 47.175 ;
-      RECT 32.410 3.575 32.920 47.175 ;
-      RECT 40.310 3.575 40.820 47.175 ;
-      RECT 48.210 3.575 48.720 47.175 ;
-      RECT 56.110 3.575 56.620 47.175 ;
-      RECT 65.590 3.575 66.100 47.175 ;
-      RECT 73.490 3.575 74.000 47.175 ;
-      RECT 81.390 3.575 81.900 47.175 ;
-      RECT 86.130 3.575 86.640 47.175 ;
-      RECT 90.870 3.575 91.380 47.175 ;
-      RECT 98.770 3.575 99.280 47.175 ;
-      RECT 106.670 3.575 107.180 47.175 ;
-      RECT 116.150 3.575 116.660 47.175 ;
-      RECT 124.050 3.575 124.560 47.175 ;
-      RECT 131.950 3.575 132.460 47.175 ;
-      RECT 139.850 3.575 140.360 47.175 ;
-      RECT 147.750 3.575 148.260 47.175 ;
-      RECT 157.230 3.575 157.740 47.175 ;
-      RECT 165.130 3.575 165.640 47.175 ;
-      RECT 3.970 3.575 4.480 62.675 ;
-      RECT 5.550 3.575 6.060 62.675 ;
-      RECT 8.710 3.575 9.220 62.675 ;
-      RECT 10.290 3.575 10.800 62.675 ;
-      RECT 11.870 3.575 12.380 62.675 ;
-      RECT 13.450 3.575 13.960 62.675 ;
-      RECT 16.610 3.575 17.120 62.675 ;
-      RECT 18.190 3.575 18.700 62.675 ;
-      RECT 19.770 3.575 20.280 62.675 ;
-      RECT 21.350 3.575 21.860 62.675 ;
-      RECT 22.930 3.575 23.440 62.675 ;
-      RECT 26.090 3.575 26.600 62.675 ;
-      RECT 27.670 3.575 28.180 62.675 ;
-      RECT 29.250 3.575 29.760 62.675 ;
-      RECT 30.830 3.575 31.340 62.675 ;
-      RECT 33.990 3.575 34.500 62.675 ;
-      RECT 35.570 3.575 36.080 62.675 ;
-      RECT 37.150 3.575 37.660 62.675 ;
-      RECT 38.730 3.575 39.240 62.675 ;
-      RECT 41.890 3.575 42.400 62.675 ;
-      RECT 43.470 3.575 43.980 62.675 ;
-      RECT 45.050 3.575 45.560 62.675 ;
-      RECT 46.630 3.575 47.140 62.675 ;
-      RECT 49.790 3.575 50.300 62.675 ;
-      RECT 51.370 3.575 51.880 62.675 ;
-      RECT 52.950 3.575 53.460 62.675 ;
-      RECT 54.530 3.575 55.040 62.675 ;
-      RECT 57.690 3.575 58.200 62.675 ;
-      RECT 59.270 3.575 59.780 62.675 ;
-      RECT 60.850 3.575 61.360 62.675 ;
-      RECT 62.430 3.575 62.940 62.675 ;
-      RECT 64.010 3.575 64.520 62.675 ;
-      RECT 67.170 3.575 67.680 62.675 ;
-      RECT 68.750 3.575 69.260 62.675 ;
-      RECT 70.330 3.575 70.840 62.675 ;
-      RECT 71.910 3.575 72.420 62.675 ;
-      RECT 75.070 3.575 75.580 62.675 ;
-      RECT 76.650 3.575 77.160 62.675 ;
-      RECT 78.230 3.575 78.740 62.675 ;
-      RECT 79.810 3.575 80.320 62.675 ;
-      RECT 82.970 3.575 83.480 62.675 ;
-      RECT 84.550 3.575 85.060 62.675 ;
-      RECT 87.710 3.575 88.220 62.675 ;
-      RECT 89.290 3.575 89.800 62.675 ;
-      RECT 92.450 3.575 92.960 62.675 ;
-      RECT 94.030 3.575 94.540 62.675 ;
-      RECT 95.610 3.575 96.120 62.675 ;
-      RECT 97.190 3.575 97.700 62.675 ;
-      RECT 100.350 3.575 100.860 62.675 ;
-      RECT 101.930 3.575 102.440 62.675 ;
-      RECT 103.510 3.575 104.020 62.675 ;
-      RECT 105.090 3.575 105.600 62.675 ;
-      RECT 108.250 3.575 108.760 62.675 ;
-      RECT 109.830 3.575 110.340 62.675 ;
-      RECT 111.410 3.575 111.920 62.675 ;
-      RECT 112.990 3.575 113.500 62.675 ;
-      RECT 114.570 3.575 115.080 62.675 ;
-      RECT 117.730 3.575 118.240 62.675 ;
-      RECT 119.310 3.575 119.820 62.675 ;
-      RECT 120.890 3.575 121.400 62.675 ;
-      RECT 122.470 3.575 122.980 62.675 ;
-      RECT 125.630 3.575 126.140 62.675 ;
-      RECT 127.210 3.575 127.720 62.675 ;
-      RECT 128.790 3.575 129.300 62.675 ;
-      RECT 130.370 3.575 130.880 62.675 ;
-      RECT 133.530 3.575 134.040 62.675 ;
-      RECT 135.110 3.575 135.620 62.675 ;
-      RECT 136.690 3.575 137.200 62.675 ;
-      RECT 138.270 3.575 138.780 62.675 ;
-      RECT 141.430 3.575 141.940 62.675 ;
-      RECT 143.010 3.575 143.520 62.675 ;
-      RECT 144.590 3.575 145.100 62.675 ;
-      RECT 146.170 3.575 146.680 62.675 ;
-      RECT 149.330 3.575 149.840 62.675 ;
-      RECT 150.910 3.575 151.420 62.675 ;
-      RECT 152.490 3.575 153.000 62.675 ;
-      RECT 154.070 3.575 154.580 62.675 ;
-      RECT 155.650 3.575 156.160 62.675 ;
-      RECT 158.810 3.575 159.320 62.675 ;
-      RECT 160.390 3.575 160.900 62.675 ;
-      RECT 161.970 3.575 162.480 62.675 ;
-      RECT 163.550 3.575 164.060 62.675 ;
-      RECT 166.710 3.575 167.220 62.675 ;
-      RECT 168.290 3.575 168.800 62.675 ;
+      RECT 3.285 3.575 3.795 44.785 ;
+      RECT 4.075 3.575 4.585 44.785 ;
+      RECT 4.865 3.575 5.375 44.785 ;
+      RECT 5.655 3.575 6.165 44.785 ;
+      RECT 6.445 3.575 6.955 44.785 ;
+      RECT 7.235 3.575 7.745 44.785 ;
+      RECT 8.025 3.575 8.535 44.785 ;
+      RECT 8.815 3.575 9.325 44.785 ;
+      RECT 9.605 3.575 10.115 44.785 ;
+      RECT 10.395 3.575 10.905 44.785 ;
+      RECT 11.185 3.575 11.695 44.785 ;
+      RECT 11.975 3.575 12.485 44.785 ;
+      RECT 12.765 3.575 13.275 44.785 ;
+      RECT 13.555 3.575 14.065 44.785 ;
+      RECT 14.345 3.575 14.855 44.785 ;
+      RECT 15.135 3.575 15.645 44.785 ;
+      RECT 15.925 3.575 16.435 44.785 ;
+      RECT 16.715 3.575 17.225 44.785 ;
+      RECT 17.505 3.575 18.015 44.785 ;
+      RECT 18.295 3.575 18.805 44.785 ;
+      RECT 19.085 3.575 19.595 44.785 ;
+      RECT 19.875 3.575 20.385 44.785 ;
+      RECT 20.665 3.575 21.175 44.785 ;
+      RECT 21.455 3.575 21.965 44.785 ;
+      RECT 22.245 3.575 22.755 44.785 ;
+      RECT 23.035 3.575 23.545 44.785 ;
+      RECT 23.825 3.575 24.335 44.785 ;
+      RECT 24.615 3.575 25.125 44.785 ;
+      RECT 25.405 3.575 25.915 44.785 ;
+      RECT 26.195 3.575 26.705 44.785 ;
+      RECT 26.985 3.575 27.495 44.785 ;
+      RECT 27.775 3.575 28.285 44.785 ;
+      RECT 28.565 3.575 29.075 44.785 ;
+      RECT 29.355 3.575 29.865 44.785 ;
+      RECT 30.145 3.575 30.655 44.785 ;
+      RECT 30.935 3.575 31.445 44.785 ;
+      RECT 31.725 3.575 32.235 44.785 ;
+      RECT 32.515 3.575 33.025 44.785 ;
+      RECT 33.305 3.575 33.815 44.785 ;
+      RECT 34.095 3.575 34.605 44.785 ;
+      RECT 34.885 3.575 35.395 44.785 ;
+      RECT 35.675 3.575 36.185 44.785 ;
+      RECT 36.465 3.575 36.975 44.785 ;
+      RECT 37.255 3.575 37.765 44.785 ;
+      RECT 38.045 3.575 38.555 44.785 ;
+      RECT 38.835 3.575 39.345 44.785 ;
+      RECT 39.625 3.575 40.135 44.785 ;
+      RECT 40.415 3.575 40.925 44.785 ;
+      RECT 41.205 3.575 41.715 44.785 ;
+      RECT 41.995 3.575 42.505 44.785 ;
+      RECT 42.785 3.575 43.295 44.785 ;
+      RECT 43.575 3.575 44.085 44.785 ;
+      RECT 44.365 3.575 44.875 44.785 ;
+      RECT 45.155 3.575 45.665 44.785 ;
+      RECT 45.945 3.575 46.455 44.785 ;
+      RECT 46.735 3.575 47.245 44.785 ;
+      RECT 47.525 3.575 48.035 44.785 ;
+      RECT 48.315 3.575 48.825 44.785 ;
+      RECT 49.105 3.575 49.615 44.785 ;
+      RECT 49.895 3.575 50.405 44.785 ;
+      RECT 50.685 3.575 51.195 44.785 ;
+      RECT 51.475 3.575 51.985 44.785 ;
+      RECT 52.265 3.575 52.775 44.785 ;
+      RECT 53.055 3.575 53.565 44.785 ;
+      RECT 53.845 3.575 54.355 44.785 ;
+      RECT 54.635 3.575 55.145 44.785 ;
+      RECT 55.425 3.575 55.935 44.785 ;
+      RECT 56.215 3.575 56.725 44.785 ;
+      RECT 57.005 3.575 57.515 44.785 ;
+      RECT 57.795 3.575 58.305 44.785 ;
+      RECT 58.585 3.575 59.095 44.785 ;
+      RECT 59.375 3.575 59.885 44.785 ;
+      RECT 60.165 3.575 60.675 44.785 ;
+      RECT 60.955 3.575 61.465 44.785 ;
+      RECT 61.745 3.575 62.255 44.785 ;
+      RECT 62.535 3.575 63.045 44.785 ;
+      RECT 63.325 3.575 63.835 44.785 ;
+      RECT 64.115 3.575 64.625 44.785 ;
+      RECT 64.905 3.575 65.415 44.785 ;
+      RECT 65.695 3.575 66.205 44.785 ;
+      RECT 66.485 3.575 66.995 44.785 ;
+      RECT 67.275 3.575 67.785 44.785 ;
+      RECT 68.065 3.575 68.575 44.785 ;
+      RECT 68.855 3.575 69.365 44.785 ;
+      RECT 69.645 3.575 70.155 44.785 ;
+      RECT 70.435 3.575 70.945 44.785 ;
+      RECT 71.225 3.575 71.735 44.785 ;
+      RECT 72.015 3.575 72.525 44.785 ;
+      RECT 72.805 3.575 73.315 44.785 ;
+      RECT 73.595 3.575 74.105 44.785 ;
+      RECT 74.385 3.575 74.895 44.785 ;
+      RECT 75.175 3.575 75.685 44.785 ;
+      RECT 75.965 3.575 76.475 44.785 ;
+      RECT 76.755 3.575 77.265 44.785 ;
+      RECT 77.545 3.575 78.055 44.785 ;
+      RECT 78.335 3.575 78.845 44.785 ;
+      RECT 79.125 3.575 79.635 44.785 ;
+      RECT 79.915 3.575 80.425 44.785 ;
+      RECT 80.705 3.575 81.215 44.785 ;
+      RECT 81.495 3.575 82.005 44.785 ;
+      RECT 82.285 3.575 82.795 44.785 ;
+      RECT 83.075 3.575 83.585 44.785 ;
+      RECT 83.865 3.575 84.375 44.785 ;
+      RECT 84.655 3.575 85.165 44.785 ;
+      RECT 85.445 3.575 85.955 44.785 ;
+      RECT 86.235 3.575 86.745 44.785 ;
+      RECT 87.025 3.575 87.535 44.785 ;
+      RECT 87.815 3.575 88.325 44.785 ;
+      RECT 88.605 3.575 89.115 44.785 ;
+      RECT 2.375 2.375 87.930 3.275 ;
+      RECT 2.375 3.275 2.885 45.085 ;
+      RECT 2.375 45.085 87.930 45.985 ;
     LAYER met3 ;
-      RECT 2.390 24.175 170.380 42.925 ;
-      RECT 2.390 43.425 170.380 47.175 ;
-      RECT 2.390 47.675 170.380 62.675 ;
+      RECT 3.285 3.675 89.115 22.425 ;
+      RECT 3.285 22.925 89.115 26.675 ;
+      RECT 3.285 27.175 89.115 42.175 ;
+      RECT 2.375 3.275 2.885 45.085 ;
+      RECT 2.375 45.085 87.930 45.985 ;
     LAYER met4 ;
-      RECT 85.885 62.675 86.885 65.050 ;
+      RECT 45.700 42.175 46.700 48.360 ;
   END
 END out_pmos
 

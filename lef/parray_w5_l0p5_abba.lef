@@ -6,13 +6,13 @@ MACRO parray_w5_l0p5_abba
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN parray_w5_l0p5_abba 0 0 ;
-  SIZE 7.960 BY 13.480 ;
+  SIZE 7.960 BY 9.820 ;
   PIN D
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.355 9.640 6.605 10.640 ;
+        RECT 1.355 4.140 6.605 5.140 ;
     END
   END D
   PIN E
@@ -20,7 +20,7 @@ MACRO parray_w5_l0p5_abba
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.355 11.140 6.605 12.140 ;
+        RECT 1.355 5.640 6.605 6.640 ;
     END
   END E
   PIN G
@@ -36,7 +36,7 @@ MACRO parray_w5_l0p5_abba
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.355 8.140 6.605 9.140 ;
+        RECT 1.355 2.640 6.605 3.640 ;
     END
   END S
   PIN B
@@ -46,11 +46,11 @@ MACRO parray_w5_l0p5_abba
       LAYER met1 ;
         RECT 0.330 0.330 7.630 0.740 ;
       LAYER met1 ;
-        RECT 0.330 12.740 7.630 13.150 ;
+        RECT 0.330 9.080 7.630 9.490 ;
       LAYER met1 ;
-        RECT 0.330 0.740 0.740 12.740 ;
+        RECT 0.330 0.740 0.740 9.080 ;
       LAYER met1 ;
-        RECT 7.220 0.740 7.630 12.740 ;
+        RECT 7.220 0.740 7.630 9.080 ;
     END
   END B
   OBS
@@ -69,31 +69,31 @@ MACRO parray_w5_l0p5_abba
       RECT 0.330 0.740 0.740 7.940 ;
       RECT 7.220 0.740 7.630 7.940 ;
       RECT 0.330 7.940 7.630 8.350 ;
-      RECT 0.330 8.350 0.740 12.740 ;
-      RECT 7.220 8.350 7.630 12.740 ;
-      RECT 0.330 12.740 7.630 13.150 ;
+      RECT 0.330 8.350 0.740 9.080 ;
+      RECT 7.220 8.350 7.630 9.080 ;
+      RECT 0.330 9.080 7.630 9.490 ;
     LAYER met1 ;
       RECT 2.540 1.340 5.420 2.240 ;
-      RECT 1.355 2.540 1.865 9.140 ;
-      RECT 2.935 2.540 3.445 9.140 ;
-      RECT 4.515 2.540 5.025 9.140 ;
-      RECT 6.095 2.540 6.605 9.140 ;
-      RECT 2.145 2.540 2.655 10.640 ;
-      RECT 5.305 2.540 5.815 10.640 ;
-      RECT 3.725 2.540 4.235 12.140 ;
+      RECT 1.355 2.540 1.865 7.540 ;
+      RECT 2.145 2.540 2.655 7.540 ;
+      RECT 2.935 2.540 3.445 7.540 ;
+      RECT 3.725 2.540 4.235 7.540 ;
+      RECT 4.515 2.540 5.025 7.540 ;
+      RECT 5.305 2.540 5.815 7.540 ;
+      RECT 6.095 2.540 6.605 7.540 ;
     LAYER met2 ;
       RECT 2.540 1.340 5.420 2.240 ;
-      RECT 1.355 2.540 1.865 9.140 ;
-      RECT 2.935 2.540 3.445 9.140 ;
-      RECT 4.515 2.540 5.025 9.140 ;
-      RECT 6.095 2.540 6.605 9.140 ;
-      RECT 2.145 2.540 2.655 10.640 ;
-      RECT 5.305 2.540 5.815 10.640 ;
-      RECT 3.725 2.540 4.235 12.140 ;
+      RECT 1.355 2.540 1.865 7.540 ;
+      RECT 2.145 2.540 2.655 7.540 ;
+      RECT 2.935 2.540 3.445 7.540 ;
+      RECT 3.725 2.540 4.235 7.540 ;
+      RECT 4.515 2.540 5.025 7.540 ;
+      RECT 5.305 2.540 5.815 7.540 ;
+      RECT 6.095 2.540 6.605 7.540 ;
     LAYER met3 ;
-      RECT 1.355 8.140 6.605 9.140 ;
-      RECT 1.355 9.640 6.605 10.640 ;
-      RECT 1.355 11.140 6.605 12.140 ;
+      RECT 1.355 2.640 6.605 3.640 ;
+      RECT 1.355 4.140 6.605 5.140 ;
+      RECT 1.355 5.640 6.605 6.640 ;
   END
 END parray_w5_l0p5_abba
 

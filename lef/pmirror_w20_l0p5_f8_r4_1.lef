@@ -6,13 +6,13 @@ MACRO pmirror_w20_l0p5_f8_r4_1
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN pmirror_w20_l0p5_f8_r4_1 0 0 ;
-  SIZE 14.770 BY 30.845 ;
+  SIZE 14.770 BY 26.890 ;
   PIN D
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 2.390 27.450 12.380 28.470 ;
+        RECT 2.390 6.950 12.380 7.970 ;
     END
   END D
   PIN DS
@@ -20,7 +20,7 @@ MACRO pmirror_w20_l0p5_f8_r4_1
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 2.390 25.950 12.380 26.950 ;
+        RECT 2.390 5.450 12.380 6.450 ;
     END
   END DS
   PIN G
@@ -36,7 +36,7 @@ MACRO pmirror_w20_l0p5_f8_r4_1
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 2.390 24.175 12.380 25.450 ;
+        RECT 2.390 3.675 12.380 4.950 ;
     END
   END S
   PIN B
@@ -46,11 +46,11 @@ MACRO pmirror_w20_l0p5_f8_r4_1
       LAYER met1 ;
         RECT 1.365 1.365 13.405 1.775 ;
       LAYER met1 ;
-        RECT 1.365 29.070 13.405 29.480 ;
+        RECT 1.365 25.115 13.405 25.525 ;
       LAYER met1 ;
-        RECT 1.365 1.775 1.775 29.070 ;
+        RECT 1.365 1.775 1.775 25.115 ;
       LAYER met1 ;
-        RECT 12.995 1.775 13.405 29.070 ;
+        RECT 12.995 1.775 13.405 25.115 ;
     END
   END B
   PIN SUB
@@ -60,11 +60,11 @@ MACRO pmirror_w20_l0p5_f8_r4_1
       LAYER met1 ;
         RECT 0.125 0.125 14.645 0.535 ;
       LAYER met1 ;
-        RECT 0.125 30.310 14.645 30.720 ;
+        RECT 0.125 26.355 14.645 26.765 ;
       LAYER met1 ;
-        RECT 0.125 0.535 0.535 30.310 ;
+        RECT 0.125 0.535 0.535 26.355 ;
       LAYER met1 ;
-        RECT 14.235 0.535 14.645 30.310 ;
+        RECT 14.235 0.535 14.645 26.355 ;
     END
   END SUB
   OBS
@@ -89,47 +89,47 @@ MACRO pmirror_w20_l0p5_f8_r4_1
       RECT 1.365 1.775 1.775 23.975 ;
       RECT 12.995 1.775 13.405 23.975 ;
       RECT 1.365 23.975 13.405 24.385 ;
-      RECT 1.365 24.385 1.775 29.070 ;
-      RECT 12.995 24.385 13.405 29.070 ;
-      RECT 1.365 29.070 13.405 29.480 ;
+      RECT 1.365 24.385 1.775 25.115 ;
+      RECT 12.995 24.385 13.405 25.115 ;
+      RECT 1.365 25.115 13.405 25.525 ;
       RECT 0.125 0.125 14.645 0.535 ;
-      RECT 0.125 0.535 0.535 30.310 ;
-      RECT 14.235 0.535 14.645 30.310 ;
-      RECT 0.125 30.310 14.645 30.720 ;
+      RECT 0.125 0.535 0.535 26.355 ;
+      RECT 14.235 0.535 14.645 26.355 ;
+      RECT 0.125 26.355 14.645 26.765 ;
     LAYER met1 ;
       RECT 3.575 2.375 11.195 3.275 ;
-      RECT 2.390 3.575 2.900 25.450 ;
-      RECT 3.180 3.575 3.690 25.450 ;
-      RECT 4.760 3.575 5.270 25.450 ;
-      RECT 6.340 3.575 6.850 25.450 ;
-      RECT 7.920 3.575 8.430 25.450 ;
-      RECT 9.500 3.575 10.010 25.450 ;
-      RECT 11.080 3.575 11.590 25.450 ;
-      RECT 11.870 3.575 12.380 25.450 ;
-      RECT 7.130 3.575 7.640 26.950 ;
-      RECT 3.970 3.575 4.480 28.470 ;
-      RECT 5.550 3.575 6.060 28.470 ;
-      RECT 8.710 3.575 9.220 28.470 ;
-      RECT 10.290 3.575 10.800 28.470 ;
+      RECT 2.390 3.575 2.900 23.575 ;
+      RECT 3.180 3.575 3.690 23.575 ;
+      RECT 3.970 3.575 4.480 23.575 ;
+      RECT 4.760 3.575 5.270 23.575 ;
+      RECT 5.550 3.575 6.060 23.575 ;
+      RECT 6.340 3.575 6.850 23.575 ;
+      RECT 7.130 3.575 7.640 23.575 ;
+      RECT 7.920 3.575 8.430 23.575 ;
+      RECT 8.710 3.575 9.220 23.575 ;
+      RECT 9.500 3.575 10.010 23.575 ;
+      RECT 10.290 3.575 10.800 23.575 ;
+      RECT 11.080 3.575 11.590 23.575 ;
+      RECT 11.870 3.575 12.380 23.575 ;
     LAYER met2 ;
       RECT 3.575 2.375 11.195 3.275 ;
-      RECT 2.390 3.575 2.900 25.450 ;
-      RECT 3.180 3.575 3.690 25.450 ;
-      RECT 4.760 3.575 5.270 25.450 ;
-      RECT 6.340 3.575 6.850 25.450 ;
-      RECT 7.920 3.575 8.430 25.450 ;
-      RECT 9.500 3.575 10.010 25.450 ;
-      RECT 11.080 3.575 11.590 25.450 ;
-      RECT 11.870 3.575 12.380 25.450 ;
-      RECT 7.130 3.575 7.640 26.950 ;
-      RECT 3.970 3.575 4.480 28.470 ;
-      RECT 5.550 3.575 6.060 28.470 ;
-      RECT 8.710 3.575 9.220 28.470 ;
-      RECT 10.290 3.575 10.800 28.470 ;
+      RECT 2.390 3.575 2.900 23.575 ;
+      RECT 3.180 3.575 3.690 23.575 ;
+      RECT 3.970 3.575 4.480 23.575 ;
+      RECT 4.760 3.575 5.270 23.575 ;
+      RECT 5.550 3.575 6.060 23.575 ;
+      RECT 6.340 3.575 6.850 23.575 ;
+      RECT 7.130 3.575 7.640 23.575 ;
+      RECT 7.920 3.575 8.430 23.575 ;
+      RECT 8.710 3.575 9.220 23.575 ;
+      RECT 9.500 3.575 10.010 23.575 ;
+      RECT 10.290 3.575 10.800 23.575 ;
+      RECT 11.080 3.575 11.590 23.575 ;
+      RECT 11.870 3.575 12.380 23.575 ;
     LAYER met3 ;
-      RECT 2.390 24.175 12.380 25.450 ;
-      RECT 2.390 25.950 12.380 26.950 ;
-      RECT 2.390 27.450 12.380 28.470 ;
+      RECT 2.390 3.675 12.380 4.950 ;
+      RECT 2.390 5.450 12.380 6.450 ;
+      RECT 2.390 6.950 12.380 7.970 ;
   END
 END pmirror_w20_l0p5_f8_r4_1
 

@@ -6,13 +6,13 @@ MACRO pmos_w0p425_l0p505_f2
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN pmos_w0p425_l0p505_f2 0 0 ;
-  SIZE 6.400 BY 7.405 ;
+  SIZE 6.400 BY 6.480 ;
   PIN D
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.355 5.065 5.045 6.065 ;
+        RECT 1.355 4.140 5.045 5.140 ;
     END
   END D
   PIN G
@@ -28,7 +28,7 @@ MACRO pmos_w0p425_l0p505_f2
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.355 3.565 5.045 4.565 ;
+        RECT 1.355 2.640 5.045 3.640 ;
     END
   END S
   PIN B
@@ -38,11 +38,11 @@ MACRO pmos_w0p425_l0p505_f2
       LAYER met1 ;
         RECT 0.330 0.330 6.070 0.740 ;
       LAYER met1 ;
-        RECT 0.330 6.665 6.070 7.075 ;
+        RECT 0.330 5.740 6.070 6.150 ;
       LAYER met1 ;
-        RECT 0.330 0.740 0.740 6.665 ;
+        RECT 0.330 0.740 0.740 5.740 ;
       LAYER met1 ;
-        RECT 5.660 0.740 6.070 6.665 ;
+        RECT 5.660 0.740 6.070 5.740 ;
     END
   END B
   OBS
@@ -59,26 +59,26 @@ MACRO pmos_w0p425_l0p505_f2
       RECT 0.330 0.740 0.740 3.365 ;
       RECT 5.660 0.740 6.070 3.365 ;
       RECT 0.330 3.365 6.070 3.775 ;
-      RECT 0.330 3.775 0.740 6.665 ;
-      RECT 5.660 3.775 6.070 6.665 ;
-      RECT 0.330 6.665 6.070 7.075 ;
+      RECT 0.330 3.775 0.740 5.740 ;
+      RECT 5.660 3.775 6.070 5.740 ;
+      RECT 0.330 5.740 6.070 6.150 ;
     LAYER met1 ;
       RECT 2.545 1.340 3.850 2.240 ;
-      RECT 1.355 2.540 1.865 4.565 ;
-      RECT 2.150 2.540 2.660 4.565 ;
-      RECT 3.740 2.540 4.250 4.565 ;
-      RECT 4.535 2.540 5.045 4.565 ;
-      RECT 2.945 2.540 3.455 6.065 ;
+      RECT 1.355 2.540 1.865 3.640 ;
+      RECT 2.150 2.540 2.660 3.640 ;
+      RECT 3.740 2.540 4.250 3.640 ;
+      RECT 4.535 2.540 5.045 3.640 ;
+      RECT 2.945 2.540 3.455 5.140 ;
     LAYER met2 ;
       RECT 2.545 1.340 3.850 2.240 ;
-      RECT 1.355 2.540 1.865 4.565 ;
-      RECT 2.150 2.540 2.660 4.565 ;
-      RECT 3.740 2.540 4.250 4.565 ;
-      RECT 4.535 2.540 5.045 4.565 ;
-      RECT 2.945 2.540 3.455 6.065 ;
+      RECT 1.355 2.540 1.865 3.640 ;
+      RECT 2.150 2.540 2.660 3.640 ;
+      RECT 3.740 2.540 4.250 3.640 ;
+      RECT 4.535 2.540 5.045 3.640 ;
+      RECT 2.945 2.540 3.455 5.140 ;
     LAYER met3 ;
-      RECT 1.355 3.565 5.045 4.565 ;
-      RECT 1.355 5.065 5.045 6.065 ;
+      RECT 1.355 2.640 5.045 3.640 ;
+      RECT 1.355 4.140 5.045 5.140 ;
   END
 END pmos_w0p425_l0p505_f2
 

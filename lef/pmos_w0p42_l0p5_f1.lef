@@ -6,13 +6,13 @@ MACRO pmos_w0p42_l0p5_f1
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN pmos_w0p42_l0p5_f1 0 0 ;
-  SIZE 5.590 BY 7.400 ;
+  SIZE 5.590 BY 6.480 ;
   PIN D
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.355 5.060 4.235 6.060 ;
+        RECT 1.355 4.140 4.235 5.140 ;
     END
   END D
   PIN G
@@ -28,7 +28,7 @@ MACRO pmos_w0p42_l0p5_f1
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.355 3.560 4.235 4.560 ;
+        RECT 1.355 2.640 4.235 3.640 ;
     END
   END S
   PIN B
@@ -38,11 +38,11 @@ MACRO pmos_w0p42_l0p5_f1
       LAYER met1 ;
         RECT 0.330 0.330 5.260 0.740 ;
       LAYER met1 ;
-        RECT 0.330 6.660 5.260 7.070 ;
+        RECT 0.330 5.740 5.260 6.150 ;
       LAYER met1 ;
-        RECT 0.330 0.740 0.740 6.660 ;
+        RECT 0.330 0.740 0.740 5.740 ;
       LAYER met1 ;
-        RECT 4.850 0.740 5.260 6.660 ;
+        RECT 4.850 0.740 5.260 5.740 ;
     END
   END B
   OBS
@@ -58,24 +58,24 @@ MACRO pmos_w0p42_l0p5_f1
       RECT 0.330 0.740 0.740 3.360 ;
       RECT 4.850 0.740 5.260 3.360 ;
       RECT 0.330 3.360 5.260 3.770 ;
-      RECT 0.330 3.770 0.740 6.660 ;
-      RECT 4.850 3.770 5.260 6.660 ;
-      RECT 0.330 6.660 5.260 7.070 ;
+      RECT 0.330 3.770 0.740 5.740 ;
+      RECT 4.850 3.770 5.260 5.740 ;
+      RECT 0.330 5.740 5.260 6.150 ;
     LAYER met1 ;
       RECT 2.540 1.340 3.050 2.240 ;
-      RECT 1.355 2.540 1.865 4.560 ;
-      RECT 2.935 2.540 3.445 4.560 ;
-      RECT 3.725 2.540 4.235 4.560 ;
-      RECT 2.145 2.540 2.655 6.060 ;
+      RECT 1.355 2.540 1.865 3.640 ;
+      RECT 2.935 2.540 3.445 3.640 ;
+      RECT 3.725 2.540 4.235 3.640 ;
+      RECT 2.145 2.540 2.655 5.140 ;
     LAYER met2 ;
       RECT 2.540 1.340 3.050 2.240 ;
-      RECT 1.355 2.540 1.865 4.560 ;
-      RECT 2.935 2.540 3.445 4.560 ;
-      RECT 3.725 2.540 4.235 4.560 ;
-      RECT 2.145 2.540 2.655 6.060 ;
+      RECT 1.355 2.540 1.865 3.640 ;
+      RECT 2.935 2.540 3.445 3.640 ;
+      RECT 3.725 2.540 4.235 3.640 ;
+      RECT 2.145 2.540 2.655 5.140 ;
     LAYER met3 ;
-      RECT 1.355 3.560 4.235 4.560 ;
-      RECT 1.355 5.060 4.235 6.060 ;
+      RECT 1.355 2.640 4.235 3.640 ;
+      RECT 1.355 4.140 4.235 5.140 ;
   END
 END pmos_w0p42_l0p5_f1
 

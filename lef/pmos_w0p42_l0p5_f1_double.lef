@@ -6,13 +6,13 @@ MACRO pmos_w0p42_l0p5_f1_double
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN pmos_w0p42_l0p5_f1_double 0 0 ;
-  SIZE 7.660 BY 9.470 ;
+  SIZE 7.660 BY 8.550 ;
   PIN D
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 2.390 6.095 5.270 7.095 ;
+        RECT 2.390 5.175 5.270 6.175 ;
     END
   END D
   PIN G
@@ -28,7 +28,7 @@ MACRO pmos_w0p42_l0p5_f1_double
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 2.390 4.595 5.270 5.595 ;
+        RECT 2.390 3.675 5.270 4.675 ;
     END
   END S
   PIN B
@@ -38,11 +38,11 @@ MACRO pmos_w0p42_l0p5_f1_double
       LAYER met1 ;
         RECT 1.365 1.365 6.295 1.775 ;
       LAYER met1 ;
-        RECT 1.365 7.695 6.295 8.105 ;
+        RECT 1.365 6.775 6.295 7.185 ;
       LAYER met1 ;
-        RECT 1.365 1.775 1.775 7.695 ;
+        RECT 1.365 1.775 1.775 6.775 ;
       LAYER met1 ;
-        RECT 5.885 1.775 6.295 7.695 ;
+        RECT 5.885 1.775 6.295 6.775 ;
     END
   END B
   PIN SUB
@@ -52,11 +52,11 @@ MACRO pmos_w0p42_l0p5_f1_double
       LAYER met1 ;
         RECT 0.125 0.125 7.535 0.535 ;
       LAYER met1 ;
-        RECT 0.125 8.935 7.535 9.345 ;
+        RECT 0.125 8.015 7.535 8.425 ;
       LAYER met1 ;
-        RECT 0.125 0.535 0.535 8.935 ;
+        RECT 0.125 0.535 0.535 8.015 ;
       LAYER met1 ;
-        RECT 7.125 0.535 7.535 8.935 ;
+        RECT 7.125 0.535 7.535 8.015 ;
     END
   END SUB
   OBS
@@ -72,28 +72,28 @@ MACRO pmos_w0p42_l0p5_f1_double
       RECT 1.365 1.775 1.775 4.395 ;
       RECT 5.885 1.775 6.295 4.395 ;
       RECT 1.365 4.395 6.295 4.805 ;
-      RECT 1.365 4.805 1.775 7.695 ;
-      RECT 5.885 4.805 6.295 7.695 ;
-      RECT 1.365 7.695 6.295 8.105 ;
+      RECT 1.365 4.805 1.775 6.775 ;
+      RECT 5.885 4.805 6.295 6.775 ;
+      RECT 1.365 6.775 6.295 7.185 ;
       RECT 0.125 0.125 7.535 0.535 ;
-      RECT 0.125 0.535 0.535 8.935 ;
-      RECT 7.125 0.535 7.535 8.935 ;
-      RECT 0.125 8.935 7.535 9.345 ;
+      RECT 0.125 0.535 0.535 8.015 ;
+      RECT 7.125 0.535 7.535 8.015 ;
+      RECT 0.125 8.015 7.535 8.425 ;
     LAYER met1 ;
       RECT 3.575 2.375 4.085 3.275 ;
-      RECT 2.390 3.575 2.900 5.595 ;
-      RECT 3.970 3.575 4.480 5.595 ;
-      RECT 4.760 3.575 5.270 5.595 ;
-      RECT 3.180 3.575 3.690 7.095 ;
+      RECT 2.390 3.575 2.900 4.675 ;
+      RECT 3.970 3.575 4.480 4.675 ;
+      RECT 4.760 3.575 5.270 4.675 ;
+      RECT 3.180 3.575 3.690 6.175 ;
     LAYER met2 ;
       RECT 3.575 2.375 4.085 3.275 ;
-      RECT 2.390 3.575 2.900 5.595 ;
-      RECT 3.970 3.575 4.480 5.595 ;
-      RECT 4.760 3.575 5.270 5.595 ;
-      RECT 3.180 3.575 3.690 7.095 ;
+      RECT 2.390 3.575 2.900 4.675 ;
+      RECT 3.970 3.575 4.480 4.675 ;
+      RECT 4.760 3.575 5.270 4.675 ;
+      RECT 3.180 3.575 3.690 6.175 ;
     LAYER met3 ;
-      RECT 2.390 4.595 5.270 5.595 ;
-      RECT 2.390 6.095 5.270 7.095 ;
+      RECT 2.390 3.675 5.270 4.675 ;
+      RECT 2.390 5.175 5.270 6.175 ;
   END
 END pmos_w0p42_l0p5_f1_double
 

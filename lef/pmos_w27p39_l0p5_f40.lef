@@ -6,13 +6,13 @@ MACRO pmos_w27p39_l0p5_f40
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN pmos_w27p39_l0p5_f40 0 0 ;
-  SIZE 36.400 BY 34.370 ;
+  SIZE 36.400 BY 32.210 ;
   PIN D
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.355 32.030 35.045 33.030 ;
+        RECT 1.355 4.140 35.045 5.140 ;
     END
   END D
   PIN G
@@ -28,7 +28,7 @@ MACRO pmos_w27p39_l0p5_f40
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.355 30.530 35.045 31.530 ;
+        RECT 1.355 2.640 35.045 3.640 ;
     END
   END S
   PIN B
@@ -38,11 +38,11 @@ MACRO pmos_w27p39_l0p5_f40
       LAYER met1 ;
         RECT 0.330 0.330 36.070 0.740 ;
       LAYER met1 ;
-        RECT 0.330 33.630 36.070 34.040 ;
+        RECT 0.330 31.470 36.070 31.880 ;
       LAYER met1 ;
-        RECT 0.330 0.740 0.740 33.630 ;
+        RECT 0.330 0.740 0.740 31.470 ;
       LAYER met1 ;
-        RECT 35.660 0.740 36.070 33.630 ;
+        RECT 35.660 0.740 36.070 31.470 ;
     END
   END B
   OBS
@@ -97,102 +97,102 @@ MACRO pmos_w27p39_l0p5_f40
       RECT 0.330 0.740 0.740 30.330 ;
       RECT 35.660 0.740 36.070 30.330 ;
       RECT 0.330 30.330 36.070 30.740 ;
-      RECT 0.330 30.740 0.740 33.630 ;
-      RECT 35.660 30.740 36.070 33.630 ;
-      RECT 0.330 33.630 36.070 34.040 ;
+      RECT 0.330 30.740 0.740 31.470 ;
+      RECT 35.660 30.740 36.070 31.470 ;
+      RECT 0.330 31.470 36.070 31.880 ;
     LAYER met1 ;
       RECT 2.540 1.340 33.860 2.240 ;
-      RECT 1.355 2.540 1.865 31.530 ;
-      RECT 2.145 2.540 2.655 31.530 ;
-      RECT 3.725 2.540 4.235 31.530 ;
-      RECT 5.305 2.540 5.815 31.530 ;
-      RECT 6.885 2.540 7.395 31.530 ;
-      RECT 8.465 2.540 8.975 31.530 ;
-      RECT 10.045 2.540 10.555 31.530 ;
-      RECT 11.625 2.540 12.135 31.530 ;
-      RECT 13.205 2.540 13.715 31.530 ;
-      RECT 14.785 2.540 15.295 31.530 ;
-      RECT 16.365 2.540 16.875 31.530 ;
-      RECT 17.945 2.540 18.455 31.530 ;
-      RECT 19.525 2.540 20.035 31.530 ;
-      RECT 21.105 2.540 21.615 31.530 ;
-      RECT 22.685 2.540 23.195 31.530 ;
-      RECT 24.265 2.540 24.775 31.530 ;
-      RECT 25.845 2.540 26.355 31.530 ;
-      RECT 27.425 2.540 27.935 31.530 ;
-      RECT 29.005 2.540 29.515 31.530 ;
-      RECT 30.585 2.540 31.095 31.530 ;
-      RECT 32.165 2.540 32.675 31.530 ;
-      RECT 33.745 2.540 34.255 31.530 ;
-      RECT 34.535 2.540 35.045 31.530 ;
-      RECT 2.935 2.540 3.445 33.030 ;
-      RECT 4.515 2.540 5.025 33.030 ;
-      RECT 6.095 2.540 6.605 33.030 ;
-      RECT 7.675 2.540 8.185 33.030 ;
-      RECT 9.255 2.540 9.765 33.030 ;
-      RECT 10.835 2.540 11.345 33.030 ;
-      RECT 12.415 2.540 12.925 33.030 ;
-      RECT 13.995 2.540 14.505 33.030 ;
-      RECT 15.575 2.540 16.085 33.030 ;
-      RECT 17.155 2.540 17.665 33.030 ;
-      RECT 18.735 2.540 19.245 33.030 ;
-      RECT 20.315 2.540 20.825 33.030 ;
-      RECT 21.895 2.540 22.405 33.030 ;
-      RECT 23.475 2.540 23.985 33.030 ;
-      RECT 25.055 2.540 25.565 33.030 ;
-      RECT 26.635 2.540 27.145 33.030 ;
-      RECT 28.215 2.540 28.725 33.030 ;
-      RECT 29.795 2.540 30.305 33.030 ;
-      RECT 31.375 2.540 31.885 33.030 ;
-      RECT 32.955 2.540 33.465 33.030 ;
+      RECT 1.355 2.540 1.865 29.930 ;
+      RECT 2.145 2.540 2.655 29.930 ;
+      RECT 2.935 2.540 3.445 29.930 ;
+      RECT 3.725 2.540 4.235 29.930 ;
+      RECT 4.515 2.540 5.025 29.930 ;
+      RECT 5.305 2.540 5.815 29.930 ;
+      RECT 6.095 2.540 6.605 29.930 ;
+      RECT 6.885 2.540 7.395 29.930 ;
+      RECT 7.675 2.540 8.185 29.930 ;
+      RECT 8.465 2.540 8.975 29.930 ;
+      RECT 9.255 2.540 9.765 29.930 ;
+      RECT 10.045 2.540 10.555 29.930 ;
+      RECT 10.835 2.540 11.345 29.930 ;
+      RECT 11.625 2.540 12.135 29.930 ;
+      RECT 12.415 2.540 12.925 29.930 ;
+      RECT 13.205 2.540 13.715 29.930 ;
+      RECT 13.995 2.540 14.505 29.930 ;
+      RECT 14.785 2.540 15.295 29.930 ;
+      RECT 15.575 2.540 16.085 29.930 ;
+      RECT 16.365 2.540 16.875 29.930 ;
+      RECT 17.155 2.540 17.665 29.930 ;
+      RECT 17.945 2.540 18.455 29.930 ;
+      RECT 18.735 2.540 19.245 29.930 ;
+      RECT 19.525 2.540 20.035 29.930 ;
+      RECT 20.315 2.540 20.825 29.930 ;
+      RECT 21.105 2.540 21.615 29.930 ;
+      RECT 21.895 2.540 22.405 29.930 ;
+      RECT 22.685 2.540 23.195 29.930 ;
+      RECT 23.475 2.540 23.985 29.930 ;
+      RECT 24.265 2.540 24.775 29.930 ;
+      RECT 25.055 2.540 25.565 29.930 ;
+      RECT 25.845 2.540 26.355 29.930 ;
+      RECT 26.635 2.540 27.145 29.930 ;
+      RECT 27.425 2.540 27.935 29.930 ;
+      RECT 28.215 2.540 28.725 29.930 ;
+      RECT 29.005 2.540 29.515 29.930 ;
+      RECT 29.795 2.540 30.305 29.930 ;
+      RECT 30.585 2.540 31.095 29.930 ;
+      RECT 31.375 2.540 31.885 29.930 ;
+      RECT 32.165 2.540 32.675 29.930 ;
+      RECT 32.955 2.540 33.465 29.930 ;
+      RECT 33.745 2.540 34.255 29.930 ;
+      RECT 34.535 2.540 35.045 29.930 ;
     LAYER met2 ;
       RECT 2.540 1.340 33.860 2.240 ;
-      RECT 1.355 2.540 1.865 31.530 ;
-      RECT 2.145 2.540 2.655 31.530 ;
-      RECT 3.725 2.540 4.235 31.530 ;
-      RECT 5.305 2.540 5.815 31.530 ;
-      RECT 6.885 2.540 7.395 31.530 ;
-      RECT 8.465 2.540 8.975 31.530 ;
-      RECT 10.045 2.540 10.555 31.530 ;
-      RECT 11.625 2.540 12.135 31.530 ;
-      RECT 13.205 2.540 13.715 31.530 ;
-      RECT 14.785 2.540 15.295 31.530 ;
-      RECT 16.365 2.540 16.875 31.530 ;
-      RECT 17.945 2.540 18.455 31.530 ;
-      RECT 19.525 2.540 20.035 31.530 ;
-      RECT 21.105 2.540 21.615 31.530 ;
-      RECT 22.685 2.540 23.195 31.530 ;
-      RECT 24.265 2.540 24.775 31.530 ;
-      RECT 25.845 2.540 26.355 31.530 ;
-      RECT 27.425 2.540 27.935 31.530 ;
-      RECT 29.005 2.540 29.515 31.530 ;
-      RECT 30.585 2.540 31.095 31.530 ;
-      RECT 32.165 2.540 32.675 31.530 ;
-      RECT 33.745 2.540 34.255 31.530 ;
-      RECT 34.535 2.540 35.045 31.530 ;
-      RECT 2.935 2.540 3.445 33.030 ;
-      RECT 4.515 2.540 5.025 33.030 ;
-      RECT 6.095 2.540 6.605 33.030 ;
-      RECT 7.675 2.540 8.185 33.030 ;
-      RECT 9.255 2.540 9.765 33.030 ;
-      RECT 10.835 2.540 11.345 33.030 ;
-      RECT 12.415 2.540 12.925 33.030 ;
-      RECT 13.995 2.540 14.505 33.030 ;
-      RECT 15.575 2.540 16.085 33.030 ;
-      RECT 17.155 2.540 17.665 33.030 ;
-      RECT 18.735 2.540 19.245 33.030 ;
-      RECT 20.315 2.540 20.825 33.030 ;
-      RECT 21.895 2.540 22.405 33.030 ;
-      RECT 23.475 2.540 23.985 33.030 ;
-      RECT 25.055 2.540 25.565 33.030 ;
-      RECT 26.635 2.540 27.145 33.030 ;
-      RECT 28.215 2.540 28.725 33.030 ;
-      RECT 29.795 2.540 30.305 33.030 ;
-      RECT 31.375 2.540 31.885 33.030 ;
-      RECT 32.955 2.540 33.465 33.030 ;
+      RECT 1.355 2.540 1.865 29.930 ;
+      RECT 2.145 2.540 2.655 29.930 ;
+      RECT 2.935 2.540 3.445 29.930 ;
+      RECT 3.725 2.540 4.235 29.930 ;
+      RECT 4.515 2.540 5.025 29.930 ;
+      RECT 5.305 2.540 5.815 29.930 ;
+      RECT 6.095 2.540 6.605 29.930 ;
+      RECT 6.885 2.540 7.395 29.930 ;
+      RECT 7.675 2.540 8.185 29.930 ;
+      RECT 8.465 2.540 8.975 29.930 ;
+      RECT 9.255 2.540 9.765 29.930 ;
+      RECT 10.045 2.540 10.555 29.930 ;
+      RECT 10.835 2.540 11.345 29.930 ;
+      RECT 11.625 2.540 12.135 29.930 ;
+      RECT 12.415 2.540 12.925 29.930 ;
+      RECT 13.205 2.540 13.715 29.930 ;
+      RECT 13.995 2.540 14.505 29.930 ;
+      RECT 14.785 2.540 15.295 29.930 ;
+      RECT 15.575 2.540 16.085 29.930 ;
+      RECT 16.365 2.540 16.875 29.930 ;
+      RECT 17.155 2.540 17.665 29.930 ;
+      RECT 17.945 2.540 18.455 29.930 ;
+      RECT 18.735 2.540 19.245 29.930 ;
+      RECT 19.525 2.540 20.035 29.930 ;
+      RECT 20.315 2.540 20.825 29.930 ;
+      RECT 21.105 2.540 21.615 29.930 ;
+      RECT 21.895 2.540 22.405 29.930 ;
+      RECT 22.685 2.540 23.195 29.930 ;
+      RECT 23.475 2.540 23.985 29.930 ;
+      RECT 24.265 2.540 24.775 29.930 ;
+      RECT 25.055 2.540 25.565 29.930 ;
+      RECT 25.845 2.540 26.355 29.930 ;
+      RECT 26.635 2.540 27.145 29.930 ;
+      RECT 27.425 2.540 27.935 29.930 ;
+      RECT 28.215 2.540 28.725 29.930 ;
+      RECT 29.005 2.540 29.515 29.930 ;
+      RECT 29.795 2.540 30.305 29.930 ;
+      RECT 30.585 2.540 31.095 29.930 ;
+      RECT 31.375 2.540 31.885 29.930 ;
+      RECT 32.165 2.540 32.675 29.930 ;
+      RECT 32.955 2.540 33.465 29.930 ;
+      RECT 33.745 2.540 34.255 29.930 ;
+      RECT 34.535 2.540 35.045 29.930 ;
     LAYER met3 ;
-      RECT 1.355 30.530 35.045 31.530 ;
-      RECT 1.355 32.030 35.045 33.030 ;
+      RECT 1.355 2.640 35.045 3.640 ;
+      RECT 1.355 4.140 35.045 5.140 ;
   END
 END pmos_w27p39_l0p5_f40
 

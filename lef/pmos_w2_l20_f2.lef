@@ -6,13 +6,13 @@ MACRO pmos_w2_l20_f2
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN pmos_w2_l20_f2 0 0 ;
-  SIZE 103.850 BY 8.980 ;
+  SIZE 103.850 BY 6.820 ;
   PIN D
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.340 6.640 102.510 7.640 ;
+        RECT 1.340 4.140 102.510 5.140 ;
     END
   END D
   PIN G
@@ -28,7 +28,7 @@ MACRO pmos_w2_l20_f2
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.340 5.140 102.510 6.140 ;
+        RECT 1.340 2.640 102.510 3.640 ;
     END
   END S
   PIN B
@@ -38,11 +38,11 @@ MACRO pmos_w2_l20_f2
       LAYER met1 ;
         RECT 0.330 0.330 103.520 0.740 ;
       LAYER met1 ;
-        RECT 0.330 8.240 103.520 8.650 ;
+        RECT 0.330 6.080 103.520 6.490 ;
       LAYER met1 ;
-        RECT 0.330 0.740 0.740 8.240 ;
+        RECT 0.330 0.740 0.740 6.080 ;
       LAYER met1 ;
-        RECT 103.110 0.740 103.520 8.240 ;
+        RECT 103.110 0.740 103.520 6.080 ;
     END
   END B
   OBS
@@ -59,26 +59,26 @@ MACRO pmos_w2_l20_f2
       RECT 0.330 0.740 0.740 4.940 ;
       RECT 103.110 0.740 103.520 4.940 ;
       RECT 0.330 4.940 103.520 5.350 ;
-      RECT 0.330 5.350 0.740 8.240 ;
-      RECT 103.110 5.350 103.520 8.240 ;
-      RECT 0.330 8.240 103.520 8.650 ;
+      RECT 0.330 5.350 0.740 6.080 ;
+      RECT 103.110 5.350 103.520 6.080 ;
+      RECT 0.330 6.080 103.520 6.490 ;
     LAYER met1 ;
       RECT 41.525 1.340 62.325 2.240 ;
-      RECT 1.340 2.540 21.350 6.140 ;
-      RECT 21.630 2.540 41.640 6.140 ;
-      RECT 62.210 2.540 82.220 6.140 ;
-      RECT 82.500 2.540 102.510 6.140 ;
-      RECT 41.920 2.540 61.930 7.640 ;
+      RECT 1.340 2.540 21.350 4.540 ;
+      RECT 21.630 2.540 41.640 4.540 ;
+      RECT 62.210 2.540 82.220 4.540 ;
+      RECT 82.500 2.540 102.510 4.540 ;
+      RECT 41.920 2.540 61.930 5.140 ;
     LAYER met2 ;
       RECT 41.525 1.340 62.325 2.240 ;
-      RECT 1.340 2.540 21.350 6.140 ;
-      RECT 21.630 2.540 41.640 6.140 ;
-      RECT 62.210 2.540 82.220 6.140 ;
-      RECT 82.500 2.540 102.510 6.140 ;
-      RECT 41.920 2.540 61.930 7.640 ;
+      RECT 1.340 2.540 21.350 4.540 ;
+      RECT 21.630 2.540 41.640 4.540 ;
+      RECT 62.210 2.540 82.220 4.540 ;
+      RECT 82.500 2.540 102.510 4.540 ;
+      RECT 41.920 2.540 61.930 5.140 ;
     LAYER met3 ;
-      RECT 1.340 5.140 102.510 6.140 ;
-      RECT 1.340 6.640 102.510 7.640 ;
+      RECT 1.340 2.640 102.510 3.640 ;
+      RECT 1.340 4.140 102.510 5.140 ;
   END
 END pmos_w2_l20_f2
 

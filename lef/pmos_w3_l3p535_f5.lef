@@ -6,13 +6,13 @@ MACRO pmos_w3_l3p535_f5
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN pmos_w3_l3p535_f5 0 0 ;
-  SIZE 32.995 BY 9.980 ;
+  SIZE 32.995 BY 7.820 ;
   PIN D
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.340 7.640 31.655 8.640 ;
+        RECT 1.340 4.140 31.655 5.140 ;
     END
   END D
   PIN G
@@ -28,7 +28,7 @@ MACRO pmos_w3_l3p535_f5
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.340 6.140 31.655 7.140 ;
+        RECT 1.340 2.640 31.655 3.640 ;
     END
   END S
   PIN B
@@ -38,11 +38,11 @@ MACRO pmos_w3_l3p535_f5
       LAYER met1 ;
         RECT 0.330 0.330 32.665 0.740 ;
       LAYER met1 ;
-        RECT 0.330 9.240 32.665 9.650 ;
+        RECT 0.330 7.080 32.665 7.490 ;
       LAYER met1 ;
-        RECT 0.330 0.740 0.740 9.240 ;
+        RECT 0.330 0.740 0.740 7.080 ;
       LAYER met1 ;
-        RECT 32.255 0.740 32.665 9.240 ;
+        RECT 32.255 0.740 32.665 7.080 ;
     END
   END B
   OBS
@@ -62,32 +62,32 @@ MACRO pmos_w3_l3p535_f5
       RECT 0.330 0.740 0.740 5.940 ;
       RECT 32.255 0.740 32.665 5.940 ;
       RECT 0.330 5.940 32.665 6.350 ;
-      RECT 0.330 6.350 0.740 9.240 ;
-      RECT 32.255 6.350 32.665 9.240 ;
-      RECT 0.330 9.240 32.665 9.650 ;
+      RECT 0.330 6.350 0.740 7.080 ;
+      RECT 32.255 6.350 32.665 7.080 ;
+      RECT 0.330 7.080 32.665 7.490 ;
     LAYER met1 ;
       RECT 8.590 1.340 24.400 2.240 ;
-      RECT 1.340 2.540 4.880 7.140 ;
-      RECT 8.990 2.540 12.530 7.140 ;
-      RECT 16.640 2.540 20.180 7.140 ;
-      RECT 24.290 2.540 27.830 7.140 ;
-      RECT 28.115 2.540 31.655 7.140 ;
-      RECT 5.165 2.540 8.705 8.640 ;
-      RECT 12.815 2.540 16.355 8.640 ;
-      RECT 20.465 2.540 24.005 8.640 ;
+      RECT 1.340 2.540 4.880 5.540 ;
+      RECT 5.165 2.540 8.705 5.540 ;
+      RECT 8.990 2.540 12.530 5.540 ;
+      RECT 12.815 2.540 16.355 5.540 ;
+      RECT 16.640 2.540 20.180 5.540 ;
+      RECT 20.465 2.540 24.005 5.540 ;
+      RECT 24.290 2.540 27.830 5.540 ;
+      RECT 28.115 2.540 31.655 5.540 ;
     LAYER met2 ;
       RECT 8.590 1.340 24.400 2.240 ;
-      RECT 1.340 2.540 4.880 7.140 ;
-      RECT 8.990 2.540 12.530 7.140 ;
-      RECT 16.640 2.540 20.180 7.140 ;
-      RECT 24.290 2.540 27.830 7.140 ;
-      RECT 28.115 2.540 31.655 7.140 ;
-      RECT 5.165 2.540 8.705 8.640 ;
-      RECT 12.815 2.540 16.355 8.640 ;
-      RECT 20.465 2.540 24.005 8.640 ;
+      RECT 1.340 2.540 4.880 5.540 ;
+      RECT 5.165 2.540 8.705 5.540 ;
+      RECT 8.990 2.540 12.530 5.540 ;
+      RECT 12.815 2.540 16.355 5.540 ;
+      RECT 16.640 2.540 20.180 5.540 ;
+      RECT 20.465 2.540 24.005 5.540 ;
+      RECT 24.290 2.540 27.830 5.540 ;
+      RECT 28.115 2.540 31.655 5.540 ;
     LAYER met3 ;
-      RECT 1.340 6.140 31.655 7.140 ;
-      RECT 1.340 7.640 31.655 8.640 ;
+      RECT 1.340 2.640 31.655 3.640 ;
+      RECT 1.340 4.140 31.655 5.140 ;
   END
 END pmos_w3_l3p535_f5
 

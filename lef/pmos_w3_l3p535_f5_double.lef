@@ -6,13 +6,13 @@ MACRO pmos_w3_l3p535_f5_double
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN pmos_w3_l3p535_f5_double 0 0 ;
-  SIZE 35.065 BY 12.050 ;
+  SIZE 35.065 BY 9.890 ;
   PIN D
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 2.375 8.675 32.690 9.675 ;
+        RECT 2.375 5.175 32.690 6.175 ;
     END
   END D
   PIN G
@@ -28,7 +28,7 @@ MACRO pmos_w3_l3p535_f5_double
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 2.375 7.175 32.690 8.175 ;
+        RECT 2.375 3.675 32.690 4.675 ;
     END
   END S
   PIN B
@@ -38,11 +38,11 @@ MACRO pmos_w3_l3p535_f5_double
       LAYER met1 ;
         RECT 1.365 1.365 33.700 1.775 ;
       LAYER met1 ;
-        RECT 1.365 10.275 33.700 10.685 ;
+        RECT 1.365 8.115 33.700 8.525 ;
       LAYER met1 ;
-        RECT 1.365 1.775 1.775 10.275 ;
+        RECT 1.365 1.775 1.775 8.115 ;
       LAYER met1 ;
-        RECT 33.290 1.775 33.700 10.275 ;
+        RECT 33.290 1.775 33.700 8.115 ;
     END
   END B
   PIN SUB
@@ -52,11 +52,11 @@ MACRO pmos_w3_l3p535_f5_double
       LAYER met1 ;
         RECT 0.125 0.125 34.940 0.535 ;
       LAYER met1 ;
-        RECT 0.125 11.515 34.940 11.925 ;
+        RECT 0.125 9.355 34.940 9.765 ;
       LAYER met1 ;
-        RECT 0.125 0.535 0.535 11.515 ;
+        RECT 0.125 0.535 0.535 9.355 ;
       LAYER met1 ;
-        RECT 34.530 0.535 34.940 11.515 ;
+        RECT 34.530 0.535 34.940 9.355 ;
     END
   END SUB
   OBS
@@ -76,36 +76,36 @@ MACRO pmos_w3_l3p535_f5_double
       RECT 1.365 1.775 1.775 6.975 ;
       RECT 33.290 1.775 33.700 6.975 ;
       RECT 1.365 6.975 33.700 7.385 ;
-      RECT 1.365 7.385 1.775 10.275 ;
-      RECT 33.290 7.385 33.700 10.275 ;
-      RECT 1.365 10.275 33.700 10.685 ;
+      RECT 1.365 7.385 1.775 8.115 ;
+      RECT 33.290 7.385 33.700 8.115 ;
+      RECT 1.365 8.115 33.700 8.525 ;
       RECT 0.125 0.125 34.940 0.535 ;
-      RECT 0.125 0.535 0.535 11.515 ;
-      RECT 34.530 0.535 34.940 11.515 ;
-      RECT 0.125 11.515 34.940 11.925 ;
+      RECT 0.125 0.535 0.535 9.355 ;
+      RECT 34.530 0.535 34.940 9.355 ;
+      RECT 0.125 9.355 34.940 9.765 ;
     LAYER met1 ;
       RECT 9.625 2.375 25.435 3.275 ;
-      RECT 2.375 3.575 5.915 8.175 ;
-      RECT 10.025 3.575 13.565 8.175 ;
-      RECT 17.675 3.575 21.215 8.175 ;
-      RECT 25.325 3.575 28.865 8.175 ;
-      RECT 29.150 3.575 32.690 8.175 ;
-      RECT 6.200 3.575 9.740 9.675 ;
-      RECT 13.850 3.575 17.390 9.675 ;
-      RECT 21.500 3.575 25.040 9.675 ;
+      RECT 2.375 3.575 5.915 6.575 ;
+      RECT 6.200 3.575 9.740 6.575 ;
+      RECT 10.025 3.575 13.565 6.575 ;
+      RECT 13.850 3.575 17.390 6.575 ;
+      RECT 17.675 3.575 21.215 6.575 ;
+      RECT 21.500 3.575 25.040 6.575 ;
+      RECT 25.325 3.575 28.865 6.575 ;
+      RECT 29.150 3.575 32.690 6.575 ;
     LAYER met2 ;
       RECT 9.625 2.375 25.435 3.275 ;
-      RECT 2.375 3.575 5.915 8.175 ;
-      RECT 10.025 3.575 13.565 8.175 ;
-      RECT 17.675 3.575 21.215 8.175 ;
-      RECT 25.325 3.575 28.865 8.175 ;
-      RECT 29.150 3.575 32.690 8.175 ;
-      RECT 6.200 3.575 9.740 9.675 ;
-      RECT 13.850 3.575 17.390 9.675 ;
-      RECT 21.500 3.575 25.040 9.675 ;
+      RECT 2.375 3.575 5.915 6.575 ;
+      RECT 6.200 3.575 9.740 6.575 ;
+      RECT 10.025 3.575 13.565 6.575 ;
+      RECT 13.850 3.575 17.390 6.575 ;
+      RECT 17.675 3.575 21.215 6.575 ;
+      RECT 21.500 3.575 25.040 6.575 ;
+      RECT 25.325 3.575 28.865 6.575 ;
+      RECT 29.150 3.575 32.690 6.575 ;
     LAYER met3 ;
-      RECT 2.375 7.175 32.690 8.175 ;
-      RECT 2.375 8.675 32.690 9.675 ;
+      RECT 2.375 3.675 32.690 4.675 ;
+      RECT 2.375 5.175 32.690 6.175 ;
   END
 END pmos_w3_l3p535_f5_double
 

@@ -6,13 +6,13 @@ MACRO pmos_w5_l0p5_f1
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN pmos_w5_l0p5_f1 0 0 ;
-  SIZE 5.590 BY 11.980 ;
+  SIZE 5.590 BY 9.820 ;
   PIN D
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.355 9.640 4.235 10.640 ;
+        RECT 1.355 4.140 4.235 5.140 ;
     END
   END D
   PIN G
@@ -28,7 +28,7 @@ MACRO pmos_w5_l0p5_f1
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.355 8.140 4.235 9.140 ;
+        RECT 1.355 2.640 4.235 3.640 ;
     END
   END S
   PIN B
@@ -38,11 +38,11 @@ MACRO pmos_w5_l0p5_f1
       LAYER met1 ;
         RECT 0.330 0.330 5.260 0.740 ;
       LAYER met1 ;
-        RECT 0.330 11.240 5.260 11.650 ;
+        RECT 0.330 9.080 5.260 9.490 ;
       LAYER met1 ;
-        RECT 0.330 0.740 0.740 11.240 ;
+        RECT 0.330 0.740 0.740 9.080 ;
       LAYER met1 ;
-        RECT 4.850 0.740 5.260 11.240 ;
+        RECT 4.850 0.740 5.260 9.080 ;
     END
   END B
   OBS
@@ -58,24 +58,24 @@ MACRO pmos_w5_l0p5_f1
       RECT 0.330 0.740 0.740 7.940 ;
       RECT 4.850 0.740 5.260 7.940 ;
       RECT 0.330 7.940 5.260 8.350 ;
-      RECT 0.330 8.350 0.740 11.240 ;
-      RECT 4.850 8.350 5.260 11.240 ;
-      RECT 0.330 11.240 5.260 11.650 ;
+      RECT 0.330 8.350 0.740 9.080 ;
+      RECT 4.850 8.350 5.260 9.080 ;
+      RECT 0.330 9.080 5.260 9.490 ;
     LAYER met1 ;
       RECT 2.540 1.340 3.050 2.240 ;
-      RECT 1.355 2.540 1.865 9.140 ;
-      RECT 2.935 2.540 3.445 9.140 ;
-      RECT 3.725 2.540 4.235 9.140 ;
-      RECT 2.145 2.540 2.655 10.640 ;
+      RECT 1.355 2.540 1.865 7.540 ;
+      RECT 2.145 2.540 2.655 7.540 ;
+      RECT 2.935 2.540 3.445 7.540 ;
+      RECT 3.725 2.540 4.235 7.540 ;
     LAYER met2 ;
       RECT 2.540 1.340 3.050 2.240 ;
-      RECT 1.355 2.540 1.865 9.140 ;
-      RECT 2.935 2.540 3.445 9.140 ;
-      RECT 3.725 2.540 4.235 9.140 ;
-      RECT 2.145 2.540 2.655 10.640 ;
+      RECT 1.355 2.540 1.865 7.540 ;
+      RECT 2.145 2.540 2.655 7.540 ;
+      RECT 2.935 2.540 3.445 7.540 ;
+      RECT 3.725 2.540 4.235 7.540 ;
     LAYER met3 ;
-      RECT 1.355 8.140 4.235 9.140 ;
-      RECT 1.355 9.640 4.235 10.640 ;
+      RECT 1.355 2.640 4.235 3.640 ;
+      RECT 1.355 4.140 4.235 5.140 ;
   END
 END pmos_w5_l0p5_f1
 

@@ -6,13 +6,13 @@ MACRO pmos_w5_l0p5_f40
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN pmos_w5_l0p5_f40 0 0 ;
-  SIZE 36.400 BY 11.980 ;
+  SIZE 36.400 BY 9.820 ;
   PIN D
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.355 9.640 35.045 10.640 ;
+        RECT 1.355 4.140 35.045 5.140 ;
     END
   END D
   PIN G
@@ -28,7 +28,7 @@ MACRO pmos_w5_l0p5_f40
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.355 8.140 35.045 9.140 ;
+        RECT 1.355 2.640 35.045 3.640 ;
     END
   END S
   PIN B
@@ -38,11 +38,11 @@ MACRO pmos_w5_l0p5_f40
       LAYER met1 ;
         RECT 0.330 0.330 36.070 0.740 ;
       LAYER met1 ;
-        RECT 0.330 11.240 36.070 11.650 ;
+        RECT 0.330 9.080 36.070 9.490 ;
       LAYER met1 ;
-        RECT 0.330 0.740 0.740 11.240 ;
+        RECT 0.330 0.740 0.740 9.080 ;
       LAYER met1 ;
-        RECT 35.660 0.740 36.070 11.240 ;
+        RECT 35.660 0.740 36.070 9.080 ;
     END
   END B
   OBS
@@ -97,102 +97,102 @@ MACRO pmos_w5_l0p5_f40
       RECT 0.330 0.740 0.740 7.940 ;
       RECT 35.660 0.740 36.070 7.940 ;
       RECT 0.330 7.940 36.070 8.350 ;
-      RECT 0.330 8.350 0.740 11.240 ;
-      RECT 35.660 8.350 36.070 11.240 ;
-      RECT 0.330 11.240 36.070 11.650 ;
+      RECT 0.330 8.350 0.740 9.080 ;
+      RECT 35.660 8.350 36.070 9.080 ;
+      RECT 0.330 9.080 36.070 9.490 ;
     LAYER met1 ;
       RECT 2.540 1.340 33.860 2.240 ;
-      RECT 1.355 2.540 1.865 9.140 ;
-      RECT 2.145 2.540 2.655 9.140 ;
-      RECT 3.725 2.540 4.235 9.140 ;
-      RECT 5.305 2.540 5.815 9.140 ;
-      RECT 6.885 2.540 7.395 9.140 ;
-      RECT 8.465 2.540 8.975 9.140 ;
-      RECT 10.045 2.540 10.555 9.140 ;
-      RECT 11.625 2.540 12.135 9.140 ;
-      RECT 13.205 2.540 13.715 9.140 ;
-      RECT 14.785 2.540 15.295 9.140 ;
-      RECT 16.365 2.540 16.875 9.140 ;
-      RECT 17.945 2.540 18.455 9.140 ;
-      RECT 19.525 2.540 20.035 9.140 ;
-      RECT 21.105 2.540 21.615 9.140 ;
-      RECT 22.685 2.540 23.195 9.140 ;
-      RECT 24.265 2.540 24.775 9.140 ;
-      RECT 25.845 2.540 26.355 9.140 ;
-      RECT 27.425 2.540 27.935 9.140 ;
-      RECT 29.005 2.540 29.515 9.140 ;
-      RECT 30.585 2.540 31.095 9.140 ;
-      RECT 32.165 2.540 32.675 9.140 ;
-      RECT 33.745 2.540 34.255 9.140 ;
-      RECT 34.535 2.540 35.045 9.140 ;
-      RECT 2.935 2.540 3.445 10.640 ;
-      RECT 4.515 2.540 5.025 10.640 ;
-      RECT 6.095 2.540 6.605 10.640 ;
-      RECT 7.675 2.540 8.185 10.640 ;
-      RECT 9.255 2.540 9.765 10.640 ;
-      RECT 10.835 2.540 11.345 10.640 ;
-      RECT 12.415 2.540 12.925 10.640 ;
-      RECT 13.995 2.540 14.505 10.640 ;
-      RECT 15.575 2.540 16.085 10.640 ;
-      RECT 17.155 2.540 17.665 10.640 ;
-      RECT 18.735 2.540 19.245 10.640 ;
-      RECT 20.315 2.540 20.825 10.640 ;
-      RECT 21.895 2.540 22.405 10.640 ;
-      RECT 23.475 2.540 23.985 10.640 ;
-      RECT 25.055 2.540 25.565 10.640 ;
-      RECT 26.635 2.540 27.145 10.640 ;
-      RECT 28.215 2.540 28.725 10.640 ;
-      RECT 29.795 2.540 30.305 10.640 ;
-      RECT 31.375 2.540 31.885 10.640 ;
-      RECT 32.955 2.540 33.465 10.640 ;
+      RECT 1.355 2.540 1.865 7.540 ;
+      RECT 2.145 2.540 2.655 7.540 ;
+      RECT 2.935 2.540 3.445 7.540 ;
+      RECT 3.725 2.540 4.235 7.540 ;
+      RECT 4.515 2.540 5.025 7.540 ;
+      RECT 5.305 2.540 5.815 7.540 ;
+      RECT 6.095 2.540 6.605 7.540 ;
+      RECT 6.885 2.540 7.395 7.540 ;
+      RECT 7.675 2.540 8.185 7.540 ;
+      RECT 8.465 2.540 8.975 7.540 ;
+      RECT 9.255 2.540 9.765 7.540 ;
+      RECT 10.045 2.540 10.555 7.540 ;
+      RECT 10.835 2.540 11.345 7.540 ;
+      RECT 11.625 2.540 12.135 7.540 ;
+      RECT 12.415 2.540 12.925 7.540 ;
+      RECT 13.205 2.540 13.715 7.540 ;
+      RECT 13.995 2.540 14.505 7.540 ;
+      RECT 14.785 2.540 15.295 7.540 ;
+      RECT 15.575 2.540 16.085 7.540 ;
+      RECT 16.365 2.540 16.875 7.540 ;
+      RECT 17.155 2.540 17.665 7.540 ;
+      RECT 17.945 2.540 18.455 7.540 ;
+      RECT 18.735 2.540 19.245 7.540 ;
+      RECT 19.525 2.540 20.035 7.540 ;
+      RECT 20.315 2.540 20.825 7.540 ;
+      RECT 21.105 2.540 21.615 7.540 ;
+      RECT 21.895 2.540 22.405 7.540 ;
+      RECT 22.685 2.540 23.195 7.540 ;
+      RECT 23.475 2.540 23.985 7.540 ;
+      RECT 24.265 2.540 24.775 7.540 ;
+      RECT 25.055 2.540 25.565 7.540 ;
+      RECT 25.845 2.540 26.355 7.540 ;
+      RECT 26.635 2.540 27.145 7.540 ;
+      RECT 27.425 2.540 27.935 7.540 ;
+      RECT 28.215 2.540 28.725 7.540 ;
+      RECT 29.005 2.540 29.515 7.540 ;
+      RECT 29.795 2.540 30.305 7.540 ;
+      RECT 30.585 2.540 31.095 7.540 ;
+      RECT 31.375 2.540 31.885 7.540 ;
+      RECT 32.165 2.540 32.675 7.540 ;
+      RECT 32.955 2.540 33.465 7.540 ;
+      RECT 33.745 2.540 34.255 7.540 ;
+      RECT 34.535 2.540 35.045 7.540 ;
     LAYER met2 ;
       RECT 2.540 1.340 33.860 2.240 ;
-      RECT 1.355 2.540 1.865 9.140 ;
-      RECT 2.145 2.540 2.655 9.140 ;
-      RECT 3.725 2.540 4.235 9.140 ;
-      RECT 5.305 2.540 5.815 9.140 ;
-      RECT 6.885 2.540 7.395 9.140 ;
-      RECT 8.465 2.540 8.975 9.140 ;
-      RECT 10.045 2.540 10.555 9.140 ;
-      RECT 11.625 2.540 12.135 9.140 ;
-      RECT 13.205 2.540 13.715 9.140 ;
-      RECT 14.785 2.540 15.295 9.140 ;
-      RECT 16.365 2.540 16.875 9.140 ;
-      RECT 17.945 2.540 18.455 9.140 ;
-      RECT 19.525 2.540 20.035 9.140 ;
-      RECT 21.105 2.540 21.615 9.140 ;
-      RECT 22.685 2.540 23.195 9.140 ;
-      RECT 24.265 2.540 24.775 9.140 ;
-      RECT 25.845 2.540 26.355 9.140 ;
-      RECT 27.425 2.540 27.935 9.140 ;
-      RECT 29.005 2.540 29.515 9.140 ;
-      RECT 30.585 2.540 31.095 9.140 ;
-      RECT 32.165 2.540 32.675 9.140 ;
-      RECT 33.745 2.540 34.255 9.140 ;
-      RECT 34.535 2.540 35.045 9.140 ;
-      RECT 2.935 2.540 3.445 10.640 ;
-      RECT 4.515 2.540 5.025 10.640 ;
-      RECT 6.095 2.540 6.605 10.640 ;
-      RECT 7.675 2.540 8.185 10.640 ;
-      RECT 9.255 2.540 9.765 10.640 ;
-      RECT 10.835 2.540 11.345 10.640 ;
-      RECT 12.415 2.540 12.925 10.640 ;
-      RECT 13.995 2.540 14.505 10.640 ;
-      RECT 15.575 2.540 16.085 10.640 ;
-      RECT 17.155 2.540 17.665 10.640 ;
-      RECT 18.735 2.540 19.245 10.640 ;
-      RECT 20.315 2.540 20.825 10.640 ;
-      RECT 21.895 2.540 22.405 10.640 ;
-      RECT 23.475 2.540 23.985 10.640 ;
-      RECT 25.055 2.540 25.565 10.640 ;
-      RECT 26.635 2.540 27.145 10.640 ;
-      RECT 28.215 2.540 28.725 10.640 ;
-      RECT 29.795 2.540 30.305 10.640 ;
-      RECT 31.375 2.540 31.885 10.640 ;
-      RECT 32.955 2.540 33.465 10.640 ;
+      RECT 1.355 2.540 1.865 7.540 ;
+      RECT 2.145 2.540 2.655 7.540 ;
+      RECT 2.935 2.540 3.445 7.540 ;
+      RECT 3.725 2.540 4.235 7.540 ;
+      RECT 4.515 2.540 5.025 7.540 ;
+      RECT 5.305 2.540 5.815 7.540 ;
+      RECT 6.095 2.540 6.605 7.540 ;
+      RECT 6.885 2.540 7.395 7.540 ;
+      RECT 7.675 2.540 8.185 7.540 ;
+      RECT 8.465 2.540 8.975 7.540 ;
+      RECT 9.255 2.540 9.765 7.540 ;
+      RECT 10.045 2.540 10.555 7.540 ;
+      RECT 10.835 2.540 11.345 7.540 ;
+      RECT 11.625 2.540 12.135 7.540 ;
+      RECT 12.415 2.540 12.925 7.540 ;
+      RECT 13.205 2.540 13.715 7.540 ;
+      RECT 13.995 2.540 14.505 7.540 ;
+      RECT 14.785 2.540 15.295 7.540 ;
+      RECT 15.575 2.540 16.085 7.540 ;
+      RECT 16.365 2.540 16.875 7.540 ;
+      RECT 17.155 2.540 17.665 7.540 ;
+      RECT 17.945 2.540 18.455 7.540 ;
+      RECT 18.735 2.540 19.245 7.540 ;
+      RECT 19.525 2.540 20.035 7.540 ;
+      RECT 20.315 2.540 20.825 7.540 ;
+      RECT 21.105 2.540 21.615 7.540 ;
+      RECT 21.895 2.540 22.405 7.540 ;
+      RECT 22.685 2.540 23.195 7.540 ;
+      RECT 23.475 2.540 23.985 7.540 ;
+      RECT 24.265 2.540 24.775 7.540 ;
+      RECT 25.055 2.540 25.565 7.540 ;
+      RECT 25.845 2.540 26.355 7.540 ;
+      RECT 26.635 2.540 27.145 7.540 ;
+      RECT 27.425 2.540 27.935 7.540 ;
+      RECT 28.215 2.540 28.725 7.540 ;
+      RECT 29.005 2.540 29.515 7.540 ;
+      RECT 29.795 2.540 30.305 7.540 ;
+      RECT 30.585 2.540 31.095 7.540 ;
+      RECT 31.375 2.540 31.885 7.540 ;
+      RECT 32.165 2.540 32.675 7.540 ;
+      RECT 32.955 2.540 33.465 7.540 ;
+      RECT 33.745 2.540 34.255 7.540 ;
+      RECT 34.535 2.540 35.045 7.540 ;
     LAYER met3 ;
-      RECT 1.355 8.140 35.045 9.140 ;
-      RECT 1.355 9.640 35.045 10.640 ;
+      RECT 1.355 2.640 35.045 3.640 ;
+      RECT 1.355 4.140 35.045 5.140 ;
   END
 END pmos_w5_l0p5_f40
 

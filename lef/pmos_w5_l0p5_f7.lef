@@ -6,13 +6,13 @@ MACRO pmos_w5_l0p5_f7
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN pmos_w5_l0p5_f7 0 0 ;
-  SIZE 10.330 BY 11.980 ;
+  SIZE 10.330 BY 9.820 ;
   PIN D
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.355 9.640 8.975 10.640 ;
+        RECT 1.355 4.140 8.975 5.140 ;
     END
   END D
   PIN G
@@ -28,7 +28,7 @@ MACRO pmos_w5_l0p5_f7
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.355 8.140 8.975 9.140 ;
+        RECT 1.355 2.640 8.975 3.640 ;
     END
   END S
   PIN B
@@ -38,11 +38,11 @@ MACRO pmos_w5_l0p5_f7
       LAYER met1 ;
         RECT 0.330 0.330 10.000 0.740 ;
       LAYER met1 ;
-        RECT 0.330 11.240 10.000 11.650 ;
+        RECT 0.330 9.080 10.000 9.490 ;
       LAYER met1 ;
-        RECT 0.330 0.740 0.740 11.240 ;
+        RECT 0.330 0.740 0.740 9.080 ;
       LAYER met1 ;
-        RECT 9.590 0.740 10.000 11.240 ;
+        RECT 9.590 0.740 10.000 9.080 ;
     END
   END B
   OBS
@@ -64,36 +64,36 @@ MACRO pmos_w5_l0p5_f7
       RECT 0.330 0.740 0.740 7.940 ;
       RECT 9.590 0.740 10.000 7.940 ;
       RECT 0.330 7.940 10.000 8.350 ;
-      RECT 0.330 8.350 0.740 11.240 ;
-      RECT 9.590 8.350 10.000 11.240 ;
-      RECT 0.330 11.240 10.000 11.650 ;
+      RECT 0.330 8.350 0.740 9.080 ;
+      RECT 9.590 8.350 10.000 9.080 ;
+      RECT 0.330 9.080 10.000 9.490 ;
     LAYER met1 ;
       RECT 2.540 1.340 7.790 2.240 ;
-      RECT 1.355 2.540 1.865 9.140 ;
-      RECT 2.935 2.540 3.445 9.140 ;
-      RECT 4.515 2.540 5.025 9.140 ;
-      RECT 6.095 2.540 6.605 9.140 ;
-      RECT 7.675 2.540 8.185 9.140 ;
-      RECT 8.465 2.540 8.975 9.140 ;
-      RECT 2.145 2.540 2.655 10.640 ;
-      RECT 3.725 2.540 4.235 10.640 ;
-      RECT 5.305 2.540 5.815 10.640 ;
-      RECT 6.885 2.540 7.395 10.640 ;
+      RECT 1.355 2.540 1.865 7.540 ;
+      RECT 2.145 2.540 2.655 7.540 ;
+      RECT 2.935 2.540 3.445 7.540 ;
+      RECT 3.725 2.540 4.235 7.540 ;
+      RECT 4.515 2.540 5.025 7.540 ;
+      RECT 5.305 2.540 5.815 7.540 ;
+      RECT 6.095 2.540 6.605 7.540 ;
+      RECT 6.885 2.540 7.395 7.540 ;
+      RECT 7.675 2.540 8.185 7.540 ;
+      RECT 8.465 2.540 8.975 7.540 ;
     LAYER met2 ;
       RECT 2.540 1.340 7.790 2.240 ;
-      RECT 1.355 2.540 1.865 9.140 ;
-      RECT 2.935 2.540 3.445 9.140 ;
-      RECT 4.515 2.540 5.025 9.140 ;
-      RECT 6.095 2.540 6.605 9.140 ;
-      RECT 7.675 2.540 8.185 9.140 ;
-      RECT 8.465 2.540 8.975 9.140 ;
-      RECT 2.145 2.540 2.655 10.640 ;
-      RECT 3.725 2.540 4.235 10.640 ;
-      RECT 5.305 2.540 5.815 10.640 ;
-      RECT 6.885 2.540 7.395 10.640 ;
+      RECT 1.355 2.540 1.865 7.540 ;
+      RECT 2.145 2.540 2.655 7.540 ;
+      RECT 2.935 2.540 3.445 7.540 ;
+      RECT 3.725 2.540 4.235 7.540 ;
+      RECT 4.515 2.540 5.025 7.540 ;
+      RECT 5.305 2.540 5.815 7.540 ;
+      RECT 6.095 2.540 6.605 7.540 ;
+      RECT 6.885 2.540 7.395 7.540 ;
+      RECT 7.675 2.540 8.185 7.540 ;
+      RECT 8.465 2.540 8.975 7.540 ;
     LAYER met3 ;
-      RECT 1.355 8.140 8.975 9.140 ;
-      RECT 1.355 9.640 8.975 10.640 ;
+      RECT 1.355 2.640 8.975 3.640 ;
+      RECT 1.355 4.140 8.975 5.140 ;
   END
 END pmos_w5_l0p5_f7
 

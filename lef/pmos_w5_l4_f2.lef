@@ -6,13 +6,13 @@ MACRO pmos_w5_l4_f2
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN pmos_w5_l4_f2 0 0 ;
-  SIZE 23.850 BY 11.980 ;
+  SIZE 23.850 BY 9.820 ;
   PIN D
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.340 9.640 22.510 10.640 ;
+        RECT 1.340 4.140 22.510 5.140 ;
     END
   END D
   PIN G
@@ -28,7 +28,7 @@ MACRO pmos_w5_l4_f2
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.340 8.140 22.510 9.140 ;
+        RECT 1.340 2.640 22.510 3.640 ;
     END
   END S
   PIN B
@@ -38,11 +38,11 @@ MACRO pmos_w5_l4_f2
       LAYER met1 ;
         RECT 0.330 0.330 23.520 0.740 ;
       LAYER met1 ;
-        RECT 0.330 11.240 23.520 11.650 ;
+        RECT 0.330 9.080 23.520 9.490 ;
       LAYER met1 ;
-        RECT 0.330 0.740 0.740 11.240 ;
+        RECT 0.330 0.740 0.740 9.080 ;
       LAYER met1 ;
-        RECT 23.110 0.740 23.520 11.240 ;
+        RECT 23.110 0.740 23.520 9.080 ;
     END
   END B
   OBS
@@ -59,26 +59,26 @@ MACRO pmos_w5_l4_f2
       RECT 0.330 0.740 0.740 7.940 ;
       RECT 23.110 0.740 23.520 7.940 ;
       RECT 0.330 7.940 23.520 8.350 ;
-      RECT 0.330 8.350 0.740 11.240 ;
-      RECT 23.110 8.350 23.520 11.240 ;
-      RECT 0.330 11.240 23.520 11.650 ;
+      RECT 0.330 8.350 0.740 9.080 ;
+      RECT 23.110 8.350 23.520 9.080 ;
+      RECT 0.330 9.080 23.520 9.490 ;
     LAYER met1 ;
       RECT 9.525 1.340 14.325 2.240 ;
-      RECT 1.340 2.540 5.350 9.140 ;
-      RECT 5.630 2.540 9.640 9.140 ;
-      RECT 14.210 2.540 18.220 9.140 ;
-      RECT 18.500 2.540 22.510 9.140 ;
-      RECT 9.920 2.540 13.930 10.640 ;
+      RECT 1.340 2.540 5.350 7.540 ;
+      RECT 5.630 2.540 9.640 7.540 ;
+      RECT 9.920 2.540 13.930 7.540 ;
+      RECT 14.210 2.540 18.220 7.540 ;
+      RECT 18.500 2.540 22.510 7.540 ;
     LAYER met2 ;
       RECT 9.525 1.340 14.325 2.240 ;
-      RECT 1.340 2.540 5.350 9.140 ;
-      RECT 5.630 2.540 9.640 9.140 ;
-      RECT 14.210 2.540 18.220 9.140 ;
-      RECT 18.500 2.540 22.510 9.140 ;
-      RECT 9.920 2.540 13.930 10.640 ;
+      RECT 1.340 2.540 5.350 7.540 ;
+      RECT 5.630 2.540 9.640 7.540 ;
+      RECT 9.920 2.540 13.930 7.540 ;
+      RECT 14.210 2.540 18.220 7.540 ;
+      RECT 18.500 2.540 22.510 7.540 ;
     LAYER met3 ;
-      RECT 1.340 8.140 22.510 9.140 ;
-      RECT 1.340 9.640 22.510 10.640 ;
+      RECT 1.340 2.640 22.510 3.640 ;
+      RECT 1.340 4.140 22.510 5.140 ;
   END
 END pmos_w5_l4_f2
 

@@ -48,6 +48,10 @@ class Box(tuple):
     def moved(self, dx, dy):
         return Box(self[0] + dx, self[1] + dy, self[2] + dx, self[3] + dy)
 
+    def flipped(self):
+        """Mirror image about the x axis."""
+        return Box(self[0], -self[3], self[2], -self[1])
+
     def union(self, other):
         return Box(min(self[0], other[0]), min(self[1], other[1]), max(self[2], other[2]), max(self[3], other[3]))
 
@@ -70,6 +74,11 @@ class CutArray:
 
     def moved(self, dx, dy):
         return CutArray(self.x0 + dx, self.y0 + dy, self.size, self.pitch_x, self.pitch_y, self.nx, self.ny)
+
+    def flipped(self):
+        """Mirror image about the x axis."""
+        return CutArray(self.x0, -(self.y0 + (self.ny - 1) * self.pitch_y + self.size), self.size,
+                        self.pitch_x, self.pitch_y, self.nx, self.ny)
 
     def boxes(self):
         return [Box(self.x0 + i * self.pitch_x, self.y0 + j * self.pitch_y,
@@ -141,19 +150,25 @@ class Cell:
     def device(self, finger):
         self.fingers.append(finger)
 
-    def place(self, child, dx=0, dy=0, nets=None):
-        """Copy a child cell's drawing and devices into this cell, renaming its nets."""
+    def place(self, child, dx=0, dy=0, nets=None, flip=False):
+        """Copy a child cell's drawing and devices into this cell, mirrored about the x axis if flip, then
+        moved, renaming its nets."""
         nets = nets or {}
         rename = lambda net: nets.get(net, net)
-        moved = (lambda item: item.moved(dx, dy)) if dx or dy else (lambda item: item)
+        if flip:
+            moved = lambda item: item.flipped().moved(dx, dy)
+        else:
+            moved = (lambda item: item.moved(dx, dy)) if dx or dy else (lambda item: item)
         for layer, boxes in child.shapes.items():
             self.shapes.setdefault(layer, []).extend(map(moved, boxes))
         for layer, arrays in child.cuts.items():
             self.cuts.setdefault(layer, []).extend(map(moved, arrays))
-        self.grow_bounds(child.bbox().moved(dx, dy))
+        self.grow_bounds(moved(child.bbox()))
         for net, layers in child.nets.items():
             self.nets.setdefault(rename(net), set()).update(layers)
-        self.tap_rows += [(y0 + dy, y1 + dy) for y0, y1 in child.tap_rows]
+        for y0, y1 in child.tap_rows:
+            band = moved(Box(0, y0, 5, y1))
+            self.tap_rows.append((band.y0, band.y1))
         self.tap_contacts += [(kind, moved(box)) for kind, box in child.tap_contacts]
         for finger in child.fingers:
             self.fingers.append(Finger(finger.kind, finger.width, finger.length, rename(finger.drain),

@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass
 
 from . import mos, route, tech
-from .cell import Box, DrawError, Finger
+from .cell import Box, Cell, DrawError, Finger
 from .tech import Rule
 
 SOURCE = "S"
@@ -16,10 +16,14 @@ BREAK_COST = 100
 SD_WIDTH = Rule.licon + 2 * max(Rule.licon_to_gate, Rule.diff_over_licon)
 GATE_STRAP_BOTTOM = -1200
 GATE_STRAP_HALF = 255
-STRAP_GAP = 600                 # diffusion top to the first strap
 STRAP_SPACE = 500
 TAP_ROW_GAP = 400               # diffusion top to the body tap row
 TAP_ROW_WIDTH = 410
+ROW_PITCH_GAP = 2 * TAP_ROW_GAP + TAP_ROW_WIDTH     # diffusion to diffusion across a shared tap row
+SPINE_WIDTH = 510
+SPINE_SPACE = 400
+TAP_IMPLANT_CLEARANCE = 130
+STRAP_CLEARANCE = 400           # metal 3 beside a strap wider than 3 um (m3.3ab)
 STRIPE_SPACE = 280
 MIN_STRIPE = 260
 MIN_STRAP = 1000
@@ -118,23 +122,24 @@ def assign_regions(fingers):
     return sides
 
 
-def draw_row(cell, kind, width, length, fingers, nets, gate, source, bulk, currents=None):
-    """Draw one row of fingers with its straps; return the box of everything drawn."""
-    letters = sorted({key for key in fingers if key != DUMMY})
-    if not letters:
-        raise DrawError("fingers = 0: the pattern has no active finger")
-    for letter in letters:
-        if letter not in nets:
-            raise DrawError(f"pattern letter {letter} has no drain net")
-    net_of = lambda key: source if key == SOURCE else nets[key]
+@dataclass
+class Plan:
+    """Placement of one row's fingers along x."""
+    fingers: str
+    regions: list
+    gates: list
+    islands: list
+    stripe_width: int
 
+
+def plan_row(fingers, length):
+    """Place the diffusion regions and gates of one row along x."""
     # one stripe width for the row, and breaks wide enough that stripes keep it
     stripe_width = (SD_WIDTH + length - STRIPE_SPACE) // 10 * 10
     if stripe_width < MIN_STRIPE:
         raise DrawError(f"stripe width under {MIN_STRIPE / 1000} um: the row is too tight for via1")
     gap = max(Rule.mv_diff_space, stripe_width + STRIPE_SPACE - SD_WIDTH)
 
-    # place regions and gates along x
     sides = assign_regions(fingers)
     regions, gates, islands = [], [], []
     x = 0
@@ -149,33 +154,16 @@ def draw_row(cell, kind, width, length, fingers, nets, gate, source, bulk, curre
         regions.append(Region(right, x, x + SD_WIDTH // 2))
         x += SD_WIDTH
         islands[-1][1] = x
+    return Plan(fingers, regions, gates, islands, stripe_width)
 
-    # strap heights from the current-density rule
-    currents = currents or {}
-    counts = {letter: fingers.count(letter) for letter in letters}
-    strap_current = {SOURCE: sum(currents.get(letter, 0.0) for letter in letters),
-                     **{letter: currents.get(letter, 0.0) for letter in letters}}
-    strap_density = tech.CURRENT_DENSITY_MA_PER_UM["met3"] + tech.CURRENT_DENSITY_MA_PER_UM["met4"]
-    heights = {key: max(MIN_STRAP, tech.up(math.ceil(current / strap_density * 1000)))
-               for key, current in strap_current.items()}
 
-    # per-stripe current against the current-density rule
-    stripe_density = tech.CURRENT_DENSITY_MA_PER_UM["met1"] + tech.CURRENT_DENSITY_MA_PER_UM["met2"]
-    loads = [0.0] * len(regions)
-    for gate_ in gates:
-        if gate_.key != DUMMY:
-            for side in (gate_.left, gate_.right):
-                loads[side] += currents.get(gate_.key, 0.0) / counts[gate_.key]
-    capacity = stripe_density * stripe_width / 1000
-    for load in loads:
-        if load > capacity + 1e-9:
-            raise DrawError(f"stripe current {load:.4f} mA over {capacity:.4f} mA: finger width too large "
-                            "for the current-density rule")
+def draw_fingers(cell, kind, width, length, plan, net_of, gate_of, bulk):
+    """Draw one row in its own frame, gates toward y < 0: diffusion, gates with their contacts on the bar
+    line, dummies tied to their source, and a contact column in every region; return the contact spans."""
+    regions, gates = plan.regions, plan.gates
+    mos.draw_diffusion(cell, kind, plan.islands, width)
 
-    # diffusion
-    mos.draw_diffusion(cell, kind, islands, width)
-
-    # gates, with dummies tied to the source
+    # gates, with dummies tied to the source region nearer the row's end
     ties = {}
     middle = (regions[0].centre + regions[-1].centre) // 2
     for gate_ in gates:
@@ -186,44 +174,153 @@ def draw_row(cell, kind, width, length, fingers, nets, gate, source, bulk, curre
                 raise DrawError("a dummy finger has no source region beside it")
             outer = max(beside, key=lambda side: abs(regions[side].centre - middle))
             ties[outer] = centre
-        mos.draw_gate(cell, gate_.x0, length, width, gate if gate_.key != DUMMY else source)
+        mos.draw_gate(cell, gate_.x0, length, width, gate_of(gate_.key))
         nets_beside = sorted((net_of(regions[side].key) for side in (gate_.left, gate_.right)),
-                             key=lambda net: net == source)
-        cell.device(Finger(kind, width, length, nets_beside[0], gate if gate_.key != DUMMY else source,
-                           nets_beside[1], bulk))
-    active = [gate_.x0 for gate_ in gates if gate_.key != DUMMY]
-    mos.draw_gate_bar(cell, active[0], active[-1], length, gate)
-    mos.draw_npc(cell, mos.gate_centre(gates[0].x0, length), mos.gate_centre(gates[-1].x0, length))
-    strap = Box(mos.gate_centre(active[0], length) - GATE_STRAP_HALF, GATE_STRAP_BOTTOM,
-                mos.gate_centre(active[-1], length) + GATE_STRAP_HALF, mos.BAR_TOP)
-    route.stack(cell, strap, "met1", "met3", gate, pitch={"via1": VIA1_PITCH, "via2": VIA2_PITCH})
-    cell.pin(gate, "met3", strap)
+                             key=lambda net: net == net_of(SOURCE))
+        cell.device(Finger(kind, width, length, nets_beside[0], gate_of(gate_.key), nets_beside[1], bulk))
 
-    # body tap row above the fingers, joined to the guard ring later
-    cell.tap_rows.append((width + TAP_ROW_GAP, width + TAP_ROW_GAP + TAP_ROW_WIDTH))
+    # contact columns
+    spans = []
+    for index, region in enumerate(regions):
+        net = net_of(region.key)
+        spans.append(mos.draw_contacts(cell, region.centre, width, net, to_bar=index in ties))
+        if index in ties:
+            mos.tie_dummy(cell, ties[index], region.centre, net)
+    return spans
 
-    # straps above the row, source first and the largest drain outermost
+
+def strap_heights(currents, letters, source_key=SOURCE):
+    """Height of each strap on metal 3 and 4 from the current it carries."""
+    density = tech.CURRENT_DENSITY_MA_PER_UM["met3"] + tech.CURRENT_DENSITY_MA_PER_UM["met4"]
+    carried = {source_key: sum(currents.get(letter, 0.0) for letter in letters),
+               **{letter: currents.get(letter, 0.0) for letter in letters}}
+    return {key: max(MIN_STRAP, tech.up(math.ceil(current / density * 1000))) for key, current in carried.items()}
+
+
+def region_loads(plan, currents, rows=1):
+    """Current of every region of one row, in mA, from the currents of its devices spread over the rows."""
+    counts = {}
+    for gate_ in plan.gates:
+        if gate_.key != DUMMY:
+            counts[gate_.key] = counts.get(gate_.key, 0) + 1
+    loads = [0.0] * len(plan.regions)
+    for gate_ in plan.gates:
+        if gate_.key != DUMMY:
+            for side in (gate_.left, gate_.right):
+                loads[side] += currents.get(gate_.key, 0.0) / counts[gate_.key] / rows
+    return loads
+
+
+def check_stripes(loads, spans, strap_of, capacity):
+    """Refuse a stripe that carries more than its capacity on its way to its strap.  Each region injects
+    its load evenly over the diffusion of every row (spans), and the stripe hands it to its strap."""
+    for index, load in enumerate(loads):
+        if not load:
+            continue
+        strap = strap_of(index)
+        below = above = 0.0
+        for y0, y1 in spans:
+            share = load / (y1 - y0)
+            below += share * max(0, min(y1, strap.y0) - y0)
+            above += share * max(0, y1 - max(y0, strap.y1))
+        carried = max(below, above)
+        if carried > capacity + 1e-9:
+            raise DrawError(f"stripe current {carried:.4f} mA over {capacity:.4f} mA: finger width too large "
+                            "for the current-density rule")
+
+
+def draw_bar(cell, plan, length, y_offset, flip, gate):
+    """Poly bar, li and contacts that join the active gates of one row on its bar line."""
+    row = Cell("bar", [])
+    active = [gate_.x0 for gate_ in plan.gates if gate_.key != DUMMY]
+    mos.draw_gate_bar(row, active[0], active[-1], length, gate)
+    mos.draw_npc(row, mos.gate_centre(plan.gates[0].x0, length), mos.gate_centre(plan.gates[-1].x0, length))
+    cell.place(row, 0, y_offset, flip=flip)
+
+
+def draw_array(cell, kind, width, length, fingers, nets, gate, source, bulk, currents=None, rows=1):
+    """Draw a row of fingers, or two mirrored rows that share their tap row, with the straps over the
+    fingers; return the box of everything drawn."""
+    letters = sorted({key for key in fingers if key != DUMMY})
+    if not letters:
+        raise DrawError("fingers = 0: the pattern has no active finger")
+    for letter in letters:
+        if letter not in nets:
+            raise DrawError(f"pattern letter {letter} has no drain net")
+    if rows not in (1, 2):
+        raise DrawError(f"rows = {rows!r}: an array is one row, or two rows that share their tap row")
+    net_of = lambda key: source if key == SOURCE else nets[key]
+    plan = plan_row(fingers, length)
+    currents = currents or {}
+
+    # rows: the second is mirrored about its shared tap row, so its gates face up
+    top = 2 * width + ROW_PITCH_GAP
+    row_spans = []
+    for index in range(rows):
+        row = Cell("row", [])
+        spans = draw_fingers(row, kind, width, length, plan, net_of, lambda key: source if key == DUMMY else gate,
+                             bulk)
+        cell.place(row, 0, top if index else 0, flip=bool(index))
+        row_spans.append((0, width) if not index else (top - width, top))
+    tap_row = (width + TAP_ROW_GAP, width + TAP_ROW_GAP + TAP_ROW_WIDTH)
+    cell.tap_rows.append(tap_row)
+    # keep the tap row's implant 0.38 um from that of a ring just above it (nsd.1, psd.1)
+    cell.grow_bounds(Box(plan.regions[0].x0, tap_row[0], plan.regions[-1].x0 + SD_WIDTH,
+                         tap_row[1] + TAP_IMPLANT_CLEARANCE))
+
+    # gate bars and their straps on metal 1 to 3, below the first row and above the second
+    active = [gate_.x0 for gate_ in plan.gates if gate_.key != DUMMY]
+    strap_x0 = mos.gate_centre(active[0], length) - GATE_STRAP_HALF
+    strap_x1 = mos.gate_centre(active[-1], length) + GATE_STRAP_HALF
+    row_x0 = plan.regions[0].centre - plan.stripe_width // 2
+    if rows == 2:
+        strap_x0 = row_x0 - SPINE_SPACE - SPINE_WIDTH
+    gate_straps = []
+    for index in range(rows):
+        draw_bar(cell, plan, length, top if index else 0, bool(index), gate)
+        local = Box(strap_x0, GATE_STRAP_BOTTOM, strap_x1, mos.BAR_TOP)
+        gate_straps.append(local.flipped().moved(0, top) if index else local)
+    for strap in gate_straps:
+        route.stack(cell, strap, "met1", "met3", gate, pitch={"via1": VIA1_PITCH, "via2": VIA2_PITCH})
+    cell.pin(gate, "met3", gate_straps[0])
+    if rows == 2:
+        spine = Box(strap_x0, gate_straps[0].y1, strap_x0 + SPINE_WIDTH, gate_straps[1].y0)
+        for layer in ("met1", "met2", "met3"):
+            cell.add(layer, spine, gate)
+
+    # straps over the fingers, source first and the largest drain outermost
+    counts = {letter: fingers.count(letter) for letter in letters}
+    heights = strap_heights(currents, letters)
     order = [SOURCE] + sorted(letters, key=lambda letter: (counts[letter], letter))
+    row_x1 = plan.regions[-1].centre + plan.stripe_width // 2
     strap_boxes = {}
-    y = width + STRAP_GAP
-    row_x0 = regions[0].centre - stripe_width // 2
-    row_x1 = regions[-1].centre + stripe_width // 2
+    y = mos.BAR_TOP + STRAP_CLEARANCE
     for key in order:
         box = Box(row_x0, y, row_x1, y + heights[key])
         strap_boxes[key] = box
+        y = box.y1 + STRAP_SPACE
+    reach = top - mos.BAR_TOP - STRAP_CLEARANCE
+    if rows == 2 and y - STRAP_SPACE > reach:
+        raise DrawError(f"straps of {(y - STRAP_SPACE - strap_boxes[SOURCE].y0) / 1000:g} um do not fit over "
+                        f"two rows of {width / 1000:g} um fingers")
+    for key in order:
+        box = strap_boxes[key]
         route.stack(cell, box, "met3", "met4", net_of(key), pitch={"via3": VIA3_PITCH})
         cell.pin(net_of(key), "met4", box)
-        y = box.y1 + STRAP_SPACE
 
-    # source and drain stripes on metal 1 and 2, up to their own strap
-    for index, region in enumerate(regions):
+    # per-stripe current against the current-density rule
+    stripe_density = tech.CURRENT_DENSITY_MA_PER_UM["met1"] + tech.CURRENT_DENSITY_MA_PER_UM["met2"]
+    check_stripes(region_loads(plan, currents, rows), row_spans, lambda index: strap_boxes[plan.regions[index].key],
+                  stripe_density * plan.stripe_width / 1000)
+
+    # source and drain stripes on metal 1 and 2 across every row, up to their own strap
+    bottom = Rule.diff_over_licon - Rule.met1_over_mcon
+    for region in plan.regions:
         net = net_of(region.key)
-        span = mos.draw_contacts(cell, region.centre, width, net, to_bar=index in ties)
-        if index in ties:
-            mos.tie_dummy(cell, ties[index], region.centre, net)
         strap = strap_boxes[region.key]
-        half = stripe_width // 2
-        stripe = Box(region.centre - half, span.y0 - Rule.met1_over_mcon, region.centre + half, strap.y1)
+        half = plan.stripe_width // 2
+        stripe = Box(region.centre - half, bottom, region.centre + half,
+                     max(strap.y1, top - bottom if rows == 2 else width - bottom))
         cell.add("met1", stripe, net)
         cell.add("met2", stripe, net)
         via = Rule.via["via1"] // 2

@@ -22,8 +22,9 @@ def check_count(name, value, minimum=1):
 
 
 def array(kind, width, length, pattern, drains, gate="G", source="S", bulk="B", dummies=1,
-          currents=None, name=None):
-    """A row of fingers: one letter of the pattern for each finger, each letter one device."""
+          currents=None, name=None, rows=1):
+    """A row of fingers, one letter of the pattern for each finger and each letter one device, or two rows
+    of that pattern."""
     width_nm, length_nm = tiler.check_size(kind, width, length)
     tiler.check_pattern(pattern)
     check_count("dummies", dummies, 0)
@@ -37,7 +38,7 @@ def array(kind, width, length, pattern, drains, gate="G", source="S", bulk="B", 
     name = name or f"{kind[0]}array_w{tag(width)}_l{tag(length)}_{pattern.lower() if len(pattern) <= 8 else len(pattern)}"
     cell = Cell(name, ports)
     fingers = tiler.DUMMY * dummies + pattern + tiler.DUMMY * dummies
-    tiler.draw_row(cell, kind, width_nm, length_nm, fingers, nets, gate, source, bulk, currents)
+    tiler.draw_array(cell, kind, width_nm, length_nm, fingers, nets, gate, source, bulk, currents, rows)
     return cell
 
 
@@ -87,18 +88,22 @@ def spread(counts):
 
 
 def mirror_pattern(counts):
-    """Fingers of each device in shared-drain pairs, spread evenly and symmetric about the centre."""
+    """Fingers of each device in shared-drain pairs, spread evenly and symmetric about the centre, where
+    a device's odd pair or odd finger sits; with more than one such device the fingers are only spread."""
     pairs = {letter: count // 2 for letter, count in counts.items()}
-    centre = [letter for letter, count in pairs.items() if count % 2]
-    if any(count % 2 for count in counts.values()) or len(centre) > 1:
+    central = sorted({letter for letter in counts if pairs[letter] % 2 or counts[letter] % 2})
+    if len(central) > 1:
         return "".join(spread(counts))
+    centre = "".join(letter * (2 * (pairs[letter] % 2) + counts[letter] % 2) for letter in central)
     half = spread({letter: count // 2 for letter, count in pairs.items() if count // 2})
-    return "".join(letter * 2 for letter in half + centre + half[::-1])
+    return "".join(letter * 2 for letter in half) + centre + "".join(letter * 2 for letter in half[::-1])
 
 
-def mirror(kind, width, length, fingers, ratio, drains, currents=None, dummies=1, name=None):
-    """A ratioed mirror: device k has fingers * ratio[k] / ratio[0] fingers, all sharing gate and source."""
+def mirror(kind, width, length, fingers, ratio, drains, currents=None, dummies=1, name=None, rows=1):
+    """A ratioed mirror: device k has fingers * ratio[k] / ratio[0] fingers, all sharing gate and source,
+    spread evenly over one row or two."""
     check_count("fingers", fingers)
+    check_count("rows", rows)
     if (not isinstance(ratio, (list, tuple)) or len(ratio) < 2
             or not all(isinstance(part, int) and not isinstance(part, bool) and part > 0 for part in ratio)):
         raise DrawError(f"ratio = {ratio!r} must list two or more whole numbers")
@@ -111,10 +116,14 @@ def mirror(kind, width, length, fingers, ratio, drains, currents=None, dummies=1
             raise DrawError(f"ratio = {ratio} of {fingers} fingers gives {fingers * part / ratio[0]:g} "
                             "fingers, which is not whole")
         counts[letter] = fingers * part // ratio[0]
+        if counts[letter] % rows:
+            raise DrawError(f"{counts[letter]} fingers of {drains[len(counts) - 1]} do not split into {rows} rows")
+        counts[letter] //= rows
     pattern = mirror_pattern(counts)
     device_currents = None
     if currents is not None:
         device_currents = {letter: currents * part / ratio[0] for letter, part in zip(letters, ratio)}
-    name = name or f"{kind[0]}mirror_w{tag(width)}_l{tag(length)}_f{fingers}_r{'_'.join(map(str, ratio))}"
+    name = name or (f"{kind[0]}mirror_w{tag(width)}_l{tag(length)}_f{fingers}_r{'_'.join(map(str, ratio))}"
+                    f"{f'_rows{rows}' if rows > 1 else ''}")
     return array(kind, width, length, pattern, dict(zip(letters, drains)), dummies=dummies,
-                 currents=device_currents, name=name)
+                 currents=device_currents, name=name, rows=rows)
