@@ -1,0 +1,48 @@
+* wiring resistance of the output-stage arrays at 30 mA
+
+* Use KLU, as the replica bench does, for the 15,000 wire resistors of the extracted arrays.
+.option klu
+
+* supplies
+Vdd vdd 0 {vdd}
+
+* output PMOS fully on, both drains sunk together
+Xp dp dp 0 vdd vdd 0 out_pmos
+Ip dp 0 30m
+
+* PMOS reference: one kit device of the same 210 fingers
+Xpref dpref 0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 nf=1 m=210 mult=210
+Ipref dpref 0 30m
+
+* output NMOS fully on, both drains fed together
+Xn dn dn vdd 0 0 out_nmos
+In vdd dn 30m
+
+* NMOS reference: one kit device of the same 50 fingers
+Xnref dnref vdd 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 nf=1 m=50 mult=50
+Inref vdd dnref 30m
+
+.control
+set num_threads=1
+let load = 30m
+op
+
+* compare the drops across cell and reference
+let pmos_drop = v(vdd) - v(dp)
+let pmos_reference = v(vdd) - v(dpref)
+let nmos_drop = v(dn)
+let nmos_reference = v(dnref)
+let pmos_wiring = (pmos_drop - pmos_reference) / load
+let nmos_wiring = (nmos_drop - nmos_reference) / load
+let pmos_drop_mv = 1000 * pmos_drop
+let pmos_reference_mv = 1000 * pmos_reference
+let nmos_drop_mv = 1000 * nmos_drop
+let nmos_reference_mv = 1000 * nmos_reference
+echo "pmos_drop_mv = $&pmos_drop_mv"
+echo "pmos_reference_mv = $&pmos_reference_mv"
+echo "nmos_drop_mv = $&nmos_drop_mv"
+echo "nmos_reference_mv = $&nmos_reference_mv"
+echo "pmos_wiring_ohm = $&pmos_wiring"
+echo "nmos_wiring_ohm = $&nmos_wiring"
+.endc
+.end
