@@ -77,6 +77,16 @@ X16 d16d d16e vdd 0 0 narray_w0p42_l2p335_aba
 Vd16d vdd d16d 0
 Vd16e vdd d16e 0
 
+* parray_w2_l0p5_abba_rows2
+X17 d17d d17e 0 vdd vdd parray_w2_l0p5_abba_rows2
+Vd17d d17d 0 0
+Vd17e d17e 0 0
+
+* npair_w0p42_l0p5_f2
+X18 d18d d18e vdd vdd 0 0 npair_w0p42_l0p5_f2
+Vd18d vdd d18d 0
+Vd18e vdd d18e 0
+
 .control
 set num_threads=1
 op
@@ -139,6 +149,18 @@ let current = 1e6 * abs(i(vd16d))
 echo "on_current_ua = $&current"
 echo "narray_w0p42_l2p335_aba, drain E"
 let current = 1e6 * abs(i(vd16e))
+echo "on_current_ua = $&current"
+echo "parray_w2_l0p5_abba_rows2, drain D"
+let current = 1e6 * abs(i(vd17d))
+echo "on_current_ua = $&current"
+echo "parray_w2_l0p5_abba_rows2, drain E"
+let current = 1e6 * abs(i(vd17e))
+echo "on_current_ua = $&current"
+echo "npair_w0p42_l0p5_f2, drain D1"
+let current = 1e6 * abs(i(vd18d))
+echo "on_current_ua = $&current"
+echo "npair_w0p42_l0p5_f2, drain D2"
+let current = 1e6 * abs(i(vd18e))
 echo "on_current_ua = $&current"
 .endc
 

@@ -1,7 +1,7 @@
 """Cells that the build writes"""
 
 from .blocks.linear_amp import linear_amp, load_sizes
-from .primitives import array, guard_ring, mirror, mos
+from .primitives import array, diff_pair, guard_ring, mirror, mos
 from .primitives.output_stage import out_nmos, out_pmos
 
 # Edge sizes of the primitives, each drawn and signed off with the library.  The widest fingers are the
@@ -26,17 +26,26 @@ EDGES = [
     ("pmirror_w20_l0p5_f8_r4_1",
      lambda: guard_ring(mirror("pfet", 20, 0.5, 8, [4, 1], ["D", "DS"], currents=2.04), "n", double=True)),
     ("narray_w0p42_l2p335_aba", lambda: guard_ring(array("nfet", 0.42, 2.335, "ABA", {"A": "D", "B": "E"}), "p")),
+    ("parray_w2_l0p5_abba_rows2",
+     lambda: guard_ring(array("pfet", 2, 0.5, "ABBA", {"A": "D", "B": "E"}, rows=2, name="parray_w2_l0p5_abba_rows2"),
+                        "n")),
+    ("npair_w0p42_l0p5_f2", lambda: diff_pair("nfet", 0.42, 0.5, 2)),
 ]
 
 
 def catalogue():
     """Every cell of the build, by name, each drawn only when it is called."""
-    output = load_sizes()["output"]
+    sizes = load_sizes()
+    output = sizes["output"]
     ratio = output["sense_ratio"]
     pmos, nmos = output["pmos"], output["nmos"]
+    ota_pair, sense_pair = sizes["ota"]["input"], sizes["sense"]["input_n"]
     cells = {
         "out_pmos": lambda: out_pmos(ratio, pmos["width"], pmos["length"], pmos["fingers"]),
         "out_nmos": lambda: out_nmos(ratio, nmos["width"], nmos["length"], nmos["fingers"]),
+        "ppair_w10_l1_f28": lambda: diff_pair("pfet", ota_pair["width"], ota_pair["length"], ota_pair["fingers"]),
+        "npair_w15_l2_f10": lambda: diff_pair("nfet", sense_pair["width"], sense_pair["length"],
+                                              sense_pair["fingers"]),
         "narray_w5_l0p5_aba": lambda: guard_ring(array("nfet", 5, 0.5, "ABA", {"A": "D", "B": "E"}), "p"),
         "parray_w5_l0p5_abba": lambda: guard_ring(array("pfet", 5, 0.5, "ABBA", {"A": "D", "B": "E"}), "n"),
         "linear_amp": linear_amp,

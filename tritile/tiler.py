@@ -331,3 +331,112 @@ def draw_array(cell, kind, width, length, fingers, nets, gate, source, bulk, cur
                                      strap.y1 - STRAP_VIA_INSET), pitch=VIA2_PITCH, net=net)
 
     return cell.bbox()
+
+
+# Common-centroid pair: two rows whose gates face a middle channel that holds one gate track per device
+PAIR_ROW_OFFSET = 1500          # middle line to the diffusion of each row
+PAIR_PAD_GROW = Rule.li_over_licon
+PAIR_STUB_HALF = 145
+PAIR_TRACKS = {"met1": (-700, -300), "met2": (300, 700)}
+PAIR_SPINE_WIDTH = 1000
+PAIR_SPINE_PITCH = 1500
+
+
+def pair_rows(fingers):
+    """Row patterns of a pair with fingers per device: ABBA... over its swap, so both devices share one
+    centroid in x and in y."""
+    half = fingers // 2
+    row = "ABBA" * (half // 2) + ("AB" if half % 2 else "")
+    return row, row.translate(str.maketrans("AB", "BA"))
+
+
+def draw_pair(cell, kind, width, length, rows, drains, gates, source, bulk):
+    """Draw two rows of a pair, the lower one mirrored, with their gates joined per device on a met1 and a
+    met2 track in the channel between them and their straps joined by spines on metal 4."""
+    net_of = lambda key: source if key == SOURCE else drains[key]
+    gate_of = lambda key: source if key == DUMMY else gates[key]
+    letters = sorted(drains)
+    tracks = dict(zip(letters, ("met1", "met2")))
+    straps = {}
+    row_x0 = row_x1 = None
+    for index, pattern in enumerate(rows):
+        flip = index == 0
+        dy = -PAIR_ROW_OFFSET if flip else PAIR_ROW_OFFSET
+        place = lambda box: box.flipped().moved(0, dy) if flip else box.moved(0, dy)
+        plan = plan_row(DUMMY + pattern + DUMMY, length)
+        row = Cell("row", [])
+        draw_fingers(row, kind, width, length, plan, net_of, gate_of, bulk)
+        mos.draw_npc(row, mos.gate_centre(plan.gates[0].x0, length), mos.gate_centre(plan.gates[-1].x0, length))
+
+        # straps over the fingers, one per net, and stripes up to them
+        y = mos.BAR_TOP + STRAP_CLEARANCE
+        half = plan.stripe_width // 2
+        x0, x1 = plan.regions[0].centre - half, plan.regions[-1].centre + half
+        row_x0, row_x1 = x0, x1
+        local = {}
+        for key in [SOURCE] + letters:
+            local[key] = Box(x0, y, x1, y + MIN_STRAP)
+            y += MIN_STRAP + STRAP_SPACE
+        for region in plan.regions:
+            net, strap = net_of(region.key), local[region.key]
+            stripe = Box(region.centre - half, Rule.diff_over_licon - Rule.met1_over_mcon, region.centre + half,
+                         max(strap.y1, width - Rule.diff_over_licon + Rule.met1_over_mcon))
+            row.add("met1", stripe, net)
+            row.add("met2", stripe, net)
+            via = Rule.via["via1"] // 2
+            route.cuts(row, "via1", Box(region.centre - via, stripe.y0 + STRIPE_VIA_INSET, region.centre + via,
+                                        stripe.y1 - STRIPE_VIA_INSET), pitch=VIA1_PITCH, net=net)
+            via = Rule.via["via2"] // 2
+            route.cuts(row, "via2", Box(region.centre - via, strap.y0 + STRAP_VIA_INSET, region.centre + via,
+                                        strap.y1 - STRAP_VIA_INSET), pitch=VIA2_PITCH, net=net)
+
+        # tap row beyond the fingers
+        tap_row = (width + TAP_ROW_GAP, width + TAP_ROW_GAP + TAP_ROW_WIDTH)
+        row.tap_rows.append(tap_row)
+        row.grow_bounds(Box(plan.regions[0].x0, tap_row[0], plan.regions[-1].x0 + SD_WIDTH,
+                            tap_row[1] + TAP_IMPLANT_CLEARANCE))
+        cell.place(row, 0, dy, flip=flip)
+        for key, box in local.items():
+            straps.setdefault(key, []).append(place(box))
+
+        # a pad on every active gate's contact, and a stub to its device's track
+        for gate_ in plan.gates:
+            if gate_.key == DUMMY:
+                continue
+            net, layer = gate_of(gate_.key), tracks[gate_.key]
+            contact = place(mos.gate_contact(mos.gate_centre(gate_.x0, length)))
+            pad = contact.grow(PAIR_PAD_GROW)
+            cell.add("li", pad, net)
+            route.cuts(cell, "mcon", contact, net=net)
+            cell.add("met1", pad, net)
+            if layer == "met2":
+                route.cuts(cell, "via1", pad.grow(-Rule.via_enclosure["via1"][0]), net=net)
+                cell.add("met2", pad, net)
+            track = PAIR_TRACKS[layer]
+            centre = (contact.x0 + contact.x1) // 2
+            cell.add(layer, Box(centre - PAIR_STUB_HALF, min(pad.y0, track[0]), centre + PAIR_STUB_HALF,
+                                max(pad.y1, track[1])), net)
+
+    # body tap row along the middle of the channel, which keeps wide fingers within the latch-up distance
+    cell.tap_rows.append((-TAP_ROW_WIDTH // 2 // 5 * 5, TAP_ROW_WIDTH // 2 // 5 * 5))
+
+    # gate tracks along the channel, reaching past the rows for their pins
+    for letter, layer in tracks.items():
+        y0, y1 = PAIR_TRACKS[layer]
+        track = Box(row_x0 - PAIR_SPINE_PITCH, y0, row_x1, y1)
+        cell.add(layer, track, gates[letter])
+        cell.pin(gates[letter], layer, Box(track.x0, y0, track.x0 + PAIR_SPINE_WIDTH, y1))
+
+    # straps on metal 3 out to one spine per net on metal 4, which joins both rows
+    for index, key in enumerate([SOURCE] + letters):
+        net = net_of(key)
+        x0 = row_x1 + STRAP_CLEARANCE + index * PAIR_SPINE_PITCH
+        spine = Box(x0, min(box.y0 for box in straps[key]), x0 + PAIR_SPINE_WIDTH, max(box.y1 for box in straps[key]))
+        cell.add("met4", spine, net)
+        cell.pin(net, "met4", spine)
+        last = row_x1 + STRAP_CLEARANCE + len(letters) * PAIR_SPINE_PITCH + PAIR_SPINE_WIDTH
+        for box in straps[key]:
+            cell.add("met3", Box(box.x0, box.y0, last, box.y1), net)
+            route.cuts(cell, "via3", Box(x0, box.y0, x0 + PAIR_SPINE_WIDTH, box.y1).grow(-Rule.via_enclosure["via3"][0]),
+                       net=net)
+    return cell.bbox()

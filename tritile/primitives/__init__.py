@@ -127,3 +127,18 @@ def mirror(kind, width, length, fingers, ratio, drains, currents=None, dummies=1
                     f"{f'_rows{rows}' if rows > 1 else ''}")
     return array(kind, width, length, pattern, dict(zip(letters, drains)), dummies=dummies,
                  currents=device_currents, name=name, rows=rows)
+
+
+def diff_pair(kind, width, length, fingers, name=None):
+    """A common-centroid differential pair: fingers per device in two rows, ABBA... over BAAB..., with a
+    dummy at each end of every row, one source, a gate and a drain for each device, in its own ring."""
+    width_nm, length_nm = tiler.check_size(kind, width, length)
+    check_count("fingers", fingers, 2)
+    if fingers % 2:
+        raise DrawError(f"fingers = {fingers} per device cannot share one centroid in two rows: ABBA over BAAB "
+                        "needs an even count")
+    name = name or f"{kind[0]}pair_w{tag(width)}_l{tag(length)}_f{fingers}"
+    cell = Cell(name, ["D1", "D2", "G1", "G2", "S", "B"])
+    tiler.draw_pair(cell, kind, width_nm, length_nm, tiler.pair_rows(fingers), {"A": "D1", "B": "D2"},
+                    {"A": "G1", "B": "G2"}, "S", "B")
+    return guard_ring(cell, "n" if kind == "pfet" else "p")

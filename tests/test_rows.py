@@ -1,0 +1,104 @@
+"""Arrays in two rows and the common-centroid pair"""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from tritile import tiler
+from tritile.cell import Box, DrawError
+from tritile.primitives import array, diff_pair, mirror, mirror_pattern
+from tritile.primitives.output_stage import out_nmos, out_pmos
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def centroid(rows, letter):
+    points = [(x, y) for y, row in enumerate(rows) for x, key in enumerate(row) if key == letter]
+    return sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points), len(points)
+
+
+@pytest.mark.parametrize("fingers", [2, 4, 10, 28, 30])
+def test_pair_rows_share_one_centroid(fingers):
+    rows = tiler.pair_rows(fingers)
+    first, second = centroid(rows, "A"), centroid(rows, "B")
+    print(f"{fingers} fingers: {rows}, A at {first}, B at {second}")
+    assert first == second[:2] + (fingers,) or first[:2] == second[:2]
+    assert first[2] == second[2] == fingers
+    assert len(rows[0]) == len(rows[1]) == fingers
+
+
+def test_pair_refuses_an_odd_count_by_name():
+    assert diff_pair("pfet", 10, 1, 28).fingers
+    for fingers in (27, 1):
+        with pytest.raises(DrawError, match=f"fingers = {fingers}"):
+            diff_pair("pfet", 10, 1, fingers)
+
+
+def test_pair_netlist_holds_both_devices_and_their_dummies():
+    cell = diff_pair("nfet", 15, 2, 10)
+    groups = {}
+    for key, count in cell.device_groups().items():
+        groups[key[3], key[4]] = groups.get((key[3], key[4]), 0) + count
+    print(groups)
+    assert groups[("D1", "G1")] == 10 and groups[("D2", "G2")] == 10
+    assert groups[("D1", "S")] == groups[("D2", "S")] == 2
+    assert sorted(cell.ports) == ["B", "D1", "D2", "G1", "G2", "S"]
+
+
+def test_rows_at_and_past_the_two_that_the_tiler_draws():
+    assert array("nfet", 5, 0.5, "AA", {"A": "D"}, rows=2).fingers
+    for rows in (0, 3, 1.5):
+        with pytest.raises(DrawError, match="rows"):
+            array("nfet", 5, 0.5, "AA", {"A": "D"}, rows=rows)
+
+
+def test_mirror_refuses_a_count_that_does_not_split_into_rows():
+    assert mirror("pfet", 5, 0.5, 16, [4, 1], ["D", "DS"], rows=2).fingers
+    with pytest.raises(DrawError, match="5 fingers of DS do not split into 2 rows"):
+        mirror("pfet", 5, 0.5, 20, [4, 1], ["D", "DS"], rows=2)
+
+
+def test_two_rows_refuse_straps_that_do_not_fit():
+    # 10 um fingers leave about 21 um for straps that need 38.5 um at 37.5 mA
+    with pytest.raises(DrawError, match="do not fit over two rows"):
+        mirror("nfet", 10, 2, 40, [4, 1], ["D", "DS"], currents=30.0, rows=2)
+
+
+def test_output_pmos_rows_share_one_pattern_with_pairs_of_replica_fingers():
+    cell = out_pmos(4, 20, 0.5, 176)
+    groups = {key[3]: count for key, count in cell.device_groups().items() if key[4] == "G"}
+    print(groups)
+    assert groups == {"D": 176, "DS": 44}
+    pattern = mirror_pattern({"A": 88, "B": 22})
+    assert pattern == pattern[::-1]
+    assert "ABA" not in pattern and "BAB" not in pattern
+
+
+def test_output_arrays_fit_their_area():
+    pmos, nmos = out_pmos(4, 20, 0.5, 176).bbox(), out_nmos().bbox()
+    print(f"out_pmos {pmos.width * pmos.height / 1e6:.0f} um2, out_nmos {nmos.width * nmos.height / 1e6:.0f} um2")
+    assert pmos.width * pmos.height <= 6000e6
+
+
+@pytest.mark.parametrize("strap, carried", [(Box(0, 15000, 10, 20000), 0.7), (Box(0, 0, 10, 5000), 0.75)])
+def test_stripe_current_counts_the_rows_beyond_its_strap(strap, carried):
+    # one region of 0.5 mA a row over two rows of 10 um: a strap over the second row takes the whole first
+    # row and part of the second past its lower edge, and one over the first row takes the rest past its top
+    spans = [(0, 10000), (11000, 21000)]
+    tiler.check_stripes([0.5], spans, lambda index: strap, carried)
+    with pytest.raises(DrawError, match="stripe current"):
+        tiler.check_stripes([0.5], spans, lambda index: strap, carried - 0.001)
+
+
+def test_wiring_bench_reference_matches_the_committed_arrays():
+    deck = (ROOT / "benches" / "wiring.sp").read_text()
+    for cell, model in (("out_pmos", "pfet"), ("out_nmos", "nfet")):
+        netlist = (ROOT / "netlist" / f"{cell}.spice").read_text()
+        sizes = re.findall(rf"{model}_g5v0d10v5 W=(\S+) L=(\S+) nf=1 m=(\d+)", netlist)
+        active = [line for line in netlist.splitlines() if line.startswith("X") and " G " in f" {line} "]
+        drawn = sum(int(re.search(r" m=(\d+)", line)[1]) for line in active)
+        width, length = sizes[0][:2]
+        reference = re.search(rf"{model}_g5v0d10v5 W={width} L={length} nf=1 m=(\d+) mult=(\d+)", deck)
+        print(f"{cell}: {drawn} active fingers of {width}/{length}, reference {reference and reference.groups()}")
+        assert reference and int(reference[1]) == int(reference[2]) == drawn

@@ -113,15 +113,29 @@ device, and one dummy at each end with its gate tied to the source. Adjacent fin
 their nets allow it, and the tiler breaks the diffusion only where no choice of source and drain works (the
 pattern `ABA`, for example). `mirror` spreads each device's fingers in shared-drain pairs, symmetric about the
 centre of the row. The gates are joined by a poly bar below the row, strapped on li and on metals 1 to 3.
-Every source and drain region has a stripe on metals 1 and 2 that runs up to its own strap on metals 3 and 4.
-The source strap is nearest the row and the largest drain strap outermost, so that the Kelvin tap of `D`
-leaves from the centre of its strap. An n+ or p+ body tap row runs between the fingers and the straps and
-joins the guard ring, which keeps every diffusion within the kit's latch-up distance of a tap.
+Every source and drain region has a stripe on metals 1 and 2, and the straps on metals 3 and 4 lie over the
+fingers, with a column of via2 from each stripe to the strap of its own net. The source strap is lowest and
+the largest drain strap highest, so that the Kelvin tap of `D` leaves from the centre of its strap. An n+ or
+p+ body tap row runs above the fingers and joins the guard ring.
+
+`array` and `mirror` also draw two rows (`rows=2`). The second row repeats the pattern of the first, mirrored
+about the tap row that they share, so its gates face up. Every stripe runs across both rows, which joins the
+regions of one net, and the straps over both rows serve both. The gate straps below the first row and above
+the second are joined by a spine on metals 1 to 3 at the left. The straps must fit over the two rows, and the
+tiler refuses them by name where they do not (10 um fingers at 30 mA, for example). It draws no more than two
+rows.
 
 The kit on this machine gives no current-density rule, so the project uses its own: 0.5 mA per um of width on
 metals 1 and 2, and 1.0 mA per um on metals 3 and 4. Strap heights follow from the current given to each
-device, and the tiler refuses a finger width whose stripe would carry more than the rule allows. Every array
-is drawn as a single row in this release.
+device. A stripe carries the current of its regions in every row that lies beyond the edge of its strap, and
+the tiler refuses a stripe that would carry more than the rule allows.
+
+`diff_pair` draws a common-centroid pair in two rows, `ABBA...` over `BAAB...`, so both devices have one
+centroid in x and in y. Each row has a dummy at each end, and its gates face a channel between the rows. The
+channel holds a contact on every gate, a gate track for each device (`G1` on metal 1, `G2` on metal 2) and a
+body tap row. Each row has its own stripes and straps over its fingers, and spines on metal 4 at the right
+join the straps of both rows (`S`, `D1` and `D2`). The pair refuses an odd finger count per device by name,
+because ABBA over BAAB needs an even one.
 
 The library refuses, before any file is written, a finger width outside 0.42 to 100 um or a gate length outside
 0.5 to 100 um (the sizes that the kit's `pfet_g5v0d10v5` and `nfet_g5v0d10v5` models cover), any size off the
