@@ -6,15 +6,15 @@ MACRO out_pmos
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN out_pmos 0 0 ;
-  SIZE 172.770 BY 66.050 ;
+  SIZE 180.670 BY 66.050 ;
   PIN D
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 2.390 47.675 170.380 62.675 ;
+        RECT 2.390 47.675 178.280 62.675 ;
       LAYER met4 ;
-        RECT 85.885 65.050 86.885 66.050 ;
+        RECT 89.835 65.050 90.835 66.050 ;
     END
   END D
   PIN DS
@@ -22,7 +22,7 @@ MACRO out_pmos
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 2.390 43.425 170.380 47.175 ;
+        RECT 2.390 43.425 178.280 47.175 ;
     END
   END DS
   PIN G
@@ -30,7 +30,7 @@ MACRO out_pmos
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 3.575 2.375 169.195 3.275 ;
+        RECT 3.575 2.375 177.095 3.275 ;
     END
   END G
   PIN S
@@ -38,7 +38,7 @@ MACRO out_pmos
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 2.390 24.175 170.380 42.925 ;
+        RECT 2.390 24.175 178.280 42.925 ;
     END
   END S
   PIN B
@@ -46,13 +46,13 @@ MACRO out_pmos
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.365 1.365 171.405 1.775 ;
+        RECT 1.365 1.365 179.305 1.775 ;
       LAYER met1 ;
-        RECT 1.365 63.275 171.405 63.685 ;
+        RECT 1.365 63.275 179.305 63.685 ;
       LAYER met1 ;
         RECT 1.365 1.775 1.775 63.275 ;
       LAYER met1 ;
-        RECT 170.995 1.775 171.405 63.275 ;
+        RECT 178.895 1.775 179.305 63.275 ;
     END
   END B
   PIN SUB
@@ -60,30 +60,30 @@ MACRO out_pmos
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0.125 0.125 172.645 0.535 ;
+        RECT 0.125 0.125 180.545 0.535 ;
       LAYER met1 ;
-        RECT 0.125 64.515 172.645 64.925 ;
+        RECT 0.125 64.515 180.545 64.925 ;
       LAYER met1 ;
         RECT 0.125 0.535 0.535 64.515 ;
       LAYER met1 ;
-        RECT 172.235 0.535 172.645 64.515 ;
+        RECT 180.135 0.535 180.545 64.515 ;
     END
   END SUB
   OBS
     LAYER li1 ;
-      RECT 3.745 2.945 169.025 3.275 ;
-      RECT 86.300 3.555 86.470 23.595 ;
-      RECT 1.365 1.365 171.405 1.775 ;
+      RECT 3.745 2.945 176.925 3.275 ;
+      RECT 90.250 3.555 90.420 23.595 ;
+      RECT 1.365 1.365 179.305 1.775 ;
       RECT 1.365 1.775 1.775 23.975 ;
-      RECT 170.995 1.775 171.405 23.975 ;
-      RECT 1.365 23.975 171.405 24.385 ;
+      RECT 178.895 1.775 179.305 23.975 ;
+      RECT 1.365 23.975 179.305 24.385 ;
       RECT 1.365 24.385 1.775 63.275 ;
-      RECT 170.995 24.385 171.405 63.275 ;
-      RECT 1.365 63.275 171.405 63.685 ;
-      RECT 0.125 0.125 172.645 0.535 ;
+      RECT 178.895 24.385 179.305 63.275 ;
+      RECT 1.365 63.275 179.305 63.685 ;
+      RECT 0.125 0.125 180.545 0.535 ;
       RECT 0.125 0.535 0.535 64.515 ;
-      RECT 172.235 0.535 172.645 64.515 ;
-      RECT 0.125 64.515 172.645 64.925 ;
+      RECT 180.135 0.535 180.545 64.515 ;
+      RECT 0.125 64.515 180.545 64.925 ;
       RECT 4.930 3.555 5.100 23.595 ;
       RECT 5.720 3.555 5.890 23.595 ;
       RECT 6.510 3.555 6.680 23.595 ;
@@ -187,15 +187,15 @@ MACRO out_pmos
       RECT 83.930 3.555 84.100 23.595 ;
       RECT 84.720 3.555 84.890 23.595 ;
       RECT 85.510 3.555 85.680 23.595 ;
+      RECT 86.300 3.555 86.470 23.595 ;
+      RECT 87.090 3.555 87.260 23.595 ;
+      RECT 87.880 3.555 88.050 23.595 ;
+      RECT 88.670 3.555 88.840 23.595 ;
+      RECT 89.460 3.555 89.630 23.595 ;
       RECT 2.560 2.945 3.125 3.275 ;
       RECT 2.560 3.275 2.730 23.595 ;
       RECT 3.350 3.555 3.520 23.595 ;
       RECT 4.140 3.555 4.310 23.595 ;
-      RECT 88.670 3.555 88.840 23.595 ;
-      RECT 89.460 3.555 89.630 23.595 ;
-      RECT 90.250 3.555 90.420 23.595 ;
-      RECT 91.040 3.555 91.210 23.595 ;
-      RECT 91.830 3.555 92.000 23.595 ;
       RECT 92.620 3.555 92.790 23.595 ;
       RECT 93.410 3.555 93.580 23.595 ;
       RECT 94.200 3.555 94.370 23.595 ;
@@ -294,12 +294,22 @@ MACRO out_pmos
       RECT 167.670 3.555 167.840 23.595 ;
       RECT 168.460 3.555 168.630 23.595 ;
       RECT 169.250 3.555 169.420 23.595 ;
-      RECT 169.645 2.945 170.210 3.275 ;
-      RECT 170.040 3.275 170.210 23.595 ;
-      RECT 87.090 3.555 87.260 23.595 ;
-      RECT 87.880 3.555 88.050 23.595 ;
+      RECT 170.040 3.555 170.210 23.595 ;
+      RECT 170.830 3.555 171.000 23.595 ;
+      RECT 171.620 3.555 171.790 23.595 ;
+      RECT 172.410 3.555 172.580 23.595 ;
+      RECT 173.200 3.555 173.370 23.595 ;
+      RECT 173.990 3.555 174.160 23.595 ;
+      RECT 174.780 3.555 174.950 23.595 ;
+      RECT 175.570 3.555 175.740 23.595 ;
+      RECT 176.360 3.555 176.530 23.595 ;
+      RECT 177.150 3.555 177.320 23.595 ;
+      RECT 177.545 2.945 178.110 3.275 ;
+      RECT 177.940 3.275 178.110 23.595 ;
+      RECT 91.040 3.555 91.210 23.595 ;
+      RECT 91.830 3.555 92.000 23.595 ;
     LAYER met1 ;
-      RECT 3.575 2.375 169.195 3.275 ;
+      RECT 3.575 2.375 177.095 3.275 ;
       RECT 2.390 3.575 2.900 42.925 ;
       RECT 3.180 3.575 3.690 42.925 ;
       RECT 4.760 3.575 5.270 42.925 ;
@@ -407,28 +417,34 @@ MACRO out_pmos
       RECT 165.920 3.575 166.430 42.925 ;
       RECT 167.500 3.575 168.010 42.925 ;
       RECT 169.080 3.575 169.590 42.925 ;
-      RECT 169.870 3.575 170.380 42.925 ;
+      RECT 170.660 3.575 171.170 42.925 ;
+      RECT 172.240 3.575 172.750 42.925 ;
+      RECT 173.820 3.575 174.330 42.925 ;
+      RECT 175.400 3.575 175.910 42.925 ;
+      RECT 176.980 3.575 177.490 42.925 ;
+      RECT 177.770 3.575 178.280 42.925 ;
       RECT 7.130 3.575 7.640 47.175 ;
       RECT 15.030 3.575 15.540 47.175 ;
-      RECT 24.510 3.575 25.020 47.175 ;
-      RECT 32.410 3.575 32.920 47.175 ;
-      RECT 40.310 3.575 40.820 47.175 ;
-      RECT 48.210 3.575 48.720 47.175 ;
-      RECT 56.110 3.575 56.620 47.175 ;
-      RECT 65.590 3.575 66.100 47.175 ;
-      RECT 73.490 3.575 74.000 47.175 ;
-      RECT 81.390 3.575 81.900 47.175 ;
+      RECT 22.930 3.575 23.440 47.175 ;
+      RECT 30.830 3.575 31.340 47.175 ;
+      RECT 38.730 3.575 39.240 47.175 ;
+      RECT 46.630 3.575 47.140 47.175 ;
+      RECT 54.530 3.575 55.040 47.175 ;
+      RECT 62.430 3.575 62.940 47.175 ;
+      RECT 70.330 3.575 70.840 47.175 ;
+      RECT 78.230 3.575 78.740 47.175 ;
       RECT 86.130 3.575 86.640 47.175 ;
-      RECT 90.870 3.575 91.380 47.175 ;
-      RECT 98.770 3.575 99.280 47.175 ;
-      RECT 106.670 3.575 107.180 47.175 ;
-      RECT 116.150 3.575 116.660 47.175 ;
-      RECT 124.050 3.575 124.560 47.175 ;
-      RECT 131.950 3.575 132.460 47.175 ;
-      RECT 139.850 3.575 140.360 47.175 ;
-      RECT 147.750 3.575 148.260 47.175 ;
+      RECT 94.030 3.575 94.540 47.175 ;
+      RECT 101.930 3.575 102.440 47.175 ;
+      RECT 109.830 3.575 110.340 47.175 ;
+      RECT 117.730 3.575 118.240 47.175 ;
+      RECT 125.630 3.575 126.140 47.175 ;
+      RECT 133.530 3.575 134.040 47.175 ;
+      RECT 141.430 3.575 141.940 47.175 ;
+      RECT 149.330 3.575 149.840 47.175 ;
       RECT 157.230 3.575 157.740 47.175 ;
       RECT 165.130 3.575 165.640 47.175 ;
+      RECT 173.030 3.575 173.540 47.175 ;
       RECT 3.970 3.575 4.480 62.675 ;
       RECT 5.550 3.575 6.060 62.675 ;
       RECT 8.710 3.575 9.220 62.675 ;
@@ -439,70 +455,70 @@ MACRO out_pmos
       RECT 18.190 3.575 18.700 62.675 ;
       RECT 19.770 3.575 20.280 62.675 ;
       RECT 21.350 3.575 21.860 62.675 ;
-      RECT 22.930 3.575 23.440 62.675 ;
+      RECT 24.510 3.575 25.020 62.675 ;
       RECT 26.090 3.575 26.600 62.675 ;
       RECT 27.670 3.575 28.180 62.675 ;
       RECT 29.250 3.575 29.760 62.675 ;
-      RECT 30.830 3.575 31.340 62.675 ;
+      RECT 32.410 3.575 32.920 62.675 ;
       RECT 33.990 3.575 34.500 62.675 ;
       RECT 35.570 3.575 36.080 62.675 ;
       RECT 37.150 3.575 37.660 62.675 ;
-      RECT 38.730 3.575 39.240 62.675 ;
+      RECT 40.310 3.575 40.820 62.675 ;
       RECT 41.890 3.575 42.400 62.675 ;
       RECT 43.470 3.575 43.980 62.675 ;
       RECT 45.050 3.575 45.560 62.675 ;
-      RECT 46.630 3.575 47.140 62.675 ;
+      RECT 48.210 3.575 48.720 62.675 ;
       RECT 49.790 3.575 50.300 62.675 ;
       RECT 51.370 3.575 51.880 62.675 ;
       RECT 52.950 3.575 53.460 62.675 ;
-      RECT 54.530 3.575 55.040 62.675 ;
+      RECT 56.110 3.575 56.620 62.675 ;
       RECT 57.690 3.575 58.200 62.675 ;
       RECT 59.270 3.575 59.780 62.675 ;
       RECT 60.850 3.575 61.360 62.675 ;
-      RECT 62.430 3.575 62.940 62.675 ;
       RECT 64.010 3.575 64.520 62.675 ;
+      RECT 65.590 3.575 66.100 62.675 ;
       RECT 67.170 3.575 67.680 62.675 ;
       RECT 68.750 3.575 69.260 62.675 ;
-      RECT 70.330 3.575 70.840 62.675 ;
       RECT 71.910 3.575 72.420 62.675 ;
+      RECT 73.490 3.575 74.000 62.675 ;
       RECT 75.070 3.575 75.580 62.675 ;
       RECT 76.650 3.575 77.160 62.675 ;
-      RECT 78.230 3.575 78.740 62.675 ;
       RECT 79.810 3.575 80.320 62.675 ;
+      RECT 81.390 3.575 81.900 62.675 ;
       RECT 82.970 3.575 83.480 62.675 ;
       RECT 84.550 3.575 85.060 62.675 ;
       RECT 87.710 3.575 88.220 62.675 ;
       RECT 89.290 3.575 89.800 62.675 ;
+      RECT 90.870 3.575 91.380 62.675 ;
       RECT 92.450 3.575 92.960 62.675 ;
-      RECT 94.030 3.575 94.540 62.675 ;
       RECT 95.610 3.575 96.120 62.675 ;
       RECT 97.190 3.575 97.700 62.675 ;
+      RECT 98.770 3.575 99.280 62.675 ;
       RECT 100.350 3.575 100.860 62.675 ;
-      RECT 101.930 3.575 102.440 62.675 ;
       RECT 103.510 3.575 104.020 62.675 ;
       RECT 105.090 3.575 105.600 62.675 ;
+      RECT 106.670 3.575 107.180 62.675 ;
       RECT 108.250 3.575 108.760 62.675 ;
-      RECT 109.830 3.575 110.340 62.675 ;
       RECT 111.410 3.575 111.920 62.675 ;
       RECT 112.990 3.575 113.500 62.675 ;
       RECT 114.570 3.575 115.080 62.675 ;
-      RECT 117.730 3.575 118.240 62.675 ;
+      RECT 116.150 3.575 116.660 62.675 ;
       RECT 119.310 3.575 119.820 62.675 ;
       RECT 120.890 3.575 121.400 62.675 ;
       RECT 122.470 3.575 122.980 62.675 ;
-      RECT 125.630 3.575 126.140 62.675 ;
+      RECT 124.050 3.575 124.560 62.675 ;
       RECT 127.210 3.575 127.720 62.675 ;
       RECT 128.790 3.575 129.300 62.675 ;
       RECT 130.370 3.575 130.880 62.675 ;
-      RECT 133.530 3.575 134.040 62.675 ;
+      RECT 131.950 3.575 132.460 62.675 ;
       RECT 135.110 3.575 135.620 62.675 ;
       RECT 136.690 3.575 137.200 62.675 ;
       RECT 138.270 3.575 138.780 62.675 ;
-      RECT 141.430 3.575 141.940 62.675 ;
+      RECT 139.850 3.575 140.360 62.675 ;
       RECT 143.010 3.575 143.520 62.675 ;
       RECT 144.590 3.575 145.100 62.675 ;
       RECT 146.170 3.575 146.680 62.675 ;
-      RECT 149.330 3.575 149.840 62.675 ;
+      RECT 147.750 3.575 148.260 62.675 ;
       RECT 150.910 3.575 151.420 62.675 ;
       RECT 152.490 3.575 153.000 62.675 ;
       RECT 154.070 3.575 154.580 62.675 ;
@@ -513,8 +529,12 @@ MACRO out_pmos
       RECT 163.550 3.575 164.060 62.675 ;
       RECT 166.710 3.575 167.220 62.675 ;
       RECT 168.290 3.575 168.800 62.675 ;
+      RECT 169.870 3.575 170.380 62.675 ;
+      RECT 171.450 3.575 171.960 62.675 ;
+      RECT 174.610 3.575 175.120 62.675 ;
+      RECT 176.190 3.575 176.700 62.675 ;
     LAYER met2 ;
-      RECT 3.575 2.375 169.195 3.275 ;
+      RECT 3.575 2.375 177.095 3.275 ;
       RECT 2.390 3.575 2.900 42.925 ;
       RECT 3.180 3.575 3.690 42.925 ;
       RECT 4.760 3.575 5.270 42.925 ;
@@ -622,28 +642,34 @@ MACRO out_pmos
       RECT 165.920 3.575 166.430 42.925 ;
       RECT 167.500 3.575 168.010 42.925 ;
       RECT 169.080 3.575 169.590 42.925 ;
-      RECT 169.870 3.575 170.380 42.925 ;
+      RECT 170.660 3.575 171.170 42.925 ;
+      RECT 172.240 3.575 172.750 42.925 ;
+      RECT 173.820 3.575 174.330 42.925 ;
+      RECT 175.400 3.575 175.910 42.925 ;
+      RECT 176.980 3.575 177.490 42.925 ;
+      RECT 177.770 3.575 178.280 42.925 ;
       RECT 7.130 3.575 7.640 47.175 ;
       RECT 15.030 3.575 15.540 47.175 ;
-      RECT 24.510 3.575 25.020 47.175 ;
-      RECT 32.410 3.575 32.920 47.175 ;
-      RECT 40.310 3.575 40.820 47.175 ;
-      RECT 48.210 3.575 48.720 47.175 ;
-      RECT 56.110 3.575 56.620 47.175 ;
-      RECT 65.590 3.575 66.100 47.175 ;
-      RECT 73.490 3.575 74.000 47.175 ;
-      RECT 81.390 3.575 81.900 47.175 ;
+      RECT 22.930 3.575 23.440 47.175 ;
+      RECT 30.830 3.575 31.340 47.175 ;
+      RECT 38.730 3.575 39.240 47.175 ;
+      RECT 46.630 3.575 47.140 47.175 ;
+      RECT 54.530 3.575 55.040 47.175 ;
+      RECT 62.430 3.575 62.940 47.175 ;
+      RECT 70.330 3.575 70.840 47.175 ;
+      RECT 78.230 3.575 78.740 47.175 ;
       RECT 86.130 3.575 86.640 47.175 ;
-      RECT 90.870 3.575 91.380 47.175 ;
-      RECT 98.770 3.575 99.280 47.175 ;
-      RECT 106.670 3.575 107.180 47.175 ;
-      RECT 116.150 3.575 116.660 47.175 ;
-      RECT 124.050 3.575 124.560 47.175 ;
-      RECT 131.950 3.575 132.460 47.175 ;
-      RECT 139.850 3.575 140.360 47.175 ;
-      RECT 147.750 3.575 148.260 47.175 ;
+      RECT 94.030 3.575 94.540 47.175 ;
+      RECT 101.930 3.575 102.440 47.175 ;
+      RECT 109.830 3.575 110.340 47.175 ;
+      RECT 117.730 3.575 118.240 47.175 ;
+      RECT 125.630 3.575 126.140 47.175 ;
+      RECT 133.530 3.575 134.040 47.175 ;
+      RECT 141.430 3.575 141.940 47.175 ;
+      RECT 149.330 3.575 149.840 47.175 ;
       RECT 157.230 3.575 157.740 47.175 ;
       RECT 165.130 3.575 165.640 47.175 ;
+      RECT 173.030 3.575 173.540 47.175 ;
       RECT 3.970 3.575 4.480 62.675 ;
       RECT 5.550 3.575 6.060 62.675 ;
       RECT 8.710 3.575 9.220 62.675 ;
@@ -654,70 +680,70 @@ MACRO out_pmos
       RECT 18.190 3.575 18.700 62.675 ;
       RECT 19.770 3.575 20.280 62.675 ;
       RECT 21.350 3.575 21.860 62.675 ;
-      RECT 22.930 3.575 23.440 62.675 ;
+      RECT 24.510 3.575 25.020 62.675 ;
       RECT 26.090 3.575 26.600 62.675 ;
       RECT 27.670 3.575 28.180 62.675 ;
       RECT 29.250 3.575 29.760 62.675 ;
-      RECT 30.830 3.575 31.340 62.675 ;
+      RECT 32.410 3.575 32.920 62.675 ;
       RECT 33.990 3.575 34.500 62.675 ;
       RECT 35.570 3.575 36.080 62.675 ;
       RECT 37.150 3.575 37.660 62.675 ;
-      RECT 38.730 3.575 39.240 62.675 ;
+      RECT 40.310 3.575 40.820 62.675 ;
       RECT 41.890 3.575 42.400 62.675 ;
       RECT 43.470 3.575 43.980 62.675 ;
       RECT 45.050 3.575 45.560 62.675 ;
-      RECT 46.630 3.575 47.140 62.675 ;
+      RECT 48.210 3.575 48.720 62.675 ;
       RECT 49.790 3.575 50.300 62.675 ;
       RECT 51.370 3.575 51.880 62.675 ;
       RECT 52.950 3.575 53.460 62.675 ;
-      RECT 54.530 3.575 55.040 62.675 ;
+      RECT 56.110 3.575 56.620 62.675 ;
       RECT 57.690 3.575 58.200 62.675 ;
       RECT 59.270 3.575 59.780 62.675 ;
       RECT 60.850 3.575 61.360 62.675 ;
-      RECT 62.430 3.575 62.940 62.675 ;
       RECT 64.010 3.575 64.520 62.675 ;
+      RECT 65.590 3.575 66.100 62.675 ;
       RECT 67.170 3.575 67.680 62.675 ;
       RECT 68.750 3.575 69.260 62.675 ;
-      RECT 70.330 3.575 70.840 62.675 ;
       RECT 71.910 3.575 72.420 62.675 ;
+      RECT 73.490 3.575 74.000 62.675 ;
       RECT 75.070 3.575 75.580 62.675 ;
       RECT 76.650 3.575 77.160 62.675 ;
-      RECT 78.230 3.575 78.740 62.675 ;
       RECT 79.810 3.575 80.320 62.675 ;
+      RECT 81.390 3.575 81.900 62.675 ;
       RECT 82.970 3.575 83.480 62.675 ;
       RECT 84.550 3.575 85.060 62.675 ;
       RECT 87.710 3.575 88.220 62.675 ;
       RECT 89.290 3.575 89.800 62.675 ;
+      RECT 90.870 3.575 91.380 62.675 ;
       RECT 92.450 3.575 92.960 62.675 ;
-      RECT 94.030 3.575 94.540 62.675 ;
       RECT 95.610 3.575 96.120 62.675 ;
       RECT 97.190 3.575 97.700 62.675 ;
+      RECT 98.770 3.575 99.280 62.675 ;
       RECT 100.350 3.575 100.860 62.675 ;
-      RECT 101.930 3.575 102.440 62.675 ;
       RECT 103.510 3.575 104.020 62.675 ;
       RECT 105.090 3.575 105.600 62.675 ;
+      RECT 106.670 3.575 107.180 62.675 ;
       RECT 108.250 3.575 108.760 62.675 ;
-      RECT 109.830 3.575 110.340 62.675 ;
       RECT 111.410 3.575 111.920 62.675 ;
       RECT 112.990 3.575 113.500 62.675 ;
       RECT 114.570 3.575 115.080 62.675 ;
-      RECT 117.730 3.575 118.240 62.675 ;
+      RECT 116.150 3.575 116.660 62.675 ;
       RECT 119.310 3.575 119.820 62.675 ;
       RECT 120.890 3.575 121.400 62.675 ;
       RECT 122.470 3.575 122.980 62.675 ;
-      RECT 125.630 3.575 126.140 62.675 ;
+      RECT 124.050 3.575 124.560 62.675 ;
       RECT 127.210 3.575 127.720 62.675 ;
       RECT 128.790 3.575 129.300 62.675 ;
       RECT 130.370 3.575 130.880 62.675 ;
-      RECT 133.530 3.575 134.040 62.675 ;
+      RECT 131.950 3.575 132.460 62.675 ;
       RECT 135.110 3.575 135.620 62.675 ;
       RECT 136.690 3.575 137.200 62.675 ;
       RECT 138.270 3.575 138.780 62.675 ;
-      RECT 141.430 3.575 141.940 62.675 ;
+      RECT 139.850 3.575 140.360 62.675 ;
       RECT 143.010 3.575 143.520 62.675 ;
       RECT 144.590 3.575 145.100 62.675 ;
       RECT 146.170 3.575 146.680 62.675 ;
-      RECT 149.330 3.575 149.840 62.675 ;
+      RECT 147.750 3.575 148.260 62.675 ;
       RECT 150.910 3.575 151.420 62.675 ;
       RECT 152.490 3.575 153.000 62.675 ;
       RECT 154.070 3.575 154.580 62.675 ;
@@ -728,12 +754,16 @@ MACRO out_pmos
       RECT 163.550 3.575 164.060 62.675 ;
       RECT 166.710 3.575 167.220 62.675 ;
       RECT 168.290 3.575 168.800 62.675 ;
+      RECT 169.870 3.575 170.380 62.675 ;
+      RECT 171.450 3.575 171.960 62.675 ;
+      RECT 174.610 3.575 175.120 62.675 ;
+      RECT 176.190 3.575 176.700 62.675 ;
     LAYER met3 ;
-      RECT 2.390 24.175 170.380 42.925 ;
-      RECT 2.390 43.425 170.380 47.175 ;
-      RECT 2.390 47.675 170.380 62.675 ;
+      RECT 2.390 24.175 178.280 42.925 ;
+      RECT 2.390 43.425 178.280 47.175 ;
+      RECT 2.390 47.675 178.280 62.675 ;
     LAYER met4 ;
-      RECT 85.885 62.675 86.885 65.050 ;
+      RECT 89.835 62.675 90.835 65.050 ;
   END
 END out_pmos
 

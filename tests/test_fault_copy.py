@@ -23,6 +23,6 @@ def test_patched_copy_builds_its_own_netlist(tmp_path):
     print("building in the copy")
     subprocess.run(["make", "build/stamp"], cwd=project, check=True, capture_output=True)
     netlist = (project / "build" / "netlist" / "out_pmos.spice").read_text()
-    assert "m=164" in netlist and "m=168" not in netlist
-    assert "m=41" in netlist
+    assert "m=172" in netlist and "m=176" not in netlist
+    assert "m=43" in netlist
     assert digest(original) == before

@@ -60,6 +60,23 @@ def test_committed_input_pair_is_even():
     assert fingers % 2 == 0
 
 
+# output PMOS finger count
+
+@pytest.mark.parametrize("count, drawn", [(1, 16), (16, 16), (17, 32), (166, 176), (176, 176), (177, 192)])
+def test_paired_replica_fingers_round_up_to_sixteen(count, drawn):
+    print(f"{count} output PMOS fingers drawn as {sizing.paired_replica_fingers(count)}")
+    assert sizing.paired_replica_fingers(count) == drawn
+
+
+def test_committed_output_pmos_pairs_its_replica_in_each_row():
+    output = committed_sizes()["output"]
+    fingers = output["pmos"]["fingers"]
+    replica_per_row = fingers // output["sense_ratio"] // sizing.OUTPUT_ROWS
+    print(f"output PMOS: {fingers} fingers, {replica_per_row} replica fingers a row")
+    assert fingers % (output["sense_ratio"] * sizing.OUTPUT_ROWS) == 0
+    assert replica_per_row % 2 == 0
+
+
 # high-resistance poly units
 
 def head_ohms(width=sizing.POLY_WIDTH):

@@ -30,6 +30,7 @@ PMOS_DROP_V = 0.1                 # channel drop at 30 mA on ss
 FULL_LOAD_A = 30e-3
 NMOS_REPLICA_AREA_UM2 = 200.0
 SENSE_RATIO = 4                   # lowest N of the 4 to 10 budget, for the largest replica
+OUTPUT_ROWS = 2                   # rows of the output PMOS, sharing their straps
 FINGER_WIDTH = 20                 # widest finger whose stripes meet the current-density rule at 30 mA
 LIGHT_LOAD_A = 1e-3
 LIGHT_LOAD_NMOS_A = 0.2e-3        # class-AB current left in the NMOS at 1 mA
@@ -78,6 +79,12 @@ def fingers_of(width, finger):
 def even_fingers(count):
     # The common-centroid pair in two rows (ABBA over BAAB) needs an even count per device
     return count + count % 2
+
+
+def paired_replica_fingers(count):
+    # Replica fingers go in shared-drain pairs in each row, because a lone one needs a diffusion break (about 190 ohm)
+    step = 2 * OUTPUT_ROWS * SENSE_RATIO
+    return -(-count // step) * step
 
 
 def snap(value, step=0.05):
@@ -137,11 +144,12 @@ def output_stage(record, folder):
     per_um = triode_current(folder, "ss", PMOS_GATE_V, PMOS_DROP_V, FINGER_WIDTH)
     divider = (GAIN * 1.0) / DIVIDER_OHM
     width = (FULL_LOAD_A + divider) / per_um
-    step = 2 * SENSE_RATIO
-    fingers = math.ceil(width / FINGER_WIDTH / step) * step
+    needed = fingers_of(width, FINGER_WIDTH)
+    fingers = paired_replica_fingers(needed)
     finger = FINGER_WIDTH
     record["output PMOS triode current at ss, gate at 0.6 V, 0.1 V drop"] = f"{per_um * 1e6:.2f} uA/um"
-    record["output PMOS width needed"] = f"{width:.0f} um, drawn as {fingers} fingers of {finger:g}/0.5 um"
+    record["output PMOS width needed"] = (f"{width:.0f} um, drawn as {fingers} fingers of {finger:g}/0.5 um "
+                                          f"({needed} rounded up to replica pairs in {OUTPUT_ROWS} rows)")
 
     replica = math.ceil(NMOS_REPLICA_AREA_UM2 / (10 * SIGNAL_NMOS_LENGTH))
     record["output NMOS replica"] = f"{replica} fingers of 10/2 um ({replica * 20} um2)"
