@@ -11,7 +11,7 @@ Xp dp dp 0 vdd vdd 0 out_pmos
 Ip dp 0 30m
 
 * PMOS reference: one kit device of the same 210 fingers
-Xpref dpref 0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 nf=1 m=210 mult=210
+Xpref dpref 0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 nf=1 m=220 mult=220
 Ipref dpref 0 30m
 
 * output NMOS fully on, both drains fed together

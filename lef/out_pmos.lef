@@ -6,15 +6,15 @@ MACRO out_pmos
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN out_pmos 0 0 ;
-  SIZE 91.505 BY 49.360 ;
+  SIZE 94.665 BY 49.360 ;
   PIN D
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 3.285 27.175 89.115 42.175 ;
+        RECT 3.285 27.175 92.275 42.175 ;
       LAYER met4 ;
-        RECT 45.700 48.360 46.700 49.360 ;
+        RECT 47.280 48.360 48.280 49.360 ;
     END
   END D
   PIN DS
@@ -22,7 +22,7 @@ MACRO out_pmos
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 3.285 22.925 89.115 26.675 ;
+        RECT 3.285 22.925 92.275 26.675 ;
     END
   END DS
   PIN G
@@ -30,7 +30,7 @@ MACRO out_pmos
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 2.375 2.375 87.930 3.275 ;
+        RECT 2.375 2.375 91.090 3.275 ;
     END
   END G
   PIN S
@@ -38,7 +38,7 @@ MACRO out_pmos
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 3.285 3.675 89.115 22.425 ;
+        RECT 3.285 3.675 92.275 22.425 ;
     END
   END S
   PIN B
@@ -46,13 +46,13 @@ MACRO out_pmos
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.365 1.365 90.140 1.775 ;
+        RECT 1.365 1.365 93.300 1.775 ;
       LAYER met1 ;
-        RECT 1.365 46.585 90.140 46.995 ;
+        RECT 1.365 46.585 93.300 46.995 ;
       LAYER met1 ;
         RECT 1.365 1.775 1.775 46.585 ;
       LAYER met1 ;
-        RECT 89.730 1.775 90.140 46.585 ;
+        RECT 92.890 1.775 93.300 46.585 ;
     END
   END B
   PIN SUB
@@ -60,32 +60,30 @@ MACRO out_pmos
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0.125 0.125 91.380 0.535 ;
+        RECT 0.125 0.125 94.540 0.535 ;
       LAYER met1 ;
-        RECT 0.125 47.825 91.380 48.235 ;
+        RECT 0.125 47.825 94.540 48.235 ;
       LAYER met1 ;
         RECT 0.125 0.535 0.535 47.825 ;
       LAYER met1 ;
-        RECT 90.970 0.535 91.380 47.825 ;
+        RECT 94.130 0.535 94.540 47.825 ;
     END
   END SUB
   OBS
     LAYER li1 ;
-      RECT 4.640 2.945 87.760 3.275 ;
-      RECT 4.640 45.085 87.760 45.415 ;
-      RECT 1.365 1.365 90.140 1.775 ;
+      RECT 4.640 2.945 90.920 3.275 ;
+      RECT 4.640 45.085 90.920 45.415 ;
+      RECT 1.365 1.365 93.300 1.775 ;
       RECT 1.365 1.775 1.775 23.975 ;
-      RECT 89.730 1.775 90.140 23.975 ;
-      RECT 1.365 23.975 90.140 24.385 ;
+      RECT 92.890 1.775 93.300 23.975 ;
+      RECT 1.365 23.975 93.300 24.385 ;
       RECT 1.365 24.385 1.775 46.585 ;
-      RECT 89.730 24.385 90.140 46.585 ;
-      RECT 1.365 46.585 90.140 46.995 ;
-      RECT 0.125 0.125 91.380 0.535 ;
+      RECT 92.890 24.385 93.300 46.585 ;
+      RECT 1.365 46.585 93.300 46.995 ;
+      RECT 0.125 0.125 94.540 0.535 ;
       RECT 0.125 0.535 0.535 47.825 ;
-      RECT 90.970 0.535 91.380 47.825 ;
-      RECT 0.125 47.825 91.380 48.235 ;
-      RECT 48.485 24.765 48.655 44.805 ;
-      RECT 49.275 24.765 49.445 44.805 ;
+      RECT 94.130 0.535 94.540 47.825 ;
+      RECT 0.125 47.825 94.540 48.235 ;
       RECT 50.065 24.765 50.235 44.805 ;
       RECT 50.855 24.765 51.025 44.805 ;
       RECT 51.645 24.765 51.815 44.805 ;
@@ -135,11 +133,15 @@ MACRO out_pmos
       RECT 86.405 24.765 86.575 44.805 ;
       RECT 87.195 24.765 87.365 44.805 ;
       RECT 87.985 24.765 88.155 44.805 ;
-      RECT 46.115 24.765 46.285 44.805 ;
-      RECT 88.775 24.765 88.945 45.085 ;
-      RECT 88.380 45.085 88.945 45.415 ;
-      RECT 46.905 24.765 47.075 44.805 ;
+      RECT 88.775 24.765 88.945 44.805 ;
+      RECT 89.565 24.765 89.735 44.805 ;
+      RECT 90.355 24.765 90.525 44.805 ;
+      RECT 91.145 24.765 91.315 44.805 ;
       RECT 47.695 24.765 47.865 44.805 ;
+      RECT 91.935 24.765 92.105 45.085 ;
+      RECT 91.540 45.085 92.105 45.415 ;
+      RECT 48.485 24.765 48.655 44.805 ;
+      RECT 49.275 24.765 49.445 44.805 ;
       RECT 8.195 24.765 8.365 44.805 ;
       RECT 8.985 24.765 9.155 44.805 ;
       RECT 9.775 24.765 9.945 44.805 ;
@@ -188,6 +190,8 @@ MACRO out_pmos
       RECT 43.745 24.765 43.915 44.805 ;
       RECT 44.535 24.765 44.705 44.805 ;
       RECT 45.325 24.765 45.495 44.805 ;
+      RECT 46.115 24.765 46.285 44.805 ;
+      RECT 46.905 24.765 47.075 44.805 ;
       RECT 4.245 24.765 4.415 44.805 ;
       RECT 3.455 24.765 3.625 45.085 ;
       RECT 3.455 45.085 4.020 45.415 ;
@@ -245,13 +249,13 @@ MACRO out_pmos
       RECT 43.745 3.555 43.915 23.595 ;
       RECT 44.535 3.555 44.705 23.595 ;
       RECT 45.325 3.555 45.495 23.595 ;
+      RECT 46.115 3.555 46.285 23.595 ;
+      RECT 46.905 3.555 47.075 23.595 ;
       RECT 3.455 2.945 4.020 3.275 ;
       RECT 3.455 3.275 3.625 23.595 ;
       RECT 4.245 3.555 4.415 23.595 ;
       RECT 5.035 3.555 5.205 23.595 ;
       RECT 5.825 3.555 5.995 23.595 ;
-      RECT 47.695 3.555 47.865 23.595 ;
-      RECT 48.485 3.555 48.655 23.595 ;
       RECT 49.275 3.555 49.445 23.595 ;
       RECT 50.065 3.555 50.235 23.595 ;
       RECT 50.855 3.555 51.025 23.595 ;
@@ -302,10 +306,14 @@ MACRO out_pmos
       RECT 86.405 3.555 86.575 23.595 ;
       RECT 87.195 3.555 87.365 23.595 ;
       RECT 87.985 3.555 88.155 23.595 ;
-      RECT 88.380 2.945 88.945 3.275 ;
-      RECT 88.775 3.275 88.945 23.595 ;
-      RECT 46.115 3.555 46.285 23.595 ;
-      RECT 46.905 3.555 47.075 23.595 ;
+      RECT 88.775 3.555 88.945 23.595 ;
+      RECT 89.565 3.555 89.735 23.595 ;
+      RECT 90.355 3.555 90.525 23.595 ;
+      RECT 91.145 3.555 91.315 23.595 ;
+      RECT 91.540 2.945 92.105 3.275 ;
+      RECT 91.935 3.275 92.105 23.595 ;
+      RECT 47.695 3.555 47.865 23.595 ;
+      RECT 48.485 3.555 48.655 23.595 ;
     LAYER met1 ;
       RECT 3.285 3.575 3.795 44.785 ;
       RECT 4.075 3.575 4.585 44.785 ;
@@ -416,9 +424,13 @@ MACRO out_pmos
       RECT 87.025 3.575 87.535 44.785 ;
       RECT 87.815 3.575 88.325 44.785 ;
       RECT 88.605 3.575 89.115 44.785 ;
-      RECT 2.375 2.375 87.930 3.275 ;
+      RECT 89.395 3.575 89.905 44.785 ;
+      RECT 90.185 3.575 90.695 44.785 ;
+      RECT 90.975 3.575 91.485 44.785 ;
+      RECT 91.765 3.575 92.275 44.785 ;
+      RECT 2.375 2.375 91.090 3.275 ;
       RECT 2.375 3.275 2.885 45.085 ;
-      RECT 2.375 45.085 87.930 45.985 ;
+      RECT 2.375 45.085 91.090 45.985 ;
     LAYER met2 ;
       RECT 3.285 3.575 3.795 44.785 ;
       RECT 4.075 3.575 4.585 44.785 ;
@@ -529,17 +541,21 @@ MACRO out_pmos
       RECT 87.025 3.575 87.535 44.785 ;
       RECT 87.815 3.575 88.325 44.785 ;
       RECT 88.605 3.575 89.115 44.785 ;
-      RECT 2.375 2.375 87.930 3.275 ;
+      RECT 89.395 3.575 89.905 44.785 ;
+      RECT 90.185 3.575 90.695 44.785 ;
+      RECT 90.975 3.575 91.485 44.785 ;
+      RECT 91.765 3.575 92.275 44.785 ;
+      RECT 2.375 2.375 91.090 3.275 ;
       RECT 2.375 3.275 2.885 45.085 ;
-      RECT 2.375 45.085 87.930 45.985 ;
+      RECT 2.375 45.085 91.090 45.985 ;
     LAYER met3 ;
-      RECT 3.285 3.675 89.115 22.425 ;
-      RECT 3.285 22.925 89.115 26.675 ;
-      RECT 3.285 27.175 89.115 42.175 ;
+      RECT 3.285 3.675 92.275 22.425 ;
+      RECT 3.285 22.925 92.275 26.675 ;
+      RECT 3.285 27.175 92.275 42.175 ;
       RECT 2.375 3.275 2.885 45.085 ;
-      RECT 2.375 45.085 87.930 45.985 ;
+      RECT 2.375 45.085 91.090 45.985 ;
     LAYER met4 ;
-      RECT 45.700 42.175 46.700 48.360 ;
+      RECT 47.280 42.175 48.280 48.360 ;
   END
 END out_pmos
 

@@ -10,7 +10,7 @@ KELVIN_REACH = 1000
 ROWS = 2
 
 
-def out_pmos(sense_ratio=4, finger_width=20, length=0.5, fingers=168, current_ma=30.0):
+def out_pmos(sense_ratio=4, finger_width=20, length=0.5, fingers=176, current_ma=30.0):
     """Output PMOS and its 1:N replica, in an n+ ring and an outer p+ ring."""
     core = mirror("pfet", finger_width, length, fingers, [sense_ratio, 1], ["D", "DS"],
                   currents=current_ma, name="out_pmos", rows=ROWS)
