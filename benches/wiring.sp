@@ -10,7 +10,7 @@ Vdd vdd 0 {vdd}
 Xp dp dp 0 vdd vdd 0 out_pmos
 Ip dp 0 30m
 
-* PMOS reference: one kit device of the same 210 fingers
+* PMOS reference: one kit device of the same 220 fingers
 Xpref dpref 0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 nf=1 m=220 mult=220
 Ipref dpref 0 30m
 

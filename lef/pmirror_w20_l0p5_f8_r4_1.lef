@@ -12,7 +12,7 @@ MACRO pmirror_w20_l0p5_f8_r4_1
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 2.390 6.950 12.380 7.970 ;
+        RECT 2.390 7.055 12.380 8.160 ;
     END
   END D
   PIN DS
@@ -20,7 +20,7 @@ MACRO pmirror_w20_l0p5_f8_r4_1
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 2.390 5.450 12.380 6.450 ;
+        RECT 2.390 5.555 12.380 6.555 ;
     END
   END DS
   PIN G
@@ -36,7 +36,7 @@ MACRO pmirror_w20_l0p5_f8_r4_1
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 2.390 3.675 12.380 4.950 ;
+        RECT 2.390 3.675 12.380 5.055 ;
     END
   END S
   PIN B
@@ -127,9 +127,9 @@ MACRO pmirror_w20_l0p5_f8_r4_1
       RECT 11.080 3.575 11.590 23.575 ;
       RECT 11.870 3.575 12.380 23.575 ;
     LAYER met3 ;
-      RECT 2.390 3.675 12.380 4.950 ;
-      RECT 2.390 5.450 12.380 6.450 ;
-      RECT 2.390 6.950 12.380 7.970 ;
+      RECT 2.390 3.675 12.380 5.055 ;
+      RECT 2.390 5.555 12.380 6.555 ;
+      RECT 2.390 7.055 12.380 8.160 ;
   END
 END pmirror_w20_l0p5_f8_r4_1
 

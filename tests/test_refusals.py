@@ -94,17 +94,19 @@ def test_pattern_and_nets_disagree():
 
 
 def test_mirror_current_at_and_past_the_rule():
-    # eight fingers of A share drain stripes in pairs, so 2.04 mA puts 0.51 mA on each 0.51 um stripe
-    assert mirror("pfet", 20, 0.5, 8, [4, 1], ["D", "DS"], currents=2.04).fingers
+    # eight fingers of A share drain stripes in pairs; a strap over the fingers takes part of each stripe's
+    # current before its end, so 2.203 mA puts 0.51 mA through the busiest 0.51 um stripe
+    assert mirror("pfet", 20, 0.5, 8, [4, 1], ["D", "DS"], currents=2.203).fingers
     with pytest.raises(DrawError, match="stripe current 0.510[1-9] mA over 0.5100 mA"):
-        mirror("pfet", 20, 0.5, 8, [4, 1], ["D", "DS"], currents=2.041)
+        mirror("pfet", 20, 0.5, 8, [4, 1], ["D", "DS"], currents=2.204)
 
 
 def test_stripe_current_at_and_past_the_rule():
-    # two fingers share one drain stripe of 0.51 um on metal 1 and metal 2 at 0.5 mA/um each
-    assert array("nfet", 5, 0.5, "AA", {"A": "D"}, currents={"A": 0.51}).fingers
+    # two fingers share one drain stripe of 0.51 um on metal 1 and metal 2 at 0.5 mA/um each; the drain
+    # strap lies from 1.6 to 2.6 um over the 5 um fingers, so the stripe carries the 48 % injected above it
+    assert array("nfet", 5, 0.5, "AA", {"A": "D"}, currents={"A": 1.062}).fingers
     with pytest.raises(DrawError, match="current-density rule"):
-        array("nfet", 5, 0.5, "AA", {"A": "D"}, currents={"A": 0.52})
+        array("nfet", 5, 0.5, "AA", {"A": "D"}, currents={"A": 1.063})
 
 
 def test_latch_up_check_refuses_a_cell_without_taps():

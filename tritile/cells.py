@@ -24,7 +24,7 @@ EDGES = [
     ("pmos_w27p39_l0p5_f40", lambda: mos("pfet", 27.39, 0.5, 40)),
     ("nmirror_w2_l1_f3_r3_2", lambda: guard_ring(mirror("nfet", 2, 1, 3, [3, 2], ["D", "DS"]), "p")),
     ("pmirror_w20_l0p5_f8_r4_1",
-     lambda: guard_ring(mirror("pfet", 20, 0.5, 8, [4, 1], ["D", "DS"], currents=2.04), "n", double=True)),
+     lambda: guard_ring(mirror("pfet", 20, 0.5, 8, [4, 1], ["D", "DS"], currents=2.203), "n", double=True)),
     ("narray_w0p42_l2p335_aba", lambda: guard_ring(array("nfet", 0.42, 2.335, "ABA", {"A": "D", "B": "E"}), "p")),
     ("parray_w2_l0p5_abba_rows2",
      lambda: guard_ring(array("pfet", 2, 0.5, "ABBA", {"A": "D", "B": "E"}, rows=2, name="parray_w2_l0p5_abba_rows2"),

@@ -48,11 +48,13 @@ lock. The primitives use its tt, ss and ff corners.
 
 | cell | contents |
 |---|---|
-| `out_pmos` | output PMOS of 168 fingers of 20/0.5 um (3.36 mm) and a 1:4 replica of 42 fingers, in an n+ ring inside a p+ ring |
-| `out_nmos` | output NMOS of 40 fingers of 10/2 um (0.4 mm) and a 1:4 replica of 10 fingers (200 um²), in a p+ ring |
+| `out_pmos` | output PMOS of 176 fingers of 20/0.5 um (3.52 mm) and a 1:4 replica of 44 fingers, in two rows that share their tap row and straps, in an n+ ring inside a p+ ring |
+| `out_nmos` | output NMOS of 40 fingers of 10/2 um (0.4 mm) and a 1:4 replica of 10 fingers (200 um²), one row with its straps over and above the fingers, in a p+ ring |
+| `ppair_w10_l1_f28` | the OTA's PMOS input pair, 28 fingers of 10/1 um a device, common centroid in two rows, in an n+ ring |
+| `npair_w15_l2_f10` | an NMOS pair at the size of the VDS-matching amplifier's input, 10 fingers of 15/2 um a device, in a p+ ring |
 | `pmos_w5_l0p5_fN`, `nmos_w5_l0p5_fN` | one transistor of N = 1, 7 or 40 fingers of 5/0.5 um in its ring |
 | `narray_w5_l0p5_aba`, `parray_w5_l0p5_abba` | two-device rows of 5/0.5 um, with a diffusion break (`ABA`) and without (`ABBA`) |
-| edge sizes | 17 cells at the edges of what the primitives accept, listed in `EDGES` in `tritile/cells.py` (below) |
+| edge sizes | 19 cells at the edges of what the primitives accept, listed in `EDGES` in `tritile/cells.py` (below) |
 
 | port | `out_pmos` | `out_nmos` | single transistor |
 |---|---|---|---|
@@ -62,6 +64,13 @@ lock. The primitives use its tt, ss and ff corners.
 | `S` | source strap on metal 4 | source strap on metal 4 | source strap on metal 4 |
 | `B` | n+ ring and n-well on metal 1 | p+ ring on metal 1 | ring on metal 1 |
 | `SUB` | outer p+ ring on metal 1 | | |
+
+| port | differential pair |
+|---|---|
+| `D1`, `D2` | drains of the two devices, spines on metal 4 |
+| `G1`, `G2` | gates, tracks on metal 1 and metal 2 in the channel between the rows |
+| `S` | common source, spine on metal 4 |
+| `B` | ring (n-well for the PMOS pair) on metal 1 |
 
 ## Linear amplifier
 
@@ -164,8 +173,9 @@ extraction, LEF and committed views). It holds, for both devices:
 | lengths of an odd number of grid steps, odd finger counts | `nmos_w2_l2p335_f3`, `pmos_w3_l3p535_f5`, `narray_w0p42_l2p335_aba` |
 | lengths of 4, 8 and 20 um | `pmos_w5_l4_f2`, `nmos_w5_l8_f2`, `nmos_w2_l20_f1`, `pmos_w2_l20_f2` |
 | the widest finger that the latch-up distance allows in a row of 40 | `nmos_w27p39_l0p5_f40`, `pmos_w27p39_l0p5_f40` |
-| the largest current that the current-density rule allows (2.04 mA in 8 fingers of 20 um) | `pmirror_w20_l0p5_f8_r4_1` |
+| the largest current that the current-density rule allows (2.203 mA in 8 fingers of 20 um) | `pmirror_w20_l0p5_f8_r4_1` |
 | a mirror ratio that splits oddly (3 fingers against 2) | `nmirror_w2_l1_f3_r3_2` |
+| two rows of narrow fingers, and the smallest pair | `parray_w2_l0p5_abba_rows2`, `npair_w0p42_l0p5_f2` |
 | an outer p+ ring | `pmos_w0p42_l0p5_f1_double`, `pmos_w3_l3p535_f5_double`, `pmirror_w20_l0p5_f8_r4_1` |
 
 Finger counts of 1, 2 and odd numbers are among them. The `edges` bench holds every gate and drain at the
@@ -209,27 +219,56 @@ and also at 10 mA from 0.5 V and at 30 mA at 2 V, because with its gate at VDD o
 0.1 V or 30 mA below 2 V. Mismatch is judged at three fixed points (PMOS at 1 mA and 2 V, PMOS at 30 mA and
 0.1 V, NMOS at 0.3 mA and 0.1 V) over 10 fixed-seed samples.
 
-The table gives the figures of `signoff run signoff/primitives.toml` on the extracted netlists (wire
-resistance included for the two output arrays) at commit e98f093. The replica error without mismatch is
-largest at 30 mA and VDS = 0.1 V, where the strap drops matter most.
+The `offset` bench drives each differential pair from an ideal tail current (100 uA for the PMOS pair, 90 uA
+for the NMOS pair) with both drains held at one voltage, sweeps V(G1) − V(G2) and prints the input offset at
+which the drain currents are equal. The systematic offset is held within ±0.1 mV at every corner, a tenth of
+the mismatch offset, because the drawn pair is symmetric. Mismatch is judged over 10 fixed-seed samples as
+mean ± 3σ, and `tests/test_pair_pelgrom.py` compares σ over 50 samples at tt with the Pelgrom figure from the
+kit's A_VT (12 mV um for the PMOS and 8.2 mV um for the NMOS), within 0.7 to 1.4 times.
+
+The `wiring` bench forces 30 mA from `S` to `D` of each output array with the device fully on and `DS` tied to
+`D`, and prints the extra voltage of the extracted cell over a bare kit device of the same fingers, divided by
+30 mA. The PMOS row holds the architecture's 0.7 Ω. The NMOS row is the project's own, 1.5 Ω, because the NMOS
+sinks about 2 mA in the block and its 30 mA is only the current that its straps are sized for. Note that the
+NMOS figure includes the gate drive that its source wiring takes, since the device is in saturation at 0.9 V.
+
+The tables give the figures of `signoff run signoff/primitives.toml` on the extracted netlists (wire
+resistance included for the output arrays and the pairs), with commit 90ba350 with the edge mirror's current
+at 2.203 mA (committed next). The replica error without mismatch is largest at 30 mA and VDS = 0.1 V, where
+the strap drops matter most.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| `replica_ratio`, all points | −1 to +1 % | −0.025 to +0.334 % | −0.022 to +0.338 % | −0.031 to +0.327 % |
+| `replica_ratio`, all points | −1 to +1 % | −0.094 to −0.001 % | −0.095 to −0.001 % | −0.093 to −0.002 % |
+| `ppair_offset` | ±0.1 mV | 2.2e-5 mV | 2.5e-5 mV | 1.9e-5 mV |
+| `npair_offset` | ±0.1 mV | −1.6e-6 mV | −1.9e-6 mV | −1.3e-6 mV |
+| `pmos_wiring` | at most 0.7 Ω | 0.254 Ω | 0.255 Ω | 0.253 Ω |
+| `nmos_wiring` | at most 1.5 Ω | 0.82 Ω | 1.01 Ω | 0.75 Ω |
+| `edge_on_current`, least of 20 drains | at least 1 uA | 13.2 uA | 9.7 uA | 19.5 uA |
 
 | mismatch row (10 samples at tt) | limit | mean | mean ± 3σ |
 |---|---|---|---|
-| `replica_light_mismatch`, PMOS at 1 mA and 2 V | −4 to +4 % | −0.66 % | −3.67 to +2.35 % |
-| `replica_heavy_mismatch`, PMOS at 30 mA and 0.1 V | −4 to +4 % | +0.31 % | +0.18 to +0.44 % |
-| `replica_nmos_mismatch`, NMOS at 0.3 mA and 0.1 V | −4 to +4 % | −0.06 % | −2.32 to +2.19 % |
+| `replica_light_mismatch`, PMOS at 1 mA and 2 V | −4 to +4 % | +0.39 % | −2.25 to +3.03 % |
+| `replica_heavy_mismatch`, PMOS at 30 mA and 0.1 V | −4 to +4 % | −0.08 % | −0.20 to +0.05 % |
+| `replica_nmos_mismatch`, NMOS at 0.3 mA and 0.1 V | −4 to +4 % | −0.11 % | −1.08 to +0.86 % |
+| `ppair_offset_mismatch` | ±5 mV | −0.15 mV | −4.22 to +3.92 mV |
+| `npair_offset_mismatch` | ±4.5 mV | +0.16 mV | −2.23 to +2.54 mV |
 
-Note that the PMOS at 1 mA leaves only 0.33 % of margin at 3σ. At that current the 3.36 mm device runs in weak
-inversion, so the V_T mismatch of the replica is multiplied by a high gm/ID. The sizing of the block decides
-whether the replica grows or the light-load point moves.
+Note that the 10-sample screen of the PMOS pair leaves 0.8 mV of margin. Its σ of 1.36 mV is above the
+Pelgrom figure of 1.01 mV, and 50 samples give 1.19 mV. The PMOS replica at 1 mA runs in weak inversion, so
+its V_T mismatch is multiplied by a high gm/ID, and it keeps 0.97 % of margin at 3σ.
 
-The planted fault `replica_finger_dropped` (`tests/faults/replica_finger_dropped.patch`) removes one replica
-finger from each of the two output-stage mirrors, and the `replica_ratio` row catches it at every corner (−2.3 % for the PMOS and
-−10 % for the NMOS).
+The two rows of `out_pmos` cover 4,673 um² (11,411 um² as one row with its straps beside it), and the
+arrangement of its straps matters for the ratio. With the replica fingers in shared-drain pairs in each row,
+the average drain drop of the main and replica fingers differs by 0.08 mV at 30 mA. The output PMOS has 176
+fingers because the sizing rounds the count up to whole replica pairs in both rows. At 168 fingers each row
+needed a single replica finger beside a diffusion break, and Magic's resistance extraction joined its drain
+through about 190 Ω, which put the ratio at −0.97 % at 30 mA and VDS = 0.1 V on ss.
+
+The planted fault `replica_finger_dropped` (`tests/faults/replica_finger_dropped.patch`) removes the first
+replica finger of each row from the two output-stage mirrors, and the `replica_ratio` row catches it at every
+corner. The fault `pair_finger_dropped` (`tests/faults/pair_finger_dropped.patch`) removes one finger of
+device 1 from the lower row of every pair, and the `ppair_offset` row catches it (about −2 mV).
 
 ## Continuous integration
 
@@ -241,6 +280,7 @@ with an empty HOME, running `env -i PATH=... HOME=<empty folder> PDK_ROOT=/opt/p
 | e98f093 | all 8 of this machine | 5 min 40 s | 20 min 46 s |
 | de1e2ff | 2, under `taskset -c 0,1` | 12 min 31 s | 21 min 9 s |
 | c3a6bd1 | 2, under `taskset -c 0,1` | 19 min 10 s | 29 min 16 s |
+| e53f159 | 2, under `taskset -c 0,1` | 20 min 3 s | 30 min 5 s |
 
 Most of the time goes into `signoff run signoff/primitives.toml`. Its `replica` bench runs 13 times (three
 corners and ten mismatch samples) on the RC-extracted arrays, and the planted fault adds three more. The bench
