@@ -233,8 +233,9 @@ sinks about 2 mA in the block and its 30 mA is only the current that its straps 
 NMOS figure includes the gate drive that its source wiring takes, since the device is in saturation at 0.9 V.
 
 The tables give the figures of `signoff run signoff/primitives.toml` on the extracted netlists (wire
-resistance included for the output arrays and the pairs), with commit 90ba350 with the edge mirror's current
-at 2.203 mA (committed next). The replica error without mismatch is largest at 30 mA and VDS = 0.1 V, where
+resistance included for the output arrays and the pairs) at commit 90ba350, which ended in SIGNOFF PASS. The
+edge mirror `pmirror_w20_l0p5_f8_r4_1` was drawn for 2.04 mA in that run, and ec13343 raises it to the 2.203 mA
+that straps over the fingers allow, which changes its straps and none of these figures. The replica error without mismatch is largest at 30 mA and VDS = 0.1 V, where
 the strap drops matter most.
 
 | row | limit | tt | ss | ff |
