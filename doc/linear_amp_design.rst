@@ -43,11 +43,11 @@ Circuit
      - 100 uA tail, 50 uA in each mirror
    * - class-AB control
      - floating PMOS and NMOS between the output gates, biased by two
-       stacked-diode references that copy the output devices at 1:28 (PMOS)
+       stacked-diode references that copy the output devices at 1:29 (PMOS)
        and 1:30 (NMOS)
      - 10 uA a stack, 50 uA through the floating pair
    * - output stage
-     - ``out_pmos`` (168 fingers of 20/0.5 um and a 42-finger replica) and
+     - ``out_pmos`` (176 fingers of 20/0.5 um and a 44-finger replica) and
        ``out_nmos`` (40 fingers of 10/2 um and a 10-finger replica)
      - 0.3 mA quiescent
    * - sense path
@@ -92,9 +92,10 @@ Each size comes from one budget of the plan, in
 
 - The output PMOS carries 30 mA with a 100 mV channel drop on ss with its
   gate at 0.6 V. One operating point of a 20/0.5 um finger gives
-  9.14 uA/um there, so 3304 um is needed, drawn as 168 fingers of 20 um (a
-  multiple of 2N). The tables stop at vds = 0.2 V, and scaling them to
-  0.1 V by the square law read 3 % low and asked for 176 fingers. The finger
+  9.14 uA/um there, so 3304 um is needed, drawn as 176 fingers of 20 um, the
+  next multiple of 4N, so that the replica fingers come in shared-drain pairs
+  in both rows of the layout. The tables stop at vds = 0.2 V, and scaling them
+  to 0.1 V by the square law read 3 % low. The finger
   stays at 20 um because the tiler refuses a wider finger whose stripes
   would break the project's current-density rule.
 - The NMOS replica has at least 200 um² (10 fingers of 10/2 um), so the
@@ -105,7 +106,7 @@ Each size comes from one budget of the plan, in
   about 1 mm wide. The halved-tail fault is still caught with a wide margin,
   because the OTA's transconductance is gm_in · gm_load · R_cm and both
   transconductances follow the tail current: with the tail halved, the
-  bandwidth falls from 15.2 to 4.8 MHz on ss.
+  bandwidth falls from 15.3 to 4.8 MHz on ss.
 - The common-mode resistors put the pole of the OTA drains five times above
   a 10 MHz crossover (8.2 kΩ against 0.39 pF).
 - The Miller capacitors are the largest pair that keeps the plan's
@@ -139,13 +140,13 @@ fresh simulation at one point (``tests/test_sizing_predictions.py``).
      - 11.6 nV/√Hz (divider 7.4, loads 6.6, input pair 4.8)
      - 11.4 nV/√Hz (``noise`` bench)
    * - loop crossover on ss, VIN = 0.5 V
-     - 12.9 MHz
-     - 12.9 MHz (``loop`` bench)
+     - 13.0 MHz
+     - 12.8 MHz (``loop`` bench)
    * - input pair saturation margin at VIN = 0, fs
      - 258 mV
      - 257 mV (``headroom`` bench)
    * - sense ratio σ at 1 mA, tt
-     - 1.15 %
+     - 1.13 %
      - 1.31 % (300 samples, see Mismatch)
    * - sense ratio σ at 30 mA, ss
      - 0.50 %
@@ -156,7 +157,7 @@ Results
 
 The table gives the worst value of each row at each corner and its least
 margin, from ``signoff run signoff/linear_amp.toml`` on the schematic at
-commit bd97ba1 (the same netlist as this document's commit), tabulated by ``python3 -m tritile.spec_table signoff/linear_amp.toml
+commit f802da6 (the same netlist as this document's commit), tabulated by ``python3 -m tritile.spec_table signoff/linear_amp.toml
 build/signoff/linear_amp/spec/values.csv``. Mismatch rows show mean - 3σ
 or mean + 3σ of 10 samples, whichever is nearer its limit.
 
@@ -190,11 +191,11 @@ figures below come from its run at commit 2556a16.
      - 0.50 %
 
 The hand figure at 1 mA on tt, from the kit's V_T mismatch and the gm/ID
-of each device at its operating point, is 1.24 %, within 6 % of the
+of each device at its operating point, is 1.22 %, within 8 % of the
 300-sample σ (``tests/test_mismatch_hand.py``).
 
 The 1 mA point is set by the PMOS replica: its V_T mismatch (12 mV·um over
-the 420 um² replica) times the gm/ID of the output PMOS in weak inversion.
+the 440 um² replica) times the gm/ID of the output PMOS in weak inversion.
 The 30 mA point on ss is set by the offset of the VDS-matching amplifier.
 
 Unloaded stability
@@ -248,7 +249,7 @@ Other figures
 
 The slew rate is 37 V/us at tt against the 50 V/us stretch target, because
 the OTA's mirror current charges about 8 pF of gate and Miller capacitance
-at each output gate. THD is -61.7 dB at tt against -40 dB. Both are stretch
+at each output gate. THD is -61.5 dB at tt against -40 dB. Both are stretch
 rows.
 
 The kit's sf corner has the fast NMOS and the slow PMOS (an NMOS at
