@@ -187,28 +187,29 @@ the same cell drawn with the refusal taken out (run once while the rule was writ
 ### Build time
 
 `make benchmark` (`benchmark/run.sh`) times, under `/usr/bin/time`, the build of `out_pmos` against Magic's
-own generator drawing the same 168-finger 20/0.5 um `pfet_g5v0d10v5` with its guard ring, and the build of
-single PMOS arrays of 100, 500 and 2000 fingers. Each figure is the least of `REPEATS` runs (five unless you
-set it). It runs the interpreter that `python3` names directly, because a version manager's shim adds 0.15 s of
-its own. These figures were measured on this machine with nothing else running:
+own generator drawing a `pfet_g5v0d10v5` of the same 176 fingers of 20/0.5 um with its guard ring, and the
+build of single PMOS arrays of 100, 500 and 2000 fingers. Each figure is the least of `REPEATS` runs (five
+unless you set it). It runs the interpreter that `python3` names directly, because a version manager's shim
+adds 0.15 s of its own. These figures were measured on this machine with nothing else running:
 
 | run | whole run | drawing and writing |
 |---|---|---|
-| Magic, start-up only | 0.59 | - |
-| Magic, pfet_g5v0d10v5 of 168 fingers with its guard ring | 1.18 | 0.530 |
-| Python, start-up and import of tritile | 0.34 | - |
-| tritile, out_pmos | 0.31 | 0.041 |
-| tritile, PMOS of 100 fingers | 0.32 | 0.022 |
-| tritile, PMOS of 500 fingers | 0.39 | 0.089 |
-| tritile, PMOS of 2000 fingers | 0.65 | 0.368 |
+| Magic, start-up only | 0.55 | - |
+| Magic, pfet_g5v0d10v5 of 176 fingers with its guard ring | 1.33 | 0.584 |
+| Python, start-up and import of tritile | 0.29 | - |
+| tritile, out_pmos | 0.31 | 0.040 |
+| tritile, PMOS of 100 fingers | 0.31 | 0.021 |
+| tritile, PMOS of 500 fingers | 0.46 | 0.115 |
+| tritile, PMOS of 2000 fingers | 0.66 | 0.379 |
 
-The figures come from `REPEATS=15 make benchmark` at commit e51045e. The second column is the time that each
+The figures come from `REPEATS=10 make benchmark` at commit 66d4db0. The second column is the time that each
 run prints for its own work: Magic's generator call alone, and tritile's drawing with the writing of the GDS,
-SPICE and LEF. `out_pmos` was built 3.8 times faster than Magic drew the device in whole runs, and 12.9 times
-faster in that second column. The whole runs depend on the start-up of each tool, 0.6 s for Magic with the
-kit's technology and 0.3 s for Python with `klayout.db`, and they vary by about 20 % from one set of runs to
-the next on this machine, where other runs gave 2.5 to 3.8 times. The build time grows linearly with the finger
-count, at about 0.2 ms a finger from 500 to 2000 fingers.
+SPICE and LEF. `out_pmos` (two rows, with its replica) was built 4.2 times faster than Magic drew the device
+in whole runs, and 14.6 times faster in that second column. The whole runs depend on the start-up of each
+tool, 0.6 s for Magic with the kit's technology and 0.3 s for Python with `klayout.db`, and they vary by about
+20 % from one set of runs to the next on this machine. At commit e51045e, with the 168-finger device in one
+row, other sets gave 2.5 to 3.8 times in whole runs. The build time grows linearly with the finger count, at
+about 0.2 ms a finger from 500 to 2000 fingers.
 
 ## Benches and results
 
