@@ -4,7 +4,7 @@ PYTHON ?= python3
 SOURCES := $(shell find tritile -name '*.py' -o -name '*.json')
 TRITILE := PYTHONPATH=. $(PYTHON) -m tritile
 
-.PHONY: all views test unit signoff setup clean size characterize benchmark
+.PHONY: all views test unit signoff setup clean size characterize benchmark guard-check
 
 all: build/stamp
 
@@ -29,6 +29,9 @@ characterize: build/stamp
 benchmark: setup
 	benchmark/run.sh
 
+guard-check: build/stamp
+	$(TRITILE).rules.guard_rings $(sort $(wildcard build/gds/*.gds))
+
 unit: setup
 	$(PYTHON) -m pytest -v tests
 
@@ -38,7 +41,7 @@ signoff: build/stamp
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-test: build/stamp unit signoff
+test: build/stamp guard-check unit signoff
 
 clean:
 	rm -rf build

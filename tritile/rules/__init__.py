@@ -1,0 +1,1 @@
+"""Rule decks of the project"""
