@@ -116,6 +116,7 @@ class Cell:
     fingers: list = field(default_factory=list)
     tap_rows: list = field(default_factory=list)
     tap_contacts: list = field(default_factory=list)
+    elements: list = field(default_factory=list)
     bounds: Box = None
 
     def grow_bounds(self, box):
@@ -173,6 +174,8 @@ class Cell:
         for finger in child.fingers:
             self.fingers.append(Finger(finger.kind, finger.width, finger.length, rename(finger.drain),
                                        rename(finger.gate), rename(finger.source), rename(finger.bulk)))
+        for model, terminals, parameters in child.elements:
+            self.elements.append((model, [rename(net) for net in terminals], parameters))
 
     def normalise(self):
         """Move the drawing so that its bounding box starts at the origin."""
@@ -205,6 +208,10 @@ class Cell:
             if pin.net not in self.ports:
                 raise DrawError(f"cell {self.name}: pin {pin.net} is not a port")
         metal = {net for net, layers in self.nets.items() if layers & set(tech.METALS)}
+        for model, terminals, _ in self.elements:
+            for net in terminals:
+                if net not in metal:
+                    raise DrawError(f"cell {self.name}: net {net} of a {model} has no metal")
         for finger in self.fingers:
             for net in (finger.drain, finger.gate, finger.source, finger.bulk):
                 if not net:
@@ -232,6 +239,8 @@ class Cell:
             kind, width, length, drain, gate, source, bulk = key
             lines.append(f"X{index} {drain} {gate} {source} {bulk} {tech.DEVICES[kind]} "
                          f"W={width / 1000:g} L={length / 1000:g} nf=1 m={count} mult={count}")
+        for index, (model, terminals, parameters) in enumerate(self.elements):
+            lines.append(f"X{index + len(self.device_groups())} {' '.join(terminals)} {model} {parameters}")
         lines.append(f".ends {self.name}")
         return "\n".join(lines) + "\n"
 

@@ -2,6 +2,7 @@
 
 from .blocks.linear_amp import linear_amp, load_sizes
 from .primitives import array, diff_pair, guard_ring, mirror, mos
+from .passive import mim_cap, resistor
 from .primitives.output_stage import out_nmos, out_pmos
 
 # Edge sizes of the primitives, each drawn and signed off with the library.  The widest fingers are the
@@ -33,6 +34,12 @@ EDGES = [
 ]
 
 
+def divider_pattern(top, bottom):
+    """Units of R_f (A) and R_g (B) symmetric about the centre, R_g in the middle."""
+    outer = "A" * (top // 2)
+    return outer + "B" * bottom + outer
+
+
 def catalogue():
     """Every cell of the build, by name, each drawn only when it is called."""
     sizes = load_sizes()
@@ -40,6 +47,8 @@ def catalogue():
     ratio = output["sense_ratio"]
     pmos, nmos = output["pmos"], output["nmos"]
     ota_pair, sense_pair = sizes["ota"]["input"], sizes["sense"]["input_n"]
+    divider, bias = sizes["feedback"], sizes["bias"]["resistor"]
+    miller = sizes["compensation"]["capacitor"]
     cells = {
         "out_pmos": lambda: out_pmos(ratio, pmos["width"], pmos["length"], pmos["fingers"]),
         "out_nmos": lambda: out_nmos(ratio, nmos["width"], nmos["length"], nmos["fingers"]),
@@ -49,6 +58,17 @@ def catalogue():
         "narray_w5_l0p5_aba": lambda: guard_ring(array("nfet", 5, 0.5, "ABA", {"A": "D", "B": "E"}), "p"),
         "parray_w5_l0p5_abba": lambda: guard_ring(array("pfet", 5, 0.5, "ABBA", {"A": "D", "B": "E"}), "n"),
         "linear_amp": linear_amp,
+
+        # R_f over R_g in common centroid, at most 3.465 V over 15 kohm through each unit
+        "fb_divider": lambda: resistor(divider["unit"]["width"], divider["unit"]["length"],
+                                       divider_pattern(divider["top_units"], divider["bottom_units"]),
+                                       {"A": ("VFB", "FB"), "B": ("FB", "VSS")},
+                                       currents={"A": 0.231, "B": 0.231}, name="fb_divider"),
+        "bias_resistor": lambda: resistor(bias["width"], bias["length"], "A", {"A": ("P", "N")},
+                                          name="bias_resistor"),
+
+        # one Miller capacitor as four units of half its side
+        "cc_mim": lambda: mim_cap(miller["width"] / 2, miller["length"] / 2, 2, 2, name="cc_mim"),
     }
     for kind in ("pfet", "nfet"):
         for fingers in (1, 7, 40):

@@ -23,6 +23,9 @@ LAYERS = {
     "psdm": (94, 20),
     "hvi": (75, 20),
     "hvntm": (125, 20),
+    "polyres": (66, 13),
+    "rpm": (86, 20),
+    "capm": (89, 44),
 }
 LABEL_DATATYPE = 5
 PIN_DATATYPE = 16
@@ -82,6 +85,11 @@ class Rule:
     implant_over_diff = 125        # nsd.5a, psd.5a
     hvntm_over_ndiff = 185         # hvntm.3
 
+
+# Current in a high-resistance poly resistor, in mA per um of body width. The kit on this machine gives no
+# rating, so the project holds each unit to this figure, which keeps the self-heating of a unit small
+# against the divider's ratio limit.
+RESISTOR_MA_PER_UM = 0.1
 
 # Current density of the project, because the kit here gives no such rule (mA per um of width)
 CURRENT_DENSITY_MA_PER_UM = {"met1": 0.5, "met2": 0.5, "met3": 1.0, "met4": 1.0}

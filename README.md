@@ -16,10 +16,12 @@ and every part that is not built or not met stands in `signoff/pending`.
 | command | what it does |
 |---|---|
 | `make` | installs a missing Python package, then builds every GDS, netlist and LEF under `build/` |
-| `make test` | what CI runs: the build, the unit tests, `signoff run` on both configurations, and the open items |
+| `make test` | what CI runs: the build, the guard-ring rule, the unit tests, `signoff run` on both configurations, and the open items |
+| `make guard-check` | checks that every device of every built GDS lies in a closed, contacted tap ring of its own type |
 | `make views` | copies the built netlists and LEF into the committed `netlist/` and `lef/` |
 | `make size` | sizes the linear amplifier and rewrites `tritile/sizing/linear_amp_sizes.json` and its record |
 | `make characterize` | runs 300 mismatch samples of the sense bench at tt and ss and rewrites `doc/linear_amp_mismatch.csv` |
+| `make benchmark` | times the build of `out_pmos` against Magic's device generator, and of arrays of 100 to 2000 fingers |
 | `.ci/run` | checks the tools, installs the Python packages of `requirements.txt`, then runs `make test` |
 
 `make` and `make test` set up a fresh machine of this kind on their own. They install `klayout` and `pytest`
@@ -55,6 +57,9 @@ lock. The primitives use its tt, ss and ff corners.
 | `pmos_w5_l0p5_fN`, `nmos_w5_l0p5_fN` | one transistor of N = 1, 7 or 40 fingers of 5/0.5 um in its ring |
 | `narray_w5_l0p5_aba`, `parray_w5_l0p5_abba` | two-device rows of 5/0.5 um, with a diffusion break (`ABA`) and without (`ABBA`) |
 | edge sizes | 19 cells at the edges of what the primitives accept, listed in `EDGES` in `tritile/cells.py` (below) |
+| `fb_divider` | the block's feedback divider, R_f over R_g of 2.85/20.65 um high-resistance poly units (`AABBAA`, 15 kΩ in all), with a dummy unit at each end, in a p+ ring |
+| `bias_resistor` | the bias resistor, one 1.41/24.55 um unit (5.9 kΩ) between two dummies, in a p+ ring |
+| `cc_mim` | one Miller capacitor as 2 × 2 MIM units of 20.5 × 20.5 um (3.41 pF), top plates joined on metal 4 |
 
 | port | `out_pmos` | `out_nmos` | single transistor |
 |---|---|---|---|
@@ -71,6 +76,13 @@ lock. The primitives use its tt, ss and ff corners.
 | `G1`, `G2` | gates, tracks on metal 1 and metal 2 in the channel between the rows |
 | `S` | common source, spine on metal 4 |
 | `B` | ring (n-well for the PMOS pair) on metal 1 |
+
+| port | `fb_divider` | `bias_resistor` | `cc_mim` |
+|---|---|---|---|
+| top | `VFB`, track on metal 2 | `P`, track on metal 2 | `TOP`, top plate on metal 4 |
+| middle | `FB`, track on metal 2 | | |
+| bottom | `VSS`, track on metal 2 | `N`, track on metal 2 | `BOT`, bottom plate on metal 3 |
+| body | `B`, p+ ring on metal 1 | `B`, p+ ring on metal 1 | |
 
 ## Linear amplifier
 
@@ -161,6 +173,32 @@ source and drain stripes start 0.3 um above the gate strap, because once the gat
 stripes are wide metal, which needs 0.28 um of space (met1.3b and met2.3b). Each array of contacts or vias is
 written to the GDS as one array instance of a cell that holds a single cut, named after the cell, the layer and
 the cut size (`out_pmos_via1_150`).
+
+### Resistors, capacitors and guard rings
+
+`resistor` (`tritile/passive.py`) draws units of the kit's high-resistance poly resistor, all of one body width
+(0.35, 0.69, 1.41, 2.85 or 5.73 um) and one length, in a row with a dummy unit at each end. The pattern names a
+device for each unit, as for transistors, so a ratio is drawn in common centroid (`AABBAA`). The units of a
+device are joined in series, alternately at their lower and upper heads, or in parallel. Each head carries
+licon slots, li and a metal 1 pad, and a metal 1 stub takes it to a metal 2 track of its net beyond the row.
+Tracks that would overlap go on separate levels. Each dummy has its two heads joined by metal 1 and no other
+connection. The p+ ring around the row is the resistor's body pin. The kit on this machine gives no current
+rating for the resistor, so `tritile/tech.py` holds each unit to the project's own 0.1 mA per um of body
+width, and `resistor` refuses a larger current by name.
+
+`mim_cap` draws an array of `cap_mim_m3_1` units on one metal 3 bottom plate, with via3 cuts from each top
+plate to its metal 4 and metal 4 bridges between neighbours. Metal 3 forms the bottom plate and nothing else,
+so no metal 3 route runs under the capacitor. The block's Miller capacitor is drawn as four units of half its
+side, which gives 3.411 pF by the kit's model against 3.387 pF of the single 41 × 41 um device in the block's
+schematic.
+
+`make guard-check` runs `tritile/rules/guard_rings.py`, a rule deck of the project's own in KLayout Python, on
+every GDS under `build/gds`. It finds every device diffusion (diffusion under a gate) and fails, naming the cell,
+the device and its place, with `guard ring missing` unless the device lies in a hole of a closed tap ring of its
+own type that carries contacts: p+ tap outside the n-well around an NMOS, and n+ tap in the n-well around a
+PMOS. A tap row that joins both sides of a ring closes it as well. Extraction merges the substrate into one
+node, so LVS cannot see a missing ring. A GDS that is missing or cannot be read, or a device whose implant is
+unclear, stops the check with an error.
 
 ### Edge sizes
 
