@@ -38,7 +38,7 @@ Xrz_p cz_p gp VSS sky130_fd_pr__res_high_po w=1.41 l=2.9 m=1 mult=1
 Xcc_n cz_n VOUT sky130_fd_pr__cap_mim_m3_1 w=41 l=41 m=1 mult=1
 Xrz_n cz_n gn VSS sky130_fd_pr__res_high_po w=1.41 l=2.9 m=1 mult=1
 Xsns_pass sns_x SNS_GATE ISNS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 nf=1 m=26 mult=26
-Xsns_r ISNS ISNS_RTN sky130_fd_pr__res_generic_po w=10 l=20.75 m=1 mult=1
+Xsns_r ISNS ISNS_RTN VSS sky130_fd_pr__res_high_po w=5.73 l=23.4 m=14 mult=14
 Xsns_cm sns_cz sns_x sky130_fd_pr__cap_mim_m3_1 w=44 l=44 m=1 mult=1
 Xsns_rz sns_cz SNS_GATE VSS sky130_fd_pr__res_high_po w=1.41 l=10.7 m=1 mult=1
 Xsns_rd sns_x VOUT VSS sky130_fd_pr__res_high_po w=0.69 l=4.2 m=1 mult=1

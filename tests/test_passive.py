@@ -100,8 +100,9 @@ def test_hand_figures_of_the_rows_follow_the_kit_models():
     bounds = {name: (float(low), float(high)) for name, low, high in
               re.findall(r'name = "(\w+_value)"\nfigure = "\S+"\nmin = (\S+)\nmax = (\S+)', config)}
     hand = {"divider_value": 6 * high_po(2.85, 20.65) / 1000, "bias_value": high_po(1.41, 24.55) / 1000,
+            "sense_value": high_po(5.73, 23.4) / 14,
             "miller_value": 4 * 2.0 * (20.5 + 0.15) ** 2 / 1000}
     print(hand, bounds)
     for name, value in hand.items():
         low, high = bounds[name]
-        assert low == pytest.approx(0.95 * value, abs=0.01) and high == pytest.approx(1.05 * value, abs=0.01)
+        assert low == pytest.approx(0.95 * value, rel=2e-3) and high == pytest.approx(1.05 * value, rel=2e-3)

@@ -47,7 +47,7 @@ def catalogue():
     ratio = output["sense_ratio"]
     pmos, nmos = output["pmos"], output["nmos"]
     ota_pair, sense_pair = sizes["ota"]["input"], sizes["sense"]["input_n"]
-    divider, bias = sizes["feedback"], sizes["bias"]["resistor"]
+    divider, bias, sense = sizes["feedback"], sizes["bias"]["resistor"], sizes["sense"]["resistor"]
     miller = sizes["compensation"]["capacitor"]
     cells = {
         "out_pmos": lambda: out_pmos(ratio, pmos["width"], pmos["length"], pmos["fingers"]),
@@ -66,6 +66,11 @@ def catalogue():
                                        currents={"A": 0.231, "B": 0.231}, name="fb_divider"),
         "bias_resistor": lambda: resistor(bias["width"], bias["length"], "A", {"A": ("P", "N")},
                                           name="bias_resistor"),
+
+        # 7.5 mA of sense current at full load, shared by parallel units
+        "sense_resistor": lambda: resistor(sense["width"], sense["length"], "A" * sense["parallel"],
+                                           {"A": ("ISNS", "ISNS_RTN")}, connection="parallel",
+                                           currents={"A": 7.5}, name="sense_resistor"),
 
         # one Miller capacitor as four units of half its side
         "cc_mim": lambda: mim_cap(miller["width"] / 2, miller["length"] / 2, 2, 2, name="cc_mim"),

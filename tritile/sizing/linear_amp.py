@@ -7,6 +7,7 @@ import sys
 import tempfile
 from pathlib import Path
 
+from .. import tech
 from . import gmid
 
 SIZES = Path(__file__).resolve().parent / "linear_amp_sizes.json"
@@ -54,10 +55,10 @@ STACK_A = 10e-6
 SENSE_LOOP_HZ = 15e6
 SENSE_DAMPING_OHM = 2.5e3         # keeps the sense loop damped where the pass device carries microamperes
 
-# Kit values in the hand formulas (sky130_fd_pr__res_high_po, res_generic_po and cap_mim_m3_1)
+# Kit values in the hand formulas (sky130_fd_pr__res_high_po and cap_mim_m3_1)
 HIGH_PO_SHEET = 325.0
 HIGH_PO_HEAD = 345.8
-GENERIC_PO_SHEET = 48.2
+SENSE_RESISTOR_WIDTH = 5.73       # the widest unit, for the fewest units at the project's current rule
 MIM_F_PER_UM2 = 2e-15
 POLY_WIDTH = 1.41
 RESISTOR_LENGTH_MIN = 0.5
@@ -322,8 +323,14 @@ def sense(record, sizes):
     nulling = 1 / (2 * math.pi * SENSE_LOOP_HZ * miller)
     record["sense amplifier"] = (f"{gm * 1e6:.0f} uS a pair, Miller {side} x {side} um, "
                                  f"nulling {nulling / 1e3:.2f} kohm")
+
+    # sense resistor as parallel high-po units, each within the project's current rule
+    units = math.ceil(current * 1e3 / (tech.RESISTOR_MA_PER_UM * SENSE_RESISTOR_WIDTH) - 1e-9)
+    unit_length = high_po_length(SENSE_OHM * units, SENSE_RESISTOR_WIDTH)
+    record["sense resistor"] = (f"{units} parallel units of {SENSE_RESISTOR_WIDTH}/{unit_length:g} um high_po, "
+                                f"{current * 1e3 / units:.3f} mA a unit at full load")
     return {"pass": {"width": 20, "length": 0.5, "fingers": pass_fingers},
-            "resistor": {"model": "generic_po", "width": 10, "length": snap(SENSE_OHM / GENERIC_PO_SHEET * 10)},
+            "resistor": {"model": "high_po", "width": SENSE_RESISTOR_WIDTH, "length": unit_length, "parallel": units},
             "miller": {"width": side, "length": side},
             "nulling": {"model": "high_po", "width": POLY_WIDTH, "length": high_po_length(nulling)},
             "damping": {"model": "high_po", "width": 0.69, "length": high_po_length(SENSE_DAMPING_OHM, 0.69)},
