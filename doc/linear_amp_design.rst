@@ -53,8 +53,9 @@ Circuit
    * - sense path
      - replicas at N = 4 sharing gates and sources with the output devices,
        a folded-cascode VDS-matching amplifier with complementary input
-       pairs of 150/2 um, a 26-finger 20/0.5 um pass NMOS and a 100 Ω poly
-       sense resistor
+       pairs of 150/2 um, a 26-finger 20/0.5 um pass NMOS and a 100 Ω
+       sense resistor of 14 parallel high-resistance poly units of
+       5.73/23.4 um, each within the project's 0.1 mA/um at 7.5 mA
      - about 0.1 mA in the amplifier
    * - feedback
      - six 2.5 kΩ units of 2.85 um high-resistance poly, four above the tap
@@ -157,7 +158,7 @@ Results
 
 The table gives the worst value of each row at each corner and its least
 margin, from ``signoff run signoff/linear_amp.toml`` on the schematic at
-commit f802da6 (the same netlist as this document's commit), tabulated by ``python3 -m tritile.spec_table signoff/linear_amp.toml
+commit 7bd21cf (the same netlist as this document's commit), tabulated by ``python3 -m tritile.spec_table signoff/linear_amp.toml
 build/signoff/linear_amp/spec/values.csv``. Mismatch rows show mean - 3σ
 or mean + 3σ of 10 samples, whichever is nearer its limit.
 

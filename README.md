@@ -110,7 +110,7 @@ schematic only. Run one bench while you design with, for example,
 `signoff sim signoff/linear_amp.toml closed_loop --schematic --corner ss`.
 
 These figures come from `signoff run signoff/linear_amp.toml` on the schematic (the block has no layout
-yet), at commit f802da6.
+yet), at commit 7bd21cf.
 
 | row | limit | worst figure | where |
 |---|---|---|---|
@@ -118,10 +118,10 @@ yet), at commit f802da6.
 | bandwidth | at least 10 MHz | 15.3 MHz | ss |
 | phase margin | at least 55° | 65.9° | ff |
 | noise at 1 MHz | at most 30 nV/√Hz | 13.1 nV/√Hz | ss |
-| sense ratio | −5 to +5 % | −0.27 % | ss, 30 mA |
+| sense ratio | −5 to +5 % | −0.18 % | ss, 30 mA |
 | quiescent current | at most 3 mA | 0.87 mA | ss at 3.3 V |
-| gain, 10 samples | 2.94 to 3.06 V/V | 2.970 (mean − 3σ) | tt |
-| sense ratio, 10 samples | −5 to +5 % | −4.71 % (mean − 3σ) | tt |
+| gain, 10 samples | 2.94 to 3.06 V/V | 2.980 (mean − 3σ) | tt |
+| sense ratio, 10 samples | −5 to +5 % | −4.52 % (mean − 3σ) | tt |
 | quiescent current, 10 samples | at most 3 mA | 0.89 mA (mean + 3σ) | tt |
 
 The project's unloaded rows are not met at 50 pF (34° against 45° of phase margin at ff), and the slew
