@@ -1,8 +1,6 @@
 """Offset sigma of the differential pairs against Pelgrom"""
 
 import json
-import math
-import re
 import shutil
 import statistics
 import subprocess
@@ -12,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from test_mismatch_hand import difference_mv, pelgrom
+from tritile.characterize import CharacterizeError, read_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "pair_offset"
@@ -22,35 +21,14 @@ PAIRS = {
     "nmos_offset_mv": ("npair_w15_l2_f10", "nfet", {"width": 15, "length": 2, "fingers": 10}),
 }
 
-LINE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*")
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
-class OffsetLogError(Exception):
-    pass
+OffsetLogError = CharacterizeError
 
 
 def read_offsets(path):
     """Both offsets of one run log, each printed exactly once as a finite number."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise OffsetLogError(f"cannot read {path}: {error}") from None
-    found = {}
-    for line in text.split("\n"):
-        match = LINE.fullmatch(line)
-        if not match or match[1] not in PAIRS:
-            continue
-        name, word = match[1], match[2]
-        if name in found:
-            raise OffsetLogError(f"{path}: {name} is printed twice")
-        if not NUMBER.fullmatch(word) or not math.isfinite(float(word)):
-            raise OffsetLogError(f"{path}: {name} = {word!r} is not a finite number")
-        found[name] = float(word)
-    missing = [name for name in PAIRS if name not in found]
-    if missing:
-        raise OffsetLogError(f"{path}: no value of {', '.join(missing)}")
-    return found
+    return read_figures(path, tuple(PAIRS))
 
 
 def read_samples(folder, corner, count):

@@ -38,8 +38,9 @@ def command(corner, jobs):
             "-j", str(jobs)]
 
 
-def read_figures(path):
-    """The four ratio figures of one run log, each printed exactly once as a finite number."""
+def read_figures(path, figures=FIGURES):
+    """The named figures of one run log (the four ratio figures unless told), each printed exactly once as
+    a finite number."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -47,7 +48,7 @@ def read_figures(path):
     found = {}
     for line in text.split("\n"):
         match = LINE.fullmatch(line)
-        if not match or match[1].lower() not in FIGURES:
+        if not match or match[1].lower() not in figures:
             continue
         name, word = match[1].lower(), match[2]
         if name in found:
@@ -55,7 +56,7 @@ def read_figures(path):
         if not NUMBER.fullmatch(word) or not math.isfinite(float(word)):
             raise CharacterizeError(f"{path}: {name} = {word!r} is not a finite number")
         found[name] = float(word)
-    missing = [name for name in FIGURES if name not in found]
+    missing = [name for name in figures if name not in found]
     if missing:
         raise CharacterizeError(f"{path}: no value of {', '.join(missing)}")
     return found

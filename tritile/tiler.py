@@ -316,21 +316,25 @@ def draw_array(cell, kind, width, length, fingers, nets, gate, source, bulk, cur
     # source and drain stripes on metal 1 and 2 across every row, up to their own strap
     bottom = Rule.diff_over_licon - Rule.met1_over_mcon
     for region in plan.regions:
-        net = net_of(region.key)
-        strap = strap_boxes[region.key]
-        half = plan.stripe_width // 2
-        stripe = Box(region.centre - half, bottom, region.centre + half,
-                     max(strap.y1, top - bottom if rows == 2 else width - bottom))
-        cell.add("met1", stripe, net)
-        cell.add("met2", stripe, net)
-        via = Rule.via["via1"] // 2
-        route.cuts(cell, "via1", Box(region.centre - via, stripe.y0 + STRIPE_VIA_INSET, region.centre + via,
-                                     stripe.y1 - STRIPE_VIA_INSET), pitch=VIA1_PITCH, net=net)
-        via = Rule.via["via2"] // 2
-        route.cuts(cell, "via2", Box(region.centre - via, strap.y0 + STRAP_VIA_INSET, region.centre + via,
-                                     strap.y1 - STRAP_VIA_INSET), pitch=VIA2_PITCH, net=net)
+        draw_stripe(cell, region.centre, plan.stripe_width, bottom, top - bottom if rows == 2 else width - bottom,
+                    strap_boxes[region.key], net_of(region.key))
 
     return cell.bbox()
+
+
+def draw_stripe(cell, centre, stripe_width, y0, y1, strap, net):
+    """Source or drain stripe on metal 1 and 2 from y0 up to y1 or its strap, with via1 along it and via2 up
+    to the strap."""
+    half = stripe_width // 2
+    stripe = Box(centre - half, y0, centre + half, max(strap.y1, y1))
+    cell.add("met1", stripe, net)
+    cell.add("met2", stripe, net)
+    via = Rule.via["via1"] // 2
+    route.cuts(cell, "via1", Box(centre - via, stripe.y0 + STRIPE_VIA_INSET, centre + via,
+                                 stripe.y1 - STRIPE_VIA_INSET), pitch=VIA1_PITCH, net=net)
+    via = Rule.via["via2"] // 2
+    route.cuts(cell, "via2", Box(centre - via, strap.y0 + STRAP_VIA_INSET, centre + via,
+                                 strap.y1 - STRAP_VIA_INSET), pitch=VIA2_PITCH, net=net)
 
 
 # Common-centroid pair: two rows whose gates face a middle channel that holds one gate track per device
@@ -377,18 +381,10 @@ def draw_pair(cell, kind, width, length, rows, drains, gates, source, bulk):
         for key in [SOURCE] + letters:
             local[key] = Box(x0, y, x1, y + MIN_STRAP)
             y += MIN_STRAP + STRAP_SPACE
+        bottom = Rule.diff_over_licon - Rule.met1_over_mcon
         for region in plan.regions:
-            net, strap = net_of(region.key), local[region.key]
-            stripe = Box(region.centre - half, Rule.diff_over_licon - Rule.met1_over_mcon, region.centre + half,
-                         max(strap.y1, width - Rule.diff_over_licon + Rule.met1_over_mcon))
-            row.add("met1", stripe, net)
-            row.add("met2", stripe, net)
-            via = Rule.via["via1"] // 2
-            route.cuts(row, "via1", Box(region.centre - via, stripe.y0 + STRIPE_VIA_INSET, region.centre + via,
-                                        stripe.y1 - STRIPE_VIA_INSET), pitch=VIA1_PITCH, net=net)
-            via = Rule.via["via2"] // 2
-            route.cuts(row, "via2", Box(region.centre - via, strap.y0 + STRAP_VIA_INSET, region.centre + via,
-                                        strap.y1 - STRAP_VIA_INSET), pitch=VIA2_PITCH, net=net)
+            draw_stripe(row, region.centre, plan.stripe_width, bottom, width - bottom, local[region.key],
+                        net_of(region.key))
 
         # tap row beyond the fingers
         tap_row = (width + TAP_ROW_GAP, width + TAP_ROW_GAP + TAP_ROW_WIDTH)
