@@ -310,6 +310,30 @@ replica finger of each row from the two output-stage mirrors, and the `replica_r
 corner. The fault `pair_finger_dropped` (`tests/faults/pair_finger_dropped.patch`) removes one finger of
 device 1 from the lower row of every pair, and the `ppair_offset` row catches it (about −2 mV).
 
+The `passives` bench puts 1.5 V across `fb_divider`, 1.0 V across `bias_resistor` and 0.1 V across
+`sense_resistor`, and drives `cc_mim` with 1 V at 1 MHz. It prints the divider's ratio error
+(V(VFB) / V(FB) / 3 − 1) and each value. LVS does not compare resistor bodies, so these rows are the only check
+of the values, and each value is held at tt within 5 % of the hand figure from the kit's tt sheet and end
+resistance (R = 345.83 / (W + 0.1558) + 325 (L + 0.247) / W ohm, with W and L in um) and area capacitance
+(C = 2.0 fF/um² · (W + 0.15)(L + 0.15)). These figures come from `signoff run signoff/primitives.toml` at commit
+5252056, which ended in SIGNOFF PASS.
+
+| row | limit | hand figure | extracted |
+|---|---|---|---|
+| `divider_ratio` at tt, ss, ff | ±0.5 % | 0 | −0.022, −0.010, −0.022 % |
+| `divider_ratio_mismatch`, 10 samples at tt | ±1 % (mean ± 3σ) | | −0.47 to +0.27 % |
+| `divider_value` at tt | 14.24 to 15.74 kΩ | 14.99 kΩ | 14.99 kΩ |
+| `bias_value` at tt | 5.64 to 6.24 kΩ | 5.94 kΩ | 5.93 kΩ |
+| `sense_value` at tt | 95 to 105 Ω | 100.0 Ω | 99.9 Ω |
+| `miller_value` at tt | 3.24 to 3.58 pF | 3.411 pF | 3.567 pF |
+
+Note that Magic's extraction of `cc_mim` adds 0.156 pF (4.6 %) to the kit's model, about what the metal 4 top
+plates would give over metal 3 if the capacitor were not there. The row keeps 0.4 % of margin at tt.
+
+The cells cover 920 um² (`fb_divider`), 260 um² (`bias_resistor`), 3,247 um² (`sense_resistor`) and 1,917 um²
+(`cc_mim`). The planted fault `ring_deleted` (`tests/faults/ring_deleted.patch`) draws the ring of
+`nmos_w5_l0p5_f7` without its tap diffusion, and `make guard-check` fails on it with `guard ring missing`.
+
 ## Continuous integration
 
 `.ci/run` must end within 60 minutes on a machine with 2 cores. These times were measured on a clean clone
