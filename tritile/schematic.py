@@ -11,7 +11,6 @@ from .cell import DrawError
 
 RESISTORS = {
     "high_po": ("sky130_fd_pr__res_high_po", True),
-    "generic_po": ("sky130_fd_pr__res_generic_po", False),
 }
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
 

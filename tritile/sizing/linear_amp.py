@@ -8,6 +8,7 @@ import tempfile
 from pathlib import Path
 
 from .. import tech
+from ..primitives.output_stage import ROWS as OUTPUT_ROWS
 from . import gmid
 
 SIZES = Path(__file__).resolve().parent / "linear_amp_sizes.json"
@@ -31,7 +32,6 @@ PMOS_DROP_V = 0.1                 # channel drop at 30 mA on ss
 FULL_LOAD_A = 30e-3
 NMOS_REPLICA_AREA_UM2 = 200.0
 SENSE_RATIO = 4                   # lowest N of the 4 to 10 budget, for the largest replica
-OUTPUT_ROWS = 2                   # rows of the output PMOS, sharing their straps
 FINGER_WIDTH = 20                 # widest finger whose stripes meet the current-density rule at 30 mA
 LIGHT_LOAD_A = 1e-3
 LIGHT_LOAD_NMOS_A = 0.2e-3        # class-AB current left in the NMOS at 1 mA
