@@ -106,3 +106,13 @@ def test_hand_figures_of_the_rows_follow_the_kit_models():
     for name, value in hand.items():
         low, high = bounds[name]
         assert low == pytest.approx(0.95 * value, rel=2e-3) and high == pytest.approx(1.05 * value, rel=2e-3)
+
+
+@pytest.mark.parametrize("width, slots", [(0.35, 1), (0.69, 1), (1.41, 2), (2.85, 4), (5.73, 8)])
+def test_every_head_carries_its_licon_slots(width, slots):
+    # Magic extracts a head without licon as a resistor all the same, so the count is checked here
+    cell = passive.resistor(width, 10, "A", {"A": ("P", "N")})
+    heads = [box for box in cell.shapes["licon"] if box.height == passive.SLOT[1]]
+    print(f"{width} um: {len(heads)} slots")
+    assert len(heads) == 3 * 2 * slots
+    assert all(box.width == passive.SLOT[0] for box in heads)
