@@ -59,6 +59,7 @@ lock. The primitives use its tt, ss and ff corners.
 | edge sizes | 19 cells at the edges of what the primitives accept, listed in `EDGES` in `tritile/cells.py` (below) |
 | `fb_divider` | the block's feedback divider, R_f over R_g of 2.85/20.65 um high-resistance poly units (`AABBAA`, 15 kΩ in all), with a dummy unit at each end, in a p+ ring |
 | `bias_resistor` | the bias resistor, one 1.41/24.55 um unit (5.9 kΩ) between two dummies, in a p+ ring |
+| `sense_resistor` | the 100 Ω sense resistor, 14 parallel 5.73/23.4 um units, each within the current rule at 7.5 mA, in a p+ ring |
 | `cc_mim` | one Miller capacitor as 2 × 2 MIM units of 20.5 × 20.5 um (3.41 pF), top plates joined on metal 4 |
 
 | port | `out_pmos` | `out_nmos` | single transistor |
@@ -77,12 +78,12 @@ lock. The primitives use its tt, ss and ff corners.
 | `S` | common source, spine on metal 4 |
 | `B` | ring (n-well for the PMOS pair) on metal 1 |
 
-| port | `fb_divider` | `bias_resistor` | `cc_mim` |
-|---|---|---|---|
-| top | `VFB`, track on metal 2 | `P`, track on metal 2 | `TOP`, top plate on metal 4 |
-| middle | `FB`, track on metal 2 | | |
-| bottom | `VSS`, track on metal 2 | `N`, track on metal 2 | `BOT`, bottom plate on metal 3 |
-| body | `B`, p+ ring on metal 1 | `B`, p+ ring on metal 1 | |
+| port | `fb_divider` | `bias_resistor` | `sense_resistor` | `cc_mim` |
+|---|---|---|---|---|
+| top | `VFB`, track on metal 2 | `P`, track on metal 2 | `ISNS`, track on metal 2 | `TOP`, top plate on metal 4 |
+| middle | `FB`, track on metal 2 | | | |
+| bottom | `VSS`, track on metal 2 | `N`, track on metal 2 | `ISNS_RTN`, track on metal 2 | `BOT`, bottom plate on metal 3 |
+| body | `B`, p+ ring on metal 1 | `B`, p+ ring on metal 1 | `B`, p+ ring on metal 1 | |
 
 ## Linear amplifier
 
