@@ -38,9 +38,8 @@ def test_edge_bench_reads_every_edge_cell():
 def test_cut_array_spans_its_cuts():
     array = CutArray(100, 200, 170, 340, 360, 3, 2)
     assert array.box == Box(100, 200, 100 + 2 * 340 + 170, 200 + 360 + 170)
-    boxes = array.boxes()
-    assert len(boxes) == 6
-    assert Box(100 + 680, 200 + 360, 100 + 680 + 170, 200 + 360 + 170) in boxes
+    assert array.flipped().box == array.box.flipped()
+    assert array.moved(5, -5).box == array.box.moved(5, -5)
 
 
 @pytest.mark.parametrize("start, stop, expected", [(0, 170, (0, 1)), (0, 165, (0, 0)), (0, 510, (0, 2)),

@@ -80,11 +80,6 @@ class CutArray:
         return CutArray(self.x0, -(self.y0 + (self.ny - 1) * self.pitch_y + self.size), self.size,
                         self.pitch_x, self.pitch_y, self.nx, self.ny)
 
-    def boxes(self):
-        return [Box(self.x0 + i * self.pitch_x, self.y0 + j * self.pitch_y,
-                    self.x0 + i * self.pitch_x + self.size, self.y0 + j * self.pitch_y + self.size)
-                for i in range(self.nx) for j in range(self.ny)]
-
 
 @dataclass
 class Finger:
@@ -239,8 +234,9 @@ class Cell:
             kind, width, length, drain, gate, source, bulk = key
             lines.append(f"X{index} {drain} {gate} {source} {bulk} {tech.DEVICES[kind]} "
                          f"W={width / 1000:g} L={length / 1000:g} nf=1 m={count} mult={count}")
-        for index, (model, terminals, parameters) in enumerate(self.elements):
-            lines.append(f"X{index + len(self.device_groups())} {' '.join(terminals)} {model} {parameters}")
+        first = len(lines) - 2
+        for index, (model, terminals, parameters) in enumerate(self.elements, first):
+            lines.append(f"X{index} {' '.join(terminals)} {model} {parameters}")
         lines.append(f".ends {self.name}")
         return "\n".join(lines) + "\n"
 

@@ -218,6 +218,5 @@ def mim_cap(width, length, columns, rows, top="TOP", bottom="BOT", name=None):
     reach = Box(sheet.x1, sheet.y0, array.x1 + PLATE_PIN_GAP + PLATE_PIN, sheet.y1)
     cell.add("met3", reach, bottom)
     cell.pin(bottom, "met3", Box(reach.x1 - PLATE_PIN, reach.y0, reach.x1, reach.y1))
-    cell.pin(top, "met4", array.grow(-TOP_INSET - 0) if columns * rows == 1 else
-             Box(0 + TOP_INSET, 0 + TOP_INSET, width_nm - TOP_INSET, length_nm - TOP_INSET))
+    cell.pin(top, "met4", Box(TOP_INSET, TOP_INSET, width_nm - TOP_INSET, length_nm - TOP_INSET))
     return cell

@@ -229,6 +229,16 @@ def check_stripes(loads, spans, strap_of, capacity):
                             "for the current-density rule")
 
 
+def add_tap_row(cell, plan, width):
+    """Book a body tap row above the fingers, which the guard ring draws."""
+    tap_row = (width + TAP_ROW_GAP, width + TAP_ROW_GAP + TAP_ROW_WIDTH)
+    cell.tap_rows.append(tap_row)
+
+    # keep the tap row's implant 0.38 um from that of a ring just above it (nsd.1, psd.1)
+    cell.grow_bounds(Box(plan.regions[0].x0, tap_row[0], plan.regions[-1].x0 + SD_WIDTH,
+                         tap_row[1] + TAP_IMPLANT_CLEARANCE))
+
+
 def draw_bar(cell, plan, length, y_offset, flip, gate):
     """Poly bar, li and contacts that join the active gates of one row on its bar line."""
     row = Cell("bar", [])
@@ -262,11 +272,7 @@ def draw_array(cell, kind, width, length, fingers, nets, gate, source, bulk, cur
                              bulk)
         cell.place(row, 0, top if index else 0, flip=bool(index))
         row_spans.append((0, width) if not index else (top - width, top))
-    tap_row = (width + TAP_ROW_GAP, width + TAP_ROW_GAP + TAP_ROW_WIDTH)
-    cell.tap_rows.append(tap_row)
-    # keep the tap row's implant 0.38 um from that of a ring just above it (nsd.1, psd.1)
-    cell.grow_bounds(Box(plan.regions[0].x0, tap_row[0], plan.regions[-1].x0 + SD_WIDTH,
-                         tap_row[1] + TAP_IMPLANT_CLEARANCE))
+    add_tap_row(cell, plan, width)
 
     # gate bars and their straps on metal 1 to 3, below the first row and above the second
     active = [gate_.x0 for gate_ in plan.gates if gate_.key != DUMMY]
@@ -386,11 +392,7 @@ def draw_pair(cell, kind, width, length, rows, drains, gates, source, bulk):
             draw_stripe(row, region.centre, plan.stripe_width, bottom, width - bottom, local[region.key],
                         net_of(region.key))
 
-        # tap row beyond the fingers
-        tap_row = (width + TAP_ROW_GAP, width + TAP_ROW_GAP + TAP_ROW_WIDTH)
-        row.tap_rows.append(tap_row)
-        row.grow_bounds(Box(plan.regions[0].x0, tap_row[0], plan.regions[-1].x0 + SD_WIDTH,
-                            tap_row[1] + TAP_IMPLANT_CLEARANCE))
+        add_tap_row(row, plan, width)
         cell.place(row, 0, dy, flip=flip)
         for key, box in local.items():
             straps.setdefault(key, []).append(place(box))
