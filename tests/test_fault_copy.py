@@ -8,11 +8,15 @@ from copies import ROOT, copy_project
 
 
 def digest(path):
-    return hashlib.sha256(path.read_bytes()).hexdigest() if path.exists() else None
+    assert path.exists(), f"{path} is missing"
+    return hashlib.sha256(path.read_bytes()).hexdigest()
 
 
 def test_patched_copy_builds_its_own_netlist(tmp_path):
     original = ROOT / "build" / "netlist" / "out_pmos.spice"
+    if not original.exists():
+        print("building the original, which has no netlist yet")
+        subprocess.run(["make", "build/stamp"], cwd=ROOT, check=True)
     before = digest(original)
     project = copy_project(tmp_path / "project")
 

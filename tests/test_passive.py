@@ -67,7 +67,10 @@ def test_resistor_refusals_by_name():
 def test_resistor_current_at_and_past_the_rule():
     # 0.1 mA per um of a 1.41 um body allows 0.141 mA a unit; in parallel, two units share the current
     assert passive.resistor(1.41, 10, "A", {"A": ("P", "N")}, currents={"A": 0.141}).elements
-    assert passive.resistor(1.41, 10, "AA", {"A": ("P", "N")}, connection="parallel", currents={"A": 0.282})
+    parallel = passive.resistor(1.41, 10, "AA", {"A": ("P", "N")}, connection="parallel", currents={"A": 0.282})
+    units = [nodes for _, nodes, _ in parallel.elements]
+    print(f"parallel units: {units}")
+    assert units == [["P", "N", "B"]] * 2
     with pytest.raises(DrawError, match="0.1415 mA a unit is over the 0.1410 mA"):
         passive.resistor(1.41, 10, "A", {"A": ("P", "N")}, currents={"A": 0.1415})
     with pytest.raises(DrawError, match="over"):
@@ -78,7 +81,7 @@ def test_mim_array_and_refusals():
     cell = catalogue()["cc_mim"]()
     lines = elements(cell)
     print("\n".join(lines))
-    assert len(lines) == 4 and all("W=20.5 L=20.5" in line and " m=1" in line for line in lines)
+    assert len(lines) == 4 and all("W=32 L=32" in line and " m=1" in line for line in lines)
     assert "met3" not in {pin.layer for pin in cell.pins if pin.net == "TOP"}
     with pytest.raises(DrawError, match="under the 2 um"):
         passive.mim_cap(1.995, 10, 1, 1)
@@ -101,7 +104,7 @@ def test_hand_figures_of_the_rows_follow_the_kit_models():
               re.findall(r'name = "(\w+_value)"\nfigure = "\S+"\nmin = (\S+)\nmax = (\S+)', config)}
     hand = {"divider_value": 6 * high_po(2.85, 20.65) / 1000, "bias_value": high_po(1.41, 24.55) / 1000,
             "sense_value": high_po(5.73, 23.4) / 14,
-            "miller_value": 4 * 2.0 * (20.5 + 0.15) ** 2 / 1000}
+            "miller_value": 4 * 2.0 * (32 + 0.15) ** 2 / 1000}
     print(hand, bounds)
     for name, value in hand.items():
         low, high = bounds[name]

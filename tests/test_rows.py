@@ -80,6 +80,9 @@ def test_output_arrays_fit_their_area():
     print(f"out_pmos {pmos.width * pmos.height / 1e6:.0f} um2, out_nmos {nmos.width * nmos.height / 1e6:.0f} um2")
     assert pmos.width * pmos.height <= 6000e6
 
+    # out_nmos stays one row, its straps over and above the fingers
+    assert nmos.width * nmos.height == pytest.approx(5313e6, rel=0.01)
+
 
 @pytest.mark.parametrize("strap, carried", [(Box(0, 15000, 10, 20000), 0.7), (Box(0, 0, 10, 5000), 0.75)])
 def test_stripe_current_counts_the_rows_beyond_its_strap(strap, carried):

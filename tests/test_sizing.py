@@ -79,10 +79,6 @@ def test_committed_output_pmos_pairs_its_replica_in_each_row():
 
 # high-resistance poly units
 
-def head_ohms(width=sizing.POLY_WIDTH):
-    return sizing.HIGH_PO_HEAD / (width + 0.1558)
-
-
 def shortest_ohms():
     """Resistance of a 1.41 um high_po unit at the minimum drawn length."""
     return sizing.high_po_ohms(sizing.RESISTOR_LENGTH_MIN)

@@ -49,8 +49,8 @@ def bias(block, size):
 
 
 def ota(block, size):
-    """Class-AB OTA with local common-mode feedback and push-pull outputs to both output gates."""
-    unit_p = size["unit_p"]
+    """Class-AB OTA with local common-mode feedback and cascoded push-pull outputs to both output gates."""
+    unit_n, unit_p = size["unit_n"], size["unit_p"]
     block.mos("ota_tail", "pfet", "ota_tail", "bias_p", "VDD", "VDD", **scaled(unit_p, size["tail_units"]))
 
     # input pair, VIN on the side that drives the high-side gate
@@ -65,9 +65,22 @@ def ota(block, size):
 
     # output mirrors
     block.mos("ota_mo_p", "nfet", "ota_fold", "ota_dp", "VSS", "VSS", **size["out_n"])
-    block.mos("ota_mo_n", "nfet", "gn", "ota_dn", "VSS", "VSS", **size["out_n"])
+    block.mos("ota_mo_n", "nfet", "ota_kn", "ota_dn", "VSS", "VSS", **size["out_n"])
     block.mos("ota_fold_d", "pfet", "ota_fold", "ota_fold", "VDD", "VDD", **size["out_p"])
-    block.mos("ota_fold_o", "pfet", "gp", "ota_fold", "VDD", "VDD", **size["out_p"])
+    block.mos("ota_fold_o", "pfet", "ota_kp", "ota_fold", "VDD", "VDD", **size["out_p"])
+
+    # Cascodes into the output gates. Their sources take the compensation current, and a standing
+    # current raises their transconductance, which damps the output poles with the load unloaded.
+    block.mos("ota_cas_n", "nfet", "gn", "ota_vcn", "ota_kn", "VSS", **size["cascode_n"])
+    block.mos("ota_cas_p", "pfet", "gp", "ota_vcp", "ota_kp", "VDD", **size["cascode_p"])
+    block.mos("ota_stand_n", "nfet", "ota_kn", "bias_n", "VSS", "VSS", **scaled(unit_n, size["stand_units"]))
+    block.mos("ota_stand_p", "pfet", "ota_kp", "bias_p", "VDD", "VDD", **scaled(unit_p, size["stand_units"]))
+
+    # cascode gate voltages
+    block.mos("ota_vcn_src", "pfet", "ota_vcn", "bias_p", "VDD", "VDD", **unit_p)
+    block.mos("ota_vcn_d", "nfet", "ota_vcn", "ota_vcn", "VSS", "VSS", **size["cascode_bias_n"])
+    block.mos("ota_vcp_src", "nfet", "ota_vcp", "bias_n", "VSS", "VSS", **unit_n)
+    block.mos("ota_vcp_d", "pfet", "ota_vcp", "ota_vcp", "VDD", "VDD", **size["cascode_bias_p"])
 
 
 def class_ab(block, size):
@@ -101,11 +114,9 @@ def output_stage(block, size):
 
 
 def compensation(block, size):
-    """Miller capacitors from VOUT to both output gates, each with its nulling resistor."""
-    for gate in ("gp", "gn"):
-        node = "cz_" + gate[1]
-        block.capacitor("cc_" + gate[1], node, "VOUT", **size["capacitor"])
-        block.resistor("rz_" + gate[1], node, gate, **size["nulling"])
+    """Indirect compensation: capacitors from VOUT to the sources of the OTA's output cascodes."""
+    for side in ("p", "n"):
+        block.capacitor("cc_" + side, "ota_k" + side, "VOUT", **size["capacitor"])
 
 
 def sense(block, size):

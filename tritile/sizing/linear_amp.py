@@ -47,11 +47,20 @@ REFERENCE_A = 10e-6
 TAIL_A = 100e-6
 INPUT_GM_ID = 16.0                # at tt; weak inversion is not reached below 0.05 uA/um
 INPUT_LENGTH = 1.0
-POLE_SPREAD = 5.0                 # OTA inner pole over the crossover
-CROSSOVER_HZ = 10e6               # loop crossover at ss; the closed-loop bandwidth lies above it
-ZERO_SPREAD = 5.0                 # nulling zero over the crossover
+# The hand model reads the loaded crossover on ss about 20 % above the loop bench, and the closed-loop
+# -3 dB point lies about 1.5 times above the simulated crossover at 65 to 70 deg of margin.
+CROSSOVER_HZ = 8.8e6              # hand loaded crossover at ss, worst VIN
+UNLOADED_CL_F = 50e-12            # load capacitance of the unloaded rows
+# The hand margin leaves out the mirror poles and reads about 9 deg under the loop bench at ff (44 against
+# 53 deg at the chosen capacitor), so 40 deg of hand margin keeps the 45 deg row with room.
+UNLOADED_MARGIN_DEG = 40.0        # least hand margin at ff without the 100 ohm
+ZETA = 0.4                        # damping of the output pole pair at ff without the 100 ohm
+CASCODE_GM_ID = 15.0              # OTA output cascodes at tt
+CASCODE_LENGTH = 0.5
 QUIESCENT_A = 0.3e-3
 STACK_A = 10e-6
+FLOAT_P_A_PER_UM = 1.25e-6        # floating pair current densities, as in the class-AB stacks
+FLOAT_N_A_PER_UM = 2.5e-6
 SENSE_LOOP_HZ = 15e6
 SENSE_DAMPING_OHM = 2.5e3         # keeps the sense loop damped where the pass device carries microamperes
 
@@ -195,8 +204,8 @@ def bias(record, unit_n, unit_p, folder):
             "startup_kick": {"width": 2, "length": 1}}
 
 
-def ota(record, unit_p):
-    """Input pair at its gm/ID, long NMOS loads, local common-mode resistors and mirrors."""
+def ota(record, unit_n, unit_p):
+    """Input pair at its gm/ID, long NMOS loads and mirrors; the common-mode resistors follow the loop."""
     branch = TAIL_A / 2
     table = gmid.load("pfet", "tt", INPUT_LENGTH)
     width = gmid.width_for(table, INPUT_GM_ID, branch)
@@ -205,22 +214,23 @@ def ota(record, unit_p):
     drawn_gm_id = gmid.at_current_density(table, branch / (10 * input_fingers))["gm_id"]
     load_width = SIGNAL_NMOS_AREA_UM2 / SIGNAL_NMOS_LENGTH
     loads = fingers_of(load_width, 10)
-
-    # common-mode resistors: the inner pole of the drains sits POLE_SPREAD above the crossover
-    nfet = gmid.load("nfet", "tt", SIGNAL_NMOS_LENGTH)
-    load_row = gmid.at_current_density(nfet, branch / (10 * loads))
-    drain_c = 2 * load_row["cgg_f_per_um"] * 10 * loads
-    crossover = CROSSOVER_HZ
-    ohms = 1 / (2 * math.pi * POLE_SPREAD * crossover * drain_c)
     record["input pair"] = (f"{input_fingers} fingers of 10/{INPUT_LENGTH:g} um ({needed} for gm/ID {INPUT_GM_ID:g} "
                             f"at tt, rounded up to even), gm/ID {drawn_gm_id:.2f} as drawn")
-    record["OTA drain capacitance"] = f"{drain_c * 1e15:.0f} fF, common-mode resistors {ohms / 1e3:.2f} kohm"
-    return {"unit_p": unit_p, "tail_units": round(TAIL_A / REFERENCE_A),
+    return {"unit_p": unit_p, "unit_n": unit_n, "tail_units": round(TAIL_A / REFERENCE_A),
             "input": {"width": 10, "length": INPUT_LENGTH, "fingers": input_fingers},
             "load": {"width": 10, "length": SIGNAL_NMOS_LENGTH, "fingers": loads},
-            "cm_resistor": {"model": "high_po", "width": POLY_WIDTH, "length": high_po_length(ohms)},
             "out_n": {"width": 10, "length": SIGNAL_NMOS_LENGTH, "fingers": loads},
-            "out_p": {"width": 10, "length": 1.0, "fingers": loads}}
+            "out_p": {"width": 10, "length": 1.0, "fingers": loads},
+            "cascode_bias_n": {"width": 4, "length": 2, "fingers": 1},
+            "cascode_bias_p": {"width": 4, "length": 2, "fingers": 1}}
+
+
+def drain_capacitance(sizes):
+    """Capacitance of each OTA drain node, taken as twice the gate capacitance of its NMOS load."""
+    loads = sizes["ota"]["load"]["fingers"]
+    nfet = gmid.load("nfet", "tt", SIGNAL_NMOS_LENGTH)
+    row = gmid.at_current_density(nfet, TAIL_A / 2 / (10 * loads))
+    return 2 * row["cgg_f_per_um"] * 10 * loads
 
 
 def transconductance(corner, sizes):
@@ -245,8 +255,19 @@ def output_gm(corner, sizes, vin):
     return row["gm_id"] * vout / LOAD_OHM, row["cgg_f_per_um"] * width * (1 + 1 / SENSE_RATIO)
 
 
+def gate_capacitance(corner, sizes, pmos_a, nmos_a):
+    """Gate capacitance of both output devices and their replicas at their currents."""
+    total = 0.0
+    for kind, part, current in (("pfet", "pmos", pmos_a), ("nfet", "nmos", nmos_a)):
+        device = sizes["output"][part]
+        width = device["width"] * device["fingers"]
+        table = gmid.load(kind, corner, device["length"])
+        total += gmid.at_current_density(table, current / width)["cgg_f_per_um"] * width * (1 + 1 / SENSE_RATIO)
+    return total
+
+
 def crossover_hz(corner, sizes, vin, miller_f):
-    """The plan's loop budget: beta Gm / [Cc (1 + G2/gm2) + C1 G2/gm2]."""
+    """Loaded crossover with indirect compensation, beta Gm / (Cc + C1 G2/gm2)."""
     gm_total, _ = transconductance(corner, sizes)
     gm2, gate_c = output_gm(corner, sizes, vin)
     nmos = sizes["output"]["nmos"]
@@ -254,32 +275,159 @@ def crossover_hz(corner, sizes, vin, miller_f):
     table = gmid.load("nfet", corner, nmos["length"])
     gate_c += gmid.at_current_density(table, QUIESCENT_A / width)["cgg_f_per_um"] * width * (1 + 1 / SENSE_RATIO)
     ratio = (1 / LOAD_OHM) / gm2
-    return BETA * gm_total / (miller_f * (1 + ratio) + gate_c * ratio) / (2 * math.pi)
+    return BETA * gm_total / (miller_f + gate_c * ratio) / (2 * math.pi)
+
+
+def unloaded_crossover_hz(corner, sizes, miller_f):
+    """Crossover without the 100 ohm, where the output stage gain is large: beta Gm / Cc."""
+    gm_total, _ = transconductance(corner, sizes)
+    return BETA * gm_total / miller_f / (2 * math.pi)
+
+
+def quiescent_output(corner, sizes):
+    """Transconductance and gate capacitance of the output stage at its quiescent current."""
+    total = 0.0
+    for kind, part in (("pfet", "pmos"), ("nfet", "nmos")):
+        device = sizes["output"][part]
+        width = device["width"] * device["fingers"]
+        table = gmid.load(kind, corner, device["length"])
+        total += gmid.at_current_density(table, QUIESCENT_A / width)["gm_id"] * QUIESCENT_A
+    return total, gate_capacitance(corner, sizes, QUIESCENT_A, QUIESCENT_A)
+
+
+def cascode_gm(corner, sizes):
+    """Transconductance of both OTA output cascodes at the mirror and standing current."""
+    ota_size = sizes["ota"]
+    current = TAIL_A / 2 + ota_size["stand_units"] * REFERENCE_A
+    total = 0.0
+    for kind, part in (("nfet", "cascode_n"), ("pfet", "cascode_p")):
+        device = ota_size[part]
+        width = device["width"] * device["fingers"]
+        table = gmid.load(kind, corner, device["length"])
+        total += gmid.at_current_density(table, current / width)["gm_id"] * current
+    return total
+
+
+def output_poles(corner, sizes, miller_f, load_f=UNLOADED_CL_F):
+    """Output pole pair without the 100 ohm: s^2 + (gmc/Cc) s + gm2 gmc / (CL C1), as (f0, zeta)."""
+    gm2, gate_c = quiescent_output(corner, sizes)
+    gmc = cascode_gm(corner, sizes)
+    natural = math.sqrt(gm2 * gmc / (load_f * gate_c))
+    return natural / (2 * math.pi), gmc / miller_f / (2 * natural)
+
+
+def unloaded_margin_deg(corner, sizes, miller_f):
+    """Hand phase margin without the 100 ohm: the OTA drain pole and the output pole pair."""
+    crossover = unloaded_crossover_hz(corner, sizes, miller_f)
+    drain_pole = 1 / (2 * math.pi * high_po_ohms(sizes["ota"]["cm_resistor"]["length"]) * drain_capacitance(sizes))
+    natural, zeta = output_poles(corner, sizes, miller_f)
+    ratio = crossover / natural
+    pair = math.degrees(math.atan2(2 * zeta * ratio, 1 - ratio * ratio))
+    return 90 - math.degrees(math.atan(crossover / drain_pole)) - pair
+
+
+def indirect_stage(sizes, side):
+    """Common-mode resistors, standing current and cascodes for one capacitor side, in place."""
+    ota_size = sizes["ota"]
+    miller = 2 * side * side * MIM_F_PER_UM2
+
+    # common-mode resistors for the crossover target at the worst VIN on ss, where Gm scales with R_cm
+    ota_size["cm_resistor"] = {"model": "high_po", "width": POLY_WIDTH, "length": high_po_length(2e3)}
+    ohms = high_po_ohms(ota_size["cm_resistor"]["length"])
+    scale = max(CROSSOVER_HZ / crossover_hz("ss", sizes, vin, miller) for vin in LOOP_VIN)
+    ota_size["cm_resistor"]["length"] = high_po_length(ohms * scale)
+
+    # standing current that damps the output pole pair at ff to ZETA
+    gm2, gate_c = quiescent_output("ff", sizes)
+    gmc = 4 * ZETA ** 2 * gm2 * miller ** 2 / (UNLOADED_CL_F * gate_c)
+    current = gmc / 2 / CASCODE_GM_ID
+    ota_size["stand_units"] = max(0, math.ceil((current - TAIL_A / 2) / REFERENCE_A - 1e-9))
+
+    # cascodes at their gm/ID with the mirror and standing current
+    table = gmid.load("nfet", "tt", CASCODE_LENGTH)
+    width = gmid.width_for(table, CASCODE_GM_ID, TAIL_A / 2 + ota_size["stand_units"] * REFERENCE_A)
+    cascode = {"width": 10, "length": CASCODE_LENGTH, "fingers": fingers_of(width, 10)}
+    ota_size["cascode_n"], ota_size["cascode_p"] = cascode, dict(cascode)
+    return unloaded_margin_deg("ff", sizes, miller)
 
 
 def compensation(record, sizes):
-    """Miller capacitors: the largest pair that keeps the crossover target at ss at every VIN."""
-    target = CROSSOVER_HZ
-    needed = []
-    for vin in LOOP_VIN:
-        low, high = 0.0, 100e-12
-        if crossover_hz("ss", sizes, vin, low) < target:
-            raise SizingError(f"the loop cannot reach {target / 1e6:.1f} MHz at VIN = {vin} V on ss")
-        for _ in range(60):
-            middle = (low + high) / 2
-            low, high = (middle, high) if crossover_hz("ss", sizes, vin, middle) > target else (low, middle)
-        needed.append(low)
-    side = math.floor(math.sqrt(min(needed) / 2 / MIM_F_PER_UM2))
-    miller = 2 * side * side * MIM_F_PER_UM2
-    record["largest Miller capacitance for the crossover target on ss"] = \
-        ", ".join(f"{value * 1e12:.2f} pF at VIN = {vin}" for value, vin in zip(needed, LOOP_VIN))
-    record["Miller capacitors"] = f"2 x {side} x {side} um ({miller * 1e12:.2f} pF in all)"
+    """Capacitor side with the largest hand margin at ff without the 100 ohm.
 
-    # nulling resistors: the zero moves into the left half plane, ZERO_SPREAD above the crossover
-    nulling = 1 / (2 * math.pi * ZERO_SPREAD * target * miller / 2)
-    record["nulling resistors"] = f"{nulling:.0f} ohm"
-    return {"capacitor": {"width": side, "length": side},
-            "nulling": {"model": "high_po", "width": POLY_WIDTH, "length": high_po_length(nulling)}}
+    A larger capacitor lowers the unloaded crossover against the loaded one, but it needs larger
+    common-mode resistors, which pull the OTA drain pole down, so the margin has a maximum.
+    """
+    margins = {side: indirect_stage(sizes, side) for side in range(30, 101)}
+    chosen = max(margins, key=lambda side: (margins[side], -side))
+    if margins[chosen] < UNLOADED_MARGIN_DEG:
+        raise SizingError(f"the best hand margin at ff without the load is {margins[chosen]:.1f} deg "
+                          f"(capacitor side {chosen} um), under {UNLOADED_MARGIN_DEG:g} deg")
+    indirect_stage(sizes, chosen)
+
+    ota_size = sizes["ota"]
+    miller = 2 * chosen * chosen * MIM_F_PER_UM2
+    natural, zeta = output_poles("ff", sizes, miller)
+    record["compensation capacitors"] = f"2 x {chosen} x {chosen} um ({miller * 1e12:.2f} pF in all)"
+    record["common-mode resistors"] = (f"{high_po_ohms(ota_size['cm_resistor']['length']) / 1e3:.2f} kohm, "
+                                       f"OTA drain capacitance {drain_capacitance(sizes) * 1e15:.0f} fF")
+    record["OTA output cascodes"] = (f"{ota_size['cascode_n']['fingers']} fingers of 10/{CASCODE_LENGTH:g} um each, "
+                                     f"{ota_size['stand_units'] * REFERENCE_A * 1e6:.0f} uA of standing current a side")
+    record["output pole pair at ff without the 100 ohm"] = f"{natural / 1e6:.1f} MHz, damping {zeta:.2f}"
+    record["unloaded crossover at ff"] = f"{unloaded_crossover_hz('ff', sizes, miller) / 1e6:.2f} MHz"
+    record["unloaded hand margin at ff"] = (f"{margins[chosen]:.1f} deg, best of capacitor sides 30 to 100 um "
+                                            f"({margins[30]:.1f} deg at 30 um, {margins[100]:.1f} deg at 100 um)")
+    return {"capacitor": {"width": chosen, "length": chosen}}
+
+
+def resistor_spread(folder):
+    """R at ss over R at ff of a high_po unit, from two operating points on the kit's models."""
+    ohms = {corner: measure(folder, "resistor", corner, [
+        "Vr top 0 1", "Xr top 0 0 sky130_fd_pr__res_high_po w=1.41 l=20 m=1 mult=1"],
+        ["op", "let value = -1 / i(vr)", 'echo "value = $&value"']) for corner in ("ss", "ff")}
+    return ohms["ss"] / ohms["ff"]
+
+
+def levers(record, sizes, folder):
+    """Hand figures of each compensation lever at the same loaded crossover target on ss.
+
+    Each lever keeps CROSSOVER_HZ at the worst VIN on ss and reports the unloaded crossover and
+    output pole at ff. Miller levers keep the capacitors of the Miller design (2 x 41 x 41 um).
+    """
+    miller = 2 * 41 * 41 * MIM_F_PER_UM2
+    gm2, gate_c = quiescent_output("ff", sizes)
+    node_c = drain_capacitance(sizes)
+    spread = transconductance("ff", sizes)[0] / transconductance("ss", sizes)[0]
+    floor = resistor_spread(folder)
+
+    def loaded_gm(capacitance, gate, indirect):
+        needed = []
+        for vin in LOOP_VIN:
+            gm_out, load_gate = output_gm("ss", sizes, vin)
+            ratio = (1 / LOAD_OHM) / gm_out
+            gate_total = gate + load_gate if gate is None else gate
+            series = capacitance if indirect else capacitance * (1 + ratio)
+            needed.append(2 * math.pi * CROSSOVER_HZ * (series + gate_total * ratio) / BETA)
+        return max(needed)
+
+    def miller_pole(capacitance, gate):
+        return gm2 * capacitance / (gate * UNLOADED_CL_F + capacitance * (gate + UNLOADED_CL_F)) / (2 * math.pi)
+
+    def line(name, gm_ss, ff_spread, capacitance, pole):
+        crossover = BETA * gm_ss * ff_spread / capacitance / (2 * math.pi)
+        record[f"lever, {name}"] = (f"unloaded crossover at ff {crossover / 1e6:.1f} MHz, output pole at ff "
+                                    f"{pole / 1e6:.1f} MHz, ratio {pole / crossover:.2f}")
+
+    # gate capacitance seen by the loop at full load on ss, for the Miller levers
+    _, full_gate = output_gm("ss", sizes, LOOP_VIN[-1])
+    gm_ss = loaded_gm(miller, full_gate, False)
+    line("Miller to the gates", gm_ss, spread, miller, miller_pole(miller, gate_c))
+    line("Miller, bias at the resistor floor", gm_ss, floor, miller, miller_pole(miller, gate_c))
+    gm_ss = loaded_gm(miller, node_c, False)
+    line("Miller through a gate driver", gm_ss, spread, miller, miller_pole(miller, node_c))
+    chosen = 2 * sizes["compensation"]["capacitor"]["width"] ** 2 * MIM_F_PER_UM2
+    natural, _ = output_poles("ff", sizes, chosen)
+    line("indirect, as sized", loaded_gm(chosen, full_gate, True), spread, chosen, natural)
+    record["OTA transconductance ff over ss"] = f"{spread:.2f} from the tables, high_po resistance ss over ff {floor:.2f}"
 
 
 def class_ab(record, sizes):
@@ -290,16 +438,19 @@ def class_ab(record, sizes):
     light = (-LIGHT_LOAD_A + math.sqrt(LIGHT_LOAD_A ** 2 + 4 * QUIESCENT_A ** 2)) / 2
     if light > LIGHT_LOAD_NMOS_A:
         raise SizingError(f"{QUIESCENT_A * 1e3:.2f} mA of quiescent current leaves {light * 1e3:.2f} mA in the NMOS at 1 mA")
-    float_a = TAIL_A / 4
+    # The floating pair carries the mirror and standing current of the cascodes, half in each device.
+    float_a = (TAIL_A / 2 + sizes["ota"]["stand_units"] * REFERENCE_A) / 2
+    float_p = fingers_of(float_a / FLOAT_P_A_PER_UM, 10)
+    float_n = fingers_of(float_a / FLOAT_N_A_PER_UM, 10)
     record["class-AB NMOS current at 1 mA, translinear lower bound"] = f"{light * 1e3:.3f} mA"
-    return {"float_p": {"width": 10, "length": 0.5, "fingers": 2},
-            "float_n": {"width": 10, "length": 0.5, "fingers": 1},
+    return {"float_p": {"width": 10, "length": 0.5, "fingers": float_p},
+            "float_n": {"width": 10, "length": 0.5, "fingers": float_n},
             "stack_p1": {"width": 10, "length": 0.5, "fingers": fingers_of(p_width, 10)},
-            "stack_p2": {"width": 10, "length": 0.5, "fingers": fingers_of(20 * STACK_A / float_a, 10)},
+            "stack_p2": {"width": 10, "length": 0.5, "fingers": fingers_of(10 * float_p * STACK_A / float_a, 10)},
             "stack_sink": sizes["bias"]["unit_n"],
             "stack_source": sizes["bias"]["unit_p"],
             "stack_n1": {"width": snap(n_width, 0.5), "length": SIGNAL_NMOS_LENGTH, "fingers": 1},
-            "stack_n2": {"width": snap(10 * STACK_A / float_a, 0.5), "length": 0.5, "fingers": 1}}
+            "stack_n2": {"width": snap(10 * float_n * STACK_A / float_a, 0.5), "length": 0.5, "fingers": 1}}
 
 
 def sense(record, sizes):
@@ -461,9 +612,10 @@ def size(record, folder):
     sizes = {"output": output_stage(record, folder)}
     unit_n, unit_p = unit_devices(record)
     sizes["bias"] = bias(record, unit_n, unit_p, folder)
-    sizes["ota"] = ota(record, unit_p)
-    sizes["class_ab"] = class_ab(record, sizes)
+    sizes["ota"] = ota(record, unit_n, unit_p)
     sizes["compensation"] = compensation(record, sizes)
+    sizes["class_ab"] = class_ab(record, sizes)
+    levers(record, sizes, folder)
     sizes["sense"] = sense(record, sizes)
     sizes["feedback"] = feedback(record)
     for corner in ("tt", "ss"):
