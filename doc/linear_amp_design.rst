@@ -37,15 +37,17 @@ Circuit
      - 10 uA a branch
    * - OTA
      - PMOS input pair (28 fingers of 10/1 um), NMOS loads of 40/2 um whose
-       gates are joined to the drains through two 8.2 kΩ resistors (local
+       gates are joined to the drains through two 12.3 kΩ resistors (local
        common-mode feedback), and NMOS and PMOS mirrors that drive both
-       output gates push-pull
-     - 100 uA tail, 50 uA in each mirror
+       output gates push-pull through cascodes of 120/0.5 um, each with a
+       standing current of its own
+     - 100 uA tail, 50 uA in each mirror, 130 uA of standing current in
+       each cascode
    * - class-AB control
      - floating PMOS and NMOS between the output gates, biased by two
        stacked-diode references that copy the output devices at 1:29 (PMOS)
        and 1:30 (NMOS)
-     - 10 uA a stack, 50 uA through the floating pair
+     - 10 uA a stack, 180 uA through the floating pair
    * - output stage
      - ``out_pmos`` (176 fingers of 20/0.5 um and a 44-finger replica) and
        ``out_nmos`` (40 fingers of 10/2 um and a 10-finger replica)
@@ -62,14 +64,14 @@ Circuit
        and two below
      - 100 uA at 1.5 V
    * - compensation
-     - 41 x 41 um MIM capacitors from ``VOUT`` to each output gate, each
-       with a 0.95 kΩ nulling resistor
+     - 64 x 64 um MIM capacitors from ``VOUT`` to the sources of the two
+       output cascodes (indirect compensation)
      -
 
-The quiescent current is 0.81 mA at tt against the specification's 3 mA,
-from the ``supply`` bench in the run of the Results section.
+The quiescent current is 0.93 mA at tt and 1.04 mA at ss against the 3 mA
+row, from the ``supply`` bench in the run of the Results section.
 
-Two additions to the plan carry the sense loop. The Miller capacitor of the
+Two elements carry the sense loop. The Miller capacitor of the
 sense loop runs from the pass gate to the replica drains through a 2.7 kΩ
 nulling resistor. A 2.5 kΩ resistor ties the replica drains to ``VOUT``. It
 carries only the loop's offset current (0.6 uA for 1.5 mV, 0.24 % of the
@@ -88,8 +90,7 @@ points (``VOUT`` above ``VDD``, the replica drains at -1 V).
 Sizing
 ------
 
-Each size comes from one budget of the plan, in
-``tritile/sizing/linear_amp.py``:
+Each size comes from one budget in ``tritile/sizing/linear_amp.py``:
 
 - The output PMOS carries 30 mA with a 100 mV channel drop on ss with its
   gate at 0.6 V. One operating point of a 20/0.5 um finger gives
@@ -100,36 +101,39 @@ Each size comes from one budget of the plan, in
   stays at 20 um because the tiler refuses a wider finger whose stripes
   would break the project's current-density rule.
 - The NMOS replica has at least 200 um² (10 fingers of 10/2 um), so the
-  output NMOS is 40 fingers at N = 4. N is the lowest of the plan's range,
-  for the largest replica.
-- The input pair runs at gm/ID = 16 at tt, not the plan's 20. At L = 1 um a
-  gm/ID of 20 needs under 0.05 uA/um, which would make each input device
-  about 1 mm wide. The halved-tail fault is still caught with a wide margin,
-  because the OTA's transconductance is gm_in · gm_load · R_cm and both
-  transconductances follow the tail current: with the tail halved, the
-  bandwidth falls from 15.3 to 4.8 MHz on ss.
-- The common-mode resistors put the pole of the OTA drains five times above
-  a 10 MHz crossover (8.2 kΩ against 0.39 pF).
-- The Miller capacitors are the largest pair that keeps the plan's
-  two-node crossover, ω_c = β·Gm / [Cc(1 + G2/gm2) + C1·G2/gm2], at 10 MHz
-  on ss at VIN = 0.1, 0.5 and 0.9 V. The closed-loop bandwidth lies above
-  the crossover. The nulling resistors put the zero five times above the
-  crossover.
+  output NMOS is 40 fingers at N = 4. N = 4 gives the largest replica for
+  a given output device, and the replica's overhead current (I_out/N at
+  full load) is still drawn from ``VDD`` only while the output sources.
+- The input pair runs at gm/ID = 16 at tt. A gm/ID of 20 would make the
+  bandwidth follow the tail current more closely, but at L = 1 um it needs
+  under 0.05 uA/um, which would make each input device about 1 mm wide.
+  The halved-tail fault is still caught with a wide margin, because the
+  OTA's transconductance is gm_in · gm_load · R_cm and both
+  transconductances follow the tail current (see Results for the figure).
+- The compensation capacitors, the common-mode resistors and the cascodes'
+  standing current are sized together (see Compensation).
 - The quiescent current is 0.3 mA, so that the NMOS keeps under 0.2 mA when
-  the output sources 1 mA (0.187 mA at tt and 0.168 mA on ss from the
-  operating point). The sizing refuses a quiescent current whose
-  weak-inversion translinear lower bound already exceeds 0.2 mA.
+  the output sources 1 mA. The sizing refuses a quiescent current whose
+  weak-inversion translinear lower bound already exceeds 0.2 mA. The
+  operating point gives 0.201 mA at tt and 0.150 mA on ss (0.187 and
+  0.141 mA before the compensation changed), so the budget is met on ss
+  and missed at tt by 1 uA. The ratio rows at 1 mA still hold, see
+  Results.
 - The pass NMOS carries 7.5 mA on ss with 0.3 V of overdrive. With 0.45 V
   the pass gate sat at 2.33 V at 30 mA on ss, which left the amplifier's
   output cascode at 19 mV and in triode, and the lost gain cost -0.55 % at
   that point. Each input device of the VDS-matching amplifier has 300 um²,
-  twice the plan's floor, because the offset moves the 30 mA ratio by about
-  0.65 % per mV on ss.
+  twice the 150 um² that gives 1.5 mV of offset σ, because the offset moves
+  the 30 mA ratio by about 0.65 % per mV on ss.
 - The divider units are 2.85 um wide. At 1.41 um the unit mismatch gave
   mean - 3σ = 2.937 V/V on the gain mismatch row, under its 2.94 V/V limit.
 
 The sizing also prints its predictions, and the tests compare each with a
-fresh simulation at one point (``tests/test_sizing_predictions.py``).
+fresh simulation at one point (``tests/test_sizing_predictions.py``). The
+simulation figures below were printed by
+``python3 -m pytest -s tests/test_sizing_predictions.py`` on the netlist of
+commit 53a2e8d, and the σ figures come from the characterisation run named
+in Mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -138,20 +142,34 @@ fresh simulation at one point (``tests/test_sizing_predictions.py``).
      - sizing
      - simulation
    * - input-referred noise at 1 MHz, tt
-     - 11.6 nV/√Hz (divider 7.4, loads 6.6, input pair 4.8)
-     - 11.4 nV/√Hz (``noise`` bench)
-   * - loop crossover on ss, VIN = 0.5 V
-     - 13.0 MHz
-     - 12.8 MHz (``loop`` bench)
-   * - input pair saturation margin at VIN = 0, fs
-     - 258 mV
-     - 257 mV (``headroom`` bench)
+     - 11.5 nV/√Hz (divider 7.4, loads 6.6, input pair 4.8)
+     - 13.7 nV/√Hz (``noise`` bench)
+   * - loaded loop crossover on ss, VIN = 0.5 V
+     - 9.4 MHz
+     - 7.7 MHz (``loop`` bench)
+   * - unloaded crossover on ss, 0 pF, VIN = 0.5 V
+     - 9.9 MHz
+     - 7.9 MHz (``loop_unloaded`` bench)
+   * - unloaded phase margin at ff, 50 pF, VIN = 0.5 V
+     - 44.2°
+     - 52.9° (``loop_unloaded`` bench)
+   * - transconductance of both output cascodes, tt
+     - 4.67 mS
+     - 4.32 mS (operating point of the block)
+   * - input pair saturation margin at VIN = 0, ss
+     - 312 mV
+     - 294 and 325 mV (``headroom`` bench)
    * - sense ratio σ at 1 mA, tt
      - 1.13 %
-     - 1.31 % (300 samples, see Mismatch)
+     - see Mismatch
    * - sense ratio σ at 30 mA, ss
      - 0.50 %
-     - 0.50 % (300 samples)
+     - see Mismatch
+
+The noise prediction leaves out the bias reference. Its noise now reaches the
+output gates through the standing-current sources, and the ``noise`` bench's
+device shares put 7.4 nV/√Hz on ``b_n1`` at tt. The row keeps a margin of
+14 nV/√Hz, so the reference is not filtered.
 
 Results
 -------
@@ -199,59 +217,126 @@ The 1 mA point is set by the PMOS replica: its V_T mismatch (12 mV·um over
 the 440 um² replica) times the gm/ID of the output PMOS in weak inversion.
 The 30 mA point on ss is set by the offset of the VDS-matching amplifier.
 
-Unloaded stability
-------------------
+Compensation
+------------
 
-The project's rows ``unloaded_phase_margin`` (at least 45°) and
-``unloaded_overshoot`` (at most 25 %) are not met at 50 pF without the
-100 Ω load. The figures are 34° and 37 % at ff. At 0 pF both rows are met
-at every corner. The best figure reached was 49.5° (attempt 2 below), at a
-cost that breaks a locked row.
+The loop is compensated indirectly. Each output mirror of the OTA drives
+its output gate through a cascode (``ota_cas_p``, ``ota_cas_n``), and the
+compensation capacitors run from ``VOUT`` to the cascodes' sources
+(``ota_kp``, ``ota_kn``), which are low-impedance nodes. The capacitors then
+feed back current without loading the OTA with the output gates'
+capacitance, and the right-half-plane zero of Miller compensation is gone,
+so no nulling resistor is needed. A standing current of 130 uA a side
+(``ota_stand_p``, ``ota_stand_n``) flows through each cascode and the
+floating class-AB pair, which raises the cascodes' transconductance.
 
-Without the load the output stage has a large gain, so the Miller
-capacitors act in full and the crossover is β·Gm/Cc, about 2.3 times the
-loaded crossover. The loaded bandwidth row on ss fixes Gm/Cc, and Gm is
-1.45 times higher on ff than on ss, so the unloaded crossover on ff reaches
-20 MHz. The output pole, gm2·Cc / (C1·CL + Cc(C1 + CL)), lies near it
-unless gm2 is about 25 mS, which needs about 1 mA of quiescent current.
-That current leaves 0.7 mA in the NMOS at the 1 mA load point and breaks
-the light-load sense budget.
+The change was needed because the amplifier rang without its 100 Ω load.
+With Miller capacitors to the output gates, the gates' capacitance (about
+8 pF each with the capacitor) sat inside the Miller loop, and the unloaded
+crossover, β·Gm/Cc, reached 20 MHz at ff while the output pole,
+gm2·Cc / (C1·CL + Cc(C1 + CL)), lay near it. The rows
+``unloaded_phase_margin`` and ``unloaded_overshoot`` gave 34.5° and 36.9 %
+at ff with 50 pF.
 
-Four attempts were recorded. Each was measured on the schematic at that
-attempt's sizes, with a Tian loop-probe deck of the same construction as
-``benches/loop_unloaded.sp`` and with the ``closed_loop`` and ``sense``
-conditions of the specification. Those working decks were not kept, so the
-figures below cannot be rerun as they stand.
+Each lever was first worked by hand with the gm/ID tables, keeping the
+loaded crossover on ss at the sizing's target. The figures below are
+printed by ``python3 -m tritile.sizing.linear_amp`` into the sizing record
+(lines ``lever, ...``). The ratio is the output pole over the unloaded
+crossover at ff, so a larger ratio means more phase margin.
 
-1. Miller capacitors raised from 2 x 0.8 pF to 2 x 3.4 pF, with the
-   common-mode resistors raised to keep the bandwidth: the unloaded margin
-   at ff rose from 24° to 43°, and the loaded bandwidth on ss fell to
-   11.3 MHz.
-2. Quiescent current raised from 0.4 mA to 1.2 mA: the unloaded margin at
-   ff reached 49.5° with 11.9 MHz on ss, but the NMOS carried 0.67 mA at
-   the 1 mA load point and the sense ratio σ at 1 mA grew from 1.2 % to
-   2.5 %, so ``ratio_error_mismatch`` missed (mean ± 3σ of -8.2 % to
-   +6.8 % at tt).
-3. Nulling resistors from 0.7 kΩ to 10 kΩ: the margin fell, to -4° at
-   10 kΩ, because the resistor and the gate capacitance add a pole near the
-   crossover.
-4. With the sense loop damped (2.5 kΩ), nulling resistors of 2.3 kΩ and
-   Miller capacitors of 2 x 4.6 pF: the unloaded margin at ff rose to 48°,
-   but the loaded margin rose to 95° on ss, where the closed-loop bandwidth
-   sinks to the crossover, and the bandwidth fell to 8.7 MHz on ss.
+.. list-table::
+   :header-rows: 1
 
-The rows stay on the pending list with these figures. A compensation that
-does not rest on the Miller capacitors alone (for example indirect
-compensation through a cascode of the OTA) is the next step, and it is an
-architecture change that needs its own review.
+   * - lever
+     - unloaded crossover at ff
+     - output pole at ff
+     - ratio
+   * - Miller to the gates (2 x 41 x 41 um)
+     - 27.6 MHz
+     - 15.6 MHz
+     - 0.57
+   * - Miller, with a bias that leaves only the resistor spread
+     - 19.2 MHz
+     - 15.6 MHz
+     - 0.82
+   * - Miller through a class-AB gate driver
+     - 23.0 MHz
+     - 31.3 MHz
+     - 1.36
+   * - indirect, as sized (2 x 64 x 64 um)
+     - 19.6 MHz
+     - 67.2 MHz (a pole pair, damping 0.41)
+     - 3.43
+
+A bias that holds the OTA's transconductance does little here. The
+reference is already a constant-gm beta multiplier, so Gm follows 1/R of
+the high-resistance poly, whose ss over ff ratio is 1.39 by the kit's models,
+and the MIM capacitance moves the same way. A beta multiplier moved toward
+weak inversion (a ratio of 8 at 0.036 uA/um, tried on the schematic) still
+gave 1.6 times more current at ff than at ss, because these thick-oxide
+devices stay near moderate inversion at that density. A gate driver keeps
+the output gates out of the Miller loop, but it adds a pole at each gate
+(about 6 pF against the driver's transconductance) and must swing each gate
+from 1.2 V (full load on ss) to within 0.3 V of ``VDD`` (output sinking),
+which a source follower cannot reach. Indirect compensation gave the
+largest ratio and needs two cascodes, two cascode bias branches and the
+standing current.
+
+Without the load the output stage and the compensation loop form a pole
+pair, s² + (gmc/Cc)s + gm2·gmc/(CL·C1), with damping
+ζ = ½·√(gmc·CL·C1 / (gm2·Cc²)), where gmc is the cascodes'
+transconductance. Without the standing current ζ was about 0.2 and the
+output rang at about 40 MHz after a small step. The sizing therefore works
+in three steps for each capacitor side from 30 to 100 um. The common-mode
+resistors set Gm for a hand loaded crossover of 8.8 MHz at the worst VIN on
+ss, with ω_c = β·Gm / (Cc + C1·G2/gm2). The standing current brings ζ to
+0.4 at ff. The hand margin at ff without the load is then
+90° minus the phases of the OTA drain pole (R_cm against 0.39 pF) and of
+the pole pair. The side with the largest hand margin is taken (64 um,
+44.2°). A larger capacitor lowers the unloaded crossover against the loaded
+one, but it needs larger common-mode resistors, which pull the OTA drain
+pole down, so the margin has a maximum. The hand model reads the loaded
+crossover about 20 % above the ``loop`` bench and the margin about 9° under
+the ``loop_unloaded`` bench, because it leaves out the mirror poles, takes
+one current at every corner and nominal resistors, and so puts the ff over
+ss spread of Gm at 2.0 against about 1.6 in simulation.
+
+On the schematic both unloaded rows now hold at every corner (52.9° and
+11.8 % at ff), with 11.8 MHz of bandwidth on ss (see Results). The slew
+rate fell, see Other figures.
+
+The attempts, in order, each run with ``signoff sim`` on a netlist edited
+from the built one (those edit scripts were not kept, so the figures below
+cannot be rerun as they stand):
+
+1. Cascodes of 40/1 um with the 2 x 41 x 41 um capacitors moved to their
+   sources: the loaded bandwidth on ss rose to 28 MHz and the unloaded
+   margin at ff fell to 7°, because the capacitors no longer carry the
+   gates' capacitance, so Gm had to fall or Cc had to rise.
+2. Capacitors of 2 x 58 x 58 um: 53.6° at ff and 12 MHz on ss, but 34 %
+   overshoot. The PMOS cascode sat at 12 mV from source to drain at ff,
+   because its 2/4 um bias diode put the gate 1.9 V under ``VDD``. The
+   bias diodes became 4/2 um.
+3. Common-mode resistors lowered instead, with the 41 um capacitors and no
+   standing current: 52.5° and 15.9 % at ff but 10.3 MHz on ss. The step
+   showed the 40 MHz ring of the pole pair, and a mirror of twice the
+   current (which lowers R_cm for the same Gm) gave no better trade.
+4. The standing current and the larger capacitors together, as sized now.
+
+The four attempts before this change, on Miller compensation alone, moved
+the capacitors (43° at ff, 11.3 MHz on ss), the quiescent current (49.5° at
+ff, but the NMOS carried 0.67 mA at the 1 mA load point and the ratio
+mismatch row missed) and the nulling resistors (-4° at 10 kΩ, 48° at ff
+with 8.7 MHz on ss).
 
 Other figures
 -------------
 
-The slew rate is 37 V/us at tt against the 50 V/us stretch target, because
-the OTA's mirror current charges about 8 pF of gate and Miller capacitance
-at each output gate. THD is -61.5 dB at tt against -40 dB. Both are stretch
-rows.
+The slew rate is 14.7 V/us at tt against the 50 V/us stretch target
+(37 V/us with Miller compensation). It is set by the OTA's output current
+into the compensation capacitors, which are 2.4 times larger now. THD is
+-50.9 dB at tt against -40 dB (-61.5 dB before). Both are stretch rows,
+from the run of the Results section.
 
 The kit's sf corner has the fast NMOS and the slow PMOS (an NMOS at
 1 uA/um needs 0.717 V on sf and 0.939 V on fs, at L = 0.5 um), which is the

@@ -95,3 +95,53 @@ def test_headroom_at_ss(project, tmp_path):
     for side, margin in zip(("VIN side", "VFB side"), measured):
         ratio = compare(f"input pair margin at ss, {side} (mV)", margin, predicted * 1e3)
         assert abs(ratio - 1) <= 0.15
+
+
+def miller_of(sizes):
+    side = sizes["compensation"]["capacitor"]["width"]
+    return 2 * side * side * sizing.MIM_F_PER_UM2
+
+
+def unloaded_point(figures, log, name, load, vin):
+    """One figure of the loop_unloaded bench at a load capacitance and VIN."""
+    points = re.findall(r"^unloaded loop at cload (\S+) and vin (\S+)", log.read_text(), re.M)
+    measured = values(figures, name, log)
+    assert len(measured) == len(points) == 6, f"{log} holds {len(measured)} {name} values for {len(points)} points"
+    return measured[points.index((load, vin))]
+
+
+def test_unloaded_crossover_at_ss(project):
+    require_simulators()
+    sizes = sizes_of(project)
+    predicted = sizing.unloaded_crossover_hz("ss", sizes, miller_of(sizes))
+    figures, log = simulate(project, "loop_unloaded", "ss")
+    measured = unloaded_point(figures, log, "crossover_mhz", "0", "0.5")
+    ratio = compare("unloaded crossover at ss, 0 pF, VIN = 0.5 V (MHz)", measured, predicted / 1e6)
+    assert 1 / 1.5 <= ratio <= 1.5
+
+
+def test_unloaded_margin_at_ff(project):
+    require_simulators()
+    sizes = sizes_of(project)
+    predicted = sizing.unloaded_margin_deg("ff", sizes, miller_of(sizes))
+    figures, log = simulate(project, "loop_unloaded", "ff")
+    measured = unloaded_point(figures, log, "phase_margin_deg", "50p", "0.5")
+    ratio = compare("unloaded phase margin at ff, 50 pF, VIN = 0.5 V (deg)", measured, predicted)
+    assert 1 / 1.5 <= ratio <= 1.5
+
+
+def test_cascode_transconductance_at_tt(project, tmp_path):
+    require_simulators()
+    sizes = sizes_of(project)
+    predicted = sizing.cascode_gm("tt", sizes)
+
+    # both cascodes at the quiescent point of the block, VFB tied to VOUT and no load
+    netlist = project / "build" / "netlist" / "linear_amp.spice"
+    device = {"n": "msky130_fd_pr__nfet_g5v0d10v5", "p": "msky130_fd_pr__pfet_g5v0d10v5"}
+    measured = sizing.measure(tmp_path, "cascodes", "tt", [
+        f".include {netlist}", "Vdd vdd 0 3.3", "Vin vin 0 0.5",
+        "Xdut vdd 0 vin vout vout isns 0 sns sns linear_amp"],
+        ["op", f"let value = @m.xdut.xota_cas_n.{device['n']}[gm] + @m.xdut.xota_cas_p.{device['p']}[gm]",
+         'echo "value = $&value"'])
+    ratio = compare("OTA output cascodes' transconductance at tt (mS)", measured * 1e3, predicted * 1e3)
+    assert 1 / 1.3 <= ratio <= 1.3

@@ -402,11 +402,10 @@ def levers(record, sizes, folder):
     def loaded_gm(capacitance, gate, indirect):
         needed = []
         for vin in LOOP_VIN:
-            gm_out, load_gate = output_gm("ss", sizes, vin)
+            gm_out, _ = output_gm("ss", sizes, vin)
             ratio = (1 / LOAD_OHM) / gm_out
-            gate_total = gate + load_gate if gate is None else gate
             series = capacitance if indirect else capacitance * (1 + ratio)
-            needed.append(2 * math.pi * CROSSOVER_HZ * (series + gate_total * ratio) / BETA)
+            needed.append(2 * math.pi * CROSSOVER_HZ * (series + gate * ratio) / BETA)
         return max(needed)
 
     def miller_pole(capacitance, gate):
@@ -536,6 +535,15 @@ def noise_budget(record, sizes, corner="tt"):
         terms[name] = 2 * current ** 2 / referred ** 2
     terms["common-mode resistors"] = 2 * thermal(1 / high_po_ohms(ota_size["cm_resistor"]["length"]), corner) \
         / gm_in ** 2
+
+    # standing-current sources, whose noise the cascodes pass to the output gates
+    stand = ota_size["stand_units"] * REFERENCE_A
+    terms["standing-current sources"] = 0.0
+    for kind, unit in (("nfet", ota_size["unit_n"]), ("pfet", ota_size["unit_p"])):
+        width = unit["width"] * unit["fingers"] * ota_size["stand_units"]
+        if width:
+            table = gmid.load(kind, corner, unit["length"])
+            terms["standing-current sources"] += gmid.drain_noise(table, stand / width, width) ** 2 / gm_total ** 2
     total = math.sqrt(sum(terms.values()))
     record[f"noise budget at 1 MHz, {corner}"] = ", ".join(
         f"{name} {math.sqrt(value) * 1e9:.2f}" for name, value in terms.items()) + f", total {total * 1e9:.2f} nV/rtHz"
