@@ -47,8 +47,8 @@ column says whether the covering test or run has been run.
      - ``closed_loop`` bench at every corner, schematic and extracted, in
        ``signoff run signoff/linear_amp.toml``, with one point compared with
        the two-node hand model.
-     - run: ``signoff run signoff/linear_amp.toml`` on the schematic at commit 8a681bc, worst 14.9 MHz on ss; the sizing's two-node model gives
-       12.9 MHz of crossover on ss at VIN = 0.5 V against 12.8 MHz from the
+     - run: ``signoff run signoff/linear_amp.toml`` on the schematic at commit 152d1ea, worst 11.8 MHz on ss; the sizing's hand model gives
+       9.4 MHz of loaded crossover on ss at VIN = 0.5 V against 7.7 MHz from the
        ``loop`` bench (``tests/test_sizing_predictions.py``)
    * - R2
      - With the input pair in moderate or strong inversion, halving the tail
@@ -64,8 +64,8 @@ column says whether the covering test or run has been run.
        listed as a miss.
      - run: the input pair sits at gm/ID = 16, not 20, because 20 needs a
        1 mm device, but the OTA's Gm is gm_in · gm_load · R_cm and follows
-       the tail faster than gm_in alone. In ``signoff run signoff/linear_amp.toml`` on the schematic at commit 8a681bc the fault is caught at every
-       corner, with 4.8 to 9.8 MHz against 10 MHz
+       the tail faster than gm_in alone. In ``signoff run signoff/linear_amp.toml`` on the schematic at commit 152d1ea the fault is caught at every
+       corner, with 3.7 to 6.8 MHz against 10 MHz
    * - R3
      - At VIN = 0.5 V with 15 mA into 100 Ω and a switcher pushing 20 mA into
        ``VOUT``, the stage sinks 5 mA. The pass NMOS turns off and ``ISNS``
@@ -79,9 +79,10 @@ column says whether the covering test or run has been run.
        in the next release with the comparator. The datasheet states that
        ``ISNS`` reads sourcing current only.
      - The next release's ``sense`` bench from −10 to +30 mA.
-     - not run yet: belongs to the next release. A 20 kΩ resistor from the
-       replica drains to ``VOUT`` now holds the replica node near ``VOUT``
-       while the output sinks
+     - not run yet: belongs to the next release. The 2.5 kΩ resistor from
+       the replica drains to ``VOUT`` does not hold them near ``VOUT`` while
+       the output sinks (C2), and the sense path recovers when the output
+       sources again
    * - R4
      - The build wrote ``netlist/`` and ``lef/`` in place, so the check of
        committed views compared each file with itself. A stale committed LEF
@@ -117,11 +118,13 @@ column says whether the covering test or run has been run.
      - Unit test ``tests/test_fault_copy.py`` patches a temporary copy and
        builds there, then finds the change in that copy's netlist. The three
        locked faults run in ``signoff run``.
-     - run: ``ota_tail_halved`` is caught in ``signoff run signoff/linear_amp.toml`` on the schematic at commit 8a681bc. ``sense_finger_dropped``
+     - run: ``ota_tail_halved`` is caught in ``signoff run signoff/linear_amp.toml`` on the schematic at commit 152d1ea. ``sense_finger_dropped``
        has no layout item to judge yet and moves the ratio by only −2.3 %
        (one finger of 44), inside the ±5 % row, so it stays pending while the
        own fault ``sense_finger_dropped_mismatch`` catches the same patch on
-       the mismatch row. ``guard_ring_deleted`` waits for the guard-ring rule
+       the mismatch row. The guard-ring rule is built (``make guard-check``)
+       and catches the own fault ``ring_deleted``, and ``guard_ring_deleted``
+       waits for the block layout that it deletes a ring from
    * - R7
      - A 10/0.5 ``nfet_g5v0d10v5`` at 50 uA has 32.8 nV/√Hz of flicker
        noise at 1 MHz (17.5 pA/√Hz at the drain). Two such OTA loads referred
@@ -135,7 +138,7 @@ column says whether the covering test or run has been run.
      - ``noise`` bench at every corner with each device's contribution
        listed, and a unit test that compares one device's noise at one point
        with a fresh ngspice run.
-     - run: ``signoff run signoff/linear_amp.toml`` on the schematic at commit 8a681bc, worst 13.2 nV/√Hz on ss, with the share of each device
+     - run: ``signoff run signoff/linear_amp.toml`` on the schematic at commit 152d1ea, worst 15.6 nV/√Hz on ss, with the share of each device
        printed by ``benches/noise_shares.py``. ``tests/test_gmid.py`` compares
        a 40/2 um NMOS at 50 uA with a fresh ``.noise`` run (3.78 pA/√Hz)
    * - R8
@@ -151,7 +154,7 @@ column says whether the covering test or run has been run.
      - ``signoff run -v signoff/linear_amp.toml`` lists each row at each
        corner. The σ of the characterisation run is printed in the
        datasheet.
-     - run: ``signoff run signoff/linear_amp.toml`` on the schematic at commit 8a681bc lists every row at every corner (``-v``). The 300-sample σ
+     - run: ``signoff run signoff/linear_amp.toml`` on the schematic at commit 152d1ea lists every row at every corner (``-v``). The 300-sample σ
        is in ``doc/linear_amp_mismatch.csv``, written by
        ``python3 -m tritile.characterize``; the datasheet is not written yet
    * - R9
@@ -192,7 +195,7 @@ column says whether the covering test or run has been run.
        tiler refuses a stripe over the current-density rule, and unit test
        ``tests/test_current_density.py`` compares strap heights with a hand
        calculation.
-     - run: swing of 2.996 V on ss in ``signoff run signoff/linear_amp.toml`` on the schematic at commit 8a681bc, on the schematic. The
+     - run: swing of 3.006 V on ss and 2.995 V at fs in ``signoff run signoff/linear_amp.toml`` on the schematic at commit 152d1ea, on the schematic. The
        RC-extracted swing and the pin-to-pin resistance wait for the block
        layout
    * - M1
@@ -202,7 +205,7 @@ column says whether the covering test or run has been run.
      - The ``sense`` bench ties ``VFB`` on the load side of the meter.
      - ``sense`` bench at every corner in
        ``signoff run signoff/linear_amp.toml``.
-     - run: ``signoff run signoff/linear_amp.toml`` on the schematic at commit 8a681bc
+     - run: ``signoff run signoff/linear_amp.toml`` on the schematic at commit 152d1ea
    * - M2
      - ``load_ma`` was not judged, so the 30 mA point could be measured at a
        lower current and still pass.
@@ -210,7 +213,7 @@ column says whether the covering test or run has been run.
      - The swing row judges the full-scale point, and ``sense.load_ma`` is
        printed at every ratio point.
      - The project's ``swing`` row in ``signoff/linear_amp.toml``.
-     - run: ``signoff run signoff/linear_amp.toml`` on the schematic at commit 8a681bc
+     - run: ``signoff run signoff/linear_amp.toml`` on the schematic at commit 152d1ea
    * - M3
      - The quiescent row was written for 3.3 V, but the benches take VDD
        from the corner (3.135 V on ss, 3.465 V on ff).
@@ -218,7 +221,7 @@ column says whether the covering test or run has been run.
      - The locked row sets ``at = {vdd = 3.3}``.
      - ``supply`` bench at every corner in
        ``signoff run signoff/linear_amp.toml``.
-     - run: ``signoff run signoff/linear_amp.toml`` on the schematic at commit 8a681bc
+     - run: ``signoff run signoff/linear_amp.toml`` on the schematic at commit 152d1ea
    * - M4
      - A 0.5 um NMOS has an Early voltage of about 4 V, so an OTA of short
        devices has too little gain at VIN = 0.9 V on ss.
@@ -226,9 +229,10 @@ column says whether the covering test or run has been run.
      - OTA devices are long (as for R7) and the OTA gain is at least 70 dB.
      - Gain row of the ``closed_loop`` bench at VIN = 0.9 V on ss, and the
        OTA gain recorded by the sizing study.
-     - run: gain of 2.9956 V/V at VIN = 0.9 V on ss in ``signoff run signoff/linear_amp.toml`` on the schematic at commit 8a681bc. The loop gain
-       there is 65 dB at 1 kHz, so the OTA and output stage give about
-       74 dB together; the OTA alone is not measured
+     - run: gain of 2.9995 V/V at VIN = 0.9 V on ss in ``signoff run signoff/linear_amp.toml`` on the schematic at commit 152d1ea. The loop gain
+       of 65 dB at 1 kHz (about 74 dB from the OTA and output stage
+       together) was read at commit 8a681bc, before the compensation
+       changed, and was not read again; the OTA alone is not measured
    * - M5
      - A 1:5 replica of a 0.4 mm NMOS is 1.6 fingers of 50 um.
      - minor
@@ -239,10 +243,11 @@ column says whether the covering test or run has been run.
      - The CI time table left only an 8 % margin against 60 minutes on
        2 cores.
      - minor
-     - CI time is measured at every landing and must stay under 30 minutes
-       on 8 cores.
+     - CI time is measured on a clean clone with 2 cores (``taskset -c 0,1``)
+       and must stay under 60 minutes there.
      - CI run time on this machine.
-     - measured for the library-core landing and written in the README
+     - measured at the commits listed in the README's CI table, not at
+       every landing
    * - M7
      - At VIN = 1.0 V on ss the loop gain falls to about 23 and the gain
        error to about 4 %.
@@ -250,7 +255,7 @@ column says whether the covering test or run has been run.
      - The gain row stops at 0.9 V, and the swing row judges the 1.0 V point.
      - ``closed_loop`` gain at VIN = 0.1, 0.5 and 0.9 V and the project's
        ``swing`` row at every corner.
-     - run: ``signoff run signoff/linear_amp.toml`` on the schematic at commit 8a681bc
+     - run: ``signoff run signoff/linear_amp.toml`` on the schematic at commit 152d1ea
 
 Second review
 -------------
@@ -302,7 +307,7 @@ the pending list until its bench exists.
        loop there, on the extracted netlist as on the schematic.
      - ``sense_loop`` bench with the probe between the two pins at
        VOUT = 0.1, 1.0 and 3.0 V on the extracted netlist.
-     - run on the schematic: 81.8° at ff in ``signoff run signoff/linear_amp.toml`` on the schematic at commit 8a681bc. The extracted netlist
+     - run on the schematic: 81.8° at ff in ``signoff run signoff/linear_amp.toml`` on the schematic at commit 152d1ea. The extracted netlist
        waits for the block layout
    * - S3
      - The start-up bench ramps VDD in 10 us (0.33 V/us), so 1 pF of
@@ -319,7 +324,7 @@ the pending list until its bench exists.
      - ``startup`` bench with the 10 ms ramp and the transient from full
        VDD, at every corner in ``signoff run signoff/linear_amp.toml``.
      - run: settled at once after the 10 ms ramp and within 0.1 us from the
-       zero-current state, at every corner, in ``signoff run signoff/linear_amp.toml`` on the schematic at commit 8a681bc
+       zero-current state, at every corner, in ``signoff run signoff/linear_amp.toml`` on the schematic at commit 152d1ea
 
 Review of the changes
 ---------------------
@@ -331,7 +336,9 @@ stage idles at 0.3 mA, the input pair runs at gm/ID = 16, and the
 VDS-matching amplifier is a folded cascode with complementary inputs. The
 changes got the same review as the plan, with only the requirements, the
 plan and the changes (``doc/linear_amp_design.rst`` and the schematic) at
-hand and with cases worked in ngspice at the corners. Nothing was found in
+hand and with cases worked in ngspice at the corners. Those are the
+documents that the review's record names. Which benches it ran beyond the
+cases in the table below is not recorded. Nothing was found in
 the push-pull drive, the quiescent current, the input pair or the folded
 cascode.
 
@@ -377,3 +384,96 @@ cascode.
      - None yet. No row covers the sense settling time, and the next
        release's comparator defines what it needs.
      - None in this release; listed in ``signoff/pending``.
+
+Review of the indirect compensation
+-----------------------------------
+
+The compensation changed from Miller capacitors at the output gates to
+capacitors at the sources of cascodes in the OTA's outputs, with a
+standing current through each cascode and the floating class-AB pair
+(``doc/linear_amp_design.rst``, Compensation). The change was reviewed
+before the full sign-off run by a reviewer who had no part in it and had
+the requirements, the limits, the design document, the diff of the block
+and sizing code, and the built schematic. The reviewer ran every bench at
+all five corners on the schematic of commit 53a2e8d, with decks of its own
+for device margins, offsets and 100-point-per-decade loop sweeps. Nothing
+serious was found. The cases worked without a fault were the headroom of
+every new device from VIN = 0.03 to 1.0 V at every corner (least margins
+538 mV on ``ota_cas_n``, 317 mV on ``ota_cas_p``, 91 mV on
+``ota_stand_n``, 70 mV on ``ota_stand_p``), start-up from the zero-current
+state and on both ramps, the large step at ss and ff, the sense loop at
+light load (58.9° least), full load on ss (3.006 V, -0.21 % at 30 mA),
+resistive loads from 300 Ω to 100 kΩ at ff (50.3 to 61.5°), and the
+quiescent current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering run
+   * - D1
+     - ``ota_mo_n`` runs with almost no drain headroom under the NMOS
+       cascode (``ota_kn`` at 0.16 to 0.24 V). At fs it is in triode at
+       every VIN (VDS − VDSAT of −16 mV) and its gm/gds is 3.3, against
+       over 1000 for its partner ``ota_mo_p``.
+     - minor
+     - None in this issue. The rows hold at fs (gain 2.9995, 14.0 MHz). A
+       2/2 um cascode bias diode raises ``ota_kn`` to 0.27 to 0.37 V but
+       raises the ff offset of D2 from 3.7 to 6.9 mV, so the two are to be
+       solved together.
+     - ``closed_loop`` and ``loop`` at fs in ``signoff run
+       signoff/linear_amp.toml``.
+   * - D2
+     - The two standing currents come from different references and do not
+       match over the corners (132 against 118 uA at ff). The difference
+       flows into the output gates and is corrected by an input offset of
+       3.7 mV at ff (1.7 mV at sf, -1.6 mV at fs, 0.4 mV at tt, against
+       under 0.1 mV before). Over 30 mismatch seeds at ff the mean + 3σ is
+       10.8 mV at the input, 32 mV at ``VOUT``.
+     - minor
+     - None in this issue. No row judges the DC error, because the gain
+       row is small-signal. The offset is within the 1 % settling band of
+       the comparator's next-release input only at tt; the fix (one
+       standing current that returns through the floating pair, or
+       cascoded sources) is left to the block's next design change.
+     - None yet; the offset was measured with the reviewer's own decks.
+   * - D3
+     - The slew rate fell from 37 to 14.7 V/us at tt (12.2 at fs), and THD
+       from -61.5 to -50.9 dB at tt and to -42.8 dB at fs.
+     - minor
+     - None. Both are stretch rows. The compensation capacitors are 2.4
+       times larger and the OTA's output current is unchanged.
+     - ``step`` and ``thd`` at tt in ``signoff run
+       signoff/linear_amp.toml``; ``stretch:slew`` in ``signoff/pending``.
+   * - D4
+     - The loop benches sweep 20 points a decade. At 100 points a decade
+       the unloaded margin at ff is 50.1° (bench 52.9°), the loaded margin
+       at ff 61.1° (63.9°) and the light-load sense loop 57.9° (61.4°).
+     - minor
+     - None in this issue. Every row still holds at the finer sweep. The
+       benches are shared with the sign-off runs before this change.
+     - The reviewer's reruns at 100 points a decade, not kept in the
+       project.
+   * - D5
+     - The sizing's noise budget left out the bias reference, which the
+       standing-current sources now carry into the output gates: 13.7
+       nV/√Hz simulated at tt against 11.3 predicted, with ``b_n1`` the
+       largest share (6.9 nV/√Hz at tt, 7.8 at ss).
+     - minor
+     - The budget now holds the standing-current sources, and the design
+       document names the reference's share. The row keeps 14 nV/√Hz.
+     - ``noise`` at every corner in ``signoff run
+       signoff/linear_amp.toml``, and ``test_noise_at_tt``.
+   * - D6
+     - Without the load at ss, 26 mA pushed into ``VOUT`` at VIN = 0.5 V
+       moves it by 2.7 % (1.542 V, against 1.514 V before), and 28 mA by
+       8 %. ``gn`` tops out at 3.005 V (3.134 V before) and ``ota_cas_p``
+       is in triode from 20 mA.
+     - minor
+     - None. The sinking range is not a row of this release, and the
+       sense path reads sourcing current only (R3).
+     - None in this release.

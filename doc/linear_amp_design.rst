@@ -176,9 +176,12 @@ Results
 
 The table gives the worst value of each row at each corner and its least
 margin, from ``signoff run signoff/linear_amp.toml`` on the schematic at
-commit 7bd21cf (the same netlist as this document's commit), tabulated by ``python3 -m tritile.spec_table signoff/linear_amp.toml
-build/signoff/linear_amp/spec/values.csv``. Mismatch rows show mean - 3σ
-or mean + 3σ of 10 samples, whichever is nearer its limit.
+commit 152d1ea, tabulated by ``python3 -m tritile.spec_table
+signoff/linear_amp.toml build/signoff/linear_amp/spec/values.csv``.
+Mismatch rows show mean - 3σ or mean + 3σ of 10 samples, whichever is
+nearer its limit. In the same run the planted fault ``ota_tail_halved``
+brought the bandwidth down to 3.7 to 6.8 MHz at every corner, against the
+10 MHz row.
 
 .. include:: linear_amp_results.rst
 
@@ -188,7 +191,8 @@ Mismatch
 Ten samples screen the mismatch rows in every sign-off run. The sense ratio
 is characterised with 300 samples at tt and ss by ``python3 -m
 tritile.characterize``, which writes ``doc/linear_amp_mismatch.csv``. The
-figures below come from its run at commit 2556a16.
+figures below come from its run at commit 152d1ea, on the netlist with the
+indirect compensation (the file names the netlist's digest).
 
 .. list-table::
    :header-rows: 1
@@ -199,18 +203,18 @@ figures below come from its run at commit 2556a16.
      - ss mean
      - ss σ
    * - 1 mA
-     - -0.12 %
-     - 1.31 %
-     - -0.10 %
-     - 1.14 %
+     - -0.04 %
+     - 1.30 %
+     - -0.03 %
+     - 1.11 %
    * - 30 mA
-     - -0.02 %
+     - -0.01 %
      - 0.24 %
-     - -0.30 %
-     - 0.50 %
+     - -0.22 %
+     - 0.59 %
 
 The hand figure at 1 mA on tt, from the kit's V_T mismatch and the gm/ID
-of each device at its operating point, is 1.22 %, within 8 % of the
+of each device at its operating point, is 1.23 %, within 6 % of the
 300-sample σ (``tests/test_mismatch_hand.py``).
 
 The 1 mA point is set by the PMOS replica: its V_T mismatch (12 mV·um over

@@ -60,7 +60,7 @@ lock. The primitives use its tt, ss and ff corners.
 | `fb_divider` | the block's feedback divider, R_f over R_g of 2.85/20.65 um high-resistance poly units (`AABBAA`, 15 kΩ in all), with a dummy unit at each end, in a p+ ring |
 | `bias_resistor` | the bias resistor, one 1.41/24.55 um unit (5.9 kΩ) between two dummies, in a p+ ring |
 | `sense_resistor` | the 100 Ω sense resistor, 14 parallel 5.73/23.4 um units, each within the current rule at 7.5 mA, in a p+ ring |
-| `cc_mim` | one Miller capacitor as 2 × 2 MIM units of 20.5 × 20.5 um (3.41 pF), top plates joined on metal 4 |
+| `cc_mim` | one compensation capacitor as 2 × 2 MIM units of 32 × 32 um (8.27 pF), top plates joined on metal 4 |
 
 | port | `out_pmos` | `out_nmos` | single transistor |
 |---|---|---|---|
@@ -90,7 +90,7 @@ lock. The primitives use its tt, ss and ff corners.
 `tritile/blocks/linear_amp.py` describes the whole block as one flat schematic of kit devices, and the build
 writes it to `build/netlist/linear_amp.spice`. Every size comes from `tritile/sizing/linear_amp_sizes.json`,
 which `make size` computes from the gm/ID tables in `tritile/sizing/tables` (written by
-`python3 -m tritile.sizing.gmid`) and from three short ngspice runs. The design, the reason for each size,
+`python3 -m tritile.sizing.gmid`) and from five short ngspice runs. The design, the reason for each size,
 the results at every corner and what is not met are in `doc/linear_amp_design.rst`.
 
 | port | direction | description |
@@ -111,22 +111,24 @@ schematic only. Run one bench while you design with, for example,
 `signoff sim signoff/linear_amp.toml closed_loop --schematic --corner ss`.
 
 These figures come from `signoff run signoff/linear_amp.toml` on the schematic (the block has no layout
-yet), at commit 7bd21cf.
+yet), at commit 152d1ea.
 
 | row | limit | worst figure | where |
 |---|---|---|---|
-| gain | 2.94 to 3.06 V/V | 2.994 | ss |
-| bandwidth | at least 10 MHz | 15.3 MHz | ss |
-| phase margin | at least 55° | 65.9° | ff |
-| noise at 1 MHz | at most 30 nV/√Hz | 13.1 nV/√Hz | ss |
-| sense ratio | −5 to +5 % | −0.18 % | ss, 30 mA |
-| quiescent current | at most 3 mA | 0.87 mA | ss at 3.3 V |
-| gain, 10 samples | 2.94 to 3.06 V/V | 2.980 (mean − 3σ) | tt |
-| sense ratio, 10 samples | −5 to +5 % | −4.52 % (mean − 3σ) | tt |
-| quiescent current, 10 samples | at most 3 mA | 0.89 mA (mean + 3σ) | tt |
+| gain | 2.94 to 3.06 V/V | 2.998 | ss |
+| bandwidth | at least 10 MHz | 11.8 MHz | ss |
+| phase margin | at least 55° | 63.9° | ff |
+| noise at 1 MHz | at most 30 nV/√Hz | 15.6 nV/√Hz | ss |
+| sense ratio | −5 to +5 % | −0.21 % | ss, 30 mA |
+| quiescent current | at most 3 mA | 1.04 mA | ss at 3.3 V |
+| gain, 10 samples | 2.94 to 3.06 V/V | 2.986 (mean − 3σ) | tt |
+| sense ratio, 10 samples | −5 to +5 % | −4.09 % (mean − 3σ) | tt |
+| quiescent current, 10 samples | at most 3 mA | 1.07 mA (mean + 3σ) | tt |
+| unloaded phase margin (own row) | at least 45° | 52.9° | ff, 50 pF |
+| unloaded overshoot (own row) | at most 25 % | 11.8 % | ff, 50 pF |
 
-The project's unloaded rows are not met at 50 pF (34° against 45° of phase margin at ff), and the slew
-rate (37 V/us) misses its 50 V/us stretch target. Both stand in `signoff/pending`.
+The loop is compensated indirectly, through cascodes at the OTA's outputs. The slew rate (14.7 V/us at tt)
+misses its 50 V/us stretch target and stands in `signoff/pending`; THD is −50.9 dB at tt.
 
 ## Layout
 
@@ -189,9 +191,9 @@ width, and `resistor` refuses a larger current by name.
 
 `mim_cap` draws an array of `cap_mim_m3_1` units on one metal 3 bottom plate, with via3 cuts from each top
 plate to its metal 4 and metal 4 bridges between neighbours. Metal 3 forms the bottom plate and nothing else,
-so no metal 3 route runs under the capacitor. The block's Miller capacitor is drawn as four units of half its
-side, which gives 3.411 pF by the kit's model against 3.387 pF of the single 41 × 41 um device in the block's
-schematic.
+so no metal 3 route runs under the capacitor. The block's compensation capacitor is drawn as four units of half
+its side, which gives 8.269 pF by the kit's model against 8.231 pF of the single 64 × 64 um device in the
+block's schematic.
 
 `make guard-check` runs `tritile/rules/guard_rings.py`, a rule deck of the project's own in KLayout Python, on
 every GDS under `build/gds`. It finds every device diffusion (diffusion under a gate) and fails, naming the cell,
@@ -326,13 +328,16 @@ resistance (R = 345.83 / (W + 0.1558) + 325 (L + 0.247) / W ohm, with W and L in
 | `divider_value` at tt | 14.24 to 15.74 kΩ | 14.99 kΩ | 14.99 kΩ |
 | `bias_value` at tt | 5.64 to 6.24 kΩ | 5.94 kΩ | 5.93 kΩ |
 | `sense_value` at tt | 95 to 105 Ω | 100.0 Ω | 99.9 Ω |
-| `miller_value` at tt | 3.24 to 3.58 pF | 3.411 pF | 3.567 pF |
+| `miller_value` at tt | 7.86 to 8.68 pF | 8.269 pF | 8.636 pF |
 
-Note that Magic's extraction of `cc_mim` adds 0.156 pF (4.6 %) to the kit's model, about what the metal 4 top
-plates would give over metal 3 if the capacitor were not there. The row keeps 0.4 % of margin at tt.
+The `miller_value` figures come from `signoff run signoff/primitives.toml` at commit 53a2e8d, which ended in
+SIGNOFF PASS, after the capacitor grew to 2 × 2 units of 32 um (the other rows of this table are from the run
+at 5252056). Note that Magic's extraction of `cc_mim` adds 0.367 pF (4.4 %) to the kit's model, about what the
+metal 4 top plates would give over metal 3 if the capacitor were not there. The row keeps 0.5 % of margin at
+tt.
 
-The cells cover 920 um² (`fb_divider`), 260 um² (`bias_resistor`), 3,247 um² (`sense_resistor`) and 1,917 um²
-(`cc_mim`). The planted fault `ring_deleted` (`tests/faults/ring_deleted.patch`) draws the ring of
+By the sizes of their LEF views as built at commit 53a2e8d, the cells cover 920 um² (`fb_divider`), 260 um²
+(`bias_resistor`), 3,247 um² (`sense_resistor`) and 4,461 um² (`cc_mim`). The planted fault `ring_deleted` (`tests/faults/ring_deleted.patch`) draws the ring of
 `nmos_w5_l0p5_f7` without its tap diffusion, and `make guard-check` fails on it with `guard ring missing`.
 
 ## Continuous integration
