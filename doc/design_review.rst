@@ -436,10 +436,9 @@ quiescent current.
        10.8 mV at the input, 32 mV at ``VOUT``.
      - minor
      - None in this issue. No row judges the DC error, because the gain
-       row is small-signal. The offset is within the 1 % settling band of
-       the comparator's next-release input only at tt; the fix (one
-       standing current that returns through the floating pair, or
-       cascoded sources) is left to the block's next design change.
+       row is small-signal. The fix (one standing current that returns
+       through the floating pair, or cascoded sources) is left to the
+       block's next design change.
      - None yet; the offset was measured with the reviewer's own decks.
    * - D3
      - The slew rate fell from 37 to 14.7 V/us at tt (12.2 at fs), and THD
