@@ -16,7 +16,7 @@ REPORT = Path(__file__).resolve().parent / "linear_amp_sizing.txt"
 
 BOLTZMANN = 1.380649e-23
 
-# Corners of the specification (VDD, temperature)
+# Corners (VDD, temperature)
 CORNERS = {"tt": (3.3, 27), "ss": (3.135, 85), "ff": (3.465, -40), "sf": (3.3, 27), "fs": (3.3, 27)}
 
 # Load and closed loop
@@ -26,16 +26,16 @@ BETA = 1 / GAIN
 LOOP_VIN = (0.1, 0.5, 0.9)
 BANDWIDTH_HZ = 10e6
 
-# Budgets of the plan
+# Budgets
 PMOS_GATE_V = 0.6                 # lowest gate voltage the class-AB control reaches
-PMOS_DROP_V = 0.1                 # channel drop at 30 mA on ss
+PMOS_DROP_V = 0.1                 # channel drop at 30 mA on ss, leaving 65 mV of the 165 mV swing margin to wiring
 FULL_LOAD_A = 30e-3
-NMOS_REPLICA_AREA_UM2 = 200.0
-SENSE_RATIO = 4                   # lowest N of the 4 to 10 budget, for the largest replica
+NMOS_REPLICA_AREA_UM2 = 200.0     # NMOS replica mismatch under 0.1 % of the sense ratio at 1 mA
+SENSE_RATIO = 4                   # the largest replica for a given output device
 FINGER_WIDTH = 20                 # widest finger whose stripes meet the current-density rule at 30 mA
 LIGHT_LOAD_A = 1e-3
 LIGHT_LOAD_NMOS_A = 0.2e-3        # class-AB current left in the NMOS at 1 mA
-SIGNAL_NMOS_LENGTH = 2.0          # L and W*L floor of every NMOS in the signal path
+SIGNAL_NMOS_LENGTH = 2.0          # L and W*L floor of every NMOS in the signal path, for flicker noise
 SIGNAL_NMOS_AREA_UM2 = 80.0
 DIVIDER_OHM = 15e3
 SENSE_OHM = 100.0
