@@ -40,7 +40,7 @@ Circuit
        gates are joined to the drains through two 12.3 kΩ resistors (local
        common-mode feedback), and NMOS and PMOS mirrors that drive both
        output gates push-pull through cascodes of 120/0.5 um, each with a
-       standing current of its own
+       standing current that mirrors one reference current
      - 100 uA tail, 50 uA in each mirror, 130 uA of standing current in
        each cascode
    * - class-AB control
@@ -115,10 +115,7 @@ Each size comes from one budget in ``tritile/sizing/linear_amp.py``:
 - The quiescent current is 0.3 mA, so that the NMOS keeps under 0.2 mA when
   the output sources 1 mA. The sizing refuses a quiescent current whose
   weak-inversion translinear lower bound already exceeds 0.2 mA. The
-  operating point gives 0.201 mA at tt and 0.150 mA on ss (0.187 and
-  0.141 mA before the compensation changed), so the budget is met on ss
-  and missed at tt by 1 uA. The ratio rows at 1 mA still hold, see
-  Results.
+  operating point gives 0.190 mA at tt and 0.143 mA on ss.
 - The pass NMOS carries 7.5 mA on ss with 0.3 V of overdrive. With 0.45 V
   the pass gate sat at 2.33 V at 30 mA on ss, which left the amplifier's
   output cascode at 19 mV and in triode, and the lost gain cost -0.55 % at
@@ -232,7 +229,14 @@ feed back current without loading the OTA with the output gates'
 capacitance, and the right-half-plane zero of Miller compensation is gone,
 so no nulling resistor is needed. A standing current of 130 uA a side
 (``ota_stand_p``, ``ota_stand_n``) flows through each cascode and the
-floating class-AB pair, which raises the cascodes' transconductance.
+floating class-AB pair, which raises the cascodes' transconductance. Both
+standing currents mirror one reference current through wide-swing diodes
+(``ota_refn_*``, ``ota_refp_*``) whose drains sit where the cascodes'
+sources do, because any difference between the two flows into the output
+gates and must be corrected by an input offset. The NMOS cascode's bias
+diode (2/2 um) holds the NMOS output mirror at least 100 mV out of
+triode at every corner. The input offset from these stages is 0.6 to
+1.2 mV at the five corners.
 
 The change was needed because the amplifier rang without its 100 Ω load.
 With Miller capacitors to the output gates, the gates' capacitance (about
@@ -325,7 +329,12 @@ cannot be rerun as they stand):
    standing current: 52.5° and 15.9 % at ff but 10.3 MHz on ss. The step
    showed the 40 MHz ring of the pole pair, and a mirror of twice the
    current (which lowers R_cm for the same Gm) gave no better trade.
-4. The standing current and the larger capacitors together, as sized now.
+4. The standing current and the larger capacitors together, as sized now,
+   with the standing currents taken from ``bias_n`` and ``bias_p``. The
+   review of the change (``doc/design_review.rst``, D1 and D2) found the
+   NMOS output mirror in triode at fs and 1.3 to 1.6 mV of offset from the
+   two standing currents, which led to the wide-swing references and the
+   2/2 um diode.
 
 The four attempts before this change, on Miller compensation alone, moved
 the capacitors (43° at ff, 11.3 MHz on ss), the quiescent current (49.5° at

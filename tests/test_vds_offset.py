@@ -22,9 +22,9 @@ class OutsideBand(Exception):
 
 # Only the band check is the listed miss, so a failed build or run still fails the test.
 @pytest.mark.xfail(strict=True, raises=OutsideBand, reason=(
-    "measured +1.92 % for 3 mV at ss (0.64 %/mV), under the 2.1 % bound: the output PMOS at 30 mA sits at "
-    "VSD = 0.135 V with about 0.69 V of overdrive, so its gds/ID is 6.8 /V and not the deep-triode "
-    "1/VSD = 7.4 /V of the hand figure"))
+    "measured +2.04 % for 3 mV at ss (0.68 %/mV), under the 2.1 % bound: the output PMOS at 30 mA sits at "
+    "VSD = 0.129 V, not in deep triode, so its gds/ID (replica figure 2.13 %) is under the 1/VSD of the "
+    "hand figure (2.32 %)"))
 def test_3mv_offset_shifts_the_30ma_ratio_by_the_hand_figure(tmp_path):
     project = copy_project(tmp_path / "project")
 

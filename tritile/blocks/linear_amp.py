@@ -73,8 +73,19 @@ def ota(block, size):
     # current raises their transconductance, which damps the output poles with the load unloaded.
     block.mos("ota_cas_n", "nfet", "gn", "ota_vcn", "ota_kn", "VSS", **size["cascode_n"])
     block.mos("ota_cas_p", "pfet", "gp", "ota_vcp", "ota_kp", "VDD", **size["cascode_p"])
-    block.mos("ota_stand_n", "nfet", "ota_kn", "bias_n", "VSS", "VSS", **scaled(unit_n, size["stand_units"]))
-    block.mos("ota_stand_p", "pfet", "ota_kp", "bias_p", "VDD", "VDD", **scaled(unit_p, size["stand_units"]))
+    block.mos("ota_stand_n", "nfet", "ota_kn", "ota_refn", "VSS", "VSS", **scaled(unit_n, size["stand_units"]))
+    block.mos("ota_stand_p", "pfet", "ota_kp", "ota_refp", "VDD", "VDD", **scaled(unit_p, size["stand_units"]))
+
+    # Derive both standing currents from one reference current, through wide-swing diodes whose drains
+    # sit where the cascodes' sources do. Any difference between them flows into the output gates and
+    # appears as input offset (3.7 mV at ff with separate references).
+    block.mos("ota_refn_src", "pfet", "ota_refn", "bias_p", "VDD", "VDD", **unit_p)
+    block.mos("ota_refn_cas", "nfet", "ota_refn", "ota_vcn", "ota_refn_k", "VSS", **size["reference_cascode"])
+    block.mos("ota_refn_d", "nfet", "ota_refn_k", "ota_refn", "VSS", "VSS", **unit_n)
+    block.mos("ota_refp_sink", "nfet", "ota_refp_x", "ota_refn", "VSS", "VSS", **unit_n)
+    block.mos("ota_refp_ncas", "nfet", "ota_refp", "ota_vcn", "ota_refp_x", "VSS", **size["reference_cascode"])
+    block.mos("ota_refp_cas", "pfet", "ota_refp", "ota_vcp", "ota_refp_k", "VDD", **size["reference_cascode"])
+    block.mos("ota_refp_d", "pfet", "ota_refp_k", "ota_refp", "VDD", "VDD", **unit_p)
 
     # cascode gate voltages
     block.mos("ota_vcn_src", "pfet", "ota_vcn", "bias_p", "VDD", "VDD", **unit_p)

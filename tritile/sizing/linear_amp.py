@@ -205,7 +205,11 @@ def bias(record, unit_n, unit_p, folder):
 
 
 def ota(record, unit_n, unit_p):
-    """Input pair at its gm/ID, long NMOS loads and mirrors; the common-mode resistors follow the loop."""
+    """Input pair at its gm/ID, long NMOS loads and mirrors; the common-mode resistors follow the loop.
+
+    The NMOS cascode's bias diode is 2/2 um, which holds ota_kn, the drain of the NMOS output mirror,
+    at least 100 mV over its saturation voltage at every corner. A 4/2 um diode left it in triode at fs.
+    """
     branch = TAIL_A / 2
     table = gmid.load("pfet", "tt", INPUT_LENGTH)
     width = gmid.width_for(table, INPUT_GM_ID, branch)
@@ -221,8 +225,9 @@ def ota(record, unit_n, unit_p):
             "load": {"width": 10, "length": SIGNAL_NMOS_LENGTH, "fingers": loads},
             "out_n": {"width": 10, "length": SIGNAL_NMOS_LENGTH, "fingers": loads},
             "out_p": {"width": 10, "length": 1.0, "fingers": loads},
-            "cascode_bias_n": {"width": 4, "length": 2, "fingers": 1},
-            "cascode_bias_p": {"width": 4, "length": 2, "fingers": 1}}
+            "cascode_bias_n": {"width": 2, "length": 2, "fingers": 1},
+            "cascode_bias_p": {"width": 4, "length": 2, "fingers": 1},
+            "reference_cascode": {"width": 10, "length": CASCODE_LENGTH, "fingers": 1}}
 
 
 def drain_capacitance(sizes):
