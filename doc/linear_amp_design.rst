@@ -129,7 +129,7 @@ The sizing also prints its predictions, and the tests compare each with a
 fresh simulation at one point (``tests/test_sizing_predictions.py``). The
 simulation figures below were printed by
 ``python3 -m pytest -s tests/test_sizing_predictions.py`` on the netlist of
-commit 53a2e8d, and the σ figures come from the characterisation run named
+commit c04ece7, and the σ figures come from the characterisation run named
 in Mismatch.
 
 .. list-table::
@@ -140,22 +140,22 @@ in Mismatch.
      - simulation
    * - input-referred noise at 1 MHz, tt
      - 11.5 nV/√Hz (divider 7.4, loads 6.6, input pair 4.8)
-     - 13.7 nV/√Hz (``noise`` bench)
+     - 14.2 nV/√Hz (``noise`` bench)
    * - loaded loop crossover on ss, VIN = 0.5 V
      - 9.4 MHz
-     - 7.7 MHz (``loop`` bench)
+     - 8.1 MHz (``loop`` bench)
    * - unloaded crossover on ss, 0 pF, VIN = 0.5 V
      - 9.9 MHz
-     - 7.9 MHz (``loop_unloaded`` bench)
+     - 8.4 MHz (``loop_unloaded`` bench)
    * - unloaded phase margin at ff, 50 pF, VIN = 0.5 V
      - 44.2°
-     - 52.9° (``loop_unloaded`` bench)
+     - 51.6° (``loop_unloaded`` bench)
    * - transconductance of both output cascodes, tt
      - 4.67 mS
-     - 4.32 mS (operating point of the block)
+     - 4.58 mS (operating point of the block)
    * - input pair saturation margin at VIN = 0, ss
      - 312 mV
-     - 294 and 325 mV (``headroom`` bench)
+     - 301 and 317 mV (``headroom`` bench)
    * - sense ratio σ at 1 mA, tt
      - 1.13 %
      - see Mismatch

@@ -21,10 +21,17 @@ Xota_fold_d ota_fold ota_fold VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 nf=1
 Xota_fold_o ota_kp ota_fold VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 nf=1 m=4 mult=4
 Xota_cas_n gn ota_vcn ota_kn VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=12 mult=12
 Xota_cas_p gp ota_vcp ota_kp VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=12 mult=12
-Xota_stand_n ota_kn bias_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 nf=1 m=52 mult=52
-Xota_stand_p ota_kp bias_p VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 nf=1 m=13 mult=13
+Xota_stand_n ota_kn ota_refn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 nf=1 m=52 mult=52
+Xota_stand_p ota_kp ota_refp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 nf=1 m=13 mult=13
+Xota_refn_src ota_refn bias_p VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 nf=1 m=1 mult=1
+Xota_refn_cas ota_refn ota_vcn ota_refn_k VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=1 mult=1
+Xota_refn_d ota_refn_k ota_refn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 nf=1 m=4 mult=4
+Xota_refp_sink ota_refp_x ota_refn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 nf=1 m=4 mult=4
+Xota_refp_ncas ota_refp ota_vcn ota_refp_x VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=1 mult=1
+Xota_refp_cas ota_refp ota_vcp ota_refp_k VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=1 mult=1
+Xota_refp_d ota_refp_k ota_refp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 nf=1 m=1 mult=1
 Xota_vcn_src ota_vcn bias_p VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 nf=1 m=1 mult=1
-Xota_vcn_d ota_vcn ota_vcn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 nf=1 m=1 mult=1
+Xota_vcn_d ota_vcn ota_vcn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 nf=1 m=1 mult=1
 Xota_vcp_src ota_vcp bias_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 nf=1 m=4 mult=4
 Xota_vcp_d ota_vcp ota_vcp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 nf=1 m=1 mult=1
 Xab_fp gn ab_p gp VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=8 mult=8

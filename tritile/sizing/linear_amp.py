@@ -47,12 +47,12 @@ REFERENCE_A = 10e-6
 TAIL_A = 100e-6
 INPUT_GM_ID = 16.0                # at tt; weak inversion is not reached below 0.05 uA/um
 INPUT_LENGTH = 1.0
-# The hand model reads the loaded crossover on ss about 20 % above the loop bench, and the closed-loop
+# The hand model reads the loaded crossover on ss about 15 % above the loop bench, and the closed-loop
 # -3 dB point lies about 1.5 times above the simulated crossover at 65 to 70 deg of margin.
 CROSSOVER_HZ = 8.8e6              # hand loaded crossover at ss, worst VIN
 UNLOADED_CL_F = 50e-12            # load capacitance of the unloaded rows
-# The hand margin leaves out the mirror poles and reads about 9 deg under the loop bench at ff (44 against
-# 53 deg at the chosen capacitor), so 40 deg of hand margin keeps the 45 deg row with room.
+# The hand margin leaves out the mirror poles and reads about 7 deg under the loop bench at ff (44 against
+# 52 deg at the chosen capacitor), so 40 deg of hand margin keeps the 45 deg row with room.
 UNLOADED_MARGIN_DEG = 40.0        # least hand margin at ff without the 100 ohm
 ZETA = 0.4                        # damping of the output pole pair at ff without the 100 ohm
 CASCODE_GM_ID = 15.0              # OTA output cascodes at tt
