@@ -120,9 +120,11 @@ column says whether the covering test or run has been run.
        locked faults run in ``signoff run``.
      - run: ``ota_tail_halved`` is caught in ``signoff run signoff/linear_amp.toml`` on the schematic at commit 152d1ea. ``sense_finger_dropped``
        has no layout item to judge yet and moves the ratio by only −2.3 %
-       (one finger of 44), inside the ±5 % row, so it stays pending while the
-       own fault ``sense_finger_dropped_mismatch`` catches the same patch on
-       the mismatch row. The guard-ring rule is built (``make guard-check``)
+       (one finger of 44), inside the ±5 % row, so it stays pending. The own
+       fault ``sense_finger_dropped_mismatch`` holds the same patch to the
+       mismatch row, which caught it until the standing currents of the
+       OTA's cascodes took one reference (-6.21 % at 152d1ea, -4.90 % now),
+       and it stands in ``signoff/pending``. The guard-ring rule is built (``make guard-check``)
        and catches the own fault ``ring_deleted``, and ``guard_ring_deleted``
        waits for the block layout that it deletes a ring from
    * - R7
