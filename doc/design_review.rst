@@ -47,8 +47,8 @@ column says whether the covering test or run has been run.
      - ``closed_loop`` bench at every corner, schematic and extracted, in
        ``signoff run signoff/linear_amp.toml``, with one point compared with
        the two-node hand model.
-     - run: ``signoff run signoff/linear_amp.toml`` on the schematic at commit 152d1ea, worst 11.8 MHz on ss; the sizing's hand model gives
-       9.4 MHz of loaded crossover on ss at VIN = 0.5 V against 7.7 MHz from the
+     - run: ``signoff run signoff/linear_amp.toml`` on the schematic at commit be2ef5e, worst 12.8 MHz on ss; the sizing's hand model gives
+       9.4 MHz of loaded crossover on ss at VIN = 0.5 V against 8.1 MHz from the
        ``loop`` bench (``tests/test_sizing_predictions.py``)
    * - R2
      - With the input pair in moderate or strong inversion, halving the tail
@@ -64,8 +64,8 @@ column says whether the covering test or run has been run.
        listed as a miss.
      - run: the input pair sits at gm/ID = 16, not 20, because 20 needs a
        1 mm device, but the OTA's Gm is gm_in · gm_load · R_cm and follows
-       the tail faster than gm_in alone. In ``signoff run signoff/linear_amp.toml`` on the schematic at commit 152d1ea the fault is caught at every
-       corner, with 3.7 to 6.8 MHz against 10 MHz
+       the tail faster than gm_in alone. In ``signoff run signoff/linear_amp.toml`` on the schematic at commit be2ef5e the fault is caught at every
+       corner, with 3.8 to 6.8 MHz against 10 MHz
    * - R3
      - At VIN = 0.5 V with 15 mA into 100 Ω and a switcher pushing 20 mA into
        ``VOUT``, the stage sinks 5 mA. The pass NMOS turns off and ``ISNS``
@@ -118,12 +118,13 @@ column says whether the covering test or run has been run.
      - Unit test ``tests/test_fault_copy.py`` patches a temporary copy and
        builds there, then finds the change in that copy's netlist. The three
        locked faults run in ``signoff run``.
-     - run: ``ota_tail_halved`` is caught in ``signoff run signoff/linear_amp.toml`` on the schematic at commit 152d1ea. ``sense_finger_dropped``
+     - run: ``ota_tail_halved`` is caught in ``signoff run signoff/linear_amp.toml`` on the schematic at commit be2ef5e. ``sense_finger_dropped``
        has no layout item to judge yet and moves the ratio by only −2.3 %
        (one finger of 44), inside the ±5 % row, so it stays pending. The own
        fault ``sense_finger_dropped_mismatch`` holds the same patch to the
        mismatch row, which caught it until the standing currents of the
-       OTA's cascodes took one reference (-6.21 % at 152d1ea, -4.90 % now),
+       OTA's cascodes took one reference (-6.21 % at 152d1ea, -4.90 % at
+       be2ef5e),
        and it stands in ``signoff/pending``. The guard-ring rule is built (``make guard-check``)
        and catches the own fault ``ring_deleted``, and ``guard_ring_deleted``
        waits for the block layout that it deletes a ring from
@@ -140,7 +141,7 @@ column says whether the covering test or run has been run.
      - ``noise`` bench at every corner with each device's contribution
        listed, and a unit test that compares one device's noise at one point
        with a fresh ngspice run.
-     - run: ``signoff run signoff/linear_amp.toml`` on the schematic at commit 152d1ea, worst 15.6 nV/√Hz on ss, with the share of each device
+     - run: ``signoff run signoff/linear_amp.toml`` on the schematic at commit be2ef5e, worst 16.3 nV/√Hz on ss, with the share of each device
        printed by ``benches/noise_shares.py``. ``tests/test_gmid.py`` compares
        a 40/2 um NMOS at 50 uA with a fresh ``.noise`` run (3.78 pA/√Hz)
    * - R8
@@ -156,7 +157,7 @@ column says whether the covering test or run has been run.
      - ``signoff run -v signoff/linear_amp.toml`` lists each row at each
        corner. The σ of the characterisation run is printed in the
        datasheet.
-     - run: ``signoff run signoff/linear_amp.toml`` on the schematic at commit 152d1ea lists every row at every corner (``-v``). The 300-sample σ
+     - run: ``signoff run signoff/linear_amp.toml`` on the schematic at commit be2ef5e lists every row at every corner (``-v``). The 300-sample σ
        is in ``doc/linear_amp_mismatch.csv``, written by
        ``python3 -m tritile.characterize``; the datasheet is not written yet
    * - R9
@@ -199,7 +200,7 @@ column says whether the covering test or run has been run.
        tiler refuses a stripe over the current-density rule, and unit test
        ``tests/test_current_density.py`` compares strap heights with a hand
        calculation.
-     - run: swing of 3.006 V on ss and 2.995 V at fs in ``signoff run signoff/linear_amp.toml`` on the schematic at commit 152d1ea, on the schematic. The
+     - run: swing of 3.002 V on ss and 3.001 V at fs in ``signoff run signoff/linear_amp.toml`` on the schematic at commit be2ef5e, on the schematic. The
        RC-extracted swing and the pin-to-pin resistance wait for the block
        layout
    * - M1
@@ -209,7 +210,7 @@ column says whether the covering test or run has been run.
      - The ``sense`` bench ties ``VFB`` on the load side of the meter.
      - ``sense`` bench at every corner in
        ``signoff run signoff/linear_amp.toml``.
-     - run: ``signoff run signoff/linear_amp.toml`` on the schematic at commit 152d1ea
+     - run: ``signoff run signoff/linear_amp.toml`` on the schematic at commit be2ef5e
    * - M2
      - ``load_ma`` was not judged, so the 30 mA point could be measured at a
        lower current and still pass.
@@ -217,7 +218,7 @@ column says whether the covering test or run has been run.
      - The swing row judges the full-scale point, and ``sense.load_ma`` is
        printed at every ratio point.
      - The project's ``swing`` row in ``signoff/linear_amp.toml``.
-     - run: ``signoff run signoff/linear_amp.toml`` on the schematic at commit 152d1ea
+     - run: ``signoff run signoff/linear_amp.toml`` on the schematic at commit be2ef5e
    * - M3
      - The quiescent row was written for 3.3 V, but the benches take VDD
        from the corner (3.135 V on ss, 3.465 V on ff).
@@ -225,7 +226,7 @@ column says whether the covering test or run has been run.
      - The locked row sets ``at = {vdd = 3.3}``.
      - ``supply`` bench at every corner in
        ``signoff run signoff/linear_amp.toml``.
-     - run: ``signoff run signoff/linear_amp.toml`` on the schematic at commit 152d1ea
+     - run: ``signoff run signoff/linear_amp.toml`` on the schematic at commit be2ef5e
    * - M4
      - A 0.5 um NMOS has an Early voltage of about 4 V, so an OTA of short
        devices has too little gain at VIN = 0.9 V on ss.
@@ -233,7 +234,7 @@ column says whether the covering test or run has been run.
      - OTA devices are long (as for R7) and the OTA gain is at least 70 dB.
      - Gain row of the ``closed_loop`` bench at VIN = 0.9 V on ss, and the
        OTA gain recorded by the sizing study.
-     - run: gain of 2.9995 V/V at VIN = 0.9 V on ss in ``signoff run signoff/linear_amp.toml`` on the schematic at commit 152d1ea. The loop gain
+     - run: gain of 2.9990 V/V at VIN = 0.9 V on ss in ``signoff run signoff/linear_amp.toml`` on the schematic at commit be2ef5e. The loop gain
        of 65 dB at 1 kHz (about 74 dB from the OTA and output stage
        together) was read at commit 8a681bc, before the compensation
        changed, and was not read again; the OTA alone is not measured
@@ -259,7 +260,7 @@ column says whether the covering test or run has been run.
      - The gain row stops at 0.9 V, and the swing row judges the 1.0 V point.
      - ``closed_loop`` gain at VIN = 0.1, 0.5 and 0.9 V and the project's
        ``swing`` row at every corner.
-     - run: ``signoff run signoff/linear_amp.toml`` on the schematic at commit 152d1ea
+     - run: ``signoff run signoff/linear_amp.toml`` on the schematic at commit be2ef5e
 
 Second review
 -------------
@@ -292,11 +293,12 @@ the pending list until its bench exists.
        compensation is sized for these rows.
      - ``loop`` probe and small-step transient without the 100 Ω, at 0 and
        50 pF, at every corner in ``signoff run signoff/linear_amp.toml``.
-     - run and missed: ``signoff run signoff/linear_amp.toml`` on the
-       schematic at commit 2556a16 gives 35° and 36 % at ff with 50 pF, and both
-       rows are met at 0 pF. Four recorded attempts are in
-       ``doc/linear_amp_design.rst`` (Unloaded stability), and both rows stay
-       in ``signoff/pending``
+     - run and met on the schematic: ``signoff run signoff/linear_amp.toml``
+       at commit be2ef5e gives 51.6° and 14.6 % at ff with 50 pF, the worst
+       of every corner. With Miller compensation (commit 2556a16) the rows
+       gave 35° and 36 %, and the change to indirect compensation is in
+       ``doc/linear_amp_design.rst`` (Compensation) and below (Review of the
+       indirect compensation)
    * - S2
      - The sense loop runs from the VDS amplifier output through the pass
        gate and the replica drains back to the amplifier input, all inside
@@ -311,7 +313,7 @@ the pending list until its bench exists.
        loop there, on the extracted netlist as on the schematic.
      - ``sense_loop`` bench with the probe between the two pins at
        VOUT = 0.1, 1.0 and 3.0 V on the extracted netlist.
-     - run on the schematic: 81.8° at ff in ``signoff run signoff/linear_amp.toml`` on the schematic at commit 152d1ea. The extracted netlist
+     - run on the schematic: 81.8° at ff in ``signoff run signoff/linear_amp.toml`` on the schematic at commit be2ef5e. The extracted netlist
        waits for the block layout
    * - S3
      - The start-up bench ramps VDD in 10 us (0.33 V/us), so 1 pF of
@@ -327,8 +329,8 @@ the pending list until its bench exists.
        zero-current state.
      - ``startup`` bench with the 10 ms ramp and the transient from full
        VDD, at every corner in ``signoff run signoff/linear_amp.toml``.
-     - run: settled at once after the 10 ms ramp and within 0.1 us from the
-       zero-current state, at every corner, in ``signoff run signoff/linear_amp.toml`` on the schematic at commit 152d1ea
+     - run: settled at once after the 10 ms ramp and within 0.13 us from the
+       zero-current state, at every corner, in ``signoff run signoff/linear_amp.toml`` on the schematic at commit be2ef5e
 
 Review of the changes
 ---------------------

@@ -68,7 +68,7 @@ Circuit
        output cascodes (indirect compensation)
      -
 
-The quiescent current is 0.93 mA at tt and 1.04 mA at ss against the 3 mA
+The quiescent current is 0.99 mA at tt and 1.05 mA at ss against the 3 mA
 row, from the ``supply`` bench in the run of the Results section.
 
 Two elements carry the sense loop. The Miller capacitor of the
@@ -163,9 +163,10 @@ in Mismatch.
      - 0.50 %
      - see Mismatch
 
-The noise prediction leaves out the bias reference. Its noise now reaches the
-output gates through the standing-current sources, and the ``noise`` bench's
-device shares put 7.4 nV/√Hz on ``b_n1`` at tt. The row keeps a margin of
+The noise prediction leaves out the reference of the standing currents. Its
+noise reaches the output gates through the standing-current sources, and the
+``noise`` bench's device shares put 7.9 nV/√Hz at tt (8.9 on ss) on
+``ota_refp_sink``, the largest single share. The row keeps a margin of
 14 nV/√Hz, so the reference is not filtered.
 
 Results
@@ -173,11 +174,11 @@ Results
 
 The table gives the worst value of each row at each corner and its least
 margin, from ``signoff run signoff/linear_amp.toml`` on the schematic at
-commit 152d1ea, tabulated by ``python3 -m tritile.spec_table
+commit be2ef5e, tabulated by ``python3 -m tritile.spec_table
 signoff/linear_amp.toml build/signoff/linear_amp/spec/values.csv``.
 Mismatch rows show mean - 3σ or mean + 3σ of 10 samples, whichever is
 nearer its limit. In the same run the planted fault ``ota_tail_halved``
-brought the bandwidth down to 3.7 to 6.8 MHz at every corner, against the
+brought the bandwidth down to 3.8 to 6.8 MHz at every corner, against the
 10 MHz row.
 
 .. include:: linear_amp_results.rst
@@ -188,7 +189,7 @@ Mismatch
 Ten samples screen the mismatch rows in every sign-off run. The sense ratio
 is characterised with 300 samples at tt and ss by ``python3 -m
 tritile.characterize``, which writes ``doc/linear_amp_mismatch.csv``. The
-figures below come from its run at commit 152d1ea, on the netlist with the
+figures below come from its run at commit be2ef5e, on the netlist with the
 indirect compensation (the file names the netlist's digest).
 
 .. list-table::
@@ -200,18 +201,18 @@ indirect compensation (the file names the netlist's digest).
      - ss mean
      - ss σ
    * - 1 mA
-     - -0.04 %
-     - 1.30 %
-     - -0.03 %
+     - +0.03 %
+     - 1.29 %
+     - +0.03 %
      - 1.11 %
    * - 30 mA
-     - -0.01 %
+     - -0.00 %
      - 0.24 %
-     - -0.22 %
+     - -0.21 %
      - 0.59 %
 
 The hand figure at 1 mA on tt, from the kit's V_T mismatch and the gm/ID
-of each device at its operating point, is 1.23 %, within 6 % of the
+of each device at its operating point, is 1.23 %, within 5 % of the
 300-sample σ (``tests/test_mismatch_hand.py``).
 
 The 1 mA point is set by the PMOS replica: its V_T mismatch (12 mV·um over
@@ -304,13 +305,13 @@ the pole pair. The side with the largest hand margin is taken (64 um,
 44.2°). A larger capacitor lowers the unloaded crossover against the loaded
 one, but it needs larger common-mode resistors, which pull the OTA drain
 pole down, so the margin has a maximum. The hand model reads the loaded
-crossover about 20 % above the ``loop`` bench and the margin about 9° under
+crossover about 15 % above the ``loop`` bench and the margin about 7° under
 the ``loop_unloaded`` bench, because it leaves out the mirror poles, takes
 one current at every corner and nominal resistors, and so puts the ff over
 ss spread of Gm at 2.0 against about 1.6 in simulation.
 
-On the schematic both unloaded rows now hold at every corner (52.9° and
-11.8 % at ff), with 11.8 MHz of bandwidth on ss (see Results). The slew
+On the schematic both unloaded rows now hold at every corner (51.6° and
+14.6 % at ff), with 12.8 MHz of bandwidth on ss (see Results). The slew
 rate fell, see Other figures.
 
 The attempts, in order, each run with ``signoff sim`` on a netlist edited
@@ -345,10 +346,10 @@ with 8.7 MHz on ss).
 Other figures
 -------------
 
-The slew rate is 14.7 V/us at tt against the 50 V/us stretch target
+The slew rate is 17.9 V/us at tt against the 50 V/us stretch target
 (37 V/us with Miller compensation). It is set by the OTA's output current
 into the compensation capacitors, which are 2.4 times larger now. THD is
--50.9 dB at tt against -40 dB (-61.5 dB before). Both are stretch rows,
+-56.9 dB at tt against -40 dB (-61.5 dB before). Both are stretch rows,
 from the run of the Results section.
 
 The kit's sf corner has the fast NMOS and the slow PMOS (an NMOS at

@@ -111,24 +111,24 @@ schematic only. Run one bench while you design with, for example,
 `signoff sim signoff/linear_amp.toml closed_loop --schematic --corner ss`.
 
 These figures come from `signoff run signoff/linear_amp.toml` on the schematic (the block has no layout
-yet), at commit 152d1ea.
+yet), at commit be2ef5e.
 
 | row | limit | worst figure | where |
 |---|---|---|---|
 | gain | 2.94 to 3.06 V/V | 2.998 | ss |
-| bandwidth | at least 10 MHz | 11.8 MHz | ss |
-| phase margin | at least 55° | 63.9° | ff |
-| noise at 1 MHz | at most 30 nV/√Hz | 15.6 nV/√Hz | ss |
-| sense ratio | −5 to +5 % | −0.21 % | ss, 30 mA |
-| quiescent current | at most 3 mA | 1.04 mA | ss at 3.3 V |
-| gain, 10 samples | 2.94 to 3.06 V/V | 2.986 (mean − 3σ) | tt |
-| sense ratio, 10 samples | −5 to +5 % | −4.09 % (mean − 3σ) | tt |
-| quiescent current, 10 samples | at most 3 mA | 1.07 mA (mean + 3σ) | tt |
-| unloaded phase margin (own row) | at least 45° | 52.9° | ff, 50 pF |
-| unloaded overshoot (own row) | at most 25 % | 11.8 % | ff, 50 pF |
+| bandwidth | at least 10 MHz | 12.8 MHz | ss |
+| phase margin | at least 55° | 63.2° | ff |
+| noise at 1 MHz | at most 30 nV/√Hz | 16.3 nV/√Hz | ss |
+| sense ratio | −5 to +5 % | −0.20 % | ss, 30 mA |
+| quiescent current | at most 3 mA | 1.05 mA | ss at 3.3 V |
+| gain, 10 samples | 2.94 to 3.06 V/V | 2.984 (mean − 3σ) | tt |
+| sense ratio, 10 samples | −5 to +5 % | +3.10 % (mean + 3σ) | ss |
+| quiescent current, 10 samples | at most 3 mA | 1.10 mA (mean + 3σ) | tt |
+| unloaded phase margin (own row) | at least 45° | 51.6° | ff, 50 pF |
+| unloaded overshoot (own row) | at most 25 % | 14.6 % | ff, 50 pF |
 
-The loop is compensated indirectly, through cascodes at the OTA's outputs. The slew rate (14.7 V/us at tt)
-misses its 50 V/us stretch target and stands in `signoff/pending`; THD is −50.9 dB at tt.
+The loop is compensated indirectly, through cascodes at the OTA's outputs. The slew rate (17.9 V/us at tt)
+misses its 50 V/us stretch target and stands in `signoff/pending`. THD is −56.9 dB at tt.
 
 ## Layout
 
