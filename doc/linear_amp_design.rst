@@ -23,6 +23,10 @@ sizing.
 Circuit
 -------
 
+The currents in the table are the design values of the sizing, which
+``python3 -m tritile.sizing.linear_amp`` prints into
+``tritile/sizing/linear_amp_sizing.txt``.
+
 .. list-table::
    :header-rows: 1
    :widths: 18 52 30
@@ -90,7 +94,9 @@ points (``VOUT`` above ``VDD``, the replica drains at -1 V).
 Sizing
 ------
 
-Each size comes from one budget in ``tritile/sizing/linear_amp.py``:
+Each size comes from one budget in ``tritile/sizing/linear_amp.py``. The
+figures in this section are those of its record,
+``tritile/sizing/linear_amp_sizing.txt``, unless a bench is named.
 
 - The output PMOS carries 30 mA with a 100 mV channel drop on ss with its
   gate at 0.6 V. One operating point of a 20/0.5 um finger gives
@@ -114,8 +120,10 @@ Each size comes from one budget in ``tritile/sizing/linear_amp.py``:
   standing current are sized together (see Compensation).
 - The quiescent current is 0.3 mA, so that the NMOS keeps under 0.2 mA when
   the output sources 1 mA. The sizing refuses a quiescent current whose
-  weak-inversion translinear lower bound already exceeds 0.2 mA. The
-  operating point gives 0.190 mA at tt and 0.143 mA on ss.
+  weak-inversion translinear lower bound already exceeds 0.2 mA. An
+  operating point at VIN = 33.3 mV into 100 Ω (the 1 mA point of the
+  ``sense`` bench) on the netlist of commit be2ef5e gives 0.190 mA at tt
+  and 0.143 mA on ss.
 - The pass NMOS carries 7.5 mA on ss with 0.3 V of overdrive. With 0.45 V
   the pass gate sat at 2.33 V at 30 mA on ss, which left the amplifier's
   output cascode at 19 mV and in triode, and the lost gain cost -0.55 % at
