@@ -255,8 +255,8 @@ gm2·Cc / (C1·CL + Cc(C1 + CL)), lay near it. The rows
 ``unloaded_phase_margin`` and ``unloaded_overshoot`` gave 34.5° and 36.9 %
 at ff with 50 pF.
 
-Each lever was first worked by hand with the gm/ID tables, keeping the
-loaded crossover on ss at the sizing's target. The figures below are
+Each lever was first worked out with hand formulas and the gm/ID tables,
+keeping the loaded crossover on ss at the sizing's target. The figures below are
 printed by ``python3 -m tritile.sizing.linear_amp`` into the sizing record
 (lines ``lever, ...``). The ratio is the output pole over the unloaded
 crossover at ff, so a larger ratio means more phase margin.

@@ -110,23 +110,17 @@ def unloaded_point(figures, log, name, load, vin):
     return measured[points.index((load, vin))]
 
 
-def test_unloaded_crossover_at_ss(project):
+@pytest.mark.parametrize("corner, name, load, what", [
+    ("ss", "crossover_mhz", "0", "unloaded crossover at ss, 0 pF, VIN = 0.5 V (MHz)"),
+    ("ff", "phase_margin_deg", "50p", "unloaded phase margin at ff, 50 pF, VIN = 0.5 V (deg)")])
+def test_unloaded_loop(project, corner, name, load, what):
     require_simulators()
     sizes = sizes_of(project)
-    predicted = sizing.unloaded_crossover_hz("ss", sizes, miller_of(sizes))
-    figures, log = simulate(project, "loop_unloaded", "ss")
-    measured = unloaded_point(figures, log, "crossover_mhz", "0", "0.5")
-    ratio = compare("unloaded crossover at ss, 0 pF, VIN = 0.5 V (MHz)", measured, predicted / 1e6)
-    assert 1 / 1.5 <= ratio <= 1.5
-
-
-def test_unloaded_margin_at_ff(project):
-    require_simulators()
-    sizes = sizes_of(project)
-    predicted = sizing.unloaded_margin_deg("ff", sizes, miller_of(sizes))
-    figures, log = simulate(project, "loop_unloaded", "ff")
-    measured = unloaded_point(figures, log, "phase_margin_deg", "50p", "0.5")
-    ratio = compare("unloaded phase margin at ff, 50 pF, VIN = 0.5 V (deg)", measured, predicted)
+    miller = miller_of(sizes)
+    predicted = {"crossover_mhz": sizing.unloaded_crossover_hz(corner, sizes, miller) / 1e6,
+                 "phase_margin_deg": sizing.unloaded_margin_deg(corner, sizes, miller)}[name]
+    figures, log = simulate(project, "loop_unloaded", corner)
+    ratio = compare(what, unloaded_point(figures, log, name, load, "0.5"), predicted)
     assert 1 / 1.5 <= ratio <= 1.5
 
 

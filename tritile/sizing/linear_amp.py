@@ -336,7 +336,8 @@ def indirect_stage(sizes, side):
     ota_size = sizes["ota"]
     miller = 2 * side * side * MIM_F_PER_UM2
 
-    # common-mode resistors for the crossover target at the worst VIN on ss, where Gm scales with R_cm
+    # Size the common-mode resistors for the crossover target at the worst VIN on ss. Gm scales with
+    # R_cm, so one trial value gives the length.
     ota_size["cm_resistor"] = {"model": "high_po", "width": POLY_WIDTH, "length": high_po_length(2e3)}
     ohms = high_po_ohms(ota_size["cm_resistor"]["length"])
     scale = max(CROSSOVER_HZ / crossover_hz("ss", sizes, vin, miller) for vin in LOOP_VIN)
