@@ -1,8 +1,8 @@
 """A patch planted in a copy changes what the copy builds"""
 
 import hashlib
+import re
 import subprocess
-from pathlib import Path
 
 from copies import ROOT, copy_project
 
@@ -27,6 +27,7 @@ def test_patched_copy_builds_its_own_netlist(tmp_path):
     print("building in the copy")
     subprocess.run(["make", "build/stamp"], cwd=project, check=True, capture_output=True)
     netlist = (project / "build" / "netlist" / "out_pmos.spice").read_text()
-    assert "m=160" in netlist and "m=176" not in netlist
-    assert "m=40" in netlist
+    counts = set(re.findall(r"\bm=(\d+)\b", netlist))
+    assert "160" in counts and "176" not in counts
+    assert "40" in counts
     assert digest(original) == before

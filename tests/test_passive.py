@@ -66,7 +66,8 @@ def test_resistor_refusals_by_name():
 
 def test_resistor_current_at_and_past_the_rule():
     # 0.1 mA per um of a 1.41 um body allows 0.141 mA a unit; in parallel, two units share the current
-    assert passive.resistor(1.41, 10, "A", {"A": ("P", "N")}, currents={"A": 0.141}).elements
+    single = passive.resistor(1.41, 10, "A", {"A": ("P", "N")}, currents={"A": 0.141})
+    assert [nodes for _, nodes, _ in single.elements] == [["P", "N", "B"]]
     parallel = passive.resistor(1.41, 10, "AA", {"A": ("P", "N")}, connection="parallel", currents={"A": 0.282})
     units = [nodes for _, nodes, _ in parallel.elements]
     print(f"parallel units: {units}")

@@ -29,7 +29,8 @@ def test_pair_rows_share_one_centroid(fingers):
 
 
 def test_pair_refuses_an_odd_count_by_name():
-    assert diff_pair("pfet", 10, 1, 28).fingers
+    # 28 fingers a device and a dummy at each end of both rows
+    assert len(diff_pair("pfet", 10, 1, 28).fingers) == 2 * 28 + 4
     for fingers in (27, 1):
         with pytest.raises(DrawError, match=f"fingers = {fingers}"):
             diff_pair("pfet", 10, 1, fingers)
@@ -47,14 +48,16 @@ def test_pair_netlist_holds_both_devices_and_their_dummies():
 
 
 def test_rows_at_and_past_the_two_that_the_tiler_draws():
-    assert array("nfet", 5, 0.5, "AA", {"A": "D"}, rows=2).fingers
+    # AA in each row, with a dummy at each end
+    assert len(array("nfet", 5, 0.5, "AA", {"A": "D"}, rows=2).fingers) == 2 * (2 + 2)
     for rows in (0, 3, 1.5):
         with pytest.raises(DrawError, match="rows"):
             array("nfet", 5, 0.5, "AA", {"A": "D"}, rows=rows)
 
 
 def test_mirror_refuses_a_count_that_does_not_split_into_rows():
-    assert mirror("pfet", 5, 0.5, 16, [4, 1], ["D", "DS"], rows=2).fingers
+    # 16 fingers of D, 4 of DS and a dummy at each end of both rows
+    assert len(mirror("pfet", 5, 0.5, 16, [4, 1], ["D", "DS"], rows=2).fingers) == 16 + 4 + 4
     with pytest.raises(DrawError, match="5 fingers of DS do not split into 2 rows"):
         mirror("pfet", 5, 0.5, 20, [4, 1], ["D", "DS"], rows=2)
 
@@ -78,7 +81,8 @@ def test_output_pmos_rows_share_one_pattern_with_pairs_of_replica_fingers():
 def test_output_arrays_fit_their_area():
     pmos, nmos = out_pmos(4, 20, 0.5, 176).bbox(), out_nmos().bbox()
     print(f"out_pmos {pmos.width * pmos.height / 1e6:.0f} um2, out_nmos {nmos.width * nmos.height / 1e6:.0f} um2")
-    assert pmos.width * pmos.height <= 6000e6
+    # out_pmos in two rows, against 11,411 um2 as one row with its straps beside it
+    assert 3000e6 <= pmos.width * pmos.height <= 6000e6
 
     # out_nmos stays one row, its straps over and above the fingers
     assert nmos.width * nmos.height == pytest.approx(5313e6, rel=0.01)
