@@ -289,9 +289,11 @@ A bias that holds the OTA's transconductance does little here. The
 reference is already a constant-gm beta multiplier, so Gm follows 1/R of
 the high-resistance poly, whose ss over ff ratio is 1.39 by the kit's models,
 and the MIM capacitance moves the same way. A beta multiplier moved toward
-weak inversion (a ratio of 8 at 0.036 uA/um, tried on the schematic) still
-gave 1.6 times more current at ff than at ss, because these thick-oxide
-devices stay near moderate inversion at that density. A gate driver keeps
+weak inversion (a ratio of 8 at 0.036 uA/um, tried on the schematic with
+an operating point at each corner) gave an input pair transconductance
+1.25 times higher at ff than at ss, against 1.29 with the present
+reference, because these thick-oxide devices stay near moderate inversion
+at that density. A gate driver keeps
 the output gates out of the Miller loop, but it adds a pole at each gate
 (about 6 pF against the driver's transconductance) and must swing each gate
 from 1.2 V (full load on ss) to within 0.3 V of ``VDD`` (output sinking),
@@ -331,9 +333,10 @@ cannot be rerun as they stand):
    margin at ff fell to 7°, because the capacitors no longer carry the
    gates' capacitance, so Gm had to fall or Cc had to rise.
 2. Capacitors of 2 x 58 x 58 um: 53.6° at ff and 12 MHz on ss, but 34 %
-   overshoot. The PMOS cascode sat at 12 mV from source to drain at ff,
-   because its 2/4 um bias diode put the gate 1.9 V under ``VDD``. The
-   bias diodes became 4/2 um.
+   overshoot. The PMOS cascode was near triode at ff, because its 2/4 um
+   bias diode put its gate 2.2 V under ``VDD`` (65 mV from source to drain
+   with that diode in the final design, at ff). The bias diodes became
+   4/2 um.
 3. Common-mode resistors lowered instead, with the 41 um capacitors and no
    standing current: 52.5° and 15.9 % at ff but 10.3 MHz on ss. The step
    showed the 40 MHz ring of the pole pair, and a mirror of twice the
