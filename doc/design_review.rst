@@ -443,13 +443,14 @@ Results section.
        and ``bias_p``) and did not match over the corners, by 3.0 uA at ff
        and −3.0 uA at fs. The difference flows into the output gates and
        is corrected by an input offset: 1.3 mV at ff and −1.6 mV at fs,
-       against under 0.1 mV at ff before the change.
+       against −0.1 to 0.4 mV at ff, fs and tt before the change.
      - minor
      - Fixed. Both standing currents now mirror one reference current
        through wide-swing diodes whose drains sit where the cascodes'
        sources do. The difference is under 0.7 uA at every corner and the
        input offset is 0.6 to 1.2 mV, from the NMOS mirrors' drain
-       voltages. No row judges the DC error, because the gain row is
+       voltages (``ota_kn`` sits near 0.3 V and ``ota_fold`` near 2.1 V at
+       tt). No row judges the DC error, because the gain row is
        small-signal.
      - Operating points at VIN = 0.03 and 0.5 V at every corner on the
        schematic; not in CI.

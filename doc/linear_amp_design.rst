@@ -304,8 +304,9 @@ standing current.
 Without the load the output stage and the compensation loop form a pole
 pair, s² + (gmc/Cc)s + gm2·gmc/(CL·C1), with damping
 ζ = ½·√(gmc·CL·C1 / (gm2·Cc²)), where gmc is the cascodes'
-transconductance. Without the standing current ζ was about 0.2 and the
-output rang at about 40 MHz after a small step. The sizing therefore works
+transconductance. Without the standing current the formula gives ζ of
+about 0.2, and a small step rang at 40 to 50 MHz (a transient at ff, run
+outside the kit's compatibility mode). The sizing therefore works
 in three steps for each capacitor side from 30 to 100 um. The common-mode
 resistors set Gm for a hand loaded crossover of 8.8 MHz at the worst VIN on
 ss, with ω_c = β·Gm / (Cc + C1·G2/gm2). The standing current brings ζ to
@@ -339,7 +340,7 @@ cannot be rerun as they stand):
    4/2 um.
 3. Common-mode resistors lowered instead, with the 41 um capacitors and no
    standing current: 52.5° and 15.9 % at ff but 10.3 MHz on ss. The step
-   showed the 40 MHz ring of the pole pair, and a mirror of twice the
+   showed the ring of the pole pair, and a mirror of twice the
    current (which lowers R_cm for the same Gm) gave no better trade.
 4. The standing current and the larger capacitors together, as sized now,
    with the standing currents taken from ``bias_n`` and ``bias_p``. The
