@@ -352,6 +352,7 @@ with an empty HOME, running `env -i PATH=... HOME=<empty folder> PDK_ROOT=/opt/p
 | c3a6bd1 | 2, under `taskset -c 0,1` | 19 min 10 s | 29 min 16 s |
 | e53f159 | 2, under `taskset -c 0,1` | 20 min 3 s | 30 min 5 s |
 | 0fabe5c | 2, under `taskset -c 0,1` | 20 min 56 s | 33 min 52 s |
+| a337f0e | 2, under `taskset -c 0,1` | 14 min 12 s | not measured |
 
 Most of the time goes into `signoff run signoff/primitives.toml`. Its `replica` bench runs 13 times (three
 corners and ten mismatch samples) on the RC-extracted arrays, and the planted fault adds three more. The bench
