@@ -70,7 +70,7 @@ def ota(block, size):
     block.mos("ota_fold_o", "pfet", "ota_kp", "ota_fold", "VDD", "VDD", **size["out_p"])
 
     # Cascodes into the output gates. Their sources take the compensation current, and a standing
-    # current raises their transconductance, which damps the output poles with the load unloaded.
+    # current raises their transconductance, which damps the output poles without the load.
     block.mos("ota_cas_n", "nfet", "gn", "ota_vcn", "ota_kn", "VSS", **size["cascode_n"])
     block.mos("ota_cas_p", "pfet", "gp", "ota_vcp", "ota_kp", "VDD", **size["cascode_p"])
     block.mos("ota_stand_n", "nfet", "ota_kn", "ota_refn", "VSS", "VSS", **scaled(unit_n, size["stand_units"]))
@@ -78,7 +78,7 @@ def ota(block, size):
 
     # Derive both standing currents from one reference current, through wide-swing diodes whose drains
     # sit where the cascodes' sources do. Any difference between them flows into the output gates and
-    # appears as input offset (3.7 mV at ff with separate references).
+    # appears as input offset (1.3 mV at ff and -1.6 mV at fs with separate references).
     block.mos("ota_refn_src", "pfet", "ota_refn", "bias_p", "VDD", "VDD", **unit_p)
     block.mos("ota_refn_cas", "nfet", "ota_refn", "ota_vcn", "ota_refn_k", "VSS", **size["reference_cascode"])
     block.mos("ota_refn_d", "nfet", "ota_refn_k", "ota_refn", "VSS", "VSS", **unit_n)
