@@ -9,7 +9,7 @@ TRITILE := PYTHONPATH=. $(PYTHON) -m tritile
 all: build/stamp
 
 setup:
-	@$(PYTHON) -c "import klayout.db, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
+	@$(PYTHON) -c "import klayout.db, numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
 
 build/stamp: $(SOURCES) | setup
 	$(TRITILE) build --out build

@@ -108,6 +108,40 @@ def test_high_po_round_trip(ohms):
     assert abs(back - ohms) <= step / 2 + 1e-9
 
 
+def kit_ohms(folder, width, length):
+    """Resistance of one high_po unit at tt, from an ngspice operating point on the kit's models."""
+    deck = "\n".join([f"* high_po unit {width}/{length} um at tt", gmid.model_header("tt").rstrip(),
+                      "Vr top 0 1", f"Xr top 0 0 sky130_fd_pr__res_high_po w={width} l={length} m=1 mult=1",
+                      ".control", "op", "let value = -1 / i(vr)", 'echo "value = $&value"', ".endc", ".end", ""])
+    output = gmid.run_ngspice(deck, folder)
+    found = [line.split()[2] for line in output.split("\n") if line.startswith("value =")]
+    assert found, f"ngspice printed no resistance, see {folder / 'ngspice.log'}"
+    return float(found[0])
+
+
+# high_po units against the kit's models
+
+@pytest.mark.parametrize("ohms", [5940, 12.3e3])
+def test_high_po_length_draws_the_target_in_the_kit(tmp_path, ohms):
+    length = sizing.high_po_length(ohms)
+    simulated = kit_ohms(tmp_path, sizing.POLY_WIDTH, length)
+    print(f"{ohms:g} ohm -> {sizing.POLY_WIDTH}/{length} um -> {simulated:.1f} ohm in the kit at tt "
+          f"({100 * (simulated / ohms - 1):+.2f} %)")
+    assert simulated == pytest.approx(ohms, rel=0.01)
+
+
+# Check the head term on minimum-length units, because a 5 % head error moves the long units above
+# by 0.2 % at most.
+@pytest.mark.parametrize("width", [0.69, sizing.POLY_WIDTH, sizing.DIVIDER_WIDTH, sizing.SENSE_RESISTOR_WIDTH])
+def test_high_po_ohms_of_the_shortest_unit_matches_the_kit(tmp_path, width):
+    length = sizing.RESISTOR_LENGTH_MIN
+    hand = sizing.high_po_ohms(length, width)
+    simulated = kit_ohms(tmp_path, width, length)
+    print(f"{width}/{length} um: {hand:.2f} ohm by hand, {simulated:.2f} ohm in the kit at tt "
+          f"({100 * (hand / simulated - 1):+.2f} %)")
+    assert hand == pytest.approx(simulated, rel=0.01)
+
+
 # class-AB quiescent current
 
 def light_load_limit():

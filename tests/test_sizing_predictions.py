@@ -139,3 +139,18 @@ def test_cascode_transconductance_at_tt(project, tmp_path):
          'echo "value = $&value"'])
     ratio = compare("OTA output cascodes' transconductance at tt (mS)", measured * 1e3, predicted * 1e3)
     assert 1 / 1.3 <= ratio <= 1.3
+
+
+def test_slew_at_tt(project, tmp_path):
+    require_simulators()
+    predicted = sizing.slew_prediction("tt", sizes_of(project), tmp_path)
+    figures, log = simulate(project, "step", "tt")
+
+    # The bench prints the rising edge first. The hand edge takes the DC currents of the enhancement and
+    # the mirrors, which sag while the cascodes' sources move, so it reads 20 to 30 % high; the bounds
+    # still catch a factor of 2 either way.
+    measured = values(figures, "slew_v_per_us", log)
+    assert len(measured) == 2, f"{log} holds {len(measured)} slew values, expected 2"
+    for edge, value, hand in zip(("rising", "falling"), measured, predicted):
+        ratio = compare(f"{edge} 10-90 % slew at tt (V/us)", value, hand)
+        assert 0.6 <= ratio <= 1.2

@@ -23,6 +23,7 @@ def linear_amp(sizes=None):
     block = Schematic("linear_amp", PORTS)
     bias(block, sizes["bias"])
     ota(block, sizes["ota"])
+    slew_enhancement(block, sizes["slew"])
     class_ab(block, sizes["class_ab"])
     output_stage(block, sizes["output"])
     compensation(block, sizes["compensation"])
@@ -92,6 +93,30 @@ def ota(block, size):
     block.mos("ota_vcn_d", "nfet", "ota_vcn", "ota_vcn", "VSS", "VSS", **size["cascode_bias_n"])
     block.mos("ota_vcp_src", "nfet", "ota_vcp", "bias_n", "VSS", "VSS", **unit_n)
     block.mos("ota_vcp_d", "pfet", "ota_vcp", "ota_vcp", "VDD", "VDD", **size["cascode_bias_p"])
+
+
+def slew_enhancement(block, size):
+    """Detector pair whose threshold sinks keep it off in small signal, driving both cascodes' sources.
+
+    A rising edge sinks current from ota_kn and a falling edge sources it into ota_kp. Both add to the
+    current through the cascodes, so neither cascode is starved while the capacitors slew.
+    """
+    unit_n, unit_p = size["unit_n"], size["unit_p"]
+    block.mos("se_tail", "pfet", "se_tail", "bias_p", "VDD", "VDD", **scaled(unit_p, size["tail_units"]))
+    block.mos("se_in_a", "pfet", "se_da", "VIN", "se_tail", "VDD", **size["input"])
+    block.mos("se_in_b", "pfet", "se_db", "fb", "se_tail", "VDD", **size["input"])
+
+    # threshold sinks from the PMOS-fed reference, so the threshold tracks the tail
+    block.mos("se_sink_a", "nfet", "se_da", "ota_refn", "VSS", "VSS", **scaled(unit_n, size["sink_units"]))
+    block.mos("se_sink_b", "nfet", "se_db", "ota_refn", "VSS", "VSS", **scaled(unit_n, size["sink_units"]))
+    block.mos("se_diode_a", "nfet", "se_da", "se_da", "VSS", "VSS", **size["diode"])
+    block.mos("se_diode_b", "nfet", "se_db", "se_db", "VSS", "VSS", **size["diode"])
+
+    # outputs: rising edge into the NMOS cascode's source, falling edge through a fold into the PMOS one
+    block.mos("se_rise", "nfet", "ota_kn", "se_db", "VSS", "VSS", **size["rise"])
+    block.mos("se_fold", "nfet", "se_fold", "se_da", "VSS", "VSS", **size["fold"])
+    block.mos("se_fold_d", "pfet", "se_fold", "se_fold", "VDD", "VDD", **size["fold_diode"])
+    block.mos("se_fall", "pfet", "ota_kp", "se_fold", "VDD", "VDD", **size["fall"])
 
 
 def class_ab(block, size):

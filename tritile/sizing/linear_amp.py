@@ -1,6 +1,7 @@
 """Sizing of the linear amplifier"""
 
 import argparse
+import bisect
 import json
 import math
 import sys
@@ -47,13 +48,27 @@ REFERENCE_A = 10e-6
 TAIL_A = 100e-6
 INPUT_GM_ID = 16.0                # at tt; weak inversion is not reached below 0.05 uA/um
 INPUT_LENGTH = 1.0
-# The hand model reads the loaded crossover on ss about 15 % above the loop bench, and the closed-loop
-# -3 dB point lies about 1.5 times above the simulated crossover at 65 to 70 deg of margin.
-CROSSOVER_HZ = 8.8e6              # hand loaded crossover at ss, worst VIN
+# With the OTA's output mirrors held out of triode (see ota) the loop bench reaches the hand crossover,
+# and the closed-loop -3 dB point lies about 1.5 times above the crossover at 65 to 70 deg of margin.
+# 8.4 MHz keeps the loaded bandwidth on ss near 13 MHz and the unloaded overshoot at 50 pF near 20 %.
+CROSSOVER_HZ = 8.4e6              # hand loaded crossover at ss, worst VIN
+CLOSED_LOOP_RATIO = 1.5           # closed-loop -3 dB point over the loop crossover
 UNLOADED_CL_F = 50e-12            # load capacitance of the unloaded rows
-# The hand margin leaves out the mirror poles and reads about 7 deg under the loop bench at ff (44 against
-# 52 deg at the chosen capacitor), so 40 deg of hand margin keeps the 45 deg row with room.
-UNLOADED_MARGIN_DEG = 40.0        # least hand margin at ff without the 100 ohm
+# The capacitors are as small as the unloaded margin allows, because the slew rate and the MIM area
+# fall with them. The hand margin leaves out the mirror poles and reads a few degrees under the loop
+# bench, so 45 deg of hand margin keeps the 45 deg row with room.
+UNLOADED_MARGIN_DEG = 45.0        # least hand margin at ff without the 100 ohm
+CAPACITOR_SIDES = range(30, 101)
+
+# Slew enhancement
+SLEW_V_PER_US = 50.0              # 10-90 % of the full-scale step, both edges, every corner
+SLEW_MARGIN = 1.2                 # on the hand edge at ss
+STEP_V = 2.4                      # VOUT step of the step bench, 0.3 to 2.7 V
+SE_TAIL_UNITS = 15
+SE_SINK_UNITS = 9                 # each threshold sink takes 0.6 of the detector tail
+SE_OVERDRIVE_V = 0.4              # input error at which the detector pair is fully steered
+SE_RISE_DRAIN_V = 0.45            # the NMOS cascode's source, from ground
+SE_FALL_DRAIN_V = 0.55            # the PMOS cascode's source, from VDD
 ZETA = 0.4                        # damping of the output pole pair at ff without the 100 ohm
 CASCODE_GM_ID = 15.0              # OTA output cascodes at tt
 CASCODE_LENGTH = 0.5
@@ -207,8 +222,11 @@ def bias(record, unit_n, unit_p, folder):
 def ota(record, unit_n, unit_p):
     """Input pair at its gm/ID, long NMOS loads and mirrors; the common-mode resistors follow the loop.
 
-    The NMOS cascode's bias diode is 2/2 um, which holds ota_kn, the drain of the NMOS output mirror,
-    at least 100 mV over its saturation voltage at every corner. A 4/2 um diode left it in triode at fs.
+    The cascodes' bias diodes (1/4 um NMOS, 2/4 um PMOS) put ota_kn about 0.55 V above ground and
+    ota_kp about 0.55 V under VDD. The mirrors, standing-current sources and slew-enhancement outputs
+    on those nodes then stay out of triode while the cascodes carry a milliampere on a full-scale edge.
+    With 2/2 and 4/2 um diodes the PMOS mirror sat at 0.35 V from VDD, so slewing drove it into triode
+    and the slew rate on ss fell from 63 to 44 V/us with the same enhancement.
     """
     branch = TAIL_A / 2
     table = gmid.load("pfet", "tt", INPUT_LENGTH)
@@ -225,8 +243,8 @@ def ota(record, unit_n, unit_p):
             "load": {"width": 10, "length": SIGNAL_NMOS_LENGTH, "fingers": loads},
             "out_n": {"width": 10, "length": SIGNAL_NMOS_LENGTH, "fingers": loads},
             "out_p": {"width": 10, "length": 1.0, "fingers": loads},
-            "cascode_bias_n": {"width": 2, "length": 2, "fingers": 1},
-            "cascode_bias_p": {"width": 4, "length": 2, "fingers": 1},
+            "cascode_bias_n": {"width": 1, "length": 4, "fingers": 1},
+            "cascode_bias_p": {"width": 2, "length": 4, "fingers": 1},
             "reference_cascode": {"width": 10, "length": CASCODE_LENGTH, "fingers": 1}}
 
 
@@ -358,16 +376,18 @@ def indirect_stage(sizes, side):
 
 
 def compensation(record, sizes):
-    """Capacitor side with the largest hand margin at ff without the 100 ohm.
+    """Smallest capacitor side whose hand margin at ff without the 100 ohm reaches the budget.
 
     A larger capacitor lowers the unloaded crossover against the loaded one, but it needs larger
     common-mode resistors, which pull the OTA drain pole down, so the margin has a maximum.
     """
-    margins = {side: indirect_stage(sizes, side) for side in range(30, 101)}
-    chosen = max(margins, key=lambda side: (margins[side], -side))
-    if margins[chosen] < UNLOADED_MARGIN_DEG:
-        raise SizingError(f"the best hand margin at ff without the load is {margins[chosen]:.1f} deg "
-                          f"(capacitor side {chosen} um), under {UNLOADED_MARGIN_DEG:g} deg")
+    margins = {side: indirect_stage(sizes, side) for side in CAPACITOR_SIDES}
+    passing = [side for side in CAPACITOR_SIDES if margins[side] >= UNLOADED_MARGIN_DEG]
+    if not passing:
+        best = max(margins, key=lambda side: (margins[side], -side))
+        raise SizingError(f"the best hand margin at ff without the load is {margins[best]:.1f} deg "
+                          f"(capacitor side {best} um), under {UNLOADED_MARGIN_DEG:g} deg")
+    chosen = passing[0]
     indirect_stage(sizes, chosen)
 
     ota_size = sizes["ota"]
@@ -380,9 +400,211 @@ def compensation(record, sizes):
                                      f"{ota_size['stand_units'] * REFERENCE_A * 1e6:.0f} uA of standing current a side")
     record["output pole pair at ff without the 100 ohm"] = f"{natural / 1e6:.1f} MHz, damping {zeta:.2f}"
     record["unloaded crossover at ff"] = f"{unloaded_crossover_hz('ff', sizes, miller) / 1e6:.2f} MHz"
-    record["unloaded hand margin at ff"] = (f"{margins[chosen]:.1f} deg, best of capacitor sides 30 to 100 um "
-                                            f"({margins[30]:.1f} deg at 30 um, {margins[100]:.1f} deg at 100 um)")
+    best = max(margins, key=lambda side: (margins[side], -side))
+    record["unloaded hand margin at ff"] = (f"{margins[chosen]:.2f} deg, smallest capacitor side of 30 to 100 um "
+                                            f"at {UNLOADED_MARGIN_DEG:g} deg or more (best {margins[best]:.1f} deg "
+                                            f"at {best} um)")
     return {"capacitor": {"width": chosen, "length": chosen}}
+
+
+def current_at_gate(table, vgs):
+    """Drain current per um of a table device at a gate voltage, interpolated on a log scale."""
+    gates = table.column("vgs")
+    if not gates[0] <= vgs <= gates[-1]:
+        raise SizingError(f"vgs = {vgs:.3f} V is outside the table of {table.device} at {table.corner}")
+    index = max(0, min(bisect.bisect_left(gates, vgs) - 1, len(gates) - 2))
+    low, high = table.rows[index], table.rows[index + 1]
+    fraction = (vgs - low["vgs"]) / (high["vgs"] - low["vgs"])
+    return math.exp(math.log(low["id_a_per_um"]) + fraction * math.log(high["id_a_per_um"] / low["id_a_per_um"]))
+
+
+def mirror_peak(corner, sizes):
+    """Largest current of an OTA output mirror, with the whole tail current through R_cm."""
+    ota_size = sizes["ota"]
+    nfet = gmid.load("nfet", corner, SIGNAL_NMOS_LENGTH)
+    quiescent = gmid.at_current_density(nfet, TAIL_A / 2 / (10 * ota_size["load"]["fingers"]))["vgs"]
+    swing = TAIL_A / 2 * high_po_ohms(ota_size["cm_resistor"]["length"])
+    return current_at_gate(nfet, quiescent + swing) * 10 * ota_size["out_n"]["fingers"]
+
+
+def edge_slope(peak, tau, step=STEP_V):
+    """10-90 % slope of an edge that slews at peak (V/s) until one time constant tau takes over."""
+    knee = peak * tau
+    if knee <= 0.1 * step:
+        return peak
+    if knee >= 0.9 * step:
+        return 0.8 * step / (tau * math.log(9))
+    return 0.8 * step / ((0.9 * step - knee) / peak + tau * math.log(knee / (0.1 * step)))
+
+
+def loop_tau(corner, sizes):
+    """Time constant of the closed loop from the hand crossover at VIN = 0.5 V."""
+    miller = 2 * sizes["compensation"]["capacitor"]["width"] ** 2 * MIM_F_PER_UM2
+    return 1 / (2 * math.pi * CLOSED_LOOP_RATIO * crossover_hz(corner, sizes, 0.5, miller))
+
+
+def enhancement_currents(folder, corner, size):
+    """Output current of one rising and one falling finger of the slew enhancement, fully steered.
+
+    The detector runs from an ideal 10 uA reference through the block's cascoded reference diode, whose
+    drain sits where the NMOS cascode's source does, and each output drain is held where its cascode's
+    source sits, so one operating point gives each edge.
+    """
+    vdd, _ = CORNERS[corner]
+    def line(name, kind, nets, part, fingers=None):
+        count = part["fingers"] if fingers is None else fingers
+        device = "sky130_fd_pr__pfet_g5v0d10v5" if kind == "p" else "sky130_fd_pr__nfet_g5v0d10v5"
+        return f"X{name} {nets} {device} W={part['width']} L={part['length']} nf=1 m={count} mult={count}"
+    unit_p, unit_n = size["unit_p"], size["unit_n"]
+    cell = [f"Vdd vdd 0 {vdd}", "Iref bias_p 0 10u",
+            line("bias", "p", "bias_p bias_p vdd vdd", unit_p),
+            line("ref_src", "p", "refn bias_p vdd vdd", unit_p),
+            line("ref_cascode", "n", "refn vcn refk 0", size["reference_cascode"]),
+            line("ref_diode", "n", "refk refn 0 0", unit_n),
+            line("vcn_src", "p", "vcn bias_p vdd vdd", unit_p),
+            line("vcn_diode", "n", "vcn vcn 0 0", size["cascode_bias_n"]),
+            line("tail", "p", "tail bias_p vdd vdd", unit_p, unit_p["fingers"] * size["tail_units"]),
+            line("in_a", "p", "da vin tail vdd", size["input"]),
+            line("in_b", "p", "db fb tail vdd", size["input"]),
+            line("sink_a", "n", "da refn 0 0", unit_n, unit_n["fingers"] * size["sink_units"]),
+            line("sink_b", "n", "db refn 0 0", unit_n, unit_n["fingers"] * size["sink_units"]),
+            line("diode_a", "n", "da da 0 0", size["diode"]),
+            line("diode_b", "n", "db db 0 0", size["diode"]),
+            line("rise", "n", "kn db 0 0", size["rise"], 1),
+            line("fold", "n", "pf da 0 0", size["fold"]),
+            line("fold_diode", "p", "pf pf vdd vdd", size["fold_diode"]),
+            line("fall", "p", "kp pf vdd vdd", size["fall"], 1),
+            f"Vkn kn 0 {SE_RISE_DRAIN_V}", f"Vkp kp 0 {vdd - SE_FALL_DRAIN_V}", "Vin vin 0 0.5"]
+    currents = []
+    for edge, error, probe in (("rise", SE_OVERDRIVE_V, "-i(vkn)"), ("fall", -SE_OVERDRIVE_V, "i(vkp)")):
+        current = measure(folder, f"enhancement_{edge}", corner, cell + [f"Vfb fb 0 {0.5 - error}"],
+                          ["op", f"let value = {probe}", 'echo "value = $&value"'])
+        if not current > 0:
+            raise SizingError(f"the {edge} finger of the slew enhancement gave {current} A at {corner}")
+        currents.append(current)
+    return tuple(currents)
+
+
+def slew_prediction(corner, sizes, folder):
+    """Hand 10-90 % slew of the step bench on each edge, in V/us: enhancement and mirror current into Cc."""
+    size = sizes["slew"]
+    rise, fall = enhancement_currents(folder, corner, size)
+    miller = 2 * sizes["compensation"]["capacitor"]["width"] ** 2 * MIM_F_PER_UM2
+    main = mirror_peak(corner, sizes)
+    tau = loop_tau(corner, sizes)
+    return tuple(edge_slope((finger * size[edge]["fingers"] + main) / miller, tau) / 1e6
+                 for edge, finger in (("rise", rise), ("fall", fall)))
+
+
+def slew_enhancement(record, sizes, folder):
+    """Detector pair with threshold sinks, and output mirrors into the cascodes' sources.
+
+    Each sink takes 0.6 of the detector tail, so no output current flows until the input error
+    steers 80 % of the tail to one side (about 70 mV on the schematic), and the small-signal loop
+    is the OTA's alone. The output fingers come from ss, where each edge of the enhancement must by
+    itself carry the capacitor current of the slew budget. The OTA's mirror current is left as margin,
+    because the mirrors near triode at the end of an edge.
+    """
+    unit_n, unit_p = sizes["bias"]["unit_n"], sizes["bias"]["unit_p"]
+    size = {"unit_n": unit_n, "unit_p": unit_p, "tail_units": SE_TAIL_UNITS, "sink_units": SE_SINK_UNITS,
+            "reference_cascode": sizes["ota"]["reference_cascode"], "cascode_bias_n": sizes["ota"]["cascode_bias_n"],
+            "input": {"width": 10, "length": 1.0, "fingers": 4},
+            "diode": {"width": 2, "length": 0.5, "fingers": 1},
+            "fold": {"width": 2, "length": 0.5, "fingers": 2},
+            "fold_diode": {"width": 10, "length": 0.5, "fingers": 1},
+            "rise": {"width": 10, "length": 0.5, "fingers": 1},
+            "fall": {"width": 10, "length": 0.5, "fingers": 1}}
+    rise, fall = enhancement_currents(folder, "ss", size)
+    miller = 2 * sizes["compensation"]["capacitor"]["width"] ** 2 * MIM_F_PER_UM2
+    tau = loop_tau("ss", sizes)
+    target = SLEW_MARGIN * SLEW_V_PER_US * 1e6
+    low, high = 1e6, 1e10
+    while high / low > 1.0001:
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if edge_slope(middle, tau) < target else (low, middle)
+    needed = high * miller
+    size["rise"]["fingers"] = fingers_of(needed, rise)
+    size["fall"]["fingers"] = fingers_of(needed, fall)
+    record["slew enhancement at ss"] = (
+        f"{needed * 1e6:.0f} uA for {SLEW_MARGIN * SLEW_V_PER_US:g} V/us with a {tau * 1e9:.1f} ns loop, "
+        f"{rise * 1e6:.0f} uA a rising finger ({size['rise']['fingers']} drawn), "
+        f"{fall * 1e6:.0f} uA a falling finger ({size['fall']['fingers']} drawn)")
+    sizes["slew"] = size
+    for corner in ("ss", "tt", "ff"):
+        rising, falling = slew_prediction(corner, sizes, folder)
+        record[f"hand slew at {corner}"] = (f"rising {rising:.0f} V/us, falling {falling:.0f} V/us, "
+                                            f"OTA mirror {mirror_peak(corner, sizes) * 1e6:.0f} uA")
+    return size
+
+
+def slew_levers(record, sizes, folder):
+    """Hand figures of each slew lever: 10-90 % slew on each edge at ss and ff, crossovers, noise, current.
+
+    Every lever keeps the sized loop, so the crossovers are those of the chosen stage unless the lever
+    changes Gm or Cc. The edge slope is edge_slope with the lever's peak current into both capacitors.
+    """
+    miller = 2 * sizes["compensation"]["capacitor"]["width"] ** 2 * MIM_F_PER_UM2
+    loaded = min(crossover_hz("ss", sizes, vin, miller) for vin in LOOP_VIN)
+    unloaded = unloaded_crossover_hz("ff", sizes, miller)
+    noise = noise_budget({}, sizes, "ss")[0]
+
+    def line(name, slopes, loaded_hz, unloaded_hz, noise_v, extra_a, note=""):
+        edges = ", ".join(f"{corner} {rise:.0f}/{fall:.0f}" for corner, (rise, fall) in slopes.items())
+        record[f"slew lever, {name}"] = (
+            f"rising/falling V/us {edges}; loaded crossover on ss {loaded_hz / 1e6:.1f} MHz, unloaded at ff "
+            f"{unloaded_hz / 1e6:.1f} MHz; noise on ss {noise_v * 1e9:.1f} nV/rtHz; "
+            f"quiescent {extra_a * 1e6:+.0f} uA" + (f"; {note}" if note else ""))
+
+    def mirror_only(corner, capacitance=miller, size=sizes):
+        slope = edge_slope(mirror_peak(corner, size) / capacitance, loop_tau(corner, size)) / 1e6
+        return slope, slope
+
+    # OTA mirrors alone, as before the change
+    line("class-A OTA", {corner: mirror_only(corner) for corner in ("ss", "ff")}, loaded, unloaded, noise, 0)
+
+    # Adaptive tail: the flipped voltage follower's sensing device needs the tail node a saturation
+    # voltage (0.1 V) above its drain, which sits one tail-device VSG under VDD, so the input common
+    # mode has a floor. Both VSGs come from operating points, the input device with its well at VDD.
+    floors = []
+    for corner in ("ss", "ff"):
+        vdd, _ = CORNERS[corner]
+        tail, pair = sizes["ota"]["unit_p"], sizes["ota"]["input"]
+        input_vsg = measure(folder, "input_vsg", corner, [
+            f"Vdd vdd 0 {vdd}", f"Idd vdd source {TAIL_A / 2}", "Vgate gate 0 0.1",
+            f"Xin 0 gate source vdd sky130_fd_pr__pfet_g5v0d10v5 W={pair['width']} L={pair['length']} nf=1 "
+            f"m={pair['fingers']} mult={pair['fingers']}"],
+            ["op", "let value = v(source) - 0.1", 'echo "value = $&value"'])
+        count = tail["fingers"] * sizes["ota"]["tail_units"]
+        tail_vsg = measure(folder, "tail_vsg", corner, [
+            f"Vdd vdd 0 {vdd}", f"Itail node 0 {TAIL_A}",
+            f"Xtail node node vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W={tail['width']} L={tail['length']} nf=1 "
+            f"m={count} mult={count}"],
+            ["op", f"let value = {vdd} - v(node)", 'echo "value = $&value"'])
+        floors.append(f"{corner} {vdd - tail_vsg - input_vsg + 0.1:.2f} V")
+    line("adaptive tail (flipped voltage follower)", {corner: mirror_only(corner) for corner in ("ss", "ff")},
+         loaded, unloaded, noise, 2 * REFERENCE_A,
+         f"rejected: its sensing device leaves saturation below VIN of {', '.join(floors)}, and the input "
+         "runs from 0 V; the slew shown is that of the mirrors")
+
+    # Class-AB standing currents: currents that follow the OTA drains add to Gm as much as to the slew
+    # current, so the capacitors grow with them and the slew per crossover is unchanged.
+    line("class-AB standing currents, gain 2", {corner: mirror_only(corner) for corner in ("ss", "ff")},
+         loaded, unloaded, noise, 2 * 2 * TAIL_A / 2, "capacitors 3 times larger for the same crossovers")
+
+    # Smaller capacitors with Gm scaled down to hold the unloaded crossover
+    half = json.loads(json.dumps(sizes))
+    half["compensation"]["capacitor"]["width"] = round(sizes["compensation"]["capacitor"]["width"] / math.sqrt(2))
+    ohms = high_po_ohms(sizes["ota"]["cm_resistor"]["length"]) / 2
+    half["ota"]["cm_resistor"]["length"] = high_po_length(ohms)
+    small = 2 * half["compensation"]["capacitor"]["width"] ** 2 * MIM_F_PER_UM2
+    line("half capacitors, half R_cm", {corner: mirror_only(corner, small, half) for corner in ("ss", "ff")},
+         min(crossover_hz("ss", half, vin, small) for vin in LOOP_VIN), unloaded_crossover_hz("ff", half, small),
+         noise_budget({}, half, "ss")[0], 0)
+
+    # slew enhancement, as sized
+    slopes = {corner: slew_prediction(corner, sizes, folder) for corner in ("ss", "ff")}
+    line("slew enhancement (chosen)", slopes, loaded, unloaded, noise, SE_TAIL_UNITS * REFERENCE_A,
+         "off in small signal, so it adds no noise and leaves the crossovers")
 
 
 def resistor_spread(folder):
@@ -632,6 +854,8 @@ def size(record, folder):
     levers(record, sizes, folder)
     sizes["sense"] = sense(record, sizes)
     sizes["feedback"] = feedback(record)
+    slew_enhancement(record, sizes, folder)
+    slew_levers(record, sizes, folder)
     for corner in ("tt", "ss"):
         noise_budget(record, sizes, corner)
     headroom(record, sizes, folder)

@@ -24,8 +24,8 @@ and every part that is not built or not met stands in `signoff/pending`.
 | `make benchmark` | times the build of `out_pmos` against Magic's device generator, and of arrays of 100 to 2000 fingers |
 | `.ci/run` | checks the tools, installs the Python packages of `requirements.txt`, then runs `make test` |
 
-`make` and `make test` set up a fresh machine of this kind on their own. They install `klayout` and `pytest`
-from `requirements.txt` when either is missing. The EDA tools are not installed by the project and must be on
+`make` and `make test` set up a fresh machine of this kind on their own. They install `klayout`, `numpy` and `pytest`
+from `requirements.txt` when any of them is missing. The EDA tools are not installed by the project and must be on
 `PATH`: `signoff`, Magic, netgen, ngspice, KLayout and OpenVAF. `.ci/run` stops before any build when one of
 them is missing.
 
