@@ -41,17 +41,23 @@ The currents in the table are the design values of the sizing, which
      - 10 uA a branch
    * - OTA
      - PMOS input pair (28 fingers of 10/1 um), NMOS loads of 40/2 um whose
-       gates are joined to the drains through two 12.3 kΩ resistors (local
+       gates are joined to the drains through two 8.75 kΩ resistors (local
        common-mode feedback), and NMOS and PMOS mirrors that drive both
-       output gates push-pull through cascodes of 120/0.5 um, each with a
+       output gates push-pull through cascodes of 70/0.5 um, each with a
        standing current that mirrors one reference current
-     - 100 uA tail, 50 uA in each mirror, 130 uA of standing current in
+     - 100 uA tail, 50 uA in each mirror, 50 uA of standing current in
        each cascode
+   * - slew enhancement
+     - PMOS detector pair (40/1 um a side) on ``VIN`` and ``fb`` whose
+       drains each feed a threshold sink of 0.6 of its tail and a diode,
+       mirrored into the NMOS cascode's source (rising) and, through a
+       fold, into the PMOS cascode's source (falling)
+     - 150 uA tail, no output current in small signal
    * - class-AB control
      - floating PMOS and NMOS between the output gates, biased by two
        stacked-diode references that copy the output devices at 1:29 (PMOS)
        and 1:30 (NMOS)
-     - 10 uA a stack, 180 uA through the floating pair
+     - 10 uA a stack, 100 uA through the floating pair
    * - output stage
      - ``out_pmos`` (176 fingers of 20/0.5 um and a 44-finger replica) and
        ``out_nmos`` (40 fingers of 10/2 um and a 10-finger replica)
@@ -68,11 +74,11 @@ The currents in the table are the design values of the sizing, which
        and two below
      - 100 uA at 1.5 V
    * - compensation
-     - 64 x 64 um MIM capacitors from ``VOUT`` to the sources of the two
-       output cascodes (indirect compensation)
+     - 54 x 54 um MIM capacitors (5.83 pF each) from ``VOUT`` to the
+       sources of the two output cascodes (indirect compensation)
      -
 
-The quiescent current is 0.99 mA at tt and 1.05 mA at ss against the 3 mA
+The quiescent current is 1.04 mA at tt and 1.10 mA at ss against the 3 mA
 row, from the ``supply`` bench in the run of the Results section.
 
 Two elements carry the sense loop. The Miller capacitor of the
@@ -118,6 +124,9 @@ figures in this section are those of its record,
   transconductances follow the tail current (see Results for the figure).
 - The compensation capacitors, the common-mode resistors and the cascodes'
   standing current are sized together (see Compensation).
+- The slew enhancement's output fingers come from a slew budget on ss, and
+  the cascodes' bias diodes from the headroom that slewing needs (see Slew
+  rate).
 - The quiescent current is 0.3 mA, so that the NMOS keeps under 0.2 mA when
   the output sources 1 mA. The sizing refuses a quiescent current whose
   weak-inversion translinear lower bound already exceeds 0.2 mA. An
@@ -137,7 +146,7 @@ The sizing also prints its predictions, and the tests compare each with a
 fresh simulation at one point (``tests/test_sizing_predictions.py``). The
 simulation figures below were printed by
 ``python3 -m pytest -s tests/test_sizing_predictions.py`` on the netlist of
-commit c04ece7, and the σ figures come from the characterisation run named
+commit b83db93, and the σ figures come from the characterisation run named
 in Mismatch.
 
 .. list-table::
@@ -147,23 +156,26 @@ in Mismatch.
      - sizing
      - simulation
    * - input-referred noise at 1 MHz, tt
-     - 11.5 nV/√Hz (divider 7.4, loads 6.6, input pair 4.8)
-     - 14.2 nV/√Hz (``noise`` bench)
+     - 11.7 nV/√Hz (divider 7.4, loads 6.6, input pair 4.8)
+     - 12.5 nV/√Hz (``noise`` bench)
    * - loaded loop crossover on ss, VIN = 0.5 V
-     - 9.4 MHz
-     - 8.1 MHz (``loop`` bench)
+     - 9.2 MHz
+     - 8.7 MHz (``loop`` bench)
    * - unloaded crossover on ss, 0 pF, VIN = 0.5 V
      - 9.9 MHz
-     - 8.4 MHz (``loop_unloaded`` bench)
+     - 8.9 MHz (``loop_unloaded`` bench)
    * - unloaded phase margin at ff, 50 pF, VIN = 0.5 V
-     - 44.2°
-     - 51.6° (``loop_unloaded`` bench)
+     - 45.0°
+     - 48.1° (``loop_unloaded`` bench)
    * - transconductance of both output cascodes, tt
-     - 4.67 mS
-     - 4.58 mS (operating point of the block)
+     - 2.63 mS
+     - 2.11 mS (operating point of the block)
    * - input pair saturation margin at VIN = 0, ss
      - 312 mV
-     - 301 and 317 mV (``headroom`` bench)
+     - 304 and 314 mV (``headroom`` bench)
+   * - 10-90 % slew at tt, rising and falling
+     - 90 and 90 V/us
+     - 64.6 and 73.6 V/us (``step`` bench)
    * - sense ratio σ at 1 mA, tt
      - 1.13 %
      - see Mismatch
@@ -173,21 +185,23 @@ in Mismatch.
 
 The noise prediction leaves out the reference of the standing currents. Its
 noise reaches the output gates through the standing-current sources, and the
-``noise`` bench's device shares put 7.9 nV/√Hz at tt (8.9 on ss) on
-``ota_refp_sink``, the largest single share. The row keeps a margin of
-14 nV/√Hz, so the reference is not filtered.
+``noise`` bench's device shares put 4.0 nV/√Hz at tt (4.6 on ss) on
+``ota_refp_sink``. The slew enhancement carries no current in small signal
+and has no share. The row keeps a margin of 15 nV/√Hz, so the reference is
+not filtered.
 
 Results
 -------
 
 The table gives the worst value of each row at each corner and its least
 margin, from ``signoff run signoff/linear_amp.toml`` on the schematic at
-commit be2ef5e, tabulated by ``python3 -m tritile.spec_table
+commit b83db93, tabulated by ``python3 -m tritile.spec_table
 signoff/linear_amp.toml build/signoff/linear_amp/spec/values.csv``.
 Mismatch rows show mean - 3σ or mean + 3σ of 10 samples, whichever is
 nearer its limit. In the same run the planted fault ``ota_tail_halved``
-brought the bandwidth down to 3.8 to 6.8 MHz at every corner, against the
-10 MHz row.
+brought the bandwidth down to 3.8 to 6.9 MHz at every corner, against the
+10 MHz row. The row ``slew_every_corner`` gives the worse edge at each
+corner beside the stretch row's tt figure.
 
 .. include:: linear_amp_results.rst
 
@@ -236,16 +250,17 @@ compensation capacitors run from ``VOUT`` to the cascodes' sources
 (``ota_kp``, ``ota_kn``), which are low-impedance nodes. The capacitors then
 feed back current without loading the OTA with the output gates'
 capacitance, and the right-half-plane zero of Miller compensation is gone,
-so no nulling resistor is needed. A standing current of 130 uA a side
+so no nulling resistor is needed. A standing current of 50 uA a side
 (``ota_stand_p``, ``ota_stand_n``) flows through each cascode and the
 floating class-AB pair, which raises the cascodes' transconductance. Both
 standing currents mirror one reference current through wide-swing diodes
 (``ota_refn_*``, ``ota_refp_*``) whose drains sit where the cascodes'
 sources do, because any difference between the two flows into the output
-gates and must be corrected by an input offset. The NMOS cascode's bias
-diode (2/2 um) holds the NMOS output mirror at least 100 mV out of
-triode at every corner. The input offset from these stages is 0.6 to
-1.2 mV at the five corners.
+gates and must be corrected by an input offset. The cascodes' bias diodes
+(1/4 um NMOS, 2/4 um PMOS) put ``ota_kn`` about 0.55 V above ground and
+``ota_kp`` about 0.55 V under ``VDD``, so the mirrors and every current
+source on those nodes stay out of triode, in small signal and while the
+capacitors slew (see Slew rate).
 
 The change was needed because the amplifier rang without its 100 Ω load.
 With Miller capacitors to the output gates, the gates' capacitance (about
@@ -269,21 +284,21 @@ crossover at ff, so a larger ratio means more phase margin.
      - output pole at ff
      - ratio
    * - Miller to the gates (2 x 41 x 41 um)
-     - 27.6 MHz
+     - 26.3 MHz
      - 15.6 MHz
-     - 0.57
+     - 0.59
    * - Miller, with a bias that leaves only the resistor spread
-     - 19.2 MHz
+     - 18.3 MHz
      - 15.6 MHz
-     - 0.82
+     - 0.85
    * - Miller through a class-AB gate driver
-     - 23.0 MHz
+     - 22.0 MHz
      - 31.3 MHz
-     - 1.36
-   * - indirect, as sized (2 x 64 x 64 um)
-     - 19.6 MHz
-     - 67.2 MHz (a pole pair, damping 0.41)
-     - 3.43
+     - 1.42
+   * - indirect, as sized (2 x 54 x 54 um)
+     - 19.5 MHz
+     - 50.4 MHz (a pole pair, damping 0.43)
+     - 2.59
 
 A bias that holds the OTA's transconductance does little here. The
 reference is already a constant-gm beta multiplier, so Gm follows 1/R of
@@ -308,26 +323,30 @@ transconductance. Without the standing current the formula gives ζ of
 about 0.2, and a small step rang at 40 to 50 MHz (a transient at ff, run
 outside the kit's compatibility mode). The sizing therefore works
 in three steps for each capacitor side from 30 to 100 um. The common-mode
-resistors set Gm for a hand loaded crossover of 8.8 MHz at the worst VIN on
+resistors set Gm for a hand loaded crossover of 8.4 MHz at the worst VIN on
 ss, with ω_c = β·Gm / (Cc + C1·G2/gm2). The standing current brings ζ to
 0.4 at ff. The hand margin at ff without the load is then
 90° minus the phases of the OTA drain pole (R_cm against 0.39 pF) and of
-the pole pair. The side with the largest hand margin is taken (64 um,
-44.2°). A larger capacitor lowers the unloaded crossover against the loaded
-one, but it needs larger common-mode resistors, which pull the OTA drain
-pole down, so the margin has a maximum. The hand model reads the loaded
-crossover about 15 % above the ``loop`` bench and the margin about 7° under
-the ``loop_unloaded`` bench, because it leaves out the mirror poles, takes
-one current at every corner and nominal resistors, and so puts the ff over
-ss spread of Gm at 2.0 against about 1.6 in simulation.
+the pole pair. A larger capacitor lowers the unloaded crossover against the
+loaded one, but it needs larger common-mode resistors, which pull the OTA
+drain pole down, so the margin has a maximum (47.3° at 63 um). The sizing
+takes the smallest side whose hand margin reaches 45° (54 um, 45.0°),
+because the slew rate and the MIM area fall with the capacitors. The two
+capacitors take 5,832 um² of MIM, against 8,192 um² at 64 um. The hand
+model reads the loaded crossover about 7 % above the ``loop`` bench and the
+margin about 3° under the ``loop_unloaded`` bench, because it leaves out
+the mirror poles, takes one current at every corner and nominal resistors,
+and puts the ff over ss spread of Gm at 2.0. Before the cascodes' bias
+diodes changed, the PMOS mirror ran near triode, the loop bench read 15 %
+under the hand crossover, and the capacitors were sized at 64 um against a
+hand target of 8.8 MHz.
 
-On the schematic both unloaded rows now hold at every corner (51.6° and
-14.6 % at ff), with 12.8 MHz of bandwidth on ss (see Results). The slew
-rate fell, see Other figures.
+On the schematic both unloaded rows hold at every corner (48.1° at ff and
+21.5 % on ss), with 13.4 MHz of bandwidth on ss (see Results).
 
-The attempts, in order, each run with ``signoff sim`` on a netlist edited
-from the built one (those edit scripts were not kept, so the figures below
-cannot be rerun as they stand):
+The attempts that led to the indirect compensation, in order, each run with
+``signoff sim`` on a netlist edited from the built one (those edit scripts
+were not kept, so the figures below cannot be rerun as they stand):
 
 1. Cascodes of 40/1 um with the 2 x 41 x 41 um capacitors moved to their
    sources: the loaded bandwidth on ss rose to 28 MHz and the unloaded
@@ -355,13 +374,220 @@ ff, but the NMOS carried 0.67 mA at the 1 mA load point and the ratio
 mismatch row missed) and the nulling resistors (-4° at 10 kΩ, 48° at ff
 with 8.7 MHz on ss).
 
+Slew rate
+---------
+
+On an edge each compensation capacitor carries Cc·SR, and both currents
+come from the OTA's mirrors and whatever else drives ``ota_kp`` and
+``ota_kn``. With the OTA alone the edge stops growing once one input device
+takes the whole tail, because the mirror current is then set by the tail
+current through R_cm. That gave 17.9 V/us at tt and 14.9 V/us on ss into
+2 x 8.27 pF, against the 50 V/us that the envelope needs on its fastest
+edges. Any lever that raises the OTA's output current together with its Gm
+changes nothing, because the capacitors must then grow with Gm to hold the
+unloaded crossover, and the slew per crossover is ΔI/(β·Gm) either way.
+
+Each lever was worked out by hand with the gm/ID tables and short operating
+points, at the sized loop. The figures below are printed by ``python3 -m
+tritile.sizing.linear_amp`` into the sizing record (lines ``slew lever,
+...``), as rising and falling 10-90 % slew of the ``step`` bench. The hand
+edge slews at the lever's peak current into both capacitors until one time
+constant of the closed loop takes over.
+
+.. list-table::
+   :header-rows: 1
+
+   * - lever
+     - ss
+     - ff
+     - loaded crossover on ss, unloaded at ff
+     - noise on ss
+     - extra current
+   * - OTA mirrors alone
+     - 28 / 28 V/us
+     - 44 / 44 V/us
+     - 8.4, 19.8 MHz
+     - 13.3 nV/√Hz
+     - none
+   * - adaptive tail (flipped voltage follower)
+     - 28 / 28 V/us
+     - 44 / 44 V/us
+     - 8.4, 19.8 MHz
+     - 13.3 nV/√Hz
+     - 20 uA
+   * - class-AB standing currents, twice the mirror current
+     - 28 / 28 V/us
+     - 44 / 44 V/us
+     - 8.4, 19.8 MHz
+     - 13.3 nV/√Hz
+     - 200 uA
+   * - half the capacitors and half R_cm
+     - 27 / 27 V/us
+     - 39 / 39 V/us
+     - 7.3, 20.0 MHz
+     - 15.1 nV/√Hz
+     - none
+   * - slew enhancement (chosen)
+     - 70 / 69 V/us
+     - 115 / 116 V/us
+     - 8.4, 19.8 MHz
+     - 13.3 nV/√Hz
+     - 150 uA
+
+The adaptive tail of the OTA that the reference paper cites for its slew
+rate holds the input pair's common source with a flipped voltage follower.
+Its sensing device must keep a saturation voltage above the follower's
+gate, which sits one tail VSG under ``VDD``, so with the input device's
+VSG (body effect included) the input must stay above 0.51 V on ss and
+0.62 V at ff. The input runs from 0 V, so the lever was not drawn. Standing
+currents that follow the OTA's drains add to Gm as much as to the slew
+current. Smaller capacitors with a smaller R_cm leave the slew per
+crossover where it was, lower the loaded crossover and raise the noise.
+
+The slew enhancement adds current that the small-signal loop never sees. A
+PMOS detector pair (``se_in_a`` on ``VIN``, ``se_in_b`` on ``fb``, 150 uA
+tail) feeds each drain into a sink of 0.6 of the tail (``se_sink_*``, on
+the standing-current reference ``ota_refn``) in parallel with a diode. In
+small signal each drain carries half the tail, the sink holds it under
+0.1 V in triode and each output carries under 5 nA at every corner. Once
+the input error steers more than 0.6 of the tail to one side, the excess
+flows into that side's diode. An output reaches 10 uA at 82 to 91 mV of
+error at tt, 112 to 120 mV on ss and 74 to 85 mV at ff (a DC sweep of
+``VFB`` apart from ``VOUT``, falling and rising edge). A rising
+edge is mirrored by ``se_rise`` (6 x 10/0.5 um) as a sink at ``ota_kn``,
+and a falling edge by ``se_fold`` and ``se_fold_d`` into ``se_fall``
+(12 x 10/0.5 um) as a source at ``ota_kp``. Both add to the current through
+the cascodes. A sink at ``ota_kp`` and a source at ``ota_kn`` were tried
+first. They have more headroom, but they take the current away from one
+cascode, and when it was starved (at ff on a falling edge) ``VOUT``
+undershot to 0.1 V.
+
+The output fingers come from a budget on ss. Each edge of the enhancement
+must by itself carry the capacitor current that gives 60 V/us (the 50 V/us
+row with 20 % margin) on the hand edge, 876 uA. One operating point of the
+detector with one output finger of each kind, fully steered at 0.4 V of
+error, gives 189 uA a rising finger and 75 uA a falling finger, so 5 and 12
+fingers are drawn. The OTA's own mirror current is margin. The hand edge
+reads 20 to 30 % above the ``step`` bench at tt (90 against 64.6 V/us
+rising, 90 against 73.6 V/us falling), because the enhancement and the
+mirrors carry less while the cascodes' sources move.
+
+The cascodes' bias diodes were changed at the same time. With the old 2/2
+and 4/2 um diodes ``ota_kp`` sat 0.35 V under ``VDD``, and the PMOS mirror
+and the standing source went into triode on every edge. On the loop of
+4e4b85c the new diodes alone raised the slew at tt from 20.9 / 17.9 V/us
+to 26.8 / 28.3 V/us, and an earlier enhancement with 8 and 16 output
+fingers went from 43 / 46 V/us on ss with the old diodes to 52 / 63 V/us
+with the new ones.
+
+On the schematic, at commit b83db93 in the run of the Results section:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - rising
+     - 64.6 V/us
+     - 55.7 V/us
+     - 62.3 V/us
+     - 65.5 V/us
+     - 63.2 V/us
+   * - falling
+     - 73.6 V/us
+     - 61.6 V/us
+     - 76.9 V/us
+     - 76.9 V/us
+     - 70.9 V/us
+
+The enhancement costs 150 uA of quiescent current. Because it only acts
+beyond about 80 mV of input error, the small-signal rows moved only with
+the resized loop. A 0.8 V step at ff overshoots by 13 mV on the rising edge
+and undershoots by 51 mV on the falling edge, and settles without ringing.
+
+Envelope tracking
+-----------------
+
+The ``envelope`` bench drives ``VIN`` with 10 us of the envelope of an OFDM
+signal of 5 MHz bandwidth (QPSK on 500 subcarriers, 10.76 dB crest factor),
+written by ``python3 benches/envelope_wave.py`` into
+``tests/cases/envelope/`` with a fixed seed, into 100 Ω ∥ 50 pF. The plain
+shaping maps the envelope to VIN = 0.1 + 0.8·env/peak. The Doherty shaping,
+VIN = min(1.0, 0.1 + 1.8·env/peak), clips the supply at 3.0 V from the peak
+power down to 6 dB below it, as for the carrier amplifier of the reference
+paper (Section II-B), and needs 2.25 times the slope. The post script
+``benches/envelope_post.py`` prints the NMSE of ``VOUT`` against 3·VIN
+after the best fixed delay, the delay and the peak error. The rows
+``envelope_plain`` and ``envelope_doherty`` hold the NMSE at -40 dB or less
+at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - NMSE
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - plain, before (4e4b85c)
+     - -40.8 dB
+     - -36.9 dB
+     - -45.5 dB
+     - -39.4 dB
+     - -42.0 dB
+   * - plain (b83db93)
+     - -49.9 dB
+     - -44.9 dB
+     - -52.1 dB
+     - -49.3 dB
+     - -49.7 dB
+   * - Doherty, before (4e4b85c)
+     - -28.9 dB
+     - -24.7 dB
+     - -33.1 dB
+     - -28.3 dB
+     - -28.8 dB
+   * - Doherty (b83db93)
+     - -41.5 dB
+     - -35.4 dB
+     - -42.6 dB
+     - -41.8 dB
+     - -40.9 dB
+
+The figures at b83db93 come from the run of the Results section, and those
+before from ``signoff sim`` of the same bench on the netlist of 4e4b85c.
+The best delay is 11 to 20 ns. The Doherty row is missed on ss. There the
+output PMOS carries 30 mA at 3.0 V with 135 mV across it, in triode, and
+the loop gain collapses at the clipped top. About a third of the error
+power lies within 60 ns after the envelope leaves the top (-39.8 dB from
+2 % of the time), and the rest is the linear tracking error of a 13.4 MHz
+loop.
+Three attempts on the slew-enhanced loop, each run with ``signoff sim`` on
+the netlist of b83db93 with the named devices edited:
+
+1. A faster loop, with 52 x 52 um capacitors and 10.5 kΩ common-mode
+   resistors (44.35 um long): 18.6 MHz of bandwidth and -36.6 dB on ss,
+   but 33.7° and 41 % in the unloaded rows at ff.
+2. Twice the enhancement (``se_rise`` 10 and ``se_fall`` 24 fingers):
+   -35.1 dB on ss, with 81 / 101 V/us on ss and 194 mV of undershoot on the
+   falling step at ff.
+3. A lower threshold, with sinks of 0.53 of the tail (32 fingers each):
+   -34.6 dB on ss.
+
+The best, -36.6 dB, needs a loop that misses both unloaded rows, so the
+row stands in ``signoff/pending`` at -35.4 dB on ss. A loop that reaches
+-40 dB on ss must keep its bandwidth where the output PMOS is in triode,
+which the output stage's size sets.
+
 Other figures
 -------------
 
-The slew rate is 17.9 V/us at tt against the 50 V/us stretch target
-(37 V/us with Miller compensation). It is set by the OTA's output current
-into the compensation capacitors, which are 2.4 times larger now. THD is
--56.9 dB at tt against -40 dB (-61.5 dB before). Both are stretch rows,
+THD is -63.1 dB at tt against -40 dB (-56.9 dB before), a stretch row,
 from the run of the Results section.
 
 The kit's sf corner has the fast NMOS and the slow PMOS (an NMOS at
