@@ -457,12 +457,16 @@ Results section.
    * - D3
      - The slew rate fell from 37 to 14.7 V/us at tt, and THD from
        -61.5 to -50.9 dB at tt and to -42.8 dB at fs.
-     - minor
-     - Partly mended by D1: 17.9 V/us and -56.9 dB at tt now. Both are
-       stretch rows. The compensation capacitors are 2.4 times larger and
-       the OTA's output current is unchanged.
-     - ``step`` and ``thd`` at tt in ``signoff run
-       signoff/linear_amp.toml``; ``stretch:slew`` in ``signoff/pending``.
+     - serious (first graded minor)
+     - Graded again as serious, because the block exists to follow an
+       envelope: a 5 MHz OFDM envelope needs about 19 V/us at ``VOUT``, and
+       about 42 V/us in the Doherty shaping. D1 mended it only to 17.9 V/us
+       at tt. Fixed by the slew enhancement and the cascodes' bias diodes
+       (Review of the slew enhancement, below): at least 55.7 V/us on both
+       edges at every corner, and -63.1 dB of THD at tt.
+     - Row ``slew_every_corner`` (``step`` bench at every corner) and rows
+       ``envelope_plain`` and ``envelope_doherty`` in ``signoff run
+       signoff/linear_amp.toml``.
    * - D4
      - The loop benches sweep 20 points a decade, and at 100 points the
        reviewer read 50.1° instead of 52.9° for the unloaded margin at ff.

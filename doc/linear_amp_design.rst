@@ -211,8 +211,8 @@ Mismatch
 Ten samples screen the mismatch rows in every sign-off run. The sense ratio
 is characterised with 300 samples at tt and ss by ``python3 -m
 tritile.characterize``, which writes ``doc/linear_amp_mismatch.csv``. The
-figures below come from its run at commit be2ef5e, on the netlist with the
-indirect compensation (the file names the netlist's digest).
+figures below come from its run at commit b83db93, on the netlist with the
+slew enhancement (the file names the netlist's digest).
 
 .. list-table::
    :header-rows: 1
@@ -223,19 +223,19 @@ indirect compensation (the file names the netlist's digest).
      - ss mean
      - ss σ
    * - 1 mA
-     - +0.03 %
-     - 1.29 %
-     - +0.03 %
-     - 1.11 %
+     - -0.04 %
+     - 1.31 %
+     - -0.03 %
+     - 1.13 %
    * - 30 mA
-     - -0.00 %
-     - 0.24 %
-     - -0.21 %
-     - 0.59 %
+     - -0.02 %
+     - 0.23 %
+     - -0.23 %
+     - 0.54 %
 
 The hand figure at 1 mA on tt, from the kit's V_T mismatch and the gm/ID
-of each device at its operating point, is 1.23 %, within 5 % of the
-300-sample σ (``tests/test_mismatch_hand.py``).
+of each device at its operating point, is 1.22 %, 7 % under the 300-sample
+σ of 1.31 % (``tests/test_mismatch_hand.py``).
 
 The 1 mA point is set by the PMOS replica: its V_T mismatch (12 mV·um over
 the 440 um² replica) times the gm/ID of the output PMOS in weak inversion.

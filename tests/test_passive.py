@@ -7,6 +7,7 @@ import pytest
 
 from tritile import passive
 from tritile.cell import DrawError
+from tritile.blocks.linear_amp import load_sizes
 from tritile.cells import catalogue, divider_pattern
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -78,11 +79,18 @@ def test_resistor_current_at_and_past_the_rule():
         passive.resistor(1.41, 10, "AA", {"A": ("P", "N")}, connection="parallel", currents={"A": 0.283})
 
 
+def unit_side():
+    """Side of one cc_mim unit: half the block's compensation capacitor."""
+    side = load_sizes()["compensation"]["capacitor"]["width"] / 2
+    return f"{side:g}"
+
+
 def test_mim_array_and_refusals():
     cell = catalogue()["cc_mim"]()
     lines = elements(cell)
     print("\n".join(lines))
-    assert len(lines) == 4 and all("W=32 L=32" in line and " m=1" in line for line in lines)
+    side = unit_side()
+    assert len(lines) == 4 and all(f"W={side} L={side}" in line and " m=1" in line for line in lines)
     assert "met3" not in {pin.layer for pin in cell.pins if pin.net == "TOP"}
     with pytest.raises(DrawError, match="under the 2 um"):
         passive.mim_cap(1.995, 10, 1, 1)
@@ -105,7 +113,7 @@ def test_hand_figures_of_the_rows_follow_the_kit_models():
               re.findall(r'name = "(\w+_value)"\nfigure = "\S+"\nmin = (\S+)\nmax = (\S+)', config)}
     hand = {"divider_value": 6 * high_po(2.85, 20.65) / 1000, "bias_value": high_po(1.41, 24.55) / 1000,
             "sense_value": high_po(5.73, 23.4) / 14,
-            "miller_value": 4 * 2.0 * (32 + 0.15) ** 2 / 1000}
+            "miller_value": 4 * 2.0 * (float(unit_side()) + 0.15) ** 2 / 1000}
     print(hand, bounds)
     for name, value in hand.items():
         low, high = bounds[name]
