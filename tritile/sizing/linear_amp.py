@@ -56,13 +56,16 @@ CLOSED_LOOP_RATIO = 1.5           # closed-loop -3 dB point over the loop crosso
 UNLOADED_CL_F = 50e-12            # load capacitance of the unloaded rows
 # The capacitors are as small as the unloaded margin allows, because the slew rate and the MIM area
 # fall with them. The hand margin leaves out the mirror poles and reads a few degrees under the loop
-# bench, so 45 deg of hand margin keeps the 45 deg row with room.
-UNLOADED_MARGIN_DEG = 45.0        # least hand margin at ff without the 100 ohm
+# bench. 46.5 deg keeps the falling 20 mV step at 50 pF under the 25 % overshoot row at ff with about
+# 3 % to spare; at 45 deg it gave 24.7 %.
+UNLOADED_MARGIN_DEG = 46.5        # least hand margin at ff without the 100 ohm
 CAPACITOR_SIDES = range(30, 101)
 
 # Slew enhancement
 SLEW_V_PER_US = 50.0              # 10-90 % of the full-scale step, both edges, every corner
-SLEW_MARGIN = 1.2                 # on the hand edge at ss
+# The enhancement gives 20 to 30 % less in the loop than in its DC operating point, because the cascodes'
+# sources move while it slews, so the hand edge carries 40 % of margin.
+SLEW_MARGIN = 1.4                 # on the hand edge at ss
 STEP_V = 2.4                      # VOUT step of the step bench, 0.3 to 2.7 V
 SE_TAIL_UNITS = 15
 SE_SINK_UNITS = 9                 # each threshold sink takes 0.6 of the detector tail
@@ -222,11 +225,12 @@ def bias(record, unit_n, unit_p, folder):
 def ota(record, unit_n, unit_p):
     """Input pair at its gm/ID, long NMOS loads and mirrors; the common-mode resistors follow the loop.
 
-    The cascodes' bias diodes (1/4 um NMOS, 2/4 um PMOS) put ota_kn about 0.55 V above ground and
-    ota_kp about 0.55 V under VDD. The mirrors, standing-current sources and slew-enhancement outputs
-    on those nodes then stay out of triode while the cascodes carry a milliampere on a full-scale edge.
-    With 2/2 and 4/2 um diodes the PMOS mirror sat at 0.35 V from VDD, so slewing drove it into triode
-    and the slew rate on ss fell from 63 to 44 V/us with the same enhancement.
+    The cascodes' bias diodes (1/2 um NMOS, 2/2 um PMOS) put ota_kn 0.40 to 0.55 V above ground and
+    ota_kp 0.45 to 0.60 V under VDD, so the mirrors, standing-current sources and slew-enhancement
+    outputs on those nodes keep their drain voltage while the cascodes carry a milliampere on a
+    full-scale edge, and the cascodes stay saturated at every VIN. With 2/2 and 4/2 um diodes the
+    PMOS mirror sat 0.35 V from VDD and slewing drove it deep into triode. With 1/4 and 2/4 um diodes
+    the cascodes left saturation on ss.
     """
     branch = TAIL_A / 2
     table = gmid.load("pfet", "tt", INPUT_LENGTH)
@@ -243,8 +247,8 @@ def ota(record, unit_n, unit_p):
             "load": {"width": 10, "length": SIGNAL_NMOS_LENGTH, "fingers": loads},
             "out_n": {"width": 10, "length": SIGNAL_NMOS_LENGTH, "fingers": loads},
             "out_p": {"width": 10, "length": 1.0, "fingers": loads},
-            "cascode_bias_n": {"width": 1, "length": 4, "fingers": 1},
-            "cascode_bias_p": {"width": 2, "length": 4, "fingers": 1},
+            "cascode_bias_n": {"width": 1, "length": 2, "fingers": 1},
+            "cascode_bias_p": {"width": 2, "length": 2, "fingers": 1},
             "reference_cascode": {"width": 10, "length": CASCODE_LENGTH, "fingers": 1}}
 
 
