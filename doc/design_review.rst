@@ -495,3 +495,88 @@ Results section.
        the change. The sinking range is not a row of this release, and the
        sense path reads sourcing current only (R3).
      - Operating points on the schematic at ss; not in CI.
+
+Review of the slew enhancement
+------------------------------
+
+The slew enhancement, the cascodes' new bias diodes and the resized
+compensation (``doc/linear_amp_design.rst``, Slew rate) were reviewed at
+commit b83db93, before the full sign-off run, by a reviewer who had no part
+in the change. It had the requirements, the limits, the design document,
+the diff of the block and sizing code and the built schematic, and ran
+every deck through ``signoff sim`` on the schematic, so the kit's models
+and options were those of the sign-off. The cases worked without a fault
+were the headroom of every new device at rest (VIN = 0.03, 0.5 and 1.0 V)
+and on full-scale edges at every corner, the enhancement's rest current
+and turn-on error at every corner and over 10 mismatch samples, start-up
+from the zero-current state, on both ramps and from eight held states of
+the bias, enhancement and gate nodes, full-scale steps into the load and
+without it, steps into the triode region (0.9 to 1.0 V), the sense loop at
+light load, the noise shares and the planted tail fault on an edited
+netlist. Nothing stuck or latched. No layout exists, so nothing was run
+after extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering run
+   * - E1
+     - A 20 mV step down at 50 pF without the 100 Ω load overshot by
+       26.3 % at tt, 29.8 % at ff and 28.2 % at sf, against the 25 % row,
+       while the ``step_unloaded`` bench stepped up only (20.6 to 21.5 %).
+       The resized loop and the bias diodes caused it, with the
+       enhancement disconnected it was the same within 0.2 %. Before the
+       change the falling step gave 9.8 to 19.7 %.
+     - serious
+     - Fixed. ``step_unloaded`` steps up and back down and both edges are
+       judged. The cascodes' bias diodes are 1/2 and 2/2 um, and the
+       capacitors are the smallest whose hand margin reaches 46.5°
+       (58 um). The worst edge is now 21.9 % at ff.
+     - Row ``unloaded_overshoot`` at every corner in ``signoff run
+       signoff/linear_amp.toml`` at c75b13b.
+   * - E2
+     - ``envelope_doherty`` gave -35.4 dB on ss against -40 dB.
+     - serious
+     - None found. The row is in ``signoff/pending`` with four attempts
+       (``doc/linear_amp_design.rst``, Envelope tracking). With the fix of
+       E1 it holds at ff only (-34.3 dB on ss). With the enhancement
+       disconnected it gave -32.2 dB on ss, so the enhancement helps.
+     - Row ``envelope_doherty`` at every corner.
+   * - E3
+     - With 1/4 and 2/4 um bias diodes ``ota_kn`` sat 0.61 to 0.83 V above
+       ground and ``ota_kp`` 0.70 to 1.01 V under ``VDD``, not 0.55 V as
+       the change claimed. On ss ``ota_cas_n`` was 67 to 124 mV into
+       triode at rest and ``ota_cas_p`` 289 mV at VIN = 0.03 V, which cut
+       the gain at VIN = 0.1 V on ss from 2.998 to 2.994.
+     - minor
+     - Fixed with E1. At c75b13b every cascode, mirror and current source
+       on those nodes is saturated at rest at every corner and VIN, the
+       least margin being 89 mV (``ota_cas_p`` on ss at VIN = 0.03 V).
+     - The reviewer's ``rest`` deck on the netlist of c75b13b, at every
+       corner; not in CI.
+   * - E4
+     - A 0.3 V step down at 50 pF without the load rang at about 17 MHz
+       and undershot by 14 to 23 %, against 3 to 4 % before the change
+       and 11 % with the enhancement disconnected. ``se_rise`` stayed under
+       0.2 uA, so the two outputs did not fight.
+     - minor
+     - No row covers medium unloaded steps. At c75b13b the undershoot is
+       10.6 to 18.5 %, with a decaying ring.
+     - The reviewer's ``fall_mid`` deck at every corner on the netlist of
+       c75b13b; not in CI.
+   * - E5
+     - The design document gave 6 fingers for ``se_rise`` where the
+       netlist had 5, the sizing said the sinks take 80 % of the tail
+       where they take 0.6, and turn-on and rest-current figures did not
+       match the runs (73 to 114 mV at nominal, 57 to 130 mV over
+       mismatch, up to 5.7 nA at rest).
+     - minor
+     - Fixed in the documents and the sizing's docstring, with the
+       figures of c75b13b.
+     - Reading of ``doc/linear_amp_design.rst`` and
+       ``tritile/sizing/linear_amp.py`` against the netlist.

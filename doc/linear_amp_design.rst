@@ -41,11 +41,11 @@ The currents in the table are the design values of the sizing, which
      - 10 uA a branch
    * - OTA
      - PMOS input pair (28 fingers of 10/1 um), NMOS loads of 40/2 um whose
-       gates are joined to the drains through two 8.75 kΩ resistors (local
+       gates are joined to the drains through two 9.89 kΩ resistors (local
        common-mode feedback), and NMOS and PMOS mirrors that drive both
-       output gates push-pull through cascodes of 70/0.5 um, each with a
+       output gates push-pull through cascodes of 90/0.5 um, each with a
        standing current that mirrors one reference current
-     - 100 uA tail, 50 uA in each mirror, 50 uA of standing current in
+     - 100 uA tail, 50 uA in each mirror, 80 uA of standing current in
        each cascode
    * - slew enhancement
      - PMOS detector pair (40/1 um a side) on ``VIN`` and ``fb`` whose
@@ -57,7 +57,7 @@ The currents in the table are the design values of the sizing, which
      - floating PMOS and NMOS between the output gates, biased by two
        stacked-diode references that copy the output devices at 1:29 (PMOS)
        and 1:30 (NMOS)
-     - 10 uA a stack, 100 uA through the floating pair
+     - 10 uA a stack, 130 uA through the floating pair
    * - output stage
      - ``out_pmos`` (176 fingers of 20/0.5 um and a 44-finger replica) and
        ``out_nmos`` (40 fingers of 10/2 um and a 10-finger replica)
@@ -74,11 +74,11 @@ The currents in the table are the design values of the sizing, which
        and two below
      - 100 uA at 1.5 V
    * - compensation
-     - 54 x 54 um MIM capacitors (5.83 pF each) from ``VOUT`` to the
+     - 58 x 58 um MIM capacitors (6.73 pF each) from ``VOUT`` to the
        sources of the two output cascodes (indirect compensation)
      -
 
-The quiescent current is 1.04 mA at tt and 1.10 mA at ss against the 3 mA
+The quiescent current is 1.09 mA at tt and 1.16 mA at ss against the 3 mA
 row, from the ``supply`` bench in the run of the Results section.
 
 Two elements carry the sense loop. The Miller capacitor of the
@@ -146,7 +146,7 @@ The sizing also prints its predictions, and the tests compare each with a
 fresh simulation at one point (``tests/test_sizing_predictions.py``). The
 simulation figures below were printed by
 ``python3 -m pytest -s tests/test_sizing_predictions.py`` on the netlist of
-commit b83db93, and the σ figures come from the characterisation run named
+commit c75b13b, and the σ figures come from the characterisation run named
 in Mismatch.
 
 .. list-table::
@@ -156,26 +156,26 @@ in Mismatch.
      - sizing
      - simulation
    * - input-referred noise at 1 MHz, tt
-     - 11.7 nV/√Hz (divider 7.4, loads 6.6, input pair 4.8)
-     - 12.5 nV/√Hz (``noise`` bench)
+     - 11.6 nV/√Hz (divider 7.4, loads 6.6, input pair 4.8)
+     - 13.2 nV/√Hz (``noise`` bench)
    * - loaded loop crossover on ss, VIN = 0.5 V
-     - 9.2 MHz
-     - 8.7 MHz (``loop`` bench)
+     - 9.1 MHz
+     - 8.4 MHz (``loop`` bench)
    * - unloaded crossover on ss, 0 pF, VIN = 0.5 V
-     - 9.9 MHz
-     - 8.9 MHz (``loop_unloaded`` bench)
+     - 9.7 MHz
+     - 8.7 MHz (``loop_unloaded`` bench)
    * - unloaded phase margin at ff, 50 pF, VIN = 0.5 V
-     - 45.0°
-     - 48.1° (``loop_unloaded`` bench)
+     - 46.7°
+     - 51.6° (``loop_unloaded`` bench)
    * - transconductance of both output cascodes, tt
-     - 2.63 mS
-     - 2.11 mS (operating point of the block)
+     - 3.41 mS
+     - 3.33 mS (operating point of the block)
    * - input pair saturation margin at VIN = 0, ss
      - 312 mV
      - 304 and 314 mV (``headroom`` bench)
    * - 10-90 % slew at tt, rising and falling
-     - 90 and 90 V/us
-     - 64.6 and 73.6 V/us (``step`` bench)
+     - 98 and 97 V/us
+     - 68.7 and 77.3 V/us (``step`` bench)
    * - sense ratio σ at 1 mA, tt
      - 1.13 %
      - see Mismatch
@@ -185,7 +185,7 @@ in Mismatch.
 
 The noise prediction leaves out the reference of the standing currents. Its
 noise reaches the output gates through the standing-current sources, and the
-``noise`` bench's device shares put 4.0 nV/√Hz at tt (4.6 on ss) on
+``noise`` bench's device shares put 5.9 nV/√Hz at tt (6.6 on ss) on
 ``ota_refp_sink``. The slew enhancement carries no current in small signal
 and has no share. The row keeps a margin of 15 nV/√Hz, so the reference is
 not filtered.
@@ -195,11 +195,11 @@ Results
 
 The table gives the worst value of each row at each corner and its least
 margin, from ``signoff run signoff/linear_amp.toml`` on the schematic at
-commit b83db93, tabulated by ``python3 -m tritile.spec_table
+commit c75b13b, tabulated by ``python3 -m tritile.spec_table
 signoff/linear_amp.toml build/signoff/linear_amp/spec/values.csv``.
 Mismatch rows show mean - 3σ or mean + 3σ of 10 samples, whichever is
 nearer its limit. In the same run the planted fault ``ota_tail_halved``
-brought the bandwidth down to 3.8 to 6.9 MHz at every corner, against the
+brought the bandwidth down to 3.7 to 6.6 MHz at every corner, against the
 10 MHz row. The row ``slew_every_corner`` gives the worse edge at each
 corner beside the stretch row's tt figure.
 
@@ -211,7 +211,7 @@ Mismatch
 Ten samples screen the mismatch rows in every sign-off run. The sense ratio
 is characterised with 300 samples at tt and ss by ``python3 -m
 tritile.characterize``, which writes ``doc/linear_amp_mismatch.csv``. The
-figures below come from its run at commit b83db93, on the netlist with the
+figures below come from its run at commit c75b13b, on the netlist with the
 slew enhancement (the file names the netlist's digest).
 
 .. list-table::
@@ -226,12 +226,12 @@ slew enhancement (the file names the netlist's digest).
      - -0.04 %
      - 1.31 %
      - -0.03 %
-     - 1.13 %
+     - 1.14 %
    * - 30 mA
      - -0.02 %
      - 0.23 %
      - -0.23 %
-     - 0.54 %
+     - 0.55 %
 
 The hand figure at 1 mA on tt, from the kit's V_T mismatch and the gm/ID
 of each device at its operating point, is 1.22 %, 7 % under the 300-sample
@@ -250,17 +250,17 @@ compensation capacitors run from ``VOUT`` to the cascodes' sources
 (``ota_kp``, ``ota_kn``), which are low-impedance nodes. The capacitors then
 feed back current without loading the OTA with the output gates'
 capacitance, and the right-half-plane zero of Miller compensation is gone,
-so no nulling resistor is needed. A standing current of 50 uA a side
+so no nulling resistor is needed. A standing current of 80 uA a side
 (``ota_stand_p``, ``ota_stand_n``) flows through each cascode and the
 floating class-AB pair, which raises the cascodes' transconductance. Both
 standing currents mirror one reference current through wide-swing diodes
 (``ota_refn_*``, ``ota_refp_*``) whose drains sit where the cascodes'
 sources do, because any difference between the two flows into the output
 gates and must be corrected by an input offset. The cascodes' bias diodes
-(1/4 um NMOS, 2/4 um PMOS) put ``ota_kn`` about 0.55 V above ground and
-``ota_kp`` about 0.55 V under ``VDD``, so the mirrors and every current
-source on those nodes stay out of triode, in small signal and while the
-capacitors slew (see Slew rate).
+(1/2 um NMOS, 2/2 um PMOS) put ``ota_kn`` 0.40 to 0.55 V above ground and
+``ota_kp`` 0.45 to 0.60 V under ``VDD``, so the cascodes, the mirrors and
+every current source on those nodes are saturated at rest at every corner
+and VIN (see Slew rate for their drain voltages while slewing).
 
 The change was needed because the amplifier rang without its 100 Ω load.
 With Miller capacitors to the output gates, the gates' capacitance (about
@@ -295,10 +295,10 @@ crossover at ff, so a larger ratio means more phase margin.
      - 22.0 MHz
      - 31.3 MHz
      - 1.42
-   * - indirect, as sized (2 x 54 x 54 um)
-     - 19.5 MHz
-     - 50.4 MHz (a pole pair, damping 0.43)
-     - 2.59
+   * - indirect, as sized (2 x 58 x 58 um)
+     - 19.1 MHz
+     - 57.4 MHz (a pole pair, damping 0.43)
+     - 3.00
 
 A bias that holds the OTA's transconductance does little here. The
 reference is already a constant-gm beta multiplier, so Gm follows 1/R of
@@ -330,19 +330,22 @@ ss, with ω_c = β·Gm / (Cc + C1·G2/gm2). The standing current brings ζ to
 the pole pair. A larger capacitor lowers the unloaded crossover against the
 loaded one, but it needs larger common-mode resistors, which pull the OTA
 drain pole down, so the margin has a maximum (47.3° at 63 um). The sizing
-takes the smallest side whose hand margin reaches 45° (54 um, 45.0°),
-because the slew rate and the MIM area fall with the capacitors. The two
-capacitors take 5,832 um² of MIM, against 8,192 um² at 64 um. The hand
-model reads the loaded crossover about 7 % above the ``loop`` bench and the
-margin about 3° under the ``loop_unloaded`` bench, because it leaves out
+takes the smallest side whose hand margin reaches 46.5° (58 um, 46.7°),
+because the slew rate and the MIM area fall with the capacitors. At 45°
+(54 um) a 20 mV step down at 50 pF without the load overshot by 24.7 % at
+ff against the 25 % row. The two capacitors take 6,728 um² of MIM, against
+8,192 um² at 64 um. The hand model reads the loaded crossover about 9 %
+above the ``loop`` bench and the margin about 5° under the
+``loop_unloaded`` bench, because it leaves out
 the mirror poles, takes one current at every corner and nominal resistors,
 and puts the ff over ss spread of Gm at 2.0. Before the cascodes' bias
 diodes changed, the PMOS mirror ran near triode, the loop bench read 15 %
 under the hand crossover, and the capacitors were sized at 64 um against a
 hand target of 8.8 MHz.
 
-On the schematic both unloaded rows hold at every corner (48.1° at ff and
-21.5 % on ss), with 13.4 MHz of bandwidth on ss (see Results).
+On the schematic both unloaded rows hold at every corner (51.6° at ff, and
+21.9 % at ff on the falling step), with 13.0 MHz of bandwidth on ss (see
+Results).
 
 The attempts that led to the indirect compensation, in order, each run with
 ``signoff sim`` on a netlist edited from the built one (those edit scripts
@@ -405,33 +408,33 @@ constant of the closed loop takes over.
      - extra current
    * - OTA mirrors alone
      - 28 / 28 V/us
-     - 44 / 44 V/us
-     - 8.4, 19.8 MHz
-     - 13.3 nV/√Hz
+     - 45 / 45 V/us
+     - 8.4, 19.4 MHz
+     - 13.2 nV/√Hz
      - none
    * - adaptive tail (flipped voltage follower)
      - 28 / 28 V/us
-     - 44 / 44 V/us
-     - 8.4, 19.8 MHz
-     - 13.3 nV/√Hz
+     - 45 / 45 V/us
+     - 8.4, 19.4 MHz
+     - 13.2 nV/√Hz
      - 20 uA
    * - class-AB standing currents, twice the mirror current
      - 28 / 28 V/us
-     - 44 / 44 V/us
-     - 8.4, 19.8 MHz
-     - 13.3 nV/√Hz
+     - 45 / 45 V/us
+     - 8.4, 19.4 MHz
+     - 13.2 nV/√Hz
      - 200 uA
    * - half the capacitors and half R_cm
-     - 27 / 27 V/us
-     - 39 / 39 V/us
-     - 7.3, 20.0 MHz
-     - 15.1 nV/√Hz
+     - 26 / 26 V/us
+     - 38 / 38 V/us
+     - 7.4, 19.5 MHz
+     - 15.0 nV/√Hz
      - none
    * - slew enhancement (chosen)
-     - 70 / 69 V/us
-     - 115 / 116 V/us
-     - 8.4, 19.8 MHz
-     - 13.3 nV/√Hz
+     - 74 / 74 V/us
+     - 132 / 133 V/us
+     - 8.4, 19.4 MHz
+     - 13.2 nV/√Hz
      - 150 uA
 
 The adaptive tail of the OTA that the reference paper cites for its slew
@@ -449,38 +452,44 @@ PMOS detector pair (``se_in_a`` on ``VIN``, ``se_in_b`` on ``fb``, 150 uA
 tail) feeds each drain into a sink of 0.6 of the tail (``se_sink_*``, on
 the standing-current reference ``ota_refn``) in parallel with a diode. In
 small signal each drain carries half the tail, the sink holds it under
-0.1 V in triode and each output carries under 5 nA at every corner. Once
+0.1 V in triode and each output carries under 6 nA at every corner. Once
 the input error steers more than 0.6 of the tail to one side, the excess
-flows into that side's diode. An output reaches 10 uA at 82 to 91 mV of
-error at tt, 112 to 120 mV on ss and 74 to 85 mV at ff (a DC sweep of
-``VFB`` apart from ``VOUT``, falling and rising edge). A rising
-edge is mirrored by ``se_rise`` (6 x 10/0.5 um) as a sink at ``ota_kn``,
+flows into that side's diode. An output reaches 10 uA at 87 to 93 mV of
+error at tt, 115 to 120 mV on ss and 79 to 86 mV at ff (a DC sweep of
+``VFB`` apart from ``VOUT``, falling and rising edge). Over 10 mismatch
+samples at each corner the review of the change found 57 to 130 mV, with
+a σ of 8 to 12 mV. A rising
+edge is mirrored by ``se_rise`` (9 x 10/0.5 um) as a sink at ``ota_kn``,
 and a falling edge by ``se_fold`` and ``se_fold_d`` into ``se_fall``
-(12 x 10/0.5 um) as a source at ``ota_kp``. Both add to the current through
+(21 x 10/0.5 um) as a source at ``ota_kp``. Both add to the current through
 the cascodes. A sink at ``ota_kp`` and a source at ``ota_kn`` were tried
 first. They have more headroom, but they take the current away from one
 cascode, and when it was starved (at ff on a falling edge) ``VOUT``
 undershot to 0.1 V.
 
 The output fingers come from a budget on ss. Each edge of the enhancement
-must by itself carry the capacitor current that gives 60 V/us (the 50 V/us
-row with 20 % margin) on the hand edge, 876 uA. One operating point of the
+must by itself carry the capacitor current that gives 70 V/us on the hand
+edge, 1490 uA. That is the 50 V/us row with 40 % of margin, because the
+enhancement and the mirrors give 20 to 30 % less while the cascodes'
+sources move than at their operating points. One operating point of the
 detector with one output finger of each kind, fully steered at 0.4 V of
-error, gives 189 uA a rising finger and 75 uA a falling finger, so 5 and 12
+error, gives 183 uA a rising finger and 73 uA a falling finger, so 9 and 21
 fingers are drawn. The OTA's own mirror current is margin. The hand edge
-reads 20 to 30 % above the ``step`` bench at tt (90 against 64.6 V/us
-rising, 90 against 73.6 V/us falling), because the enhancement and the
-mirrors carry less while the cascodes' sources move.
+reads about 30 % above the ``step`` bench at tt (98 against 68.7 V/us
+rising, 97 against 77.3 V/us falling).
 
 The cascodes' bias diodes were changed at the same time. With the old 2/2
 and 4/2 um diodes ``ota_kp`` sat 0.35 V under ``VDD``, and the PMOS mirror
-and the standing source went into triode on every edge. On the loop of
-4e4b85c the new diodes alone raised the slew at tt from 20.9 / 17.9 V/us
-to 26.8 / 28.3 V/us, and an earlier enhancement with 8 and 16 output
-fingers went from 43 / 46 V/us on ss with the old diodes to 52 / 63 V/us
-with the new ones.
+and the standing source went 260 to 420 mV into triode on every edge. On
+the loop of 4e4b85c, 1/4 and 2/4 um diodes alone raised the slew at tt
+from 20.9 / 17.9 V/us to 26.8 / 28.3 V/us. Those diodes were the first
+choice (commit b83db93), but the review of the change found the cascodes
+out of saturation at rest on ss and a falling 20 mV step at 50 pF over the
+overshoot row (E1 and E3 in ``doc/design_review.rst``). With 1/2 and 2/2 um
+diodes every cascode is saturated at rest, and on a full-scale edge the
+mirrors go at most a few tens of millivolts into triode.
 
-On the schematic, at commit b83db93 in the run of the Results section:
+On the schematic, at commit c75b13b in the run of the Results section:
 
 .. list-table::
    :header-rows: 1
@@ -492,22 +501,23 @@ On the schematic, at commit b83db93 in the run of the Results section:
      - sf
      - fs
    * - rising
-     - 64.6 V/us
-     - 55.7 V/us
-     - 62.3 V/us
-     - 65.5 V/us
-     - 63.2 V/us
+     - 68.7 V/us
+     - 58.8 V/us
+     - 64.8 V/us
+     - 73.2 V/us
+     - 65.9 V/us
    * - falling
-     - 73.6 V/us
-     - 61.6 V/us
-     - 76.9 V/us
-     - 76.9 V/us
-     - 70.9 V/us
+     - 77.3 V/us
+     - 65.2 V/us
+     - 78.4 V/us
+     - 78.1 V/us
+     - 74.2 V/us
 
 The enhancement costs 150 uA of quiescent current. Because it only acts
 beyond about 80 mV of input error, the small-signal rows moved only with
-the resized loop. A 0.8 V step at ff overshoots by 13 mV on the rising edge
-and undershoots by 51 mV on the falling edge, and settles without ringing.
+the resized loop. A 0.8 V step at ff overshoots by 9 mV on the rising edge
+and undershoots by 71 mV on the falling edge, where the output lands at
+0.3 V with little PMOS current, and recovers without ringing.
 
 Envelope tracking
 -----------------
@@ -540,49 +550,71 @@ at every corner.
      - -45.5 dB
      - -39.4 dB
      - -42.0 dB
-   * - plain (b83db93)
+   * - plain (b83db93, first diodes)
      - -49.9 dB
      - -44.9 dB
      - -52.1 dB
      - -49.3 dB
      - -49.7 dB
+   * - plain (c75b13b)
+     - -45.6 dB
+     - -42.8 dB
+     - -48.1 dB
+     - -44.9 dB
+     - -46.3 dB
    * - Doherty, before (4e4b85c)
      - -28.9 dB
      - -24.7 dB
      - -33.1 dB
      - -28.3 dB
      - -28.8 dB
-   * - Doherty (b83db93)
+   * - Doherty (b83db93, first diodes)
      - -41.5 dB
      - -35.4 dB
      - -42.6 dB
      - -41.8 dB
      - -40.9 dB
+   * - Doherty (c75b13b)
+     - -39.1 dB
+     - -34.3 dB
+     - -40.2 dB
+     - -39.4 dB
+     - -38.3 dB
 
-The figures at b83db93 come from the run of the Results section, and those
-before from ``signoff sim`` of the same bench on the netlist of 4e4b85c.
-The best delay is 11 to 20 ns. The Doherty row is missed on ss. There the
-output PMOS carries 30 mA at 3.0 V with 135 mV across it, in triode, and
-the loop gain collapses at the clipped top. About a third of the error
-power lies within 60 ns after the envelope leaves the top (-39.8 dB from
-2 % of the time), and the rest is the linear tracking error of a 13.4 MHz
-loop.
-Three attempts on the slew-enhanced loop, each run with ``signoff sim`` on
-the netlist of b83db93 with the named devices edited:
+The figures at c75b13b come from the run of the Results section, those at
+b83db93 from ``signoff run signoff/linear_amp.toml`` at that commit, and
+those before from ``signoff sim`` of the same bench on the netlist of
+4e4b85c. The best delay is 12 to 21 ns. The plain row holds at every
+corner. The Doherty row holds only at ff. On ss the output PMOS carries
+30 mA at 3.0 V with 135 mV across it, in triode, and the loop gain
+collapses at the clipped top. At b83db93 about a third of the error power
+on ss lay within 60 ns after the envelope leaves the top (-39.8 dB from
+2 % of the time), and the rest was the linear tracking error of the loop.
 
-1. A faster loop, with 52 x 52 um capacitors and 10.5 kΩ common-mode
-   resistors (44.35 um long): 18.6 MHz of bandwidth and -36.6 dB on ss,
-   but 33.7° and 41 % in the unloaded rows at ff.
-2. Twice the enhancement (``se_rise`` 10 and ``se_fall`` 24 fingers):
-   -35.1 dB on ss, with 81 / 101 V/us on ss and 194 mV of undershoot on the
-   falling step at ff.
-3. A lower threshold, with sinks of 0.53 of the tail (32 fingers each):
-   -34.6 dB on ss.
+The attempts, each run with ``signoff sim`` on the netlist of the named
+commit with the named devices or sizing constants changed:
 
-The best, -36.6 dB, needs a loop that misses both unloaded rows, so the
-row stands in ``signoff/pending`` at -35.4 dB on ss. A loop that reaches
--40 dB on ss must keep its bandwidth where the output PMOS is in triode,
-which the output stage's size sets.
+1. A faster loop (b83db93), with 52 x 52 um capacitors and 10.5 kΩ
+   common-mode resistors (44.35 um long): 18.6 MHz of bandwidth and
+   -36.6 dB on ss, but 33.7° and 41 % in the unloaded rows at ff.
+2. Twice the enhancement (b83db93, ``se_rise`` 10 and ``se_fall`` 24
+   fingers): -35.1 dB on ss, with 81 / 101 V/us on ss and 194 mV of
+   undershoot on the falling step at ff.
+3. A lower threshold (b83db93, sinks of 0.53 of the tail, 32 fingers
+   each): -34.6 dB on ss.
+4. The PMOS cascode's bias diode (c75b13b, sized again by ``python3 -m
+   tritile.sizing.linear_amp``): at 2/4 um the row holds at tt, ff and sf
+   (-40.2, -42.2 and -40.6 dB, -35.2 dB on ss), but the falling 20 mV step
+   at 50 pF overshoots by 25.8 % at ff, and 26.5 % with 60 x 60 um
+   capacitors. At 2/3 um it gives -40.0 dB at tt, -39.2 dB at fs and
+   24.2 % of overshoot, with 0.8 % of margin left.
+
+The unloaded overshoot is a stability row, so the 2/2 um diode stays, and
+the Doherty row stands in ``signoff/pending`` at -34.3 dB on ss (-38.3 to
+-39.4 dB at tt, sf and fs). The PMOS mirror's drain voltage on falling
+edges sets the tracking at the top of the range, where the output PMOS is
+in triode, and the output stage's size sets how far into triode it goes.
+Compared with 4e4b85c the row moved by 7 to 11 dB at every corner.
 
 Other figures
 -------------

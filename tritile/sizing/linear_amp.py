@@ -504,7 +504,7 @@ def slew_enhancement(record, sizes, folder):
     """Detector pair with threshold sinks, and output mirrors into the cascodes' sources.
 
     Each sink takes 0.6 of the detector tail, so no output current flows until the input error
-    steers 80 % of the tail to one side (80 to 120 mV on the schematic), and the small-signal loop
+    steers more than that to one side (80 to 120 mV on the schematic), and the small-signal loop
     is the OTA's alone. The output fingers come from ss, where each edge of the enhancement must by
     itself carry the capacitor current of the slew budget. The OTA's mirror current is left as margin,
     because the mirrors approach triode at the end of an edge.

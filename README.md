@@ -60,7 +60,7 @@ lock. The primitives use its tt, ss and ff corners.
 | `fb_divider` | the block's feedback divider, R_f over R_g of 2.85/20.65 um high-resistance poly units (`AABBAA`, 15 kΩ in all), with a dummy unit at each end, in a p+ ring |
 | `bias_resistor` | the bias resistor, one 1.41/24.55 um unit (5.9 kΩ) between two dummies, in a p+ ring |
 | `sense_resistor` | the 100 Ω sense resistor, 14 parallel 5.73/23.4 um units, each within the current rule at 7.5 mA, in a p+ ring |
-| `cc_mim` | one compensation capacitor as 2 × 2 MIM units of 27 × 27 um (5.90 pF), top plates joined on metal 4 |
+| `cc_mim` | one compensation capacitor as 2 × 2 MIM units of 29 × 29 um (6.80 pF), top plates joined on metal 4 |
 
 | port | `out_pmos` | `out_nmos` | single transistor |
 |---|---|---|---|
@@ -116,30 +116,31 @@ plain and in the Doherty shaping that clips `VOUT` at 3.0 V, and `benches/envelo
 `python3 benches/envelope_wave.py` with a fixed seed.
 
 These figures come from `signoff run signoff/linear_amp.toml` on the schematic (the block has no layout
-yet), at commit b83db93.
+yet), at commit c75b13b.
 
 | row | limit | worst figure | where |
 |---|---|---|---|
-| gain | 2.94 to 3.06 V/V | 2.994 | ss |
-| bandwidth | at least 10 MHz | 13.4 MHz | ss |
-| phase margin | at least 55° | 63.8° | ff |
-| noise at 1 MHz | at most 30 nV/√Hz | 14.4 nV/√Hz | ss |
-| sense ratio | −5 to +5 % | −0.19 % | ss, 30 mA |
-| quiescent current | at most 3 mA | 1.10 mA | ss at 3.3 V |
+| gain | 2.94 to 3.06 V/V | 2.999 | ss |
+| bandwidth | at least 10 MHz | 13.0 MHz | ss |
+| phase margin | at least 55° | 64.5° | ff |
+| noise at 1 MHz | at most 30 nV/√Hz | 15.1 nV/√Hz | ss |
+| sense ratio | −5 to +5 % | −0.20 % | ss, 30 mA |
+| quiescent current | at most 3 mA | 1.16 mA | ss at 3.3 V |
 | gain, 10 samples | 2.94 to 3.06 V/V | 3.017 (mean + 3σ) | tt |
-| sense ratio, 10 samples | −5 to +5 % | +2.88 % (mean + 3σ) | tt |
-| quiescent current, 10 samples | at most 3 mA | 1.11 mA (mean + 3σ) | tt |
-| unloaded phase margin (own row) | at least 45° | 48.1° | ff, 50 pF |
-| unloaded overshoot (own row) | at most 25 % | 21.5 % | ss, 50 pF |
-| slew, both edges (own row) | at least 50 V/us | 55.7 V/us | ss, rising |
-| envelope NMSE, plain (own row) | at most −40 dB | −44.9 dB | ss |
-| envelope NMSE, Doherty (own row) | at most −40 dB | −35.4 dB, missed | ss |
+| sense ratio, 10 samples | −5 to +5 % | +2.90 % (mean + 3σ) | tt |
+| quiescent current, 10 samples | at most 3 mA | 1.17 mA (mean + 3σ) | tt |
+| unloaded phase margin (own row) | at least 45° | 51.6° | ff, 50 pF |
+| unloaded overshoot (own row) | at most 25 % | 21.9 % | ff, 50 pF, falling |
+| slew, both edges (own row) | at least 50 V/us | 58.8 V/us | ss, rising |
+| envelope NMSE, plain (own row) | at most −40 dB | −42.8 dB | ss |
+| envelope NMSE, Doherty (own row) | at most −40 dB | −34.3 dB, missed at all but ff | ss |
 
 The loop is compensated indirectly, through cascodes at the OTA's outputs, and a slew enhancement that is off in
-small signal drives the cascodes' sources once the input error passes about 80 mV. The slew rate is 64.6 V/us
-at tt on the stretch row and at least 55.7 V/us on both edges at every corner. THD is −63.1 dB at tt. The
-Doherty envelope row is missed on ss, where the output PMOS runs in triode at the clipped 3.0 V top, and stands
-in `signoff/pending` with three attempts in `doc/linear_amp_design.rst`.
+small signal drives the cascodes' sources once the input error passes about 80 mV. The slew rate is 68.7 V/us
+at tt on the stretch row and at least 58.8 V/us on both edges at every corner. THD is −62.8 dB at tt. The
+Doherty envelope row holds at ff only (−34.3 dB on ss, −38.3 to −39.4 dB at tt, sf and fs), where the output
+PMOS runs in triode at the clipped 3.0 V top, and stands in `signoff/pending` with four attempts in
+`doc/linear_amp_design.rst`.
 
 ## Layout
 
@@ -203,7 +204,7 @@ width, and `resistor` refuses a larger current by name.
 `mim_cap` draws an array of `cap_mim_m3_1` units on one metal 3 bottom plate, with via3 cuts from each top
 plate to its metal 4 and metal 4 bridges between neighbours. Metal 3 forms the bottom plate and nothing else,
 so no metal 3 route runs under the capacitor. The block's compensation capacitor is drawn as four units of half
-its side, which gives 5.897 pF by the kit's model against 5.864 pF of the single 54 × 54 um device in the
+its side, which gives 6.798 pF by the kit's model against 6.763 pF of the single 58 × 58 um device in the
 block's schematic.
 
 `make guard-check` runs `tritile/rules/guard_rings.py`, a rule deck of the project's own in KLayout Python, on
@@ -339,16 +340,16 @@ resistance (R = 345.83 / (W + 0.1558) + 325 (L + 0.247) / W ohm, with W and L in
 | `divider_value` at tt | 14.24 to 15.74 kΩ | 14.99 kΩ | 14.99 kΩ |
 | `bias_value` at tt | 5.64 to 6.24 kΩ | 5.94 kΩ | 5.93 kΩ |
 | `sense_value` at tt | 95 to 105 Ω | 100.0 Ω | 99.9 Ω |
-| `miller_value` at tt | 5.61 to 6.19 pF | 5.897 pF | 6.161 pF |
+| `miller_value` at tt | 6.46 to 7.13 pF | 6.798 pF | 7.101 pF |
 
-The `miller_value` figures come from `signoff run signoff/primitives.toml` at commit b83db93, which ended in
-SIGNOFF PASS, after the capacitor shrank to 2 × 2 units of 27 um (the other rows of this table are from the run
-at 5252056). Note that Magic's extraction of `cc_mim` adds 0.264 pF (4.5 %) to the kit's model, about what the
-metal 4 top plates would give over metal 3 if the capacitor were not there. The row keeps 0.5 % of margin at
-tt.
+The `miller_value` figures come from `signoff run signoff/primitives.toml` at commit c75b13b with its
+`miller_value` limits moved to the new hand figure, which ended in SIGNOFF PASS, after the capacitor shrank to
+2 × 2 units of 29 um (the other rows of this table are from the run at 5252056). Note that Magic's extraction of
+`cc_mim` adds 0.303 pF (4.5 %) to the kit's model, about what the metal 4 top plates would give over metal 3 if
+the capacitor were not there. The row keeps 0.4 % of margin at tt.
 
 By the sizes of their LEF views as built at commit 53a2e8d, the cells cover 920 um² (`fb_divider`), 260 um²
-(`bias_resistor`) and 3,247 um² (`sense_resistor`), and `cc_mim` covers 3,225 um² as built at b83db93. The planted fault `ring_deleted` (`tests/faults/ring_deleted.patch`) draws the ring of
+(`bias_resistor`) and 3,247 um² (`sense_resistor`), and `cc_mim` covers 3,695 um² as built at c75b13b. The planted fault `ring_deleted` (`tests/faults/ring_deleted.patch`) draws the ring of
 `nmos_w5_l0p5_f7` without its tap diffusion, and `make guard-check` fails on it with `guard ring missing`.
 
 ## Continuous integration
