@@ -81,20 +81,23 @@ def pick(monkeypatch, margins):
     return sizing.compensation({}, sizes)["capacitor"]["width"]
 
 
-@pytest.mark.parametrize("margins, side", [
-    ([44.99, 45.0, 47.0], 51),
-    ([44.0, 47.0, 45.5], 51),
-    ([45.5, 47.0, 44.0], 50),
-    ([40.0, 44.99, 45.01], 52)])
-def test_smallest_side_at_the_budget_is_taken(monkeypatch, margins, side):
+# margins about the sizing's budget, one list per case
+@pytest.mark.parametrize("offsets, side", [
+    ([-0.01, 0.0, 2.0], 51),
+    ([-1.0, 2.0, 0.5], 51),
+    ([0.5, 2.0, -1.0], 50),
+    ([-5.0, -0.01, 0.01], 52)])
+def test_smallest_side_at_the_budget_is_taken(monkeypatch, offsets, side):
+    margins = [sizing.UNLOADED_MARGIN_DEG + offset for offset in offsets]
     chosen = pick(monkeypatch, margins)
     print(f"margins {margins}: side {chosen} um")
     assert chosen == side
 
 
 def test_no_side_at_the_budget_is_refused(monkeypatch):
-    with pytest.raises(SizingError, match="under 45 deg"):
-        pick(monkeypatch, [44.9, 44.99, 40.0])
+    budget = sizing.UNLOADED_MARGIN_DEG
+    with pytest.raises(SizingError, match=f"under {budget:g} deg"):
+        pick(monkeypatch, [budget - 0.1, budget - 0.01, budget - 5.0])
     print("refused")
 
 
