@@ -390,7 +390,7 @@ edges. Any lever that raises the OTA's output current together with its Gm
 changes nothing, because the capacitors must then grow with Gm to hold the
 unloaded crossover, and the slew per crossover is ΔI/(β·Gm) either way.
 
-Each lever was worked out by hand with the gm/ID tables and short operating
+Each lever was worked out with hand formulas, the gm/ID tables and short operating
 points, at the sized loop. The figures below are printed by ``python3 -m
 tritile.sizing.linear_amp`` into the sizing record (lines ``slew lever,
 ...``), as rising and falling 10-90 % slew of the ``step`` bench. The hand

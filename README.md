@@ -365,6 +365,7 @@ with an empty HOME, running `env -i PATH=... HOME=<empty folder> PDK_ROOT=/opt/p
 | e53f159 | 2, under `taskset -c 0,1` | 20 min 3 s | 30 min 5 s |
 | 0fabe5c | 2, under `taskset -c 0,1` | 20 min 56 s | 33 min 52 s |
 | a337f0e | 2, under `taskset -c 0,1` | 14 min 12 s | not measured |
+| 2f45f16 | 2, under `taskset -c 0,1` | 27 min 8 s | 44 min 11 s |
 
 Most of the time goes into `signoff run signoff/primitives.toml`. Its `replica` bench runs 13 times (three
 corners and ten mismatch samples) on the RC-extracted arrays, and the planted fault adds three more. The bench
@@ -373,7 +374,10 @@ after a minute.
 
 In the run at c3a6bd1 the unit tests took 118 s (several build a copy of the project and run a bench in it). The
 primitives' `spec` check took 642 s and their fault 256 s. `signoff run signoff/linear_amp.toml` on the schematic
-gave 74 s for `spec` with its mismatch samples and 48 s for `faults`.
+gave 74 s for `spec` with its mismatch samples and 48 s for `faults`. In the run at 2f45f16 the unit tests took
+248 s, the primitives' `spec` 754 s and their faults 312 s, and the linear amplifier's `spec` 252 s, most of
+it the `envelope` bench (two 11 us transients at each corner). Other simulations shared the machine during the
+first four minutes of that run.
 
 ## Open items
 
