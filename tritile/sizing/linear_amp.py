@@ -137,6 +137,18 @@ def high_po_ohms(length, width=POLY_WIDTH):
     return high_po_head(width) + HIGH_PO_SHEET * (length + 0.247) / width
 
 
+def device_line(name, kind, nets, part, units=1):
+    """One thick-oxide device of a sizing deck, with units times the fingers of part."""
+    device = "sky130_fd_pr__pfet_g5v0d10v5" if kind == "p" else "sky130_fd_pr__nfet_g5v0d10v5"
+    count = part["fingers"] * units
+    return f"X{name} {nets} {device} W={part['width']} L={part['length']} nf=1 m={count} mult={count}"
+
+
+def compensation_f(sizes):
+    """Both compensation capacitors of the sizes, by the kit's area capacitance."""
+    return 2 * sizes["compensation"]["capacitor"]["width"] ** 2 * MIM_F_PER_UM2
+
+
 def measure(folder, run, corner, lines, figure):
     """One figure echoed by a short deck on the kit's models at a corner, or a SizingError."""
     deck = "\n".join([f"* {run} of the linear amplifier sizing at {corner}", gmid.model_header(corner).rstrip(),
@@ -200,17 +212,12 @@ def bias(record, unit_n, unit_p, folder):
     The tables leave out the body effect of the degenerated device, which adds some 20 % to the
     resistor, so the reference is simulated with the kit's models and a plain resistor.
     """
-    devices = {"n": "sky130_fd_pr__nfet_g5v0d10v5", "p": "sky130_fd_pr__pfet_g5v0d10v5"}
-    def line(name, kind, nets, size, units=1):
-        count = size["fingers"] * units
-        return (f"X{name} {nets} {devices[kind]} W={size['width']} L={size['length']} nf=1 "
-                f"m={count} mult={count}")
     ohms = measure(folder, "bias", "tt", [
         "Vdd vdd 0 3.3",
-        line("n1", "n", "bias_n bias_n 0 0", unit_n),
-        line("n2", "n", "bias_p bias_n bias_r 0", unit_n, 4),
-        line("p1", "p", "sense bias_p vdd vdd", unit_p),
-        line("p2", "p", "bias_p bias_p vdd vdd", unit_p),
+        device_line("n1", "n", "bias_n bias_n 0 0", unit_n),
+        device_line("n2", "n", "bias_p bias_n bias_r 0", unit_n, 4),
+        device_line("p1", "p", "sense bias_p vdd vdd", unit_p),
+        device_line("p2", "p", "bias_p bias_p vdd vdd", unit_p),
         "Vsense sense bias_n 0",
         "Rb bias_r 0 5k",
         ".nodeset v(bias_n)=0.9 v(bias_p)=2"],
@@ -443,7 +450,7 @@ def edge_slope(peak, tau, step=STEP_V):
 
 def loop_tau(corner, sizes):
     """Time constant of the closed loop from the hand crossover at VIN = 0.5 V."""
-    miller = 2 * sizes["compensation"]["capacitor"]["width"] ** 2 * MIM_F_PER_UM2
+    miller = compensation_f(sizes)
     return 1 / (2 * math.pi * CLOSED_LOOP_RATIO * crossover_hz(corner, sizes, 0.5, miller))
 
 
@@ -455,29 +462,26 @@ def enhancement_currents(folder, corner, size):
     source sits, so one operating point gives each edge.
     """
     vdd, _ = CORNERS[corner]
-    def line(name, kind, nets, part, fingers=None):
-        count = part["fingers"] if fingers is None else fingers
-        device = "sky130_fd_pr__pfet_g5v0d10v5" if kind == "p" else "sky130_fd_pr__nfet_g5v0d10v5"
-        return f"X{name} {nets} {device} W={part['width']} L={part['length']} nf=1 m={count} mult={count}"
     unit_p, unit_n = size["unit_p"], size["unit_n"]
+    one = {edge: dict(size[edge], fingers=1) for edge in ("rise", "fall")}
     cell = [f"Vdd vdd 0 {vdd}", "Iref bias_p 0 10u",
-            line("bias", "p", "bias_p bias_p vdd vdd", unit_p),
-            line("ref_src", "p", "refn bias_p vdd vdd", unit_p),
-            line("ref_cascode", "n", "refn vcn refk 0", size["reference_cascode"]),
-            line("ref_diode", "n", "refk refn 0 0", unit_n),
-            line("vcn_src", "p", "vcn bias_p vdd vdd", unit_p),
-            line("vcn_diode", "n", "vcn vcn 0 0", size["cascode_bias_n"]),
-            line("tail", "p", "tail bias_p vdd vdd", unit_p, unit_p["fingers"] * size["tail_units"]),
-            line("in_a", "p", "da vin tail vdd", size["input"]),
-            line("in_b", "p", "db fb tail vdd", size["input"]),
-            line("sink_a", "n", "da refn 0 0", unit_n, unit_n["fingers"] * size["sink_units"]),
-            line("sink_b", "n", "db refn 0 0", unit_n, unit_n["fingers"] * size["sink_units"]),
-            line("diode_a", "n", "da da 0 0", size["diode"]),
-            line("diode_b", "n", "db db 0 0", size["diode"]),
-            line("rise", "n", "kn db 0 0", size["rise"], 1),
-            line("fold", "n", "pf da 0 0", size["fold"]),
-            line("fold_diode", "p", "pf pf vdd vdd", size["fold_diode"]),
-            line("fall", "p", "kp pf vdd vdd", size["fall"], 1),
+            device_line("bias", "p", "bias_p bias_p vdd vdd", unit_p),
+            device_line("ref_src", "p", "refn bias_p vdd vdd", unit_p),
+            device_line("ref_cascode", "n", "refn vcn refk 0", size["reference_cascode"]),
+            device_line("ref_diode", "n", "refk refn 0 0", unit_n),
+            device_line("vcn_src", "p", "vcn bias_p vdd vdd", unit_p),
+            device_line("vcn_diode", "n", "vcn vcn 0 0", size["cascode_bias_n"]),
+            device_line("tail", "p", "tail bias_p vdd vdd", unit_p, size["tail_units"]),
+            device_line("in_a", "p", "da vin tail vdd", size["input"]),
+            device_line("in_b", "p", "db fb tail vdd", size["input"]),
+            device_line("sink_a", "n", "da refn 0 0", unit_n, size["sink_units"]),
+            device_line("sink_b", "n", "db refn 0 0", unit_n, size["sink_units"]),
+            device_line("diode_a", "n", "da da 0 0", size["diode"]),
+            device_line("diode_b", "n", "db db 0 0", size["diode"]),
+            device_line("rise", "n", "kn db 0 0", one["rise"]),
+            device_line("fold", "n", "pf da 0 0", size["fold"]),
+            device_line("fold_diode", "p", "pf pf vdd vdd", size["fold_diode"]),
+            device_line("fall", "p", "kp pf vdd vdd", one["fall"]),
             f"Vkn kn 0 {SE_RISE_DRAIN_V}", f"Vkp kp 0 {vdd - SE_FALL_DRAIN_V}", "Vin vin 0 0.5"]
     currents = []
     for edge, error, probe in (("rise", SE_OVERDRIVE_V, "-i(vkn)"), ("fall", -SE_OVERDRIVE_V, "i(vkp)")):
@@ -493,7 +497,7 @@ def slew_prediction(corner, sizes, folder):
     """Hand 10-90 % slew of the step bench on each edge, in V/us: enhancement and mirror current into Cc."""
     size = sizes["slew"]
     rise, fall = enhancement_currents(folder, corner, size)
-    miller = 2 * sizes["compensation"]["capacitor"]["width"] ** 2 * MIM_F_PER_UM2
+    miller = compensation_f(sizes)
     main = mirror_peak(corner, sizes)
     tau = loop_tau(corner, sizes)
     return tuple(edge_slope((finger * size[edge]["fingers"] + main) / miller, tau) / 1e6
@@ -519,7 +523,7 @@ def slew_enhancement(record, sizes, folder):
             "rise": {"width": 10, "length": 0.5, "fingers": 1},
             "fall": {"width": 10, "length": 0.5, "fingers": 1}}
     rise, fall = enhancement_currents(folder, "ss", size)
-    miller = 2 * sizes["compensation"]["capacitor"]["width"] ** 2 * MIM_F_PER_UM2
+    miller = compensation_f(sizes)
     tau = loop_tau("ss", sizes)
     target = SLEW_MARGIN * SLEW_V_PER_US * 1e6
     low, high = 1e6, 1e10
@@ -547,7 +551,7 @@ def slew_levers(record, sizes, folder):
     Every lever keeps the sized loop, so the crossovers are those of the chosen stage unless the lever
     changes Gm or Cc. The edge slope is edge_slope with the lever's peak current into both capacitors.
     """
-    miller = 2 * sizes["compensation"]["capacitor"]["width"] ** 2 * MIM_F_PER_UM2
+    miller = compensation_f(sizes)
     loaded = min(crossover_hz("ss", sizes, vin, miller) for vin in LOOP_VIN)
     unloaded = unloaded_crossover_hz("ff", sizes, miller)
     noise = noise_budget({}, sizes, "ss")[0]
@@ -575,14 +579,11 @@ def slew_levers(record, sizes, folder):
         tail, pair = sizes["ota"]["unit_p"], sizes["ota"]["input"]
         input_vsg = measure(folder, "input_vsg", corner, [
             f"Vdd vdd 0 {vdd}", f"Idd vdd source {TAIL_A / 2}", "Vgate gate 0 0.1",
-            f"Xin 0 gate source vdd sky130_fd_pr__pfet_g5v0d10v5 W={pair['width']} L={pair['length']} nf=1 "
-            f"m={pair['fingers']} mult={pair['fingers']}"],
+            device_line("in", "p", "0 gate source vdd", pair)],
             ["op", "let value = v(source) - 0.1", 'echo "value = $&value"'])
-        count = tail["fingers"] * sizes["ota"]["tail_units"]
         tail_vsg = measure(folder, "tail_vsg", corner, [
             f"Vdd vdd 0 {vdd}", f"Itail node 0 {TAIL_A}",
-            f"Xtail node node vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W={tail['width']} L={tail['length']} nf=1 "
-            f"m={count} mult={count}"],
+            device_line("tail", "p", "node node vdd vdd", tail, sizes["ota"]["tail_units"])],
             ["op", f"let value = {vdd} - v(node)", 'echo "value = $&value"'])
         floors.append(f"{corner} {vdd - tail_vsg - input_vsg + 0.1:.2f} V")
     line("adaptive tail (flipped voltage follower)", {corner: mirror_only(corner) for corner in ("ss", "ff")},
@@ -600,7 +601,7 @@ def slew_levers(record, sizes, folder):
     half["compensation"]["capacitor"]["width"] = round(sizes["compensation"]["capacitor"]["width"] / math.sqrt(2))
     ohms = high_po_ohms(sizes["ota"]["cm_resistor"]["length"]) / 2
     half["ota"]["cm_resistor"]["length"] = high_po_length(ohms)
-    small = 2 * half["compensation"]["capacitor"]["width"] ** 2 * MIM_F_PER_UM2
+    small = compensation_f(half)
     line("half capacitors, half R_cm", {corner: mirror_only(corner, small, half) for corner in ("ss", "ff")},
          min(crossover_hz("ss", half, vin, small) for vin in LOOP_VIN), unloaded_crossover_hz("ff", half, small),
          noise_budget({}, half, "ss")[0], 0)
@@ -655,7 +656,7 @@ def levers(record, sizes, folder):
     line("Miller, bias at the resistor floor", gm_ss, floor, miller, miller_pole(miller, gate_c))
     gm_ss = loaded_gm(miller, node_c, False)
     line("Miller through a gate driver", gm_ss, spread, miller, miller_pole(miller, node_c))
-    chosen = 2 * sizes["compensation"]["capacitor"]["width"] ** 2 * MIM_F_PER_UM2
+    chosen = compensation_f(sizes)
     natural, _ = output_poles("ff", sizes, chosen)
     line("indirect, as sized", loaded_gm(chosen, full_gate, True), spread, chosen, natural)
     record["OTA transconductance ff over ss"] = f"{spread:.2f} from the tables, high_po resistance ss over ff {floor:.2f}"
@@ -865,7 +866,7 @@ def size(record, folder):
     headroom(record, sizes, folder)
     sense_budget(record, sizes)
     for vin in LOOP_VIN:
-        miller = 2 * sizes["compensation"]["capacitor"]["width"] ** 2 * MIM_F_PER_UM2
+        miller = compensation_f(sizes)
         record[f"loop crossover on ss at VIN = {vin} V"] = f"{crossover_hz('ss', sizes, vin, miller) / 1e6:.2f} MHz"
     return sizes
 
