@@ -87,6 +87,14 @@ X18 d18d d18e vdd vdd 0 0 npair_w0p42_l0p5_f2
 Vd18d vdd d18d 0
 Vd18e vdd d18e 0
 
+* pmos_w100_l0p5_f2_butted, its body joined to its source (ports D G S)
+X19 d19d 0 vdd pmos_w100_l0p5_f2_butted
+Vd19d d19d 0 0
+
+* nmos_w100_l0p5_f2_butted, its body joined to its source (ports D G S)
+X20 d20d vdd 0 nmos_w100_l0p5_f2_butted
+Vd20d vdd d20d 0
+
 .control
 set num_threads=1
 op
@@ -161,6 +169,12 @@ let current = 1e6 * abs(i(vd18d))
 echo "on_current_ua = $&current"
 echo "npair_w0p42_l0p5_f2, drain D2"
 let current = 1e6 * abs(i(vd18e))
+echo "on_current_ua = $&current"
+echo "pmos_w100_l0p5_f2_butted, drain D"
+let current = 1e6 * abs(i(vd19d))
+echo "on_current_ua = $&current"
+echo "nmos_w100_l0p5_f2_butted, drain D"
+let current = 1e6 * abs(i(vd20d))
 echo "on_current_ua = $&current"
 .endc
 

@@ -8,7 +8,8 @@
 Vdd vdd 0 {vdd}
 
 * output PMOS: gate swept, both drains forced to vdd - vds
-Xp dp dsp gp vdd vdd 0 out_pmos
+* out_pmos ports: D DS G S SUB, its body joined to its source by butted taps
+Xp dp dsp gp vdd 0 out_pmos
 Vgp gp 0 0
 Vdp dp 0 {vdd - 0.1}
 Vdsp dsp 0 {vdd - 0.1}

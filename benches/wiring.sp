@@ -7,11 +7,12 @@
 Vdd vdd 0 {vdd}
 
 * output PMOS fully on, both drains sunk together
-Xp dp dp 0 vdd vdd 0 out_pmos
+* out_pmos ports: D DS G S SUB, its body joined to its source by butted taps
+Xp dp dp 0 vdd 0 out_pmos
 Ip dp 0 30m
 
-* PMOS reference: one kit device of the same 220 fingers
-Xpref dpref 0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 nf=1 m=220 mult=220
+* PMOS reference: one kit device of the same 90 fingers
+Xpref dpref 0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=49 L=0.5 nf=1 m=90 mult=90
 Ipref dpref 0 30m
 
 * output NMOS fully on, both drains fed together

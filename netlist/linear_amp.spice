@@ -53,9 +53,9 @@ Xab_sp_sink ab_p bias_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 nf=1 m=4 m
 Xab_sn_src ab_n bias_p VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 nf=1 m=1 mult=1
 Xab_sn2 ab_n ab_n ab_n1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=4.5 L=0.5 nf=1 m=1 mult=1
 Xab_sn1 ab_n1 ab_n1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=13.5 L=2 nf=1 m=1 mult=1
-Xout_p_main VOUT gp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 nf=1 m=176 mult=176
-Xout_p_replica sns_x gp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 nf=1 m=44 mult=44
-Xout_p_dummy VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 nf=1 m=2 mult=2
+Xout_p_main VOUT gp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=49 L=0.5 nf=1 m=72 mult=72
+Xout_p_replica sns_x gp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=49 L=0.5 nf=1 m=18 mult=18
+Xout_p_dummy VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=49 L=0.5 nf=1 m=2 mult=2
 Xout_n_main VOUT gn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 nf=1 m=40 mult=40
 Xout_n_replica sns_x gn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 nf=1 m=10 mult=10
 Xout_n_dummy VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 nf=1 m=2 mult=2

@@ -1,6 +1,6 @@
 * out_pmos, written by tritile from its description
-.subckt out_pmos D DS G S B SUB
-X0 S S S B sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 nf=1 m=4 mult=4
-X1 D G S B sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 nf=1 m=176 mult=176
-X2 DS G S B sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 nf=1 m=44 mult=44
+.subckt out_pmos D DS G S SUB
+X0 S S S S sky130_fd_pr__pfet_g5v0d10v5 W=49 L=0.5 nf=1 m=2 mult=2
+X1 D G S S sky130_fd_pr__pfet_g5v0d10v5 W=49 L=0.5 nf=1 m=72 mult=72
+X2 DS G S S sky130_fd_pr__pfet_g5v0d10v5 W=49 L=0.5 nf=1 m=18 mult=18
 .ends out_pmos

@@ -150,3 +150,29 @@ def test_command_exit_codes(ringed, tmp_path):
         print(result.returncode, result.stdout, result.stderr)
         assert result.returncode == code
         assert text in result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("kind", ["pfet", "nfet"])
+def test_butted_taps_are_no_second_implant(kind, tmp_path):
+    # the tap strips' implant abuts the diffusion on both sides; the cell passes in its ring, and fails
+    # with a side of its outer ring removed, because a butted strip encloses nothing
+    path = write(mos(kind, 49, 0.5, 4, butted=True), tmp_path / "butted")
+    assert faults(path) == []
+    box = ring_box(path)
+    side = (box.right - 1000, box.bottom - 100, box.right + 100, box.top + 100)
+    found = faults(edit(path, "tap", [side], tmp_path / "side.gds"))
+    assert found and all(guard_rings.MESSAGE in line for line in found)
+
+
+def test_diffusion_under_both_implants_is_refused(tmp_path):
+    # a device diffusion that one implant covers and the other overlaps by 0.5 um cannot be judged
+    path = write(mos("nfet", 5, 0.5, 2), tmp_path / "plain")
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    diff = db.Region(top.begin_shapes_rec(layout.find_layer(*tech.LAYERS["diff"]))).merged()
+    box = diff.bbox()
+    top.shapes(layout.layer(*tech.LAYERS["psdm"])).insert(db.Box(box.left, box.bottom, box.left + 500, box.top))
+    layout.write(str(tmp_path / "both.gds"))
+    with pytest.raises(guard_rings.RuleError, match="2 source and drain implants"):
+        guard_rings.check([str(tmp_path / "both.gds")])

@@ -68,21 +68,24 @@ def test_two_rows_refuse_straps_that_do_not_fit():
         mirror("nfet", 10, 2, 40, [4, 1], ["D", "DS"], currents=30.0, rows=2)
 
 
-def test_output_pmos_rows_share_one_pattern_with_pairs_of_replica_fingers():
-    cell = out_pmos(4, 20, 0.5, 176)
+def test_output_pmos_row_pairs_its_replica_fingers_about_the_centre():
+    cell = out_pmos()
     groups = {key[3]: count for key, count in cell.device_groups().items() if key[4] == "G"}
     print(groups)
-    assert groups == {"D": 176, "DS": 44}
-    pattern = mirror_pattern({"A": 88, "B": 22})
-    assert pattern == pattern[::-1]
+    assert groups == {"D": 72, "DS": 18}
+    # nine replica pairs: an odd pair at the centre, the rest spread in pairs on both sides
+    pattern = mirror_pattern({"A": 72, "B": 18})
+    print(pattern)
+    assert pattern == pattern[::-1] and pattern.count("B") == 18
     assert "ABA" not in pattern and "BAB" not in pattern
 
 
 def test_output_arrays_fit_their_area():
-    pmos, nmos = out_pmos(4, 20, 0.5, 176).bbox(), out_nmos().bbox()
+    pmos, nmos = out_pmos().bbox(), out_nmos().bbox()
     print(f"out_pmos {pmos.width * pmos.height / 1e6:.0f} um2, out_nmos {nmos.width * nmos.height / 1e6:.0f} um2")
-    # out_pmos in two rows, against 11,411 um2 as one row with its straps beside it
-    assert 3000e6 <= pmos.width * pmos.height <= 6000e6
+    # out_pmos in one row of 92 fingers of 49 um with 47 butted source regions of 1 um in place of 0.29 um,
+    # against 4,673 um2 for two rows of 20 um fingers with taps at the finger ends
+    assert 5000e6 <= pmos.width * pmos.height <= 7000e6
 
     # out_nmos stays one row, its straps over and above the fingers
     assert nmos.width * nmos.height == pytest.approx(5313e6, rel=0.01)
@@ -93,9 +96,9 @@ def test_stripe_current_counts_the_rows_beyond_its_strap(strap, carried):
     # one region of 0.5 mA a row over two rows of 10 um: a strap over the second row takes the whole first
     # row and part of the second past its lower edge, and one over the first row takes the rest past its top
     spans = [(0, 10000), (11000, 21000)]
-    tiler.check_stripes([0.5], spans, lambda index: strap, carried)
+    tiler.check_stripes([0.5], spans, lambda index: strap, [carried])
     with pytest.raises(DrawError, match="stripe current"):
-        tiler.check_stripes([0.5], spans, lambda index: strap, carried - 0.001)
+        tiler.check_stripes([0.5], spans, lambda index: strap, [carried - 0.001])
 
 
 def test_wiring_bench_reference_matches_the_committed_arrays():

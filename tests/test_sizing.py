@@ -62,19 +62,35 @@ def test_committed_input_pair_is_even():
 
 # output PMOS finger count
 
-@pytest.mark.parametrize("count, drawn", [(1, 16), (16, 16), (17, 32), (166, 176), (176, 176), (177, 192)])
-def test_paired_replica_fingers_round_up_to_sixteen(count, drawn):
-    print(f"{count} output PMOS fingers drawn as {sizing.paired_replica_fingers(count)}")
-    assert sizing.paired_replica_fingers(count) == drawn
+@pytest.mark.parametrize("row, margin, fingers", [(0.05, 0.005, 18), (0.05, 0.0056, 16), (0.05, 0.0055, 18),
+                                                   (0.05, 0.0, 20), (0.1, 0.0, 10), (0.1, 0.0001, 8)])
+def test_replica_fingers_are_the_most_that_a_dropped_finger_fails(monkeypatch, row, margin, fingers):
+    # 1 / 18 = 5.56 % reaches 5.5 %, 1 / 17 would be odd, so 5.56 % or more past 5 % leaves 16
+    monkeypatch.setattr(sizing, "RATIO_ROW", row)
+    monkeypatch.setattr(sizing, "DROPPED_FINGER_MARGIN", margin)
+    print(f"row {row}, margin {margin}: {sizing.replica_fingers()} replica fingers")
+    assert sizing.replica_fingers() == fingers
+    assert 1 / fingers >= row + margin - 1e-12
 
 
-def test_committed_output_pmos_pairs_its_replica_in_each_row():
+def test_replica_fingers_refuse_a_row_no_pair_can_fail(monkeypatch):
+    monkeypatch.setattr(sizing, "RATIO_ROW", 0.6)
+    with pytest.raises(SizingError, match="under one pair a row"):
+        sizing.replica_fingers()
+
+
+def test_committed_output_pmos_meets_the_replica_rules():
     output = committed_sizes()["output"]
-    fingers = output["pmos"]["fingers"]
-    replica_per_row = fingers // output["sense_ratio"] // sizing.OUTPUT_ROWS
-    print(f"output PMOS: {fingers} fingers, {replica_per_row} replica fingers a row")
-    assert fingers % (output["sense_ratio"] * sizing.OUTPUT_ROWS) == 0
-    assert replica_per_row % 2 == 0
+    pmos = output["pmos"]
+    replica = pmos["fingers"] // output["sense_ratio"]
+    area = replica * pmos["width"] * pmos["length"]
+    print(f"output PMOS: {pmos['fingers']} + {replica} fingers of {pmos['width']}/{pmos['length']} um, "
+          f"replica {area:g} um2, one finger {100 / replica:.2f} %")
+    assert pmos["fingers"] % output["sense_ratio"] == 0 and replica % (2 * sizing.OUTPUT_ROWS) == 0
+    assert 1 / replica >= sizing.RATIO_ROW + sizing.DROPPED_FINGER_MARGIN
+    assert area >= sizing.PMOS_REPLICA_AREA_UM2
+    # the next finger narrower would miss the replica area
+    assert replica * (pmos["width"] - 1) * pmos["length"] < sizing.PMOS_REPLICA_AREA_UM2
 
 
 # high-resistance poly units

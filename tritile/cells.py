@@ -31,6 +31,8 @@ EDGES = [
      lambda: guard_ring(array("pfet", 2, 0.5, "ABBA", {"A": "D", "B": "E"}, rows=2, name="parray_w2_l0p5_abba_rows2"),
                         "n")),
     ("npair_w0p42_l0p5_f2", lambda: diff_pair("nfet", 0.42, 0.5, 2)),
+    ("pmos_w100_l0p5_f2_butted", lambda: mos("pfet", 100, 0.5, 2, butted=True)),
+    ("nmos_w100_l0p5_f2_butted", lambda: mos("nfet", 100, 0.5, 2, butted=True)),
 ]
 
 

@@ -8,18 +8,51 @@ from .tech import Rule
 BAR_TOP = -300
 BAR_BOTTOM = -630
 CONTACT_Y0 = BAR_BOTTOM + Rule.poly_over_licon
+CONTACT_PITCH = Rule.licon + Rule.licon_space
 
 
-def draw_diffusion(cell, kind, islands, width):
-    """Diffusion islands of one row, with implant and thick-oxide markings over the whole row."""
+# A source region with a butted tap: diffusion beside each gate, then a tap strip in the middle
+BUTTED_REGION = 2 * Rule.butted_tap_to_gate + Rule.butted_tap
+# left edges of its three contact columns: diffusion, tap, diffusion, each pair licon.2 and ct.2 apart
+BUTTED_COLUMNS = (Rule.diff_over_licon, (BUTTED_REGION - Rule.licon) // 2,
+                  BUTTED_REGION - Rule.diff_over_licon - Rule.licon)
+
+
+def tap_kind(kind):
+    """Kind of the body tap of a device: n+ in the n-well of a PMOS, p+ beside an NMOS."""
+    return "n" if kind == "pfet" else "p"
+
+
+def split(x0, x1, holes):
+    """Intervals of [x0, x1] outside the sorted holes."""
+    parts = []
+    for hole0, hole1 in holes:
+        if hole0 > x0:
+            parts.append((x0, hole0))
+        x0 = max(x0, hole1)
+    if x1 > x0:
+        parts.append((x0, x1))
+    return parts
+
+
+def draw_diffusion(cell, kind, islands, width, taps=(), bulk=None):
+    """Diffusion islands of one row, with implant and thick-oxide markings over the whole row; taps are
+    strips of body tap butted into the islands, each under the other implant."""
+    taps = sorted(taps)
     for x0, x1 in islands:
-        cell.add("diff", Box(x0, 0, x1, width))
+        for part0, part1 in split(x0, x1, [tap for tap in taps if x0 <= tap[0] and tap[1] <= x1]):
+            cell.add("diff", Box(part0, 0, part1, width))
+    implant, tap_implant = ("psdm", "nsdm") if kind == "pfet" else ("nsdm", "psdm")
+    for x0, x1 in taps:
+        cell.add("tap", Box(x0, 0, x1, width), bulk)
+        cell.add(tap_implant, Box(x0, -Rule.implant_over_diff, x1, width + Rule.implant_over_diff))
 
     # cover the breaks too, which keeps implant and hvntm spacing rules out of the gaps
-    row = Box(islands[0][0], 0, islands[-1][1], width)
-    cell.add("psdm" if kind == "pfet" else "nsdm", row.grow(Rule.implant_over_diff))
+    row = Box(islands[0][0], 0, islands[-1][1], width).grow(Rule.implant_over_diff)
+    for x0, x1 in split(row.x0, row.x1, taps):
+        cell.add(implant, Box(x0, row.y0, x1, row.y1))
     if kind == "nfet":
-        cell.add("hvntm", row.grow(Rule.hvntm_over_ndiff))
+        cell.add("hvntm", Box(islands[0][0], 0, islands[-1][1], width).grow(Rule.hvntm_over_ndiff))
 
 
 def gate_centre(x0, length):
@@ -65,6 +98,33 @@ def draw_contacts(cell, centre, width, net, to_bar=False):
     cell.add("li", strip, net)
     route.cuts(cell, "mcon", span, net=net)
     return span
+
+
+def draw_butted_contacts(cell, kind, x0, width, net, to_bar=False):
+    """Contact columns of a source region from x0 with a tap butted into its middle: the diffusion beside
+    each gate and the tap between, joined on li; return the contacted span of the diffusion."""
+    spans = []
+    for index, offset in enumerate(BUTTED_COLUMNS):
+        inset = Rule.tap_over_licon if index == 1 else Rule.diff_over_licon
+        # An odd count of diffusion contacts puts one at the finger's mid-height, where Magic's resistance
+        # extraction attaches the device's source terminal; with a gap there it routes the whole finger's
+        # current through one strip of diffusion (108 ohm a finger in place of about 4 ohm).
+        if index != 1 and not route.positions(inset, width - inset, Rule.licon, CONTACT_PITCH)[1] % 2:
+            inset += CONTACT_PITCH // 2
+        span = Box(x0 + offset, inset, x0 + offset + Rule.licon, width - inset)
+        if not route.cuts(cell, "licon", span, net=net):
+            raise DrawError(f"width = {width / 1000} um leaves no room for a contact")
+        # mcon on the diffusion's columns only: Magic merges cuts 0.19 um apart into one contact
+        if index == 1:
+            cell.tap_contacts.append((tap_kind(kind), cell.cuts["licon"][-1].box))
+        else:
+            route.cuts(cell, "mcon", span, net=net)
+        spans.append(span)
+    strip = Box(spans[0].x0, spans[0].y0 - Rule.li_over_licon, spans[-1].x1, spans[0].y1 + Rule.li_over_licon)
+    if to_bar:
+        strip = Box(strip.x0, BAR_BOTTOM, strip.x1, strip.y1)
+    cell.add("li", strip, net)
+    return spans[0]
 
 
 def tie_dummy(cell, gate_centre, region_centre, net):

@@ -83,6 +83,9 @@ class Rule:
         "via3": (90, 65),          # via3.5, m4.3
     }
     implant_over_diff = 125        # nsd.5a, psd.5a
+    butted_tap = 400               # difftap.5, implant width of a tap between two diffusions
+    butted_tap_to_gate = 300       # poly.6
+    tap_contact_to_diff = 60       # licon.5b, a tap's contact to the diffusion butted to it
     hvntm_over_ndiff = 185         # hvntm.3
 
 

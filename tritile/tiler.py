@@ -76,6 +76,9 @@ class Region:
     key: str            # SOURCE or a device letter
     x0: int
     centre: int
+    width: int = SD_WIDTH
+    stripe: int = 0     # width of its stripe on metal 1 and 2
+    butted: bool = False
 
 
 @dataclass
@@ -129,16 +132,31 @@ class Plan:
     regions: list
     gates: list
     islands: list
-    stripe_width: int
+
+    def taps(self):
+        """Strips of body tap butted into the source regions, as x intervals."""
+        middle = (mos.BUTTED_REGION - Rule.butted_tap) // 2
+        return [(region.x0 + middle, region.x0 + middle + Rule.butted_tap) for region in self.regions if region.butted]
 
 
-def plan_row(fingers, length):
-    """Place the diffusion regions and gates of one row along x."""
-    # one stripe width for the row, and breaks wide enough that stripes keep it
-    stripe_width = (SD_WIDTH + length - STRIPE_SPACE) // 10 * 10
+def stripe_of(region_width, length):
+    """Stripe over a region that reaches half way over each gate beside it, less half the stripe space."""
+    return (region_width + length - STRIPE_SPACE) // 10 * 10
+
+
+def plan_row(fingers, length, butted=False):
+    """Place the diffusion regions and gates of one row along x; with butted, every source region is wide
+    enough for a body tap strip between the two gates beside it (poly.6)."""
+    # stripes reach half way over each gate, and breaks are wide enough that stripes keep their space
+    stripe_width = stripe_of(SD_WIDTH, length)
     if stripe_width < MIN_STRIPE:
         raise DrawError(f"stripe width under {MIN_STRIPE / 1000} um: the row is too tight for via1")
     gap = max(Rule.mv_diff_space, stripe_width + STRIPE_SPACE - SD_WIDTH)
+
+    def region(key, x):
+        tapped = butted and key == SOURCE
+        width = mos.BUTTED_REGION if tapped else SD_WIDTH
+        return Region(key, x, x + width // 2, width, stripe_of(width, length), tapped)
 
     sides = assign_regions(fingers)
     regions, gates, islands = [], [], []
@@ -147,21 +165,22 @@ def plan_row(fingers, length):
         if index == 0 or broken:
             x += gap if broken else 0
             islands.append([x, x])
-            regions.append(Region(left, x, x + SD_WIDTH // 2))
-            x += SD_WIDTH
+            regions.append(region(left, x))
+            x += regions[-1].width
         gates.append(Gate(key, x, len(regions) - 1, len(regions)))
         x += length
-        regions.append(Region(right, x, x + SD_WIDTH // 2))
-        x += SD_WIDTH
+        regions.append(region(right, x))
+        x += regions[-1].width
         islands[-1][1] = x
-    return Plan(fingers, regions, gates, islands, stripe_width)
+    return Plan(fingers, regions, gates, islands)
 
 
 def draw_fingers(cell, kind, width, length, plan, net_of, gate_of, bulk):
-    """Draw one row in its own frame, gates toward y < 0: diffusion, gates with their contacts on the bar
-    line, dummies tied to their source, and a contact column in every region; return the contact spans."""
+    """Draw one row in its own frame, gates toward y < 0: diffusion with any butted taps, gates with their
+    contacts on the bar line, dummies tied to their source, and contacts in every region; return the
+    contact spans."""
     regions, gates = plan.regions, plan.gates
-    mos.draw_diffusion(cell, kind, plan.islands, width)
+    mos.draw_diffusion(cell, kind, plan.islands, width, plan.taps(), bulk)
 
     # gates, with dummies tied to the source region nearer the row's end
     ties = {}
@@ -183,7 +202,10 @@ def draw_fingers(cell, kind, width, length, plan, net_of, gate_of, bulk):
     spans = []
     for index, region in enumerate(regions):
         net = net_of(region.key)
-        spans.append(mos.draw_contacts(cell, region.centre, width, net, to_bar=index in ties))
+        if region.butted:
+            spans.append(mos.draw_butted_contacts(cell, kind, region.x0, width, net, to_bar=index in ties))
+        else:
+            spans.append(mos.draw_contacts(cell, region.centre, width, net, to_bar=index in ties))
         if index in ties:
             mos.tie_dummy(cell, ties[index], region.centre, net)
     return spans
@@ -211,10 +233,10 @@ def region_loads(plan, currents, rows=1):
     return loads
 
 
-def check_stripes(loads, spans, strap_of, capacity):
+def check_stripes(loads, spans, strap_of, capacities):
     """Refuse a stripe that carries more than its capacity on its way to its strap.  Each region injects
     its load evenly over the diffusion of every row (spans), and the stripe hands it to its strap."""
-    for index, load in enumerate(loads):
+    for index, (load, capacity) in enumerate(zip(loads, capacities, strict=True)):
         if not load:
             continue
         strap = strap_of(index)
@@ -235,7 +257,7 @@ def add_tap_row(cell, plan, width):
     cell.tap_rows.append(tap_row)
 
     # keep the tap row's implant 0.38 um from that of a ring just above it (nsd.1, psd.1)
-    cell.grow_bounds(Box(plan.regions[0].x0, tap_row[0], plan.regions[-1].x0 + SD_WIDTH,
+    cell.grow_bounds(Box(plan.regions[0].x0, tap_row[0], plan.regions[-1].x0 + plan.regions[-1].width,
                          tap_row[1] + TAP_IMPLANT_CLEARANCE))
 
 
@@ -248,9 +270,9 @@ def draw_bar(cell, plan, length, y_offset, flip, gate):
     cell.place(row, 0, y_offset, flip=flip)
 
 
-def draw_array(cell, kind, width, length, fingers, nets, gate, source, bulk, currents=None, rows=1):
+def draw_array(cell, kind, width, length, fingers, nets, gate, source, bulk, currents=None, rows=1, butted=False):
     """Draw a row of fingers, or two mirrored rows that share their tap row, with the straps over the
-    fingers; return the box of everything drawn."""
+    fingers; with butted, body taps in every source region. Return the box of everything drawn."""
     letters = sorted({key for key in fingers if key != DUMMY})
     if not letters:
         raise DrawError("fingers = 0: the pattern has no active finger")
@@ -259,8 +281,11 @@ def draw_array(cell, kind, width, length, fingers, nets, gate, source, bulk, cur
             raise DrawError(f"pattern letter {letter} has no drain net")
     if rows not in (1, 2):
         raise DrawError(f"rows = {rows!r}: an array is one row, or two rows that share their tap row")
+    if butted and source != bulk:
+        raise DrawError(f"{cell.name}: butted source taps join the source to the body, and source {source} "
+                        f"is not body {bulk}")
     net_of = lambda key: source if key == SOURCE else nets[key]
-    plan = plan_row(fingers, length)
+    plan = plan_row(fingers, length, butted)
     currents = currents or {}
 
     # rows: the second is mirrored about its shared tap row, so its gates face up
@@ -272,13 +297,15 @@ def draw_array(cell, kind, width, length, fingers, nets, gate, source, bulk, cur
                              bulk)
         cell.place(row, 0, top if index else 0, flip=bool(index))
         row_spans.append((0, width) if not index else (top - width, top))
-    add_tap_row(cell, plan, width)
+    # butted taps take the place of the tap row; its implant would sit too close to theirs (nsdm.1, psdm.1)
+    if not butted:
+        add_tap_row(cell, plan, width)
 
     # gate bars and their straps on metal 1 to 3, below the first row and above the second
     active = [gate_.x0 for gate_ in plan.gates if gate_.key != DUMMY]
     strap_x0 = mos.gate_centre(active[0], length) - GATE_STRAP_HALF
     strap_x1 = mos.gate_centre(active[-1], length) + GATE_STRAP_HALF
-    row_x0 = plan.regions[0].centre - plan.stripe_width // 2
+    row_x0 = plan.regions[0].centre - plan.regions[0].stripe // 2
     if rows == 2:
         strap_x0 = row_x0 - SPINE_SPACE - SPINE_WIDTH
     gate_straps = []
@@ -298,7 +325,7 @@ def draw_array(cell, kind, width, length, fingers, nets, gate, source, bulk, cur
     counts = {letter: fingers.count(letter) for letter in letters}
     heights = strap_heights(currents, letters)
     order = [SOURCE] + sorted(letters, key=lambda letter: (counts[letter], letter))
-    row_x1 = plan.regions[-1].centre + plan.stripe_width // 2
+    row_x1 = plan.regions[-1].centre + plan.regions[-1].stripe // 2
     strap_boxes = {}
     y = mos.BAR_TOP + STRAP_CLEARANCE
     for key in order:
@@ -317,12 +344,12 @@ def draw_array(cell, kind, width, length, fingers, nets, gate, source, bulk, cur
     # per-stripe current against the current-density rule
     stripe_density = tech.CURRENT_DENSITY_MA_PER_UM["met1"] + tech.CURRENT_DENSITY_MA_PER_UM["met2"]
     check_stripes(region_loads(plan, currents, rows), row_spans, lambda index: strap_boxes[plan.regions[index].key],
-                  stripe_density * plan.stripe_width / 1000)
+                  [stripe_density * region.stripe / 1000 for region in plan.regions])
 
     # source and drain stripes on metal 1 and 2 across every row, up to their own strap
     bottom = Rule.diff_over_licon - Rule.met1_over_mcon
     for region in plan.regions:
-        draw_stripe(cell, region.centre, plan.stripe_width, bottom, top - bottom if rows == 2 else width - bottom,
+        draw_stripe(cell, region.centre, region.stripe, bottom, top - bottom if rows == 2 else width - bottom,
                     strap_boxes[region.key], net_of(region.key))
 
     return cell.bbox()
@@ -335,7 +362,8 @@ def draw_stripe(cell, centre, stripe_width, y0, y1, strap, net):
     stripe = Box(centre - half, y0, centre + half, max(strap.y1, y1))
     cell.add("met1", stripe, net)
     cell.add("met2", stripe, net)
-    via = Rule.via["via1"] // 2
+    # via1 in as many columns as the stripe holds
+    via = max(Rule.via["via1"] // 2, half - Rule.via_enclosure["via1"][0])
     route.cuts(cell, "via1", Box(centre - via, stripe.y0 + STRIPE_VIA_INSET, centre + via,
                                  stripe.y1 - STRIPE_VIA_INSET), pitch=VIA1_PITCH, net=net)
     via = Rule.via["via2"] // 2
@@ -380,8 +408,8 @@ def draw_pair(cell, kind, width, length, rows, drains, gates, source, bulk):
 
         # straps over the fingers, one per net, and stripes up to them
         y = mos.BAR_TOP + STRAP_CLEARANCE
-        half = plan.stripe_width // 2
-        x0, x1 = plan.regions[0].centre - half, plan.regions[-1].centre + half
+        x0 = plan.regions[0].centre - plan.regions[0].stripe // 2
+        x1 = plan.regions[-1].centre + plan.regions[-1].stripe // 2
         row_x0, row_x1 = x0, x1
         local = {}
         for key in [SOURCE] + letters:
@@ -389,7 +417,7 @@ def draw_pair(cell, kind, width, length, rows, drains, gates, source, bulk):
             y += MIN_STRAP + STRAP_SPACE
         bottom = Rule.diff_over_licon - Rule.met1_over_mcon
         for region in plan.regions:
-            draw_stripe(row, region.centre, plan.stripe_width, bottom, width - bottom, local[region.key],
+            draw_stripe(row, region.centre, region.stripe, bottom, width - bottom, local[region.key],
                         net_of(region.key))
 
         add_tap_row(row, plan, width)

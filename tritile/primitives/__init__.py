@@ -22,9 +22,9 @@ def check_count(name, value, minimum=1):
 
 
 def array(kind, width, length, pattern, drains, gate="G", source="S", bulk="B", dummies=1,
-          currents=None, name=None, rows=1):
+          currents=None, name=None, rows=1, butted=False):
     """A row of fingers, one letter of the pattern for each finger and each letter one device, or two rows
-    of that pattern."""
+    of that pattern; with butted, body taps in the source regions of devices whose source is the body."""
     width_nm, length_nm = tiler.check_size(kind, width, length)
     tiler.check_pattern(pattern)
     check_count("dummies", dummies, 0)
@@ -32,13 +32,17 @@ def array(kind, width, length, pattern, drains, gate="G", source="S", bulk="B", 
     if sorted(drains) != letters:
         raise DrawError(f"drains name {sorted(drains)} but the pattern has {letters}")
     nets = dict(drains)
-    ports = [nets[letter] for letter in letters] + [gate, source, bulk]
+    name = name or (f"{kind[0]}array_w{tag(width)}_l{tag(length)}_"
+                    f"{pattern.lower() if len(pattern) <= 8 else len(pattern)}{'_butted' if butted else ''}")
+    if butted and source != bulk:
+        raise DrawError(f"{name}: butted source taps join the source to the body, and source {source} is not "
+                        f"body {bulk}")
+    ports = [nets[letter] for letter in letters] + [gate, source] + ([] if bulk == source else [bulk])
     if len(set(ports)) != len(ports):
         raise DrawError(f"nets {ports} repeat")
-    name = name or f"{kind[0]}array_w{tag(width)}_l{tag(length)}_{pattern.lower() if len(pattern) <= 8 else len(pattern)}"
     cell = Cell(name, ports)
     fingers = tiler.DUMMY * dummies + pattern + tiler.DUMMY * dummies
-    tiler.draw_array(cell, kind, width_nm, length_nm, fingers, nets, gate, source, bulk, currents, rows)
+    tiler.draw_array(cell, kind, width_nm, length_nm, fingers, nets, gate, source, bulk, currents, rows, butted)
     return cell
 
 
@@ -67,12 +71,16 @@ def guard_ring(cell, kind, bulk="B", substrate="SUB", double=False, name=None):
     return ringed
 
 
-def mos(kind, width, length, fingers, dummies=1, double=False, name=None):
-    """One multi-finger thick-oxide transistor in its own ring; a PMOS may have an outer p+ ring too."""
+def mos(kind, width, length, fingers, dummies=1, double=False, name=None, butted=False):
+    """One multi-finger thick-oxide transistor in its own ring; a PMOS may have an outer p+ ring too. With
+    butted, its source is its body (port S) and body taps sit in its source regions."""
     check_count("fingers", fingers)
-    name = name or f"{kind[0]}mos_w{tag(width)}_l{tag(length)}_f{fingers}{'_double' if double else ''}"
-    core = array(kind, width, length, "A" * fingers, {"A": "D"}, dummies=dummies, name=name)
-    return guard_ring(core, "n" if kind == "pfet" else "p", double=double)
+    name = name or (f"{kind[0]}mos_w{tag(width)}_l{tag(length)}_f{fingers}{'_double' if double else ''}"
+                    f"{'_butted' if butted else ''}")
+    bulk = "S" if butted else "B"
+    core = array(kind, width, length, "A" * fingers, {"A": "D"}, dummies=dummies, name=name, bulk=bulk,
+                 butted=butted)
+    return guard_ring(core, "n" if kind == "pfet" else "p", bulk=bulk, double=double)
 
 
 def spread(counts):
@@ -99,9 +107,11 @@ def mirror_pattern(counts):
     return "".join(letter * 2 for letter in half) + centre + "".join(letter * 2 for letter in half[::-1])
 
 
-def mirror(kind, width, length, fingers, ratio, drains, currents=None, dummies=1, name=None, rows=1):
+def mirror(kind, width, length, fingers, ratio, drains, currents=None, dummies=1, name=None, rows=1,
+           butted=False):
     """A ratioed mirror: device k has fingers * ratio[k] / ratio[0] fingers, all sharing gate and source,
-    spread evenly over one row or two."""
+    spread evenly over one row or two; with butted, the source is the body (port S) and body taps sit in
+    the source regions."""
     check_count("fingers", fingers)
     check_count("rows", rows)
     if (not isinstance(ratio, (list, tuple)) or len(ratio) < 2
@@ -124,9 +134,9 @@ def mirror(kind, width, length, fingers, ratio, drains, currents=None, dummies=1
     if currents is not None:
         device_currents = {letter: currents * part / ratio[0] for letter, part in zip(letters, ratio)}
     name = name or (f"{kind[0]}mirror_w{tag(width)}_l{tag(length)}_f{fingers}_r{'_'.join(map(str, ratio))}"
-                    f"{f'_rows{rows}' if rows > 1 else ''}")
+                    f"{f'_rows{rows}' if rows > 1 else ''}{'_butted' if butted else ''}")
     return array(kind, width, length, pattern, dict(zip(letters, drains)), dummies=dummies,
-                 currents=device_currents, name=name, rows=rows)
+                 currents=device_currents, name=name, rows=rows, bulk="S" if butted else "B", butted=butted)
 
 
 def diff_pair(kind, width, length, fingers, name=None):

@@ -50,7 +50,8 @@ def check_layout(name, region):
     faults = []
     for island in diff.interacting(poly & diff).each():
         device = db.Region(island)
-        kinds = [kind for kind, implant in (("pfet", psdm), ("nfet", nsdm)) if device.interacting(implant).count()]
+        # an implant counts where it covers the diffusion, not where it only abuts it at a butted tap
+        kinds = [kind for kind, implant in (("pfet", psdm), ("nfet", nsdm)) if not (device & implant).is_empty()]
         box = island.bbox()
         where = f"({box.left / 1000:.3f}, {box.bottom / 1000:.3f}) um"
         if len(kinds) != 1:

@@ -33,7 +33,14 @@ PMOS_DROP_V = 0.1                 # channel drop at 30 mA on ss, leaving 65 mV o
 FULL_LOAD_A = 30e-3
 NMOS_REPLICA_AREA_UM2 = 200.0     # NMOS replica mismatch under 0.1 % of the sense ratio at 1 mA
 SENSE_RATIO = 4                   # the largest replica for a given output device
-FINGER_WIDTH = 20                 # widest finger whose stripes meet the current-density rule at 30 mA
+# One dropped replica finger must read beyond the +-5 % ratio row by half a percent, which covers the
+# sense path's own systematic error (-0.2 % on ss at 30 mA), so that a missing finger cannot pass.
+RATIO_ROW = 0.05
+DROPPED_FINGER_MARGIN = 0.005
+# The replica's gate area, which sets the sense ratio's mismatch at 1 mA: the PMOS replica runs in weak
+# inversion there, and its term is most of the sense sigma (1.1 % at tt, more at ff where gm/ID is higher).
+PMOS_REPLICA_AREA_UM2 = 440.0
+PMOS_LENGTH = 0.5
 LIGHT_LOAD_A = 1e-3
 LIGHT_LOAD_NMOS_A = 0.2e-3        # class-AB current left in the NMOS at 1 mA
 SIGNAL_NMOS_LENGTH = 2.0          # L and W*L floor of every NMOS in the signal path, for flicker noise
@@ -109,10 +116,15 @@ def even_fingers(count):
     return count + count % 2
 
 
-def paired_replica_fingers(count):
-    # Replica fingers go in shared-drain pairs in each row, because a lone one needs a diffusion break (about 190 ohm)
-    step = 2 * OUTPUT_ROWS * SENSE_RATIO
-    return -(-count // step) * step
+def replica_fingers():
+    """Most replica fingers for which one dropped finger reads beyond the ratio row, in shared-drain pairs
+    in each row, because a lone finger needs a diffusion break (about 190 ohm)."""
+    most = math.floor(1 / (RATIO_ROW + DROPPED_FINGER_MARGIN) + 1e-9)
+    step = 2 * OUTPUT_ROWS
+    if most < step:
+        raise SizingError(f"a dropped finger must read beyond the ratio row with at most {most} replica "
+                          f"fingers, under one pair a row ({step})")
+    return most // step * step
 
 
 def snap(value, step=0.05):
@@ -164,7 +176,7 @@ def measure(folder, run, corner, lines, figure):
     return value
 
 
-def triode_current(folder, corner, gate, drop, width=20):
+def triode_current(folder, corner, gate, drop, width):
     """Drain current per um of the output PMOS finger in triode, from one ngspice operating point.
 
     The tables stop at vds = 0.2 V, and scaling them to 0.1 V by the square law read 3 % low.
@@ -180,21 +192,32 @@ def triode_current(folder, corner, gate, drop, width=20):
 
 
 def output_stage(record, folder):
-    """Output PMOS for the 100 mV drop on ss, output NMOS for the replica area."""
-    per_um = triode_current(folder, "ss", PMOS_GATE_V, PMOS_DROP_V, FINGER_WIDTH)
+    """Output PMOS for the 100 mV drop on ss, with the fewest replica fingers that let one dropped finger
+    fail the ratio row and the replica area of the mismatch budget; output NMOS for the replica area."""
+    replica = replica_fingers()
+    fingers = SENSE_RATIO * replica
     divider = (GAIN * 1.0) / DIVIDER_OHM
-    width = (FULL_LOAD_A + divider) / per_um
-    needed = fingers_of(width, FINGER_WIDTH)
-    fingers = paired_replica_fingers(needed)
-    finger = FINGER_WIDTH
+    finger = math.ceil(PMOS_REPLICA_AREA_UM2 / (replica * PMOS_LENGTH) - 1e-9)
+    for _ in range(3):
+        per_um = triode_current(folder, "ss", PMOS_GATE_V, PMOS_DROP_V, finger)
+        width = (FULL_LOAD_A + divider) / per_um
+        if fingers * finger >= width:
+            break
+        finger = math.ceil(width / fingers - 1e-9)
+    else:
+        raise SizingError(f"the output PMOS finger did not settle at {finger} um")
     record["output PMOS triode current at ss, gate at 0.6 V, 0.1 V drop"] = f"{per_um * 1e6:.2f} uA/um"
-    record["output PMOS width needed"] = (f"{width:.0f} um, drawn as {fingers} fingers of {finger:g}/0.5 um "
-                                          f"({needed} rounded up to replica pairs in {OUTPUT_ROWS} rows)")
+    record["output PMOS replica"] = (
+        f"{replica} fingers (one is {100 / replica:.2f} % of the replica, beyond the {100 * RATIO_ROW:g} % "
+        f"row by {100 * DROPPED_FINGER_MARGIN:g} % or more), {replica * finger * PMOS_LENGTH:g} um2 of gate "
+        f"({PMOS_REPLICA_AREA_UM2:g} kept for the 1 mA mismatch)")
+    record["output PMOS width needed"] = (f"{width:.0f} um, drawn as {fingers} fingers of {finger:g}/{PMOS_LENGTH:g} um "
+                                          f"({fingers * finger} um) in {OUTPUT_ROWS} row")
 
     replica = math.ceil(NMOS_REPLICA_AREA_UM2 / (10 * SIGNAL_NMOS_LENGTH))
     record["output NMOS replica"] = f"{replica} fingers of 10/2 um ({replica * 20} um2)"
     return {"sense_ratio": SENSE_RATIO,
-            "pmos": {"width": finger, "length": 0.5, "fingers": fingers},
+            "pmos": {"width": finger, "length": PMOS_LENGTH, "fingers": fingers},
             "nmos": {"width": 10, "length": SIGNAL_NMOS_LENGTH, "fingers": SENSE_RATIO * replica}}
 
 
@@ -821,7 +844,8 @@ def sense_budget(record, sizes):
     amplifier = sizes["sense"]["input_n"]
     offset = AVT_NFET * math.sqrt(2 / (amplifier["width"] * amplifier["length"] * amplifier["fingers"]))
     budgets = {}
-    for corner, load, vds_p in (("tt", LIGHT_LOAD_A, None), ("ss", LIGHT_LOAD_A, None), ("ss", FULL_LOAD_A, True)):
+    for corner, load, vds_p in (("tt", LIGHT_LOAD_A, None), ("ss", LIGHT_LOAD_A, None), ("ff", LIGHT_LOAD_A, None),
+                                ("ss", FULL_LOAD_A, True)):
         light = (-load + math.sqrt(load ** 2 + 4 * QUIESCENT_A ** 2)) / 2
         p_current = load + light
         terms = {}
