@@ -23,6 +23,14 @@ In vdd dn 30m
 Xnref dnref vdd 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 nf=1 m=50 mult=50
 Inref vdd dnref 30m
 
+* gate of the output PMOS driven at 10 MHz, drains held, for the resistance of its gate wiring
+Xpg dpg dpg gpg vdd 0 out_pmos
+Vdpg dpg 0 {vdd - 0.5}
+Vgpg gpg 0 dc 1.5 ac 1
+Xpgref dpgref gpgref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=49 L=0.5 nf=1 m=90 mult=90
+Vdpgref dpgref 0 {vdd - 0.5}
+Vgpgref gpgref 0 dc 1.5 ac 1
+
 .control
 set num_threads=1
 let load = 30m
@@ -45,5 +53,12 @@ echo "nmos_drop_mv = $&nmos_drop_mv"
 echo "nmos_reference_mv = $&nmos_reference_mv"
 echo "pmos_wiring_ohm = $&pmos_wiring"
 echo "nmos_wiring_ohm = $&nmos_wiring"
+
+* real part of the gate's input impedance, cell less kit device
+ac lin 1 10meg 10meg
+let gate_cell = real(v(gpg) / (-i(vgpg)))
+let gate_reference = real(v(gpgref) / (-i(vgpgref)))
+let gate_ohm = gate_cell - gate_reference
+echo "pmos_gate_ohm = $&gate_ohm"
 .endc
 .end

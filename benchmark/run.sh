@@ -51,7 +51,7 @@ echo "least of $repeats runs, in s"
 echo "| run | whole run | drawing and writing |"
 echo "|---|---|---|"
 row "Magic, start-up only" "$magic_start -"
-row "Magic, pfet_g5v0d10v5 of 176 fingers with its guard ring" "$magic_whole $magic_drawn"
+row "Magic, pfet_g5v0d10v5 of 90 fingers of 49 um with its guard ring" "$magic_whole $magic_drawn"
 row "Python, start-up and import of tritile" "$python_start -"
 row "tritile, out_pmos" "$tritile_whole $tritile_drawn"
 for fingers in 100 500 2000; do

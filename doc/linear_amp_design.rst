@@ -59,7 +59,7 @@ The currents in the table are the design values of the sizing, which
        and 1:30 (NMOS)
      - 10 uA a stack, 130 uA through the floating pair
    * - output stage
-     - ``out_pmos`` (176 fingers of 20/0.5 um and a 44-finger replica) and
+     - ``out_pmos`` (72 fingers of 49/0.5 um and an 18-finger replica) and
        ``out_nmos`` (40 fingers of 10/2 um and a 10-finger replica)
      - 0.3 mA quiescent
    * - sense path
@@ -105,13 +105,16 @@ figures in this section are those of its record,
 ``tritile/sizing/linear_amp_sizing.txt``, unless a bench is named.
 
 - The output PMOS carries 30 mA with a 100 mV channel drop on ss with its
-  gate at 0.6 V. One operating point of a 20/0.5 um finger gives
-  9.14 uA/um there, so 3304 um is needed, drawn as 176 fingers of 20 um, the
-  next multiple of 4N, so that the replica fingers come in shared-drain pairs
-  in both rows of the layout. The tables stop at vds = 0.2 V, and scaling them
-  to 0.1 V by the square law read 3 % low. The finger
-  stays at 20 um because the tiler refuses a wider finger whose stripes
-  would break the project's current-density rule.
+  gate at 0.6 V. One operating point of a 49/0.5 um finger gives
+  9.16 uA/um there, so 3299 um is needed. The tables stop at vds = 0.2 V,
+  and scaling them to 0.1 V by the square law read 3 % low. The finger
+  count comes from the sense ratio row: one dropped replica finger must
+  read beyond the ±5 % row by 0.5 % or more, which covers the sense path's
+  own -0.2 % on ss, so the replica has at most 1 / 0.055 = 18 fingers,
+  in shared-drain pairs. The main device has 4 x 18 = 72. The finger width
+  comes from the replica's gate area, which keeps the 440 um² of the
+  earlier design: 49 um (441 um²), which gives 3528 um to the main device,
+  more than the 3299 um needed. See Output stage and sense mirror.
 - The NMOS replica has at least 200 um² (10 fingers of 10/2 um), so the
   output NMOS is 40 fingers at N = 4. N = 4 gives the largest replica for
   a given output device, and the replica's overhead current (I_out/N at
@@ -238,8 +241,128 @@ of each device at its operating point, is 1.22 %, 7 % under the 300-sample
 σ of 1.31 % (``tests/test_mismatch_hand.py``).
 
 The 1 mA point is set by the PMOS replica: its V_T mismatch (12 mV·um over
-the 440 um² replica) times the gm/ID of the output PMOS in weak inversion.
+the 441 um² replica) times the gm/ID of the output PMOS in weak inversion.
 The 30 mA point on ss is set by the offset of the VDS-matching amplifier.
+
+The table was rerun on the netlist of 72 + 18 fingers of 49/0.5 um
+(digest f72dd7185e7119b2). The schematic's devices carry their fingers as
+``mult``, and the kit scales one draw an instance by the root of the gate
+area, which is the same as before, so the figures moved by under 0.1 %.
+The gm/ID of the weak-inversion replica rises as the temperature falls, so
+the project's own row ``ratio_error_mismatch_ff`` holds the sense ratio at
+ff as well (same limits, 10 samples, mean ± 3σ). The sizing's hand σ of
+the replica alone at 1 mA is 1.04 % on tt and 1.24 % at ff.
+
+Output stage and sense mirror
+-----------------------------
+
+The locked fault ``sense_finger_dropped`` removes one finger of the PMOS
+replica. With 44 fingers of 20 um it moved the ratio by 2.3 %, inside the
+±5 % row. The replica now has 18 fingers of 49/0.5 um, so one finger is
+5.6 % of it. The fault was applied to a copy of the project, which was
+rebuilt, and ``signoff sim signoff/linear_amp.toml sense --schematic
+--corner tt,ss,ff,sf,fs --samples 0`` gave, at the worst load point (1 mA):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - ratio error, fault applied
+     - -6.59 %
+     - -6.50 %
+     - -6.70 %
+     - -6.57 %
+     - -6.61 %
+   * - ratio error at 30 mA
+     - -5.59 %
+     - -5.67 %
+     - -5.59 %
+     - -5.59 %
+     - -5.59 %
+
+At 1 mA the PMOS carries the load and about 0.2 mA of class-AB current,
+which the NMOS replica takes back out of the sense current, so a missing
+PMOS finger weighs 1/18 x I_P / I_out, about 6.6 %. ``signoff run`` now
+counts the fault as caught by ``ratio_error/schematic``, and the own
+fault ``sense_finger_dropped_mismatch`` by ``ratio_error_mismatch``
+(-8.7 % at tt), so neither stands in ``signoff/pending``.
+
+``out_pmos`` is one row of 92 fingers (two dummies), 112 x 57 um
+(6,374 um², against 4,673 um² for two rows of 20 um fingers). The source
+is the body (``VDD``), so a strip of n+ tap sits in every source region
+between two strips of source diffusion (butted taps, see the README's
+Layout section), and no point of diffusion is more than 0.6 um from a tap
+contact. The 49 um fingers need that: with taps only at the finger ends,
+latch-up rule LU.3 stops a long row at 27.39 um. One row also holds the
+38.5 um of straps over the fingers, and the replica pairs sit about the
+centre of the row. Every finger carries 0.42 mA at 30 mA. The drain
+stripes (0.51 um on metals 1 and 2, 0.51 mA at the project's 0.5 mA/um a
+layer) carry at most 0.44 mA on their way to their straps, and the source
+stripes (1.22 um, 1.22 mA) 0.51 mA. By the same hand count the drain
+stripes reach the rule at 33.9 mA, and the tiler refuses the array just
+past it (``tests/test_butted.py``).
+
+In ``signoff run signoff/primitives.toml`` the extracted wiring from the
+source pin to the drain pin is 0.21 Ω at tt (``pmos_wiring``, at most
+0.7 Ω; 0.25 Ω for the two rows of 20 um fingers). The ``wiring`` bench also
+prints ``pmos_gate_ohm``, the real part of the gate's input impedance at
+10 MHz less that of a kit device: 29.9 Ω at tt. By hand, each finger's
+poly is 98 squares at Magic's 48.2 Ω/sq, 4.72 kΩ. With the gate terminal
+at the finger's mid-height (where the extraction puts the source terminal,
+see the README's Layout section) the extraction sees half of it, 2.36 kΩ,
+plus a 152 Ω gate contact: 2.51 kΩ a finger and 27.9 Ω for 90 fingers,
+7 % under the bench. The distributed gate is nearer R/3 a finger, 19 Ω in
+all. With the 6.5 pF of gate (2205 um² at 2.94 fF/um²)
+the gate's own pole lies near 1 GHz, and at the unloaded crossover at ff
+(19.4 MHz) it costs about 1.4 degrees. The 20 um fingers had about a
+fifth of that resistance by the same count (5.1 Ω).
+
+The row ``replica_light_mismatch`` of the primitives (PMOS at 1 mA and
+VDS = 2 V, 10 fixed-seed samples, 3σ within ±4 %) reads 5.24 % on the
+extracted array and stands in ``signoff/pending``. The extracted netlist
+has a device for every finger, each with its own draw, so the 49 um
+fingers change which draws fall where. The design's σ did not change:
+
+- 60 samples of the same extraction (``signoff sim
+  signoff/primitives.toml replica --corner tt --samples 60``) give 3σ of
+  -3.43 to +3.47 %.
+- 300 samples of kit devices at 1 mA and 2 V, 72 + 18 fingers of 49/0.5 um
+  against 176 + 44 fingers of 20/0.5 um (a scratch bench run through
+  ``signoff sim ... --samples 300``), give -3.21 to +3.38 % and -3.49 to
+  +3.47 %.
+- The sizing's hand σ is 1.04 %, 5 % under the 1.10 % of those 300
+  samples.
+
+A replica of more area lowers σ, but the output PMOS widens with it, and
+its gate capacitance then leaves no compensation capacitor with the
+46.5 degrees of unloaded hand margin at ff that the unloaded overshoot row
+needs (see Compensation). Three sizes were run through the sizing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - finger
+     - replica
+     - hand σ, tt
+     - result
+   * - 49 um
+     - 441 um²
+     - 1.04 %
+     - sized; 46.7 degrees at 58 um; 10-sample draw 5.24 %, 60 samples 3.47 %
+   * - 60 um
+     - 540 um²
+     - 0.97 %
+     - refused: best hand margin 44.6 degrees (66 um capacitors)
+   * - 73 um
+     - 657 um²
+     - 0.90 %
+     - refused: best hand margin 42.0 degrees (70 um capacitors); 60 kit
+       samples at 74 um gave 2.9 % at 3σ
 
 Compensation
 ------------

@@ -79,6 +79,25 @@ def test_replica_fingers_refuse_a_row_no_pair_can_fail(monkeypatch):
         sizing.replica_fingers()
 
 
+@pytest.mark.parametrize("area, finger", [(440.0, 49), (441.0, 49), (441.5, 50), (432.0, 48)])
+def test_replica_finger_gives_the_floor_area_at_and_past_a_whole_um(monkeypatch, area, finger):
+    # 18 fingers of L = 0.5 um hold 9 um2 a um of finger width
+    monkeypatch.setattr(sizing, "PMOS_REPLICA_AREA_UM2", area)
+    print(f"{area} um2: {sizing.replica_finger(18)} um fingers")
+    assert sizing.replica_finger(18) == finger
+
+
+def test_replica_sigma_follows_area_and_corner():
+    # four times the area at a quarter of the current density: sigma halves, times the ratio of gm/ID
+    narrow, wide = sizing.replica_sigma_pct("tt", 20, 18), sizing.replica_sigma_pct("tt", 80, 18)
+    table = sizing.gmid.load("pfet", "tt", sizing.PMOS_LENGTH)
+    gm_id = [sizing.gmid.at_current_density(table, sizing.LIGHT_LOAD_A / (72 * width))["gm_id"] for width in (20, 80)]
+    print(f"20 um {narrow:.3f} %, 80 um {wide:.3f} %, gm/ID {gm_id}")
+    assert wide == pytest.approx(narrow / 2 * gm_id[1] / gm_id[0], rel=1e-9)
+    # gm/ID rises as the temperature falls, so ff (-40 C) reads above tt
+    assert sizing.replica_sigma_pct("ff", 49, 18) > sizing.replica_sigma_pct("tt", 49, 18)
+
+
 def test_committed_output_pmos_meets_the_replica_rules():
     output = committed_sizes()["output"]
     pmos = output["pmos"]

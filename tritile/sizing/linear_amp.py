@@ -37,8 +37,11 @@ SENSE_RATIO = 4                   # the largest replica for a given output devic
 # sense path's own systematic error (-0.2 % on ss at 30 mA), so that a missing finger cannot pass.
 RATIO_ROW = 0.05
 DROPPED_FINGER_MARGIN = 0.005
-# The replica's gate area, which sets the sense ratio's mismatch at 1 mA: the PMOS replica runs in weak
-# inversion there, and its term is most of the sense sigma (1.1 % at tt, more at ff where gm/ID is higher).
+# The replica's gate area sets the sense ratio's mismatch at 1 mA, where the PMOS replica runs in weak
+# inversion and its term is most of the sense sigma. It keeps the 440 um2 of the earlier design. A wider
+# finger lowers the hand sigma (1.04 % at 49 um, 0.97 % at 60 um, 0.90 % at 73 um on tt) but widens the
+# output device with it, and its gate capacitance then leaves no capacitor side that meets the unloaded
+# hand margin at ff (44.6 deg at 60 um, 42.0 deg at 73 um, against 46.5); see doc/linear_amp_design.rst.
 PMOS_REPLICA_AREA_UM2 = 440.0
 PMOS_LENGTH = 0.5
 LIGHT_LOAD_A = 1e-3
@@ -191,13 +194,28 @@ def triode_current(folder, corner, gate, drop, width):
     return density
 
 
+def replica_sigma_pct(corner, finger, replica):
+    """Hand sigma of N * I(replica) / I(main) in % with the main device at 1 mA: the V_T mismatch between
+    replica and main times the gm/ID at their current density."""
+    table = gmid.load("pfet", corner, PMOS_LENGTH)
+    main = SENSE_RATIO * replica
+    gm_id = gmid.at_current_density(table, LIGHT_LOAD_A / (main * finger))["gm_id"]
+    area = replica * finger * PMOS_LENGTH
+    return 100 * gm_id * AVT_PFET * math.sqrt(1 / area + 1 / (SENSE_RATIO * area))
+
+
+def replica_finger(replica):
+    """Narrowest whole-um finger that gives the replica its floor area."""
+    return math.ceil(PMOS_REPLICA_AREA_UM2 / (replica * PMOS_LENGTH) - 1e-9)
+
+
 def output_stage(record, folder):
     """Output PMOS for the 100 mV drop on ss, with the fewest replica fingers that let one dropped finger
     fail the ratio row and the replica area of the mismatch budget; output NMOS for the replica area."""
     replica = replica_fingers()
     fingers = SENSE_RATIO * replica
     divider = (GAIN * 1.0) / DIVIDER_OHM
-    finger = math.ceil(PMOS_REPLICA_AREA_UM2 / (replica * PMOS_LENGTH) - 1e-9)
+    finger = replica_finger(replica)
     for _ in range(3):
         per_um = triode_current(folder, "ss", PMOS_GATE_V, PMOS_DROP_V, finger)
         width = (FULL_LOAD_A + divider) / per_um
@@ -209,8 +227,9 @@ def output_stage(record, folder):
     record["output PMOS triode current at ss, gate at 0.6 V, 0.1 V drop"] = f"{per_um * 1e6:.2f} uA/um"
     record["output PMOS replica"] = (
         f"{replica} fingers (one is {100 / replica:.2f} % of the replica, beyond the {100 * RATIO_ROW:g} % "
-        f"row by {100 * DROPPED_FINGER_MARGIN:g} % or more), {replica * finger * PMOS_LENGTH:g} um2 of gate "
-        f"({PMOS_REPLICA_AREA_UM2:g} kept for the 1 mA mismatch)")
+        f"row by {100 * DROPPED_FINGER_MARGIN:g} % or more), {replica * finger * PMOS_LENGTH:g} um2 of gate, "
+        f"hand sigma at 1 mA {replica_sigma_pct('tt', finger, replica):.2f} % on tt and "
+        f"{replica_sigma_pct('ff', finger, replica):.2f} % at ff (floor {PMOS_REPLICA_AREA_UM2:g} um2)")
     record["output PMOS width needed"] = (f"{width:.0f} um, drawn as {fingers} fingers of {finger:g}/{PMOS_LENGTH:g} um "
                                           f"({fingers * finger} um) in {OUTPUT_ROWS} row")
 

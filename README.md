@@ -50,13 +50,13 @@ lock. The primitives use its tt, ss and ff corners.
 
 | cell | contents |
 |---|---|
-| `out_pmos` | output PMOS of 176 fingers of 20/0.5 um (3.52 mm) and a 1:4 replica of 44 fingers, in two rows that share their tap row and straps, in an n+ ring inside a p+ ring |
+| `out_pmos` | output PMOS of 72 fingers of 49/0.5 um (3.53 mm) and a 1:4 replica of 18 fingers (441 um²), in one row with body taps butted into its source regions and its straps over the fingers, in an n+ ring inside a p+ ring |
 | `out_nmos` | output NMOS of 40 fingers of 10/2 um (0.4 mm) and a 1:4 replica of 10 fingers (200 um²), one row with its straps over and above the fingers, in a p+ ring |
 | `ppair_w10_l1_f28` | the OTA's PMOS input pair, 28 fingers of 10/1 um a device, common centroid in two rows, in an n+ ring |
 | `npair_w15_l2_f10` | an NMOS pair at the size of the VDS-matching amplifier's input, 10 fingers of 15/2 um a device, in a p+ ring |
 | `pmos_w5_l0p5_fN`, `nmos_w5_l0p5_fN` | one transistor of N = 1, 7 or 40 fingers of 5/0.5 um in its ring |
 | `narray_w5_l0p5_aba`, `parray_w5_l0p5_abba` | two-device rows of 5/0.5 um, with a diffusion break (`ABA`) and without (`ABBA`) |
-| edge sizes | 19 cells at the edges of what the primitives accept, listed in `EDGES` in `tritile/cells.py` (below) |
+| edge sizes | 21 cells at the edges of what the primitives accept, listed in `EDGES` in `tritile/cells.py` (below) |
 | `fb_divider` | the block's feedback divider, R_f over R_g of 2.85/20.65 um high-resistance poly units (`AABBAA`, 15 kΩ in all), with a dummy unit at each end, in a p+ ring |
 | `bias_resistor` | the bias resistor, one 1.41/24.55 um unit (5.9 kΩ) between two dummies, in a p+ ring |
 | `sense_resistor` | the 100 Ω sense resistor, 14 parallel 5.73/23.4 um units, each within the current rule at 7.5 mA, in a p+ ring |
@@ -67,8 +67,8 @@ lock. The primitives use its tt, ss and ff corners.
 | `D` | main drain, strap and Kelvin tap on metal 4 | main drain, strap and Kelvin tap on metal 4 | drain strap on metal 4 |
 | `DS` | replica drain strap on metal 4 | replica drain strap on metal 4 | |
 | `G` | gate strap on metal 3 | gate strap on metal 3 | gate strap on metal 3 |
-| `S` | source strap on metal 4 | source strap on metal 4 | source strap on metal 4 |
-| `B` | n+ ring and n-well on metal 1 | p+ ring on metal 1 | ring on metal 1 |
+| `S` | source strap on metal 4, which is also the body: the butted taps, the n+ ring and the n-well | source strap on metal 4 | source strap on metal 4 |
+| `B` | | p+ ring on metal 1 | ring on metal 1 (none with butted taps, whose body is `S`) |
 | `SUB` | outer p+ ring on metal 1 | | |
 
 | port | differential pair |
@@ -154,6 +154,19 @@ fingers, with a column of via2 from each stripe to the strap of its own net. The
 the largest drain strap highest, so that the Kelvin tap of `D` leaves from the centre of its strap. An n+ or
 p+ body tap row runs above the fingers and joins the guard ring.
 
+A device whose source is its body can take butted taps (`butted=True` on `array`, `mirror` or `mos`): every
+source region widens from 0.29 to 1.0 um and holds a strip of body tap, 0.4 um wide (difftap.5), between two
+strips of source diffusion of 0.3 um beside the gates (poly.6). Each strip has its own contact column, and
+the tap's contacts keep 0.115 um from the diffusion (licon.5b). The source is then the body: the cell has no
+`B` port, the tap row above the fingers is left out (its implant would sit 0.15 um from the strips', nsdm.1
+and psdm.1), and every point of diffusion lies within 0.6 um of a tap contact whatever the finger width. The
+library refuses butted taps by name on a device whose source net is not its body net. Each diffusion column
+of a butted region holds an odd count of contacts, so one sits at the finger's mid-height: Magic's
+resistance extraction attaches a device's source terminal there, and with a gap at that point it routed each
+finger's current through one strip of diffusion, 108 Ω a finger (the extracted `pmos_wiring` read 2.30 Ω in
+place of 0.21 Ω). A sweep of 4-finger PMOS of 10 to 49 um showed the gap at every even count and at no odd
+one.
+
 `array` and `mirror` also draw two rows (`rows=2`). The second row repeats the pattern of the first, mirrored
 about the tap row that they share, so its gates face up. Every stripe runs across both rows, which joins the
 regions of one net, and the straps over both rows serve both. The gate straps below the first row and above
@@ -163,8 +176,10 @@ rows.
 
 The kit on this machine gives no current-density rule, so the project uses its own: 0.5 mA per um of width on
 metals 1 and 2, and 1.0 mA per um on metals 3 and 4. Strap heights follow from the current given to each
-device. A stripe carries the current of its regions in every row that lies beyond the edge of its strap, and
-the tiler refuses a stripe that would carry more than the rule allows.
+device. A stripe reaches half way over the gate on each side of its region, less half the stripe space, so a
+butted source region's stripe is 1.22 um wide against 0.51 um for a drain at L = 0.5 um, and it holds via1
+in as many columns as fit. A stripe carries the current of its regions in every row that lies beyond the edge
+of its strap, and the tiler refuses a stripe that would carry more than the rule allows at its own width.
 
 `diff_pair` draws a common-centroid pair in two rows, `ABBA...` over `BAAB...`, so both devices have one
 centroid in x and in y. Each row has a dummy at each end, and its gates face a channel between the rows. The
@@ -179,8 +194,9 @@ The library refuses, before any file is written, a finger width outside 0.42 to 
 pattern that is not one capital letter a finger. It also refuses a stripe current over the current-density
 rule, and a finger so wide that part of its diffusion lies more than 15 um from a tap contact (LU.2 for NMOS,
 LU.3 for PMOS). That distance is measured on the drawing, as the kit's Magic rules measure it, from every
-contact of the ring and the tap row. In a short row the ring's sides reach every finger, so a few fingers may
-be up to 100 um wide, while a long row takes fingers of at most 27.39 um between its tap row and its ring.
+contact of the ring, the tap row and any butted taps. In a short row the ring's sides reach every finger, so a
+few fingers may be up to 100 um wide, while a long row takes fingers of at most 27.39 um between its tap row
+and its ring, or up to 100 um with butted taps.
 Views are written to temporary files and renamed, so a failed build leaves no partial view.
 
 A gate length of an odd number of grid steps puts the gate contact half a step left of the gate's centre. The
@@ -213,7 +229,8 @@ the device and its place, with `guard ring missing` unless the device lies in a 
 own type that carries contacts: p+ tap outside the n-well around an NMOS, and n+ tap in the n-well around a
 PMOS. A tap row that joins both sides of a ring closes it as well. Extraction merges the substrate into one
 node, so LVS cannot see a missing ring. A GDS that is missing or cannot be read, or a device whose implant is
-unclear, stops the check with an error.
+unclear, stops the check with an error. An implant counts where it covers a diffusion, so the tap implant
+that only abuts the source diffusion of a butted tap is not a second one.
 
 ### Edge sizes
 
@@ -230,6 +247,7 @@ extraction, LEF and committed views). It holds, for both devices:
 | a mirror ratio that splits oddly (3 fingers against 2) | `nmirror_w2_l1_f3_r3_2` |
 | two rows of narrow fingers, and the smallest pair | `parray_w2_l0p5_abba_rows2`, `npair_w0p42_l0p5_f2` |
 | an outer p+ ring | `pmos_w0p42_l0p5_f1_double`, `pmos_w3_l3p535_f5_double`, `pmirror_w20_l0p5_f8_r4_1` |
+| butted source taps at the widest finger that the models cover | `pmos_w100_l0p5_f2_butted`, `nmos_w100_l0p5_f2_butted` |
 
 Finger counts of 1, 2 and odd numbers are among them. The `edges` bench holds every gate and drain at the
 supply (ground for PMOS) and prints the current of each drain, and the `edge_on_current` row asks for at least
