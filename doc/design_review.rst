@@ -125,7 +125,10 @@ column says whether the covering test or run has been run.
        mismatch row, which caught it until the standing currents of the
        OTA's cascodes took one reference (-6.21 % at 152d1ea, -4.90 % at
        be2ef5e),
-       and it stands in ``signoff/pending``. The guard-ring rule is built (``make guard-check``)
+       and it stood in ``signoff/pending``. At c434881 the replica has 18
+       fingers of 49 um, and both faults are caught on the schematic
+       (``ratio_error/schematic`` -6.50 to -6.70 %, ``ratio_error_mismatch``
+       -8.71 % at tt). The guard-ring rule is built (``make guard-check``)
        and catches the own fault ``ring_deleted``, and ``guard_ring_deleted``
        waits for the block layout that it deletes a ring from
    * - R7

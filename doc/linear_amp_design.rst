@@ -149,7 +149,7 @@ The sizing also prints its predictions, and the tests compare each with a
 fresh simulation at one point (``tests/test_sizing_predictions.py``). The
 simulation figures below were printed by
 ``python3 -m pytest -s tests/test_sizing_predictions.py`` on the netlist of
-commit c75b13b, and the σ figures come from the characterisation run named
+commit c434881, and the σ figures come from the characterisation run named
 in Mismatch.
 
 .. list-table::
@@ -169,7 +169,7 @@ in Mismatch.
      - 8.7 MHz (``loop_unloaded`` bench)
    * - unloaded phase margin at ff, 50 pF, VIN = 0.5 V
      - 46.7°
-     - 51.6° (``loop_unloaded`` bench)
+     - 51.5° (``loop_unloaded`` bench)
    * - transconductance of both output cascodes, tt
      - 3.41 mS
      - 3.33 mS (operating point of the block)
@@ -178,7 +178,7 @@ in Mismatch.
      - 304 and 314 mV (``headroom`` bench)
    * - 10-90 % slew at tt, rising and falling
      - 98 and 97 V/us
-     - 68.7 and 77.3 V/us (``step`` bench)
+     - 68.7 and 77.2 V/us (``step`` bench)
    * - sense ratio σ at 1 mA, tt
      - 1.13 %
      - see Mismatch
@@ -198,7 +198,7 @@ Results
 
 The table gives the worst value of each row at each corner and its least
 margin, from ``signoff run signoff/linear_amp.toml`` on the schematic at
-commit c75b13b, tabulated by ``python3 -m tritile.spec_table
+commit c434881, tabulated by ``python3 -m tritile.spec_table
 signoff/linear_amp.toml build/signoff/linear_amp/spec/values.csv``.
 Mismatch rows show mean - 3σ or mean + 3σ of 10 samples, whichever is
 nearer its limit. In the same run the planted fault ``ota_tail_halved``
@@ -214,8 +214,9 @@ Mismatch
 Ten samples screen the mismatch rows in every sign-off run. The sense ratio
 is characterised with 300 samples at tt and ss by ``python3 -m
 tritile.characterize``, which writes ``doc/linear_amp_mismatch.csv``. The
-figures below come from its run at commit c75b13b, on the netlist with the
-slew enhancement (the file names the netlist's digest).
+figures below come from its run at commit c434881, on the netlist with the
+slew enhancement and the 49 um output fingers (the file names the
+netlist's digest).
 
 .. list-table::
    :header-rows: 1
@@ -245,7 +246,8 @@ the 441 um² replica) times the gm/ID of the output PMOS in weak inversion.
 The 30 mA point on ss is set by the offset of the VDS-matching amplifier.
 
 The table was rerun on the netlist of 72 + 18 fingers of 49/0.5 um
-(digest f72dd7185e7119b2). The schematic's devices carry their fingers as
+(digest f72dd7185e7119b2); at c75b13b, with 176 + 44 fingers of 20 um, σ
+at 1 mA was 1.3137 % on tt against 1.3124 % now. The schematic's devices carry their fingers as
 ``mult``, and the kit scales one draw an instance by the root of the gate
 area, which is the same as before, so the figures moved by under 0.1 %.
 The gm/ID of the weak-inversion replica rises as the temperature falls, so
@@ -292,8 +294,8 @@ counts the fault as caught by ``ratio_error/schematic``, and the own
 fault ``sense_finger_dropped_mismatch`` by ``ratio_error_mismatch``
 (-8.7 % at tt), so neither stands in ``signoff/pending``.
 
-``out_pmos`` is one row of 92 fingers (two dummies), 112 x 57 um
-(6,374 um², against 4,673 um² for two rows of 20 um fingers). The source
+``out_pmos`` is one row of 92 fingers (two dummies), 112 x 56 um
+(6,284 um², against 4,673 um² for two rows of 20 um fingers). The source
 is the body (``VDD``), so a strip of n+ tap sits in every source region
 between two strips of source diffusion (butted taps, see the README's
 Layout section), and no point of diffusion is more than 0.6 um from a tap
@@ -466,8 +468,8 @@ diodes changed, the PMOS mirror ran near triode, the loop bench read 15 %
 under the hand crossover, and the capacitors were sized at 64 um against a
 hand target of 8.8 MHz.
 
-On the schematic both unloaded rows hold at every corner (51.6° at ff, and
-21.9 % at ff on the falling step), with 13.0 MHz of bandwidth on ss (see
+On the schematic both unloaded rows hold at every corner (51.5° at ff, and
+22.1 % at ff on the falling step), with 13.0 MHz of bandwidth on ss (see
 Results).
 
 The attempts that led to the indirect compensation, in order, each run with
@@ -599,7 +601,7 @@ detector with one output finger of each kind, fully steered at 0.4 V of
 error, gives 183 uA a rising finger and 73 uA a falling finger, so 9 and 21
 fingers are drawn. The OTA's own mirror current is margin. The hand edge
 reads about 30 % above the ``step`` bench at tt (98 against 68.7 V/us
-rising, 97 against 77.3 V/us falling).
+rising, 97 against 77.2 V/us falling).
 
 The cascodes' bias diodes were changed at the same time. With the old 2/2
 and 4/2 um diodes ``ota_kp`` sat 0.35 V under ``VDD``, and the PMOS mirror
@@ -612,7 +614,7 @@ overshoot row (E1 and E3 in ``doc/design_review.rst``). With 1/2 and 2/2 um
 diodes every cascode is saturated at rest, and on a full-scale edge the
 mirrors go at most a few tens of millivolts into triode.
 
-On the schematic, at commit c75b13b in the run of the Results section:
+On the schematic, at commit c434881 in the run of the Results section:
 
 .. list-table::
    :header-rows: 1
@@ -630,11 +632,11 @@ On the schematic, at commit c75b13b in the run of the Results section:
      - 73.2 V/us
      - 65.9 V/us
    * - falling
-     - 77.3 V/us
-     - 65.2 V/us
+     - 77.2 V/us
+     - 65.8 V/us
      - 78.4 V/us
-     - 78.1 V/us
-     - 74.2 V/us
+     - 78.4 V/us
+     - 74.4 V/us
 
 The enhancement costs 150 uA of quiescent current. Because it only acts
 beyond about 80 mV of input error, the small-signal rows moved only with
@@ -704,8 +706,9 @@ at every corner.
      - -39.4 dB
      - -38.3 dB
 
-The figures at c75b13b come from the run of the Results section, those at
-b83db93 from ``signoff run signoff/linear_amp.toml`` at that commit, and
+The figures at c75b13b come from ``signoff run signoff/linear_amp.toml`` at
+that commit, and the run of the Results section (c434881) gives the same to
+0.1 dB; those at b83db93 from ``signoff run signoff/linear_amp.toml`` at that commit, and
 those before from ``signoff sim`` of the same bench on the netlist of
 4e4b85c. The best delay is 12 to 21 ns. The plain row holds at every
 corner. The Doherty row holds only at ff. On ss the output PMOS carries

@@ -116,7 +116,7 @@ plain and in the Doherty shaping that clips `VOUT` at 3.0 V, and `benches/envelo
 `python3 benches/envelope_wave.py` with a fixed seed.
 
 These figures come from `signoff run signoff/linear_amp.toml` on the schematic (the block has no layout
-yet), at commit c75b13b.
+yet), at commit c434881.
 
 | row | limit | worst figure | where |
 |---|---|---|---|
@@ -127,10 +127,11 @@ yet), at commit c75b13b.
 | sense ratio | −5 to +5 % | −0.20 % | ss, 30 mA |
 | quiescent current | at most 3 mA | 1.16 mA | ss at 3.3 V |
 | gain, 10 samples | 2.94 to 3.06 V/V | 3.017 (mean + 3σ) | tt |
-| sense ratio, 10 samples | −5 to +5 % | +2.90 % (mean + 3σ) | tt |
+| sense ratio, 10 samples | −5 to +5 % | +2.89 % (mean + 3σ) | tt |
+| sense ratio, 10 samples at ff (own row) | −5 to +5 % | +3.41 % (mean + 3σ) | ff |
 | quiescent current, 10 samples | at most 3 mA | 1.17 mA (mean + 3σ) | tt |
-| unloaded phase margin (own row) | at least 45° | 51.6° | ff, 50 pF |
-| unloaded overshoot (own row) | at most 25 % | 21.9 % | ff, 50 pF, falling |
+| unloaded phase margin (own row) | at least 45° | 51.5° | ff, 50 pF |
+| unloaded overshoot (own row) | at most 25 % | 22.1 % | ff, 50 pF, falling |
 | slew, both edges (own row) | at least 50 V/us | 58.8 V/us | ss, rising |
 | envelope NMSE, plain (own row) | at most −40 dB | −42.8 dB | ss |
 | envelope NMSE, Doherty (own row) | at most −40 dB | −34.3 dB, missed at all but ff | ss |
@@ -258,29 +259,30 @@ the same cell drawn with the refusal taken out (run once while the rule was writ
 ### Build time
 
 `make benchmark` (`benchmark/run.sh`) times, under `/usr/bin/time`, the build of `out_pmos` against Magic's
-own generator drawing a `pfet_g5v0d10v5` of the same 176 fingers of 20/0.5 um with its guard ring, and the
+own generator drawing a `pfet_g5v0d10v5` of the same 90 fingers of 49/0.5 um with its guard ring, and the
 build of single PMOS arrays of 100, 500 and 2000 fingers. Each figure is the least of `REPEATS` runs (five
 unless you set it). It runs the interpreter that `python3` names directly, because a version manager's shim
 adds 0.15 s of its own. These figures were measured on this machine with nothing else running:
 
 | run | whole run | drawing and writing |
 |---|---|---|
-| Magic, start-up only | 0.55 | - |
-| Magic, pfet_g5v0d10v5 of 176 fingers with its guard ring | 1.33 | 0.584 |
-| Python, start-up and import of tritile | 0.29 | - |
-| tritile, out_pmos | 0.31 | 0.040 |
-| tritile, PMOS of 100 fingers | 0.31 | 0.021 |
-| tritile, PMOS of 500 fingers | 0.46 | 0.115 |
-| tritile, PMOS of 2000 fingers | 0.66 | 0.379 |
+| Magic, start-up only | 0.65 | - |
+| Magic, pfet_g5v0d10v5 of 90 fingers of 49 um with its guard ring | 0.93 | 0.245 |
+| Python, start-up and import of tritile | 0.27 | - |
+| tritile, out_pmos | 0.31 | 0.030 |
+| tritile, PMOS of 100 fingers | 0.34 | 0.023 |
+| tritile, PMOS of 500 fingers | 0.53 | 0.091 |
+| tritile, PMOS of 2000 fingers | 1.12 | 0.674 |
 
-The figures come from `REPEATS=10 make benchmark` at commit 66d4db0. The second column is the time that each
-run prints for its own work: Magic's generator call alone, and tritile's drawing with the writing of the GDS,
-SPICE and LEF. `out_pmos` (two rows, with its replica) was built 4.2 times faster than Magic drew the device
-in whole runs, and 14.6 times faster in that second column. The whole runs depend on the start-up of each
-tool, 0.6 s for Magic with the kit's technology and 0.3 s for Python with `klayout.db`, and they vary by about
-20 % from one set of runs to the next on this machine. At commit e51045e, with the 168-finger device in one
-row, other sets gave 2.5 to 3.8 times in whole runs. The build time grows linearly with the finger count, at
-about 0.2 ms a finger from 500 to 2000 fingers.
+The figures come from `REPEATS=10 make benchmark` at commit c434881. The second column is the time that
+each run prints for its own work: Magic's generator call alone, and tritile's drawing with the writing of the
+GDS, SPICE and LEF. `out_pmos` (one row with its replica and butted taps) was built 3.0 times faster than Magic
+drew the device in whole runs, and 8.1 times faster in that second column. The whole runs depend on the
+start-up of each tool, 0.65 s for Magic with the kit's technology and 0.3 s for Python with `klayout.db`, and
+they vary by about 20 % from one set of runs to the next on this machine. At 66d4db0, against Magic's
+176-finger 20/0.5 um device, the same script gave 4.2 and 14.6 times, and 0.379 s for the 2000-finger PMOS;
+three runs of that build at 394122e and at c434881 just after the table above took 0.53 to 0.82 s each, so
+the machine, not the change, moved that figure. The build time grows about linearly with the finger count.
 
 ## Benches and results
 
@@ -300,47 +302,54 @@ kit's A_VT (12 mV um for the PMOS and 8.2 mV um for the NMOS), within 0.7 to 1.4
 
 The `wiring` bench forces 30 mA from `S` to `D` of each output array with the device fully on and `DS` tied to
 `D`, and prints the extra voltage of the extracted cell over a bare kit device of the same fingers, divided by
-30 mA. The PMOS row holds the architecture's 0.7 Ω. The NMOS row is the project's own, 1.5 Ω, because the NMOS
+30 mA. It also prints `pmos_gate_ohm`, the real part of the input impedance of `out_pmos`'s gate at 10 MHz
+less that of the kit device: 29.7 to 30.0 Ω, against 27.9 Ω by hand (half of each finger's 4.72 kΩ of poly
+plus a 152 Ω gate contact, for 90 fingers; see `doc/linear_amp_design.rst`, Output stage and sense mirror). The PMOS row holds the architecture's 0.7 Ω. The NMOS row is the project's own, 1.5 Ω, because the NMOS
 sinks about 2 mA in the block and its 30 mA is only the current that its straps are sized for. Note that the
 NMOS figure includes the gate drive that its source wiring takes, since the device is in saturation at 0.9 V.
 
 The tables give the figures of `signoff run signoff/primitives.toml` on the extracted netlists (wire
-resistance included for the output arrays and the pairs) at commit 90ba350, which ended in SIGNOFF PASS. The
-edge mirror `pmirror_w20_l0p5_f8_r4_1` was drawn for 2.04 mA in that run, and ec13343 raises it to the 2.203 mA
-that straps over the fingers allow, which changes its straps and none of these figures. The replica error without mismatch is largest at 30 mA and VDS = 0.1 V, where
-the strap drops matter most.
+resistance included for the output arrays and the pairs) at commit c434881, which ended in SIGNOFF OPEN:
+`replica_light_mismatch` misses on its 10-sample draw and stands in `signoff/pending` (below). The replica
+error without mismatch is largest at 30 mA and VDS = 0.1 V, where the strap drops matter most.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| `replica_ratio`, all points | −1 to +1 % | −0.094 to −0.001 % | −0.095 to −0.001 % | −0.093 to −0.002 % |
+| `replica_ratio`, all points | −1 to +1 % | −0.202 to +0.016 % | −0.206 to +0.014 % | −0.195 to +0.019 % |
 | `ppair_offset` | ±0.1 mV | 2.2e-5 mV | 2.5e-5 mV | 1.9e-5 mV |
 | `npair_offset` | ±0.1 mV | −1.6e-6 mV | −1.9e-6 mV | −1.3e-6 mV |
-| `pmos_wiring` | at most 0.7 Ω | 0.254 Ω | 0.255 Ω | 0.253 Ω |
+| `pmos_wiring` | at most 0.7 Ω | 0.208 Ω | 0.208 Ω | 0.207 Ω |
 | `nmos_wiring` | at most 1.5 Ω | 0.82 Ω | 1.01 Ω | 0.75 Ω |
-| `edge_on_current`, least of 20 drains | at least 1 uA | 13.2 uA | 9.7 uA | 19.5 uA |
+| `edge_on_current`, least of 22 drains | at least 1 uA | 13.2 uA | 9.7 uA | 19.5 uA |
 
 | mismatch row (10 samples at tt) | limit | mean | mean ± 3σ |
 |---|---|---|---|
-| `replica_light_mismatch`, PMOS at 1 mA and 2 V | −4 to +4 % | +0.39 % | −2.25 to +3.03 % |
-| `replica_heavy_mismatch`, PMOS at 30 mA and 0.1 V | −4 to +4 % | −0.08 % | −0.20 to +0.05 % |
-| `replica_nmos_mismatch`, NMOS at 0.3 mA and 0.1 V | −4 to +4 % | −0.11 % | −1.08 to +0.86 % |
+| `replica_light_mismatch`, PMOS at 1 mA and 2 V | −4 to +4 % | +0.55 % | −4.15 to +5.24 %, missed |
+| `replica_heavy_mismatch`, PMOS at 30 mA and 0.1 V | −4 to +4 % | −0.18 % | −0.40 to +0.05 % |
+| `replica_nmos_mismatch`, NMOS at 0.3 mA and 0.1 V | −4 to +4 % | +0.19 % | −1.14 to +1.52 % |
 | `ppair_offset_mismatch` | ±5 mV | −0.15 mV | −4.22 to +3.92 mV |
 | `npair_offset_mismatch` | ±4.5 mV | +0.16 mV | −2.23 to +2.54 mV |
 
 Note that the 10-sample screen of the PMOS pair leaves 0.8 mV of margin. Its σ of 1.36 mV is above the
 Pelgrom figure of 1.01 mV, and 50 samples give 1.19 mV. The PMOS replica at 1 mA runs in weak inversion, so
-its V_T mismatch is multiplied by a high gm/ID, and it keeps 0.97 % of margin at 3σ.
+its V_T mismatch is multiplied by a high gm/ID. The extracted array has a device for every finger, each with
+its own draw, and with 49 um fingers the fixed 10-sample draw reads 5.24 %, over the 4 % row (3.03 % with
+the 20 um fingers). 60 samples of the same extraction (`signoff sim signoff/primitives.toml replica --corner
+tt --samples 60`) give −3.43 to +3.47 %, and 300 samples of kit devices give 3.4 % for 49 um fingers and
+3.5 % for 20 um ones, so the design's σ did not change. A larger replica lowers σ but widens the output
+device, whose gate then leaves no compensation capacitor with the unloaded hand margin at ff; the sizes tried
+are in `doc/linear_amp_design.rst`, Output stage and sense mirror.
 
-The two rows of `out_pmos` cover 4,673 um² (11,411 um² as one row with its straps beside it), and the
-arrangement of its straps matters for the ratio. With the replica fingers in shared-drain pairs in each row,
-the average drain drop of the main and replica fingers differs by 0.08 mV at 30 mA. The output PMOS has 176
-fingers because the sizing rounds the count up to whole replica pairs in both rows. At 168 fingers each row
-needed a single replica finger beside a diffusion break, and Magic's resistance extraction joined its drain
-through about 190 Ω, which put the ratio at −0.97 % at 30 mA and VDS = 0.1 V on ss.
+`out_pmos` is one row of 72 + 18 fingers of 49/0.5 um with butted source taps, 112 × 56 um (6,284 um²,
+against 4,673 um² for the earlier two rows of 176 + 44 fingers of 20 um). The replica has 18 fingers so that
+one dropped finger moves the sense ratio by 5.6 %, past the linear amplifier's ±5 % row; its nine pairs sit
+symmetric about the centre of the row, each pair sharing its drain, because a lone replica finger needs a
+diffusion break, through which Magic's resistance extraction once joined a drain by about 190 Ω (−0.97 % at
+30 mA and VDS = 0.1 V on ss, with 168 fingers in two rows).
 
 The planted fault `replica_finger_dropped` (`tests/faults/replica_finger_dropped.patch`) removes the first
-replica finger of each row from the two output-stage mirrors, and the `replica_ratio` row catches it at every
-corner. The fault `pair_finger_dropped` (`tests/faults/pair_finger_dropped.patch`) removes one finger of
+replica finger of each row from the two output-stage mirrors (PMOS 4 × 17 / 72 − 1 = −5.6 %), and the
+`replica_ratio` row catches it at every corner. The fault `pair_finger_dropped` (`tests/faults/pair_finger_dropped.patch`) removes one finger of
 device 1 from the lower row of every pair, and the `ppair_offset` row catches it (about −2 mV).
 
 The `passives` bench puts 1.5 V across `fb_divider`, 1.0 V across `bias_resistor` and 0.1 V across
