@@ -13,7 +13,7 @@ CONTACT_PITCH = Rule.licon + Rule.licon_space
 
 # A source region with a butted tap: diffusion beside each gate, then a tap strip in the middle
 BUTTED_REGION = 2 * Rule.butted_tap_to_gate + Rule.butted_tap
-# left edges of its three contact columns: diffusion, tap, diffusion, each pair licon.2 and ct.2 apart
+# left edges of its three contact columns: diffusion, tap, diffusion, each pair licon.2 apart
 BUTTED_COLUMNS = (Rule.diff_over_licon, (BUTTED_REGION - Rule.licon) // 2,
                   BUTTED_REGION - Rule.diff_over_licon - Rule.licon)
 
@@ -114,7 +114,8 @@ def draw_butted_contacts(cell, kind, x0, width, net, to_bar=False):
         span = Box(x0 + offset, inset, x0 + offset + Rule.licon, width - inset)
         if not route.cuts(cell, "licon", span, net=net):
             raise DrawError(f"width = {width / 1000} um leaves no room for a contact")
-        # mcon on the diffusion's columns only: Magic merges cuts 0.19 um apart into one contact
+        # mcon on the diffusion's columns only: Magic reads mcon cuts 0.19 um apart as one contact and
+        # flags it (mcon.2)
         if index == 1:
             cell.tap_contacts.append((tap_kind(kind), cell.cuts["licon"][-1].box))
         else:

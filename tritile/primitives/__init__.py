@@ -34,9 +34,6 @@ def array(kind, width, length, pattern, drains, gate="G", source="S", bulk="B", 
     nets = dict(drains)
     name = name or (f"{kind[0]}array_w{tag(width)}_l{tag(length)}_"
                     f"{pattern.lower() if len(pattern) <= 8 else len(pattern)}{'_butted' if butted else ''}")
-    if butted and source != bulk:
-        raise DrawError(f"{name}: butted source taps join the source to the body, and source {source} is not "
-                        f"body {bulk}")
     ports = [nets[letter] for letter in letters] + [gate, source] + ([] if bulk == source else [bulk])
     if len(set(ports)) != len(ports):
         raise DrawError(f"nets {ports} repeat")
