@@ -34,8 +34,8 @@ def test_patched_copy_builds_its_own_netlist(tmp_path):
     subprocess.run(["make", "build/stamp"], cwd=project, check=True, capture_output=True)
     netlist = (project / "build" / "netlist" / "out_pmos.spice").read_text()
     counts = set(re.findall(r"\bm=(\d+)\b", netlist))
-    assert "160" in counts and "176" not in counts
-    assert "40" in counts
+    assert "64" in counts and "72" not in counts
+    assert "16" in counts and "18" not in counts
     assert digest(original) == before
 
 
