@@ -7,7 +7,8 @@ from .primitives.output_stage import out_nmos, out_pmos
 
 # Edge sizes of the primitives, each drawn and signed off with the library.  The widest fingers are the
 # last that the latch-up distance allows in a row of 40, and the 20 um mirror carries the most current that
-# the current-density rule allows its shared drain stripes (0.51 mA each).
+# the current-density rule allows its shared drain stripes (0.51 mA each). With butted source taps a finger
+# may be as wide as the models allow (100 um), for the NMOS as for the PMOS.
 EDGES = [
     ("nmos_w0p42_l0p5_f1", lambda: mos("nfet", 0.42, 0.5, 1)),
     ("pmos_w0p42_l0p5_f1", lambda: mos("pfet", 0.42, 0.5, 1)),
