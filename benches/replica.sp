@@ -1,6 +1,6 @@
 * replica ratio of the output-stage arrays at matched drain voltage
 
-* Use KLU: with Sparse, one sweep over the 15,000 wire resistors of the extracted arrays had not
+* Use KLU: with Sparse, one sweep over the wire resistors of the extracted arrays (15,000 then) had not
 * finished after a minute.
 .option klu
 

@@ -1,6 +1,6 @@
 * wiring resistance of the output-stage arrays at 30 mA
 
-* Use KLU, as the replica bench does, for the 15,000 wire resistors of the extracted arrays.
+* Use KLU, as the replica bench does, for the 10,600 wire resistors of the extracted arrays.
 .option klu
 
 * supplies

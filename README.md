@@ -397,7 +397,7 @@ with an empty HOME, running `env -i PATH=... HOME=<empty folder> PDK_ROOT=/opt/p
 
 Most of the time goes into `signoff run signoff/primitives.toml`. Its `replica` bench runs 13 times (three
 corners and ten mismatch samples) on the RC-extracted arrays, and the planted fault adds three more. The bench
-uses ngspice's KLU solver, because with Sparse one sweep over the arrays' 15,000 wire resistors had not finished
+uses ngspice's KLU solver, because with Sparse one sweep over the arrays' wire resistors (15,000 then, 10,600 now) had not finished
 after a minute.
 
 In the run at c3a6bd1 the unit tests took 118 s (several build a copy of the project and run a bench in it). The
