@@ -194,14 +194,19 @@ def triode_current(folder, corner, gate, drop, width):
     return density
 
 
+def replica_vt_sigma(avt, size, ratio):
+    """Sigma of the V_T difference between an output device of size and its 1:ratio replica, in V."""
+    area = size["width"] * size["length"] * size["fingers"]
+    return avt * math.sqrt(ratio / area + 1 / area)
+
+
 def replica_sigma_pct(corner, finger, replica):
     """Hand sigma of N * I(replica) / I(main) in % with the main device at 1 mA: the V_T mismatch between
     replica and main times the gm/ID at their current density."""
     table = gmid.load("pfet", corner, PMOS_LENGTH)
-    main = SENSE_RATIO * replica
-    gm_id = gmid.at_current_density(table, LIGHT_LOAD_A / (main * finger))["gm_id"]
-    area = replica * finger * PMOS_LENGTH
-    return 100 * gm_id * AVT_PFET * math.sqrt(1 / area + 1 / (SENSE_RATIO * area))
+    main = {"width": finger, "length": PMOS_LENGTH, "fingers": SENSE_RATIO * replica}
+    gm_id = gmid.at_current_density(table, LIGHT_LOAD_A / (main["fingers"] * finger))["gm_id"]
+    return 100 * gm_id * replica_vt_sigma(AVT_PFET, main, SENSE_RATIO)
 
 
 def replica_finger(replica):
@@ -857,9 +862,6 @@ def sense_budget(record, sizes):
     """Sigma of the sense ratio, term by term, at 1 mA (tt and ss) and 30 mA (ss), in %."""
     pmos, nmos = sizes["output"]["pmos"], sizes["output"]["nmos"]
     ratio = sizes["output"]["sense_ratio"]
-    def pair_sigma(avt, size):
-        area = size["width"] * size["length"]
-        return avt * math.sqrt(1 / (area * size["fingers"] / ratio) + 1 / (area * size["fingers"]))
     amplifier = sizes["sense"]["input_n"]
     offset = AVT_NFET * math.sqrt(2 / (amplifier["width"] * amplifier["length"] * amplifier["fingers"]))
     budgets = {}
@@ -873,15 +875,15 @@ def sense_budget(record, sizes):
             drop = vdd - load * LOAD_OHM
             table = gmid.load("pfet", corner, pmos["length"], vds=0.2)
             overdrive = vdd - PMOS_GATE_V - table.rows[0]["vth"]
-            terms["PMOS replica"] = 100 * pair_sigma(AVT_PFET, pmos) / overdrive
+            terms["PMOS replica"] = 100 * replica_vt_sigma(AVT_PFET, pmos, ratio) / overdrive
             terms["amplifier offset"] = 100 * offset / drop
         else:
             pfet = gmid.load("pfet", corner, pmos["length"])
             nfet = gmid.load("nfet", corner, nmos["length"])
             gm_p = gmid.at_current_density(pfet, p_current / (pmos["width"] * pmos["fingers"]))["gm_id"]
             gm_n = gmid.at_current_density(nfet, light / (nmos["width"] * nmos["fingers"]))["gm_id"]
-            terms["PMOS replica"] = 100 * pair_sigma(AVT_PFET, pmos) * gm_p * p_current / load
-            terms["NMOS replica"] = 100 * pair_sigma(AVT_NFET, nmos) * gm_n * light / load
+            terms["PMOS replica"] = 100 * replica_vt_sigma(AVT_PFET, pmos, ratio) * gm_p * p_current / load
+            terms["NMOS replica"] = 100 * replica_vt_sigma(AVT_NFET, nmos, ratio) * gm_n * light / load
             terms["amplifier offset"] = 100 * offset / (load * LOAD_OHM) * light / load
         terms["damping resistor"] = 100 * offset / SENSE_DAMPING_OHM / (load / ratio)
         total = math.sqrt(sum(value ** 2 for value in terms.values()))
