@@ -25,7 +25,7 @@ MACRO bias_resistor
   END N
   PIN B
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE GROUND ;
     PORT
       LAYER met1 ;
         RECT 0.125 0.125 7.735 0.535 ;

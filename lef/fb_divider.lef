@@ -33,7 +33,7 @@ MACRO fb_divider
   END VSS
   PIN B
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE GROUND ;
     PORT
       LAYER met1 ;
         RECT 0.125 0.125 28.705 0.535 ;

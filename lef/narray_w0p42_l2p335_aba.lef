@@ -41,7 +41,7 @@ MACRO narray_w0p42_l2p335_aba
   END S
   PIN B
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE GROUND ;
     PORT
       LAYER met1 ;
         RECT 0.125 0.125 20.230 0.535 ;

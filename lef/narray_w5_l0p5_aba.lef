@@ -41,7 +41,7 @@ MACRO narray_w5_l0p5_aba
   END S
   PIN B
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE GROUND ;
     PORT
       LAYER met1 ;
         RECT 0.125 0.125 7.545 0.535 ;

@@ -41,7 +41,7 @@ MACRO nmirror_w2_l1_f3_r3_2
   END S
   PIN B
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE GROUND ;
     PORT
       LAYER met1 ;
         RECT 0.125 0.125 14.765 0.535 ;

@@ -33,7 +33,7 @@ MACRO nmos_w0p425_l0p505_f2
   END S
   PIN B
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE GROUND ;
     PORT
       LAYER met1 ;
         RECT 0.125 0.125 5.985 0.535 ;

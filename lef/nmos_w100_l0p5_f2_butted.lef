@@ -25,7 +25,7 @@ MACRO nmos_w100_l0p5_f2_butted
   END G
   PIN S
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE GROUND ;
     PORT
       LAYER met4 ;
         RECT 1.210 2.435 7.720 3.435 ;

@@ -33,7 +33,7 @@ MACRO nmos_w27p39_l0p5_f40
   END S
   PIN B
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE GROUND ;
     PORT
       LAYER met1 ;
         RECT 0.125 0.125 35.985 0.535 ;

@@ -33,7 +33,7 @@ MACRO nmos_w2_l20_f1
   END S
   PIN B
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE GROUND ;
     PORT
       LAYER met1 ;
         RECT 0.125 0.125 83.025 0.535 ;

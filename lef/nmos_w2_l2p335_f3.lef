@@ -33,7 +33,7 @@ MACRO nmos_w2_l2p335_f3
   END S
   PIN B
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE GROUND ;
     PORT
       LAYER met1 ;
         RECT 0.125 0.125 17.610 0.535 ;

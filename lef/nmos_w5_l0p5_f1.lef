@@ -33,7 +33,7 @@ MACRO nmos_w5_l0p5_f1
   END S
   PIN B
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE GROUND ;
     PORT
       LAYER met1 ;
         RECT 0.125 0.125 5.175 0.535 ;

@@ -33,7 +33,7 @@ MACRO nmos_w5_l8_f2
   END S
   PIN B
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE GROUND ;
     PORT
       LAYER met1 ;
         RECT 0.125 0.125 43.315 0.535 ;

@@ -49,7 +49,7 @@ MACRO npair_w0p42_l0p5_f2
   END S
   PIN B
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE GROUND ;
     PORT
       LAYER met1 ;
         RECT 0.125 0.125 11.715 0.535 ;

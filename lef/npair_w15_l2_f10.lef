@@ -49,7 +49,7 @@ MACRO npair_w15_l2_f10
   END S
   PIN B
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE GROUND ;
     PORT
       LAYER met1 ;
         RECT 0.125 0.125 37.535 0.535 ;

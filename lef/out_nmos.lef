@@ -43,7 +43,7 @@ MACRO out_nmos
   END S
   PIN B
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE GROUND ;
     PORT
       LAYER met1 ;
         RECT 0.125 0.125 123.235 0.535 ;

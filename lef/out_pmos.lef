@@ -35,7 +35,7 @@ MACRO out_pmos
   END G
   PIN S
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE POWER ;
     PORT
       LAYER met4 ;
         RECT 2.390 3.675 109.660 22.425 ;
@@ -51,7 +51,7 @@ MACRO out_pmos
   END S
   PIN SUB
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE GROUND ;
     PORT
       LAYER met1 ;
         RECT 0.125 0.125 111.925 0.535 ;

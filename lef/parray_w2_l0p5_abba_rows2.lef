@@ -41,7 +41,7 @@ MACRO parray_w2_l0p5_abba_rows2
   END S
   PIN B
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE POWER ;
     PORT
       LAYER met1 ;
         RECT 0.330 0.330 8.525 0.740 ;

@@ -41,7 +41,7 @@ MACRO parray_w5_l0p5_abba
   END S
   PIN B
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE POWER ;
     PORT
       LAYER met1 ;
         RECT 0.330 0.330 7.630 0.740 ;

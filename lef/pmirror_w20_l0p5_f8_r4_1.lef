@@ -41,7 +41,7 @@ MACRO pmirror_w20_l0p5_f8_r4_1
   END S
   PIN B
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE POWER ;
     PORT
       LAYER met1 ;
         RECT 1.365 1.365 13.405 1.775 ;
@@ -55,7 +55,7 @@ MACRO pmirror_w20_l0p5_f8_r4_1
   END B
   PIN SUB
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE GROUND ;
     PORT
       LAYER met1 ;
         RECT 0.125 0.125 14.645 0.535 ;

@@ -33,7 +33,7 @@ MACRO pmos_w0p425_l0p505_f2
   END S
   PIN B
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE POWER ;
     PORT
       LAYER met1 ;
         RECT 0.330 0.330 6.070 0.740 ;

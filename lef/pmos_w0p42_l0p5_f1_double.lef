@@ -33,7 +33,7 @@ MACRO pmos_w0p42_l0p5_f1_double
   END S
   PIN B
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE POWER ;
     PORT
       LAYER met1 ;
         RECT 1.365 1.365 6.295 1.775 ;
@@ -47,7 +47,7 @@ MACRO pmos_w0p42_l0p5_f1_double
   END B
   PIN SUB
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE GROUND ;
     PORT
       LAYER met1 ;
         RECT 0.125 0.125 7.535 0.535 ;

@@ -25,7 +25,7 @@ MACRO pmos_w100_l0p5_f2_butted
   END G
   PIN S
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE POWER ;
     PORT
       LAYER met4 ;
         RECT 1.355 2.640 7.865 3.640 ;

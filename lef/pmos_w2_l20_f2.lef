@@ -33,7 +33,7 @@ MACRO pmos_w2_l20_f2
   END S
   PIN B
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE POWER ;
     PORT
       LAYER met1 ;
         RECT 0.330 0.330 103.520 0.740 ;

@@ -33,7 +33,7 @@ MACRO pmos_w3_l3p535_f5
   END S
   PIN B
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE POWER ;
     PORT
       LAYER met1 ;
         RECT 0.330 0.330 32.665 0.740 ;

@@ -33,7 +33,7 @@ MACRO pmos_w3_l3p535_f5_double
   END S
   PIN B
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE POWER ;
     PORT
       LAYER met1 ;
         RECT 1.365 1.365 33.700 1.775 ;
@@ -47,7 +47,7 @@ MACRO pmos_w3_l3p535_f5_double
   END B
   PIN SUB
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE GROUND ;
     PORT
       LAYER met1 ;
         RECT 0.125 0.125 34.940 0.535 ;

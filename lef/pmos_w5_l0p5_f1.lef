@@ -33,7 +33,7 @@ MACRO pmos_w5_l0p5_f1
   END S
   PIN B
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE POWER ;
     PORT
       LAYER met1 ;
         RECT 0.330 0.330 5.260 0.740 ;

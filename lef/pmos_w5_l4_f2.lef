@@ -33,7 +33,7 @@ MACRO pmos_w5_l4_f2
   END S
   PIN B
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE POWER ;
     PORT
       LAYER met1 ;
         RECT 0.330 0.330 23.520 0.740 ;

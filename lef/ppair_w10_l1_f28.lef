@@ -49,7 +49,7 @@ MACRO ppair_w10_l1_f28
   END S
   PIN B
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE POWER ;
     PORT
       LAYER met1 ;
         RECT 0.330 0.330 47.960 0.740 ;

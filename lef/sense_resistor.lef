@@ -25,7 +25,7 @@ MACRO sense_resistor
   END ISNS_RTN
   PIN B
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE GROUND ;
     PORT
       LAYER met1 ;
         RECT 0.125 0.125 101.425 0.535 ;

@@ -20,14 +20,14 @@ def region(cell, layer):
 
 
 def out_pmos_core(current_ma=30.0):
-    return mirror("pfet", 49, 0.5, 72, [4, 1], ["D", "DS"], currents=current_ma, name="out_pmos", butted=True)
+    return mirror("pfet", 49, 0.5, 72, [4, 1], ["D", "DS"], currents=current_ma, name="out_pmos_core", butted=True)
 
 
 # refusals
 
 @pytest.mark.parametrize("kind", ["pfet", "nfet"])
 def test_butted_taps_refused_where_the_source_is_not_the_body(kind):
-    name = f"{kind[0]}array_w49_l0p5_aa_butted"
+    name = f"{kind[0]}array_w49_l0p5_aa_butted_[0-9a-f]{{6}}"
     with pytest.raises(DrawError, match=f"{name}: butted source taps join the source to the body, and source S "
                                         "is not body B"):
         array(kind, 49, 0.5, "AA", {"A": "D"}, source="S", bulk="B", butted=True)

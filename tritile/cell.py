@@ -1,6 +1,8 @@
 """Cells and their views"""
 
+import hashlib
 import os
+import re
 import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -81,6 +83,54 @@ class CutArray:
                         self.pitch_x, self.pitch_y, self.nx, self.ny)
 
 
+# Orientations of a placed cell: quarter turns counter-clockwise after an optional mirror about the x axis
+ORIENTATIONS = {"R0": (0, False), "R90": (1, False), "R180": (2, False), "R270": (3, False),
+                "MX": (0, True), "MXR90": (1, True), "MY": (2, True), "MYR90": (3, True)}
+NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
+
+
+@dataclass(frozen=True)
+class Transform:
+    """Mirror about the x axis if asked, turn by quarter turns, then move."""
+    turns: int = 0
+    mirror: bool = False
+    dx: int = 0
+    dy: int = 0
+
+    @classmethod
+    def of(cls, orient, dx=0, dy=0):
+        if orient not in ORIENTATIONS:
+            raise DrawError(f"orientation {orient!r} is not one of {', '.join(ORIENTATIONS)}")
+        turns, mirror = ORIENTATIONS[orient]
+        return cls(turns, mirror, dx, dy)
+
+    def point(self, x, y):
+        if self.mirror:
+            y = -y
+        for _ in range(self.turns):
+            x, y = -y, x
+        return x + self.dx, y + self.dy
+
+    def box(self, box):
+        (x0, y0), (x1, y1) = self.point(box[0], box[1]), self.point(box[2], box[3])
+        return Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+
+    def cuts(self, array):
+        box = self.box(array.box)
+        if self.turns % 2:
+            return CutArray(box.x0, box.y0, array.size, array.pitch_y, array.pitch_x, array.ny, array.nx)
+        return CutArray(box.x0, box.y0, array.size, array.pitch_x, array.pitch_y, array.nx, array.ny)
+
+    def then(self, other):
+        """This transform followed by other."""
+        turns = other.turns + (-self.turns if other.mirror else self.turns)
+        dx, dy = other.point(self.dx, self.dy)
+        return Transform(turns % 4, self.mirror != other.mirror, dx, dy)
+
+    def klayout(self):
+        return db.Trans(self.turns, self.mirror, self.dx, self.dy)
+
+
 @dataclass
 class Finger:
     """One gate of one device, with the nets on its terminals."""
@@ -98,6 +148,33 @@ class Pin:
     net: str
     layer: str
     box: Box
+    name: str = None
+
+
+@dataclass
+class Instance:
+    """A cell placed in another, its ports joined to the parent's nets."""
+    name: str
+    cell: "Cell"
+    transform: Transform
+    nets: dict
+
+    @property
+    def pins(self):
+        """The placed cell's pins, moved and turned as placed, each named INSTANCE.PORT and on its parent net."""
+        return [Pin(self.nets[pin.net], pin.layer, self.transform.box(pin.box), f"{self.name}.{pin.net}")
+                for pin in self.cell.pins]
+
+    def pin(self, port, layer=None):
+        """The largest pin of a port, on a layer if given."""
+        found = [pin for pin in self.pins if pin.name == f"{self.name}.{port}" and layer in (None, pin.layer)]
+        if not found:
+            raise DrawError(f"instance {self.name} of {self.cell.name} has no pin {port}"
+                            f"{f' on {layer}' if layer else ''}")
+        return max(found, key=lambda pin: pin.box.width * pin.box.height)
+
+    def bbox(self):
+        return self.transform.box(self.cell.bbox())
 
 
 @dataclass
@@ -112,6 +189,8 @@ class Cell:
     tap_rows: list = field(default_factory=list)
     tap_contacts: list = field(default_factory=list)
     elements: list = field(default_factory=list)
+    instances: list = field(default_factory=list)
+    uses: dict = field(default_factory=dict)
     bounds: Box = None
 
     def grow_bounds(self, box):
@@ -146,47 +225,75 @@ class Cell:
     def device(self, finger):
         self.fingers.append(finger)
 
-    def place(self, child, dx=0, dy=0, nets=None, flip=False):
-        """Copy a child cell's drawing and devices into this cell, mirrored about the x axis if flip, then
-        moved, renaming its nets."""
+    def use(self, port, use):
+        """Mark a port as a supply (POWER or GROUND) for the LEF view."""
+        if use not in ("POWER", "GROUND", "SIGNAL"):
+            raise DrawError(f"cell {self.name}: use {use!r} of {port} is not POWER, GROUND or SIGNAL")
+        self.uses[port] = use
+
+    def paste(self, child, dx=0, dy=0, orient="R0", nets=None, pins=False):
+        """Copy a child's drawing and devices into this cell, turned as orient and then moved, renaming its
+        nets; with pins, its pins too. The child does not stay a cell of its own."""
         nets = nets or {}
         rename = lambda net: nets.get(net, net)
-        if flip:
-            moved = lambda item: item.flipped().moved(dx, dy)
-        else:
-            moved = (lambda item: item.moved(dx, dy)) if dx or dy else (lambda item: item)
+        transform = Transform.of(orient, dx, dy)
+        if child.tap_rows and transform.turns % 2:
+            raise DrawError(f"cell {child.name}: its tap rows run along x and cannot be turned")
+        if child.instances:
+            raise DrawError(f"cell {child.name} holds instances; place it instead of pasting it")
         for layer, boxes in child.shapes.items():
-            self.shapes.setdefault(layer, []).extend(map(moved, boxes))
+            self.shapes.setdefault(layer, []).extend(map(transform.box, boxes))
         for layer, arrays in child.cuts.items():
-            self.cuts.setdefault(layer, []).extend(map(moved, arrays))
-        self.grow_bounds(moved(child.bbox()))
+            self.cuts.setdefault(layer, []).extend(map(transform.cuts, arrays))
+        self.grow_bounds(transform.box(child.bbox()))
         for net, layers in child.nets.items():
             self.nets.setdefault(rename(net), set()).update(layers)
         for y0, y1 in child.tap_rows:
-            band = moved(Box(0, y0, 5, y1))
+            band = transform.box(Box(0, y0, 5, y1))
             self.tap_rows.append((band.y0, band.y1))
-        self.tap_contacts += [(kind, moved(box)) for kind, box in child.tap_contacts]
+        self.tap_contacts += [(kind, transform.box(box)) for kind, box in child.tap_contacts]
         for finger in child.fingers:
             self.fingers.append(Finger(finger.kind, finger.width, finger.length, rename(finger.drain),
                                        rename(finger.gate), rename(finger.source), rename(finger.bulk)))
         for model, terminals, parameters in child.elements:
             self.elements.append((model, [rename(net) for net in terminals], parameters))
+        if pins:
+            self.pins += [Pin(rename(pin.net), pin.layer, transform.box(pin.box)) for pin in child.pins]
 
-    def normalise(self):
-        """Move the drawing so that its bounding box starts at the origin."""
-        origin = self.bbox()
-        dx, dy = -origin.x0, -origin.y0
-        if not dx and not dy:
-            return
-        for layer, boxes in self.shapes.items():
-            self.shapes[layer] = [box.moved(dx, dy) for box in boxes]
-        for layer, arrays in self.cuts.items():
-            self.cuts[layer] = [array.moved(dx, dy) for array in arrays]
-        for pin in self.pins:
-            pin.box = pin.box.moved(dx, dy)
-        self.tap_rows = [(y0 + dy, y1 + dy) for y0, y1 in self.tap_rows]
-        self.tap_contacts = [(kind, box.moved(dx, dy)) for kind, box in self.tap_contacts]
-        self.bounds = origin.moved(dx, dy)
+    def place(self, child, name, at=(0, 0), orient="R0", nets=None):
+        """Place a child as an instance that stays a cell of its own, turned as orient, with the lower left
+        corner of its bounding box at the point at, and every port joined to the parent net that nets names.
+        Return the instance, whose pins wiring can start from."""
+        if not isinstance(name, str) or not NAME.match(name):
+            raise DrawError(f"cell {self.name}: instance name {name!r} must be a letter then letters, digits or _")
+        if any(instance.name == name for instance in self.instances):
+            raise DrawError(f"cell {self.name}: instance {name} placed twice")
+        if child is self:
+            raise DrawError(f"cell {self.name} cannot hold itself")
+        child.check()
+        nets = dict(nets or {})
+        missing = [port for port in child.ports if port not in nets]
+        unknown = [port for port in nets if port not in child.ports]
+        if missing or unknown:
+            raise DrawError(f"cell {self.name}: instance {name} of {child.name} "
+                            + (f"leaves ports {missing} without a net" if missing else f"has no ports {unknown}"))
+        for port, net in nets.items():
+            if not isinstance(net, str) or not NAME.match(net):
+                raise DrawError(f"cell {self.name}: net {net!r} of {name}.{port} is not a net name")
+        turned = Transform.of(orient).box(child.bbox())
+        transform = Transform.of(orient, at[0] - turned.x0, at[1] - turned.y0)
+        instance = Instance(name, child, transform, nets)
+        self.instances.append(instance)
+        self.grow_bounds(instance.bbox())
+        for pin in child.pins:
+            self.nets.setdefault(nets[pin.net], set()).add(pin.layer)
+        return instance
+
+    def instance(self, name):
+        for instance in self.instances:
+            if instance.name == name:
+                return instance
+        raise DrawError(f"cell {self.name} has no instance {name}")
 
     def bbox(self):
         if self.bounds is None:
@@ -216,6 +323,58 @@ class Cell:
         if len(set(self.ports)) != len(self.ports):
             raise DrawError(f"cell {self.name}: repeated port")
 
+    def hierarchy(self):
+        """This cell and every cell below it, children before parents, each name once. Two different
+        drawings under one name are refused by name."""
+        found = {}
+
+        def visit(cell, path):
+            if cell.name in path:
+                raise DrawError(f"cell {cell.name} holds itself through {' > '.join(path)}")
+            for instance in cell.instances:
+                visit(instance.cell, path + [cell.name])
+            known = found.get(cell.name)
+            if known is None:
+                found[cell.name] = cell
+            elif known is not cell and known.digest() != cell.digest():
+                raise DrawError(f"two different cells are named {cell.name}; a GDS would merge them")
+
+        visit(self, [])
+        return list(found.values())
+
+    def digest(self):
+        """A fingerprint of everything the views hold, in the cell's own frame."""
+        dx, dy = self.origin()
+        content = [self.name, list(self.ports), sorted(self.uses.items())]
+        content.append(sorted((layer, sorted(tuple(box.moved(dx, dy)) for box in boxes))
+                              for layer, boxes in self.shapes.items()))
+        content.append(sorted((layer, sorted(tuple(vars(array.moved(dx, dy)).values()) for array in arrays))
+                              for layer, arrays in self.cuts.items()))
+        content.append(sorted((pin.net, pin.layer, tuple(pin.box.moved(dx, dy))) for pin in self.pins))
+        content.append(self.spice_lines())
+        content.append([(instance.name, instance.cell.digest(), self.gds_transform(instance))
+                        for instance in self.instances])
+        return hashlib.sha1(repr(content).encode()).hexdigest()
+
+    def origin(self):
+        """The move that puts the lower left corner of the bounding box at the origin in every view."""
+        box = self.bbox()
+        return -box.x0, -box.y0
+
+    def gds_transform(self, instance):
+        """An instance's transform between the two cells' views, each moved to its origin."""
+        child_dx, child_dy = instance.cell.origin()
+        dx, dy = self.origin()
+        return Transform(0, False, -child_dx, -child_dy).then(instance.transform).then(Transform(0, False, dx, dy))
+
+    def flat_shapes(self, layers):
+        """Boxes of the given layers in this cell and every instance below it, in this cell's frame."""
+        result = {layer: list(self.shapes.get(layer, [])) for layer in layers}
+        for instance in self.instances:
+            for layer, boxes in instance.cell.flat_shapes(layers).items():
+                result[layer] += map(instance.transform.box, boxes)
+        return result
+
     # views
     def device_groups(self):
         """Fingers with equal terminals and size, in order of first appearance, with their count."""
@@ -226,35 +385,57 @@ class Cell:
             groups[key] = groups.get(key, 0) + 1
         return groups
 
-    def spice(self):
-        lines = [f"* {self.name}, written by tritile from its description",
-                 f".subckt {self.name} {' '.join(self.ports)}"]
+    def spice_lines(self):
+        lines = [f".subckt {self.name} {' '.join(self.ports)}"]
         # give mult along with m, because the kit scales mismatch by 1/sqrt(l*w*mult) and ignores m
         for index, (key, count) in enumerate(self.device_groups().items()):
             kind, width, length, drain, gate, source, bulk = key
             lines.append(f"X{index} {drain} {gate} {source} {bulk} {tech.DEVICES[kind]} "
                          f"W={width / 1000:g} L={length / 1000:g} nf=1 m={count} mult={count}")
-        first = len(lines) - 2
+        first = len(lines) - 1
         for index, (model, terminals, parameters) in enumerate(self.elements, first):
             lines.append(f"X{index} {' '.join(terminals)} {model} {parameters}")
+        for instance in self.instances:
+            nets = " ".join(instance.nets[port] for port in instance.cell.ports)
+            lines.append(f"X{instance.name} {nets} {instance.cell.name}")
         lines.append(f".ends {self.name}")
+        return lines
+
+    def spice(self):
+        """The cell's subcircuit, after those of the cells it holds."""
+        lines = [f"* {self.name}, written by tritile from its description"]
+        for cell in self.hierarchy()[:-1]:
+            lines += cell.spice_lines() + [""]
+        lines += self.spice_lines()
         return "\n".join(lines) + "\n"
 
-    def regions(self):
-        """The drawing of each layer, merged."""
+    def regions(self, layers=None, flat=False):
+        """The drawing of each layer, merged, in the cell's own frame; with flat, the instances' too."""
+        dx, dy = self.origin()
+        shapes = self.flat_shapes(layers or tech.LAYERS) if flat else self.shapes
         result = {}
-        for layer, boxes in self.shapes.items():
+        for layer, boxes in shapes.items():
+            if layers is not None and layer not in layers or not boxes:
+                continue
             region = db.Region()
             for box in boxes:
-                region.insert(db.Box(*box))
+                region.insert(db.Box(*box.moved(dx, dy)))
             result[layer] = region.merged()
         return result
 
-    def layout(self, regions=None):
-        regions = regions or self.regions()
+    def layout(self):
+        """The cell as a GDS layout, each placed cell a cell of its own."""
         layout = db.Layout()
         layout.dbu = 0.001
+        made = {}
+        for cell in self.hierarchy():
+            made[cell.name] = cell.draw_into(layout, made)
+        return layout
+
+    def draw_into(self, layout, made):
         top = layout.create_cell(self.name)
+        dx, dy = self.origin()
+        regions = self.regions()
         for layer in sorted(regions):
             number, datatype = tech.LAYERS[layer]
             top.shapes(layout.layer(number, datatype)).insert(regions[layer])
@@ -268,25 +449,30 @@ class Cell:
                 cut.shapes(index).insert(db.Box(0, 0, size, size))
                 for array in self.cuts[layer]:
                     if array.size == size:
+                        array = array.moved(dx, dy)
                         top.insert(db.CellInstArray(cut.cell_index(), db.Trans(array.x0, array.y0),
                                                     db.Vector(array.pitch_x, 0), db.Vector(0, array.pitch_y),
                                                     array.nx, array.ny))
+        for instance in self.instances:
+            child = made[instance.cell.name]
+            top.insert(db.CellInstArray(child.cell_index(), self.gds_transform(instance).klayout()))
         for pin in self.pins:
             number, _ = tech.LAYERS[pin.layer]
-            box = pin.box
+            box = pin.box.moved(dx, dy)
             top.shapes(layout.layer(number, tech.PIN_DATATYPE)).insert(db.Box(box.x0, box.y0, box.x1, box.y1))
             centre = db.Trans((box.x0 + box.x1) // 2, (box.y0 + box.y1) // 2)
             top.shapes(layout.layer(number, tech.LABEL_DATATYPE)).insert(db.Text(pin.net, centre))
-        return layout
+        return top
 
-    def lef(self, regions=None):
-        regions = regions or self.regions()
+    def lef(self):
+        """Abstract view: pins on their metal, every other metal of the cell and its instances as obstruction."""
+        regions = self.regions(tech.METALS, flat=True)
         bbox = self.bbox()
+        dx, dy = self.origin()
         def um(value):
             return f"{value / 1000:.3f}"
         def rect(x0, y0, x1, y1):
-            return (f"RECT {(x0 - bbox.x0) / 1000:.3f} {(y0 - bbox.y0) / 1000:.3f} "
-                    f"{(x1 - bbox.x0) / 1000:.3f} {(y1 - bbox.y0) / 1000:.3f} ;")
+            return f"RECT {um(x0)} {um(y0)} {um(x1)} {um(y1)} ;"
         lines = [f"# {self.name}, written by tritile from its description",
                  "VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;',
                  f"MACRO {self.name}", "  CLASS BLOCK ;", "  ORIGIN 0 0 ;",
@@ -294,11 +480,13 @@ class Cell:
                  f"  SIZE {um(bbox.width)} BY {um(bbox.height)} ;"]
         pinned = {}
         for port in self.ports:
-            lines += [f"  PIN {port}", "    DIRECTION INOUT ;", "    USE SIGNAL ;", "    PORT"]
+            lines += [f"  PIN {port}", "    DIRECTION INOUT ;", f"    USE {self.uses.get(port, 'SIGNAL')} ;",
+                      "    PORT"]
             for pin in self.pins:
                 if pin.net == port:
-                    lines += [f"      LAYER {tech.LEF_NAMES[pin.layer]} ;", f"        {rect(*pin.box)}"]
-                    pinned.setdefault(pin.layer, db.Region()).insert(db.Box(*pin.box))
+                    box = pin.box.moved(dx, dy)
+                    lines += [f"      LAYER {tech.LEF_NAMES[pin.layer]} ;", f"        {rect(*box)}"]
+                    pinned.setdefault(pin.layer, db.Region()).insert(db.Box(*box))
             lines += ["    END", f"  END {port}"]
         lines.append("  OBS")
         for layer in tech.METALS:
@@ -316,14 +504,13 @@ class Cell:
         return "\n".join(lines) + "\n"
 
     def write(self, root):
-        """Write GDS, SPICE and LEF under root, all or none."""
-        self.check()
-        self.normalise()
+        """Write GDS, SPICE and LEF under root, all or none. The cell itself is left as drawn."""
+        for cell in self.hierarchy():
+            cell.check()
         root = Path(root)
         spice = self.spice()
-        regions = self.regions()
-        lef = self.lef(regions)
-        layout = self.layout(regions)
+        lef = self.lef()
+        layout = self.layout()
         targets = {"gds": root / "gds" / f"{self.name}.gds",
                    "netlist": root / "netlist" / f"{self.name}.spice",
                    "lef": root / "lef" / f"{self.name}.lef"}

@@ -165,7 +165,8 @@ def resistor(width, length, pattern, terminals, connection="series", currents=No
                            net=net)
             if net in ports:
                 cell.pin(net, "met2", track)
-    return guard_ring(cell, "p", bulk=body)
+    cell.name = f"{name}_core"
+    return guard_ring(cell, "p", bulk=body, name=name)
 
 
 # MIM capacitor units on one metal 3 bottom plate, in nm

@@ -267,7 +267,7 @@ def draw_bar(cell, plan, length, y_offset, flip, gate):
     active = [gate_.x0 for gate_ in plan.gates if gate_.key != DUMMY]
     mos.draw_gate_bar(row, active[0], active[-1], length, gate)
     mos.draw_npc(row, mos.gate_centre(plan.gates[0].x0, length), mos.gate_centre(plan.gates[-1].x0, length))
-    cell.place(row, 0, y_offset, flip=flip)
+    cell.paste(row, 0, y_offset, "MX" if flip else "R0")
 
 
 def draw_array(cell, kind, width, length, fingers, nets, gate, source, bulk, currents=None, rows=1, butted=False):
@@ -295,7 +295,7 @@ def draw_array(cell, kind, width, length, fingers, nets, gate, source, bulk, cur
         row = Cell("row", [])
         spans = draw_fingers(row, kind, width, length, plan, net_of, lambda key: source if key == DUMMY else gate,
                              bulk)
-        cell.place(row, 0, top if index else 0, flip=bool(index))
+        cell.paste(row, 0, top if index else 0, "MX" if index else "R0")
         row_spans.append((0, width) if not index else (top - width, top))
     # butted taps take the place of the tap row; its implant would sit too close to theirs (nsdm.1, psdm.1)
     if not butted:
@@ -421,7 +421,7 @@ def draw_pair(cell, kind, width, length, rows, drains, gates, source, bulk):
                         net_of(region.key))
 
         add_tap_row(row, plan, width)
-        cell.place(row, 0, dy, flip=flip)
+        cell.paste(row, 0, dy, "MX" if flip else "R0")
         for key, box in local.items():
             straps.setdefault(key, []).append(place(box))
 

@@ -1,5 +1,8 @@
 """Layout primitives"""
 
+import hashlib
+import itertools
+
 from .. import guard, tech, tiler
 from ..cell import Box, Cell, DrawError
 from ..tech import Rule
@@ -13,6 +16,20 @@ NWELL_TO_PTAP = 500
 
 def tag(value_um):
     return f"{value_um:g}".replace(".", "p")
+
+
+def pattern_tag(pattern):
+    """A pattern as it goes into a cell name: as written up to 8 fingers, run-length coded beyond (AAAB as
+    a3b)."""
+    if len(pattern) <= 8:
+        return pattern.lower()
+    runs = [(letter, len(list(group))) for letter, group in itertools.groupby(pattern)]
+    return "".join(f"{letter.lower()}{count if count > 1 else ''}" for letter, count in runs)
+
+
+def digest(*values):
+    """Six hex digits that follow from parameters a readable name leaves out, such as net names."""
+    return hashlib.sha1(repr(values).encode()).hexdigest()[:6]
 
 
 def check_count(name, value, minimum=1):
@@ -32,8 +49,10 @@ def array(kind, width, length, pattern, drains, gate="G", source="S", bulk="B", 
     if sorted(drains) != letters:
         raise DrawError(f"drains name {sorted(drains)} but the pattern has {letters}")
     nets = dict(drains)
-    name = name or (f"{kind[0]}array_w{tag(width)}_l{tag(length)}_"
-                    f"{pattern.lower() if len(pattern) <= 8 else len(pattern)}{'_butted' if butted else ''}")
+    name = name or (f"{kind[0]}array_w{tag(width)}_l{tag(length)}_{pattern_tag(pattern)}"
+                    f"{f'_rows{rows}' if rows > 1 else ''}{'_butted' if butted else ''}"
+                    f"{f'_d{dummies}' if dummies != 1 else ''}_"
+                    f"{digest(sorted(drains.items()), gate, source, bulk, sorted((currents or {}).items()))}")
     ports = [nets[letter] for letter in letters] + [gate, source] + ([] if bulk == source else [bulk])
     if len(set(ports)) != len(ports):
         raise DrawError(f"nets {ports} repeat")
@@ -44,15 +63,21 @@ def array(kind, width, length, pattern, drains, gate="G", source="S", bulk="B", 
 
 
 def guard_ring(cell, kind, bulk="B", substrate="SUB", double=False, name=None):
-    """Enclose a cell in a tap ring: p+ in the substrate, or n+ in an n-well with an optional outer p+ ring."""
+    """Enclose a cell in a tap ring: p+ in the substrate, or n+ in an n-well with an optional outer p+ ring.
+    The ring's net is a supply in the LEF view: ground for a p+ ring, power for an n+ ring."""
     if kind not in ("p", "n"):
         raise DrawError(f"guard ring kind = {kind!r} must be p or n")
     ports = list(cell.ports) + ([substrate] if double else [])
     if double and kind != "n":
         raise DrawError("a double ring is an n+ ring in an n-well inside a p+ ring")
-    ringed = Cell(name or cell.name, ports)
-    ringed.place(cell)
-    ringed.pins = list(cell.pins)
+    if name is None:
+        nets = "" if (bulk, substrate) == ("B", "SUB") else f"_{digest(bulk, substrate)}"
+        name = f"{cell.name}_{kind}ring{'2' if double else ''}{nets}"
+    ringed = Cell(name, ports, uses=dict(cell.uses))
+    ringed.paste(cell, pins=True)
+    ringed.use(bulk, "GROUND" if kind == "p" else "POWER")
+    if double:
+        ringed.use(substrate, "GROUND")
     inner = cell.bbox().grow(DEVICE_CLEARANCE)
     outer = guard.draw_ring(ringed, inner, kind, bulk)
     for y0, y1 in cell.tap_rows:
@@ -73,11 +98,11 @@ def mos(kind, width, length, fingers, dummies=1, double=False, name=None, butted
     butted, its source is its body (port S) and body taps sit in its source regions."""
     check_count("fingers", fingers)
     name = name or (f"{kind[0]}mos_w{tag(width)}_l{tag(length)}_f{fingers}{'_double' if double else ''}"
-                    f"{'_butted' if butted else ''}")
+                    f"{'_butted' if butted else ''}{f'_d{dummies}' if dummies != 1 else ''}")
     bulk = "S" if butted else "B"
-    core = array(kind, width, length, "A" * fingers, {"A": "D"}, dummies=dummies, name=name, bulk=bulk,
+    core = array(kind, width, length, "A" * fingers, {"A": "D"}, dummies=dummies, name=f"{name}_core", bulk=bulk,
                  butted=butted)
-    return guard_ring(core, "n" if kind == "pfet" else "p", bulk=bulk, double=double)
+    return guard_ring(core, "n" if kind == "pfet" else "p", bulk=bulk, double=double, name=name)
 
 
 def spread(counts):
@@ -131,7 +156,8 @@ def mirror(kind, width, length, fingers, ratio, drains, currents=None, dummies=1
     if currents is not None:
         device_currents = {letter: currents * part / ratio[0] for letter, part in zip(letters, ratio)}
     name = name or (f"{kind[0]}mirror_w{tag(width)}_l{tag(length)}_f{fingers}_r{'_'.join(map(str, ratio))}"
-                    f"{f'_rows{rows}' if rows > 1 else ''}{'_butted' if butted else ''}")
+                    f"{f'_rows{rows}' if rows > 1 else ''}{'_butted' if butted else ''}"
+                    f"{f'_d{dummies}' if dummies != 1 else ''}_{digest(list(drains), currents)}")
     return array(kind, width, length, pattern, dict(zip(letters, drains)), dummies=dummies,
                  currents=device_currents, name=name, rows=rows, bulk="S" if butted else "B", butted=butted)
 
@@ -145,7 +171,7 @@ def diff_pair(kind, width, length, fingers, name=None):
         raise DrawError(f"fingers = {fingers} per device cannot share one centroid in two rows: ABBA over BAAB "
                         "needs an even count")
     name = name or f"{kind[0]}pair_w{tag(width)}_l{tag(length)}_f{fingers}"
-    cell = Cell(name, ["D1", "D2", "G1", "G2", "S", "B"])
+    cell = Cell(f"{name}_core", ["D1", "D2", "G1", "G2", "S", "B"])
     tiler.draw_pair(cell, kind, width_nm, length_nm, tiler.pair_rows(fingers), {"A": "D1", "B": "D2"},
                     {"A": "G1", "B": "G2"}, "S", "B")
-    return guard_ring(cell, "n" if kind == "pfet" else "p")
+    return guard_ring(cell, "n" if kind == "pfet" else "p", name=name)

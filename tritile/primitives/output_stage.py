@@ -15,8 +15,8 @@ def out_pmos(sense_ratio=4, finger_width=49, length=0.5, fingers=72, current_ma=
     """Output PMOS and its 1:N replica, with taps butted into the source stripes (source and body are
     VDD), in an n+ ring and an outer p+ ring."""
     core = mirror("pfet", finger_width, length, fingers, [sense_ratio, 1], ["D", "DS"],
-                  currents=current_ma, name="out_pmos", rows=ROWS, butted=True)
-    cell = guard_ring(core, "n", bulk="S", double=True)
+                  currents=current_ma, name="out_pmos_core", rows=ROWS, butted=True)
+    cell = guard_ring(core, "n", bulk="S", double=True, name="out_pmos")
     add_kelvin_tap(cell, "D")
     return cell
 
@@ -24,8 +24,8 @@ def out_pmos(sense_ratio=4, finger_width=49, length=0.5, fingers=72, current_ma=
 def out_nmos(sense_ratio=4, finger_width=10, length=2, fingers=40, current_ma=30.0):
     """Output NMOS and its 1:N replica, in a p+ ring."""
     core = mirror("nfet", finger_width, length, fingers, [sense_ratio, 1], ["D", "DS"],
-                  currents=current_ma, name="out_nmos")
-    cell = guard_ring(core, "p")
+                  currents=current_ma, name="out_nmos_core")
+    cell = guard_ring(core, "p", name="out_nmos")
     add_kelvin_tap(cell, "D")
     return cell
 
