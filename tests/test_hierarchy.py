@@ -232,3 +232,16 @@ def test_supply_pins_marked_in_lef(kind, use, tmp_path):
     assert "USE GROUND ;" in double.split("  PIN SUB\n")[1]
     with pytest.raises(DrawError, match="use 'SUPPLY'"):
         cell.use("B", "SUPPLY")
+
+
+def test_cell_named_as_a_cut_cell_is_refused(tmp_path):
+    leaf = child()
+    impostor = Cell("leaf_via1_150", ["A"])
+    impostor.pin("A", "met1", Box(0, 0, 200, 200))
+    parent = Cell("parent", ["P"])
+    parent.place(leaf, "x1", nets={"A": "P", "B": "Q"})
+    parent.place(impostor, "x2", at=(3000, 0), nets={"A": "P"})
+    parent.pin("P", "met1", parent.instance("x2").pin("A").box)
+    with pytest.raises(DrawError, match="cell name leaf_via1_150 is both a cell"):
+        parent.write(tmp_path)
+    assert not any(path.is_file() for path in tmp_path.rglob("*"))

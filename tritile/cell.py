@@ -433,7 +433,14 @@ class Cell:
         return layout
 
     def draw_into(self, layout, made):
-        top = layout.create_cell(self.name)
+        def create(name):
+            # KLayout renames a cell whose name is taken, which would part a label from its cell
+            created = layout.create_cell(name)
+            if created.name != name:
+                raise DrawError(f"cell name {name} is both a cell and the cut cell of another")
+            return created
+
+        top = create(self.name)
         dx, dy = self.origin()
         regions = self.regions()
         for layer in sorted(regions):
@@ -445,7 +452,7 @@ class Cell:
             number, datatype = tech.LAYERS[layer]
             index = layout.layer(number, datatype)
             for size in sorted({array.size for array in self.cuts[layer]}):
-                cut = layout.create_cell(f"{self.name}_{layer}_{size}")
+                cut = create(f"{self.name}_{layer}_{size}")
                 cut.shapes(index).insert(db.Box(0, 0, size, size))
                 for array in self.cuts[layer]:
                     if array.size == size:
