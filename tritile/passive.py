@@ -1,10 +1,11 @@
 """Poly resistors and MIM capacitors"""
 
-import math
+import hashlib
+import itertools
 
 from . import route, tech
 from .cell import Box, Cell, DrawError
-from .primitives import check_count, guard_ring, tag
+from .primitives import check_count, guard_ring
 from .tech import Rule
 from .tiler import check_length, check_pattern
 
@@ -24,6 +25,26 @@ PAD_INSET = 50
 TRACK_WIDTH = 500
 TRACK_PITCH = 900
 TRACK_GAP = 600                  # head pad to the first track
+JUMPER_WIDTH = 500               # metal 3 joining a net's tracks on both sides of the row
+JUMPER_PITCH = 900
+JUMPER_GAP = 600                 # end of the row to the first jumper
+
+
+def size_tag(value_nm):
+    """A length in nm as it reads in a cell name, in um with p for the point, exact to the nm."""
+    whole, fraction = divmod(value_nm, 1000)
+    return f"{whole}p{fraction:03d}".rstrip("0") if fraction else f"{whole}"
+
+
+def pattern_tag(pattern):
+    """A pattern in lower case, with each run of three or more units written as its letter and count."""
+    runs = [(letter, len(list(group))) for letter, group in itertools.groupby(pattern.lower())]
+    return "".join(letter * count if count < 3 else f"{letter}{count}" for letter, count in runs)
+
+
+def digest(*values):
+    """Six hex digits that stand for values whose names would make a cell name too long."""
+    return hashlib.sha1(repr(values).encode()).hexdigest()[:6]
 
 
 def unit_head_slots(width):
@@ -54,6 +75,12 @@ def draw_unit(cell, x0, width, length, heads):
         cell.add("met1", pad, net)
         pads.append(pad)
     return pads
+
+
+def landing(pad):
+    """Metal 1 from a head pad to its track, at least wide enough for a via1 and its enclosure."""
+    need = Rule.via["via1"] + 2 * Rule.via_enclosure["via1"][0]
+    return pad.grow(tech.up(-(-max(0, need - pad.width) // 2)), 0)
 
 
 def series_heads(letter, count, first, second):
@@ -112,7 +139,9 @@ def resistor(width, length, pattern, terminals, connection="series", currents=No
     for letter in letters:
         ports += [net for net in terminals[letter] if net not in ports]
     ports.append(body)
-    name = name or f"res_w{tag(width)}_l{tag(length)}_{pattern.lower()}"
+    wiring = tuple((letter, tuple(terminals[letter])) for letter in letters) + (body,)
+    name = name or (f"res_w{size_tag(width_nm)}_l{size_tag(length_nm)}_{pattern_tag(pattern)}_{connection}_"
+                    f"{digest(*wiring)}")
     cell = Cell(name, ports)
 
     # heads of every unit, the dummies' heads joined on their own net
@@ -148,23 +177,50 @@ def resistor(width, length, pattern, terminals, connection="series", currents=No
         rpm = rpm.grow(tech.up((RPM_MIN_WIDTH - rpm.width + 1) // 2), 0)
     cell.add("rpm", rpm)
 
-    # tracks on metal 2 beyond each row of heads, reached by metal 1 stubs
+    # spans of each net's landings on either side
+    spans = {}
     for side, nets in sides.items():
-        spans = {net: (min(pad.x0 for pad in pads), max(pad.x1 for pad in pads)) for net, pads in nets.items()}
-        levels = assign_tracks(spans)
+        spans[side] = {}
+        for net, pads in nets.items():
+            landings = [landing(pad) for pad in pads]
+            spans[side][net] = (min(box.x0 for box in landings), max(box.x1 for box in landings))
+
+    # A net with heads on both sides is joined by a jumper on metal 3 past the right end of the row. Its
+    # spans reach the jumper before the levels are assigned, so that no other track runs into them.
+    split = [net for net in sides[1] if net in sides[-1]]
+    jumpers = {}
+    for index, net in enumerate(split):
+        x0 = row.x1 + JUMPER_GAP + index * JUMPER_PITCH
+        jumpers[net] = (x0, x0 + JUMPER_WIDTH)
+        for side in sides:
+            spans[side][net] = (spans[side][net][0], x0 + JUMPER_WIDTH)
+
+    # tracks on metal 2 beyond each row of heads, reached by metal 1 stubs
+    tracks = {}
+    enclosure = Rule.via_enclosure["via1"][0]
+    for side, nets in sides.items():
+        levels = assign_tracks(spans[side])
         for net, pads in nets.items():
             edge = pads[0].y1 if side > 0 else pads[0].y0
             offset = TRACK_GAP + levels[net] * TRACK_PITCH
             y0 = edge + offset if side > 0 else edge - offset - TRACK_WIDTH
-            track = Box(spans[net][0], y0, spans[net][1], y0 + TRACK_WIDTH)
+            track = Box(spans[side][net][0], y0, spans[side][net][1], y0 + TRACK_WIDTH)
             cell.add("met2", track, net)
+            tracks[side, net] = track
             for pad in pads:
-                stub = Box(pad.x0, min(pad.y0, track.y0), pad.x1, max(pad.y1, track.y1))
-                cell.add("met1", stub, net)
-                route.cuts(cell, "via1", Box(pad.x0, track.y0, pad.x1, track.y1).grow(-Rule.via_enclosure["via1"][0]),
-                           net=net)
+                x0, x1 = landing(pad).x0, landing(pad).x1
+                cell.add("met1", Box(x0, min(pad.y0, track.y0), x1, max(pad.y1, track.y1)), net)
+                route.cuts(cell, "via1", Box(x0, track.y0, x1, track.y1).grow(-enclosure), net=net)
             if net in ports:
                 cell.pin(net, "met2", track)
+
+    # jumpers from the lower track to the upper, through via2 at each end
+    enclosure = Rule.via_enclosure["via2"][0]
+    for net, (x0, x1) in jumpers.items():
+        lower, upper = tracks[-1, net], tracks[1, net]
+        cell.add("met3", Box(x0, lower.y0, x1, upper.y1), net)
+        for track in (lower, upper):
+            route.cuts(cell, "via2", Box(x0, track.y0, x1, track.y1).grow(-enclosure), net=net)
     return guard_ring(cell, "p", bulk=body)
 
 
@@ -189,7 +245,10 @@ def mim_cap(width, length, columns, rows, top="TOP", bottom="BOT", name=None):
             raise DrawError(f"{label} = {value / 1000:g} um is under the 2 um of a MIM unit")
     check_count("columns", columns)
     check_count("rows", rows)
-    name = name or f"mim_w{tag(width)}_l{tag(length)}_{columns}x{rows}"
+    default = f"mim_w{size_tag(width_nm)}_l{size_tag(length_nm)}_{columns}x{rows}"
+    if (top, bottom) != ("TOP", "BOT"):
+        default += f"_{digest(top, bottom)}"
+    name = name or default
     cell = Cell(name, [top, bottom])
 
     pitch_x, pitch_y = width_nm + CAPM_SPACE, length_nm + CAPM_SPACE
@@ -202,8 +261,10 @@ def mim_cap(width, length, columns, rows, top="TOP", bottom="BOT", name=None):
             route.cuts(cell, "via3", capm.grow(-CUT_INSET), net=top)
             cell.elements.append((CAPACITOR_MODEL, [top, bottom], f"W={width_nm / 1000:g} L={length_nm / 1000:g} MF=1 m=1"))
 
-            # bridges on metal 4 to the right and upper neighbours
-            middle_x, middle_y = (plate.x0 + plate.x1) // 2, (plate.y0 + plate.y1) // 2
+            # Bridge on metal 4 to the right and upper neighbours. Each centre is snapped down to the grid,
+            # because a side of an odd count of grid steps has its middle between two grid points.
+            middle_x = (plate.x0 + plate.x1) // 2 // tech.GRID_NM * tech.GRID_NM
+            middle_y = (plate.y0 + plate.y1) // 2 // tech.GRID_NM * tech.GRID_NM
             if column + 1 < columns:
                 cell.add("met4", Box(plate.x1, middle_y - BRIDGE // 2, plate.x1 + 2 * TOP_INSET + CAPM_SPACE,
                                      middle_y + BRIDGE // 2), top)
