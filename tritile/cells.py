@@ -39,6 +39,19 @@ EDGES = [
     ("nmos_w100_l0p5_f2_butted", lambda: mos("nfet", 100, 0.5, 2, butted=True)),
 ]
 
+# Passive cells at the three sizes where a sweep of random sizes through DRC and LVS once failed: MIM units
+# of an odd count of grid steps, 0.35 um resistor bodies, and two resistors sharing a middle net that has
+# heads on both sides of the row
+PASSIVE_EDGES = [
+    ("mim_w5p865_l5p865_3x1", lambda: mim_cap(5.865, 5.865, 3, 1, name="mim_w5p865_l5p865_3x1")),
+    ("res_w0p35_l3p22_a6_parallel",
+     lambda: resistor(0.35, 3.22, "AAAAAA", {"A": ("P", "N")}, connection="parallel",
+                      name="res_w0p35_l3p22_a6_parallel")),
+    ("res_w0p69_l3_babaabbab_parallel",
+     lambda: resistor(0.69, 3, "BABAABBAB", {"A": ("X", "M"), "B": ("M", "Y")}, connection="parallel",
+                      name="res_w0p69_l3_babaabbab_parallel")),
+]
+
 
 def divider_pattern(top, bottom):
     """Units of R_f (A) and R_g (B) symmetric about the centre, R_g in the middle."""
@@ -87,4 +100,5 @@ def catalogue():
         for fingers in (1, 7, 40):
             cells[f"{kind[0]}mos_w5_l0p5_f{fingers}"] = lambda kind=kind, fingers=fingers: mos(kind, 5, 0.5, fingers)
     cells.update(EDGES)
+    cells.update(PASSIVE_EDGES)
     return cells

@@ -14,8 +14,18 @@ DEVICE_CLEARANCE = 600
 NWELL_TO_PTAP = 500
 
 
+def size_tag(value_nm):
+    """A length in nm as it reads in a cell name, in um with p for the point, exact to the nm."""
+    whole, fraction = divmod(value_nm, 1000)
+    return f"{whole}p{fraction:03d}".rstrip("0") if fraction else f"{whole}"
+
+
 def tag(value_um):
-    return f"{value_um:g}".replace(".", "p")
+    """A length in um as it reads in a cell name; one off the grid is refused later, by the size checks."""
+    try:
+        return size_tag(tech.nm(value_um))
+    except (TypeError, ValueError):
+        return f"{value_um}".replace(".", "p")
 
 
 def pattern_tag(pattern):
