@@ -43,10 +43,11 @@ def draw_ring(cell, inner, kind, net, width=RING_WIDTH):
             Box(outer.x0 + inset, outer.y0 + corner, inner.x0 - inset, outer.y1 - corner),
             Box(inner.x1 + inset, outer.y0 + corner, outer.x1 - inset, outer.y1 - corner)]
     for row in rows:
-        if row.height < Rule.licon or row.width < Rule.licon:
+        # skip a side that the corners leave too short for a contact
+        if not route.fits("licon", row):
             continue
-        if route.cuts(cell, "licon", row, net=net):
-            cell.tap_contacts.append((kind, cell.cuts["licon"][-1].box))
+        route.cuts(cell, "licon", row, net=net)
+        cell.tap_contacts.append((kind, cell.cuts["licon"][-1].box))
         route.cuts(cell, "mcon", row, net=net)
     return outer
 
@@ -59,9 +60,13 @@ def draw_tap_row(cell, inner, y0, y1, kind, net):
     cell.add("li", row, net)
     cell.add(implant, row.grow(0, Rule.implant_over_diff))
     inset = (row.height - Rule.licon) // 2
-    if route.cuts(cell, "licon", Box(row.x0 + Rule.tap_over_licon, row.y0 + inset, row.x1 - Rule.tap_over_licon,
-                                     row.y1 - inset), net=net):
-        cell.tap_contacts.append((kind, cell.cuts["licon"][-1].box))
+    contacts = Box(row.x0 + Rule.tap_over_licon, row.y0 + inset, row.x1 - Rule.tap_over_licon, row.y1 - inset)
+
+    # leave a row too short for a contact bare, and the latch-up check judges the cell without it
+    if not route.fits("licon", contacts):
+        return
+    route.cuts(cell, "licon", contacts, net=net)
+    cell.tap_contacts.append((kind, cell.cuts["licon"][-1].box))
 
 
 def check_latchup(cell, kind):

@@ -90,8 +90,9 @@ def draw_contacts(cell, centre, width, net, to_bar=False):
     """Contact column of one source or drain region on li; return the contacted span."""
     span = Box(centre - Rule.licon // 2, Rule.diff_over_licon, centre + Rule.licon // 2,
                width - Rule.diff_over_licon)
-    if not route.cuts(cell, "licon", span, net=net):
+    if not route.fits("licon", span):
         raise DrawError(f"width = {width / 1000} um leaves no room for a contact")
+    route.cuts(cell, "licon", span, net=net)
     strip = span.grow(0, Rule.li_over_licon)
     if to_bar:
         strip = Box(strip.x0, BAR_BOTTOM, strip.x1, strip.y1)
@@ -112,8 +113,9 @@ def draw_butted_contacts(cell, kind, x0, width, net, to_bar=False):
         if index != 1 and not route.positions(inset, width - inset, Rule.licon, CONTACT_PITCH)[1] % 2:
             inset += CONTACT_PITCH // 2
         span = Box(x0 + offset, inset, x0 + offset + Rule.licon, width - inset)
-        if not route.cuts(cell, "licon", span, net=net):
+        if not route.fits("licon", span):
             raise DrawError(f"width = {width / 1000} um leaves no room for a contact")
+        route.cuts(cell, "licon", span, net=net)
         # mcon on the diffusion's columns only: Magic reads mcon cuts 0.19 um apart as one contact and
         # flags it (mcon.2)
         if index == 1:

@@ -26,30 +26,69 @@ def positions(start, stop, size, pitch):
     return start + ((stop - start - used) // 2 // tech.GRID_NM) * tech.GRID_NM, count
 
 
-def cuts(cell, cut, area, pitch=None, net=None):
-    """Fill an area with cuts of one kind; return how many were placed."""
+def um(value_nm):
+    return f"{value_nm / 1000:g}"
+
+
+def grid(cut, area, pitch=None):
+    """Size, pitch, first corner and counts of the cuts of one kind that fill an area."""
+    if cut not in CUTS:
+        raise DrawError(f"{cut!r} is not a cut layer ({', '.join(CUTS)})")
     size, space = CUTS[cut]
     pitch = pitch or size + space
     if pitch < size + space:
         raise DrawError(f"{cut} pitch {pitch} under the rule")
     x, nx = positions(area.x0, area.x1, size, pitch)
     y, ny = positions(area.y0, area.y1, size, pitch)
+    return size, pitch, x, y, nx, ny
+
+
+def fits(cut, area, pitch=None):
+    """Number of cuts of one kind that fit in an area, which may be none."""
+    _, _, _, _, nx, ny = grid(cut, area, pitch)
+    return nx * ny
+
+
+def cuts(cell, cut, area, pitch=None, net=None):
+    """Fill an area with cuts of one kind and return how many were placed; refuse an area that holds none."""
+    size, pitch, x, y, nx, ny = grid(cut, area, pitch)
     if not nx or not ny:
-        return 0
+        raise DrawError(f"net {net}: no {cut} fits in {um(area.width)} x {um(area.height)} um "
+                        f"(one cut is {um(size)} um)")
     cell.add_cuts(cut, CutArray(x, y, size, pitch, pitch, nx, ny), net)
     return nx * ny
 
 
+def inset(via):
+    """Edge of a via box to its first cut: the larger of the two metals' enclosures."""
+    return tech.up(max(Rule.via_enclosure.get(via, (Rule.met1_over_mcon, 0))))
+
+
+def landing(via):
+    """Side of the smallest box that holds one via and its enclosures."""
+    return CUTS[via][0] + 2 * inset(via)
+
+
 def stack(cell, box, bottom, top, net, pitch=None):
-    """Draw a box on every metal from bottom to top, joined by vias between each pair."""
+    """Draw a box on every metal from bottom to top, joined by vias between each pair; return the count of
+    each via."""
+    for layer in (bottom, top):
+        if layer not in STACK:
+            raise DrawError(f"net {net}: {layer!r} is not a metal ({', '.join(STACK)})")
     layers = STACK[STACK.index(bottom):STACK.index(top) + 1]
-    for layer in layers:
-        cell.add(layer, box, net)
+    if len(layers) < 2:
+        raise DrawError(f"net {net}: no via stack from {bottom} up to {top}")
+
+    # check every via before anything is drawn
+    areas = {}
     for lower, upper in zip(layers, layers[1:]):
         via = VIA_BETWEEN[(lower, upper)]
-        inset = tech.up(max(Rule.via_enclosure.get(via, (Rule.met1_over_mcon, 0))))
-        area = box.grow(-inset)
-        if area.width < CUTS[via][0] or area.height < CUTS[via][0]:
-            raise DrawError(f"{net}: box too small for {via}")
-        if not cuts(cell, via, area, pitch.get(via) if isinstance(pitch, dict) else pitch, net):
-            raise DrawError(f"{net}: no {via} fits")
+        if min(box.width, box.height) < landing(via):
+            raise DrawError(f"net {net}: no {via} fits in a box of {um(box.width)} x {um(box.height)} um "
+                            f"(one cut and its enclosure take {um(landing(via))} um)")
+        areas[via] = box.grow(-inset(via))
+
+    for layer in layers:
+        cell.add(layer, box, net)
+    return {via: cuts(cell, via, area, pitch.get(via) if isinstance(pitch, dict) else pitch, net)
+            for via, area in areas.items()}

@@ -88,6 +88,34 @@ class Rule:
     tap_contact_to_diff = 60       # licon.5b, a tap's contact to the diffusion butted to it
     hvntm_over_ndiff = 185         # hvntm.3
 
+    # metals, from the kit's KLayout deck and Magic technology file (area in nm2)
+    metal_width = {"li": 170, "met1": 140, "met2": 140, "met3": 300, "met4": 300}
+    metal_width_rule = {"li": "li.1", "met1": "m1.1", "met2": "m2.1", "met3": "m3.1", "met4": "m4.1"}
+    metal_space = {"li": 170, "met1": 140, "met2": 140, "met3": 300, "met4": 300}         # li.3 m1.2 m2.2 m3.2 m4.2
+    metal_area = {"li": 56100, "met1": 83000, "met2": 67600, "met3": 240000, "met4": 240000}
+    metal_area_rule = {"li": "li.6", "met1": "m1.6", "met2": "m2.6", "met3": "m3.6", "met4": "m4.4a"}
+
+    # Metal wider than this takes the wide spacing below; li has no such rule.
+    wide_metal = 3000
+    wide_metal_space = {"met1": 280, "met2": 280, "met3": 400, "met4": 400}              # m1.3ab m2.3ab m3.3cd m4.5ab
+
+    # enclosure of a cut on every side, below and above
+    cut_enclosure = {
+        "mcon": (0, 30),           # ct.4, m1.4
+        "via1": (55, 55),          # via.4a, m2.4
+        "via2": (40, 65),          # via2.4, m3.4
+        "via3": (60, 65),          # via3.4, m4.3
+    }
+
+    # Enclosure on two adjacent sides, below and above, with 0 where the kit has no such rule. The deck's
+    # via2.5 message names metal 3, but its check measures metal 2, as this table does.
+    cut_enclosure_adjacent = {
+        "mcon": (0, 60),           # m1.5
+        "via1": (85, 85),          # via.5a, m2.5
+        "via2": (85, 0),           # via2.5
+        "via3": (90, 0),           # via3.5
+    }
+
 
 # Current in a high-resistance poly resistor, in mA per um of body width. The kit on this machine gives no
 # rating, so the project holds each unit to this figure, which keeps the self-heating of a unit small
@@ -96,3 +124,7 @@ RESISTOR_MA_PER_UM = 0.1
 
 # Current density of the project, because the kit here gives no such rule (mA per um of width)
 CURRENT_DENSITY_MA_PER_UM = {"met1": 0.5, "met2": 0.5, "met3": 1.0, "met4": 1.0}
+
+# DC current of one cut, in mA (Iavg_max at Tj = 90 C), from the technology LEF of the kit's high-density
+# standard-cell library
+CUT_CURRENT_MA = {"mcon": 0.36, "via1": 0.29, "via2": 0.48, "via3": 0.48}
