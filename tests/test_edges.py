@@ -49,9 +49,11 @@ def test_cut_positions_at_and_past_a_fit(start, stop, expected):
     assert route.positions(start, stop, 170, 340) == expected
 
 
-def test_cuts_report_an_area_too_small():
+def test_cuts_refuse_an_area_too_small():
     cell = Cell("cuts", [])
-    assert route.cuts(cell, "licon", Box(0, 0, 165, 500)) == 0
+    assert route.fits("licon", Box(0, 0, 165, 500)) == 0
+    with pytest.raises(DrawError, match="no licon fits"):
+        route.cuts(cell, "licon", Box(0, 0, 165, 500), net="N")
     assert "licon" not in cell.cuts
     assert route.cuts(cell, "licon", Box(0, 0, 170, 510)) == 2
     with pytest.raises(DrawError, match="pitch"):

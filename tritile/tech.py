@@ -122,7 +122,9 @@ class Rule:
 # against the divider's ratio limit.
 RESISTOR_MA_PER_UM = 0.1
 
-# Current density of the project, because the kit here gives no such rule (mA per um of width)
+# Current density of the project, in mA per um of width. The technology LEF of the kit's high-density
+# standard-cell library allows 2.8 mA/um on metals 1 and 2 and 6.8 mA/um on metals 3 and 4 (Iavg_max at
+# Tj = 90 C); the project holds wires to far less, which keeps their IR drop small against the block's rows.
 CURRENT_DENSITY_MA_PER_UM = {"met1": 0.5, "met2": 0.5, "met3": 1.0, "met4": 1.0}
 
 # DC current of one cut, in mA (Iavg_max at Tj = 90 C), from the technology LEF of the kit's high-density

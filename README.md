@@ -175,8 +175,9 @@ the second are joined by a spine on metals 1 to 3 at the left. The straps must f
 tiler refuses them by name where they do not (10 um fingers at 30 mA, for example). It draws no more than two
 rows.
 
-The kit on this machine gives no current-density rule, so the project uses its own: 0.5 mA per um of width on
-metals 1 and 2, and 1.0 mA per um on metals 3 and 4. Strap heights follow from the current given to each
+The project holds metal to its own current density: 0.5 mA per um of width on metals 1 and 2, and 1.0 mA
+per um on metals 3 and 4, far under the 2.8 and 6.8 mA/um that the technology LEF of the kit's standard-cell
+library gives (Iavg_max at 90 °C), to keep IR drop small. Strap heights follow from the current given to each
 device. A stripe reaches half way over the gate on each side of its region, less half the stripe space, so a
 butted source region's stripe is 1.22 um wide against 0.51 um for a drain at L = 0.5 um, and it holds via1
 in as many columns as fit. A stripe carries the current of its regions in every row that lies beyond the edge
