@@ -1,9 +1,11 @@
 """Cells that the build writes"""
 
 from .blocks.linear_amp import linear_amp, load_sizes
+from .cell import Cell
 from .primitives import array, diff_pair, guard_ring, mirror, mos
 from .passive import mim_cap, resistor
 from .primitives.output_stage import out_nmos, out_pmos
+from .wire import wire
 
 # Edge sizes of the primitives, each drawn and signed off with the library.  The widest fingers are the
 # last that the latch-up distance allows in a row of 40, and the 20 um mirror carries the most current that
@@ -51,6 +53,36 @@ PASSIVE_EDGES = [
      lambda: resistor(0.69, 3, "BABAABBAB", {"A": ("X", "M"), "B": ("M", "Y")}, connection="parallel",
                       name="res_w0p69_l3_babaabbab_parallel")),
 ]
+
+
+
+def placed_pair():
+    """Two placed NMOS cells, the second mirrored, sharing gate, source and ring through wires drawn
+    between their pins, with a drain each."""
+    device = mos("nfet", 0.42, 0.5, 1)
+    cell = Cell("nmos_pair_placed", ["D1", "D2", "G", "S", "B"])
+    left = cell.place(device, "left", nets={"D": "D1", "G": "G", "S": "S", "B": "B"})
+    right = cell.place(device, "right", at=(left.bbox().x1 + PLACED_GAP, 0), orient="MY",
+                       nets={"D": "D2", "G": "G", "S": "S", "B": "B"})
+
+    # join the gate straps, the source straps and the facing sides of the rings
+    wire(cell, left.pin("G"), right.pin("G"), "met3", 500)
+    wire(cell, left.pin("S"), right.pin("S"), "met4", 1000)
+    sides = [max(left.pins, key=lambda pin: (pin.net == "B", pin.box.x0)),
+             min(right.pins, key=lambda pin: (pin.net != "B", pin.box.x1))]
+    wire(cell, sides[0], sides[1], "met1", 410)
+
+    # label the ports in the top cell
+    for net, pin in (("D1", left.pin("D")), ("D2", right.pin("D")), ("G", left.pin("G")), ("S", left.pin("S")),
+                     ("B", sides[0])):
+        cell.pin(net, pin.layer, pin.box)
+    cell.use("B", "GROUND")
+    return cell
+
+
+# a placed and wired cell, signed off so that hierarchy reaches Magic and netgen as the block's will
+PLACED_GAP = 2000
+PLACED_EDGES = [("nmos_pair_placed", placed_pair)]
 
 
 def divider_pattern(top, bottom):
@@ -101,4 +133,5 @@ def catalogue():
             cells[f"{kind[0]}mos_w5_l0p5_f{fingers}"] = lambda kind=kind, fingers=fingers: mos(kind, 5, 0.5, fingers)
     cells.update(EDGES)
     cells.update(PASSIVE_EDGES)
+    cells.update(PLACED_EDGES)
     return cells

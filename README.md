@@ -207,6 +207,57 @@ stripes are wide metal, which needs 0.28 um of space (met1.3b and met2.3b). Each
 written to the GDS as one array instance of a cell that holds a single cut, named after the cell, the layer and
 the cut size (`out_pmos_via1_150`).
 
+### Placing and wiring cells
+
+A cell placed in another stays a cell of its own: the GDS holds its drawing once, however often it is
+placed, and the parent's SPICE view holds its subcircuit once, ahead of the parent's, with an `X` line for
+each placement. The parent's LEF view takes the metal of every placed cell as obstruction. `Cell.place`
+returns the instance, whose pins come up moved and turned as placed, named `INSTANCE.PORT` and on the parent's
+net, so wiring starts from them. This is how `nmos_pair_placed`, in the edge list, is drawn:
+
+```python
+from tritile.cell import Cell
+from tritile.primitives import mos
+from tritile.wire import wire
+
+device = mos("nfet", 0.42, 0.5, 1)
+pair = Cell("nmos_pair_placed", ["D1", "D2", "G", "S", "B"])
+left = pair.place(device, "left", nets={"D": "D1", "G": "G", "S": "S", "B": "B"})
+right = pair.place(device, "right", at=(left.bbox().x1 + 2000, 0), orient="MY",
+                   nets={"D": "D2", "G": "G", "S": "S", "B": "B"})
+wire(pair, left.pin("G"), right.pin("G"), "met3", 500)
+wire(pair, left.pin("S"), right.pin("S"), "met4", 1000, current=0.5)
+pair.pin("G", "met3", left.pin("G").box)
+```
+
+`at` is the lower left corner of the placed cell's bounding box, in nm, after it is turned. Every port of the
+placed cell must be given a net. The orientations are those of OpenAccess:
+
+| orientation | drawing |
+|---|---|
+| `R0`, `R90`, `R180`, `R270` | turned counter-clockwise by 0, 90, 180 or 270 degrees |
+| `MX`, `MY` | mirrored about the x axis, or about the y axis |
+| `MXR90`, `MYR90` | mirrored about the x or the y axis, then turned by 90 degrees |
+
+`wire` (`tritile/wire.py`) draws a path of one width on one metal from the centre of one pin to the centre of
+another, with one bend (`hv` runs along x first, `vh` along y first), and a via stack at each end down or up
+to the pin's metal. It refuses, before it draws anything, a width under the layer's minimum (by rule name, for
+example m3.1), pins on different nets, a landing that does not fit inside its pin, metal under its minimum
+area, and, given a current in mA, a wire over the project's current density or a via stack over the rating of
+its cuts (0.29 mA a via1, 0.48 mA a via2 or via3, from the technology LEF of the kit's standard-cell library).
+`via` draws such a stack in a box of its own. Neither checks the path against other metal, so the caller
+chooses a clear layer and bend. The metal width, spacing, area and enclosure rules are in `tritile/tech.py`,
+each with its rule name. A cut array that has no room for one cut is refused by name, never drawn as nothing.
+
+A cell's default name follows from every parameter that changes its drawing: sizes and pattern in readable
+form (a pattern past eight fingers run-length coded, `a4b4a`), and six hex digits of a digest for net names,
+currents and the like (`narray_w1_l0p5_ab_67edd2`). A guard ring takes a name of its own (`_pring`, `_nring`,
+`_nring2` for a double ring), and the primitives that ring their core (`mos`, `diff_pair`, `resistor`, the
+output arrays) name the core `NAME_core`. Writing a GDS refuses, by name and before any file is written, two
+different drawings under one name anywhere in the hierarchy. `Cell.paste` copies a drawing flat instead, as
+the guard ring does with its core. In the LEF view the ring's net is a supply: `USE GROUND` for a p+ ring and
+the outer ring of a double one, `USE POWER` for an n+ ring.
+
 ### Resistors, capacitors and guard rings
 
 `resistor` (`tritile/passive.py`) draws units of the kit's high-resistance poly resistor, all of one body width
