@@ -56,7 +56,7 @@ lock. The primitives use its tt, ss and ff corners.
 | `npair_w15_l2_f10` | an NMOS pair at the size of the VDS-matching amplifier's input, 10 fingers of 15/2 um a device, in a p+ ring |
 | `pmos_w5_l0p5_fN`, `nmos_w5_l0p5_fN` | one transistor of N = 1, 7 or 40 fingers of 5/0.5 um in its ring |
 | `narray_w5_l0p5_aba`, `parray_w5_l0p5_abba` | two-device rows of 5/0.5 um, with a diffusion break (`ABA`) and without (`ABBA`) |
-| edge sizes | 21 cells at the edges of what the primitives accept, listed in `EDGES` in `tritile/cells.py` (below) |
+| edge sizes | 25 cells at the edges of what the primitives accept, listed in `tritile/cells.py` (below) |
 | `fb_divider` | the block's feedback divider, R_f over R_g of 2.85/20.65 um high-resistance poly units (`AABBAA`, 15 kΩ in all), with a dummy unit at each end, in a p+ ring |
 | `bias_resistor` | the bias resistor, one 1.41/24.55 um unit (5.9 kΩ) between two dummies, in a p+ ring |
 | `sense_resistor` | the 100 Ω sense resistor, 14 parallel 5.73/23.4 um units, each within the current rule at 7.5 mA, in a p+ ring |
@@ -288,7 +288,7 @@ that only abuts the source diffusion of a butted tap is not a second one.
 ### Edge sizes
 
 The edge list in `tritile/cells.py` is signed off with the other cells in `signoff/primitives.toml` (DRC, LVS,
-extraction, LEF and committed views). It holds, for both devices:
+extraction, LEF and committed views). It holds, for both devices where a case has two:
 
 | case | cells |
 |---|---|
@@ -301,8 +301,16 @@ extraction, LEF and committed views). It holds, for both devices:
 | two rows of narrow fingers, and the smallest pair | `parray_w2_l0p5_abba_rows2`, `npair_w0p42_l0p5_f2` |
 | an outer p+ ring | `pmos_w0p42_l0p5_f1_double`, `pmos_w3_l3p535_f5_double`, `pmirror_w20_l0p5_f8_r4_1` |
 | butted source taps at the widest finger that the models cover | `pmos_w100_l0p5_f2_butted`, `nmos_w100_l0p5_f2_butted` |
+| MIM units of an odd count of grid steps, more than one in a row | `mim_w5p865_l5p865_3x1` |
+| the narrowest resistor body, in parallel | `res_w0p35_l3p22_a6_parallel` |
+| two resistors whose middle net has heads on both sides of the row | `res_w0p69_l3_babaabbab_parallel` |
+| two placed cells, one mirrored, wired between their pins | `nmos_pair_placed` |
 
-Finger counts of 1, 2 and odd numbers are among them. The `edges` bench holds every gate and drain at the
+The three passive cells are the sizes at which a sweep of random resistor and MIM sizes through DRC and LVS
+once failed: a MIM bridge off the grid, no via1 on a 0.35 um stub, and a middle net drawn as two tracks that
+nothing joined. Each has a unit test at its failing size in `tests/test_passive_sweep.py`.
+
+Finger counts of 1, 2 and odd numbers are among them. The `edges` bench holds every gate and drain of the transistor cells at the
 supply (ground for PMOS) and prints the current of each drain, and the `edge_on_current` row asks for at least
 1 uA at every corner, so a size without a model or an open device fails. At 27.395 um in a row of 40, one grid
 step past the widest edge cell, the library refuses the finger, and Magic's full rules flag LU.2 and LU.3 on
