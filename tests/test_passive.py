@@ -128,3 +128,12 @@ def test_every_head_carries_its_licon_slots(width, slots):
     print(f"{width} um: {len(heads)} slots")
     assert len(heads) == 3 * 2 * slots
     assert all(box.width == passive.SLOT[0] for box in heads)
+
+
+def test_terminal_named_as_an_inner_net_is_refused():
+    # a terminal A_1 would join the inner net between the first two units of A in series
+    with pytest.raises(DrawError, match=r"nets \['A_1'\] are names that the resistor gives"):
+        passive.resistor(1.41, 10, "AAA", {"A": ("A_1", "N")})
+    with pytest.raises(DrawError, match=r"nets \['dummy_3'\]"):
+        passive.resistor(1.41, 10, "A", {"A": ("P", "N")}, body="dummy_3")
+    print(passive.resistor(1.41, 10, "A", {"A": ("B_1", "N")}).name)

@@ -1,5 +1,8 @@
 """Poly resistors and MIM capacitors"""
 
+import itertools
+import re
+
 from . import route, tech
 from .cell import Box, Cell, DrawError
 from .primitives import check_count, digest, guard_ring, pattern_tag, size_tag
@@ -106,6 +109,10 @@ def resistor(width, length, pattern, terminals, connection="series", currents=No
     letters = sorted(set(pattern))
     if sorted(terminals) != letters:
         raise DrawError(f"terminals name {sorted(terminals)} but the pattern has {letters}")
+    inner = re.compile(rf"^(dummy|[{''.join(letters)}])_\d+$")
+    taken = sorted({net for net in [body, *itertools.chain(*terminals.values())] if inner.match(net)})
+    if taken:
+        raise DrawError(f"nets {taken} are names that the resistor gives its inner series and dummy nets")
 
     # hold each unit's current to the project's rule for its body width
     limit = tech.RESISTOR_MA_PER_UM * width_nm / 1000

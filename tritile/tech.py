@@ -77,7 +77,8 @@ class Rule:
     met1_over_mcon = 60            # m1.5
     via = {"via1": 150, "via2": 200, "via3": 200}                        # via.1a via2.1a via3.1
     via_space = {"via1": 170, "via2": 200, "via3": 200}                  # via.2 via2.2 via3.2
-    via_enclosure = {                                                   # below, above
+    # Enclosure on every side, below and above; the project draws 85 nm of metal 3 over via2 where m3.4 asks 65
+    via_enclosure = {
         "via1": (85, 85),          # via.5a, m2.5
         "via2": (85, 85),          # via2.5, m3.4
         "via3": (90, 65),          # via3.5, m4.3
