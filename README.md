@@ -310,11 +310,12 @@ The three passive cells are the sizes at which a sweep of random resistor and MI
 once failed: a MIM bridge off the grid, no via1 on a 0.35 um stub, and a middle net drawn as two tracks that
 nothing joined. Each has a unit test at its failing size in `tests/test_passive_sweep.py`.
 
-Finger counts of 1, 2 and odd numbers are among them. The `edges` bench holds every gate and drain of the transistor cells at the
-supply (ground for PMOS) and prints the current of each drain, and the `edge_on_current` row asks for at least
-1 uA at every corner, so a size without a model or an open device fails. At 27.395 um in a row of 40, one grid
-step past the widest edge cell, the library refuses the finger, and Magic's full rules flag LU.2 and LU.3 on
-the same cell drawn with the refusal taken out (run once while the rule was written, not in CI).
+Finger counts of 1, 2 and odd numbers are among them. The `edges` bench holds every gate and drain of the
+transistor cells at the supply (ground for PMOS) and prints the current of each drain, and the `edge_on_current`
+row asks for at least 1 uA at every corner, so a size without a model or an open device fails. At 27.395 um in a
+row of 40, one grid step past the widest edge cell, the library refuses the finger, and Magic's full rules flag
+LU.2 and LU.3 on the same cell drawn with the refusal taken out (run once while the rule was written, not in
+CI).
 
 ### Build time
 
