@@ -18,10 +18,15 @@ Vsense isns_rtn 0 0
 set num_threads=1
 op
 
-* source-drain voltage over the saturation voltage, for each input device
-foreach side p n
-  let source_drain = v(xdut.ota_tail) - v(xdut.ota_d{$side})
-  let saturation = @m.xdut.xota_in_{$side}.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+* Source-drain voltage over the saturation voltage, for each input device: device x1 of the pair cell
+* is the VIN side (drain ota_dp) and x2 the fb side (drain ota_dn)
+foreach device 1 2
+  let drain = v(xdut.ota_dp)
+  if $device = 2
+    let drain = v(xdut.ota_dn)
+  end
+  let source_drain = v(xdut.ota_tail) - drain
+  let saturation = @m.xdut.xota_in.x{$device}.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
   let margin = 1000 * (source_drain - abs(saturation))
   echo "input_margin_mv = $&margin"
 end

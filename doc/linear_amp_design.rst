@@ -16,9 +16,9 @@ the gm/ID tables in ``tritile/sizing/tables``, runs two small ngspice decks
 ``tritile/sizing/linear_amp_sizes.json`` and the record
 ``tritile/sizing/linear_amp_sizing.txt``. The block's description,
 ``tritile/blocks/linear_amp.py``, reads the sizes file, and ``make`` writes
-the schematic ``build/netlist/linear_amp.spice``. Run the sizing with
-``--check`` to see whether the committed files still agree with a fresh
-sizing.
+the schematic ``build/netlist/linear_amp.spice`` and the views of the
+block's cells (see Netlist). Run the sizing with ``--check`` to see whether
+the committed files still agree with a fresh sizing.
 
 Circuit
 -------
@@ -74,8 +74,9 @@ The currents in the table are the design values of the sizing, which
        and two below
      - 100 uA at 1.5 V
    * - compensation
-     - 58 x 58 um MIM capacitors (6.73 pF each) from ``VOUT`` to the
-       sources of the two output cascodes (indirect compensation)
+     - 58 x 58 um of MIM capacitor (6.73 pF of plate area each, drawn as
+       2 x 2 units of 29 um) from ``VOUT`` to the sources of the two output
+       cascodes (indirect compensation)
      -
 
 The quiescent current is 1.09 mA at tt and 1.16 mA at ss against the 3 mA
@@ -96,6 +97,82 @@ This resistor is drawn in high-resistance poly, not in the kit's 2 kΩ/sq
 poly, because the voltage coefficient of the ``res_xhigh_po`` model has a
 second, non-physical solution that ngspice settled on in some operating
 points (``VOUT`` above ``VDD``, the replica drains at -1 V).
+
+Netlist
+-------
+
+The description names every device, cell instance and net of the block
+once. Each part that the library can draw is an instance of its cell, and
+the remaining transistors stay loose kit devices until their sub-blocks
+are drawn. The schematic netlist holds each cell's own subcircuit once,
+with the same text as the cell's SPICE view, followed by ``linear_amp``
+with one X line per instance. The cells are built and signed off with the
+library (``signoff/primitives.toml``), so the block's LVS will compare
+each drawn cell with the subcircuit that the benches simulate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 52
+
+   * - instance
+     - cell
+     - contents
+   * - ``out_p``
+     - ``out_pmos``
+     - 72 fingers of 49/0.5 um, an 18-finger replica on ``sns_x`` and two
+       dummies
+   * - ``out_n``
+     - ``out_nmos``
+     - 40 fingers of 10/2 um, a 10-finger replica on ``sns_x`` and two
+       dummies
+   * - ``ota_in``
+     - ``ppair_w10_l1_f28``
+     - OTA input pair, ``VIN`` on side 1 and ``fb`` on side 2
+   * - ``se_in``
+     - ``ppair_w10_l1_f4``
+     - slew detector pair, ``VIN`` on side 1 and ``fb`` on side 2
+   * - ``sa_in_p``, ``sa_in_n``
+     - ``ppair_w15_l2_f10``, ``npair_w15_l2_f10``
+     - input pairs of the VDS-matching amplifier, ``sns_x`` on side 1 and
+       ``VOUT`` on side 2
+   * - ``cc_p``, ``cc_n``
+     - ``cc_mim``
+     - compensation capacitors, 2 x 2 MIM units of 29 x 29 um
+   * - ``sns_cm``
+     - ``sense_mim``
+     - Miller capacitor of the sense loop, 2 x 2 MIM units of 22 x 22 um
+   * - ``fb_r``
+     - ``fb_divider``
+     - six 2.85/20.65 um units, R_g in the middle (AABBAA)
+   * - ``b_r``, ``ota_rcm``
+     - ``bias_resistor``, ``cm_resistor``
+     - one 1.41/24.55 um unit, and one 1.41/41.7 um unit on each OTA drain
+   * - ``sns_r``, ``sns_rz``, ``sns_rd``
+     - ``sense_resistor``, ``nulling_resistor``, ``damping_resistor``
+     - 14 parallel 5.73/23.4 um units, one 1.41/10.7 um unit and one
+       0.69/4.2 um unit
+
+Every resistor is drawn in the fixed-width high-resistance poly models
+(``sky130_fd_pr__res_high_po_1p41`` and its kin) with its body on the
+cell's ring, which the block ties to ``VSS``. Each pair has a dummy at
+both ends of each of its two rows, with its gate and source on the pair's
+source. A MIM unit must be at most 30 um on a side, the largest that the
+kit's device generator for ``sky130_fd_pr__cap_mim_m3_1`` accepts, so each
+capacitor of the sizes file is split into the fewest equal units within
+that side.
+
+Inside a pair cell, device ``x1`` has drain ``D1`` and gate ``G1`` and
+device ``x2`` has ``D2`` and ``G2``. A bench reaches them through the
+instance, for example
+``@m.xdut.xota_in.x1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]`` for the OTA
+input device on ``VIN``. In ``out_pmos`` and ``out_nmos``, ``x1`` is the
+output device and ``x2`` the replica.
+
+The description refuses a sizes file that is missing or not JSON, a
+missing or malformed entry (by its full name, such as
+``sense.miller.width``), an instance whose nets leave out a port of its
+cell or name a port that the cell lacks, a net that is not a SPICE node
+name, and two different cells of one name. Nothing is written then.
 
 Sizing
 ------
@@ -573,8 +650,8 @@ current. Smaller capacitors with a smaller R_cm leave the slew per
 crossover where it was, lower the loaded crossover and raise the noise.
 
 The slew enhancement adds current that the small-signal loop never sees. A
-PMOS detector pair (``se_in_a`` on ``VIN``, ``se_in_b`` on ``fb``, 150 uA
-tail) feeds each drain into a sink of 0.6 of the tail (``se_sink_*``, on
+PMOS detector pair (``se_in``, with ``VIN`` on drain ``se_da`` and ``fb`` on
+``se_db``, 150 uA tail) feeds each drain into a sink of 0.6 of the tail (``se_sink_*``, on
 the standing-current reference ``ota_refn``) in parallel with a diode. In
 small signal each drain carries half the tail, the sink holds it under
 0.1 V in triode and each output carries under 6 nA at every corner. Once

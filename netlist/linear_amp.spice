@@ -1,20 +1,130 @@
 * linear_amp, written by tritile from its description
+
+* bias_resistor, written by tritile from its description
+.subckt bias_resistor P N B
+X0 P N B sky130_fd_pr__res_high_po_1p41 L=24.55 mult=1 m=1
+.ends bias_resistor
+
+* ppair_w10_l1_f28, written by tritile from its description
+.subckt ppair_w10_l1_f28 D1 D2 G1 G2 S B
+X0 D1 S S B sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 nf=1 m=2 mult=2
+X1 D1 G1 S B sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 nf=1 m=28 mult=28
+X2 D2 G2 S B sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 nf=1 m=28 mult=28
+X3 D2 S S B sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 nf=1 m=2 mult=2
+.ends ppair_w10_l1_f28
+
+* cm_resistor, written by tritile from its description
+.subckt cm_resistor P CM N B
+X0 P CM B sky130_fd_pr__res_high_po_1p41 L=41.7 mult=1 m=1
+X1 N CM B sky130_fd_pr__res_high_po_1p41 L=41.7 mult=1 m=1
+.ends cm_resistor
+
+* ppair_w10_l1_f4, written by tritile from its description
+.subckt ppair_w10_l1_f4 D1 D2 G1 G2 S B
+X0 D1 S S B sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 nf=1 m=2 mult=2
+X1 D1 G1 S B sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 nf=1 m=4 mult=4
+X2 D2 G2 S B sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 nf=1 m=4 mult=4
+X3 D2 S S B sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 nf=1 m=2 mult=2
+.ends ppair_w10_l1_f4
+
+* out_pmos, written by tritile from its description
+.subckt out_pmos D DS G S SUB
+X0 S S S S sky130_fd_pr__pfet_g5v0d10v5 W=49 L=0.5 nf=1 m=2 mult=2
+X1 D G S S sky130_fd_pr__pfet_g5v0d10v5 W=49 L=0.5 nf=1 m=72 mult=72
+X2 DS G S S sky130_fd_pr__pfet_g5v0d10v5 W=49 L=0.5 nf=1 m=18 mult=18
+.ends out_pmos
+
+* out_nmos, written by tritile from its description
+.subckt out_nmos D DS G S B
+X0 S S S B sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 nf=1 m=2 mult=2
+X1 D G S B sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 nf=1 m=40 mult=40
+X2 DS G S B sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 nf=1 m=10 mult=10
+.ends out_nmos
+
+* cc_mim, written by tritile from its description
+.subckt cc_mim TOP BOT
+X0 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=29 L=29 MF=1 m=1
+X1 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=29 L=29 MF=1 m=1
+X2 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=29 L=29 MF=1 m=1
+X3 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=29 L=29 MF=1 m=1
+.ends cc_mim
+
+* sense_resistor, written by tritile from its description
+.subckt sense_resistor ISNS ISNS_RTN B
+X0 ISNS ISNS_RTN B sky130_fd_pr__res_high_po_5p73 L=23.4 mult=1 m=1
+X1 ISNS ISNS_RTN B sky130_fd_pr__res_high_po_5p73 L=23.4 mult=1 m=1
+X2 ISNS ISNS_RTN B sky130_fd_pr__res_high_po_5p73 L=23.4 mult=1 m=1
+X3 ISNS ISNS_RTN B sky130_fd_pr__res_high_po_5p73 L=23.4 mult=1 m=1
+X4 ISNS ISNS_RTN B sky130_fd_pr__res_high_po_5p73 L=23.4 mult=1 m=1
+X5 ISNS ISNS_RTN B sky130_fd_pr__res_high_po_5p73 L=23.4 mult=1 m=1
+X6 ISNS ISNS_RTN B sky130_fd_pr__res_high_po_5p73 L=23.4 mult=1 m=1
+X7 ISNS ISNS_RTN B sky130_fd_pr__res_high_po_5p73 L=23.4 mult=1 m=1
+X8 ISNS ISNS_RTN B sky130_fd_pr__res_high_po_5p73 L=23.4 mult=1 m=1
+X9 ISNS ISNS_RTN B sky130_fd_pr__res_high_po_5p73 L=23.4 mult=1 m=1
+X10 ISNS ISNS_RTN B sky130_fd_pr__res_high_po_5p73 L=23.4 mult=1 m=1
+X11 ISNS ISNS_RTN B sky130_fd_pr__res_high_po_5p73 L=23.4 mult=1 m=1
+X12 ISNS ISNS_RTN B sky130_fd_pr__res_high_po_5p73 L=23.4 mult=1 m=1
+X13 ISNS ISNS_RTN B sky130_fd_pr__res_high_po_5p73 L=23.4 mult=1 m=1
+.ends sense_resistor
+
+* sense_mim, written by tritile from its description
+.subckt sense_mim TOP BOT
+X0 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+X1 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+X2 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+X3 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+.ends sense_mim
+
+* nulling_resistor, written by tritile from its description
+.subckt nulling_resistor P N B
+X0 P N B sky130_fd_pr__res_high_po_1p41 L=10.7 mult=1 m=1
+.ends nulling_resistor
+
+* damping_resistor, written by tritile from its description
+.subckt damping_resistor P N B
+X0 P N B sky130_fd_pr__res_high_po_0p69 L=4.2 mult=1 m=1
+.ends damping_resistor
+
+* ppair_w15_l2_f10, written by tritile from its description
+.subckt ppair_w15_l2_f10 D1 D2 G1 G2 S B
+X0 D1 S S B sky130_fd_pr__pfet_g5v0d10v5 W=15 L=2 nf=1 m=2 mult=2
+X1 D1 G1 S B sky130_fd_pr__pfet_g5v0d10v5 W=15 L=2 nf=1 m=10 mult=10
+X2 D2 G2 S B sky130_fd_pr__pfet_g5v0d10v5 W=15 L=2 nf=1 m=10 mult=10
+X3 D2 S S B sky130_fd_pr__pfet_g5v0d10v5 W=15 L=2 nf=1 m=2 mult=2
+.ends ppair_w15_l2_f10
+
+* npair_w15_l2_f10, written by tritile from its description
+.subckt npair_w15_l2_f10 D1 D2 G1 G2 S B
+X0 D1 S S B sky130_fd_pr__nfet_g5v0d10v5 W=15 L=2 nf=1 m=2 mult=2
+X1 D1 G1 S B sky130_fd_pr__nfet_g5v0d10v5 W=15 L=2 nf=1 m=10 mult=10
+X2 D2 G2 S B sky130_fd_pr__nfet_g5v0d10v5 W=15 L=2 nf=1 m=10 mult=10
+X3 D2 S S B sky130_fd_pr__nfet_g5v0d10v5 W=15 L=2 nf=1 m=2 mult=2
+.ends npair_w15_l2_f10
+
+* fb_divider, written by tritile from its description
+.subckt fb_divider VFB FB VSS B
+X0 VFB A_1 B sky130_fd_pr__res_high_po_2p85 L=20.65 mult=1 m=1
+X1 A_2 A_1 B sky130_fd_pr__res_high_po_2p85 L=20.65 mult=1 m=1
+X2 FB B_1 B sky130_fd_pr__res_high_po_2p85 L=20.65 mult=1 m=1
+X3 VSS B_1 B sky130_fd_pr__res_high_po_2p85 L=20.65 mult=1 m=1
+X4 A_2 A_3 B sky130_fd_pr__res_high_po_2p85 L=20.65 mult=1 m=1
+X5 FB A_3 B sky130_fd_pr__res_high_po_2p85 L=20.65 mult=1 m=1
+.ends fb_divider
+
 .subckt linear_amp VDD VSS VIN VOUT VFB ISNS ISNS_RTN SNS_DRV SNS_GATE
 Xb_n1 bias_n bias_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 nf=1 m=4 mult=4
 Xb_n2 bias_p bias_n bias_r VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 nf=1 m=16 mult=16
 Xb_p1 bias_n bias_p VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 nf=1 m=1 mult=1
 Xb_p2 bias_p bias_p VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 nf=1 m=1 mult=1
-Xb_r bias_r VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24.55 m=1 mult=1
+Xb_r bias_r VSS VSS bias_resistor
 Xst_pu bias_st VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=20 nf=1 m=1 mult=1
 Xst_sense bias_st bias_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 nf=1 m=4 mult=4
 Xst_kick bias_p bias_st VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 nf=1 m=1 mult=1
 Xota_tail ota_tail bias_p VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 nf=1 m=10 mult=10
-Xota_in_p ota_dp VIN ota_tail VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 nf=1 m=28 mult=28
-Xota_in_n ota_dn fb ota_tail VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 nf=1 m=28 mult=28
+Xota_in ota_dp ota_dn VIN fb ota_tail VDD ppair_w10_l1_f28
 Xota_ld_p ota_dp ota_cm VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 nf=1 m=4 mult=4
 Xota_ld_n ota_dn ota_cm VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 nf=1 m=4 mult=4
-Xota_rcm_p ota_dp ota_cm VSS sky130_fd_pr__res_high_po w=1.41 l=41.7 m=1 mult=1
-Xota_rcm_n ota_dn ota_cm VSS sky130_fd_pr__res_high_po w=1.41 l=41.7 m=1 mult=1
+Xota_rcm ota_dp ota_cm ota_dn VSS cm_resistor
 Xota_mo_p ota_fold ota_dp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 nf=1 m=4 mult=4
 Xota_mo_n ota_kn ota_dn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 nf=1 m=4 mult=4
 Xota_fold_d ota_fold ota_fold VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 nf=1 m=4 mult=4
@@ -35,8 +145,7 @@ Xota_vcn_d ota_vcn ota_vcn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 nf=1 m=1
 Xota_vcp_src ota_vcp bias_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 nf=1 m=4 mult=4
 Xota_vcp_d ota_vcp ota_vcp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 nf=1 m=1 mult=1
 Xse_tail se_tail bias_p VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 nf=1 m=15 mult=15
-Xse_in_a se_da VIN se_tail VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 nf=1 m=4 mult=4
-Xse_in_b se_db fb se_tail VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 nf=1 m=4 mult=4
+Xse_in se_da se_db VIN fb se_tail VDD ppair_w10_l1_f4
 Xse_sink_a se_da ota_refn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 nf=1 m=36 mult=36
 Xse_sink_b se_db ota_refn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 nf=1 m=36 mult=36
 Xse_diode_a se_da se_da VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 m=1 mult=1
@@ -53,25 +162,19 @@ Xab_sp_sink ab_p bias_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 nf=1 m=4 m
 Xab_sn_src ab_n bias_p VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 nf=1 m=1 mult=1
 Xab_sn2 ab_n ab_n ab_n1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=4.5 L=0.5 nf=1 m=1 mult=1
 Xab_sn1 ab_n1 ab_n1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=13.5 L=2 nf=1 m=1 mult=1
-Xout_p_main VOUT gp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=49 L=0.5 nf=1 m=72 mult=72
-Xout_p_replica sns_x gp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=49 L=0.5 nf=1 m=18 mult=18
-Xout_p_dummy VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=49 L=0.5 nf=1 m=2 mult=2
-Xout_n_main VOUT gn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 nf=1 m=40 mult=40
-Xout_n_replica sns_x gn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 nf=1 m=10 mult=10
-Xout_n_dummy VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 nf=1 m=2 mult=2
-Xcc_p ota_kp VOUT sky130_fd_pr__cap_mim_m3_1 w=58 l=58 m=1 mult=1
-Xcc_n ota_kn VOUT sky130_fd_pr__cap_mim_m3_1 w=58 l=58 m=1 mult=1
+Xout_p VOUT sns_x gp VDD VSS out_pmos
+Xout_n VOUT sns_x gn VSS VSS out_nmos
+Xcc_p ota_kp VOUT cc_mim
+Xcc_n ota_kn VOUT cc_mim
 Xsns_pass sns_x SNS_GATE ISNS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 nf=1 m=26 mult=26
-Xsns_r ISNS ISNS_RTN VSS sky130_fd_pr__res_high_po w=5.73 l=23.4 m=14 mult=14
-Xsns_cm sns_cz sns_x sky130_fd_pr__cap_mim_m3_1 w=44 l=44 m=1 mult=1
-Xsns_rz sns_cz SNS_GATE VSS sky130_fd_pr__res_high_po w=1.41 l=10.7 m=1 mult=1
-Xsns_rd sns_x VOUT VSS sky130_fd_pr__res_high_po w=0.69 l=4.2 m=1 mult=1
+Xsns_r ISNS ISNS_RTN VSS sense_resistor
+Xsns_cm sns_cz sns_x sense_mim
+Xsns_rz sns_cz SNS_GATE VSS nulling_resistor
+Xsns_rd sns_x VOUT VSS damping_resistor
 Xsa_tail_p sa_tp bias_p VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 nf=1 m=2 mult=2
-Xsa_in_pa sa_ba sns_x sa_tp VDD sky130_fd_pr__pfet_g5v0d10v5 W=15 L=2 nf=1 m=10 mult=10
-Xsa_in_pb sa_bb VOUT sa_tp VDD sky130_fd_pr__pfet_g5v0d10v5 W=15 L=2 nf=1 m=10 mult=10
+Xsa_in_p sa_ba sa_bb sns_x VOUT sa_tp VDD ppair_w15_l2_f10
 Xsa_tail_n sa_tn bias_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 nf=1 m=8 mult=8
-Xsa_in_na sa_ta sns_x sa_tn VSS sky130_fd_pr__nfet_g5v0d10v5 W=15 L=2 nf=1 m=10 mult=10
-Xsa_in_nb sa_tb VOUT sa_tn VSS sky130_fd_pr__nfet_g5v0d10v5 W=15 L=2 nf=1 m=10 mult=10
+Xsa_in_n sa_ta sa_tb sns_x VOUT sa_tn VSS npair_w15_l2_f10
 Xsa_top_a sa_ta bias_p VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=8 nf=1 m=8 mult=8
 Xsa_top_b sa_tb bias_p VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=8 nf=1 m=8 mult=8
 Xsa_cp_a sa_oa sa_vcp sa_ta VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 nf=1 m=3 mult=3
@@ -84,10 +187,5 @@ Xsa_vcp_src sa_vcp bias_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 nf=1 m=4
 Xsa_vcp_d sa_vcp sa_vcp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4 nf=1 m=1 mult=1
 Xsa_vcn_src sa_vcn bias_p VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 nf=1 m=1 mult=1
 Xsa_vcn_d sa_vcn sa_vcn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 nf=1 m=1 mult=1
-Xfb_r0 VFB fb_t1 VSS sky130_fd_pr__res_high_po w=2.85 l=20.65 m=1 mult=1
-Xfb_r1 fb_t1 fb_t2 VSS sky130_fd_pr__res_high_po w=2.85 l=20.65 m=1 mult=1
-Xfb_r2 fb_t2 fb_t3 VSS sky130_fd_pr__res_high_po w=2.85 l=20.65 m=1 mult=1
-Xfb_r3 fb_t3 fb VSS sky130_fd_pr__res_high_po w=2.85 l=20.65 m=1 mult=1
-Xfb_r4 fb fb_b1 VSS sky130_fd_pr__res_high_po w=2.85 l=20.65 m=1 mult=1
-Xfb_r5 fb_b1 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=20.65 m=1 mult=1
+Xfb_r VFB fb VSS VSS fb_divider
 .ends linear_amp

@@ -1,23 +1,24 @@
-"""Schematic writer and the linear amplifier's netlist"""
+"""Netlist writer and the linear amplifier's netlist"""
 
 import re
 
 import pytest
 
+from tritile import block as block_module
+from tritile.block import Block
 from tritile.blocks.linear_amp import PORTS, linear_amp
 from tritile.cell import DrawError
-from tritile.schematic import Schematic
 
 IDEAL = "RCLVIEFGH"
 
 
 def block():
-    return Schematic("trial", ["A", "B"])
+    return Block("trial", ["A", "B"])
 
 
 def add_mos(schematic, name="m1", kind="nfet", width=10, length=1, fingers=1):
     schematic.mos(name, kind, "A", "B", "A", "A", width, length, fingers)
-    return schematic.elements[-1].line
+    return schematic.parts[-1].line()
 
 
 # device model range
@@ -60,26 +61,19 @@ def test_unknown_device():
         add_mos(block(), kind="nokit_fet")
 
 
-# other elements
-
-def test_unknown_resistor_model():
-    print("resistor model nokit_po refused")
-    with pytest.raises(DrawError, match="unknown resistor nokit_po"):
-        block().resistor("r1", "A", "B", "nokit_po", 1.41, 10)
-
-
-def test_repeated_element_name():
-    print("second element r1 refused")
+def test_repeated_part_name():
+    print("second part m1, and M1, refused")
     schematic = block()
-    schematic.resistor("r1", "A", "B", "high_po", 1.41, 10)
-    with pytest.raises(DrawError, match="element r1 appears twice"):
-        schematic.capacitor("r1", "A", "B", 10, 10)
-    assert len(schematic.elements) == 1
+    add_mos(schematic)
+    for name in ("m1", "M1"):
+        with pytest.raises(DrawError, match=f"part {name} appears twice"):
+            add_mos(schematic, name=name)
+    assert len(schematic.parts) == 1
 
 
 def test_port_without_device():
     print("port C with no device refused when the netlist is written out")
-    schematic = Schematic("trial", ["A", "B", "C"])
+    schematic = Block("trial", ["A", "B", "C"])
     add_mos(schematic)
     with pytest.raises(DrawError, match=r"ports \['C'\] reach no device"):
         schematic.spice()
@@ -102,19 +96,21 @@ def test_write_into_a_file_leaves_nothing(tmp_path):
     assert leftovers(tmp_path) == []
 
 
-def test_failed_write_keeps_the_old_netlist(tmp_path):
-    print("write a netlist, then fail halfway through a second one")
+def test_failed_write_keeps_the_old_netlist(tmp_path, monkeypatch):
+    print("write a netlist, then fail to put a second one in its place")
     schematic = block()
     add_mos(schematic)
     target = schematic.write(tmp_path)["netlist"]
     before = target.read_text()
 
-    # Name a net with a lone surrogate, which no encoder accepts, so the stream fails mid-write.
-    broken = block()
-    add_mos(broken)
-    broken.resistor("r1", "A", "net\udc80", "high_po", 1.41, 10)
-    with pytest.raises(UnicodeEncodeError):
-        broken.write(tmp_path)
+    # fail the rename, after the new text has been written to its temporary file
+    def refuse(source, destination):
+        raise OSError("rename refused")
+    monkeypatch.setattr(block_module.os, "replace", refuse)
+    changed = block()
+    add_mos(changed, fingers=2)
+    with pytest.raises(OSError, match="rename refused"):
+        changed.write(tmp_path)
     assert target.read_text() == before
     assert leftovers(tmp_path) == []
 
@@ -132,22 +128,37 @@ def test_target_that_is_a_folder_leaves_nothing(tmp_path):
 
 # linear amplifier
 
-def subcircuit(text):
+def subcircuits(text):
+    """Lines of each subcircuit of a netlist, by name, with its header."""
+    found = {}
     lines = text.split("\n")
-    opening = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt")]
-    closing = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
-    assert len(opening) == 1 and len(closing) == 1, "expected exactly one subcircuit"
-    return lines[opening[0]].split(), lines[opening[0] + 1:closing[0]]
+    for index, line in enumerate(lines):
+        if line.lower().startswith(".subckt"):
+            name = line.split()[1]
+            assert name not in found, f"subcircuit {name} appears twice"
+            end = next(end for end in range(index, len(lines)) if lines[end].lower().startswith(".ends"))
+            found[name] = (line.split(), lines[index + 1:end])
+    return found
 
 
 def test_linear_amp_netlist(tmp_path):
     print("writing linear_amp from the committed sizes")
     target = linear_amp().write(tmp_path)["netlist"]
-    header, body = subcircuit(target.read_text())
+    found = subcircuits(target.read_text())
+    header, body = found.pop("linear_amp")
     assert header == [".subckt", "linear_amp", *PORTS]
+    print(f"{len(found)} cells: {', '.join(found)}")
+    assert {"out_pmos", "out_nmos", "ppair_w10_l1_f28", "npair_w15_l2_f10", "fb_divider", "cc_mim"} <= set(found)
 
+    # every element is a kit device or an instance of a cell written above
     devices = [line for line in body if line.strip() and not line.startswith("*")]
+    for _, lines in found.values():
+        devices += [line for line in lines if line.strip() and not line.startswith("*")]
     ideal = [line for line in devices if line[0].upper() in IDEAL]
     print(f"{len(devices)} elements, {len(ideal)} ideal")
     assert devices and ideal == []
-    assert all(re.match(r"X\S+ .* sky130_fd_pr__\w+ ", line) for line in devices)
+    for line in devices:
+        model = line.split()[-1]
+        assert re.match(r"X\S+ .* sky130_fd_pr__\w+ ", line) or model in found, line
+        if model in found:
+            assert len(line.split()) - 2 == len(found[model][0]) - 2, f"{line} against {found[model][0]}"

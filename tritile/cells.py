@@ -1,9 +1,8 @@
 """Cells that the build writes"""
 
-from .blocks.linear_amp import linear_amp, load_sizes
+from .blocks.linear_amp import divider_pattern, linear_amp
+from .cell import DrawError
 from .primitives import array, diff_pair, guard_ring, mirror, mos
-from .passive import mim_cap, resistor
-from .primitives.output_stage import out_nmos, out_pmos
 
 # Edge sizes of the primitives, each drawn and signed off with the library.  The widest fingers are the
 # last that the latch-up distance allows in a row of 40, and the 20 um mirror carries the most current that
@@ -37,49 +36,25 @@ EDGES = [
 ]
 
 
-def divider_pattern(top, bottom):
-    """Units of R_f (A) and R_g (B) symmetric about the centre, R_g in the middle."""
-    outer = "A" * (top // 2)
-    return outer + "B" * bottom + outer
-
-
 def catalogue():
-    """Every cell of the build, by name, each drawn only when it is called."""
-    sizes = load_sizes()
-    output = sizes["output"]
-    ratio = output["sense_ratio"]
-    pmos, nmos = output["pmos"], output["nmos"]
-    ota_pair, sense_pair = sizes["ota"]["input"], sizes["sense"]["input_n"]
-    divider, bias, sense = sizes["feedback"], sizes["bias"]["resistor"], sizes["sense"]["resistor"]
-    miller = sizes["compensation"]["capacitor"]
-    cells = {
-        "out_pmos": lambda: out_pmos(ratio, pmos["width"], pmos["length"], pmos["fingers"]),
-        "out_nmos": lambda: out_nmos(ratio, nmos["width"], nmos["length"], nmos["fingers"]),
-        "ppair_w10_l1_f28": lambda: diff_pair("pfet", ota_pair["width"], ota_pair["length"], ota_pair["fingers"]),
-        "npair_w15_l2_f10": lambda: diff_pair("nfet", sense_pair["width"], sense_pair["length"],
-                                              sense_pair["fingers"]),
+    """Every cell of the build, by name. The linear amplifier's cells are drawn with its description, the
+    others only when their entry is called."""
+    block = linear_amp()
+    cells = {"linear_amp": lambda: block}
+    for cell in block.cells.values():
+        cells[cell.name] = lambda cell=cell: cell
+    others = {
         "narray_w5_l0p5_aba": lambda: guard_ring(array("nfet", 5, 0.5, "ABA", {"A": "D", "B": "E"}), "p"),
         "parray_w5_l0p5_abba": lambda: guard_ring(array("pfet", 5, 0.5, "ABBA", {"A": "D", "B": "E"}), "n"),
-        "linear_amp": linear_amp,
-
-        # R_f over R_g in common centroid, at most 3.465 V over 15 kohm through each unit
-        "fb_divider": lambda: resistor(divider["unit"]["width"], divider["unit"]["length"],
-                                       divider_pattern(divider["top_units"], divider["bottom_units"]),
-                                       {"A": ("VFB", "FB"), "B": ("FB", "VSS")},
-                                       currents={"A": 0.231, "B": 0.231}, name="fb_divider"),
-        "bias_resistor": lambda: resistor(bias["width"], bias["length"], "A", {"A": ("P", "N")},
-                                          name="bias_resistor"),
-
-        # 7.5 mA of sense current at full load, shared by parallel units
-        "sense_resistor": lambda: resistor(sense["width"], sense["length"], "A" * sense["parallel"],
-                                           {"A": ("ISNS", "ISNS_RTN")}, connection="parallel",
-                                           currents={"A": 7.5}, name="sense_resistor"),
-
-        # one Miller capacitor as four units of half its side
-        "cc_mim": lambda: mim_cap(miller["width"] / 2, miller["length"] / 2, 2, 2, name="cc_mim"),
     }
     for kind in ("pfet", "nfet"):
         for fingers in (1, 7, 40):
-            cells[f"{kind[0]}mos_w5_l0p5_f{fingers}"] = lambda kind=kind, fingers=fingers: mos(kind, 5, 0.5, fingers)
-    cells.update(EDGES)
+            others[f"{kind[0]}mos_w5_l0p5_f{fingers}"] = lambda kind=kind, fingers=fingers: mos(kind, 5, 0.5, fingers)
+    others.update(EDGES)
+
+    # refuse a name that the block's cells already use
+    for name, draw in others.items():
+        if name in cells:
+            raise DrawError(f"two cells of the build are named {name}")
+        cells[name] = draw
     return cells

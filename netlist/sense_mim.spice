@@ -1,0 +1,7 @@
+* sense_mim, written by tritile from its description
+.subckt sense_mim TOP BOT
+X0 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+X1 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+X2 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+X3 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+.ends sense_mim

@@ -1,0 +1,189 @@
+"""Blocks of cells and devices"""
+
+import math
+import os
+import re
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+from typing import NamedTuple
+
+from . import tech
+from .cell import Cell, DrawError
+
+# Model range of the thick-oxide devices, in um
+FINGER_WIDTH = (0.42, 100.0)
+LENGTH_MIN = 0.5
+
+NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
+
+
+class Instance(NamedTuple):
+    name: str
+    cell: Cell
+    nets: dict
+
+
+@dataclass
+class Device:
+    """A transistor that has no cell of its own yet."""
+    name: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    width: float
+    length: float
+    fingers: int
+
+    def line(self):
+        return (f"X{self.name} {self.drain} {self.gate} {self.source} {self.bulk} {tech.DEVICES[self.kind]} "
+                f"W={self.width:g} L={self.length:g} nf=1 m={self.fingers} mult={self.fingers}")
+
+
+def drawing(cell):
+    """Ports, netlist and shapes of a cell, the shapes taken from the corner of its bounding box."""
+    origin = cell.bbox()
+    shift = lambda item: item.moved(-origin.x0, -origin.y0)
+    shapes = {layer: sorted(map(shift, boxes)) for layer, boxes in cell.shapes.items()}
+    cuts = {layer: sorted(map(shift, arrays), key=lambda array: array.box) for layer, arrays in cell.cuts.items()}
+    pins = sorted((pin.net, pin.layer, shift(pin.box)) for pin in cell.pins)
+    return cell.ports, cell.spice(), shapes, cuts, pins
+
+
+class Block:
+    """Instances of drawn cells and loose devices on the nets of one block, written as a hierarchical
+    netlist."""
+
+    def __init__(self, name, ports):
+        self.name = self.legal("block", name)
+        self.ports = [self.legal("port", port) for port in ports]
+        if len({port.lower() for port in self.ports}) != len(self.ports):
+            raise DrawError(f"{self.name}: ports {self.ports} repeat")
+        self.parts = []
+        self.cells = {}
+        self.nets = {port.lower(): port for port in self.ports}
+        self.used = set()
+
+    def legal(self, label, name):
+        if not isinstance(name, str) or not NAME.fullmatch(name):
+            raise DrawError(f"{getattr(self, 'name', name)}: {label} {name!r} is not a SPICE name "
+                            "(a letter, then letters, digits or _)")
+        # ngspice joins a node named gnd to its ground, node 0
+        if name.lower() == "gnd":
+            raise DrawError(f"{getattr(self, 'name', name)}: {label} {name} is ground to ngspice")
+        return name
+
+    def claim(self, name):
+        self.legal("part", name)
+        if any(part.name.lower() == name.lower() for part in self.parts):
+            raise DrawError(f"{self.name}: part {name} appears twice")
+
+    def join(self, part, nets):
+        """Take the nets of a new part, refusing any two that SPICE would take for one node."""
+        names = dict(self.nets)
+        for net in nets:
+            self.legal(f"net of {part}", net)
+            known = names.setdefault(net.lower(), net)
+            if known != net:
+                raise DrawError(f"{self.name}.{part}: nets {known} and {net} are one node to SPICE")
+        self.nets = names
+        self.used.update(nets)
+
+    # parts
+    def cell(self, name, cell, nets):
+        """An instance of a drawn cell, with the net of the block on every port of the cell."""
+        self.claim(name)
+        if not isinstance(cell, Cell):
+            raise DrawError(f"{self.name}.{name}: {cell!r} is not a cell")
+        self.legal(f"cell of {name}", cell.name)
+        if not isinstance(nets, dict):
+            raise DrawError(f"{self.name}.{name}: nets must map the ports of {cell.name} to nets")
+        missing = [port for port in cell.ports if port not in nets]
+        if missing:
+            raise DrawError(f"{self.name}.{name}: nets leave out port {', '.join(missing)} of {cell.name}")
+        unknown = [str(port) for port in nets if port not in cell.ports]
+        if unknown:
+            raise DrawError(f"{self.name}.{name}: {cell.name} has no port {', '.join(unknown)}")
+
+        # refuse a second, different cell under a name already taken
+        key = cell.name.lower()
+        if key == self.name.lower():
+            raise DrawError(f"{self.name}.{name}: cell {cell.name} has the block's own name")
+        known = self.cells.get(key)
+        if known is not None and known is not cell and drawing(known) != drawing(cell):
+            raise DrawError(f"{self.name}.{name}: two different cells are named {cell.name}")
+        ordered = {port: nets[port] for port in cell.ports}
+        self.join(name, ordered.values())
+        self.cells.setdefault(key, cell)
+        self.parts.append(Instance(name, cell, ordered))
+
+    def mos(self, name, kind, drain, gate, source, bulk, width, length, fingers=1):
+        """A loose transistor of the kit, fingers of width by length um."""
+        self.claim(name)
+        if kind not in tech.DEVICES:
+            raise DrawError(f"{self.name}.{name}: unknown device {kind}")
+        self.size(name, "width", width)
+        self.size(name, "length", length)
+        if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+            raise DrawError(f"{self.name}.{name}: fingers = {fingers!r} must be a whole number of at least 1")
+        if not FINGER_WIDTH[0] <= width <= FINGER_WIDTH[1]:
+            raise DrawError(f"{self.name}.{name}: finger width {width} um is outside the model's "
+                            f"{FINGER_WIDTH[0]} to {FINGER_WIDTH[1]} um")
+        if length < LENGTH_MIN:
+            raise DrawError(f"{self.name}.{name}: length {length} um is under {LENGTH_MIN} um")
+        self.join(name, (drain, gate, source, bulk))
+        self.parts.append(Device(name, kind, drain, gate, source, bulk, width, length, fingers))
+
+    def size(self, name, label, value):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise DrawError(f"{self.name}.{name}: {label} = {value!r} must be a positive number of um")
+        try:
+            tech.nm(value)
+        except ValueError as error:
+            raise DrawError(f"{self.name}.{name}: {label} {error}") from None
+
+    @property
+    def instances(self):
+        return [part for part in self.parts if isinstance(part, Instance)]
+
+    @property
+    def devices(self):
+        return [part for part in self.parts if isinstance(part, Device)]
+
+    # netlist
+    def check(self):
+        missing = [port for port in self.ports if port not in self.used]
+        if missing:
+            raise DrawError(f"{self.name}: ports {missing} reach no device")
+
+    def spice(self):
+        """Each cell's own subcircuit once, then the block's."""
+        self.check()
+        lines = [f"* {self.name}, written by tritile from its description", ""]
+        for cell in self.cells.values():
+            lines += [cell.spice().rstrip("\n"), ""]
+        lines.append(f".subckt {self.name} {' '.join(self.ports)}")
+        for part in self.parts:
+            if isinstance(part, Instance):
+                lines.append(f"X{part.name} {' '.join(part.nets.values())} {part.cell.name}")
+            else:
+                lines.append(part.line())
+        lines.append(f".ends {self.name}")
+        return "\n".join(lines) + "\n"
+
+    def write(self, root):
+        """Write the netlist under root, whole or not at all."""
+        text = self.spice()
+        target = Path(root) / "netlist" / f"{self.name}.spice"
+        target.parent.mkdir(parents=True, exist_ok=True)
+        handle, temporary = tempfile.mkstemp(prefix=f".{target.name}.", dir=target.parent)
+        try:
+            with os.fdopen(handle, "w") as stream:
+                stream.write(text)
+            os.replace(temporary, target)
+        finally:
+            if os.path.exists(temporary):
+                os.unlink(temporary)
+        return {"netlist": target}
