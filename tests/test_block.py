@@ -72,7 +72,7 @@ def test_missing_key_is_named(tmp_path, keys):
 def test_entry_of_the_wrong_kind(tmp_path):
     sizes = load_sizes()
     sizes["ota"]["input"] = 28
-    refused(tmp_path / "out", lambda: linear_amp(sizes), r"ota\.input\. must be a table")
+    refused(tmp_path / "out", lambda: linear_amp(sizes), r"ota\.input must be a table, not 28")
     sizes = load_sizes()
     sizes["ota"]["input"]["width"] = "10"
     refused(tmp_path / "out", lambda: linear_amp(sizes), r"ota\.input\.width = '10' must be a number")

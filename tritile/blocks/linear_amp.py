@@ -30,7 +30,7 @@ class Sizes(dict):
 
     def __init__(self, values, path=""):
         if not isinstance(values, dict):
-            raise DrawError(f"sizes: {path or 'the file'} must be a table, not {values!r}")
+            raise DrawError(f"sizes: {path.rstrip('.') or 'the file'} must be a table, not {values!r}")
         super().__init__(values)
         self.path = path
 
