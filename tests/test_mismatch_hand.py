@@ -66,15 +66,15 @@ def test_sigma_at_1ma_tt_matches_the_hand_figure(tmp_path):
     current = hashlib.sha256((project / NETLIST).read_bytes()).hexdigest()[:16]
     print(f"netlist sha256 {current}, characterised on {recorded}"
           + ("" if current == recorded else ": the committed table is older than the netlist"))
-    devices = {"out_p_main": "pfet", "out_n_main": "nfet", "out_p_replica": "pfet", "out_n_replica": "nfet",
-               "sa_in_pa": "pfet", "sa_in_na": "nfet", "sa_top_a": "pfet", "sa_bot_a": "nfet"}
+    devices = {"out_p.x1": "pfet", "out_n.x1": "nfet", "out_p.x2": "pfet", "out_n.x2": "nfet",
+               "sa_in_p.x1": "pfet", "sa_in_n.x1": "nfet", "sa_top_a": "pfet", "sa_bot_a": "nfet"}
     probes = {(device, parameter): probe(device, kind, parameter)
               for device, kind in devices.items() for parameter in ("id", "gm", "gds")}
     values = operating_point(sense(project, "tt"), tmp_path / "op", 1, probes.values())
     point = {key: abs(values[name]) for key, name in probes.items()}
     load = abs(values["i(vload)"])
-    sensed = point["out_p_replica", "id"] - point["out_n_replica", "id"]
-    pmos_current, nmos_current = point["out_p_main", "id"], point["out_n_main", "id"]
+    sensed = point["out_p.x2", "id"] - point["out_n.x2", "id"]
+    pmos_current, nmos_current = point["out_p.x1", "id"], point["out_n.x1", "id"]
     print(f"I_out {load * 1e3:.4f} mA, I_P {pmos_current * 1e3:.4f} mA, I_N {nmos_current * 1e3:.4f} mA")
 
     # output PMOS term, gm/ID from the tables at its current density
@@ -94,11 +94,11 @@ def test_sigma_at_1ma_tt_matches_the_hand_figure(tmp_path):
 
     # VDS-amplifier offset: each pair's V_T difference weighted by its gm, referred to the input pairs,
     # then moved onto the replica currents through their output conductances
-    pairs = (("sa_in_pa", a_p, sense_sizes["input_p"]), ("sa_in_na", a_n, sense_sizes["input_n"]),
+    pairs = (("sa_in_p.x1", a_p, sense_sizes["input_p"]), ("sa_in_n.x1", a_n, sense_sizes["input_n"]),
              ("sa_top_a", a_p, sense_sizes["top"]), ("sa_bot_a", a_n, sense_sizes["bottom"]))
     spread = math.sqrt(sum((point[device, "gm"] * difference_mv(a, size, size)) ** 2 for device, a, size in pairs))
-    offset_mv = spread / (point["sa_in_pa", "gm"] + point["sa_in_na", "gm"])
-    slope = (point["out_p_replica", "gds"] + point["out_n_replica", "gds"]) / sensed
+    offset_mv = spread / (point["sa_in_p.x1", "gm"] + point["sa_in_n.x1", "gm"])
+    slope = (point["out_p.x2", "gds"] + point["out_n.x2", "gds"]) / sensed
     term_offset = 100 * slope * offset_mv * 1e-3
 
     hand = math.sqrt(term_p ** 2 + term_n ** 2 + term_offset ** 2)

@@ -137,3 +137,9 @@ def test_terminal_named_as_an_inner_net_is_refused():
     with pytest.raises(DrawError, match=r"nets \['dummy_3'\]"):
         passive.resistor(1.41, 10, "A", {"A": ("P", "N")}, body="dummy_3")
     print(passive.resistor(1.41, 10, "A", {"A": ("B_1", "N")}).name)
+
+
+def test_mim_unit_past_the_kit_side_is_refused():
+    print(passive.mim_cap(passive.MIM_SIDE_MAX, 2, 1, 1).name)
+    with pytest.raises(DrawError, match="length = 30.005 um is over the 30 um side"):
+        passive.mim_cap(2, passive.MIM_SIDE_MAX + 0.005, 1, 1)

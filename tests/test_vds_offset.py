@@ -32,9 +32,9 @@ def test_3mv_offset_shifts_the_30ma_ratio_by_the_hand_figure(tmp_path):
     build(project)
     run = sense(project, "ss")
     before = read_figures(run / "run.log")[FIGURE]
-    main, replica = probe("out_p_main", "pfet", "vds"), probe("out_p_replica", "pfet", "vds")
-    conductance = probe("out_p_replica", "pfet", "gds")
-    current = probe("out_p_replica", "pfet", "id")
+    main, replica = probe("out_p.x1", "pfet", "vds"), probe("out_p.x2", "pfet", "vds")
+    conductance = probe("out_p.x2", "pfet", "gds")
+    current = probe("out_p.x2", "pfet", "id")
     point = operating_point(run, tmp_path / "op", 30, [main, replica, conductance, current])
     drain_mv = abs(point[main]) * 1e3
     hand = 100 * OFFSET_MV / drain_mv

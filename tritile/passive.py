@@ -213,6 +213,10 @@ def resistor(width, length, pattern, terminals, connection="series", currents=No
 
 # MIM capacitor units on one metal 3 bottom plate, in nm
 CAPACITOR_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+
+# Largest side of one MIM unit, in um: lmax and wmax of sky130_fd_pr__cap_mim_m3_1 in the kit's Magic
+# device generator (sky130A.tcl); the model file gives no maximum
+MIM_SIDE_MAX = 30.0
 CAPM_SPACE = 840                 # capm.2a
 PLATE_OVER_CAPM = 200            # capm.3 asks for 0.14
 TOP_INSET = 195                  # top plate inside capm
@@ -230,6 +234,9 @@ def mim_cap(width, length, columns, rows, top="TOP", bottom="BOT", name=None):
     for label, value in (("width", width_nm), ("length", length_nm)):
         if value < 2000:
             raise DrawError(f"{label} = {value / 1000:g} um is under the 2 um of a MIM unit")
+        if value > MIM_SIDE_MAX * 1000:
+            raise DrawError(f"{label} = {value / 1000:g} um is over the {MIM_SIDE_MAX:g} um side of the kit's "
+                            f"largest MIM unit")
     check_count("columns", columns)
     check_count("rows", rows)
     default = f"mim_w{size_tag(width_nm)}_l{size_tag(length_nm)}_{columns}x{rows}"
