@@ -87,8 +87,18 @@ lock. The primitives use its tt, ss and ff corners.
 
 ## Linear amplifier
 
-`tritile/blocks/linear_amp.py` describes the whole block as one flat schematic of kit devices, and the build
-writes it to `build/netlist/linear_amp.spice`. Every size comes from `tritile/sizing/linear_amp_sizes.json`,
+`tritile/blocks/linear_amp.py` describes the block once, as a `Block` (`tritile/block.py`) of cells and
+devices on the block's nets. Every part that the library draws is an instance of its cell: the output arrays,
+the four input pairs, every resistor and every capacitor, 15 instances of 14 cells (`cc_mim` twice).
+The other transistors stay loose devices of the kit until their sub-blocks are drawn. The build writes the
+netlist to `build/netlist/linear_amp.spice`: each cell's subcircuit once, exactly as its own SPICE view that LVS
+compares with its layout, then the block's subcircuit. So the schematic holds each cell's dummies, its
+resistor models and its capacitor units as drawn, and a probe inside a cell follows the hierarchy
+(`@m.xdut.xota_in.x1...`). The catalogue takes the block's cells from the same description, and
+`Block.layout` places them from it, refusing by name while any device has no cell yet. The description
+refuses, before any file is written, a missing or malformed entry of the sizes file by its name, a port of a
+cell left without a net or one that the cell does not have, a net that is not a SPICE node name, and two
+different cells under one name. Every size comes from `tritile/sizing/linear_amp_sizes.json`,
 which `make size` computes from the gm/ID tables in `tritile/sizing/tables` (written by
 `python3 -m tritile.sizing.gmid`) and from five short ngspice runs. The design, the reason for each size,
 the results at every corner and what is not met are in `doc/linear_amp_design.rst`.
