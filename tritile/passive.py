@@ -217,6 +217,7 @@ CAPACITOR_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 # Largest side of one MIM unit, in um: lmax and wmax of sky130_fd_pr__cap_mim_m3_1 in the kit's Magic
 # device generator (sky130A.tcl); the model file gives no maximum
 MIM_SIDE_MAX = 30.0
+
 CAPM_SPACE = 840                 # capm.2a
 PLATE_OVER_CAPM = 200            # capm.3 asks for 0.14
 TOP_INSET = 195                  # top plate inside capm
