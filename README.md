@@ -53,7 +53,8 @@ lock. The primitives use its tt, ss and ff corners.
 | `out_pmos` | output PMOS of 72 fingers of 49/0.5 um (3.53 mm) and a 1:4 replica of 18 fingers (441 um²), in one row with body taps butted into its source regions and its straps over the fingers, in an n+ ring inside a p+ ring |
 | `out_nmos` | output NMOS of 40 fingers of 10/2 um (0.4 mm) and a 1:4 replica of 10 fingers (200 um²), one row with its straps over and above the fingers, in a p+ ring |
 | `ppair_w10_l1_f28` | the OTA's PMOS input pair, 28 fingers of 10/1 um a device, common centroid in two rows, in an n+ ring |
-| `npair_w15_l2_f10` | an NMOS pair at the size of the VDS-matching amplifier's input, 10 fingers of 15/2 um a device, in a p+ ring |
+| `npair_w15_l2_f10`, `ppair_w15_l2_f10` | the VDS-matching amplifier's NMOS and PMOS input pairs, 10 fingers of 15/2 um a device, in a p+ or n+ ring |
+| `ppair_w10_l1_f4` | the slew detector's input pair, 4 fingers of 10/1 um a device, in an n+ ring |
 | `pmos_w5_l0p5_fN`, `nmos_w5_l0p5_fN` | one transistor of N = 1, 7 or 40 fingers of 5/0.5 um in its ring |
 | `narray_w5_l0p5_aba`, `parray_w5_l0p5_abba` | two-device rows of 5/0.5 um, with a diffusion break (`ABA`) and without (`ABBA`) |
 | edge sizes | 25 cells at the edges of what the primitives accept, listed in `tritile/cells.py` (below) |
@@ -61,6 +62,9 @@ lock. The primitives use its tt, ss and ff corners.
 | `bias_resistor` | the bias resistor, one 1.41/24.55 um unit (5.9 kΩ) between two dummies, in a p+ ring |
 | `sense_resistor` | the 100 Ω sense resistor, 14 parallel 5.73/23.4 um units, each within the current rule at 7.5 mA, in a p+ ring |
 | `cc_mim` | one compensation capacitor as 2 × 2 MIM units of 29 × 29 um (6.80 pF), top plates joined on metal 4 |
+| `sense_mim` | the sense loop's Miller capacitor as 2 × 2 MIM units of 22 × 22 um |
+| `cm_resistor` | the OTA's two common-mode resistors, one 1.41/41.7 um unit each from `P` and `N` to `CM` |
+| `nulling_resistor`, `damping_resistor` | the sense loop's nulling resistor (1.41/10.7 um) and the replica drains' damping resistor (0.69/4.2 um), one unit each |
 
 | port | `out_pmos` | `out_nmos` | single transistor |
 |---|---|---|---|
@@ -280,11 +284,12 @@ connection. The p+ ring around the row is the resistor's body pin. The kit on th
 rating for the resistor, so `tritile/tech.py` holds each unit to the project's own 0.1 mA per um of body
 width, and `resistor` refuses a larger current by name.
 
-`mim_cap` draws an array of `cap_mim_m3_1` units on one metal 3 bottom plate, with via3 cuts from each top
-plate to its metal 4 and metal 4 bridges between neighbours. Metal 3 forms the bottom plate and nothing else,
-so no metal 3 route runs under the capacitor. The block's compensation capacitor is drawn as four units of half
-its side, which gives 6.798 pF by the kit's model against 6.763 pF of the single 58 × 58 um device in the
-block's schematic.
+`mim_cap` draws an array of `cap_mim_m3_1` units on one metal 3 bottom plate, with via3 cuts from each top plate
+to its metal 4 and metal 4 bridges between neighbours. Metal 3 forms the bottom plate and nothing else, so no
+metal 3 route runs under the capacitor. The block's compensation capacitors are each drawn as four units of half
+the side, 6.798 pF by the kit's model against 6.763 pF for one 58 × 58 um device, and the block's netlist holds
+the units as drawn. A unit side over 30 um, the largest that the kit's Magic device generator draws, is refused
+by name.
 
 `make guard-check` runs `tritile/rules/guard_rings.py`, a rule deck of the project's own in KLayout Python, on
 every GDS under `build/gds`. It finds every device diffusion (diffusion under a gate) and fails, naming the cell,
