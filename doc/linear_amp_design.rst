@@ -105,8 +105,9 @@ The description names every device, cell instance and net of the block
 once. Each part that the library can draw is an instance of its cell, and
 the remaining transistors stay loose kit devices until their sub-blocks
 are drawn. The schematic netlist holds each cell's own subcircuit once,
-with the same text as the cell's SPICE view, followed by ``linear_amp``
-with one X line per instance. The cells are built and signed off with the
+the same subcircuit as the cell's SPICE view, followed by ``linear_amp``
+with one X line per instance. ``Block.layout`` places the same instances
+in the block's cell, and refuses by name while a transistor has no cell. The cells are built and signed off with the
 library (``signoff/primitives.toml``), so the block's LVS will compare
 each drawn cell with the subcircuit that the benches simulate.
 
@@ -275,7 +276,7 @@ Results
 
 The table gives the worst value of each row at each corner and its least
 margin, from ``signoff run signoff/linear_amp.toml`` on the schematic at
-commit c434881, tabulated by ``python3 -m tritile.spec_table
+commit ece15f7, tabulated by ``python3 -m tritile.spec_table
 signoff/linear_amp.toml build/signoff/linear_amp/spec/values.csv``.
 Mismatch rows show mean - 3σ or mean + 3σ of 10 samples, whichever is
 nearer its limit. In the same run the planted fault ``ota_tail_halved``

@@ -245,3 +245,9 @@ def test_cell_named_as_a_cut_cell_is_refused(tmp_path):
     with pytest.raises(DrawError, match="cell name leaf_via1_150 is both a cell"):
         parent.write(tmp_path)
     assert not any(path.is_file() for path in tmp_path.rglob("*"))
+
+
+def test_a_net_with_a_trailing_newline_is_refused():
+    parent = Cell("parent", ["P"])
+    with pytest.raises(DrawError, match="is not a net name"):
+        parent.place(child(), "x1", nets={"A": "P", "B": "Q\n"})

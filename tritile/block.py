@@ -2,21 +2,19 @@
 
 import math
 import os
-import re
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 from typing import NamedTuple
 
 from . import tech
-from .cell import Cell, DrawError, Transform
+from .cell import NAME, Cell, DrawError, Transform
 from .cell import Instance as CellInstance
 
 # Model range of the thick-oxide devices, in um
 FINGER_WIDTH = (0.42, 100.0)
 LENGTH_MIN = 0.5
 
-NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 
 class Instance(NamedTuple):

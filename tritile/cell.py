@@ -86,7 +86,7 @@ class CutArray:
 # Orientations of a placed cell: quarter turns counter-clockwise after an optional mirror about the x axis
 ORIENTATIONS = {"R0": (0, False), "R90": (1, False), "R180": (2, False), "R270": (3, False),
                 "MX": (0, True), "MXR90": (1, True), "MY": (2, True), "MYR90": (3, True)}
-NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
+NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 
 @dataclass(frozen=True)
@@ -264,7 +264,7 @@ class Cell:
         """Place a child as an instance that stays a cell of its own, turned as orient, with the lower left
         corner of its bounding box at the point at, and every port joined to the parent net that nets names.
         Return the instance, whose pins wiring can start from."""
-        if not isinstance(name, str) or not NAME.match(name):
+        if not isinstance(name, str) or not NAME.fullmatch(name):
             raise DrawError(f"cell {self.name}: instance name {name!r} must be a letter then letters, digits or _")
         if any(instance.name == name for instance in self.instances):
             raise DrawError(f"cell {self.name}: instance {name} placed twice")
@@ -278,7 +278,7 @@ class Cell:
             raise DrawError(f"cell {self.name}: instance {name} of {child.name} "
                             + (f"leaves ports {missing} without a net" if missing else f"has no ports {unknown}"))
         for port, net in nets.items():
-            if not isinstance(net, str) or not NAME.match(net):
+            if not isinstance(net, str) or not NAME.fullmatch(net):
                 raise DrawError(f"cell {self.name}: net {net!r} of {name}.{port} is not a net name")
         turned = Transform.of(orient).box(child.bbox())
         transform = Transform.of(orient, at[0] - turned.x0, at[1] - turned.y0)

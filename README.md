@@ -130,32 +130,38 @@ plain and in the Doherty shaping that clips `VOUT` at 3.0 V, and `benches/envelo
 `python3 benches/envelope_wave.py` with a fixed seed.
 
 These figures come from `signoff run signoff/linear_amp.toml` on the schematic (the block has no layout
-yet), at commit c434881.
+yet), at commit ece15f7, where the netlist holds every drawn cell as its own SPICE view.
 
 | row | limit | worst figure | where |
 |---|---|---|---|
 | gain | 2.94 to 3.06 V/V | 2.999 | ss |
-| bandwidth | at least 10 MHz | 13.0 MHz | ss |
-| phase margin | at least 55° | 64.5° | ff |
+| bandwidth | at least 10 MHz | 12.9 MHz | ss |
+| phase margin | at least 55° | 64.4° | ff |
 | noise at 1 MHz | at most 30 nV/√Hz | 15.1 nV/√Hz | ss |
 | sense ratio | −5 to +5 % | −0.20 % | ss, 30 mA |
 | quiescent current | at most 3 mA | 1.16 mA | ss at 3.3 V |
-| gain, 10 samples | 2.94 to 3.06 V/V | 3.017 (mean + 3σ) | tt |
-| sense ratio, 10 samples | −5 to +5 % | +2.89 % (mean + 3σ) | tt |
-| sense ratio, 10 samples at ff (own row) | −5 to +5 % | +3.41 % (mean + 3σ) | ff |
-| quiescent current, 10 samples | at most 3 mA | 1.17 mA (mean + 3σ) | tt |
-| unloaded phase margin (own row) | at least 45° | 51.5° | ff, 50 pF |
-| unloaded overshoot (own row) | at most 25 % | 22.1 % | ff, 50 pF, falling |
-| slew, both edges (own row) | at least 50 V/us | 58.8 V/us | ss, rising |
-| envelope NMSE, plain (own row) | at most −40 dB | −42.8 dB | ss |
+| gain, 10 samples | 2.94 to 3.06 V/V | 3.027 (mean + 3σ) | tt |
+| sense ratio, 10 samples | −5 to +5 % | +4.74 % (mean + 3σ) | tt |
+| sense ratio, 10 samples at ff (own row) | −5 to +5 % | +5.61 % (mean + 3σ), missed | ff |
+| quiescent current, 10 samples | at most 3 mA | 1.20 mA (mean + 3σ) | tt |
+| unloaded phase margin (own row) | at least 45° | 51.4° | ff, 50 pF |
+| unloaded overshoot (own row) | at most 25 % | 22.0 % | ff, 50 pF, falling |
+| slew, both edges (own row) | at least 50 V/us | 58.4 V/us | ss, rising |
+| envelope NMSE, plain (own row) | at most −40 dB | −42.6 dB | ss |
 | envelope NMSE, Doherty (own row) | at most −40 dB | −34.3 dB, missed at all but ff | ss |
 
 The loop is compensated indirectly, through cascodes at the OTA's outputs, and a slew enhancement that is off in
-small signal drives the cascodes' sources once the input error passes about 80 mV. The slew rate is 68.7 V/us
-at tt on the stretch row and at least 58.8 V/us on both edges at every corner. THD is −62.8 dB at tt. The
-Doherty envelope row holds at ff only (−34.3 dB on ss, −38.3 to −39.4 dB at tt, sf and fs), where the output
-PMOS runs in triode at the clipped 3.0 V top, and stands in `signoff/pending` with four attempts in
-`doc/linear_amp_design.rst`.
+small signal drives the cascodes' sources once the input error passes about 80 mV. The slew rate is 68.3 V/us
+at tt on the stretch row and at least 58.4 V/us on both edges at every corner. THD is −62.9 dB at tt. The
+Doherty envelope row holds at ff only (−34.3 dB on ss), where the output PMOS runs in triode at the clipped
+3.0 V top, and stands in `signoff/pending` with four attempts in `doc/linear_amp_design.rst`.
+
+The mismatch rows run 10 samples with fixed seeds, one draw for each device in the order of the netlist. When
+the netlist came to hold every drawn cell as drawn (the pairs' dummies, the resistor and MIM units), each
+sample drew for other devices, and the sense ratio's 10-sample figures moved from +2.89 to +4.74 % at tt and
+from +3.41 to +5.61 % at ff, while 60 samples at ff give 4.56 % (`signoff sim signoff/linear_amp.toml sense
+--schematic --corner ff --samples 60`). The spread did not grow, but the margin against 5 % is thin, and the ff
+row stands in `signoff/pending`.
 
 ## Layout
 
