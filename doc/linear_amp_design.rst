@@ -292,9 +292,8 @@ Mismatch
 Ten samples screen the mismatch rows in every sign-off run. The sense ratio
 is characterised with 300 samples at tt and ss by ``python3 -m
 tritile.characterize``, which writes ``doc/linear_amp_mismatch.csv``. The
-figures below come from its run at commit c434881, on the netlist with the
-slew enhancement and the 49 um output fingers (the file names the
-netlist's digest).
+figures below come from its run at commit ece15f7, on the netlist that
+holds every drawn cell as drawn (the file names the netlist's digest).
 
 .. list-table::
    :header-rows: 1
@@ -305,33 +304,38 @@ netlist's digest).
      - ss mean
      - ss σ
    * - 1 mA
-     - -0.04 %
-     - 1.31 %
-     - -0.03 %
-     - 1.14 %
+     - 0.13 %
+     - 1.23 %
+     - 0.12 %
+     - 1.06 %
    * - 30 mA
-     - -0.02 %
+     - 0.01 %
      - 0.23 %
-     - -0.23 %
-     - 0.55 %
+     - -0.25 %
+     - 0.59 %
 
 The hand figure at 1 mA on tt, from the kit's V_T mismatch and the gm/ID
-of each device at its operating point, is 1.22 %, 7 % under the 300-sample
-σ of 1.31 % (``tests/test_mismatch_hand.py``).
+of each device at its operating point, is 1.22 %, under 1 % from the
+300-sample σ of 1.23 % (``tests/test_mismatch_hand.py``).
 
 The 1 mA point is set by the PMOS replica: its V_T mismatch (12 mV·um over
 the 441 um² replica) times the gm/ID of the output PMOS in weak inversion.
 The 30 mA point on ss is set by the offset of the VDS-matching amplifier.
 
-The table was rerun on the netlist of 72 + 18 fingers of 49/0.5 um
-(digest f72dd7185e7119b2); at c75b13b, with 176 + 44 fingers of 20 um, σ
-at 1 mA was 1.3137 % on tt against 1.3124 % now. The schematic's devices carry their fingers as
-``mult``, and the kit scales one draw an instance by the root of the gate
-area, which is the same as before, so the figures moved by under 0.1 %.
-The gm/ID of the weak-inversion replica rises as the temperature falls, so
-the project's own row ``ratio_error_mismatch_ff`` holds the sense ratio at
-ff as well (same limits, 10 samples, mean ± 3σ). The sizing's hand σ of
-the replica alone at 1 mA is 1.04 % on tt and 1.24 % at ff.
+On the flat netlist before (digest f72dd7185e7119b2, commit c434881), σ at
+1 mA was 1.31 % on tt and 1.14 % on ss. The netlist now holds the pairs'
+dummies and the resistor and MIM units as drawn, which changes the devices
+that each sample draws for. The σ at 1 mA on tt moved by 6 %, against the
+4 % standard deviation of a σ taken from 300 samples. The gm/ID of the weak-inversion replica rises as the
+temperature falls, so the project's own row ``ratio_error_mismatch_ff``
+holds the sense ratio at ff as well (same limits, 10 samples, mean ± 3σ).
+The sizing's hand σ of the replica alone at 1 mA is 1.04 % on tt and
+1.24 % at ff. On its fixed draw the row read +3.41 % on the flat netlist
+and reads +5.61 % now, past its 5 % limit, while 60 samples at ff give
+4.56 % (``signoff sim signoff/linear_amp.toml sense --schematic --corner ff
+--samples 60``). The row stands in ``signoff/pending``: its true margin is
+thin, and a larger replica needs a compensation that tolerates more
+output gate capacitance.
 
 Output stage and sense mirror
 -----------------------------
