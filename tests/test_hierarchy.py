@@ -251,3 +251,18 @@ def test_a_net_with_a_trailing_newline_is_refused():
     parent = Cell("parent", ["P"])
     with pytest.raises(DrawError, match="is not a net name"):
         parent.place(child(), "x1", nets={"A": "P", "B": "Q\n"})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_instance_pin_is_the_largest_of_its_port(order):
+    boxes = [Box(0, 0, 300, 300), Box(1000, 0, 1500, 800)][::order]
+    leaf = Cell("two_pins", ["A"])
+    for box in boxes:
+        leaf.pin("A", "met1", box)
+    parent = Cell("parent", ["P"])
+    instance = parent.place(leaf, "x1", at=(0, 0), orient="R180", nets={"A": "P"})
+    chosen = instance.pin("A")
+    print(order, chosen)
+    assert (chosen.box.width, chosen.box.height) == (500, 800) and chosen.name == "x1.A" and chosen.net == "P"
+    with pytest.raises(DrawError, match="no pin A on met2"):
+        instance.pin("A", "met2")
