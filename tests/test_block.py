@@ -232,7 +232,7 @@ def test_committed_sizes_describe_the_block():
 
 def drawn_block():
     """A small block whose every part has a cell: a divider, and a capacitor from its middle to the input."""
-    block = Block("drawn", ["A", "B"])
+    block = Block("drawn", ["A", "B"], ground=["B"])
     divider = resistor(1.41, 10, "AB", {"A": ("P", "M"), "B": ("M", "N")}, name="trial_divider")
     block.cell("r1", divider, {"P": "A", "M": "mid", "N": "B", "B": "B"})
     block.cell("c1", mim_cap(5, 5, 1, 1, name="trial_cap"), {"TOP": "mid", "BOT": "A"})
@@ -251,6 +251,9 @@ def test_layout_holds_what_the_netlist_holds(tmp_path):
     print(drawn)
     assert body(drawn).strip() == schematic.split("\n", 2)[2].strip()
     assert layout.instance("c1").bbox().x0 == 20000
+    lef = views["lef"].read_text()
+    assert "USE GROUND ;" in lef.split("  PIN B\n")[1].split("  END B")[0]
+    assert "USE SIGNAL ;" in lef.split("  PIN A\n")[1].split("  END A")[0]
 
 
 def test_layout_refusals():
@@ -263,3 +266,10 @@ def test_layout_refusals():
         block.layout({"r1": (0, 0, "R0"), "c1": (0, 20000, "R45")})
     with pytest.raises(DrawError, match=r"linear_amp: \d+ devices have no cell yet \(b_n1, "):
         linear_amp().layout({})
+
+
+def test_supplies_must_be_ports_of_one_kind():
+    with pytest.raises(DrawError, match=r"supplies \['VCC'\] are not ports"):
+        Block("trial", ["A", "VSS"], power=["VCC"])
+    with pytest.raises(DrawError, match=r"supplies \['VSS'\] are not ports, or are both"):
+        Block("trial", ["A", "VSS"], power=["VSS"], ground=["VSS"])

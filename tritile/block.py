@@ -45,11 +45,16 @@ class Block:
     """Instances of drawn cells and loose devices on the nets of one block, written as a hierarchical
     netlist."""
 
-    def __init__(self, name, ports):
+    def __init__(self, name, ports, power=(), ground=()):
         self.name = self.legal("block", name)
         self.ports = [self.legal("port", port) for port in ports]
         if len({port.lower() for port in self.ports}) != len(self.ports):
             raise DrawError(f"{self.name}: ports {self.ports} repeat")
+        self.uses = {port: "POWER" for port in power} | {port: "GROUND" for port in ground}
+        strays = [port for port in self.uses if port not in self.ports]
+        if strays or set(power) & set(ground):
+            raise DrawError(f"{self.name}: supplies {strays or sorted(set(power) & set(ground))} are not ports, "
+                            "or are both power and ground")
         self.parts = []
         self.cells = {}
         self.nets = {port.lower(): port for port in self.ports}
@@ -184,6 +189,8 @@ class Block:
             raise DrawError(f"{self.name}: " + (f"instances {missing} have no place" if missing
                                                 else f"places name no instance {unknown}"))
         cell = Cell(self.name, list(self.ports))
+        for port, use in self.uses.items():
+            cell.use(port, use)
         for part in self.instances:
             x, y, orient = places[part.name]
             cell.place(part.cell, part.name, at=(x, y), orient=orient, nets=part.nets)

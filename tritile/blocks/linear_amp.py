@@ -68,7 +68,7 @@ class Sizes(dict):
 def linear_amp(sizes=None):
     """The whole block: drawn cells where the library has them, loose transistors elsewhere."""
     sizes = Sizes(load_sizes() if sizes is None else sizes)
-    block = Block("linear_amp", PORTS)
+    block = Block("linear_amp", PORTS, power=["VDD"], ground=["VSS"])
     bias(block, sizes.table("bias"))
     ota(block, sizes.table("ota"))
     slew_enhancement(block, sizes.table("slew"))
