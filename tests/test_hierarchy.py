@@ -143,6 +143,9 @@ def test_placement_refusals():
         parent.place(leaf, "1x", nets={"A": "P", "B": "Q"})
     with pytest.raises(DrawError, match="is not a net name"):
         parent.place(leaf, "x1", nets={"A": "P", "B": "Q R"})
+    for at in ((1002, 0), (1000.0, 0), (1000,)):
+        with pytest.raises(DrawError, match="is not a point in nm"):
+            parent.place(leaf, "x1", at=at, nets={"A": "P", "B": "Q"})
     parent.place(leaf, "x1", nets={"A": "P", "B": "Q"})
     with pytest.raises(DrawError, match="instance x1 placed twice"):
         parent.place(leaf, "x1", nets={"A": "P", "B": "Q"})

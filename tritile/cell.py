@@ -280,6 +280,10 @@ class Cell:
         for port, net in nets.items():
             if not isinstance(net, str) or not NAME.fullmatch(net):
                 raise DrawError(f"cell {self.name}: net {net!r} of {name}.{port} is not a net name")
+        if (not isinstance(at, (tuple, list)) or len(at) != 2
+                or any(not isinstance(value, int) or isinstance(value, bool) or value % tech.GRID_NM for value in at)):
+            raise DrawError(f"cell {self.name}: instance {name} at {at!r} is not a point in nm on the "
+                            f"{tech.GRID_NM} nm grid")
         turned = Transform.of(orient).box(child.bbox())
         transform = Transform.of(orient, at[0] - turned.x0, at[1] - turned.y0)
         instance = Instance(name, child, transform, nets)
