@@ -99,7 +99,7 @@ def test_nets_that_leave_out_a_port(tmp_path):
         block = trial()
         block.cell("c1", small(), {"TOP": "A"})
         return block
-    refused(tmp_path, describe, "c1: nets leave out port BOT of small_mim")
+    refused(tmp_path, describe, r"instance c1 of small_mim leaves ports \['BOT'\] without a net")
 
 
 def test_nets_that_name_a_port_the_cell_lacks(tmp_path):
@@ -107,7 +107,7 @@ def test_nets_that_name_a_port_the_cell_lacks(tmp_path):
         block = trial()
         block.cell("c1", small(), {"TOP": "A", "BOT": "B", "SUB": "B"})
         return block
-    refused(tmp_path, describe, "small_mim has no port SUB")
+    refused(tmp_path, describe, r"instance c1 of small_mim has no ports \['SUB'\]")
 
 
 @pytest.mark.parametrize("net", ["a b", "1st", "n(1)", "x=y", "", "gnd", "GND", 0])
@@ -116,7 +116,7 @@ def test_net_that_is_no_spice_node(tmp_path, net):
         block = trial()
         block.cell("c1", small(), {"TOP": "A", "BOT": net})
         return block
-    refused(tmp_path, describe, "is not a SPICE name|is ground to ngspice")
+    refused(tmp_path, describe, "is not a SPICE name|is not a net name|is ground to ngspice")
 
 
 def test_net_names_that_differ_only_in_case(tmp_path):
@@ -143,7 +143,7 @@ def test_two_different_cells_of_one_name(tmp_path):
         block.cell("p1", diff_pair("nfet", 1, 1, 2, name="pair"), nets)
         block.cell("p2", diff_pair("nfet", 2, 1, 2, name="pair"), nets)
         return block
-    refused(tmp_path, describe, "p2: two different cells are named pair")
+    refused(tmp_path, describe, "two different cells are named pair")
 
 
 def test_cell_named_as_the_block(tmp_path):
@@ -196,13 +196,13 @@ def test_mim_units_stay_within_the_kit(side, columns):
 def test_catalogue_takes_the_block_cells():
     cells = catalogue()
     block = cells["linear_amp"]()
-    names = [cell.name for cell in block.cells.values()]
+    names = [cell.name for cell in block.cells]
     print(f"block cells: {', '.join(names)}")
     for name in ("out_pmos", "out_nmos", "ppair_w10_l1_f28", "npair_w15_l2_f10", "ppair_w15_l2_f10",
                  "ppair_w10_l1_f4", "fb_divider", "bias_resistor", "sense_resistor", "cm_resistor",
                  "nulling_resistor", "damping_resistor", "cc_mim", "sense_mim"):
         assert name in names
-        assert cells[name]() is block.cells[name]
+        assert cells[name]() is {cell.name: cell for cell in block.cells}[name]
 
 
 def test_catalogue_refuses_a_name_taken_twice(monkeypatch):

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from tritile import route
-from tritile.cell import Box, Cell, CutArray, DrawError
+from tritile.cell import Box, Cell, CutArray, DrawError, Transform
 from tritile.cells import EDGES, catalogue
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -38,7 +38,8 @@ def test_edge_bench_reads_every_edge_cell():
 def test_cut_array_spans_its_cuts():
     array = CutArray(100, 200, 170, 340, 360, 3, 2)
     assert array.box == Box(100, 200, 100 + 2 * 340 + 170, 200 + 360 + 170)
-    assert array.flipped().box == array.box.flipped()
+    mirror = Transform.of("MX")
+    assert mirror.cuts(array).box == mirror.box(array.box) == Box(100, -730, 950, -200)
     assert array.moved(5, -5).box == array.box.moved(5, -5)
 
 

@@ -5,6 +5,7 @@ import itertools
 import klayout.db as db
 import pytest
 
+from tritile import cell as cell_module
 from tritile.cell import ORIENTATIONS, Box, Cell, CutArray, DrawError, Transform
 from tritile.primitives import array, guard_ring, mirror, mos, pattern_tag
 
@@ -269,3 +270,25 @@ def test_instance_pin_is_the_largest_of_its_port(order):
     assert (chosen.box.width, chosen.box.height) == (500, 800) and chosen.name == "x1.A" and chosen.net == "P"
     with pytest.raises(DrawError, match="no pin A on met2"):
         instance.pin("A", "met2")
+
+
+def test_names_that_differ_only_in_case_are_refused(tmp_path):
+    # SPICE reads Leaf and leaf as one subcircuit
+    parent = Cell("parent", ["P"])
+    parent.place(child("leaf"), "x1", nets={"A": "P", "B": "Q"})
+    parent.place(child("Leaf"), "x2", at=(5000, 0), nets={"A": "P", "B": "R"})
+    parent.pin("P", "met1", parent.instance("x1").pin("A").box)
+    with pytest.raises(DrawError, match="two different cells are named Leaf and leaf"):
+        parent.write(tmp_path)
+    assert not any(path.is_file() for path in tmp_path.rglob("*"))
+
+
+def test_failed_rename_leaves_no_temporary_file(tmp_path, monkeypatch):
+    def refuse(source, destination):
+        raise OSError("rename refused")
+    monkeypatch.setattr(cell_module.os, "replace", refuse)
+    with pytest.raises(OSError, match="rename refused"):
+        child().write(tmp_path)
+    left = sorted(path.name for path in tmp_path.rglob("*") if path.is_file())
+    print(left)
+    assert left == []

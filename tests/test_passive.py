@@ -7,8 +7,8 @@ import pytest
 
 from tritile import passive
 from tritile.cell import DrawError
-from tritile.blocks.linear_amp import load_sizes
-from tritile.cells import catalogue, divider_pattern
+from tritile.blocks.linear_amp import divider_pattern, load_sizes
+from tritile.cells import catalogue
 
 ROOT = Path(__file__).resolve().parents[1]
 

@@ -1,13 +1,11 @@
 """Passive cells at the sweep's failing sizes, and default names"""
 
 import re
-from types import SimpleNamespace
 
 import klayout.db as db
 import pytest
 
-from tritile import passive, route, tech
-from tritile.cell import DrawError
+from tritile import passive, tech
 
 CONNECTED = [("li", "mcon", "met1"), ("met1", "via1", "met2"), ("met2", "via2", "met3"), ("met3", "via3", "met4")]
 
@@ -116,13 +114,8 @@ def test_narrow_heads_reach_their_tracks(pattern, connection, length, tmp_path):
 
 @pytest.mark.parametrize("width", sorted(passive.RESISTOR_WIDTHS))
 @pytest.mark.parametrize("connection", ["series", "parallel"])
-def test_every_cut_fits_when_an_empty_fill_is_refused(width, connection, monkeypatch):
-    def strict(cell, cut, area, pitch=None, net=None):
-        placed = route.cuts(cell, cut, area, pitch, net)
-        if not placed:
-            raise DrawError(f"no {cut} fits in {area}")
-        return placed
-    monkeypatch.setattr(passive, "route", SimpleNamespace(cuts=strict))
+def test_every_cut_fits_when_an_empty_fill_is_refused(width, connection):
+    # route.cuts refuses an area that holds no cut, so a cell that draws has a cut in every fill
     cell = passive.resistor(width / 1000, 5, "ABBA", {"A": ("P", "M"), "B": ("M", "N")}, connection=connection)
     print(f"{cell.name}: {sum(array.nx * array.ny for array in cell.cuts['via1'])} via1")
     passive.mim_cap(2, 2, 2, 2)

@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from tritile import block as block_module
+from tritile import cell as cell_module
 from tritile.block import Block
 from tritile.blocks.linear_amp import PORTS, linear_amp
 from tritile.cell import DrawError
@@ -106,7 +106,7 @@ def test_failed_write_keeps_the_old_netlist(tmp_path, monkeypatch):
     # fail the rename, after the new text has been written to its temporary file
     def refuse(source, destination):
         raise OSError("rename refused")
-    monkeypatch.setattr(block_module.os, "replace", refuse)
+    monkeypatch.setattr(cell_module.os, "replace", refuse)
     changed = block()
     add_mos(changed, fingers=2)
     with pytest.raises(OSError, match="rename refused"):

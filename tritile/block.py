@@ -1,20 +1,12 @@
 """Blocks of cells and devices"""
 
 import math
-import os
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 from typing import NamedTuple
 
 from . import tech
-from .cell import NAME, Cell, DrawError, Transform
-from .cell import Instance as CellInstance
-
-# Model range of the thick-oxide devices, in um
-FINGER_WIDTH = (0.42, 100.0)
-LENGTH_MIN = 0.5
-
+from .cell import NAME, Cell, DrawError, hierarchy, port_nets, write_files
 
 
 class Instance(NamedTuple):
@@ -56,7 +48,6 @@ class Block:
             raise DrawError(f"{self.name}: supplies {strays or sorted(set(power) & set(ground))} are not ports, "
                             "or are both power and ground")
         self.parts = []
-        self.cells = {}
         self.nets = {port.lower(): port for port in self.ports}
         self.used = set()
 
@@ -92,25 +83,10 @@ class Block:
         if not isinstance(cell, Cell):
             raise DrawError(f"{self.name}.{name}: {cell!r} is not a cell")
         self.legal(f"cell of {name}", cell.name)
-        if not isinstance(nets, dict):
-            raise DrawError(f"{self.name}.{name}: nets must map the ports of {cell.name} to nets")
-        missing = [port for port in cell.ports if port not in nets]
-        if missing:
-            raise DrawError(f"{self.name}.{name}: nets leave out port {', '.join(missing)} of {cell.name}")
-        unknown = [str(port) for port in nets if port not in cell.ports]
-        if unknown:
-            raise DrawError(f"{self.name}.{name}: {cell.name} has no port {', '.join(unknown)}")
-
-        # refuse a second, different cell under a name already taken
-        key = cell.name.lower()
-        if key == self.name.lower():
+        if cell.name.lower() == self.name.lower():
             raise DrawError(f"{self.name}.{name}: cell {cell.name} has the block's own name")
-        known = self.cells.get(key)
-        if known is not None and known is not cell and known.digest() != cell.digest():
-            raise DrawError(f"{self.name}.{name}: two different cells are named {cell.name}")
-        ordered = {port: nets[port] for port in cell.ports}
+        ordered = port_nets(self.name, name, cell, nets)
         self.join(name, ordered.values())
-        self.cells.setdefault(key, cell)
         self.parts.append(Instance(name, cell, ordered))
 
     def mos(self, name, kind, drain, gate, source, bulk, width, length, fingers=1):
@@ -122,11 +98,12 @@ class Block:
         self.size(name, "length", length)
         if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
             raise DrawError(f"{self.name}.{name}: fingers = {fingers!r} must be a whole number of at least 1")
-        if not FINGER_WIDTH[0] <= width <= FINGER_WIDTH[1]:
+        low, high = tech.MODEL_WIDTH
+        if not low <= tech.nm(width) <= high:
             raise DrawError(f"{self.name}.{name}: finger width {width} um is outside the model's "
-                            f"{FINGER_WIDTH[0]} to {FINGER_WIDTH[1]} um")
-        if length < LENGTH_MIN:
-            raise DrawError(f"{self.name}.{name}: length {length} um is under {LENGTH_MIN} um")
+                            f"{low / 1000:g} to {high / 1000:g} um")
+        if tech.nm(length) < tech.MODEL_LENGTH[0]:
+            raise DrawError(f"{self.name}.{name}: length {length} um is under {tech.MODEL_LENGTH[0] / 1000:g} um")
         self.join(name, (drain, gate, source, bulk))
         self.parts.append(Device(name, kind, drain, gate, source, bulk, width, length, fingers))
 
@@ -152,18 +129,17 @@ class Block:
         if missing:
             raise DrawError(f"{self.name}: ports {missing} reach no device")
 
-    def subcells(self):
+    @property
+    def cells(self):
         """Every cell that the instances hold, children before parents, each once; two different drawings
         under one name are refused by name."""
-        holder = Cell(f"{self.name}_cells", [])
-        holder.instances = [CellInstance(part.name, part.cell, Transform(), part.nets) for part in self.instances]
-        return holder.hierarchy()[:-1]
+        return hierarchy(part.cell for part in self.instances)
 
     def spice(self):
         """Each cell's own subcircuit once, then the block's."""
         self.check()
         lines = [f"* {self.name}, written by tritile from its description", ""]
-        for cell in self.subcells():
+        for cell in self.cells:
             lines += cell.spice_lines() + [""]
         lines.append(f".subckt {self.name} {' '.join(self.ports)}")
         for part in self.parts:
@@ -198,15 +174,4 @@ class Block:
 
     def write(self, root):
         """Write the netlist under root, whole or not at all."""
-        text = self.spice()
-        target = Path(root) / "netlist" / f"{self.name}.spice"
-        target.parent.mkdir(parents=True, exist_ok=True)
-        handle, temporary = tempfile.mkstemp(prefix=f".{target.name}.", dir=target.parent)
-        try:
-            with os.fdopen(handle, "w") as stream:
-                stream.write(text)
-            os.replace(temporary, target)
-        finally:
-            if os.path.exists(temporary):
-                os.unlink(temporary)
-        return {"netlist": target}
+        return write_files({"netlist": (Path(root) / "netlist" / f"{self.name}.spice", self.spice())})

@@ -50,10 +50,6 @@ class Box(tuple):
     def moved(self, dx, dy):
         return Box(self[0] + dx, self[1] + dy, self[2] + dx, self[3] + dy)
 
-    def flipped(self):
-        """Mirror image about the x axis."""
-        return Box(self[0], -self[3], self[2], -self[1])
-
     def union(self, other):
         return Box(min(self[0], other[0]), min(self[1], other[1]), max(self[2], other[2]), max(self[3], other[3]))
 
@@ -76,11 +72,6 @@ class CutArray:
 
     def moved(self, dx, dy):
         return CutArray(self.x0 + dx, self.y0 + dy, self.size, self.pitch_x, self.pitch_y, self.nx, self.ny)
-
-    def flipped(self):
-        """Mirror image about the x axis."""
-        return CutArray(self.x0, -(self.y0 + (self.ny - 1) * self.pitch_y + self.size), self.size,
-                        self.pitch_x, self.pitch_y, self.nx, self.ny)
 
 
 # Orientations of a placed cell: quarter turns counter-clockwise after an optional mirror about the x axis
@@ -271,15 +262,7 @@ class Cell:
         if child is self:
             raise DrawError(f"cell {self.name} cannot hold itself")
         child.check()
-        nets = dict(nets or {})
-        missing = [port for port in child.ports if port not in nets]
-        unknown = [port for port in nets if port not in child.ports]
-        if missing or unknown:
-            raise DrawError(f"cell {self.name}: instance {name} of {child.name} "
-                            + (f"leaves ports {missing} without a net" if missing else f"has no ports {unknown}"))
-        for port, net in nets.items():
-            if not isinstance(net, str) or not NAME.fullmatch(net):
-                raise DrawError(f"cell {self.name}: net {net!r} of {name}.{port} is not a net name")
+        nets = port_nets(f"cell {self.name}", name, child, nets or {})
         if (not isinstance(at, (tuple, list)) or len(at) != 2
                 or any(not isinstance(value, int) or isinstance(value, bool) or value % tech.GRID_NM for value in at)):
             raise DrawError(f"cell {self.name}: instance {name} at {at!r} is not a point in nm on the "
@@ -328,23 +311,8 @@ class Cell:
             raise DrawError(f"cell {self.name}: repeated port")
 
     def hierarchy(self):
-        """This cell and every cell below it, children before parents, each name once. Two different
-        drawings under one name are refused by name."""
-        found = {}
-
-        def visit(cell, path):
-            if cell.name in path:
-                raise DrawError(f"cell {cell.name} holds itself through {' > '.join(path)}")
-            for instance in cell.instances:
-                visit(instance.cell, path + [cell.name])
-            known = found.get(cell.name)
-            if known is None:
-                found[cell.name] = cell
-            elif known is not cell and known.digest() != cell.digest():
-                raise DrawError(f"two different cells are named {cell.name}; a GDS would merge them")
-
-        visit(self, [])
-        return list(found.values())
+        """This cell and every cell below it, children before parents, each name once."""
+        return hierarchy([self])
 
     def digest(self):
         """A fingerprint of everything the views hold, in the cell's own frame."""
@@ -519,30 +487,76 @@ class Cell:
         for cell in self.hierarchy():
             cell.check()
         root = Path(root)
-        spice = self.spice()
-        lef = self.lef()
-        layout = self.layout()
-        targets = {"gds": root / "gds" / f"{self.name}.gds",
-                   "netlist": root / "netlist" / f"{self.name}.spice",
-                   "lef": root / "lef" / f"{self.name}.lef"}
-        staged = {}
-        try:
-            for view, target in targets.items():
-                target.parent.mkdir(parents=True, exist_ok=True)
-                handle, temporary = tempfile.mkstemp(prefix=f".{target.name}.", dir=target.parent)
-                os.close(handle)
-                staged[view] = temporary
-                if view == "gds":
-                    options = db.SaveLayoutOptions()
-                    options.format = "GDS2"
-                    options.gds2_write_timestamps = False
-                    layout.write(temporary, options)
-                else:
-                    Path(temporary).write_text(spice if view == "netlist" else lef)
-            for view, target in targets.items():
-                os.replace(staged.pop(view), target)
-        finally:
-            for temporary in staged.values():
-                if os.path.exists(temporary):
-                    os.unlink(temporary)
-        return targets
+        spice, lef, layout = self.spice(), self.lef(), self.layout()
+        options = db.SaveLayoutOptions()
+        options.format = "GDS2"
+        options.gds2_write_timestamps = False
+        return write_files({"gds": (root / "gds" / f"{self.name}.gds", lambda path: layout.write(path, options)),
+                            "netlist": (root / "netlist" / f"{self.name}.spice", spice),
+                            "lef": (root / "lef" / f"{self.name}.lef", lef)})
+
+
+def write_files(views):
+    """Write each view, a text or a function that writes a path, to a temporary file beside its target, and
+    rename them onto their targets only once all are written, so that a failed view leaves every target as it
+    was and no temporary file behind. Return the targets by view."""
+    staged = {}
+    try:
+        for view, (target, content) in views.items():
+            target.parent.mkdir(parents=True, exist_ok=True)
+            handle, temporary = tempfile.mkstemp(prefix=f".{target.name}.", dir=target.parent)
+            os.close(handle)
+            staged[view] = temporary
+            if callable(content):
+                content(temporary)
+            else:
+                Path(temporary).write_text(content)
+        for view, (target, _) in views.items():
+            os.replace(staged[view], target)
+            del staged[view]
+    finally:
+        for temporary in staged.values():
+            if os.path.exists(temporary):
+                os.unlink(temporary)
+    return {view: target for view, (target, _) in views.items()}
+
+
+def hierarchy(roots):
+    """Every cell of the roots and below them, children before parents, each name once. Two different
+    drawings under one name are refused by name, and so are names that differ only in case, which SPICE
+    reads as one."""
+    found = {}
+
+    def visit(cell, path):
+        if cell.name in path:
+            raise DrawError(f"cell {cell.name} holds itself through {' > '.join(path)}")
+        for instance in cell.instances:
+            visit(instance.cell, path + [cell.name])
+        known = found.get(cell.name.lower())
+        if known is None:
+            found[cell.name.lower()] = cell
+        elif known is not cell and (known.name != cell.name or known.digest() != cell.digest()):
+            raise DrawError(f"two different cells are named {cell.name}"
+                            f"{'' if known.name == cell.name else f' and {known.name}'}; a GDS or netlist "
+                            "would merge them")
+
+    for root in roots:
+        visit(root, [])
+    return list(found.values())
+
+
+def port_nets(owner, name, cell, nets):
+    """The nets of an instance in its cell's port order; refuse a port left without a net, a port that
+    the cell lacks and a net that is no name."""
+    if not isinstance(nets, dict):
+        raise DrawError(f"{owner}: instance {name} of {cell.name} needs a net for each port, not {nets!r}")
+    missing = [port for port in cell.ports if port not in nets]
+    if missing:
+        raise DrawError(f"{owner}: instance {name} of {cell.name} leaves ports {missing} without a net")
+    unknown = [str(port) for port in nets if port not in cell.ports]
+    if unknown:
+        raise DrawError(f"{owner}: instance {name} of {cell.name} has no ports {unknown}")
+    for port, net in nets.items():
+        if not isinstance(net, str) or not NAME.fullmatch(net):
+            raise DrawError(f"{owner}: net {net!r} of {name}.{port} is not a net name")
+    return {port: nets[port] for port in cell.ports}

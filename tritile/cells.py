@@ -1,6 +1,6 @@
 """Cells that the build writes"""
 
-from .blocks.linear_amp import divider_pattern, linear_amp
+from .blocks.linear_amp import linear_amp
 from .cell import Cell, DrawError
 from .primitives import array, diff_pair, guard_ring, mirror, mos
 from .passive import mim_cap, resistor
@@ -88,7 +88,7 @@ def catalogue():
     others only when their entry is called."""
     block = linear_amp()
     cells = {"linear_amp": lambda: block}
-    for cell in block.cells.values():
+    for cell in block.cells:
         cells[cell.name] = lambda cell=cell: cell
     others = {
         "narray_w5_l0p5_aba": lambda: guard_ring(array("nfet", 5, 0.5, "ABA", {"A": "D", "B": "E"}), "p",

@@ -62,8 +62,7 @@ def draw_unit(cell, x0, width, length, heads):
 
 def landing(pad):
     """Metal 1 from a head pad to its track, at least wide enough for a via1 and its enclosure."""
-    need = Rule.via["via1"] + 2 * Rule.via_enclosure["via1"][0]
-    return pad.grow(tech.up(-(-max(0, need - pad.width) // 2)), 0)
+    return pad.grow(tech.up(-(-max(0, route.landing("via1") - pad.width) // 2)), 0)
 
 
 def series_heads(letter, count, first, second):
@@ -109,8 +108,8 @@ def resistor(width, length, pattern, terminals, connection="series", currents=No
     letters = sorted(set(pattern))
     if sorted(terminals) != letters:
         raise DrawError(f"terminals name {sorted(terminals)} but the pattern has {letters}")
-    inner = re.compile(rf"^(dummy|[{''.join(letters)}])_\d+$")
-    taken = sorted({net for net in [body, *itertools.chain(*terminals.values())] if inner.match(net)})
+    inner = re.compile(rf"(dummy|[{''.join(letters)}])_\d+")
+    taken = sorted({net for net in [body, *itertools.chain(*terminals.values())] if inner.fullmatch(net)})
     if taken:
         raise DrawError(f"nets {taken} are names that the resistor gives its inner series and dummy nets")
 

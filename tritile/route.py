@@ -69,17 +69,20 @@ def landing(via):
     return CUTS[via][0] + 2 * inset(via)
 
 
-def stack(cell, box, bottom, top, net, pitch=None):
-    """Draw a box on every metal from bottom to top, joined by vias between each pair; return the count of
-    each via."""
-    for layer in (bottom, top):
-        if layer not in STACK:
-            raise DrawError(f"net {net}: {layer!r} is not a metal ({', '.join(STACK)})")
+def check_metal(layer, net):
+    if layer not in STACK:
+        raise DrawError(f"net {net}: {layer!r} is not a metal ({', '.join(STACK)})")
+    return layer
+
+
+def stack_areas(box, bottom, top, net):
+    """Metals of a stack from bottom up to top, and the area of each via in a box; refuse a via that does
+    not fit."""
+    check_metal(bottom, net)
+    check_metal(top, net)
     layers = STACK[STACK.index(bottom):STACK.index(top) + 1]
     if len(layers) < 2:
         raise DrawError(f"net {net}: no via stack from {bottom} up to {top}")
-
-    # check every via before anything is drawn
     areas = {}
     for lower, upper in zip(layers, layers[1:]):
         via = VIA_BETWEEN[(lower, upper)]
@@ -87,7 +90,13 @@ def stack(cell, box, bottom, top, net, pitch=None):
             raise DrawError(f"net {net}: no {via} fits in a box of {um(box.width)} x {um(box.height)} um "
                             f"(one cut and its enclosure take {um(landing(via))} um)")
         areas[via] = box.grow(-inset(via))
+    return layers, areas
 
+
+def stack(cell, box, bottom, top, net, pitch=None):
+    """Draw a box on every metal from bottom to top, joined by vias between each pair; return the count of
+    each via. Every via is checked before anything is drawn."""
+    layers, areas = stack_areas(box, bottom, top, net)
     for layer in layers:
         cell.add(layer, box, net)
     return {via: cuts(cell, via, area, pitch.get(via) if isinstance(pitch, dict) else pitch, net)

@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass
 
 from . import mos, route, tech
-from .cell import Box, Cell, DrawError, Finger
+from .cell import Box, Cell, DrawError, Finger, Transform
 from .tech import Rule
 
 SOURCE = "S"
@@ -312,7 +312,7 @@ def draw_array(cell, kind, width, length, fingers, nets, gate, source, bulk, cur
     for index in range(rows):
         draw_bar(cell, plan, length, top if index else 0, bool(index), gate)
         local = Box(strap_x0, GATE_STRAP_BOTTOM, strap_x1, mos.BAR_TOP)
-        gate_straps.append(local.flipped().moved(0, top) if index else local)
+        gate_straps.append(Transform.of("MX", 0, top).box(local) if index else local)
     for strap in gate_straps:
         route.stack(cell, strap, "met1", "met3", gate, pitch={"via1": VIA1_PITCH, "via2": VIA2_PITCH})
     cell.pin(gate, "met3", gate_straps[0])
@@ -400,7 +400,7 @@ def draw_pair(cell, kind, width, length, rows, drains, gates, source, bulk):
     for index, pattern in enumerate(rows):
         flip = index == 0
         dy = -PAIR_ROW_OFFSET if flip else PAIR_ROW_OFFSET
-        place = lambda box: box.flipped().moved(0, dy) if flip else box.moved(0, dy)
+        place = Transform.of("MX" if flip else "R0", 0, dy).box
         plan = plan_row(DUMMY + pattern + DUMMY, length)
         row = Cell("row", [])
         draw_fingers(row, kind, width, length, plan, net_of, gate_of, bulk)

@@ -7,7 +7,7 @@ import klayout.db as db
 
 from . import route, tech
 from .cell import Box, DrawError, Pin
-from .route import um
+from .route import check_metal, um
 from .tech import Rule
 
 BENDS = ("hv", "vh")
@@ -30,12 +30,6 @@ class Drawn:
             self.boxes.setdefault(layer, []).extend(boxes)
         for cut, count in other.cuts.items():
             self.cuts[cut] = self.cuts.get(cut, 0) + count
-
-
-def check_metal(layer, net):
-    if layer not in route.STACK:
-        raise DrawError(f"net {net}: {layer!r} is not a metal ({', '.join(route.STACK)})")
-    return layer
 
 
 def between(first, second):
@@ -86,16 +80,13 @@ def check_stack(box, bottom, top, net, current=None):
         raise DrawError(f"net {net}: {box!r} is not a box")
     if bottom == top:
         raise DrawError(f"net {net}: a via stack needs two metals, and both ends are on {bottom}")
-    layers = between(bottom, top)
+    lower, upper = sorted((bottom, top), key=route.STACK.index)
+    layers, areas = route.stack_areas(box, lower, upper, net)
 
-    # check each via's fit and current
+    # check each via's current
     counts = {}
-    for lower, upper in zip(layers, layers[1:]):
-        via = route.VIA_BETWEEN[(lower, upper)]
-        if min(box.width, box.height) < route.landing(via):
-            raise DrawError(f"net {net}: no {via} fits in a box of {um(box.width)} x {um(box.height)} um "
-                            f"(one cut and its enclosure take {um(route.landing(via))} um)")
-        counts[via] = route.fits(via, box.grow(-route.inset(via)))
+    for via, area in areas.items():
+        counts[via] = route.fits(via, area)
         rating = counts[via] * tech.CUT_CURRENT_MA[via]
         if current is not None and current > rating + 1e-9:
             raise DrawError(f"net {net}: {current:g} mA over the {rating:g} mA that {counts[via]} {via} cuts carry "

@@ -4,7 +4,7 @@ import hashlib
 import itertools
 
 from .. import guard, tech, tiler
-from ..cell import Box, Cell, DrawError
+from ..cell import Cell, DrawError
 from ..tech import Rule
 
 # Keep rings 0.6 um clear of a device's drawing, above every diffusion, poly and metal spacing to a tap.
