@@ -4,11 +4,11 @@ import subprocess
 
 import pytest
 
-from copies import ROOT, copy_project
+from copies import copy_commit
 from operating import build, operating_point, probe, sense
 from tritile.characterize import NETLIST, read_figures
 
-PATCH = ROOT / "tests" / "cases" / "vds_offset_3mv.patch"
+PATCH = "tests/cases/vds_offset_3mv.patch"
 OFFSET_MV = 3
 FIGURE = "ratio_error_30ma_pct"
 
@@ -20,13 +20,17 @@ class OutsideBand(Exception):
     pass
 
 
-# Only the band check is the listed miss, so a failed build or run still fails the test.
+# Only the band check is the listed miss, so a failed build or run still fails the test. The copy holds the
+# files of HEAD and the patch is taken from it, so an edited or untracked file cannot hide a patch that
+# does not apply to the commit.
 @pytest.mark.xfail(strict=True, raises=OutsideBand, reason=(
     "measured +2.04 % for 3 mV at ss (0.68 %/mV), under the 2.1 % bound: the output PMOS at 30 mA sits at "
     "VSD = 0.129 V, not in deep triode, so its gds/ID (replica figure 2.13 %) is under the 1/VSD of the "
     "hand figure (2.32 %)"))
 def test_3mv_offset_shifts_the_30ma_ratio_by_the_hand_figure(tmp_path):
-    project = copy_project(tmp_path / "project")
+    print("copying the files of HEAD")
+    project = copy_commit(tmp_path / "project")
+    assert (project / PATCH).is_file(), f"{PATCH} is not committed"
 
     # unpatched copy first, read before the next run empties the folder
     build(project)
@@ -41,7 +45,7 @@ def test_3mv_offset_shifts_the_30ma_ratio_by_the_hand_figure(tmp_path):
     slope = 100 * OFFSET_MV * 1e-3 * abs(point[conductance] / point[current])
 
     print("applying the test patch to the copy")
-    subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=project, check=True)
+    subprocess.run(["patch", "-p1", "-i", PATCH], cwd=project, check=True)
     build(project)
     assert "Vsa_offset" in (project / NETLIST).read_text()
     after = read_figures(sense(project, "ss") / "run.log")[FIGURE]
