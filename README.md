@@ -20,7 +20,7 @@ and every part that is not built or not met stands in `signoff/pending`.
 | `make guard-check` | checks that every device of every built GDS lies in a closed, contacted tap ring of its own type |
 | `make views` | copies the built netlists and LEF into the committed `netlist/` and `lef/` |
 | `make size` | sizes the linear amplifier and rewrites `tritile/sizing/linear_amp_sizes.json` and its record |
-| `make characterize` | runs 300 mismatch samples of the sense bench at tt and ss and rewrites `doc/linear_amp_mismatch.csv` |
+| `make characterize` | runs 300 mismatch samples of the sense bench at tt, ss and ff and rewrites `doc/linear_amp_mismatch.csv` |
 | `make benchmark` | times the build of `out_pmos` against Magic's device generator, and of arrays of 100 to 2000 fingers |
 | `.ci/run` | checks the tools, installs the Python packages of `requirements.txt`, then runs `make test` |
 
