@@ -212,3 +212,13 @@ def test_a_diffusion_contact_sits_at_the_finger_mid_height(width):
         rows = [array.y0 + index * array.pitch_y for index in range(array.ny)]
         print(f"column at x = {array.x0}: {array.ny} contacts")
         assert any(y <= middle <= y + array.size for y in rows)
+
+
+@pytest.mark.parametrize("width", [10, 20, 49, 98, 100])
+def test_li_covers_every_tap_contact(width):
+    # at 98 um the diffusion columns move in for their odd count and the tap's column reaches past them
+    cell = mos("pfet", width, 0.5, 2, butted=True)
+    li = region(cell, "li")
+    uncovered = [box for _, box in cell.tap_contacts if not (db.Region(db.Box(*box)) - li).is_empty()]
+    print(f"{width} um: {len(cell.tap_contacts)} tap columns, {len(uncovered)} not under li")
+    assert cell.tap_contacts and not uncovered

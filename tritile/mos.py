@@ -119,11 +119,15 @@ def draw_butted_contacts(cell, kind, x0, width, net, to_bar=False):
         # mcon on the diffusion's columns only: Magic reads mcon cuts 0.19 um apart as one contact and
         # flags it (mcon.2)
         if index == 1:
-            cell.tap_contacts.append((tap_kind(kind), cell.cuts["licon"][-1].box))
+            tap = cell.cuts["licon"][-1].box
+            cell.tap_contacts.append((tap_kind(kind), tap))
         else:
             route.cuts(cell, "mcon", span, net=net)
         spans.append(span)
-    strip = Box(spans[0].x0, spans[0].y0 - Rule.li_over_licon, spans[-1].x1, spans[0].y1 + Rule.li_over_licon)
+    # The li must cover the tap's contacts as well, which reach past the diffusion's where those moved in for
+    # an odd count (Magic reads a contact out of its li as too narrow, licon.1).
+    strip = Box(spans[0].x0, min(spans[0].y0, tap.y0) - Rule.li_over_licon, spans[-1].x1,
+                max(spans[0].y1, tap.y1) + Rule.li_over_licon)
     if to_bar:
         strip = Box(strip.x0, BAR_BOTTOM, strip.x1, strip.y1)
     cell.add("li", strip, net)
