@@ -3,9 +3,10 @@
 import re
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-from tritile import tiler
+from tritile import mos as geometry, tiler
 from tritile.cell import Box, DrawError
 from tritile.primitives import array, diff_pair, mirror, mirror_pattern
 from tritile.primitives.output_stage import out_nmos, out_pmos
@@ -66,6 +67,60 @@ def test_two_rows_refuse_straps_that_do_not_fit():
     # 10 um fingers leave about 21 um for straps that need 38.5 um at 37.5 mA
     with pytest.raises(DrawError, match="do not fit over two rows"):
         mirror("nfet", 10, 2, 40, [4, 1], ["D", "DS"], currents=30.0, rows=2)
+
+
+def merged(cell, layer):
+    shapes = db.Region()
+    for box in cell.shapes.get(layer, []):
+        shapes.insert(db.Box(*box))
+    return shapes.merged()
+
+
+def gate_ends(gate_ends):
+    return array("pfet", 10, 0.5, "AAAA", {"A": "D"}, source="S", bulk="S", butted=True, gate_ends=gate_ends)
+
+
+@pytest.mark.parametrize("ends", [1, 2])
+def test_gate_ends_draw_a_poly_bar_below_the_row_and_above_it_on_request(ends):
+    cell = gate_ends(ends)
+    width = 10000
+    active = [gate.x0 for gate in tiler.plan_row(".AAAA.", 500, butted=True).gates if gate.key == "A"]
+    span = active[-1] + 500 - active[0]
+    poly, licon, met3 = merged(cell, "poly"), merged(cell, "licon"), merged(cell, "met3")
+    bands = {"below": db.Box(-10000, geometry.BAR_BOTTOM, 20000, geometry.BAR_TOP),
+             "above": db.Box(-10000, width - geometry.BAR_TOP, 20000, width - geometry.BAR_BOTTOM)}
+    bars = {side: [polygon.bbox().width() for polygon in (poly & db.Region(band)).each()
+                   if polygon.bbox().width() > 500] for side, band in bands.items()}
+    contacts = {side: (licon & db.Region(band)).count() for side, band in bands.items()}
+    print(f"gate_ends = {ends}: poly bars {bars}, gate contacts {contacts}")
+
+    # below: one bar across the four active gates, and a contact on each gate and dummy
+    assert bars["below"] == [span] and contacts["below"] == 4 + 2
+    if ends == 1:
+        assert bars["above"] == [] and contacts["above"] == 0
+        return
+
+    # above: the same bar and a contact on each active gate, the gates and both bars one piece of poly apart
+    # from the dummies, and both straps joined to the gate pin by a spine
+    assert bars["above"] == [span] and contacts["above"] == 4
+    assert poly.count() == 1 + 2
+    pin = next(pin.box for pin in cell.pins if pin.net == "G")
+    strap = next(polygon for polygon in met3.each() if polygon.bbox().contains(db.Point(pin.x0, pin.y0)))
+    assert strap.bbox().top >= width - geometry.BAR_TOP and strap.bbox().bottom <= geometry.BAR_BOTTOM
+
+
+def test_gate_ends_refused_where_they_cannot_be_drawn():
+    for ends in (0, 3, True, "2", 1.5):
+        with pytest.raises(DrawError, match=f"gate_ends = {ends!r}: a gate is contacted at one end or at both"):
+            gate_ends(ends)
+    with pytest.raises(DrawError, match="gate_ends = 2 needs butted taps, because the tap row"):
+        array("pfet", 10, 0.5, "AAAA", {"A": "D"}, gate_ends=2)
+    with pytest.raises(DrawError, match="gate_ends = 2 needs one row"):
+        mirror("pfet", 10, 0.5, 8, [4, 1], ["D", "DS"], rows=2, butted=True, gate_ends=2)
+
+    # 38.5 um of straps at 37.5 mA over 20 um fingers
+    with pytest.raises(DrawError, match="straps of 38.5 um do not fit between the gate straps of a row of 20 um"):
+        mirror("pfet", 20, 0.5, 72, [4, 1], ["D", "DS"], currents=30.0, butted=True, gate_ends=2)
 
 
 def test_output_pmos_row_pairs_its_replica_fingers_about_the_centre():

@@ -70,6 +70,12 @@ def draw_gate(cell, x0, length, width, net):
     cell.add("licon", gate_contact(gate_centre(x0, length)), net)
 
 
+def draw_gate_end(cell, x0, length, net):
+    """Poly of one gate from the diffusion's edge out to the bar line, contacted there."""
+    cell.add("poly", Box(x0, BAR_BOTTOM, x0 + length, 0))
+    cell.add("licon", gate_contact(gate_centre(x0, length)), net)
+
+
 def draw_gate_bar(cell, first, last, length, net):
     """Poly bar joining the gates from first to last, strapped on li."""
     cell.add("poly", Box(first, BAR_BOTTOM, last + length, BAR_TOP))

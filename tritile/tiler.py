@@ -261,18 +261,24 @@ def add_tap_row(cell, plan, width):
                          tap_row[1] + TAP_IMPLANT_CLEARANCE))
 
 
-def draw_bar(cell, plan, length, y_offset, flip, gate):
-    """Poly bar, li and contacts that join the active gates of one row on its bar line."""
+def draw_bar(cell, plan, length, y_offset, flip, gate, extend=False):
+    """Poly bar, li and contacts that join the active gates of one row on its bar line; with extend, the
+    active gates are first drawn out to the bar line and contacted there."""
     row = Cell("bar", [])
     active = [gate_.x0 for gate_ in plan.gates if gate_.key != DUMMY]
+    if extend:
+        for x0 in active:
+            mos.draw_gate_end(row, x0, length, gate)
     mos.draw_gate_bar(row, active[0], active[-1], length, gate)
     mos.draw_npc(row, mos.gate_centre(plan.gates[0].x0, length), mos.gate_centre(plan.gates[-1].x0, length))
     cell.paste(row, 0, y_offset, "MX" if flip else "R0")
 
 
-def draw_array(cell, kind, width, length, fingers, nets, gate, source, bulk, currents=None, rows=1, butted=False):
+def draw_array(cell, kind, width, length, fingers, nets, gate, source, bulk, currents=None, rows=1, butted=False,
+               gate_ends=1):
     """Draw a row of fingers, or two mirrored rows that share their tap row, with the straps over the
-    fingers; with butted, body taps in every source region. Return the box of everything drawn."""
+    fingers; with butted, body taps in every source region, and with gate_ends=2, a row's gates contacted
+    on a bar above it as well as below. Return the box of everything drawn."""
     letters = sorted({key for key in fingers if key != DUMMY})
     if not letters:
         raise DrawError("fingers = 0: the pattern has no active finger")
@@ -284,6 +290,14 @@ def draw_array(cell, kind, width, length, fingers, nets, gate, source, bulk, cur
     if butted and source != bulk:
         raise DrawError(f"{cell.name}: butted source taps join the source to the body, and source {source} "
                         f"is not body {bulk}")
+    if gate_ends not in (1, 2) or isinstance(gate_ends, bool):
+        raise DrawError(f"gate_ends = {gate_ends!r}: a gate is contacted at one end or at both")
+    if gate_ends == 2 and rows != 1:
+        raise DrawError(f"{cell.name}: gate_ends = 2 needs one row, because two rows face their shared tap row "
+                        "with their inner gate ends")
+    if gate_ends == 2 and not butted:
+        raise DrawError(f"{cell.name}: gate_ends = 2 needs butted taps, because the tap row above the fingers "
+                        "takes the place of the upper gate bar")
     net_of = lambda key: source if key == SOURCE else nets[key]
     plan = plan_row(fingers, length, butted)
     currents = currents or {}
@@ -301,22 +315,24 @@ def draw_array(cell, kind, width, length, fingers, nets, gate, source, bulk, cur
     if not butted:
         add_tap_row(cell, plan, width)
 
-    # gate bars and their straps on metal 1 to 3, below the first row and above the second
+    # gate bars and their straps on metal 1 to 3, below the first row and above the second, or above the
+    # only row when both ends are contacted
+    ends = [0] + ([top] if rows == 2 else [width] if gate_ends == 2 else [])
     active = [gate_.x0 for gate_ in plan.gates if gate_.key != DUMMY]
     strap_x0 = mos.gate_centre(active[0], length) - GATE_STRAP_HALF
     strap_x1 = mos.gate_centre(active[-1], length) + GATE_STRAP_HALF
     row_x0 = plan.regions[0].centre - plan.regions[0].stripe // 2
-    if rows == 2:
+    if len(ends) == 2:
         strap_x0 = row_x0 - SPINE_SPACE - SPINE_WIDTH
     gate_straps = []
-    for index in range(rows):
-        draw_bar(cell, plan, length, top if index else 0, bool(index), gate)
+    for index, end in enumerate(ends):
+        draw_bar(cell, plan, length, end, bool(index), gate, extend=bool(index) and rows == 1)
         local = Box(strap_x0, GATE_STRAP_BOTTOM, strap_x1, mos.BAR_TOP)
-        gate_straps.append(Transform.of("MX", 0, top).box(local) if index else local)
+        gate_straps.append(Transform.of("MX", 0, end).box(local) if index else local)
     for strap in gate_straps:
         route.stack(cell, strap, "met1", "met3", gate, pitch={"via1": VIA1_PITCH, "via2": VIA2_PITCH})
     cell.pin(gate, "met3", gate_straps[0])
-    if rows == 2:
+    if len(ends) == 2:
         spine = Box(strap_x0, gate_straps[0].y1, strap_x0 + SPINE_WIDTH, gate_straps[1].y0)
         for layer in ("met1", "met2", "met3"):
             cell.add(layer, spine, gate)
@@ -326,16 +342,21 @@ def draw_array(cell, kind, width, length, fingers, nets, gate, source, bulk, cur
     heights = strap_heights(currents, letters)
     order = [SOURCE] + sorted(letters, key=lambda letter: (counts[letter], letter))
     row_x1 = plan.regions[-1].centre + plan.regions[-1].stripe // 2
-    strap_boxes = {}
     y = mos.BAR_TOP + STRAP_CLEARANCE
+    stack = sum(heights.values()) + STRAP_SPACE * (len(order) - 1)
+    if len(ends) == 2 and y + stack > ends[1] - mos.BAR_TOP - STRAP_CLEARANCE:
+        place = "over two rows" if rows == 2 else "between the gate straps of a row"
+        raise DrawError(f"straps of {stack / 1000:g} um do not fit {place} of {width / 1000:g} um fingers")
+
+    # Centre the straps on a row contacted at both gate ends: no stripe then carries its regions' current
+    # over more than about half the finger, which wide fingers need under the current-density rule.
+    if gate_ends == 2:
+        y = (width - stack) // 2 // tech.GRID_NM * tech.GRID_NM
+    strap_boxes = {}
     for key in order:
         box = Box(row_x0, y, row_x1, y + heights[key])
         strap_boxes[key] = box
         y = box.y1 + STRAP_SPACE
-    reach = top - mos.BAR_TOP - STRAP_CLEARANCE
-    if rows == 2 and y - STRAP_SPACE > reach:
-        raise DrawError(f"straps of {(y - STRAP_SPACE - strap_boxes[SOURCE].y0) / 1000:g} um do not fit over "
-                        f"two rows of {width / 1000:g} um fingers")
     for key in order:
         box = strap_boxes[key]
         route.stack(cell, box, "met3", "met4", net_of(key), pitch={"via3": VIA3_PITCH})

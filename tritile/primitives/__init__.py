@@ -49,9 +49,10 @@ def check_count(name, value, minimum=1):
 
 
 def array(kind, width, length, pattern, drains, gate="G", source="S", bulk="B", dummies=1,
-          currents=None, name=None, rows=1, butted=False):
+          currents=None, name=None, rows=1, butted=False, gate_ends=1):
     """A row of fingers, one letter of the pattern for each finger and each letter one device, or two rows
-    of that pattern; with butted, body taps in the source regions of devices whose source is the body."""
+    of that pattern; with butted, body taps in the source regions of devices whose source is the body, and
+    with gate_ends=2, one row's gates contacted at both ends."""
     width_nm, length_nm = tiler.check_size(kind, width, length)
     tiler.check_pattern(pattern)
     check_count("dummies", dummies, 0)
@@ -61,14 +62,15 @@ def array(kind, width, length, pattern, drains, gate="G", source="S", bulk="B", 
     nets = dict(drains)
     name = name or (f"{kind[0]}array_w{tag(width)}_l{tag(length)}_{pattern_tag(pattern)}"
                     f"{f'_rows{rows}' if rows > 1 else ''}{'_butted' if butted else ''}"
-                    f"{f'_d{dummies}' if dummies != 1 else ''}_"
+                    f"{f'_ends{gate_ends}' if gate_ends != 1 else ''}{f'_d{dummies}' if dummies != 1 else ''}_"
                     f"{digest(sorted(drains.items()), gate, source, bulk, sorted((currents or {}).items()))}")
     ports = [nets[letter] for letter in letters] + [gate, source] + ([] if bulk == source else [bulk])
     if len(set(ports)) != len(ports):
         raise DrawError(f"nets {ports} repeat")
     cell = Cell(name, ports)
     fingers = tiler.DUMMY * dummies + pattern + tiler.DUMMY * dummies
-    tiler.draw_array(cell, kind, width_nm, length_nm, fingers, nets, gate, source, bulk, currents, rows, butted)
+    tiler.draw_array(cell, kind, width_nm, length_nm, fingers, nets, gate, source, bulk, currents, rows, butted,
+                     gate_ends)
     return cell
 
 
@@ -140,10 +142,10 @@ def mirror_pattern(counts):
 
 
 def mirror(kind, width, length, fingers, ratio, drains, currents=None, dummies=1, name=None, rows=1,
-           butted=False):
+           butted=False, gate_ends=1):
     """A ratioed mirror: device k has fingers * ratio[k] / ratio[0] fingers, all sharing gate and source,
     spread evenly over one row or two; with butted, the source is the body (port S) and body taps sit in
-    the source regions."""
+    the source regions, and with gate_ends=2, the gates of one row are contacted at both ends."""
     check_count("fingers", fingers)
     check_count("rows", rows)
     if (not isinstance(ratio, (list, tuple)) or len(ratio) < 2
@@ -167,9 +169,11 @@ def mirror(kind, width, length, fingers, ratio, drains, currents=None, dummies=1
         device_currents = {letter: currents * part / ratio[0] for letter, part in zip(letters, ratio)}
     name = name or (f"{kind[0]}mirror_w{tag(width)}_l{tag(length)}_f{fingers}_r{'_'.join(map(str, ratio))}"
                     f"{f'_rows{rows}' if rows > 1 else ''}{'_butted' if butted else ''}"
+                    f"{f'_ends{gate_ends}' if gate_ends != 1 else ''}"
                     f"{f'_d{dummies}' if dummies != 1 else ''}_{digest(list(drains), currents)}")
     return array(kind, width, length, pattern, dict(zip(letters, drains)), dummies=dummies,
-                 currents=device_currents, name=name, rows=rows, bulk="S" if butted else "B", butted=butted)
+                 currents=device_currents, name=name, rows=rows, bulk="S" if butted else "B", butted=butted,
+                 gate_ends=gate_ends)
 
 
 def diff_pair(kind, width, length, fingers, name=None):
