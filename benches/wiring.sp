@@ -12,7 +12,7 @@ Xp dp dp 0 vdd 0 out_pmos
 Ip dp 0 30m
 
 * PMOS reference: one kit device of the same 90 fingers
-Xpref dpref 0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=49 L=0.5 nf=1 m=90 mult=90
+Xpref dpref 0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=98 L=0.5 nf=1 m=90 mult=90
 Ipref dpref 0 30m
 
 * output NMOS fully on, both drains fed together
@@ -24,10 +24,14 @@ Xnref dnref vdd 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 nf=1 m=50 mult=50
 Inref vdd dnref 30m
 
 * gate of the output PMOS driven at 10 MHz, drains held, for the resistance of its gate wiring
+* By hand, each 98/0.5 um finger holds 196 squares of poly at Magic's 48.2 ohm/sq, and the extraction puts
+* its gate terminal at mid-height. Contacted at both ends, a finger is two halves of 4.72 kohm, each with a
+* 152 ohm gate contact, in parallel (2.44 kohm), so 90 fingers give 27.1 ohm (54.2 ohm from one end).
+* tests/test_butted.py holds the printed figure within 0.8 to 1.25 times that count.
 Xpg dpg dpg gpg vdd 0 out_pmos
 Vdpg dpg 0 {vdd - 0.5}
 Vgpg gpg 0 dc 1.5 ac 1
-Xpgref dpgref gpgref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=49 L=0.5 nf=1 m=90 mult=90
+Xpgref dpgref gpgref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=98 L=0.5 nf=1 m=90 mult=90
 Vdpgref dpgref 0 {vdd - 0.5}
 Vgpgref gpgref 0 dc 1.5 ac 1
 

@@ -24,9 +24,9 @@ X3 D2 S S B sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 nf=1 m=2 mult=2
 .ends ppair_w10_l1_f4
 
 .subckt out_pmos D DS G S SUB
-X0 S S S S sky130_fd_pr__pfet_g5v0d10v5 W=49 L=0.5 nf=1 m=2 mult=2
-X1 D G S S sky130_fd_pr__pfet_g5v0d10v5 W=49 L=0.5 nf=1 m=72 mult=72
-X2 DS G S S sky130_fd_pr__pfet_g5v0d10v5 W=49 L=0.5 nf=1 m=18 mult=18
+X0 S S S S sky130_fd_pr__pfet_g5v0d10v5 W=98 L=0.5 nf=1 m=2 mult=2
+X1 D G S S sky130_fd_pr__pfet_g5v0d10v5 W=98 L=0.5 nf=1 m=72 mult=72
+X2 DS G S S sky130_fd_pr__pfet_g5v0d10v5 W=98 L=0.5 nf=1 m=18 mult=18
 .ends out_pmos
 
 .subckt out_nmos D DS G S B
@@ -142,7 +142,7 @@ Xse_fold_d se_fold se_fold VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 
 Xse_fall ota_kp se_fold VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=21 mult=21
 Xab_fp gn ab_p gp VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=6 mult=6
 Xab_fn gp ab_n gn VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=3 mult=3
-Xab_sp1 ab_p1 ab_p1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=12 mult=12
+Xab_sp1 ab_p1 ab_p1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=24 mult=24
 Xab_sp2 ab_p ab_p ab_p1 VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=1 mult=1
 Xab_sp_sink ab_p bias_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 nf=1 m=4 mult=4
 Xab_sn_src ab_n bias_p VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 nf=1 m=1 mult=1

@@ -20,7 +20,8 @@ def region(cell, layer):
 
 
 def out_pmos_core(current_ma=30.0):
-    return mirror("pfet", 49, 0.5, 72, [4, 1], ["D", "DS"], currents=current_ma, name="out_pmos_core", butted=True)
+    return mirror("pfet", 98, 0.5, 72, [4, 1], ["D", "DS"], currents=current_ma, name="out_pmos_core", butted=True,
+                  gate_ends=2)
 
 
 # refusals
@@ -150,17 +151,17 @@ def test_stripe_capacities_must_match_the_regions():
 
 def hand_stripe_limit():
     """Main-device current in mA at which the busiest stripe of out_pmos reaches the current-density rule,
-    from the strap stack: S (1.25 I), DS (0.25 I) and D (I) at 2 mA/um from 0.1 um over 49 um fingers,
-    every stripe of two fingers at I / 72 each, drain stripes 0.51 um and source stripes 1.22 um."""
-    width, gap, first = 49.0, 0.5, (geometry.BAR_TOP + tiler.STRAP_CLEARANCE) / 1000
+    from the strap stack: S (1.25 I), DS (0.25 I) and D (I) at 2 mA/um, centred over 98 um fingers, every
+    stripe of two fingers at I / 72 each, drain stripes 0.51 um and source stripes 1.22 um."""
+    width, gap = 98.0, 0.5
 
     def worst(current):
         heights = [max(1.0, share * current / 2) for share in (1.25, 0.25, 1.0)]
-        s0 = first
+        s0 = (width - sum(heights) - 2 * gap) / 2
         ds0 = s0 + heights[0] + gap
         d0 = ds0 + heights[1] + gap
         load = 2 * current / 72
-        carried = {"S": load * (width - (s0 + heights[0])) / width / 1.22,
+        carried = {"S": load * max(s0, width - (s0 + heights[0])) / width / 1.22,
                    "DS": load * max(ds0, width - (ds0 + heights[1])) / width / 0.51,
                    "D": load * max(d0, width - (d0 + heights[2])) / width / 0.51}
         return max(carried.values())
@@ -183,22 +184,52 @@ def test_output_pmos_stripes_at_and_past_the_hand_limit():
 
 # the drawn output PMOS
 
-def test_output_pmos_is_one_row_of_49_um_fingers_with_18_replica_fingers():
+def test_output_pmos_is_one_row_of_98_um_fingers_with_18_replica_fingers():
     cell = out_pmos()
     groups = {key[3]: count for key, count in cell.device_groups().items() if key[4] == "G"}
     widths = {finger.width for finger in cell.fingers}
     print(f"{groups}, widths {widths}, ports {cell.ports}")
-    assert groups == {"D": 72, "DS": 18} and widths == {49000}
+    assert groups == {"D": 72, "DS": 18} and widths == {98000}
     assert cell.ports == ["D", "DS", "G", "S", "SUB"]
     assert {finger.bulk for finger in cell.fingers} == {"S"}
-    assert tech.nm(49) * 18 * tech.nm(0.5) >= 440e6
+    assert tech.nm(98) * 18 * tech.nm(0.5) >= 880e6
 
 
-@pytest.mark.parametrize("width", [10, 19, 20, 21, 24, 49])
+# pmos_gate_ohm of the wiring bench at tt, Magic's poly sheet resistance and its gate contact (sky130A.tech)
+BENCH_GATE_OHM = 29.1
+POLY_OHM_PER_SQUARE = 48.2
+GATE_CONTACT_OHM = 152.0
+
+
+def gate_ohm_by_hand(cell):
+    """Gate resistance of a cell's active fingers as Magic extracts it: the gate terminal sits at each
+    finger's mid-height, fed from every contacted end through half the finger's poly and one contact."""
+    gates = sorted((region(cell, "poly") & region(cell, "diff")).each(), key=lambda gate: gate.bbox().left)
+    contacts = cell.shapes["licon"]
+    ends = [sum(1 for box in contacts if gate.bbox().left <= box[0] and box[2] <= gate.bbox().right)
+            for gate in gates[1:-1]]
+    finger = next(finger for finger in cell.fingers if finger.gate == "G")
+    half = POLY_OHM_PER_SQUARE * finger.width / finger.length / 2
+    return 1 / sum(count / (half + GATE_CONTACT_OHM) for count in ends), ends
+
+
+def test_output_pmos_gate_resistance_by_hand_against_the_bench():
+    cell = out_pmos()
+    hand, ends = gate_ohm_by_hand(cell)
+    print(f"{len(ends)} fingers contacted at {set(ends)} ends: {hand:.1f} ohm by hand, {BENCH_GATE_OHM} ohm "
+          "on the wiring bench")
+    assert len(ends) == 90 and set(ends) == {2}
+    assert hand == pytest.approx(27.1, abs=0.05)
+
+    # one end contacted would double the count, past these bounds
+    assert 0.8 <= BENCH_GATE_OHM / hand <= 1.25
+
+
+@pytest.mark.parametrize("width", [10, 19, 20, 21, 24, 49, 98])
 def test_a_diffusion_contact_sits_at_the_finger_mid_height(width):
     # Magic's resistance extraction attaches a device's source terminal at the middle of its source edge;
-    # an odd count of contacts in each diffusion column of a butted region puts one there (widths 20, 24
-    # and 49 um give an even count at the plain inset)
+    # an odd count of contacts in each diffusion column of a butted region puts one there (widths 20, 24,
+    # 49 and 98 um give an even count at the plain inset)
     cell = mos("pfet", width, 0.5, 2, butted=True)
     middle = tech.nm(width) // 2
     taps = region(cell, "tap")

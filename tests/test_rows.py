@@ -123,6 +123,14 @@ def test_gate_ends_refused_where_they_cannot_be_drawn():
         mirror("pfet", 20, 0.5, 72, [4, 1], ["D", "DS"], currents=30.0, butted=True, gate_ends=2)
 
 
+def test_output_pmos_straps_sit_at_the_middle_of_its_fingers():
+    cell = out_pmos()
+    straps = [pin.box for pin in cell.pins if pin.layer == "met4" and pin.net in ("S", "DS", "D")][:3]
+    low, high = min(box.y0 for box in straps), max(box.y1 for box in straps)
+    print(f"straps from {low / 1000} to {high / 1000} um over 98 um fingers")
+    assert abs((low + high) / 2 - 49000) <= 5
+
+
 def test_output_pmos_row_pairs_its_replica_fingers_about_the_centre():
     cell = out_pmos()
     groups = {key[3]: count for key, count in cell.device_groups().items() if key[4] == "G"}
@@ -138,9 +146,9 @@ def test_output_pmos_row_pairs_its_replica_fingers_about_the_centre():
 def test_output_arrays_fit_their_area():
     pmos, nmos = out_pmos().bbox(), out_nmos().bbox()
     print(f"out_pmos {pmos.width * pmos.height / 1e6:.0f} um2, out_nmos {nmos.width * nmos.height / 1e6:.0f} um2")
-    # out_pmos in one row of 92 fingers of 49 um with 47 butted source regions of 1 um in place of 0.29 um,
-    # against 4,673 um2 for two rows of 20 um fingers with taps at the finger ends
-    assert 5000e6 <= pmos.width * pmos.height <= 7000e6
+    # out_pmos in one row of 92 fingers of 98 um with 47 butted source regions of 1 um in place of 0.29 um
+    # and its gates contacted at both ends, against 6,284 um2 for the 49 um fingers contacted below
+    assert 11000e6 <= pmos.width * pmos.height <= 13000e6
 
     # out_nmos stays one row, its straps over and above the fingers
     assert nmos.width * nmos.height == pytest.approx(5313e6, rel=0.01)

@@ -5,17 +5,17 @@ from . import guard_ring, mirror
 
 KELVIN_WIDTH = 1000
 KELVIN_REACH = 1000
-# One row of the PMOS's 49 um fingers holds its 38.5 um of straps, and its taps are butted into the
+# One row of the PMOS's 98 um fingers holds its 38.5 um of straps, and its taps are butted into the
 # source stripes, so no tap row splits the fingers. The NMOS's 10 um fingers stay one row too, with their
 # straps over and above the fingers.
 ROWS = 1
 
 
-def out_pmos(sense_ratio=4, finger_width=49, length=0.5, fingers=72, current_ma=30.0):
+def out_pmos(sense_ratio=4, finger_width=98, length=0.5, fingers=72, current_ma=30.0):
     """Output PMOS and its 1:N replica, with taps butted into the source stripes (source and body are
-    VDD), in an n+ ring and an outer p+ ring."""
+    VDD) and every gate contacted at both ends, in an n+ ring and an outer p+ ring."""
     core = mirror("pfet", finger_width, length, fingers, [sense_ratio, 1], ["D", "DS"],
-                  currents=current_ma, name="out_pmos_core", rows=ROWS, butted=True)
+                  currents=current_ma, name="out_pmos_core", rows=ROWS, butted=True, gate_ends=2)
     cell = guard_ring(core, "n", bulk="S", double=True, name="out_pmos")
     add_kelvin_tap(cell, "D")
     return cell
