@@ -27,7 +27,8 @@ Inref vdd dnref 30m
 * By hand, each 98/0.5 um finger holds 196 squares of poly at Magic's 48.2 ohm/sq, and the extraction puts
 * its gate terminal at mid-height. Contacted at both ends, a finger is two halves of 4.72 kohm, each with a
 * 152 ohm gate contact, in parallel (2.44 kohm), so 90 fingers give 27.1 ohm (54.2 ohm from one end).
-* tests/test_butted.py holds the printed figure within 0.8 to 1.25 times that count.
+* At 875ec32 the bench printed 29.07 ohm at tt, and tests/test_butted.py holds that figure within 0.8 to
+* 1.25 times the count.
 Xpg dpg dpg gpg vdd 0 out_pmos
 Vdpg dpg 0 {vdd - 0.5}
 Vgpg gpg 0 dc 1.5 ac 1

@@ -59,7 +59,7 @@ The currents in the table are the design values of the sizing, which
        and 1:30 (NMOS)
      - 10 uA a stack, 130 uA through the floating pair
    * - output stage
-     - ``out_pmos`` (72 fingers of 49/0.5 um and an 18-finger replica) and
+     - ``out_pmos`` (72 fingers of 98/0.5 um and an 18-finger replica) and
        ``out_nmos`` (40 fingers of 10/2 um and a 10-finger replica)
      - 0.3 mA quiescent
    * - sense path
@@ -120,7 +120,7 @@ each drawn cell with the subcircuit that the benches simulate.
      - contents
    * - ``out_p``
      - ``out_pmos``
-     - 72 fingers of 49/0.5 um, an 18-finger replica on ``sns_x`` and two
+     - 72 fingers of 98/0.5 um, an 18-finger replica on ``sns_x`` and two
        dummies
    * - ``out_n``
      - ``out_nmos``
@@ -376,48 +376,54 @@ counts the fault as caught by ``ratio_error/schematic``, and the own
 fault ``sense_finger_dropped_mismatch`` by ``ratio_error_mismatch``
 (-8.7 % at tt), so neither stands in ``signoff/pending``.
 
-``out_pmos`` is one row of 92 fingers (two dummies), 112 x 56 um
-(6,284 um², against 4,673 um² for two rows of 20 um fingers). The source
-is the body (``VDD``), so a strip of n+ tap sits in every source region
-between two strips of source diffusion (butted taps, see the README's
-Layout section), and no point of diffusion is more than 0.6 um from a tap
-contact. The 49 um fingers need that: with taps only at the finger ends,
-latch-up rule LU.3 stops a long row at 27.39 um. One row also holds the
-38.5 um of straps over the fingers, and the replica pairs sit about the
-centre of the row. Every finger carries 0.42 mA at 30 mA. The drain
-stripes (0.51 um on metals 1 and 2, 0.51 mA at the project's 0.5 mA/um a
-layer) carry at most 0.44 mA on their way to their straps, and the source
-stripes (1.22 um, 1.22 mA) 0.51 mA. By the same hand count the drain
-stripes reach the rule at 33.9 mA, and the tiler refuses the array just
-past it (``tests/test_butted.py``).
+``out_pmos`` is one row of 92 fingers (two dummies) of 98/0.5 um, and its
+LEF view as built at commit 875ec32 is 112.9 x 106.2 um (11,989 um²,
+against 6,284 um² for 49 um fingers and 4,673 um² for two rows of 20 um
+fingers). The source is the body (``VDD``), so a strip of n+ tap sits in
+every source region between two strips of source diffusion (butted taps,
+see the README's Layout section), and no point of diffusion is more than
+0.6 um from a tap contact. The wide fingers need that: with taps only at
+the finger ends, latch-up rule LU.3 stops a long row at 27.39 um. Every
+gate is contacted at both ends, on a poly bar below the row and one above
+it (``gate_ends=2``), and the 38.5 um of straps sit over the middle of the
+fingers. The replica pairs sit about the centre of the row. Every finger
+carries 0.42 mA at 30 mA. With the straps centred, the drain stripes
+(0.51 um on metals 1 and 2, 0.51 mA at the project's 0.5 mA/um a layer)
+carry at most 0.45 mA on their way to their straps, and the source stripes
+(1.22 um, 1.22 mA) 0.42 mA. By the same hand count the drain stripes reach
+the rule at 33.5 mA, and the tiler refuses the array just past it
+(``tests/test_butted.py``). With the straps at the bottom of the row, as
+for the 49 um fingers, a replica drain stripe would carry 0.64 mA.
 
-In ``signoff run signoff/primitives.toml`` the extracted wiring from the
-source pin to the drain pin is 0.21 Ω at tt (``pmos_wiring``, at most
-0.7 Ω; 0.25 Ω for the two rows of 20 um fingers). The ``wiring`` bench also
-prints ``pmos_gate_ohm``, the real part of the gate's input impedance at
-10 MHz less that of a kit device: 29.9 Ω at tt. By hand, each finger's
-poly is 98 squares at Magic's 48.2 Ω/sq, 4.72 kΩ. With the gate terminal
-at the finger's mid-height (where the extraction puts the source terminal,
-see the README's Layout section) the extraction sees half of it, 2.36 kΩ,
-plus a 152 Ω gate contact: 2.51 kΩ a finger and 27.9 Ω for 90 fingers,
-7 % under the bench. The distributed gate is nearer R/3 a finger, 19 Ω in
-all. With the 6.5 pF of gate (2205 um² at 2.94 fF/um²)
-the gate's own pole lies near 1 GHz, and at the unloaded crossover at ff
-(19.4 MHz) it costs about 1.4 degrees. The 20 um fingers had about a
-fifth of that resistance by the same count (5.1 Ω).
+In ``signoff run signoff/primitives.toml`` at commit 875ec32 the extracted
+wiring from the source pin to the drain pin is 0.140 Ω at tt
+(``pmos_wiring``, at most 0.7 Ω; 0.21 Ω for the 49 um fingers). The
+``wiring`` bench also prints ``pmos_gate_ohm``, the real part of the
+gate's input impedance at 10 MHz less that of a kit device: 29.07 Ω at
+tt. By hand, each finger's poly is 196 squares at Magic's 48.2 Ω/sq,
+9.45 kΩ. The extraction puts the gate terminal at the finger's mid-height
+(where it puts the source terminal, see the README's Layout section), so
+each contacted end feeds half of the poly, 4.72 kΩ, through a 152 Ω gate
+contact. Both ends in parallel give 2.44 kΩ a finger and 27.1 Ω for 90
+fingers, 7 % under the bench, as for the 49 um fingers contacted at one
+end (27.9 Ω by hand, 29.9 Ω on the bench). The distributed gate is nearer
+R/12 a finger with both ends contacted, 9.6 Ω in all, against R/3 and
+19 Ω for the 49 um fingers. The gate capacitance doubles to 13.0 pF
+(4410 um² at 2.94 fF/um²), so the gate's own pole stays near 1.3 GHz.
 
 The row ``replica_light_mismatch`` of the primitives (PMOS at 1 mA and
-VDS = 2 V, 10 fixed-seed samples, 3σ within ±4 %) reads 5.24 % on the
-extracted array and stands in ``signoff/pending``. The extracted netlist
-has a device for every finger, each with its own draw, so the 49 um
-fingers change which draws fall where. The design's σ did not change:
+VDS = 2 V, 10 fixed-seed samples, 3σ within ±4 %) reads -2.72 to +2.89 %
+on the extracted array at commit 875ec32, with the replica's 882 um². The
+extracted netlist has a device for every finger, each with its own draw.
+With the 49 um fingers the same draw read 5.24 % and the row stood in
+``signoff/pending``, while the design's σ was within the row:
 
-- 60 samples of the same extraction (``signoff sim
-  signoff/primitives.toml replica --corner tt --samples 60``) give 3σ of
+- 60 samples of that extraction (``signoff sim
+  signoff/primitives.toml replica --corner tt --samples 60``) gave 3σ of
   -3.43 to +3.47 %.
 - 300 samples of kit devices at 1 mA and 2 V, 72 + 18 fingers of 49/0.5 um
   against 176 + 44 fingers of 20/0.5 um (a scratch bench run through
-  ``signoff sim ... --samples 300``), give -3.21 to +3.38 % and -3.49 to
+  ``signoff sim ... --samples 300``), gave -3.21 to +3.38 % and -3.49 to
   +3.47 %.
 - The sizing's hand σ is 1.04 %, 5 % under the 1.10 % of those 300
   samples.

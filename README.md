@@ -50,7 +50,7 @@ lock. The primitives use its tt, ss and ff corners.
 
 | cell | contents |
 |---|---|
-| `out_pmos` | output PMOS of 72 fingers of 49/0.5 um (3.53 mm) and a 1:4 replica of 18 fingers (441 um²), in one row with body taps butted into its source regions and its straps over the fingers, in an n+ ring inside a p+ ring |
+| `out_pmos` | output PMOS of 72 fingers of 98/0.5 um (7.06 mm) and a 1:4 replica of 18 fingers (882 um²), in one row with body taps butted into its source regions, every gate contacted at both ends and its straps over the middle of the fingers, in an n+ ring inside a p+ ring |
 | `out_nmos` | output NMOS of 40 fingers of 10/2 um (0.4 mm) and a 1:4 replica of 10 fingers (200 um²), one row with its straps over and above the fingers, in a p+ ring |
 | `ppair_w10_l1_f28` | the OTA's PMOS input pair, 28 fingers of 10/1 um a device, common centroid in two rows, in an n+ ring |
 | `npair_w15_l2_f10`, `ppair_w15_l2_f10` | the VDS-matching amplifier's NMOS and PMOS input pairs, 10 fingers of 15/2 um a device, in a p+ or n+ ring |
@@ -70,7 +70,7 @@ lock. The primitives use its tt, ss and ff corners.
 |---|---|---|---|
 | `D` | main drain, strap and Kelvin tap on metal 4 | main drain, strap and Kelvin tap on metal 4 | drain strap on metal 4 |
 | `DS` | replica drain strap on metal 4 | replica drain strap on metal 4 | |
-| `G` | gate strap on metal 3 | gate strap on metal 3 | gate strap on metal 3 |
+| `G` | gate strap on metal 3 below the row, joined to the one above it | gate strap on metal 3 | gate strap on metal 3 |
 | `S` | source strap on metal 4, which is also the body: the butted taps, the n+ ring and the n-well | source strap on metal 4 | source strap on metal 4 |
 | `B` | | p+ ring on metal 1 | ring on metal 1 (none with butted taps, whose body is `S`) |
 | `SUB` | outer p+ ring on metal 1 | | |
@@ -186,7 +186,23 @@ of a butted region holds an odd count of contacts, so one sits at the finger's m
 resistance extraction attaches a device's source terminal there, and with a gap at that point it routed each
 finger's current through one strip of diffusion, 108 Ω a finger (the extracted `pmos_wiring` read 2.30 Ω in
 place of 0.21 Ω). A sweep of 4-finger PMOS of 10 to 49 um showed the gap at every even count and at no odd
-one.
+one. The li of a butted region covers the tap's contact column as well, which reaches past the diffusion
+columns where those move in for their odd count. At 98 um Magic flagged every tap contact that stuck out of
+the li as too narrow (licon.1).
+
+With `gate_ends=2` on `array` or `mirror`, every gate of a one-row array is contacted at both ends. A second
+poly bar runs above the row with its own li and gate strap on metals 1 to 3, and a spine on metals 1 to 3 at
+the left joins the two straps, as in two rows. The straps on metals 3 and 4 are then centred over the
+fingers, so no stripe carries its current over more than about half a finger. The tiler refuses
+`gate_ends=2` by name on two rows (their inner gate ends face the shared tap row), without butted taps (the
+tap row would sit where the upper bar goes), and where the straps do not fit between the two gate straps.
+`out_pmos` uses it. Its finger count is fixed, so each 98 um finger has twice the poly and twice the gate
+capacitance of a 49 um one. Contacting both ends cuts a distributed gate's resistance by four (R/12 in place
+of R/3), and the resistance that Magic's extraction sees, with the gate terminal at mid-height, by two. The
+LEF view of `out_pmos` that `make` builds at commit 875ec32 is 112.945 × 106.150 um (11,989 um², which is
+also the `out_pmos.area_um2` figure of `signoff run signoff/primitives.toml -j 3` at that commit). That
+includes the 1 um of Kelvin tap above the outer ring, and it compares with 6,284 um² for the 49 um fingers
+contacted below the row (c434881) and 4,673 um² for the earlier two rows of 176 + 44 fingers of 20 um.
 
 `array` and `mirror` also draw two rows (`rows=2`). The second row repeats the pattern of the first, mirrored
 about the tap row that they share, so its gates face up. Every stripe runs across both rows, which joins the
@@ -341,7 +357,7 @@ CI).
 ### Build time
 
 `make benchmark` (`benchmark/run.sh`) times, under `/usr/bin/time`, the build of `out_pmos` against Magic's
-own generator drawing a `pfet_g5v0d10v5` of the same 90 fingers of 49/0.5 um with its guard ring, and the
+own generator drawing a `pfet_g5v0d10v5` of 90 fingers of 49/0.5 um with its guard ring, and the
 build of single PMOS arrays of 100, 500 and 2000 fingers. Each figure is the least of `REPEATS` runs (five
 unless you set it). It runs the interpreter that `python3` names directly, because a version manager's shim
 adds 0.15 s of its own. These figures were measured on this machine with nothing else running:
@@ -356,7 +372,8 @@ adds 0.15 s of its own. These figures were measured on this machine with nothing
 | tritile, PMOS of 500 fingers | 0.53 | 0.091 |
 | tritile, PMOS of 2000 fingers | 1.12 | 0.674 |
 
-The figures come from `REPEATS=10 make benchmark` at commit c434881. The second column is the time that
+The figures come from `REPEATS=10 make benchmark` at commit c434881, when `out_pmos` had the same 49 um
+fingers as Magic's device and its gates were contacted below the row only. The second column is the time that
 each run prints for its own work: Magic's generator call alone, and tritile's drawing with the writing of the
 GDS, SPICE and LEF. `out_pmos` (one row with its replica and butted taps) was built 3.0 times faster than Magic
 drew the device in whole runs, and 8.1 times faster in that second column. The whole runs depend on the
@@ -385,29 +402,32 @@ kit's A_VT (12 mV um for the PMOS and 8.2 mV um for the NMOS), within 0.7 to 1.4
 The `wiring` bench forces 30 mA from `S` to `D` of each output array with the device fully on and `DS` tied to
 `D`, and prints the extra voltage of the extracted cell over a bare kit device of the same fingers, divided by
 30 mA. It also prints `pmos_gate_ohm`, the real part of the input impedance of `out_pmos`'s gate at 10 MHz
-less that of the kit device: 29.7 to 30.0 Ω, against 27.9 Ω by hand (half of each finger's 4.72 kΩ of poly
-plus a 152 Ω gate contact, for 90 fingers; see `doc/linear_amp_design.rst`, Output stage and sense mirror). The PMOS row holds the architecture's 0.7 Ω. The NMOS row is the project's own, 1.5 Ω, because the NMOS
+less that of the kit device: 29.0 to 29.1 Ω in the run at 875ec32 below, against 27.1 Ω by hand. Each 98 um finger holds 196 squares of
+poly at Magic's 48.2 Ω/sq (9.45 kΩ), the extraction puts its gate terminal at mid-height, and both ends are
+contacted, so a finger is two halves of 4.72 kΩ, each with a 152 Ω gate contact, in parallel (2.44 kΩ), and
+90 fingers give 27.1 Ω. Contacted at one end, the same fingers would give 54.2 Ω, and the 49 um fingers gave
+29.7 to 30.0 Ω at c434881 against 27.9 Ω by hand. `tests/test_butted.py` counts the contacted ends from the drawing and
+holds the bench's figure within 0.8 to 1.25 times the count. The PMOS row holds the architecture's 0.7 Ω. The NMOS row is the project's own, 1.5 Ω, because the NMOS
 sinks about 2 mA in the block and its 30 mA is only the current that its straps are sized for. Note that the
 NMOS figure includes the gate drive that its source wiring takes, since the device is in saturation at 0.9 V.
 
-The tables give the figures of `signoff run signoff/primitives.toml` on the extracted netlists (wire
-resistance included for the output arrays and the pairs) at commit c434881, which ended in SIGNOFF OPEN:
-`replica_light_mismatch` misses on its 10-sample draw and stands in `signoff/pending` (below). The replica
-error without mismatch is largest at 30 mA and VDS = 0.1 V, where the strap drops matter most.
+The tables give the figures of `signoff run signoff/primitives.toml -j 3` on the extracted netlists (wire
+resistance included for the output arrays and the pairs) at commit 875ec32, which ended in SIGNOFF PASS. The
+replica error without mismatch is largest at 30 mA and VDS = 0.1 V, where the strap drops matter most.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| `replica_ratio`, all points | −1 to +1 % | −0.202 to +0.016 % | −0.206 to +0.014 % | −0.195 to +0.019 % |
+| `replica_ratio`, all points | −1 to +1 % | −0.188 to +0.025 % | −0.196 to +0.022 % | −0.174 to +0.029 % |
 | `ppair_offset` | ±0.1 mV | 2.2e-5 mV | 2.5e-5 mV | 1.9e-5 mV |
 | `npair_offset` | ±0.1 mV | −1.6e-6 mV | −1.9e-6 mV | −1.3e-6 mV |
-| `pmos_wiring` | at most 0.7 Ω | 0.208 Ω | 0.208 Ω | 0.207 Ω |
+| `pmos_wiring` | at most 0.7 Ω | 0.140 Ω | 0.140 Ω | 0.140 Ω |
 | `nmos_wiring` | at most 1.5 Ω | 0.82 Ω | 1.01 Ω | 0.75 Ω |
 | `edge_on_current`, least of 22 drains | at least 1 uA | 13.2 uA | 9.7 uA | 19.5 uA |
 
 | mismatch row (10 samples at tt) | limit | mean | mean ± 3σ |
 |---|---|---|---|
-| `replica_light_mismatch`, PMOS at 1 mA and 2 V | −4 to +4 % | +0.55 % | −4.15 to +5.24 %, missed |
-| `replica_heavy_mismatch`, PMOS at 30 mA and 0.1 V | −4 to +4 % | −0.18 % | −0.40 to +0.05 % |
+| `replica_light_mismatch`, PMOS at 1 mA and 2 V | −4 to +4 % | +0.09 % | −2.72 to +2.89 % |
+| `replica_heavy_mismatch`, PMOS at 30 mA and 0.1 V | −4 to +4 % | −0.18 % | −0.48 to +0.13 % |
 | `replica_nmos_mismatch`, NMOS at 0.3 mA and 0.1 V | −4 to +4 % | +0.19 % | −1.14 to +1.52 % |
 | `ppair_offset_mismatch` | ±5 mV | −0.15 mV | −4.22 to +3.92 mV |
 | `npair_offset_mismatch` | ±4.5 mV | +0.16 mV | −2.23 to +2.54 mV |
@@ -415,15 +435,13 @@ error without mismatch is largest at 30 mA and VDS = 0.1 V, where the strap drop
 Note that the 10-sample screen of the PMOS pair leaves 0.8 mV of margin. Its σ of 1.36 mV is above the
 Pelgrom figure of 1.01 mV, and 50 samples give 1.19 mV. The PMOS replica at 1 mA runs in weak inversion, so
 its V_T mismatch is multiplied by a high gm/ID. The extracted array has a device for every finger, each with
-its own draw, and with 49 um fingers the fixed 10-sample draw reads 5.24 %, over the 4 % row (3.03 % with
-the 20 um fingers). 60 samples of the same extraction (`signoff sim signoff/primitives.toml replica --corner
-tt --samples 60`) give −3.43 to +3.47 %, and 300 samples of kit devices give 3.4 % for 49 um fingers and
-3.5 % for 20 um ones, so the design's σ did not change. A larger replica lowers σ but widens the output
-device, whose gate then leaves no compensation capacitor with the unloaded hand margin at ff; the sizes tried
-are in `doc/linear_amp_design.rst`, Output stage and sense mirror.
+its own draw. With the 98 um fingers the replica's area doubles to 882 um², and the fixed 10-sample draw
+reads −2.72 to +2.89 % against 4 %. With 49 um fingers the same draw read −4.15 to +5.24 % at c434881 and
+missed the row, while 60 samples of that extraction (`signoff sim signoff/primitives.toml replica --corner tt --samples 60`)
+gave −3.43 to +3.47 %.
 
-`out_pmos` is one row of 72 + 18 fingers of 49/0.5 um with butted source taps, 112 × 56 um (6,284 um²,
-against 4,673 um² for the earlier two rows of 176 + 44 fingers of 20 um). The replica has 18 fingers so that
+`out_pmos` is one row of 72 + 18 fingers of 98/0.5 um with butted source taps and every gate contacted at
+both ends (its area is given under Layout). The replica has 18 fingers so that
 one dropped finger moves the sense ratio by 5.6 %, past the linear amplifier's ±5 % row; its nine pairs sit
 symmetric about the centre of the row, each pair sharing its drain, because a lone replica finger needs a
 diffusion break, through which Magic's resistance extraction once joined a drain by about 190 Ω (−0.97 % at
