@@ -110,7 +110,7 @@ def test_gate_ends_draw_a_poly_bar_below_the_row_and_above_it_on_request(ends):
 
 
 def test_gate_ends_refused_where_they_cannot_be_drawn():
-    for ends in (0, 3, True, "2", 1.5):
+    for ends in (0, 3, True, "2", 1.5, 2.0):
         with pytest.raises(DrawError, match=f"gate_ends = {ends!r}: a gate is contacted at one end or at both"):
             gate_ends(ends)
     with pytest.raises(DrawError, match="gate_ends = 2 needs butted taps, because the tap row"):

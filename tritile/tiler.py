@@ -290,7 +290,7 @@ def draw_array(cell, kind, width, length, fingers, nets, gate, source, bulk, cur
     if butted and source != bulk:
         raise DrawError(f"{cell.name}: butted source taps join the source to the body, and source {source} "
                         f"is not body {bulk}")
-    if gate_ends not in (1, 2) or isinstance(gate_ends, bool):
+    if not isinstance(gate_ends, int) or isinstance(gate_ends, bool) or gate_ends not in (1, 2):
         raise DrawError(f"gate_ends = {gate_ends!r}: a gate is contacted at one end or at both")
     if gate_ends == 2 and rows != 1:
         raise DrawError(f"{cell.name}: gate_ends = 2 needs one row, because two rows face their shared tap row "
