@@ -331,11 +331,12 @@ temperature falls, so the project's own row ``ratio_error_mismatch_ff``
 holds the sense ratio at ff as well (same limits, 10 samples, mean ± 3σ).
 The sizing's hand σ of the replica alone at 1 mA is 1.04 % on tt and
 1.24 % at ff. On its fixed draw the row read +3.41 % on the flat netlist
-and reads +5.61 % now, past its 5 % limit, while 60 samples at ff give
-4.56 % (``signoff sim signoff/linear_amp.toml sense --schematic --corner ff
---samples 60``). The row stands in ``signoff/pending``: its true margin is
-thin, and a larger replica needs a compensation that tolerates more
-output gate capacitance.
+and +5.61 % once the netlist held every cell as drawn, past its 5 % limit,
+while 60 samples at ff gave 4.56 % (``signoff sim signoff/linear_amp.toml
+sense --schematic --corner ff --samples 60``). With the 98 um output PMOS
+(882 um² of replica) the row reads +4.62 % (``signoff run
+signoff/linear_amp.toml -j 3`` on the schematic at commit 9e503d4) and no
+longer stands in ``signoff/pending``.
 
 Output stage and sense mirror
 -----------------------------

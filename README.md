@@ -160,8 +160,11 @@ The mismatch rows run 10 samples with fixed seeds, one draw for each device in t
 the netlist came to hold every drawn cell as drawn (the pairs' dummies, the resistor and MIM units), each
 sample drew for other devices, and the sense ratio's 10-sample figures moved from +2.89 to +4.74 % at tt and
 from +3.41 to +5.61 % at ff, while 60 samples at ff give 4.56 % (`signoff sim signoff/linear_amp.toml sense
---schematic --corner ff --samples 60`). The spread did not grow, but the margin against 5 % is thin, and the ff
-row stands in `signoff/pending`.
+--schematic --corner ff --samples 60`). The spread did not grow, but the margin against 5 % is thin. With the
+98 um output PMOS (882 um² of replica), `signoff run signoff/linear_amp.toml -j 3` on the schematic at commit
+9e503d4 reads −3.81 to +3.84 % at tt and up to +4.62 % at ff, so the ff row no longer stands in
+`signoff/pending`. The same run moved the unloaded overshoot to 24.75 % (ff, 50 pF, against 25 %), the
+slowest edge to 56.4 V/us (ss) and the unloaded phase margin to 48.6° (ff).
 
 ## Layout
 
