@@ -3,9 +3,10 @@
 import re
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-from tritile import tiler
+from tritile import mos as geometry, tiler
 from tritile.cell import Box, DrawError
 from tritile.primitives import array, diff_pair, mirror, mirror_pattern
 from tritile.primitives.output_stage import out_nmos, out_pmos
@@ -68,6 +69,68 @@ def test_two_rows_refuse_straps_that_do_not_fit():
         mirror("nfet", 10, 2, 40, [4, 1], ["D", "DS"], currents=30.0, rows=2)
 
 
+def merged(cell, layer):
+    shapes = db.Region()
+    for box in cell.shapes.get(layer, []):
+        shapes.insert(db.Box(*box))
+    return shapes.merged()
+
+
+def gate_ends(gate_ends):
+    return array("pfet", 10, 0.5, "AAAA", {"A": "D"}, source="S", bulk="S", butted=True, gate_ends=gate_ends)
+
+
+@pytest.mark.parametrize("ends", [1, 2])
+def test_gate_ends_draw_a_poly_bar_below_the_row_and_above_it_on_request(ends):
+    cell = gate_ends(ends)
+    width = 10000
+    active = [gate.x0 for gate in tiler.plan_row(".AAAA.", 500, butted=True).gates if gate.key == "A"]
+    span = active[-1] + 500 - active[0]
+    poly, licon, met3 = merged(cell, "poly"), merged(cell, "licon"), merged(cell, "met3")
+    bands = {"below": db.Box(-10000, geometry.BAR_BOTTOM, 20000, geometry.BAR_TOP),
+             "above": db.Box(-10000, width - geometry.BAR_TOP, 20000, width - geometry.BAR_BOTTOM)}
+    bars = {side: [polygon.bbox().width() for polygon in (poly & db.Region(band)).each()
+                   if polygon.bbox().width() > 500] for side, band in bands.items()}
+    contacts = {side: (licon & db.Region(band)).count() for side, band in bands.items()}
+    print(f"gate_ends = {ends}: poly bars {bars}, gate contacts {contacts}")
+
+    # below: one bar across the four active gates, and a contact on each gate and dummy
+    assert bars["below"] == [span] and contacts["below"] == 4 + 2
+    if ends == 1:
+        assert bars["above"] == [] and contacts["above"] == 0
+        return
+
+    # above: the same bar and a contact on each active gate, the gates and both bars one piece of poly apart
+    # from the dummies, and both straps joined to the gate pin by a spine
+    assert bars["above"] == [span] and contacts["above"] == 4
+    assert poly.count() == 1 + 2
+    pin = next(pin.box for pin in cell.pins if pin.net == "G")
+    strap = next(polygon for polygon in met3.each() if polygon.bbox().contains(db.Point(pin.x0, pin.y0)))
+    assert strap.bbox().top >= width - geometry.BAR_TOP and strap.bbox().bottom <= geometry.BAR_BOTTOM
+
+
+def test_gate_ends_refused_where_they_cannot_be_drawn():
+    for ends in (0, 3, True, "2", 1.5, 2.0):
+        with pytest.raises(DrawError, match=f"gate_ends = {ends!r}: a gate is contacted at one end or at both"):
+            gate_ends(ends)
+    with pytest.raises(DrawError, match="gate_ends = 2 needs butted taps, because the tap row"):
+        array("pfet", 10, 0.5, "AAAA", {"A": "D"}, gate_ends=2)
+    with pytest.raises(DrawError, match="gate_ends = 2 needs one row"):
+        mirror("pfet", 10, 0.5, 8, [4, 1], ["D", "DS"], rows=2, butted=True, gate_ends=2)
+
+    # 38.5 um of straps at 37.5 mA over 20 um fingers
+    with pytest.raises(DrawError, match="straps of 38.5 um do not fit between the gate straps of a row of 20 um"):
+        mirror("pfet", 20, 0.5, 72, [4, 1], ["D", "DS"], currents=30.0, butted=True, gate_ends=2)
+
+
+def test_output_pmos_straps_sit_at_the_middle_of_its_fingers():
+    cell = out_pmos()
+    straps = [pin.box for pin in cell.pins if pin.layer == "met4" and pin.net in ("S", "DS", "D")][:3]
+    low, high = min(box.y0 for box in straps), max(box.y1 for box in straps)
+    print(f"straps from {low / 1000} to {high / 1000} um over 98 um fingers")
+    assert abs((low + high) / 2 - 49000) <= 5
+
+
 def test_output_pmos_row_pairs_its_replica_fingers_about_the_centre():
     cell = out_pmos()
     groups = {key[3]: count for key, count in cell.device_groups().items() if key[4] == "G"}
@@ -83,9 +146,9 @@ def test_output_pmos_row_pairs_its_replica_fingers_about_the_centre():
 def test_output_arrays_fit_their_area():
     pmos, nmos = out_pmos().bbox(), out_nmos().bbox()
     print(f"out_pmos {pmos.width * pmos.height / 1e6:.0f} um2, out_nmos {nmos.width * nmos.height / 1e6:.0f} um2")
-    # out_pmos in one row of 92 fingers of 49 um with 47 butted source regions of 1 um in place of 0.29 um,
-    # against 4,673 um2 for two rows of 20 um fingers with taps at the finger ends
-    assert 5000e6 <= pmos.width * pmos.height <= 7000e6
+    # out_pmos in one row of 92 fingers of 98 um with 47 butted source regions of 1 um in place of 0.29 um
+    # and its gates contacted at both ends, against 6,284 um2 for the 49 um fingers contacted below
+    assert 11000e6 <= pmos.width * pmos.height <= 13000e6
 
     # out_nmos stays one row, its straps over and above the fingers
     assert nmos.width * nmos.height == pytest.approx(5313e6, rel=0.01)
