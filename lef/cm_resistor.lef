@@ -6,13 +6,13 @@ MACRO cm_resistor
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN cm_resistor 0 0 ;
-  SIZE 9.750 BY 51.170 ;
+  SIZE 9.750 BY 54.570 ;
   PIN P
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 3.275 48.635 4.585 49.135 ;
+        RECT 3.275 52.035 4.585 52.535 ;
     END
   END P
   PIN CM
@@ -28,7 +28,7 @@ MACRO cm_resistor
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 5.165 49.535 6.475 50.035 ;
+        RECT 5.165 52.935 6.475 53.435 ;
     END
   END N
   PIN B
@@ -38,11 +38,11 @@ MACRO cm_resistor
       LAYER met1 ;
         RECT 0.125 0.125 9.625 0.535 ;
       LAYER met1 ;
-        RECT 0.125 50.635 9.625 51.045 ;
+        RECT 0.125 54.035 9.625 54.445 ;
       LAYER met1 ;
-        RECT 0.125 0.535 0.535 50.635 ;
+        RECT 0.125 0.535 0.535 54.035 ;
       LAYER met1 ;
-        RECT 9.215 0.535 9.625 50.635 ;
+        RECT 9.215 0.535 9.625 54.035 ;
     END
   END B
   OBS
@@ -51,21 +51,21 @@ MACRO cm_resistor
       RECT 3.225 2.205 4.635 4.365 ;
       RECT 5.115 2.205 6.525 4.365 ;
       RECT 7.005 2.205 8.415 4.365 ;
-      RECT 1.335 45.905 2.745 48.065 ;
-      RECT 3.225 45.905 4.635 48.065 ;
-      RECT 5.115 45.905 6.525 48.065 ;
-      RECT 7.005 45.905 8.415 48.065 ;
+      RECT 1.335 49.305 2.745 51.465 ;
+      RECT 3.225 49.305 4.635 51.465 ;
+      RECT 5.115 49.305 6.525 51.465 ;
+      RECT 7.005 49.305 8.415 51.465 ;
       RECT 0.125 0.125 9.625 0.535 ;
-      RECT 0.125 0.535 0.535 50.635 ;
-      RECT 9.215 0.535 9.625 50.635 ;
-      RECT 0.125 50.635 9.625 51.045 ;
+      RECT 0.125 0.535 0.535 54.035 ;
+      RECT 9.215 0.535 9.625 54.035 ;
+      RECT 0.125 54.035 9.625 54.445 ;
     LAYER met1 ;
       RECT 3.275 1.135 4.585 4.335 ;
       RECT 5.165 1.135 6.475 4.335 ;
-      RECT 1.385 2.235 2.695 48.035 ;
-      RECT 7.055 2.235 8.365 48.035 ;
-      RECT 3.275 45.935 4.585 49.135 ;
-      RECT 5.165 45.935 6.475 50.035 ;
+      RECT 1.385 2.235 2.695 51.435 ;
+      RECT 7.055 2.235 8.365 51.435 ;
+      RECT 3.275 49.335 4.585 52.535 ;
+      RECT 5.165 49.335 6.475 53.435 ;
   END
 END cm_resistor
 

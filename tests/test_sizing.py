@@ -181,8 +181,8 @@ def test_high_po_ohms_of_the_shortest_unit_matches_the_kit(tmp_path, width):
 
 def light_load_limit():
     """Quiescent current that leaves exactly the light-load NMOS current at the light load."""
-    light = sizing.LIGHT_LOAD_NMOS_A
-    return math.sqrt(light * light + sizing.LIGHT_LOAD_A * light)
+    light, share = sizing.LIGHT_LOAD_NMOS_A, sizing.FLOAT_P_SHARE
+    return 1 / (share / (sizing.LIGHT_LOAD_A + light) + (1 - share) / light)
 
 
 def test_class_ab_refuses_just_over_the_light_load_limit(monkeypatch):
@@ -200,6 +200,61 @@ def test_class_ab_accepts_just_under_the_light_load_limit(monkeypatch):
     record = {}
     assert sizing.class_ab(record, committed_sizes())["stack_p1"]["fingers"] >= 1
     assert f"{sizing.LIGHT_LOAD_NMOS_A * 1e3:.3f} mA" in " ".join(record.values())
+
+
+@pytest.mark.parametrize("share", [0.5, 0.85])
+def test_light_nmos_current_solves_the_floating_pair_law(share):
+    quiescent = 0.4e-3
+    light = sizing.light_nmos_a(sizing.LIGHT_LOAD_A, quiescent, share)
+    residual = share * quiescent / (sizing.LIGHT_LOAD_A + light) + (1 - share) * quiescent / light - 1
+    print(f"share {share}: {light * 1e3:.4f} mA in the NMOS at 1 mA, residual {residual:.2e}")
+    assert abs(residual) < 1e-9
+    assert (1 - share) * quiescent < light < quiescent
+
+
+def test_light_nmos_current_falls_with_the_load_and_the_share():
+    heavy, light = sizing.light_nmos_a(3e-3, 0.4e-3, 0.5), sizing.light_nmos_a(1e-3, 0.4e-3, 0.5)
+    uneven = sizing.light_nmos_a(1e-3, 0.4e-3, 0.85)
+    print(f"{heavy * 1e3:.4f} mA at 3 mA, {light * 1e3:.4f} mA at 1 mA, {uneven * 1e3:.4f} mA with 0.85")
+    assert heavy < light and uneven < light
+
+
+# sizing constants and simulated transconductance
+
+def test_unknown_sizing_constant_is_refused():
+    with pytest.raises(SizingError, match="no sizing constant NOT_A_CONSTANT"):
+        with sizing.constants({"QUIESCENT_A": 1e-3, "NOT_A_CONSTANT": 1}):
+            pass
+    print("refused")
+
+
+def test_constants_are_restored_after_a_lever(monkeypatch):
+    monkeypatch.setattr(sizing, "OTA_GM_PER_OHM", {"ss": 1.0})
+    before = sizing.QUIESCENT_A
+    with sizing.constants({"QUIESCENT_A": 1e-3}):
+        assert sizing.QUIESCENT_A == 1e-3
+        sizing.OTA_GM_PER_OHM["ss"] = 2.0
+    print(f"quiescent {sizing.QUIESCENT_A}, OTA {sizing.OTA_GM_PER_OHM}")
+    assert sizing.QUIESCENT_A == before and sizing.OTA_GM_PER_OHM == {"ss": 1.0}
+
+
+@pytest.mark.parametrize("simulated", [{}, {"ff": 2e-7}, {"ss": 2e-7}])
+def test_transconductance_without_its_simulation_is_refused(monkeypatch, simulated):
+    monkeypatch.setattr(sizing, "OTA_GM_PER_OHM", simulated)
+    corner = "ff" if "ss" in simulated else "ss" if "ff" in simulated else "tt"
+    with pytest.raises(SizingError, match="has not been simulated"):
+        sizing.transconductance(corner, committed_sizes())
+    print(f"refused with {simulated} at {corner}")
+
+
+def test_transconductance_takes_the_simulated_spread_from_ss(monkeypatch):
+    monkeypatch.setattr(sizing, "OTA_GM_PER_OHM", {"ss": 1e-7, "ff": 1.3e-7})
+    sizes = committed_sizes()
+    on_ss, _ = sizing.transconductance("ss", sizes)
+    at_ff, _ = sizing.transconductance("ff", sizes)
+    print(f"Gm on ss {on_ss * 1e3:.3f} mS, at ff {at_ff * 1e3:.3f} mS")
+    assert on_ss == pytest.approx(sizing.table_transconductance("ss", sizes)[0], rel=1e-12)
+    assert at_ff / on_ss == pytest.approx(1.3, rel=1e-12)
 
 
 # gm/ID tables

@@ -154,3 +154,57 @@ def test_slew_at_tt(project, tmp_path):
     for edge, value, hand in zip(("rising", "falling"), measured, predicted):
         ratio = compare(f"{edge} 10-90 % slew at tt (V/us)", value, hand)
         assert 0.6 <= ratio <= 1.2
+
+
+def test_top_crossover_on_ss(project, tmp_path):
+    require_simulators()
+    sizes = sizes_of(project)
+    sizing.measure_transconductance(tmp_path, sizes)
+    top = sizing.top_output(tmp_path, sizes, "ss")
+    predicted = sizing.top_crossover_hz(sizes, top, miller_of(sizes))
+
+    # the loop bench's probe at the clipped top of the Doherty envelope, VIN = 1.0 V on ss
+    netlist = project / "build" / "netlist" / "linear_amp.spice"
+    measured = sizing.measure(tmp_path, "top_loop", "ss", [
+        f".include {netlist}", f"Vdd vdd 0 {sizing.CORNERS['ss'][0]}", "Vin vin 0 1.0",
+        "Xdut vdd 0 vin vout feedback isns isns_rtn sns sns linear_amp",
+        "Vout_meter vout load 0", "Rload load 0 100", "Cload load 0 50p", "Vsense_meter isns_rtn 0 0",
+        "Vprobe feedback load dc 0 ac 1", "Iprobe 0 feedback dc 0 ac 0"], [
+        "op", "alter @vprobe[acmag] = 1", "alter @iprobe[acmag] = 0", "ac dec 20 1k 1g",
+        "alter @vprobe[acmag] = 0", "alter @iprobe[acmag] = 1", "ac dec 20 1k 1g",
+        "let b = -ac1.i(vprobe)", "let d = ac1.v(feedback)", "let a = -i(vprobe)", "let c = v(feedback)",
+        "let loop_gain = (2*(a*d - b*c) - a + d) / (2*(b*c - a*d) + a - d + 1)",
+        "let loop_db = db(loop_gain)", "meas ac value when loop_db=0 fall=1", 'echo "value = $&value"'])
+    print(f"output PMOS at the top: gate {top['gate']:.3f} V, gm {top['gm'] * 1e3:.1f} mS, "
+          f"gds {top['gds'] * 1e3:.1f} mS, gate capacitance {top['cgg'] * 1e12:.2f} pF")
+    # The hand crossover reads about half again the bench at the top, as the loaded ones read 10 % high;
+    # the bounds still catch a factor of 2 either way.
+    ratio = compare("loop crossover at the clipped top on ss, VIN = 1.0 V (MHz)", measured / 1e6, predicted / 1e6)
+    assert 0.55 <= ratio <= 1.25
+
+
+def test_gate_time_constant_of_a_finger(tmp_path):
+    """The hand RC of one output finger, contacted at both ends, against a ladder of 40 poly segments."""
+    require_simulators()
+    sizes = json.loads(sizing.SIZES.read_text())
+    pmos = sizes["output"]["pmos"]
+    poly = sizing.POLY_OHM_PER_SQUARE * pmos["width"] / pmos["length"]
+    predicted = sizing.gate_time_constant(sizes)
+    capacitance = predicted / (poly / 12 + sizing.GATE_CONTACT_OHM / 2)
+
+    # each end through its contact, the segments' capacitance to ground
+    segments = 40
+    lines = ["Vdrive drive 0 dc 0 ac 1", f"Rtop drive n0 {sizing.GATE_CONTACT_OHM}",
+             f"Rbottom drive n{segments} {sizing.GATE_CONTACT_OHM}"]
+    for index in range(segments):
+        lines.append(f"Rseg{index} n{index} n{index + 1} {poly / segments}")
+    for index in range(segments + 1):
+        share = 0.5 if index in (0, segments) else 1.0
+        lines.append(f"Cseg{index} n{index} 0 {capacitance * share / segments}")
+    frequency = 1e6
+    measured = sizing.measure(tmp_path, "gate_ladder", "tt", lines, [
+        f"ac lin 1 {frequency} {frequency}", "let impedance = -1 / i(vdrive)",
+        f"let value = real(impedance) * {capacitance}", 'echo "value = $&value"'])
+    print(f"finger of {pmos['width']}/{pmos['length']} um: {poly:.0f} ohm of poly, {capacitance * 1e15:.1f} fF")
+    ratio = compare("gate time constant of one finger (ps)", measured * 1e12, predicted * 1e12)
+    assert 0.9 <= ratio <= 1.1

@@ -1,5 +1,6 @@
 """Slew budget of the linear amplifier's sizing"""
 
+import json
 import math
 
 import pytest
@@ -77,6 +78,7 @@ def pick(monkeypatch, margins):
     monkeypatch.setattr(sizing, "unloaded_crossover_hz", lambda *arguments: 20e6)
     monkeypatch.setattr(sizing, "output_poles", lambda *arguments: (50e6, 0.4))
     monkeypatch.setattr(sizing, "drain_capacitance", lambda sizes: 0.4e-12)
+    monkeypatch.setattr(sizing, "layout_reserve_deg", lambda sizes, miller: 0.0)
     sizes = {"ota": {"cm_resistor": {"length": 30.0}, "cascode_n": {"fingers": 7}, "stand_units": 5}}
     return sizing.compensation({}, sizes)["capacitor"]["width"]
 
@@ -118,3 +120,14 @@ def test_enhancement_run_that_prints_nothing_fails(monkeypatch, tmp_path):
     with pytest.raises(SizingError, match="printed no value"):
         sizing.enhancement_currents(tmp_path, "ss", size)
     print("empty run refused")
+
+
+def test_slew_target_past_the_loop_limit_is_refused(monkeypatch, tmp_path):
+    sizes = json.loads(sizing.SIZES.read_text())
+    monkeypatch.setattr(sizing, "OTA_GM_PER_OHM", {corner: 1.6e-7 for corner in sizing.CORNERS})
+    tau = sizing.loop_tau("ss", sizes)
+    limit = 0.8 * sizing.STEP_V / (tau * math.log(9)) / 1e6
+    monkeypatch.setattr(sizing, "SLEW_MARGIN", limit / sizing.SLEW_V_PER_US)
+    print(f"loop limit {limit:.1f} V/us on ss")
+    with pytest.raises(SizingError, match="closed loop's own limit"):
+        sizing.slew_enhancement({}, sizes, tmp_path)

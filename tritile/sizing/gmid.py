@@ -24,7 +24,7 @@ CORNERS = {
     "sf": ("sf", 27, None),
     "fs": ("fs", 27, None),
 }
-LENGTHS_UM = (0.5, 1, 2, 4)
+LENGTHS_UM = (0.5, 0.75, 1, 2, 4)
 DRAIN_VOLTAGES = (1.0, 0.2)
 WIDTH_UM = 10
 GATE_FIRST, GATE_STEP, GATE_POINTS = 0.2, 0.025, 125

@@ -2,6 +2,7 @@
 
 import argparse
 import bisect
+import contextlib
 import json
 import math
 import sys
@@ -37,12 +38,12 @@ SENSE_RATIO = 4                   # the largest replica for a given output devic
 # sense path's own systematic error (-0.2 % on ss at 30 mA), so that a missing finger cannot pass.
 RATIO_ROW = 0.05
 DROPPED_FINGER_MARGIN = 0.005
-# The replica's gate area sets the sense ratio's mismatch at 1 mA, where the PMOS replica runs in weak
-# inversion and its term is most of the sense sigma. It keeps the 440 um2 of the earlier design. A wider
-# finger lowers the hand sigma (1.04 % at 49 um, 0.97 % at 60 um, 0.90 % at 73 um on tt) but widens the
-# output device with it, and its gate capacitance then leaves no capacitor side that meets the unloaded
-# hand margin at ff (44.6 deg at 60 um, 42.0 deg at 73 um, against 46.5); see doc/linear_amp_design.rst.
-PMOS_REPLICA_AREA_UM2 = 440.0
+# The 1 mA point of the sense ratio rests on the PMOS replica in weak inversion, where its V_T mismatch
+# times gm/ID is most of the sense sigma, and gm/ID is highest at ff (-40 C). The replica has twice the
+# 440 um2 of the earlier design. By the hand sigma that falls only as about area^-0.35, because a wider
+# device runs deeper in weak inversion, and the output gates' capacitance grows with it; see
+# doc/linear_amp_design.rst (Output stage) for the lengths and widths that were simulated.
+PMOS_REPLICA_AREA_UM2 = 880.0
 PMOS_LENGTH = 0.5
 LIGHT_LOAD_A = 1e-3
 LIGHT_LOAD_NMOS_A = 0.2e-3        # class-AB current left in the NMOS at 1 mA
@@ -65,17 +66,25 @@ CROSSOVER_HZ = 8.4e6              # hand loaded crossover at ss, worst VIN
 CLOSED_LOOP_RATIO = 1.5           # closed-loop -3 dB point over the loop crossover
 UNLOADED_CL_F = 50e-12            # load capacitance of the unloaded rows
 # The capacitors are as small as the unloaded margin allows, because the slew rate and the MIM area
-# fall with them. The hand margin leaves out the mirror poles and reads a few degrees under the loop
-# bench. 46.5 deg keeps the falling 20 mV step at 50 pF under the 25 % overshoot row at ff with about
-# 3 % to spare; at 45 deg it gave 24.7 %.
-UNLOADED_MARGIN_DEG = 46.5        # least hand margin at ff without the 100 ohm
+# fall with them. The hand margin leaves out the OTA's mirror poles and reads 9 to 12 deg above the
+# loop_unloaded bench (63.0 against 51.4 deg at 7f848eb, 57.1 against 47.7 deg for 98 um fingers at
+# 58 um). 53.5 deg, with the layout reserve on top, keeps the falling 20 mV step at 50 pF near 22.5 %
+# against the 25 % overshoot row at ff.
+UNLOADED_MARGIN_DEG = 53.5        # least hand margin at ff without the 100 ohm, before the layout reserve
+# Gate poly of the output PMOS, as Magic extracts the kit's poly, and one gate contact
+POLY_OHM_PER_SQUARE = 48.2
+GATE_CONTACT_OHM = 152.0
+OTHER_PARASITICS_DEG = 3.0        # routing capacitance of the gates and the OTA's nodes, before layout
 CAPACITOR_SIDES = range(30, 101)
 
 # Slew enhancement
 SLEW_V_PER_US = 50.0              # 10-90 % of the full-scale step, both edges, every corner
 # The enhancement gives 20 to 30 % less in the loop than in its DC operating point, because the cascodes'
-# sources move while it slews, so the hand edge carries 40 % of margin.
-SLEW_MARGIN = 1.4                 # on the hand edge at ss
+# sources move while it slews, and the hand edge leaves out the output gates' charge, which doubled with
+# the 98 um PMOS. With 40 % of margin the step bench gave 54 V/us on ss (8 and 19 fingers), and with 50 %
+# it gave 62 V/us (10 and 23). The hand edge nears its loop-limited slope there, so the current grows
+# quickly with the target.
+SLEW_MARGIN = 1.5                 # on the hand edge at ss
 STEP_V = 2.4                      # VOUT step of the step bench, 0.3 to 2.7 V
 SE_TAIL_UNITS = 15
 SE_SINK_UNITS = 9                 # each threshold sink takes 0.6 of the detector tail
@@ -84,8 +93,15 @@ SE_RISE_DRAIN_V = 0.45            # the NMOS cascode's source, from ground
 SE_FALL_DRAIN_V = 0.55            # the PMOS cascode's source, from VDD
 ZETA = 0.4                        # damping of the output pole pair at ff without the 100 ohm
 CASCODE_GM_ID = 15.0              # OTA output cascodes at tt
+# The standing current keeps each cascode on while its mirror's current swings to zero. Twice as much
+# damps the output pole pair a little more (0.9 % less overshoot at ff), but the standing sources mirror
+# their reference's noise with twice the gain, and the noise bench read 19.4 against 15.0 nV/rtHz on ss.
+STAND_MIN_A = 80e-6
 CASCODE_LENGTH = 0.5
-QUIESCENT_A = 0.3e-3
+# The output pole pair without the load follows the output stage's gm at rest, so the quiescent current
+# sits a little above 0.3 mA. The floating pair's uneven share keeps the NMOS under 0.2 mA at 1 mA.
+QUIESCENT_A = 0.4e-3
+FLOAT_P_SHARE = 0.85              # of the floating pair's current in its PMOS at rest
 STACK_A = 10e-6
 FLOAT_P_A_PER_UM = 1.25e-6        # floating pair current densities, as in the class-AB stacks
 FLOAT_N_A_PER_UM = 2.5e-6
@@ -187,7 +203,7 @@ def triode_current(folder, corner, gate, drop, width):
     vdd, _ = CORNERS[corner]
     density = measure(folder, "triode", corner, [
         f"Vs source 0 {vdd}", f"Vg gate 0 {gate}", f"Vd drain 0 {vdd - drop}",
-        f"Xp drain gate source source sky130_fd_pr__pfet_g5v0d10v5 W={width} L=0.5 nf=1 m=1 mult=1"],
+        f"Xp drain gate source source sky130_fd_pr__pfet_g5v0d10v5 W={width} L={PMOS_LENGTH} nf=1 m=1 mult=1"],
         ["op", f"let value = i(vd) / {width}", 'echo "value = $&value"'])
     if not density > 0:
         raise SizingError(f"the triode run of the output PMOS gave {density} A/um")
@@ -207,6 +223,32 @@ def replica_sigma_pct(corner, finger, replica):
     main = {"width": finger, "length": PMOS_LENGTH, "fingers": SENSE_RATIO * replica}
     gm_id = gmid.at_current_density(table, LIGHT_LOAD_A / (main["fingers"] * finger))["gm_id"]
     return 100 * gm_id * replica_vt_sigma(AVT_PFET, main, SENSE_RATIO)
+
+
+def light_nmos_a(load_a, quiescent_a=None, share=None):
+    """Class-AB current left in the output NMOS while the output sources load_a.
+
+    The floating PMOS carries share of the floating pair's current at rest and the NMOS the rest, and the
+    two share one current. With every device of both translinear loops in weak inversion,
+    share * I_Q / I_P + (1 - share) * I_Q / I_N = 1, so the NMOS keeps at least (1 - share) * I_Q.
+    """
+    quiescent = QUIESCENT_A if quiescent_a is None else quiescent_a
+    share = FLOAT_P_SHARE if share is None else share
+    low, high = 0.0, quiescent
+    for _ in range(100):
+        nmos = (low + high) / 2
+        if nmos > 0 and share * quiescent / (load_a + nmos) + (1 - share) * quiescent / nmos > 1:
+            low = nmos
+        else:
+            high = nmos
+    return (low + high) / 2
+
+
+def light_sigma_pct(corner, finger, replica):
+    """Hand sigma of the sense ratio at 1 mA from the PMOS replica, which carries the load and the class-AB
+    current that the NMOS replica takes back out."""
+    nmos = light_nmos_a(LIGHT_LOAD_A)
+    return replica_sigma_pct(corner, finger, replica) * (LIGHT_LOAD_A + nmos) / LIGHT_LOAD_A
 
 
 def replica_finger(replica):
@@ -229,12 +271,12 @@ def output_stage(record, folder):
         finger = math.ceil(width / fingers - 1e-9)
     else:
         raise SizingError(f"the output PMOS finger did not settle at {finger} um")
-    record["output PMOS triode current at ss, gate at 0.6 V, 0.1 V drop"] = f"{per_um * 1e6:.2f} uA/um"
+    record[f"output PMOS triode current at ss, L = {PMOS_LENGTH:g} um, gate at 0.6 V, 0.1 V drop"] = f"{per_um * 1e6:.2f} uA/um"
     record["output PMOS replica"] = (
         f"{replica} fingers (one is {100 / replica:.2f} % of the replica, beyond the {100 * RATIO_ROW:g} % "
         f"row by {100 * DROPPED_FINGER_MARGIN:g} % or more), {replica * finger * PMOS_LENGTH:g} um2 of gate, "
-        f"hand sigma at 1 mA {replica_sigma_pct('tt', finger, replica):.2f} % on tt and "
-        f"{replica_sigma_pct('ff', finger, replica):.2f} % at ff (floor {PMOS_REPLICA_AREA_UM2:g} um2)")
+        f"hand sigma at 1 mA {light_sigma_pct('tt', finger, replica):.2f} % on tt and "
+        f"{light_sigma_pct('ff', finger, replica):.2f} % at ff (floor {PMOS_REPLICA_AREA_UM2:g} um2)")
     record["output PMOS width needed"] = (f"{width:.0f} um, drawn as {fingers} fingers of {finger:g}/{PMOS_LENGTH:g} um "
                                           f"({fingers * finger} um) in {OUTPUT_ROWS} row")
 
@@ -314,8 +356,52 @@ def drain_capacitance(sizes):
     return 2 * row["cgg_f_per_um"] * 10 * loads
 
 
-def transconductance(corner, sizes):
-    """OTA transconductance gm_in * gm_load * R_cm, from the tables."""
+# OTA transconductance per ohm of R_cm at each corner, simulated once by measure_transconductance
+OTA_GM_PER_OHM = {}
+OTA_TRIAL_OHM = 10e3
+
+
+def ota_deck(corner, sizes, ohms):
+    """The OTA from its reference to one output mirror, with the kit's high_po resistors at the corner."""
+    vdd, _ = CORNERS[corner]
+    reference, ota_size = sizes["bias"], sizes["ota"]
+    cm_length = high_po_length(ohms)
+    return [f"Vdd vdd 0 {vdd}",
+            device_line("ref_n1", "n", "bias_n bias_n 0 0", reference["unit_n"]),
+            device_line("ref_n2", "n", "bias_p bias_n bias_r 0", reference["unit_n"], reference["ratio"]),
+            device_line("ref_p1", "p", "bias_n bias_p vdd vdd", reference["unit_p"]),
+            device_line("ref_p2", "p", "bias_p bias_p vdd vdd", reference["unit_p"]),
+            f"Xref_r bias_r 0 0 sky130_fd_pr__res_high_po_1p41 l={reference['resistor']['length']} mult=1 m=1",
+            device_line("tail", "p", "tail bias_p vdd vdd", ota_size["unit_p"], ota_size["tail_units"]),
+            device_line("in_p", "p", "dp vin tail vdd", ota_size["input"]),
+            device_line("in_n", "p", "dn fb tail vdd", ota_size["input"]),
+            device_line("load_p", "n", "dp cm 0 0", ota_size["load"]),
+            device_line("load_n", "n", "dn cm 0 0", ota_size["load"]),
+            f"Xcm_p dp cm 0 sky130_fd_pr__res_high_po_1p41 l={cm_length} mult=1 m=1",
+            f"Xcm_n dn cm 0 sky130_fd_pr__res_high_po_1p41 l={cm_length} mult=1 m=1",
+            device_line("mirror", "n", "kn dn 0 0", ota_size["out_n"]),
+            f"Vkn kn 0 {SE_RISE_DRAIN_V}",
+            "Vin vin 0 dc 0.5 ac 0.5", "Vfb fb 0 dc 0.5 ac 0.5 180",
+            ".nodeset v(bias_n)=0.9 v(bias_p)=2"]
+
+
+def measure_transconductance(folder, sizes, ohms=OTA_TRIAL_OHM):
+    """Output-mirror current per differential volt of the OTA at every corner, from one AC point each.
+
+    The reference is a constant-gm beta multiplier, so the OTA's transconductance follows the high_po
+    resistance over the corners (ff over ss about 1.3) and not the tables' gm/ID at a fixed current (2.0).
+    """
+    for corner in CORNERS:
+        single = measure(folder, "ota_gm", corner, ota_deck(corner, sizes, ohms),
+                         ["ac lin 1 1k 1k", "let value = abs(i(vkn))", 'echo "value = $&value"'])
+        if not single > 0:
+            raise SizingError(f"the OTA transconductance run at {corner} gave {single} S")
+        OTA_GM_PER_OHM[corner] = single / high_po_ohms(high_po_length(ohms))
+    return dict(OTA_GM_PER_OHM)
+
+
+def table_transconductance(corner, sizes):
+    """OTA transconductance gm_in * gm_load * R_cm from the tables at the design currents, and gm_in."""
     ota_size = sizes["ota"]
     branch = TAIL_A / 2
     pfet = gmid.load("pfet", corner, INPUT_LENGTH)
@@ -323,6 +409,21 @@ def transconductance(corner, sizes):
     gm_in = gmid.at_current_density(pfet, branch / (10 * ota_size["input"]["fingers"]))["gm_id"] * branch
     gm_load = gmid.at_current_density(nfet, branch / (10 * ota_size["load"]["fingers"]))["gm_id"] * branch
     return gm_in * gm_load * high_po_ohms(ota_size["cm_resistor"]["length"]), gm_in
+
+
+def transconductance(corner, sizes):
+    """OTA transconductance at a corner: the tables' figure on ss, where the loop is sized, times the
+    simulated OTA's spread from ss to the corner; and the input pair's gm from the tables.
+
+    The tables hold every current fixed, so they put Gm at ff 2.0 times its value on ss. The constant-gm
+    reference moves the currents with the resistors, and the simulated OTA gives about 1.3.
+    """
+    for name in (corner, "ss"):
+        if name not in OTA_GM_PER_OHM:
+            raise SizingError(f"the OTA transconductance at {name} has not been simulated")
+    on_ss, _ = table_transconductance("ss", sizes)
+    _, gm_in = table_transconductance(corner, sizes)
+    return on_ss * OTA_GM_PER_OHM[corner] / OTA_GM_PER_OHM["ss"], gm_in
 
 
 def output_gm(corner, sizes, vin):
@@ -357,6 +458,63 @@ def crossover_hz(corner, sizes, vin, miller_f):
     gate_c += gmid.at_current_density(table, QUIESCENT_A / width)["cgg_f_per_um"] * width * (1 + 1 / SENSE_RATIO)
     ratio = (1 / LOAD_OHM) / gm2
     return BETA * gm_total / (miller_f + gate_c * ratio) / (2 * math.pi)
+
+
+def top_output(folder, sizes, corner="ss"):
+    """gm, gds and gate capacitance of the output PMOS and its replica at the clipped top of the Doherty
+    envelope (VIN = 1.0 V, VOUT = 3.0 V into 100 ohm), where it runs in triode; one operating point.
+
+    The gate is found by a sweep for the full load current, then the operating point is read there.
+    """
+    vdd, _ = CORNERS[corner]
+    pmos = sizes["output"]["pmos"]
+    vout = GAIN * 1.0
+    current = vout / LOAD_OHM + vout / DIVIDER_OHM
+    device = f"W={pmos['width']} L={pmos['length']} nf=1 m={pmos['fingers']} mult={pmos['fingers']}"
+    replica = pmos["fingers"] // SENSE_RATIO
+    probe = "@m.xp.msky130_fd_pr__pfet_g5v0d10v5"
+    lines = [f"Vs source 0 {vdd}", "Vg gate 0 1", f"Vd drain 0 {vout}",
+             f"Xp drain gate source source sky130_fd_pr__pfet_g5v0d10v5 {device}",
+             f"Xr drain gate source source sky130_fd_pr__pfet_g5v0d10v5 W={pmos['width']} L={pmos['length']} "
+             f"nf=1 m={replica} mult={replica}"]
+    figures = {}
+    for name, expression in (("gm", f"{probe}[gm]"), ("gds", f"{probe}[gds]"), ("cgg", f"{probe}[cgg]"),
+                             ("gate", "$gate")):
+        figures[name] = measure(folder, f"top_{name}", corner, lines, [
+            f"dc vg 0 {vdd} 0.005", f"meas dc gate_v when i(vd)={current:.6g} fall=1", 'set gate = "$&gate_v"',
+            "alter vg dc = $gate", "op", f"let value = {expression}", 'echo "value = $&value"'])
+    scale = 1 + 1 / SENSE_RATIO
+    return {"gm": figures["gm"] * scale, "gds": figures["gds"] * scale, "cgg": abs(figures["cgg"]) * scale,
+            "gate": figures["gate"], "current": current}
+
+
+def top_crossover_hz(sizes, top, miller_f, corner="ss"):
+    """Loop crossover at the clipped top, beta Gm / (Cc + C1 G2/gm2) with the triode PMOS's gm and gds."""
+    gm_total, _ = transconductance(corner, sizes)
+    nmos = sizes["output"]["nmos"]
+    width = nmos["width"] * nmos["fingers"]
+    table = gmid.load("nfet", corner, nmos["length"])
+    gate_c = top["cgg"] + gmid.at_current_density(table, QUIESCENT_A / width)["cgg_f_per_um"] * width * (1 + 1 / SENSE_RATIO)
+    ratio = (1 / LOAD_OHM + top["gds"]) / top["gm"]
+    return BETA * gm_total / (miller_f + gate_c * ratio) / (2 * math.pi)
+
+
+def gate_time_constant(sizes, corner="ff"):
+    """Distributed RC of one output PMOS finger's gate, contacted at both ends, at rest: a twelfth of its
+    poly in series with two contacts in parallel, against the finger's gate capacitance."""
+    pmos = sizes["output"]["pmos"]
+    resistance = POLY_OHM_PER_SQUARE * pmos["width"] / pmos["length"] / 12 + GATE_CONTACT_OHM / 2
+    table = gmid.load("pfet", corner, pmos["length"])
+    density = QUIESCENT_A / (pmos["width"] * pmos["fingers"])
+    return resistance * gmid.at_current_density(table, density)["cgg_f_per_um"] * pmos["width"]
+
+
+def layout_reserve_deg(sizes, miller_f):
+    """Phase that the layout will take at the unloaded crossover at ff: the gate's own RC and an allowance
+    for the routing capacitance of the gates and the OTA's nodes."""
+    crossover = unloaded_crossover_hz("ff", sizes, miller_f)
+    gate = math.degrees(math.atan(2 * math.pi * crossover * gate_time_constant(sizes)))
+    return gate + OTHER_PARASITICS_DEG
 
 
 def unloaded_crossover_hz(corner, sizes, miller_f):
@@ -423,7 +581,7 @@ def indirect_stage(sizes, side):
     gm2, gate_c = quiescent_output("ff", sizes)
     gmc = 4 * ZETA ** 2 * gm2 * miller ** 2 / (UNLOADED_CL_F * gate_c)
     current = gmc / 2 / CASCODE_GM_ID
-    ota_size["stand_units"] = max(0, math.ceil((current - TAIL_A / 2) / REFERENCE_A - 1e-9))
+    ota_size["stand_units"] = max(round(STAND_MIN_A / REFERENCE_A), math.ceil((current - TAIL_A / 2) / REFERENCE_A - 1e-9))
 
     # cascodes at their gm/ID with the mirror and standing current
     table = gmid.load("nfet", "tt", CASCODE_LENGTH)
@@ -439,12 +597,16 @@ def compensation(record, sizes):
     A larger capacitor lowers the unloaded crossover against the loaded one, but it needs larger
     common-mode resistors, which pull the OTA drain pole down, so the margin has a maximum.
     """
-    margins = {side: indirect_stage(sizes, side) for side in CAPACITOR_SIDES}
-    passing = [side for side in CAPACITOR_SIDES if margins[side] >= UNLOADED_MARGIN_DEG]
+    margins, reserves = {}, {}
+    for side in CAPACITOR_SIDES:
+        margins[side] = indirect_stage(sizes, side)
+        reserves[side] = layout_reserve_deg(sizes, 2 * side * side * MIM_F_PER_UM2)
+    passing = [side for side in CAPACITOR_SIDES if margins[side] >= UNLOADED_MARGIN_DEG + reserves[side]]
     if not passing:
-        best = max(margins, key=lambda side: (margins[side], -side))
+        best = max(margins, key=lambda side: (margins[side] - reserves[side], -side))
         raise SizingError(f"the best hand margin at ff without the load is {margins[best]:.1f} deg "
-                          f"(capacitor side {best} um), under {UNLOADED_MARGIN_DEG:g} deg")
+                          f"(capacitor side {best} um), under {UNLOADED_MARGIN_DEG:g} deg and its "
+                          f"{reserves[best]:.1f} deg layout reserve")
     chosen = passing[0]
     indirect_stage(sizes, chosen)
 
@@ -460,7 +622,8 @@ def compensation(record, sizes):
     record["unloaded crossover at ff"] = f"{unloaded_crossover_hz('ff', sizes, miller) / 1e6:.2f} MHz"
     best = max(margins, key=lambda side: (margins[side], -side))
     record["unloaded hand margin at ff"] = (f"{margins[chosen]:.2f} deg, smallest capacitor side of 30 to 100 um "
-                                            f"at {UNLOADED_MARGIN_DEG:g} deg or more (best {margins[best]:.1f} deg "
+                                            f"at {UNLOADED_MARGIN_DEG:g} deg and its layout reserve "
+                                            f"({reserves[chosen]:.2f} deg) or more (best {margins[best]:.1f} deg "
                                             f"at {best} um)")
     return {"capacitor": {"width": chosen, "length": chosen}}
 
@@ -573,6 +736,10 @@ def slew_enhancement(record, sizes, folder):
     miller = compensation_f(sizes)
     tau = loop_tau("ss", sizes)
     target = SLEW_MARGIN * SLEW_V_PER_US * 1e6
+    limit = 0.8 * STEP_V / (tau * math.log(9))
+    if target >= 0.99 * limit:
+        raise SizingError(f"the slew target of {target / 1e6:.1f} V/us is at the closed loop's own limit "
+                          f"of {limit / 1e6:.1f} V/us on ss, which no current reaches")
     low, high = 1e6, 1e10
     while high / low > 1.0001:
         middle = math.sqrt(low * high)
@@ -706,7 +873,7 @@ def levers(record, sizes, folder):
     chosen = compensation_f(sizes)
     natural, _ = output_poles("ff", sizes, chosen)
     line("indirect, as sized", loaded_gm(chosen, full_gate, True), spread, chosen, natural)
-    record["OTA transconductance ff over ss"] = f"{spread:.2f} from the tables, high_po resistance ss over ff {floor:.2f}"
+    record["OTA transconductance ff over ss"] = f"{spread:.2f} from the simulated OTA, high_po resistance ss over ff {floor:.2f}"
 
 
 def class_ab(record, sizes):
@@ -714,22 +881,25 @@ def class_ab(record, sizes):
     pmos, nmos = sizes["output"]["pmos"], sizes["output"]["nmos"]
     p_width = pmos["width"] * pmos["fingers"] * STACK_A / QUIESCENT_A
     n_width = nmos["width"] * nmos["fingers"] * STACK_A / QUIESCENT_A
-    light = (-LIGHT_LOAD_A + math.sqrt(LIGHT_LOAD_A ** 2 + 4 * QUIESCENT_A ** 2)) / 2
+    light = light_nmos_a(LIGHT_LOAD_A)
     if light > LIGHT_LOAD_NMOS_A:
         raise SizingError(f"{QUIESCENT_A * 1e3:.2f} mA of quiescent current leaves {light * 1e3:.2f} mA in the NMOS at 1 mA")
-    # The floating pair carries the mirror and standing current of the cascodes, half in each device.
-    float_a = (TAIL_A / 2 + sizes["ota"]["stand_units"] * REFERENCE_A) / 2
-    float_p = fingers_of(float_a / FLOAT_P_A_PER_UM, 10)
-    float_n = fingers_of(float_a / FLOAT_N_A_PER_UM, 10)
-    record["class-AB NMOS current at 1 mA, translinear lower bound"] = f"{light * 1e3:.3f} mA"
+    # The floating pair carries the mirror and standing current of the cascodes. Each device is sized for
+    # half of it, and the stacks' densities set the uneven share at rest.
+    floating = TAIL_A / 2 + sizes["ota"]["stand_units"] * REFERENCE_A
+    float_p_a, float_n_a = FLOAT_P_SHARE * floating, (1 - FLOAT_P_SHARE) * floating
+    float_p = fingers_of(floating / 2 / FLOAT_P_A_PER_UM, 10)
+    float_n = fingers_of(floating / 2 / FLOAT_N_A_PER_UM, 10)
+    record["class-AB NMOS current at 1 mA, weak-inversion floating pair"] = (
+        f"{light * 1e3:.3f} mA ({light_nmos_a(LIGHT_LOAD_A, share=0.5) * 1e3:.3f} mA with an even split)")
     return {"float_p": {"width": 10, "length": 0.5, "fingers": float_p},
             "float_n": {"width": 10, "length": 0.5, "fingers": float_n},
             "stack_p1": {"width": 10, "length": 0.5, "fingers": fingers_of(p_width, 10)},
-            "stack_p2": {"width": 10, "length": 0.5, "fingers": fingers_of(10 * float_p * STACK_A / float_a, 10)},
+            "stack_p2": {"width": snap(10 * float_p * STACK_A / float_p_a, 0.5), "length": 0.5, "fingers": 1},
             "stack_sink": sizes["bias"]["unit_n"],
             "stack_source": sizes["bias"]["unit_p"],
             "stack_n1": {"width": snap(n_width, 0.5), "length": SIGNAL_NMOS_LENGTH, "fingers": 1},
-            "stack_n2": {"width": snap(10 * float_n * STACK_A / float_a, 0.5), "length": 0.5, "fingers": 1}}
+            "stack_n2": {"width": snap(10 * float_n * STACK_A / float_n_a, 0.5), "length": 0.5, "fingers": 1}}
 
 
 def sense(record, sizes):
@@ -867,7 +1037,7 @@ def sense_budget(record, sizes):
     budgets = {}
     for corner, load, vds_p in (("tt", LIGHT_LOAD_A, None), ("ss", LIGHT_LOAD_A, None), ("ff", LIGHT_LOAD_A, None),
                                 ("ss", FULL_LOAD_A, True)):
-        light = (-load + math.sqrt(load ** 2 + 4 * QUIESCENT_A ** 2)) / 2
+        light = light_nmos_a(load)
         p_current = load + light
         terms = {}
         if vds_p:
@@ -894,18 +1064,89 @@ def sense_budget(record, sizes):
     return budgets
 
 
-def size(record, folder):
+# Output-stage levers of the margin revision, each a set of sizing constants against the chosen stage;
+# the first is the design of 7f848eb, and the next three add one change each.
+OUTPUT_LEVERS = (
+    ("49/0.5 um fingers, even floating share, 0.3 mA (7f848eb)",
+     {"PMOS_REPLICA_AREA_UM2": 440.0, "FLOAT_P_SHARE": 0.5, "QUIESCENT_A": 0.3e-3, "SLEW_MARGIN": 1.4}),
+    ("98/0.5 um fingers alone", {"FLOAT_P_SHARE": 0.5, "QUIESCENT_A": 0.3e-3, "SLEW_MARGIN": 1.4}),
+    ("and the floating pair's 0.85 share", {"QUIESCENT_A": 0.3e-3, "SLEW_MARGIN": 1.4}),
+    ("and 0.4 mA quiescent current, more enhancement (chosen)", {}),
+    ("chosen, with 160 uA standing current", {"STAND_MIN_A": 160e-6}),
+    ("chosen, with 73/0.75 um fingers", {"PMOS_LENGTH": 0.75, "PMOS_REPLICA_AREA_UM2": 985.0}),
+    ("chosen, with twice the OTA tail current", {"TAIL_A": 200e-6, "INPUT_GM_ID": 13.5}),
+)
+
+
+@contextlib.contextmanager
+def constants(changes):
+    """Sizing constants changed for the body of the block, then restored with the simulated OTA."""
+    module = sys.modules[__name__]
+    unknown = [name for name in changes if not hasattr(module, name)]
+    if unknown:
+        raise SizingError(f"no sizing constant {', '.join(unknown)}")
+    saved = {name: getattr(module, name) for name in changes}
+    simulated = dict(OTA_GM_PER_OHM)
+    try:
+        for name, value in changes.items():
+            setattr(module, name, value)
+        yield
+    finally:
+        for name, value in saved.items():
+            setattr(module, name, value)
+        OTA_GM_PER_OHM.clear()
+        OTA_GM_PER_OHM.update(simulated)
+
+
+def extra_quiescent_a(sizes):
+    """Supply current of the output stage, OTA and standing currents above that of 7f848eb."""
+    standing = sizes["ota"]["stand_units"] * REFERENCE_A
+    return QUIESCENT_A - 0.3e-3 + 2 * (TAIL_A - 100e-6) + standing - 80e-6
+
+
+def output_levers(record, folder, chosen):
+    """Hand figures of each output-stage lever at the chosen capacitor side: unloaded margin at ff and the
+    layout reserve, loaded and top crossovers on ss, slew, noise, supply current, MIM area and the sense
+    sigma at 1 mA."""
+    side = chosen["compensation"]["capacitor"]["width"]
+    for name, changes in OUTPUT_LEVERS:
+        with constants({**changes, "CAPACITOR_SIDES": range(side, side + 1), "UNLOADED_MARGIN_DEG": -math.inf}):
+            sizes = size({}, folder, with_levers=False)
+            miller = compensation_f(sizes)
+            pmos = sizes["output"]["pmos"]
+            replica = pmos["fingers"] // SENSE_RATIO
+            slews = {corner: slew_prediction(corner, sizes, folder) for corner in ("ss", "ff")}
+            top = top_crossover_hz(sizes, top_output(folder, sizes), miller)
+            side = sizes["compensation"]["capacitor"]["width"]
+            record[f"output lever, {name}"] = (
+                f"{pmos['fingers']} x {pmos['width']:g}/{pmos['length']:g} um; unloaded hand margin at ff "
+                f"{unloaded_margin_deg('ff', sizes, miller):.1f} deg less {layout_reserve_deg(sizes, miller):.1f} "
+                f"deg of layout; loaded crossover on ss "
+                f"{min(crossover_hz('ss', sizes, vin, miller) for vin in LOOP_VIN) / 1e6:.1f} MHz, at the top "
+                f"{top / 1e6:.2f} MHz; slew V/us " + ", ".join(f"{corner} {rise:.0f}/{fall:.0f}" for corner, (rise, fall)
+                                                                in slews.items())
+                + f"; noise on ss {noise_budget({}, sizes, 'ss')[0] * 1e9:.1f} nV/rtHz; supply "
+                f"{extra_quiescent_a(sizes) * 1e6:+.0f} uA; MIM {2 * side * side:,} um2; sense sigma at 1 mA "
+                f"tt {light_sigma_pct('tt', pmos['width'], replica):.2f} %, ff {light_sigma_pct('ff', pmos['width'], replica):.2f} %")
+
+
+def size(record, folder, with_levers=True):
     sizes = {"output": output_stage(record, folder)}
     unit_n, unit_p = unit_devices(record)
     sizes["bias"] = bias(record, unit_n, unit_p, folder)
     sizes["ota"] = ota(record, unit_n, unit_p)
+    simulated = measure_transconductance(folder, sizes)
+    record["OTA transconductance per kohm of R_cm, both outputs, simulated"] = ", ".join(
+        f"{corner} {2 * value * 1e6:.3f} mS" for corner, value in simulated.items())
     sizes["compensation"] = compensation(record, sizes)
     sizes["class_ab"] = class_ab(record, sizes)
-    levers(record, sizes, folder)
+    if with_levers:
+        levers(record, sizes, folder)
     sizes["sense"] = sense(record, sizes)
     sizes["feedback"] = feedback(record)
     slew_enhancement(record, sizes, folder)
-    slew_levers(record, sizes, folder)
+    if with_levers:
+        slew_levers(record, sizes, folder)
     for corner in ("tt", "ss"):
         noise_budget(record, sizes, corner)
     headroom(record, sizes, folder)
@@ -913,6 +1154,15 @@ def size(record, folder):
     for vin in LOOP_VIN:
         miller = compensation_f(sizes)
         record[f"loop crossover on ss at VIN = {vin} V"] = f"{crossover_hz('ss', sizes, vin, miller) / 1e6:.2f} MHz"
+    if with_levers:
+        miller = compensation_f(sizes)
+        top = top_output(folder, sizes)
+        record["output PMOS at the clipped top on ss (VOUT = 3.0 V)"] = (
+            f"gate {top['gate']:.3f} V, gm {top['gm'] * 1e3:.1f} mS, gds {top['gds'] * 1e3:.1f} mS, "
+            f"gate capacitance {top['cgg'] * 1e12:.2f} pF with the replica")
+        record["loop crossover on ss at the clipped top, VIN = 1.0 V"] = f"{top_crossover_hz(sizes, top, miller) / 1e6:.2f} MHz"
+        record["output PMOS gate time constant a finger, both ends contacted"] = f"{gate_time_constant(sizes) * 1e12:.0f} ps"
+        output_levers(record, folder, sizes)
     return sizes
 
 
