@@ -24,6 +24,11 @@ def project(tmp_path_factory):
                             stdin=subprocess.DEVNULL)
     assert result.returncode == 0, result.stdout + result.stderr
     assert (folder / "build" / "netlist" / "linear_amp.spice").is_file()
+
+    # the sizing's OTA transconductance at every corner, as the sizing simulates it
+    sizes = json.loads((folder / "tritile" / "sizing" / "linear_amp_sizes.json").read_text())
+    simulated = sizing.measure_transconductance(folder / "build", sizes)
+    print("OTA transconductance per ohm of R_cm: " + ", ".join(f"{corner} {value:.3e} S" for corner, value in simulated.items()))
     return folder
 
 
