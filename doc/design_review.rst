@@ -583,3 +583,125 @@ after extraction.
        figures of c75b13b.
      - Reading of ``doc/linear_amp_design.rst`` and
        ``tritile/sizing/linear_amp.py`` against the netlist.
+
+Review of the output-stage margin change
+----------------------------------------
+
+The output PMOS grew to 72 main and 18 replica fingers of 98/0.5 um, the
+floating class-AB pair gives its PMOS 0.85 of its current at rest, the
+output stage idles at 0.4 mA, and the slew enhancement, compensation
+capacitors and common-mode resistors were resized with it
+(``tritile/sizing/linear_amp_sizing.txt``, lines ``output lever, ...``).
+The change was reviewed at commit 541e723, before the full sign-off run,
+with the requirements, the limits, the project's rows, the design document,
+the diff of the block and sizing code against 7f848eb, the sizing record and
+the built schematic at hand. Every deck ran through ``signoff sim
+--schematic`` from a scratch configuration, one ngspice thread a run. The
+project's ``startup``, ``step``, ``loop_unloaded``, ``step_unloaded``,
+``sense_loop_light``, ``sense`` and ``noise`` benches ran as they are, and
+the review's own decks (``rv_headroom`` for operating points, ``rv_step``
+for edges with time in triode, ``rv_top`` for the 3.0 V top and ``rv_sink``
+for sinking current) stay outside the project. The netlist of 7f848eb and a
+copy of the new netlist with the stacks that ``class_ab`` gives for an even
+share
+(``ab_sp2`` 9/0.5 um, ``ab_sn2`` 4.5/0.5 um) ran through the same decks, so
+each figure below can be set against the design before the change and
+against the share alone.
+
+These cases were worked without a fault:
+
+- start-up on the ``startup`` bench at every corner (0.12 to 0.13 us from the
+  zero-current state, 5.0 to 8.0 us on the 10 us ramp);
+- full-scale steps (0.1 to 0.9 V and back) at ss and ff, with 60.0 V/us of
+  slew at least, 0.45 % overshoot rising and 3.8 % falling at ff (2.7 %
+  before), and no device in triode for more than 24 ns after an edge;
+- 0.9 to 1.0 V and back on ss and ff, where ``VOUT`` leaves the 3.0 V top
+  and settles within 1 % in 67 ns on ss (79 ns before);
+- ``sense_loop_light`` at every corner (59.5° at fs at least);
+- operating points on ss at rest, at 1, 3 and 30 mA of sourcing load, and
+  while sinking up to 3 mA without the load. As expected, the output PMOS is
+  in triode at 30 mA and the output NMOS at 1 mA (``VOUT`` at 0.10 V), and
+  every other changed device is saturated.
+
+The ``envelope`` bench, extraction and other seeds were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering run
+   * - G1
+     - The unloaded loop at ff, 50 pF and VIN = 0.9 V has 46.99° of phase
+       margin on the schematic against the 45° row (48.0° at 0.5 V), down
+       from 51.45° at 7f848eb, with 3.9 to 4.7° lost at every corner. The
+       change reserves 3.38° for the gate RC of the 98 um fingers, which is
+       more than the 2.0° left, so the row is expected to fail after
+       extraction. The sizing's hand margin (56.97° at ff, 53.6° after the
+       reserve) sits 10° above the bench, so the reserve was taken from a
+       figure that the bench does not reach. The unloaded overshoot at ff
+       is 23.56 % against 25 % (22.03 % before).
+     - serious
+     - Open. The hand margin must be calibrated to ``loop_unloaded`` (10°
+       at ff both before and after the change) before a lever is chosen,
+       and the layout reserve must then hold on the simulated figure.
+     - Rows ``unloaded_phase_margin`` and ``unloaded_overshoot`` at every
+       corner, on the extracted netlist once the layout exists.
+   * - G2
+     - The sense ratio over 10 mismatch samples at ff reads 4.69 % (mean
+       ± 3 sigma at the worst point, 1 mA) against the 5 % row, so 0.31 %
+       is left on the row that the change was made for. The simulated sigma at 1 mA is
+       1.55 % against the record's hand sigma of 1.04 %, so the hand model
+       that chose the replica area is 1.5 times optimistic. At the 1 mA
+       point on the same seeds the new netlist reads 4.71 %, the even share
+       5.01 % and the netlist of 7f848eb 5.62 %.
+     - serious
+     - Open. The replica area and share must be sized against the
+       simulated sigma, with the 1.5 factor of this run, to leave margin
+       that a second draw of 10 samples does not take away.
+     - Row ``ratio_error_mismatch_ff``, ``signoff sim`` of the ``sense``
+       bench at ff with 10 samples.
+   * - G3
+     - The 0.85 share leaves 207 to 246 uA in the output NMOS at 1 mA of
+       sourcing load, against the 0.087 mA in the sizing record. The even
+       share leaves 254 to 307 uA (0.239 mA in the record) and 7f848eb 178
+       to 214 uA, so the PMOS carries 1.20 to 1.24 times the load at 1 mA
+       instead of the 1.09 that the hand sigma assumes. At 1 mA into 100 Ω
+       ``VOUT`` sits at 0.10 V, where the NMOS is in triode (VDS 0.102 V,
+       VDSAT 0.160 V on ss), and the floating PMOS carries 78 to 89 uA in
+       moderate inversion, so the weak-inversion translinear formula does
+       not hold. At 3 mA the NMOS keeps 162 to 180 uA.
+     - minor
+     - The share still helps (47 to 61 uA less in the NMOS and 0.3 % less
+       on the mismatch row), so it stays. The record's line and ``light_nmos_a``
+       must use the 1 mA operating point instead of the weak-inversion
+       formula.
+     - The reviewer's ``rv_headroom`` deck at every corner on three
+       netlists; not in CI.
+   * - G4
+     - ``ota_cas_p`` has 24 mV of VDS over VDSAT on ss at rest without the
+       load (VDS 0.230 V, VDSAT 0.206 V), 49 mV at 1 mA and 1 mV while
+       sinking 3 mA, against 50 and 95 mV at 7f848eb. The 98 um PMOS needs
+       only 0.82 V of VSG at its quiescent current on ss, so ``gp`` sits
+       closer to ``ota_kp``. It stays saturated in every case run, and the
+       least margin of 89 mV recorded under E3 no longer holds.
+     - minor
+     - None. No row fails, and the falling edge on ss spends no time with
+       the cascode in triode. A headroom check of every cascode at rest
+       would catch further loss.
+     - The reviewer's ``rv_headroom`` and ``rv_sink`` decks on ss and ff;
+       not in CI.
+   * - G5
+     - The ``noise`` bench gives 12.90 nV/√Hz at tt and 14.82 nV/√Hz on ss
+       against the record's budget of 11.69 and 13.12. The standing-current
+       group (``ota_refp_sink`` 5.46, ``ota_stand_n`` 1.94, ``ota_refp_d``
+       1.92 nV/√Hz at tt) adds to 6.2 nV/√Hz against 2.28 in the budget.
+       The noise that rejected the standing-current lever (13.3 against
+       13.1 nV/√Hz on ss) comes from that budget.
+     - minor
+     - The row keeps a wide margin (14.8 against 30 nV/√Hz). The budget
+       must take the reference's share from the bench, as D5 asked.
+     - Row ``noise`` at every corner, and ``test_noise_at_tt``.
