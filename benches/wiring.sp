@@ -19,8 +19,8 @@ Ipref dpref 0 30m
 Xn dn dn vdd 0 0 out_nmos
 In vdd dn 30m
 
-* NMOS reference: one kit device of the same 50 fingers
-Xnref dnref vdd 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 nf=1 m=50 mult=50
+* NMOS reference: one kit device of the same 100 fingers
+Xnref dnref vdd 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1 nf=1 m=100 mult=100
 Inref vdd dnref 30m
 
 * gate of the output PMOS driven at 10 MHz, drains held, for the resistance of its gate wiring

@@ -6,13 +6,13 @@ MACRO cc_mim
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN cc_mim 0 0 ;
-  SIZE 63.380 BY 60.240 ;
+  SIZE 60.380 BY 57.240 ;
   PIN TOP
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 0.395 0.395 29.505 29.505 ;
+        RECT 0.395 0.395 28.005 28.005 ;
     END
   END TOP
   PIN BOT
@@ -20,23 +20,23 @@ MACRO cc_mim
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 61.380 0.000 63.380 60.240 ;
+        RECT 58.380 0.000 60.380 57.240 ;
     END
   END BOT
   OBS
     LAYER met3 ;
-      RECT 0.000 0.000 61.380 60.240 ;
+      RECT 0.000 0.000 58.380 57.240 ;
     LAYER met4 ;
-      RECT 30.735 0.395 59.845 13.950 ;
-      RECT 29.505 13.950 59.845 15.950 ;
-      RECT 30.735 15.950 59.845 29.505 ;
-      RECT 13.950 29.505 15.950 30.735 ;
-      RECT 44.290 29.505 46.290 30.735 ;
-      RECT 0.395 30.735 29.505 44.290 ;
-      RECT 30.735 30.735 59.845 44.290 ;
-      RECT 0.395 44.290 59.845 46.290 ;
-      RECT 0.395 46.290 29.505 59.845 ;
-      RECT 30.735 46.290 59.845 59.845 ;
+      RECT 29.235 0.395 56.845 13.200 ;
+      RECT 28.005 13.200 56.845 15.200 ;
+      RECT 29.235 15.200 56.845 28.005 ;
+      RECT 13.200 28.005 15.200 29.235 ;
+      RECT 42.040 28.005 44.040 29.235 ;
+      RECT 0.395 29.235 28.005 42.040 ;
+      RECT 29.235 29.235 56.845 42.040 ;
+      RECT 0.395 42.040 56.845 44.040 ;
+      RECT 0.395 44.040 28.005 56.845 ;
+      RECT 29.235 44.040 56.845 56.845 ;
   END
 END cc_mim
 

@@ -6,13 +6,13 @@ MACRO cm_resistor
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN cm_resistor 0 0 ;
-  SIZE 9.750 BY 54.570 ;
+  SIZE 9.750 BY 49.970 ;
   PIN P
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 3.275 52.035 4.585 52.535 ;
+        RECT 3.275 47.435 4.585 47.935 ;
     END
   END P
   PIN CM
@@ -28,7 +28,7 @@ MACRO cm_resistor
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 5.165 52.935 6.475 53.435 ;
+        RECT 5.165 48.335 6.475 48.835 ;
     END
   END N
   PIN B
@@ -38,11 +38,11 @@ MACRO cm_resistor
       LAYER met1 ;
         RECT 0.125 0.125 9.625 0.535 ;
       LAYER met1 ;
-        RECT 0.125 54.035 9.625 54.445 ;
+        RECT 0.125 49.435 9.625 49.845 ;
       LAYER met1 ;
-        RECT 0.125 0.535 0.535 54.035 ;
+        RECT 0.125 0.535 0.535 49.435 ;
       LAYER met1 ;
-        RECT 9.215 0.535 9.625 54.035 ;
+        RECT 9.215 0.535 9.625 49.435 ;
     END
   END B
   OBS
@@ -51,21 +51,21 @@ MACRO cm_resistor
       RECT 3.225 2.205 4.635 4.365 ;
       RECT 5.115 2.205 6.525 4.365 ;
       RECT 7.005 2.205 8.415 4.365 ;
-      RECT 1.335 49.305 2.745 51.465 ;
-      RECT 3.225 49.305 4.635 51.465 ;
-      RECT 5.115 49.305 6.525 51.465 ;
-      RECT 7.005 49.305 8.415 51.465 ;
+      RECT 1.335 44.705 2.745 46.865 ;
+      RECT 3.225 44.705 4.635 46.865 ;
+      RECT 5.115 44.705 6.525 46.865 ;
+      RECT 7.005 44.705 8.415 46.865 ;
       RECT 0.125 0.125 9.625 0.535 ;
-      RECT 0.125 0.535 0.535 54.035 ;
-      RECT 9.215 0.535 9.625 54.035 ;
-      RECT 0.125 54.035 9.625 54.445 ;
+      RECT 0.125 0.535 0.535 49.435 ;
+      RECT 9.215 0.535 9.625 49.435 ;
+      RECT 0.125 49.435 9.625 49.845 ;
     LAYER met1 ;
       RECT 3.275 1.135 4.585 4.335 ;
       RECT 5.165 1.135 6.475 4.335 ;
-      RECT 1.385 2.235 2.695 51.435 ;
-      RECT 7.055 2.235 8.365 51.435 ;
-      RECT 3.275 49.335 4.585 52.535 ;
-      RECT 5.165 49.335 6.475 53.435 ;
+      RECT 1.385 2.235 2.695 46.835 ;
+      RECT 7.055 2.235 8.365 46.835 ;
+      RECT 3.275 44.735 4.585 47.935 ;
+      RECT 5.165 44.735 6.475 48.835 ;
   END
 END cm_resistor
 

@@ -12,8 +12,8 @@ X3 D2 S S B sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 nf=1 m=2 mult=2
 .ends ppair_w10_l1_f28
 
 .subckt cm_resistor P CM N B
-X0 P CM B sky130_fd_pr__res_high_po_1p41 L=45.1 mult=1 m=1
-X1 N CM B sky130_fd_pr__res_high_po_1p41 L=45.1 mult=1 m=1
+X0 P CM B sky130_fd_pr__res_high_po_1p41 L=40.5 mult=1 m=1
+X1 N CM B sky130_fd_pr__res_high_po_1p41 L=40.5 mult=1 m=1
 .ends cm_resistor
 
 .subckt ppair_w10_l1_f4 D1 D2 G1 G2 S B
@@ -30,16 +30,16 @@ X2 DS G S S sky130_fd_pr__pfet_g5v0d10v5 W=98 L=0.5 nf=1 m=18 mult=18
 .ends out_pmos
 
 .subckt out_nmos D DS G S B
-X0 S S S B sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 nf=1 m=2 mult=2
-X1 D G S B sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 nf=1 m=40 mult=40
-X2 DS G S B sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 nf=1 m=10 mult=10
+X0 S S S B sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1 nf=1 m=2 mult=2
+X1 D G S B sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1 nf=1 m=80 mult=80
+X2 DS G S B sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1 nf=1 m=20 mult=20
 .ends out_nmos
 
 .subckt cc_mim TOP BOT
-X0 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=29.5 L=29.5 MF=1 m=1
-X1 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=29.5 L=29.5 MF=1 m=1
-X2 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=29.5 L=29.5 MF=1 m=1
-X3 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=29.5 L=29.5 MF=1 m=1
+X0 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=28 L=28 MF=1 m=1
+X1 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=28 L=28 MF=1 m=1
+X2 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=28 L=28 MF=1 m=1
+X3 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=28 L=28 MF=1 m=1
 .ends cc_mim
 
 .subckt sense_resistor ISNS ISNS_RTN B
@@ -139,15 +139,15 @@ Xse_diode_b se_db se_db VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 m=1 
 Xse_rise ota_kn se_db VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=10 mult=10
 Xse_fold se_fold se_da VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 m=2 mult=2
 Xse_fold_d se_fold se_fold VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=1 mult=1
-Xse_fall ota_kp se_fold VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=26 mult=26
+Xse_fall ota_kp se_fold VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=23 mult=23
 Xab_fp gn ab_p gp VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=6 mult=6
 Xab_fn gp ab_n gn VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=3 mult=3
-Xab_sp1 ab_p1 ab_p1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=18 mult=18
+Xab_sp1 ab_p1 ab_p1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=21 mult=21
 Xab_sp2 ab_p ab_p ab_p1 VDD sky130_fd_pr__pfet_g5v0d10v5 W=5.5 L=0.5 nf=1 m=1 mult=1
 Xab_sp_sink ab_p bias_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 nf=1 m=4 mult=4
 Xab_sn_src ab_n bias_p VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 nf=1 m=1 mult=1
 Xab_sn2 ab_n ab_n ab_n1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=15.5 L=0.5 nf=1 m=1 mult=1
-Xab_sn1 ab_n1 ab_n1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 nf=1 m=1 mult=1
+Xab_sn1 ab_n1 ab_n1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=11.5 L=1 nf=1 m=1 mult=1
 Xout_p VOUT sns_x gp VDD VSS out_pmos
 Xout_n VOUT sns_x gn VSS VSS out_nmos
 Xcc_p ota_kp VOUT cc_mim

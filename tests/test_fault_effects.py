@@ -51,8 +51,8 @@ def tail_fingers(folder, cell):
 FAULTS = [
     ("faults/sense_finger_dropped.patch", ["out_pmos"], lambda f: replica_fingers(f, "out_pmos"), [18], [17]),
     ("faults/replica_finger_dropped.patch", ["out_pmos", "out_nmos"],
-     lambda f: replica_fingers(f, "out_pmos") + replica_fingers(f, "out_nmos"), [18, 10], [17, 9]),
-    ("faults/nmos_replica_finger_dropped.patch", ["out_nmos"], lambda f: replica_fingers(f, "out_nmos"), [10], [9]),
+     lambda f: replica_fingers(f, "out_pmos") + replica_fingers(f, "out_nmos"), [18, 20], [17, 19]),
+    ("faults/nmos_replica_finger_dropped.patch", ["out_nmos"], lambda f: replica_fingers(f, "out_nmos"), [20], [19]),
     ("faults/pair_finger_dropped.patch", ["ppair_w10_l1_f28"], lambda f: pair_fingers(f, "ppair_w10_l1_f28"),
      [28], [27]),
     ("faults/ota_tail_halved.patch", ["linear_amp"], lambda f: tail_fingers(f, "linear_amp"), None, None),

@@ -32,7 +32,15 @@ BANDWIDTH_HZ = 10e6
 PMOS_GATE_V = 0.6                 # lowest gate voltage the class-AB control reaches
 PMOS_DROP_V = 0.1                 # channel drop at 30 mA on ss, leaving 65 mV of the 165 mV swing margin to wiring
 FULL_LOAD_A = 30e-3
-NMOS_REPLICA_AREA_UM2 = 200.0     # NMOS replica mismatch under 0.1 % of the sense ratio at 1 mA
+# The output NMOS's gate capacitance and its gm at rest set the output pole pair without the load as much
+# as the PMOS does. At L = 1 um it has half the gate area of L = 2 um and runs nearer weak inversion, which
+# took the unloaded overshoot at ff from 23.6 to 17.2 % with the 98 um PMOS. Its replica's term in the
+# sense sigma at 1 mA is weighted by I_N / I_out, about 0.2, so the replica's 100 um2 add 1 to 2 % to it.
+# Its fingers are 5 um wide, because a 10/1 um finger pair carries 1.5 mA at 30 mA down a drain stripe
+# rated for 1.0 mA by the project's current rule.
+OUTPUT_NMOS_LENGTH = 1.0
+OUTPUT_NMOS_FINGER = 5
+NMOS_REPLICA_AREA_UM2 = 100.0
 SENSE_RATIO = 4                   # the largest replica for a given output device
 # One dropped replica finger must read beyond the +-5 % ratio row by half a percent, which covers the
 # sense path's own systematic error (-0.2 % on ss at 30 mA), so that a missing finger cannot pass.
@@ -66,11 +74,11 @@ CROSSOVER_HZ = 8.4e6              # hand loaded crossover at ss, worst VIN
 CLOSED_LOOP_RATIO = 1.5           # closed-loop -3 dB point over the loop crossover
 UNLOADED_CL_F = 50e-12            # load capacitance of the unloaded rows
 # The capacitors are as small as the unloaded margin allows, because the slew rate and the MIM area
-# fall with them. The hand margin leaves out the OTA's mirror poles and reads 9 to 12 deg above the
-# loop_unloaded bench (63.0 against 51.4 deg at 7f848eb, 57.1 against 47.7 deg for 98 um fingers at
-# 58 um). 53.5 deg, with the layout reserve on top, keeps the falling 20 mV step at 50 pF near 22.5 %
-# against the 25 % overshoot row at ff.
-UNLOADED_MARGIN_DEG = 53.5        # least hand margin at ff without the 100 ohm, before the layout reserve
+# fall with them. The hand margin leaves out the OTA's mirror poles and reads 10 to 12 deg above the
+# loop_unloaded bench at ff (62.0 against 51.4 deg at 7f848eb, 59.8 against 48.3 deg with the 98 um PMOS
+# and the L = 1 um output NMOS at 59 um). The budget is the row's 45 deg plus 11 deg for that, and the
+# layout reserve comes on top, so the bench keeps the reserve above the row.
+UNLOADED_MARGIN_DEG = 56.0        # least hand margin at ff without the 100 ohm, before the layout reserve
 # Gate poly of the output PMOS, as Magic extracts the kit's poly, and one gate contact
 POLY_OHM_PER_SQUARE = 48.2
 GATE_CONTACT_OHM = 152.0
@@ -99,8 +107,11 @@ CASCODE_GM_ID = 15.0              # OTA output cascodes at tt
 STAND_MIN_A = 80e-6
 CASCODE_LENGTH = 0.5
 # The output pole pair without the load follows the output stage's gm at rest, so the quiescent current
-# sits a little above 0.3 mA. The floating pair's uneven share keeps the NMOS under 0.2 mA at 1 mA.
-QUIESCENT_A = 0.4e-3
+# sits a little above 0.3 mA, which the sense sigma at 1 mA pays for through the NMOS current there. With
+# the L = 1 um NMOS, 0.3, 0.35 and 0.4 mA gave 3.55, 3.71 and 3.89 % at 3 sigma over 300 samples at ff,
+# and 18.9, 17.2 and 15.8 % of unloaded overshoot. The floating pair's uneven share keeps the NMOS under
+# 0.2 mA at 1 mA.
+QUIESCENT_A = 0.35e-3
 FLOAT_P_SHARE = 0.85              # of the floating pair's current in its PMOS at rest
 STACK_A = 10e-6
 FLOAT_P_A_PER_UM = 1.25e-6        # floating pair current densities, as in the class-AB stacks
@@ -280,11 +291,12 @@ def output_stage(record, folder):
     record["output PMOS width needed"] = (f"{width:.0f} um, drawn as {fingers} fingers of {finger:g}/{PMOS_LENGTH:g} um "
                                           f"({fingers * finger} um) in {OUTPUT_ROWS} row")
 
-    replica = math.ceil(NMOS_REPLICA_AREA_UM2 / (10 * SIGNAL_NMOS_LENGTH))
-    record["output NMOS replica"] = f"{replica} fingers of 10/2 um ({replica * 20} um2)"
+    replica = math.ceil(NMOS_REPLICA_AREA_UM2 / (OUTPUT_NMOS_FINGER * OUTPUT_NMOS_LENGTH))
+    record["output NMOS replica"] = (f"{replica} fingers of {OUTPUT_NMOS_FINGER:g}/{OUTPUT_NMOS_LENGTH:g} um "
+                                     f"({replica * OUTPUT_NMOS_FINGER * OUTPUT_NMOS_LENGTH:g} um2)")
     return {"sense_ratio": SENSE_RATIO,
             "pmos": {"width": finger, "length": PMOS_LENGTH, "fingers": fingers},
-            "nmos": {"width": 10, "length": SIGNAL_NMOS_LENGTH, "fingers": SENSE_RATIO * replica}}
+            "nmos": {"width": OUTPUT_NMOS_FINGER, "length": OUTPUT_NMOS_LENGTH, "fingers": SENSE_RATIO * replica}}
 
 
 def unit_devices(record):
@@ -898,7 +910,7 @@ def class_ab(record, sizes):
             "stack_p2": {"width": snap(10 * float_p * STACK_A / float_p_a, 0.5), "length": 0.5, "fingers": 1},
             "stack_sink": sizes["bias"]["unit_n"],
             "stack_source": sizes["bias"]["unit_p"],
-            "stack_n1": {"width": snap(n_width, 0.5), "length": SIGNAL_NMOS_LENGTH, "fingers": 1},
+            "stack_n1": {"width": snap(n_width, 0.5), "length": nmos["length"], "fingers": 1},
             "stack_n2": {"width": snap(10 * float_n * STACK_A / float_n_a, 0.5), "length": 0.5, "fingers": 1}}
 
 
@@ -1065,15 +1077,20 @@ def sense_budget(record, sizes):
 
 
 # Output-stage levers of the margin revision, each a set of sizing constants against the chosen stage;
-# the first is the design of 7f848eb, and the next three add one change each.
+# the first is the design of 7f848eb, and the next four add one change each.
 OUTPUT_LEVERS = (
-    ("49/0.5 um fingers, even floating share, 0.3 mA (7f848eb)",
-     {"PMOS_REPLICA_AREA_UM2": 440.0, "FLOAT_P_SHARE": 0.5, "QUIESCENT_A": 0.3e-3, "SLEW_MARGIN": 1.4}),
-    ("98/0.5 um fingers alone", {"FLOAT_P_SHARE": 0.5, "QUIESCENT_A": 0.3e-3, "SLEW_MARGIN": 1.4}),
-    ("and the floating pair's 0.85 share", {"QUIESCENT_A": 0.3e-3, "SLEW_MARGIN": 1.4}),
-    ("and 0.4 mA quiescent current, more enhancement (chosen)", {}),
+    ("49/0.5 um fingers, even floating share, 0.3 mA, output NMOS of 10/2 um (7f848eb)",
+     {"PMOS_REPLICA_AREA_UM2": 440.0, "FLOAT_P_SHARE": 0.5, "QUIESCENT_A": 0.3e-3, "SLEW_MARGIN": 1.4,
+      "OUTPUT_NMOS_LENGTH": 2.0, "OUTPUT_NMOS_FINGER": 10, "NMOS_REPLICA_AREA_UM2": 200.0}),
+    ("98/0.5 um fingers alone", {"FLOAT_P_SHARE": 0.5, "QUIESCENT_A": 0.3e-3, "SLEW_MARGIN": 1.4,
+                                 "OUTPUT_NMOS_LENGTH": 2.0, "OUTPUT_NMOS_FINGER": 10, "NMOS_REPLICA_AREA_UM2": 200.0}),
+    ("and the floating pair's 0.85 share", {"QUIESCENT_A": 0.3e-3, "SLEW_MARGIN": 1.4, "OUTPUT_NMOS_LENGTH": 2.0,
+                                            "OUTPUT_NMOS_FINGER": 10, "NMOS_REPLICA_AREA_UM2": 200.0}),
+    ("and 0.4 mA, more enhancement (541e723)", {"QUIESCENT_A": 0.4e-3, "OUTPUT_NMOS_LENGTH": 2.0,
+                                                "OUTPUT_NMOS_FINGER": 10, "NMOS_REPLICA_AREA_UM2": 200.0}),
+    ("and the output NMOS of 5/1 um, 0.35 mA (chosen)", {}),
     ("chosen, with 160 uA standing current", {"STAND_MIN_A": 160e-6}),
-    ("chosen, with 73/0.75 um fingers", {"PMOS_LENGTH": 0.75, "PMOS_REPLICA_AREA_UM2": 985.0}),
+    ("chosen, with 74/0.75 um fingers", {"PMOS_LENGTH": 0.75, "PMOS_REPLICA_AREA_UM2": 985.0}),
     ("chosen, with twice the OTA tail current", {"TAIL_A": 200e-6, "INPUT_GM_ID": 13.5}),
 )
 
