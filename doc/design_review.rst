@@ -705,3 +705,103 @@ The ``envelope`` bench, extraction and other seeds were not run.
      - The row keeps a wide margin (14.8 against 30 nV/√Hz). The budget
        must take the reference's share from the bench, as D5 asked.
      - Row ``noise`` at every corner, and ``test_noise_at_tt``.
+
+After the review the output NMOS changed from 40 + 10 fingers of 10/2 um
+to 80 + 20 fingers of 5/1 um, the quiescent current from 0.4 to 0.35 mA,
+the unloaded budget from 53.5 to 56° of hand margin and the capacitors from
+59 to 56 um (commit 50a91d9). That change answers G1 and was not reviewed
+again. Each finding's standing at 50a91d9:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 94
+
+   * - ID
+     - Standing at 50a91d9
+   * - G1
+     - Fixed. The budget is now the row's 45° plus the 11° by which the hand
+       margin reads above the bench, with the layout reserve on top. The
+       L = 1 um NMOS has half the gate area and runs nearer weak inversion,
+       so ``loop_unloaded`` gives 49.2° at ff (4.2° over the row, against
+       the 3.4° reserve) and ``step_unloaded`` 16.0 % of overshoot, in
+       ``signoff run signoff/linear_amp.toml`` at that commit.
+   * - G2
+     - Not fixed. The fixed ff draw reads 4.71 %, and 300 samples give
+       3.70 % at ff as mean + 3σ (σ 1.19 %), so the true margin is 1.3 %
+       and the draw is an unlucky one. No lever that was run lowers σ at ff
+       without costing the top of the envelope or the noise (the design
+       document's Margin revision lists them). The hand σ still reads 12 %
+       low, which the record's class-AB line and the design document state.
+   * - G3
+     - Kept as found. The record gives both splits, and the design document
+       states that the weak-inversion law reads the NMOS current low and
+       that the bench gave about 0.2 mA.
+   * - G4
+     - Not re-run on 50a91d9. No row fails.
+   * - G5
+     - Kept as found. The design document gives the bench's share of the
+       standing sources' reference (6.8 nV/√Hz on ss) beside the budget.
+
+Findings of the margin review
+-----------------------------
+
+The review of the plan's revision for margin before layout (the plan's
+own findings M1 to M5, numbered apart from M1 to M7 above) led to the
+output-stage change reviewed in the section before. Each finding and the
+test or run that now covers it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 10 34
+
+   * - finding
+     - disposition
+     - severity
+     - covering test or run
+   * - M1. Half again the PMOS gate capacitance does not reach a 3σ of
+       3.5 % at 1 mA at ff, because σ falls only as about area^-0.35 at a
+       fixed current.
+     - The replica's gate area doubled (18 fingers of 98/0.5 um, 882 um²).
+       The 3.5 % target is met at tt and missed at ff (see the design
+       document, Margin revision of the output stage, with the attempts).
+     - serious
+     - ``make characterize`` at 50a91d9: mean + 3σ at 1 mA of 3.03 % at
+       tt, 2.60 % on ss and 3.70 % at ff over 300 samples (σ 0.98, 0.84
+       and 1.19 %), against 4.57 % at ff for 7f848eb.
+   * - M2. The gate resistance of wider fingers outgrows a 3° layout
+       reserve.
+     - Every output finger is contacted at both ends (``gate_ends=2``).
+       The sizing adds the gate's own RC (79.8 ps a finger, 0.4° at the
+       unloaded crossover at ff) and 3° for routing to its budget.
+     - serious
+     - ``tests/test_butted.py`` holds the wiring bench's 29.07 Ω against
+       the 27.1 Ω hand count; ``test_gate_time_constant_of_a_finger`` in
+       ``tests/test_sizing_predictions.py`` holds the sizing's 79.8 ps
+       against an RC ladder (79.7 ps).
+   * - M3. A wider PMOS barely helps the top of the Doherty envelope, where
+       the crossover is set by the triode PMOS.
+     - The sizing models the crossover at the clipped top from a triode
+       operating point (3.68 MHz by hand). The loop probe at VIN = 1.0 V on
+       ss gave 2.25 MHz at 50a91d9, against 1.71 MHz at 7f848eb, because
+       the gate rises from 1.40 to 1.81 V and the PMOS sits less deep in
+       triode. The row still misses (-35.0 dB on ss) and stands in
+       ``signoff/pending`` with eight attempts.
+     - serious
+     - ``test_top_crossover_on_ss`` in ``tests/test_sizing_predictions.py``;
+       the ``envelope`` bench at every corner in every ``signoff run``.
+   * - M4. A lower class-AB minimum current uses up unloaded margin.
+     - Counted as a cost. The quiescent current rose to 0.4 mA, and the
+       floating pair's 0.85 share lowers the NMOS current at light sourcing
+       load at a fixed quiescent current. The sizing record's lever lines
+       give 52.2° of hand margin at 0.3 mA and 56.3° at 0.4 mA with the
+       10/2 um NMOS, and the design document gives the bench's 3.55, 3.71
+       and 3.89 % at ff for 0.3, 0.35 and 0.4 mA with the 5/1 um NMOS.
+     - minor
+     - The sizing record (lines ``output lever, ...``) and the
+       ``loop_unloaded`` and ``step_unloaded`` rows at every corner.
+   * - M5. One dropped NMOS replica finger passes the ratio row.
+     - None in the design, which is not weakened to catch it.
+     - minor
+     - The fault ``nmos_replica_finger_dropped`` of the project's own:
+       +0.88 % at 1 mA on tt and +0.97 % at ff at 50a91d9 (one finger of
+       20), not caught, listed as a miss in ``signoff/pending``.

@@ -41,7 +41,7 @@ The currents in the table are the design values of the sizing, which
      - 10 uA a branch
    * - OTA
      - PMOS input pair (28 fingers of 10/1 um), NMOS loads of 40/2 um whose
-       gates are joined to the drains through two 9.89 kΩ resistors (local
+       gates are joined to the drains through two 9.61 kΩ resistors (local
        common-mode feedback), and NMOS and PMOS mirrors that drive both
        output gates push-pull through cascodes of 90/0.5 um, each with a
        standing current that mirrors one reference current
@@ -55,13 +55,14 @@ The currents in the table are the design values of the sizing, which
      - 150 uA tail, no output current in small signal
    * - class-AB control
      - floating PMOS and NMOS between the output gates, biased by two
-       stacked-diode references that copy the output devices at 1:29 (PMOS)
-       and 1:30 (NMOS)
+       stacked-diode references that copy the output devices at 1:34 (PMOS)
+       and 1:35 (NMOS), and whose floating-device copies give the floating
+       PMOS 0.85 of the floating current at rest
      - 10 uA a stack, 130 uA through the floating pair
    * - output stage
      - ``out_pmos`` (72 fingers of 98/0.5 um and an 18-finger replica) and
-       ``out_nmos`` (40 fingers of 10/2 um and a 10-finger replica)
-     - 0.3 mA quiescent
+       ``out_nmos`` (80 fingers of 5/1 um and a 20-finger replica)
+     - 0.35 mA quiescent
    * - sense path
      - replicas at N = 4 sharing gates and sources with the output devices,
        a folded-cascode VDS-matching amplifier with complementary input
@@ -74,12 +75,12 @@ The currents in the table are the design values of the sizing, which
        and two below
      - 100 uA at 1.5 V
    * - compensation
-     - 58 x 58 um of MIM capacitor (6.73 pF of plate area each, drawn as
-       2 x 2 units of 29 um) from ``VOUT`` to the sources of the two output
+     - 56 x 56 um of MIM capacitor (6.27 pF of plate area each, drawn as
+       2 x 2 units of 28 um) from ``VOUT`` to the sources of the two output
        cascodes (indirect compensation)
      -
 
-The quiescent current is 1.09 mA at tt and 1.16 mA at ss against the 3 mA
+The quiescent current is 1.17 mA at tt and 1.31 mA at ss against the 3 mA
 row, from the ``supply`` bench in the run of the Results section.
 
 Two elements carry the sense loop. The Miller capacitor of the
@@ -183,18 +184,24 @@ figures in this section are those of its record,
 ``tritile/sizing/linear_amp_sizing.txt``, unless a bench is named.
 
 - The output PMOS carries 30 mA with a 100 mV channel drop on ss with its
-  gate at 0.6 V. One operating point of a 49/0.5 um finger gives
-  9.16 uA/um there, so 3299 um is needed. The tables stop at vds = 0.2 V,
-  and scaling them to 0.1 V by the square law read 3 % low. The finger
-  count comes from the sense ratio row: one dropped replica finger must
-  read beyond the ±5 % row by 0.5 % or more, which covers the sense path's
-  own -0.2 % on ss, so the replica has at most 1 / 0.055 = 18 fingers,
-  in shared-drain pairs. The main device has 4 x 18 = 72. The finger width
-  comes from the replica's gate area, which keeps the 440 um² of the
-  earlier design: 49 um (441 um²), which gives 3528 um to the main device,
-  more than the 3299 um needed. See Output stage and sense mirror.
-- The NMOS replica has at least 200 um² (10 fingers of 10/2 um), so the
-  output NMOS is 40 fingers at N = 4. N = 4 gives the largest replica for
+  gate at 0.6 V. One operating point of a finger gives 9.16 uA/um there,
+  so 3297 um is needed. The tables stop at vds = 0.2 V, and scaling them
+  to 0.1 V by the square law read 3 % low. The finger count comes from the
+  sense ratio row: one dropped replica finger must read beyond the ±5 %
+  row by 0.5 % or more, which covers the sense path's own -0.2 % on ss, so
+  the replica has at most 1 / 0.055 = 18 fingers, in shared-drain pairs.
+  The main device has 4 x 18 = 72. The finger width comes from the
+  replica's gate area, twice the 440 um² of the earlier design: 98 um
+  (882 um²), which gives 7056 um to the main device, more than twice the
+  3297 um needed. See Margin revision of the output stage.
+- The NMOS replica has at least 100 um² (20 fingers of 5/1 um), so the
+  output NMOS is 80 fingers at N = 4. Its gate capacitance and its gm at
+  rest set the output pole pair without the load as much as the PMOS does,
+  so it is half the area of the earlier 10/2 um fingers and runs nearer
+  weak inversion. Its fingers are 5 um wide, because a pair of 10/1 um
+  fingers carries 1.5 mA at 30 mA down a drain stripe that the project's
+  current rule holds to 1.0 mA. The replica's term in σ at 1 mA is
+  weighted by I_N/I_out and stays near 0.15 % by hand. N = 4 gives the largest replica for
   a given output device, and the replica's overhead current (I_out/N at
   full load) is still drawn from ``VDD`` only while the output sources.
 - The input pair runs at gm/ID = 16 at tt. A gm/ID of 20 would make the
@@ -208,12 +215,18 @@ figures in this section are those of its record,
 - The slew enhancement's output fingers come from a slew budget on ss, and
   the cascodes' bias diodes from the headroom that slewing needs (see Slew
   rate).
-- The quiescent current is 0.3 mA, so that the NMOS keeps under 0.2 mA when
-  the output sources 1 mA. The sizing refuses a quiescent current whose
-  weak-inversion translinear lower bound already exceeds 0.2 mA. An
-  operating point at VIN = 33.3 mV into 100 Ω (the 1 mA point of the
-  ``sense`` bench) on the netlist of commit be2ef5e gives 0.190 mA at tt
-  and 0.143 mA on ss.
+- The quiescent current is 0.35 mA, a little above the earlier 0.3 mA,
+  because the output pole pair without the load follows the output stage's
+  gm at rest. The floating pair's PMOS takes 0.85 of the floating current
+  at rest, so that the NMOS keeps less of the class-AB current when the
+  output sources 1 mA. With every device of both translinear loops in
+  weak inversion, share · I_Q / I_P + (1 - share) · I_Q / I_N = 1, which
+  gives 0.073 mA in the NMOS at 1 mA (0.205 mA with an even split), and
+  the sizing refuses a quiescent current that leaves more than 0.2 mA
+  there. The output NMOS runs near moderate inversion, so the law reads
+  low: an operating point at the 1 mA point of the ``sense`` bench at ff
+  gave 0.238 mA with an even split at 0.3 mA and 0.203 mA with the 0.85
+  share (netlists edited from the build, see Margin revision).
 - The pass NMOS carries 7.5 mA on ss with 0.3 V of overdrive. With 0.45 V
   the pass gate sat at 2.33 V at 30 mA on ss, which left the amplifier's
   output cascode at 19 mV and in triode, and the lost gain cost -0.55 % at
@@ -227,7 +240,7 @@ The sizing also prints its predictions, and the tests compare each with a
 fresh simulation at one point (``tests/test_sizing_predictions.py``). The
 simulation figures below were printed by
 ``python3 -m pytest -s tests/test_sizing_predictions.py`` on the netlist of
-commit c434881, and the σ figures come from the characterisation run named
+commit 50a91d9, and the σ figures come from the characterisation run named
 in Mismatch.
 
 .. list-table::
@@ -237,37 +250,46 @@ in Mismatch.
      - sizing
      - simulation
    * - input-referred noise at 1 MHz, tt
-     - 11.6 nV/√Hz (divider 7.4, loads 6.6, input pair 4.8)
-     - 13.2 nV/√Hz (``noise`` bench)
+     - 11.8 nV/√Hz (divider 7.4, loads 6.6, input pair 4.8)
+     - 13.3 nV/√Hz (``noise`` bench)
    * - loaded loop crossover on ss, VIN = 0.5 V
-     - 9.1 MHz
-     - 8.4 MHz (``loop`` bench)
+     - 9.45 MHz
+     - 8.06 MHz (``loop`` bench)
    * - unloaded crossover on ss, 0 pF, VIN = 0.5 V
-     - 9.7 MHz
-     - 8.7 MHz (``loop_unloaded`` bench)
+     - 10.1 MHz
+     - 8.5 MHz (``loop_unloaded`` bench)
    * - unloaded phase margin at ff, 50 pF, VIN = 0.5 V
-     - 46.7°
-     - 51.5° (``loop_unloaded`` bench)
+     - 59.4°
+     - 52.6° (``loop_unloaded`` bench)
+   * - loop crossover at the clipped top on ss, VIN = 1.0 V
+     - 3.68 MHz
+     - 2.25 MHz (the ``loop`` probe at VIN = 1.0 V)
+   * - gate time constant of one output finger
+     - 79.8 ps
+     - 79.7 ps (an RC ladder of 40 segments)
    * - transconductance of both output cascodes, tt
      - 3.41 mS
-     - 3.33 mS (operating point of the block)
+     - 3.31 mS (operating point of the block)
    * - input pair saturation margin at VIN = 0, ss
      - 312 mV
      - 304 and 314 mV (``headroom`` bench)
    * - 10-90 % slew at tt, rising and falling
-     - 98 and 97 V/us
-     - 68.7 and 77.2 V/us (``step`` bench)
+     - 87 and 86 V/us
+     - 71.9 and 77.7 V/us (``step`` bench)
    * - sense ratio σ at 1 mA, tt
-     - 1.13 %
-     - see Mismatch
+     - 0.86 %
+     - 0.98 % (see Mismatch)
+   * - sense ratio σ at 1 mA, ff
+     - 1.02 %
+     - 1.19 % (see Mismatch)
    * - sense ratio σ at 30 mA, ss
      - 0.50 %
-     - see Mismatch
+     - 0.55 % (see Mismatch)
 
 The noise prediction leaves out the reference of the standing currents. Its
 noise reaches the output gates through the standing-current sources, and the
 ``noise`` bench's device shares put 5.9 nV/√Hz at tt (6.6 on ss) on
-``ota_refp_sink``. The slew enhancement carries no current in small signal
+``ota_refp_sink`` at c434881, and 6.8 nV/√Hz on ss at 50a91d9. The slew enhancement carries no current in small signal
 and has no share. The row keeps a margin of 15 nV/√Hz, so the reference is
 not filtered.
 
@@ -276,13 +298,16 @@ Results
 
 The table gives the worst value of each row at each corner and its least
 margin, from ``signoff run signoff/linear_amp.toml`` on the schematic at
-commit ece15f7, tabulated by ``python3 -m tritile.spec_table
+commit 50a91d9, tabulated by ``python3 -m tritile.spec_table
 signoff/linear_amp.toml build/signoff/linear_amp/spec/values.csv``.
 Mismatch rows show mean - 3σ or mean + 3σ of 10 samples, whichever is
-nearer its limit. In the same run the planted fault ``ota_tail_halved``
-brought the bandwidth down to 3.7 to 6.6 MHz at every corner, against the
-10 MHz row. The row ``slew_every_corner`` gives the worse edge at each
-corner beside the stretch row's tt figure.
+nearer its limit. The row ``slew_every_corner`` gives the worse edge at
+each corner beside the stretch row's tt figure. With the planted faults
+applied to copies of the same commit, ``signoff sim`` gave a bandwidth of
+4.53 (tt), 3.61 (ss), 5.95 (ff), 4.45 (sf) and 4.55 MHz (fs) with
+``ota_tail_halved``, and a ratio error of -6.51, -6.43, -6.61, -6.55 and
+-6.47 % at 1 mA with ``sense_finger_dropped``, so both fail their rows at
+every corner.
 
 .. include:: linear_amp_results.rst
 
@@ -290,10 +315,10 @@ Mismatch
 --------
 
 Ten samples screen the mismatch rows in every sign-off run. The sense ratio
-is characterised with 300 samples at tt and ss by ``python3 -m
-tritile.characterize``, which writes ``doc/linear_amp_mismatch.csv``. The
-figures below come from its run at commit ece15f7, on the netlist that
-holds every drawn cell as drawn (the file names the netlist's digest).
+is characterised with 300 samples at tt, ss and ff by ``python3 -m
+tritile.characterize`` (``make characterize``), which writes
+``doc/linear_amp_mismatch.csv``. The figures below come from its run at
+commit 50a91d9 (the file names the netlist's digest).
 
 .. list-table::
    :header-rows: 1
@@ -303,40 +328,312 @@ holds every drawn cell as drawn (the file names the netlist's digest).
      - tt σ
      - ss mean
      - ss σ
+     - ff mean
+     - ff σ
    * - 1 mA
+     - 0.11 %
+     - 0.98 %
+     - 0.09 %
+     - 0.84 %
      - 0.13 %
-     - 1.23 %
-     - 0.12 %
-     - 1.06 %
+     - 1.19 %
    * - 30 mA
-     - 0.01 %
-     - 0.23 %
-     - -0.25 %
-     - 0.59 %
+     - 0.02 %
+     - 0.25 %
+     - -0.22 %
+     - 0.55 %
+     - 0.03 %
+     - 0.31 %
 
-The hand figure at 1 mA on tt, from the kit's V_T mismatch and the gm/ID
-of each device at its operating point, is 1.22 %, under 1 % from the
-300-sample σ of 1.23 % (``tests/test_mismatch_hand.py``).
+At 1 mA the mean + 3σ is 3.03 % at tt, 2.60 % on ss and 3.70 % at ff. At
+ece15f7, with the 49 um output PMOS, σ at 1 mA was 1.23 % on tt and 1.06 %
+on ss, and a scratch run of ``signoff sim signoff/linear_amp.toml sense
+--schematic --corner ff --samples 300`` on the netlist of 7f848eb gave
+1.46 % at ff (mean + 3σ 4.57 %).
 
 The 1 mA point is set by the PMOS replica: its V_T mismatch (12 mV·um over
-the 441 um² replica) times the gm/ID of the output PMOS in weak inversion.
-The 30 mA point on ss is set by the offset of the VDS-matching amplifier.
+the 882 um² replica) times the gm/ID of the output PMOS in weak inversion,
+times I_P/I_out, because the PMOS also carries the class-AB current that
+the NMOS replica takes back out. The gm/ID of the weak-inversion replica
+rises as the temperature falls, so the project's own row
+``ratio_error_mismatch_ff`` holds the sense ratio at ff as well (same
+limits, 10 samples, mean ± 3σ). The sizing's hand σ at 1 mA is 0.86 % on
+tt and 1.02 % at ff, 12 to 14 % under the 300-sample figures, because its
+class-AB law reads the NMOS current low (see Sizing). The 30 mA point on
+ss is set by the offset of the VDS-matching amplifier.
 
-On the flat netlist before (digest f72dd7185e7119b2, commit c434881), σ at
-1 mA was 1.31 % on tt and 1.14 % on ss. The netlist now holds the pairs'
-dummies and the resistor and MIM units as drawn, which changes the devices
-that each sample draws for. The σ at 1 mA on tt moved by 6 %, against the
-4 % standard deviation of a σ taken from 300 samples. The gm/ID of the weak-inversion replica rises as the
-temperature falls, so the project's own row ``ratio_error_mismatch_ff``
-holds the sense ratio at ff as well (same limits, 10 samples, mean ± 3σ).
-The sizing's hand σ of the replica alone at 1 mA is 1.04 % on tt and
-1.24 % at ff. On its fixed draw the row read +3.41 % on the flat netlist
-and +5.61 % once the netlist held every cell as drawn, past its 5 % limit,
-while 60 samples at ff gave 4.56 % (``signoff sim signoff/linear_amp.toml
-sense --schematic --corner ff --samples 60``). With the 98 um output PMOS
-(882 um² of replica) the row reads +4.62 % (``signoff run
-signoff/linear_amp.toml -j 3`` on the schematic at commit 9e503d4) and no
-longer stands in ``signoff/pending``.
+On its fixed draw the ff row read +3.41 % on the flat netlist of c434881,
++5.61 % once the netlist held every cell as drawn at ece15f7, past its 5 %
+limit, and now reads +4.71 % (the run of the Results section), so it no
+longer stands in ``signoff/pending``. The locked row reads +3.87 % at tt
+and +3.36 % on ss on its draws.
+
+Margin revision of the output stage
+-----------------------------------
+
+At 7f848eb every binding row held on the schematic, but the sense ratio at
+1 mA held by little. The fixed 10-sample draws read 4.74 % at tt and
+5.61 % at ff against the 5 % row, and 300 samples at ff gave a mean + 3σ of
+4.57 %. The 1 mA point rests on the PMOS replica in weak inversion, where
+σ(ΔI/I) is gm/I_D times the V_T mismatch, and on the class-AB current,
+which flows through both replicas and scales the PMOS term by I_P/I_out.
+The revision gives the replica twice its area and keeps the loop's
+margins with the changes below. Its target is a mean + 3σ of at most
+3.5 % at 1 mA over 300 samples at tt and ff, because even at 3.5 % a fresh
+10-sample draw exceeds 5 % about 7 % of the time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - 7f848eb
+     - now
+   * - ``out_pmos``
+     - 72 + 18 fingers of 49/0.5 um, gates contacted at one end
+     - 72 + 18 fingers of 98/0.5 um, gates contacted at both ends
+   * - PMOS replica gate area
+     - 441 um²
+     - 882 um²
+   * - ``out_pmos`` LEF area
+     - 6,284 um²
+     - 11,989 um²
+   * - ``out_nmos``
+     - 40 + 10 fingers of 10/2 um
+     - 80 + 20 fingers of 5/1 um
+   * - NMOS replica gate area
+     - 200 um²
+     - 100 um²
+   * - floating pair's share in its PMOS at rest
+     - 0.5
+     - 0.85
+   * - output quiescent current
+     - 0.3 mA
+     - 0.35 mA
+   * - compensation capacitors
+     - 2 x 58 x 58 um, 6,728 um² of MIM
+     - 2 x 56 x 56 um, 6,272 um² of MIM
+   * - common-mode resistors
+     - 9.89 kΩ
+     - 9.61 kΩ
+   * - slew enhancement outputs, rising and falling
+     - 9 and 21 fingers
+     - 10 and 23 fingers
+
+Each lever was first worked out by hand in the sizing record (lines
+``output lever, ...``), at the chosen capacitor side, with the gm/ID
+tables and operating points of the kit's models. The unloaded margin at
+ff is the hand margin less the layout reserve, the top crossover is the
+loop crossover at the clipped top of the Doherty envelope (VIN = 1.0 V on
+ss), and σ is the hand σ of the 1 mA point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - lever
+     - unloaded margin at ff
+     - top crossover on ss
+     - slew on ss
+     - supply
+     - σ at 1 mA, tt and ff
+   * - 49/0.5 um, even share, 0.3 mA, NMOS of 10/2 um (7f848eb)
+     - 61.8 - 3.1°
+     - 2.15 MHz
+     - 74 V/us
+     - 0
+     - 1.22 and 1.45 %
+   * - 98/0.5 um alone
+     - 52.2 - 3.4°
+     - 3.49 MHz
+     - 76 V/us
+     - 0
+     - 0.93 and 1.12 %
+   * - and the 0.85 share
+     - 52.2 - 3.4°
+     - 3.49 MHz
+     - 76 V/us
+     - 0
+     - 0.84 and 1.01 %
+   * - and 0.4 mA, more enhancement (541e723)
+     - 56.3 - 3.4°
+     - 3.49 MHz
+     - 78 V/us
+     - +100 uA
+     - 0.87 and 1.04 %
+   * - and the NMOS of 5/1 um, 0.35 mA (chosen)
+     - 59.4 - 3.4°
+     - 3.68 MHz
+     - 78 V/us
+     - +50 uA
+     - 0.86 and 1.02 %
+   * - chosen, with 160 uA of standing current
+     - 59.7 - 3.4°
+     - 3.68 MHz
+     - 78 V/us
+     - +130 uA
+     - 0.86 and 1.02 %
+   * - chosen, with 74/0.75 um fingers
+     - 60.0 - 3.2°
+     - 1.21 MHz
+     - 76 V/us
+     - +50 uA
+     - 0.75 and 0.90 %
+   * - chosen, with twice the OTA tail current
+     - 68.8 - 3.4°
+     - 3.68 MHz
+     - 78 V/us
+     - +250 uA
+     - 0.86 and 1.02 %
+
+Every lever keeps the hand loaded crossover on ss at 8.4 MHz, with
+13.2 to 13.5 nV/√Hz of noise on ss by hand (12.1 with twice the tail).
+The hand figures rank the levers but do not settle them, because the hand
+unloaded margin leaves out the OTA's mirror poles and reads 10 to 12°
+above the bench, and the hand noise leaves out most of the standing
+sources' reference. Each lever was therefore run with ``signoff sim
+signoff/linear_amp.toml BENCH --schematic`` on netlists edited from the
+build of 7f848eb (rows b to f) or of 541e723 (row h), those edit scripts
+not kept, or on the sizing's own output (rows g and i):
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - mean + 3σ at 1 mA, ff, 300 samples
+     - overshoot without load, ff
+     - bandwidth on ss
+     - Doherty NMSE on ss
+   * - a. 7f848eb
+     - 4.57 %
+     - 22.0 %
+     - 12.9 MHz
+     - -34.3 dB
+   * - b. 98/0.5 um alone
+     - 3.69 %
+     - 24.8 %
+     - 12.4 MHz
+     - -35.0 dB
+   * - c. b with 160 uA of standing current and the 0.85 share
+     - 3.56 %
+     - 22.8 %
+     - not run
+     - not run
+   * - d. 74/0.75 um fingers
+     - 3.15 %
+     - 28.8 %
+     - 11.4 MHz
+     - -31.8 dB
+   * - e. d at 0.45 mA
+     - 3.43 %
+     - 22.8 %
+     - 11.4 MHz
+     - -31.7 dB
+   * - f. 74/0.75 um, twice the tail, R_cm of 5.0 kΩ
+     - not run
+     - 29.6 %
+     - 12.9 MHz
+     - -32.0 dB
+   * - g. 541e723, 98/0.5 um, 0.85 share, 0.4 mA
+     - 3.74 %
+     - 23.6 %
+     - 13.4 MHz
+     - -35.4 dB
+   * - h. g with an NMOS of 10/1 um at 0.35 mA
+     - 3.71 %
+     - 17.2 %
+     - 13.3 MHz
+     - -35.3 dB
+   * - i. chosen, 50a91d9
+     - 3.70 %
+     - 16.0 %
+     - 12.8 MHz
+     - -35.0 dB
+
+The wider PMOS lowers σ by a fifth (a to b), but its gate capacitance
+costs the unloaded margin, and the quiescent current buys it back at a
+cost in σ, because the class-AB current at 1 mA grows with it (b to g).
+The 0.85 share gives back part of that. The law of the floating pair (see
+Sizing) promises 0.073 mA in the NMOS at 1 mA, but at ``VOUT`` = 0.1 V the
+output NMOS is in triode and the floating PMOS in moderate inversion, and
+the bench gave about 0.2 mA, so the share is worth 3 to 4 % of σ. The
+output NMOS sets the output pole pair without the load as much as the
+PMOS: at L = 1 um it has half the gate area of the 10/2 um fingers and
+runs nearer weak inversion, which took the overshoot from 23.6 to 17.2 %
+(g to h). With the NMOS at L = 1 um the quiescent current was run at 0.3,
+0.35 and 0.4 mA, for 3.55, 3.71 and 3.89 % at ff and 18.9, 17.2 and
+15.8 % of overshoot, and 0.35 mA was taken. A 10/1 um finger pair carries
+1.5 mA at 30 mA down a drain stripe rated 1.0 mA, so the NMOS is drawn as
+twice as many fingers of 5/1 um, the same device.
+
+Longer PMOS fingers (d, e) meet the σ target with room, because they also
+raise the current density at 1 mA and lower gm/ID, but they halve W/L at
+the top of the envelope. There the PMOS runs deeper into triode, the loop
+crossover at the clipped top falls to a third by hand, and the Doherty
+envelope lost 2.5 dB on ss with 1.5 MHz of bandwidth. More standing
+current damps the output pole pair a little (0.9 % less overshoot in the
+sizing of 541e723), but it doubles the gain from the standing sources'
+reference to the output gates, and the noise bench read 19.4 against
+14.8 nV/√Hz on ss. Twice the tail current moves the OTA's drain pole up,
+which the hand margin counts fully, but at an equal bandwidth the bench
+showed no gain (f, against d).
+
+Buffers that drive the output gates inside the loop were worked out by
+hand and not simulated. A PMOS follower that puts its pole at five times
+the unloaded crossover into the 8.4 pF of gate at the top needs 3.5 mS,
+0.35 mA at gm/ID of 10, and its V_SG is then 1.03 V on ss (an operating
+point of a 260 um follower). The floating pair holds its own node at
+least 0.6 V above ground, so the gate could reach 1.63 V, 0.18 V under
+the 1.81 V that full load needs at the 3.0 V top on ss. The two followers
+would take about 0.5 mA, add a pole inside the loop and need both
+class-AB loops rebuilt around them, for a margin of 0.18 V at the worst
+corner, so they were not drawn. A clamp on the output gate acts only
+where the loop drives the gate past what the load needs, and at the
+clipped top the gate sits at the top operating point, so a clamp has
+nothing to hold.
+
+The chosen stage meets every binding row and the project's own rows on
+the schematic at every corner and over mismatch (see Results). Against
+7f848eb the unloaded overshoot at ff fell from 22.0 to 16.0 % and the
+unloaded phase margin moved from 51.4 to 49.2°, the slew on ss rose from
+58.4 to 61.5 V/us, and the sense ratio's 10-sample draws read 3.87 % at
+tt, 3.36 % on ss and 4.71 % at ff, against 4.74, 4.08 and 5.61 % before.
+The quiescent current rose from 1.09 to 1.17 mA at tt. The tracking moved
+by a little: the plain envelope from -42.6 to -41.9 dB on ss and from
+-45.6 to -44.6 dB at tt, and the Doherty envelope from -34.3 to -35.0 dB
+on ss but from -40.2 to -39.3 dB at ff, where it no longer holds. The
+noise is 15.2 against 15.1 nV/√Hz on ss.
+
+The 3.5 % target is met at tt and missed at ff. ``make characterize`` at
+50a91d9 gave a mean + 3σ of 3.03 % at tt, 2.60 % on ss and 3.70 % at ff
+over 300 samples (see Mismatch). Of the stages run, only the longer
+fingers (d and e) reached 3.5 % at ff, and they cost the top of the
+envelope and the bandwidth. The uneven share with more standing current
+(c) came nearest with the 98 um fingers, at 3.56 %, and its standing
+current raised the noise on ss from 14.8 to 19.4 nV/√Hz. The best figure at ff within every other row is 3.70 %.
+
+The sizing's hand model changed with the revision in two places. The
+tables hold every current fixed, so they put the OTA's transconductance
+at ff at 2.0 times its value on ss. The reference is a constant-gm beta
+multiplier, so the currents move with the resistors, and an AC point of
+the OTA with its reference and the kit's high_po resistors at each corner
+gives 1.30. The sizing now anchors Gm at ss, where its hand crossover
+reads 10 to 17 % above the ``loop`` bench, and takes the spread from that
+simulation. With the tables' spread the hand margin at ff read 5° under
+the bench for 49 um fingers and 15 to 20° under it for 98 um, which
+refused every capacitor. The budget is now 56° of hand margin, the row's
+45° and the 11° by which the hand margin reads above the bench, and a
+layout reserve comes on top: the gate's own RC (80 ps a finger with both
+ends contacted, 0.4° at the unloaded crossover) and 3° for the routing of
+the gates and the OTA's nodes. The bench gives 49.2° at ff, 4.2° over the
+row.
+
+The sizing's new predictions are compared with simulations in
+``tests/test_sizing_predictions.py``. One finger's gate time constant,
+79.8 ps by hand (a twelfth of its 9.45 kΩ of poly with a contact at each
+end, against its gate capacitance at rest), matches a 40-segment RC ladder
+of the same finger to 0.1 %. The loop crossover at the clipped top on ss
+reads 3.68 MHz by hand against 2.25 MHz from the loop probe at
+VIN = 1.0 V (ratio 0.61). The same probe gave 1.71 MHz on the netlist of
+7f848eb, so the wider PMOS raised the crossover at the top by a third.
 
 Output stage and sense mirror
 -----------------------------
@@ -344,9 +641,10 @@ Output stage and sense mirror
 The locked fault ``sense_finger_dropped`` removes one finger of the PMOS
 replica. With 44 fingers of 20 um it moved the ratio by 2.3 %, inside the
 ±5 % row. The replica now has 18 fingers of 49/0.5 um, so one finger is
-5.6 % of it. The fault was applied to a copy of the project, which was
-rebuilt, and ``signoff sim signoff/linear_amp.toml sense --schematic
---corner tt,ss,ff,sf,fs --samples 0`` gave, at the worst load point (1 mA):
+5.6 % of it. The fault was applied to a copy of the project at 50a91d9,
+which was rebuilt, and ``signoff sim signoff/linear_amp.toml sense
+--schematic --corner tt,ss,ff,sf,fs --samples 0`` gave, at the worst load
+point (1 mA):
 
 .. list-table::
    :header-rows: 1
@@ -358,24 +656,18 @@ rebuilt, and ``signoff sim signoff/linear_amp.toml sense --schematic
      - sf
      - fs
    * - ratio error, fault applied
-     - -6.59 %
-     - -6.50 %
-     - -6.70 %
-     - -6.57 %
+     - -6.51 %
+     - -6.43 %
      - -6.61 %
-   * - ratio error at 30 mA
-     - -5.59 %
-     - -5.67 %
-     - -5.59 %
-     - -5.59 %
-     - -5.59 %
+     - -6.55 %
+     - -6.47 %
 
 At 1 mA the PMOS carries the load and about 0.2 mA of class-AB current,
 which the NMOS replica takes back out of the sense current, so a missing
-PMOS finger weighs 1/18 x I_P / I_out, about 6.6 %. ``signoff run`` now
+PMOS finger weighs 1/18 x I_P / I_out, about 6.5 %. ``signoff run`` now
 counts the fault as caught by ``ratio_error/schematic``, and the own
 fault ``sense_finger_dropped_mismatch`` by ``ratio_error_mismatch``
-(-8.7 % at tt), so neither stands in ``signoff/pending``.
+(-8.7 % at tt at c434881), so neither stands in ``signoff/pending``.
 
 ``out_pmos`` is one row of 92 fingers (two dummies) of 98/0.5 um, and its
 LEF view as built at commit 875ec32 is 112.9 x 106.2 um (11,989 um²,
@@ -485,9 +777,11 @@ gm2·Cc / (C1·CL + Cc(C1 + CL)), lay near it. The rows
 at ff with 50 pF.
 
 Each lever was first worked out with hand formulas and the gm/ID tables,
-keeping the loaded crossover on ss at the sizing's target. The figures below are
+keeping the loaded crossover on ss at the sizing's target. The figures below were
 printed by ``python3 -m tritile.sizing.linear_amp`` into the sizing record
-(lines ``lever, ...``). The ratio is the output pole over the unloaded
+(lines ``lever, ...``) at 7f848eb. The record now prints the same levers for
+the 98 um output PMOS and with the simulated spread of Gm (see Margin
+revision of the output stage). The ratio is the output pole over the unloaded
 crossover at ff, so a larger ratio means more phase margin.
 
 .. list-table::
@@ -543,23 +837,26 @@ ss, with ω_c = β·Gm / (Cc + C1·G2/gm2). The standing current brings ζ to
 90° minus the phases of the OTA drain pole (R_cm against 0.39 pF) and of
 the pole pair. A larger capacitor lowers the unloaded crossover against the
 loaded one, but it needs larger common-mode resistors, which pull the OTA
-drain pole down, so the margin has a maximum (47.3° at 63 um). The sizing
-takes the smallest side whose hand margin reaches 46.5° (58 um, 46.7°),
-because the slew rate and the MIM area fall with the capacitors. At 45°
+drain pole down, so the margin has a maximum (47.3° at 63 um at 7f848eb).
+The sizing takes the smallest side whose hand margin reaches its budget
+(46.5° at 7f848eb, which gave 58 um and 46.7°), because the slew rate and
+the MIM area fall with the capacitors. At 45°
 (54 um) a 20 mV step down at 50 pF without the load overshot by 24.7 % at
 ff against the 25 % row. The two capacitors take 6,728 um² of MIM, against
 8,192 um² at 64 um. The hand model reads the loaded crossover about 9 %
 above the ``loop`` bench and the margin about 5° under the
 ``loop_unloaded`` bench, because it leaves out
 the mirror poles, takes one current at every corner and nominal resistors,
-and puts the ff over ss spread of Gm at 2.0. Before the cascodes' bias
+and puts the ff over ss spread of Gm at 2.0. The margin revision replaced
+that spread and the budget (see Margin revision of the output stage).
+Before the cascodes' bias
 diodes changed, the PMOS mirror ran near triode, the loop bench read 15 %
 under the hand crossover, and the capacitors were sized at 64 um against a
 hand target of 8.8 MHz.
 
-On the schematic both unloaded rows hold at every corner (51.5° at ff, and
-22.1 % at ff on the falling step), with 13.0 MHz of bandwidth on ss (see
-Results).
+At 7f848eb both unloaded rows held at every corner on the schematic (51.5°
+at ff, and 22.1 % at ff on the falling step), with 13.0 MHz of bandwidth
+on ss. Results gives the figures of the present stage.
 
 The attempts that led to the indirect compensation, in order, each run with
 ``signoff sim`` on a netlist edited from the built one (those edit scripts
@@ -703,7 +1000,9 @@ overshoot row (E1 and E3 in ``doc/design_review.rst``). With 1/2 and 2/2 um
 diodes every cascode is saturated at rest, and on a full-scale edge the
 mirrors go at most a few tens of millivolts into triode.
 
-On the schematic, at commit c434881 in the run of the Results section:
+On the schematic, at commit 50a91d9 in the run of the Results section, with
+10 rising and 23 falling output fingers (see Margin revision of the output
+stage for the budget's new margin):
 
 .. list-table::
    :header-rows: 1
@@ -715,17 +1014,20 @@ On the schematic, at commit c434881 in the run of the Results section:
      - sf
      - fs
    * - rising
-     - 68.7 V/us
-     - 58.8 V/us
-     - 64.8 V/us
-     - 73.2 V/us
-     - 65.9 V/us
+     - 71.9 V/us
+     - 61.5 V/us
+     - 67.5 V/us
+     - 75.8 V/us
+     - 68.9 V/us
    * - falling
-     - 77.2 V/us
-     - 65.8 V/us
-     - 78.4 V/us
-     - 78.4 V/us
-     - 74.4 V/us
+     - 77.7 V/us
+     - 68.0 V/us
+     - 79.0 V/us
+     - 80.5 V/us
+     - 75.6 V/us
+
+At c434881, with 9 and 21 fingers and the 49 um output PMOS, the same run
+gave 58.8 V/us rising and 65.8 V/us falling on ss.
 
 The enhancement costs 150 uA of quiescent current. Because it only acts
 beyond about 80 mV of input error, the small-signal rows moved only with
@@ -794,6 +1096,18 @@ at every corner.
      - -40.2 dB
      - -39.4 dB
      - -38.3 dB
+   * - plain (50a91d9, margin revision)
+     - -44.6 dB
+     - -41.9 dB
+     - -47.2 dB
+     - -43.9 dB
+     - -45.2 dB
+   * - Doherty (50a91d9, margin revision)
+     - -38.3 dB
+     - -35.0 dB
+     - -39.3 dB
+     - -38.4 dB
+     - -37.8 dB
 
 The figures at c75b13b come from ``signoff run signoff/linear_amp.toml`` at
 that commit, and the run of the Results section (c434881) gives the same to
@@ -824,9 +1138,28 @@ commit with the named devices or sizing constants changed:
    capacitors. At 2/3 um it gives -40.0 dB at tt, -39.2 dB at fs and
    24.2 % of overshoot, with 0.8 % of margin left.
 
-The unloaded overshoot is a stability row, so the 2/2 um diode stays, and
-the Doherty row stands in ``signoff/pending`` at -34.3 dB on ss (-38.3 to
--39.4 dB at tt, sf and fs). The PMOS mirror's drain voltage on falling
+The unloaded overshoot is a stability row, so the 2/2 um diode stays.
+
+The margin revision doubled the output PMOS's width, which raised the loop
+crossover at the clipped top on ss from 1.71 to 2.25 MHz (the loop probe at
+VIN = 1.0 V, see Margin revision of the output stage). The figures at
+50a91d9 come from ``signoff run signoff/linear_amp.toml`` at that commit.
+The row gained 0.7 dB on ss and lost 0.9 dB at ff, where it no longer
+holds, and the plain row lost 0.7 dB on ss. Four attempts were run on the
+new stage with ``signoff sim signoff/linear_amp.toml envelope --schematic``
+(runs b, d, f and g of the table in that section):
+
+5. 98/0.5 um fingers alone: -35.0 dB on ss.
+6. 74/0.75 um fingers, which halve W/L at the top: -31.8 dB on ss.
+7. 74/0.75 um fingers with twice the OTA tail current at the same
+   bandwidth on ss: -32.0 dB on ss.
+8. 0.4 mA with the 10/2 um NMOS (541e723): -35.4 dB on ss and -39.7 dB at
+   ff, and with 160 uA of standing current as well -35.7 dB on ss and
+   -39.97 dB at ff (a run of the working tree before 541e723), with 19.4
+   against 14.8 nV/√Hz of noise on ss.
+
+The Doherty row stands in ``signoff/pending`` at -35.0 dB on ss (-37.8 to
+-39.3 dB at the other corners). The PMOS mirror's drain voltage on falling
 edges sets the tracking at the top of the range, where the output PMOS is
 in triode, and the output stage's size sets how far into triode it goes.
 Compared with 4e4b85c the row moved by 7 to 11 dB at every corner.

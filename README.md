@@ -51,7 +51,7 @@ lock. The primitives use its tt, ss and ff corners.
 | cell | contents |
 |---|---|
 | `out_pmos` | output PMOS of 72 fingers of 98/0.5 um (7.06 mm) and a 1:4 replica of 18 fingers (882 um²), in one row with body taps butted into its source regions, every gate contacted at both ends and its straps over the middle of the fingers, in an n+ ring inside a p+ ring |
-| `out_nmos` | output NMOS of 40 fingers of 10/2 um (0.4 mm) and a 1:4 replica of 10 fingers (200 um²), one row with its straps over and above the fingers, in a p+ ring |
+| `out_nmos` | output NMOS of 80 fingers of 5/1 um (0.4 mm) and a 1:4 replica of 20 fingers (100 um²), one row with its straps over and above the fingers, in a p+ ring |
 | `ppair_w10_l1_f28` | the OTA's PMOS input pair, 28 fingers of 10/1 um a device, common centroid in two rows, in an n+ ring |
 | `npair_w15_l2_f10`, `ppair_w15_l2_f10` | the VDS-matching amplifier's NMOS and PMOS input pairs, 10 fingers of 15/2 um a device, in a p+ or n+ ring |
 | `ppair_w10_l1_f4` | the slew detector's input pair, 4 fingers of 10/1 um a device, in an n+ ring |
@@ -130,41 +130,47 @@ plain and in the Doherty shaping that clips `VOUT` at 3.0 V, and `benches/envelo
 `python3 benches/envelope_wave.py` with a fixed seed.
 
 These figures come from `signoff run signoff/linear_amp.toml` on the schematic (the block has no layout
-yet), at commit ece15f7, where the netlist holds every drawn cell as its own SPICE view.
+yet), at commit 50a91d9.
 
 | row | limit | worst figure | where |
 |---|---|---|---|
 | gain | 2.94 to 3.06 V/V | 2.999 | ss |
-| bandwidth | at least 10 MHz | 12.9 MHz | ss |
-| phase margin | at least 55° | 64.4° | ff |
-| noise at 1 MHz | at most 30 nV/√Hz | 15.1 nV/√Hz | ss |
-| sense ratio | −5 to +5 % | −0.20 % | ss, 30 mA |
-| quiescent current | at most 3 mA | 1.16 mA | ss at 3.3 V |
-| gain, 10 samples | 2.94 to 3.06 V/V | 3.027 (mean + 3σ) | tt |
-| sense ratio, 10 samples | −5 to +5 % | +4.74 % (mean + 3σ) | tt |
-| sense ratio, 10 samples at ff (own row) | −5 to +5 % | +5.61 % (mean + 3σ), missed | ff |
-| quiescent current, 10 samples | at most 3 mA | 1.20 mA (mean + 3σ) | tt |
-| unloaded phase margin (own row) | at least 45° | 51.4° | ff, 50 pF |
-| unloaded overshoot (own row) | at most 25 % | 22.0 % | ff, 50 pF, falling |
-| slew, both edges (own row) | at least 50 V/us | 58.4 V/us | ss, rising |
-| envelope NMSE, plain (own row) | at most −40 dB | −42.6 dB | ss |
-| envelope NMSE, Doherty (own row) | at most −40 dB | −34.3 dB, missed at all but ff | ss |
+| bandwidth | at least 10 MHz | 12.8 MHz | ss |
+| phase margin | at least 55° | 64.2° | ff |
+| noise at 1 MHz | at most 30 nV/√Hz | 15.2 nV/√Hz | ss |
+| sense ratio | −5 to +5 % | −0.18 % | ss, 30 mA |
+| quiescent current | at most 3 mA | 1.31 mA | ss at 3.3 V |
+| gain, 10 samples | 2.94 to 3.06 V/V | 3.028 (mean + 3σ) | tt |
+| sense ratio, 10 samples | −5 to +5 % | +3.87 % (mean + 3σ) | tt |
+| sense ratio, 10 samples at ff (own row) | −5 to +5 % | +4.71 % (mean + 3σ) | ff |
+| quiescent current, 10 samples | at most 3 mA | 1.37 mA (mean + 3σ) | tt |
+| unloaded phase margin (own row) | at least 45° | 49.2° | ff, 50 pF |
+| unloaded overshoot (own row) | at most 25 % | 16.0 % | ff, 50 pF, falling |
+| slew, both edges (own row) | at least 50 V/us | 61.5 V/us | ss, rising |
+| envelope NMSE, plain (own row) | at most −40 dB | −41.9 dB | ss |
+| envelope NMSE, Doherty (own row) | at most −40 dB | −35.0 dB, missed at every corner | ss |
 
 The loop is compensated indirectly, through cascodes at the OTA's outputs, and a slew enhancement that is off in
-small signal drives the cascodes' sources once the input error passes about 80 mV. The slew rate is 68.3 V/us
-at tt on the stretch row and at least 58.4 V/us on both edges at every corner. THD is −62.9 dB at tt. The
-Doherty envelope row holds at ff only (−34.3 dB on ss), where the output PMOS runs in triode at the clipped
-3.0 V top, and stands in `signoff/pending` with four attempts in `doc/linear_amp_design.rst`.
+small signal drives the cascodes' sources once the input error passes about 80 mV. The slew rate is 71.9 V/us
+at tt on the stretch row and at least 61.5 V/us on both edges at every corner. THD is −62.2 dB at tt. The
+Doherty envelope row misses at every corner (−35.0 dB on ss, −39.3 dB at ff), where the output PMOS runs in
+triode at the clipped 3.0 V top, and stands in `signoff/pending` with eight attempts in
+`doc/linear_amp_design.rst`.
 
-The mismatch rows run 10 samples with fixed seeds, one draw for each device in the order of the netlist. When
-the netlist came to hold every drawn cell as drawn (the pairs' dummies, the resistor and MIM units), each
-sample drew for other devices, and the sense ratio's 10-sample figures moved from +2.89 to +4.74 % at tt and
-from +3.41 to +5.61 % at ff, while 60 samples at ff give 4.56 % (`signoff sim signoff/linear_amp.toml sense
---schematic --corner ff --samples 60`). The spread did not grow, but the margin against 5 % is thin. With the
-98 um output PMOS (882 um² of replica), `signoff run signoff/linear_amp.toml -j 3` on the schematic at commit
-9e503d4 reads −3.81 to +3.84 % at tt and up to +4.62 % at ff, so the ff row no longer stands in
-`signoff/pending`. The same run moved the unloaded overshoot to 24.75 % (ff, 50 pF, against 25 %), the
-slowest edge to 56.4 V/us (ss) and the unloaded phase margin to 48.6° (ff).
+The output stage was revised for the sense ratio's margin over mismatch. The PMOS replica at 1 mA runs in weak
+inversion, so its V_T mismatch times gm/ID sets the ratio's σ there, and the replica now has twice its gate
+area (18 fingers of 98/0.5 um, 882 um²). The output NMOS is 80 fingers of 5/1 um in place of 40 of 10/2 um,
+with half the gate area, and the output quiescent current is 0.35 mA, which together keep the loop without
+its load damped with twice the PMOS gate capacitance. The floating class-AB pair gives its PMOS 0.85 of its
+current at rest, which leaves the NMOS less of the class-AB current at light sourcing load. The levers, their
+hand figures and the runs that chose between them are in `doc/linear_amp_design.rst` (Margin revision of the
+output stage).
+
+The mismatch rows run 10 samples with fixed seeds, one draw for each device in the order of the netlist, so a
+change of the netlist draws afresh. The sense ratio's 10-sample figures read +3.87 % at tt and +4.71 % at ff,
+against +4.74 and +5.61 % at 7f848eb. Over 300 samples (`make characterize` at 50a91d9) the 1 mA point reads
+3.03 % at tt and 3.70 % at ff as mean + 3σ, against a target of 3.5 % that is met at tt and missed at ff; the
+attempts are in the design document.
 
 ## Layout
 
@@ -405,7 +411,7 @@ kit's A_VT (12 mV um for the PMOS and 8.2 mV um for the NMOS), within 0.7 to 1.4
 The `wiring` bench forces 30 mA from `S` to `D` of each output array with the device fully on and `DS` tied to
 `D`, and prints the extra voltage of the extracted cell over a bare kit device of the same fingers, divided by
 30 mA. It also prints `pmos_gate_ohm`, the real part of the input impedance of `out_pmos`'s gate at 10 MHz
-less that of the kit device: 29.0 to 29.1 Ω in the run at 875ec32 below, against 27.1 Ω by hand. Each 98 um finger holds 196 squares of
+less that of the kit device: 29.0 to 29.1 Ω in the run at 875ec32, against 27.1 Ω by hand. Each 98 um finger holds 196 squares of
 poly at Magic's 48.2 Ω/sq (9.45 kΩ), the extraction puts its gate terminal at mid-height, and both ends are
 contacted, so a finger is two halves of 4.72 kΩ, each with a 152 Ω gate contact, in parallel (2.44 kΩ), and
 90 fingers give 27.1 Ω. Contacted at one end, the same fingers would give 54.2 Ω, and the 49 um fingers gave
@@ -415,7 +421,7 @@ sinks about 2 mA in the block and its 30 mA is only the current that its straps 
 NMOS figure includes the gate drive that its source wiring takes, since the device is in saturation at 0.9 V.
 
 The tables give the figures of `signoff run signoff/primitives.toml -j 3` on the extracted netlists (wire
-resistance included for the output arrays and the pairs) at commit 875ec32, which ended in SIGNOFF PASS. The
+resistance included for the output arrays and the pairs) at commit 50a91d9. The
 replica error without mismatch is largest at 30 mA and VDS = 0.1 V, where the strap drops matter most.
 
 | row | limit | tt | ss | ff |
@@ -424,14 +430,14 @@ replica error without mismatch is largest at 30 mA and VDS = 0.1 V, where the st
 | `ppair_offset` | ±0.1 mV | 2.2e-5 mV | 2.5e-5 mV | 1.9e-5 mV |
 | `npair_offset` | ±0.1 mV | −1.6e-6 mV | −1.9e-6 mV | −1.3e-6 mV |
 | `pmos_wiring` | at most 0.7 Ω | 0.140 Ω | 0.140 Ω | 0.140 Ω |
-| `nmos_wiring` | at most 1.5 Ω | 0.82 Ω | 1.01 Ω | 0.75 Ω |
+| `nmos_wiring` | at most 1.5 Ω | 0.76 Ω | 0.79 Ω | 0.73 Ω |
 | `edge_on_current`, least of 22 drains | at least 1 uA | 13.2 uA | 9.7 uA | 19.5 uA |
 
 | mismatch row (10 samples at tt) | limit | mean | mean ± 3σ |
 |---|---|---|---|
 | `replica_light_mismatch`, PMOS at 1 mA and 2 V | −4 to +4 % | +0.09 % | −2.72 to +2.89 % |
 | `replica_heavy_mismatch`, PMOS at 30 mA and 0.1 V | −4 to +4 % | −0.18 % | −0.48 to +0.13 % |
-| `replica_nmos_mismatch`, NMOS at 0.3 mA and 0.1 V | −4 to +4 % | +0.19 % | −1.14 to +1.52 % |
+| `replica_nmos_mismatch`, NMOS at 0.3 mA and 0.1 V | −4 to +4 % | −0.61 % | −3.45 to +2.24 % |
 | `ppair_offset_mismatch` | ±5 mV | −0.15 mV | −4.22 to +3.92 mV |
 | `npair_offset_mismatch` | ±4.5 mV | +0.16 mV | −2.23 to +2.54 mV |
 
@@ -441,7 +447,9 @@ its V_T mismatch is multiplied by a high gm/ID. The extracted array has a device
 its own draw. With the 98 um fingers the replica's area doubles to 882 um², and the fixed 10-sample draw
 reads −2.72 to +2.89 % against 4 %. With 49 um fingers the same draw read −4.15 to +5.24 % at c434881 and
 missed the row, while 60 samples of that extraction (`signoff sim signoff/primitives.toml replica --corner tt --samples 60`)
-gave −3.43 to +3.47 %.
+gave −3.43 to +3.47 %. The NMOS replica has half the area of the earlier 10/2 um fingers (100 um² in 20
+fingers of 5/1 um), and its draw at 0.3 mA reads −3.45 to +2.24 % against 4 %, where the 200 um² replica read
+−1.14 to +1.52 %.
 
 `out_pmos` is one row of 72 + 18 fingers of 98/0.5 um with butted source taps and every gate contacted at
 both ends (its area is given under Layout). The replica has 18 fingers so that
@@ -451,7 +459,8 @@ diffusion break, through which Magic's resistance extraction once joined a drain
 30 mA and VDS = 0.1 V on ss, with 168 fingers in two rows).
 
 The planted fault `replica_finger_dropped` (`tests/faults/replica_finger_dropped.patch`) removes the first
-replica finger of each row from the two output-stage mirrors (PMOS 4 × 17 / 72 − 1 = −5.6 %), and the
+replica finger of each row from the two output-stage mirrors (PMOS 4 × 17 / 72 − 1 = −5.6 %, NMOS
+4 × 19 / 80 − 1 = −5 %), and the
 `replica_ratio` row catches it at every corner. The fault `pair_finger_dropped` (`tests/faults/pair_finger_dropped.patch`) removes one finger of
 device 1 from the lower row of every pair, and the `ppair_offset` row catches it (about −2 mV).
 
@@ -470,16 +479,16 @@ resistance (R = 345.83 / (W + 0.1558) + 325 (L + 0.247) / W ohm, with W and L in
 | `divider_value` at tt | 14.24 to 15.74 kΩ | 14.99 kΩ | 14.99 kΩ |
 | `bias_value` at tt | 5.64 to 6.24 kΩ | 5.94 kΩ | 5.93 kΩ |
 | `sense_value` at tt | 95 to 105 Ω | 100.0 Ω | 99.9 Ω |
-| `miller_value` at tt | 6.46 to 7.13 pF | 6.798 pF | 7.101 pF |
+| `miller_value` at tt | 6.03 to 6.65 pF | 6.339 pF | 6.623 pF |
 
-The `miller_value` figures come from `signoff run signoff/primitives.toml` at commit c75b13b with its
-`miller_value` limits moved to the new hand figure, which ended in SIGNOFF PASS, after the capacitor shrank to
-2 × 2 units of 29 um (the other rows of this table are from the run at 5252056). Note that Magic's extraction of
-`cc_mim` adds 0.303 pF (4.5 %) to the kit's model, about what the metal 4 top plates would give over metal 3 if
-the capacitor were not there. The row keeps 0.4 % of margin at tt.
+The `miller_value` figures come from `signoff run signoff/primitives.toml` at commit 50a91d9, with the row's
+limits at 5 % about the hand figure of the capacitor as sized there, 2 × 2 units of 28 um (the other rows of this
+table are from the run at 5252056). Note that Magic's extraction of `cc_mim` adds 0.284 pF (4.5 %) to the kit's
+model, about what the metal 4 top plates would give over metal 3 if the capacitor were not there. The row keeps
+0.4 % of margin at tt, as it did at 29 um.
 
 By the sizes of their LEF views as built at commit 53a2e8d, the cells cover 920 um² (`fb_divider`), 260 um²
-(`bias_resistor`) and 3,247 um² (`sense_resistor`), and `cc_mim` covers 3,695 um² as built at c75b13b. The planted fault `ring_deleted` (`tests/faults/ring_deleted.patch`) draws the ring of
+(`bias_resistor`) and 3,247 um² (`sense_resistor`), and `cc_mim` covers 3,456 um² as built at 50a91d9. The planted fault `ring_deleted` (`tests/faults/ring_deleted.patch`) draws the ring of
 `nmos_w5_l0p5_f7` without its tap diffusion, and `make guard-check` fails on it with `guard ring missing`.
 
 ## Continuous integration
