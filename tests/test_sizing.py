@@ -247,6 +247,15 @@ def test_transconductance_without_its_simulation_is_refused(monkeypatch, simulat
     print(f"refused with {simulated} at {corner}")
 
 
+@pytest.mark.parametrize("value", [0.0, -1e-3])
+def test_transconductance_run_that_is_not_positive_fails(monkeypatch, tmp_path, value):
+    monkeypatch.setattr(sizing, "OTA_GM_PER_OHM", {})
+    monkeypatch.setattr(sizing, "measure", lambda *arguments: value)
+    with pytest.raises(SizingError, match="OTA transconductance run at tt gave"):
+        sizing.measure_transconductance(tmp_path, committed_sizes())
+    print(f"refused {value} S")
+
+
 def test_transconductance_takes_the_simulated_spread_from_ss(monkeypatch):
     monkeypatch.setattr(sizing, "OTA_GM_PER_OHM", {"ss": 1e-7, "ff": 1.3e-7})
     sizes = committed_sizes()

@@ -402,6 +402,8 @@ def measure_transconductance(folder, sizes, ohms=OTA_TRIAL_OHM):
 
     The reference is a constant-gm beta multiplier, so the OTA's transconductance follows the high_po
     resistance over the corners (ff over ss about 1.3) and not the tables' gm/ID at a fixed current (2.0).
+    It is taken at 10 kohm and scaled with R_cm, which reads 2 % high at 7 kohm and 3 to 4 % low at
+    13 kohm, because the drains' own resistance shunts R_cm.
     """
     for corner in CORNERS:
         single = measure(folder, "ota_gm", corner, ota_deck(corner, sizes, ohms),
