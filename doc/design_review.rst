@@ -710,7 +710,11 @@ After the review the output NMOS changed from 40 + 10 fingers of 10/2 um
 to 80 + 20 fingers of 5/1 um, the quiescent current from 0.4 to 0.35 mA,
 the unloaded budget from 53.5 to 56° of hand margin and the capacitors from
 59 to 56 um (commit 50a91d9). That change answers G1 and was not reviewed
-again. Each finding's standing at 50a91d9:
+again. It halves the NMOS replica to 100 um², under the 200 um² that R9's
+fix asked for. R9 set that area when the class-AB current at 1 mA was
+0.3 mA and the replica's term 0.85 %, and the term is now 0.15 % by hand
+at ff, against 1.02 % for the PMOS replica. Each finding's standing at
+50a91d9:
 
 .. list-table::
    :header-rows: 1

@@ -721,10 +721,11 @@ With the 49 um fingers the same draw read 5.24 % and the row stood in
 - The sizing's hand σ is 1.04 %, 5 % under the 1.10 % of those 300
   samples.
 
-A replica of more area lowers σ, but the output PMOS widens with it, and
-its gate capacitance then leaves no compensation capacitor with the
-46.5 degrees of unloaded hand margin at ff that the unloaded overshoot row
-needs (see Compensation). Three sizes were run through the sizing:
+At c434881, before the margin revision, a replica of more area lowered σ
+but widened the output PMOS with it, and the sizing's hand model of that
+time then left no compensation capacitor with the 46.5 degrees of unloaded
+hand margin at ff that it asked for. Three sizes were run through that
+sizing:
 
 .. list-table::
    :header-rows: 1
@@ -746,6 +747,11 @@ needs (see Compensation). Three sizes were run through the sizing:
      - 0.90 %
      - refused: best hand margin 42.0 degrees (70 um capacitors); 60 kit
        samples at 74 um gave 2.9 % at 3σ
+
+That hand model took the OTA's spread over corners from the tables and
+read the margin 15 to 20° under the bench for wider fingers. Margin
+revision of the output stage gives the model that replaced it and the
+98 um fingers that it sized.
 
 Compensation
 ------------
