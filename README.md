@@ -507,6 +507,7 @@ with an empty HOME, running `env -i PATH=... HOME=<empty folder> PDK_ROOT=/opt/p
 | 2f45f16 | 2, under `taskset -c 0,1` | 27 min 8 s | 44 min 11 s |
 | 62928b5 | 2, under `taskset -c 0,1` | 21 min 4 s | 34 min 59 s |
 | cd7af86 | 2, under `taskset -c 0,1` | 22 min 14 s | 36 min 53 s |
+| 4af5de2 | 2, under `taskset -c 0,1` | 25 min 21 s | 36 min 25 s |
 
 Most of the time goes into `signoff run signoff/primitives.toml`. Its `replica` bench runs 13 times (three
 corners and ten mismatch samples) on the RC-extracted arrays, and the planted fault adds three more. The bench
@@ -521,7 +522,9 @@ it the `envelope` bench (two 11 us transients at each corner). Other simulations
 first four minutes of that run. In the run at 62928b5, with `out_pmos` as one row of 90 fingers, the unit tests took
 149 s, the primitives' `spec` 549 s and their faults 254 s, and the linear amplifier's `spec` 253 s. In the run
 at cd7af86, with 47 cells signed off and the block's netlist built from its cells, the unit tests took 224 s, the
-primitives' `spec` 660 s and their faults 211 s, and the linear amplifier's `spec` 172 s.
+primitives' `spec` 660 s and their faults 211 s, and the linear amplifier's `spec` 172 s. In the run at 4af5de2, with the
+wider output stage and the linear amplifier's netlist sized again, the unit tests took 407 s, the primitives'
+`spec` 606 s and their faults 351 s, and the linear amplifier's `spec` 108 s and its faults 40 s.
 
 ## Open items
 
