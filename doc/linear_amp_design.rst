@@ -277,7 +277,7 @@ in Mismatch.
      - 87 and 86 V/us
      - 71.9 and 77.7 V/us (``step`` bench)
    * - sense ratio σ at 1 mA, tt
-     - 0.86 %
+     - 0.85 %
      - 0.98 % (see Mismatch)
    * - sense ratio σ at 1 mA, ff
      - 1.02 %
@@ -357,7 +357,7 @@ times I_P/I_out, because the PMOS also carries the class-AB current that
 the NMOS replica takes back out. The gm/ID of the weak-inversion replica
 rises as the temperature falls, so the project's own row
 ``ratio_error_mismatch_ff`` holds the sense ratio at ff as well (same
-limits, 10 samples, mean ± 3σ). The sizing's hand σ at 1 mA is 0.86 % on
+limits, 10 samples, mean ± 3σ). The sizing's hand σ at 1 mA is 0.85 % on
 tt and 1.02 % at ff, 12 to 14 % under the 300-sample figures, because its
 class-AB law reads the NMOS current low (see Sizing). The 30 mA point on
 ss is set by the offset of the VDS-matching amplifier.
@@ -440,49 +440,49 @@ ss), and σ is the hand σ of the 1 mA point.
      - 2.15 MHz
      - 74 V/us
      - 0
-     - 1.22 and 1.45 %
+     - 1.20 and 1.41 %
    * - 98/0.5 um alone
      - 52.2 - 3.4°
      - 3.49 MHz
      - 76 V/us
      - 0
-     - 0.93 and 1.12 %
+     - 0.92 and 1.10 %
    * - and the 0.85 share
      - 52.2 - 3.4°
      - 3.49 MHz
      - 76 V/us
      - 0
-     - 0.84 and 1.01 %
+     - 0.84 and 1.00 %
    * - and 0.4 mA, more enhancement (541e723)
      - 56.3 - 3.4°
      - 3.49 MHz
      - 78 V/us
      - +100 uA
-     - 0.87 and 1.04 %
+     - 0.86 and 1.03 %
    * - and the NMOS of 5/1 um, 0.35 mA (chosen)
      - 59.4 - 3.4°
      - 3.68 MHz
      - 78 V/us
      - +50 uA
-     - 0.86 and 1.02 %
+     - 0.85 and 1.02 %
    * - chosen, with 160 uA of standing current
      - 59.7 - 3.4°
      - 3.68 MHz
      - 78 V/us
      - +130 uA
-     - 0.86 and 1.02 %
+     - 0.85 and 1.02 %
    * - chosen, with 74/0.75 um fingers
      - 60.0 - 3.2°
      - 1.21 MHz
      - 76 V/us
      - +50 uA
-     - 0.75 and 0.90 %
+     - 0.74 and 0.89 %
    * - chosen, with twice the OTA tail current
      - 68.8 - 3.4°
      - 3.68 MHz
      - 78 V/us
      - +250 uA
-     - 0.86 and 1.02 %
+     - 0.85 and 1.02 %
 
 Every lever keeps the hand loaded crossover on ss at 8.4 MHz, with
 13.2 to 13.5 nV/√Hz of noise on ss by hand (12.1 with twice the tail).

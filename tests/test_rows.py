@@ -150,8 +150,8 @@ def test_output_arrays_fit_their_area():
     # and its gates contacted at both ends, against 6,284 um2 for the 49 um fingers contacted below
     assert 11000e6 <= pmos.width * pmos.height <= 13000e6
 
-    # out_nmos stays one row, its straps over and above the fingers
-    assert nmos.width * nmos.height == pytest.approx(5313e6, rel=0.01)
+    # out_nmos stays one row of 100 fingers of 5/1 um, its straps over and above the fingers
+    assert nmos.width * nmos.height == pytest.approx(5808e6, rel=0.01)
 
 
 @pytest.mark.parametrize("strap, carried", [(Box(0, 15000, 10, 20000), 0.7), (Box(0, 0, 10, 5000), 0.75)])

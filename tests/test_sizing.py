@@ -285,3 +285,23 @@ def test_missing_table_stops_the_sizing(tmp_path, monkeypatch, capsys, missing):
         print(error.strip())
     assert f"{missing} is missing" in error
     assert not sizes.exists() and not report.exists()
+
+
+# figures of one sizing run
+
+@pytest.mark.parametrize("echoes, names, message", [
+    (['echo "first = 1.5"'], ("first", "second"), "printed no second"),
+    (['echo "first = nan"'], ("first",), "gave first = nan"),
+    (['echo "first = none"'], ("first",), "printed no first")])
+def test_run_missing_or_garbled_figure_fails(tmp_path, echoes, names, message):
+    with pytest.raises(SizingError, match=message):
+        sizing.measure_figures(tmp_path, "figures", "tt", ["Vone one 0 1", "Rone one 0 1k"], ["op", *echoes], names)
+    print(f"{echoes}: refused")
+
+
+def test_run_reads_every_named_figure(tmp_path):
+    figures = sizing.measure_figures(tmp_path, "figures", "tt", ["Vone one 0 1", "Rone one 0 1k"],
+                                     ["op", 'echo "current = $&i(vone)"', 'echo "voltage = $&v(one)"'],
+                                     ("voltage", "current"))
+    print(figures)
+    assert figures["voltage"] == pytest.approx(1.0) and figures["current"] == pytest.approx(-1e-3)

@@ -73,7 +73,7 @@ def test_mos_netlist_counts(fingers):
 
 
 def test_output_arrays_match_their_pattern():
-    for cell, width, main, replica in ((out_pmos(), 98, 72, 18), (out_nmos(), 10, 40, 10)):
+    for cell, width, main, replica in ((out_pmos(), 98, 72, 18), (out_nmos(), 5, 80, 20)):
         lines = devices(cell.spice())
         total = {}
         for drain, gate, source, bulk, model, w, length, count in lines:

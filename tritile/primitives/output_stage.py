@@ -6,7 +6,7 @@ from . import guard_ring, mirror
 KELVIN_WIDTH = 1000
 KELVIN_REACH = 1000
 # One row of the PMOS's 98 um fingers holds its 38.5 um of straps, and its taps are butted into the
-# source stripes, so no tap row splits the fingers. The NMOS's 10 um fingers stay one row too, with their
+# source stripes, so no tap row splits the fingers. The NMOS's 5 um fingers stay one row too, with their
 # straps over and above the fingers.
 ROWS = 1
 
@@ -21,7 +21,7 @@ def out_pmos(sense_ratio=4, finger_width=98, length=0.5, fingers=72, current_ma=
     return cell
 
 
-def out_nmos(sense_ratio=4, finger_width=10, length=2, fingers=40, current_ma=30.0):
+def out_nmos(sense_ratio=4, finger_width=5, length=1, fingers=80, current_ma=30.0):
     """Output NMOS and its 1:N replica, in a p+ ring."""
     core = mirror("nfet", finger_width, length, fingers, [sense_ratio, 1], ["D", "DS"],
                   currents=current_ma, name="out_nmos_core")

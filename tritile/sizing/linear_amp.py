@@ -191,19 +191,27 @@ def compensation_f(sizes):
     return 2 * sizes["compensation"]["capacitor"]["width"] ** 2 * MIM_F_PER_UM2
 
 
-def measure(folder, run, corner, lines, figure):
-    """One figure echoed by a short deck on the kit's models at a corner, or a SizingError."""
+def measure_figures(folder, run, corner, lines, commands, names):
+    """Named figures echoed as "NAME = number" by a short deck on the kit's models at a corner, or a
+    SizingError."""
     deck = "\n".join([f"* {run} of the linear amplifier sizing at {corner}", gmid.model_header(corner).rstrip(),
-                      *lines, ".control", "set num_threads=1", *figure, ".endc", ".end", ""])
+                      *lines, ".control", "set num_threads=1", *commands, ".endc", ".end", ""])
     output = gmid.run_ngspice(deck, Path(folder) / f"{run}_{corner}")
-    found = [line.split()[2] for line in output.split("\n") if line.startswith("value =")]
-    try:
-        value = float(found[0])
-    except (IndexError, ValueError):
-        raise SizingError(f"the {run} run at {corner} printed no value") from None
-    if not math.isfinite(value):
-        raise SizingError(f"the {run} run at {corner} gave {value}")
-    return value
+    figures = {}
+    for name in names:
+        found = [line.split()[2] for line in output.split("\n") if line.startswith(f"{name} =")]
+        try:
+            figures[name] = float(found[0])
+        except (IndexError, ValueError):
+            raise SizingError(f"the {run} run at {corner} printed no {name}") from None
+        if not math.isfinite(figures[name]):
+            raise SizingError(f"the {run} run at {corner} gave {name} = {figures[name]}")
+    return figures
+
+
+def measure(folder, run, corner, lines, figure):
+    """One figure echoed as "value = number" by a short deck on the kit's models at a corner."""
+    return measure_figures(folder, run, corner, lines, figure, ["value"])["value"]
 
 
 def triode_current(folder, corner, gate, drop, width):
@@ -255,11 +263,19 @@ def light_nmos_a(load_a, quiescent_a=None, share=None):
     return (low + high) / 2
 
 
+def pmos_light_pct(corner, pmos, ratio, load_a):
+    """Hand sigma of the sense ratio in % from the PMOS replica at a light sourcing load, where the PMOS
+    carries the load and the class-AB current that the NMOS replica takes back out."""
+    p_current = load_a + light_nmos_a(load_a)
+    table = gmid.load("pfet", corner, pmos["length"])
+    gm_id = gmid.at_current_density(table, p_current / (pmos["width"] * pmos["fingers"]))["gm_id"]
+    return 100 * replica_vt_sigma(AVT_PFET, pmos, ratio) * gm_id * p_current / load_a
+
+
 def light_sigma_pct(corner, finger, replica):
-    """Hand sigma of the sense ratio at 1 mA from the PMOS replica, which carries the load and the class-AB
-    current that the NMOS replica takes back out."""
-    nmos = light_nmos_a(LIGHT_LOAD_A)
-    return replica_sigma_pct(corner, finger, replica) * (LIGHT_LOAD_A + nmos) / LIGHT_LOAD_A
+    """pmos_light_pct at 1 mA for a replica of that many fingers of that width."""
+    pmos = {"width": finger, "length": PMOS_LENGTH, "fingers": SENSE_RATIO * replica}
+    return pmos_light_pct(corner, pmos, SENSE_RATIO, LIGHT_LOAD_A)
 
 
 def replica_finger(replica):
@@ -491,12 +507,11 @@ def top_output(folder, sizes, corner="ss"):
              f"Xp drain gate source source sky130_fd_pr__pfet_g5v0d10v5 {device}",
              f"Xr drain gate source source sky130_fd_pr__pfet_g5v0d10v5 W={pmos['width']} L={pmos['length']} "
              f"nf=1 m={replica} mult={replica}"]
-    figures = {}
-    for name, expression in (("gm", f"{probe}[gm]"), ("gds", f"{probe}[gds]"), ("cgg", f"{probe}[cgg]"),
-                             ("gate", "$gate")):
-        figures[name] = measure(folder, f"top_{name}", corner, lines, [
-            f"dc vg 0 {vdd} 0.005", f"meas dc gate_v when i(vd)={current:.6g} fall=1", 'set gate = "$&gate_v"',
-            "alter vg dc = $gate", "op", f"let value = {expression}", 'echo "value = $&value"'])
+    names = ("gm", "gds", "cgg")
+    figures = measure_figures(folder, "top", corner, lines, [
+        f"dc vg 0 {vdd} 0.005", f"meas dc gate_v when i(vd)={current:.6g} fall=1", 'set gate = "$&gate_v"',
+        'echo "gate = $gate"', "alter vg dc = $gate", "op",
+        *(f'echo "{name} = $&{probe}[{name}]"' for name in names)], (*names, "gate"))
     scale = 1 + 1 / SENSE_RATIO
     return {"gm": figures["gm"] * scale, "gds": figures["gds"] * scale, "cgg": abs(figures["cgg"]) * scale,
             "gate": figures["gate"], "current": current}
@@ -1062,11 +1077,9 @@ def sense_budget(record, sizes):
             terms["PMOS replica"] = 100 * replica_vt_sigma(AVT_PFET, pmos, ratio) / overdrive
             terms["amplifier offset"] = 100 * offset / drop
         else:
-            pfet = gmid.load("pfet", corner, pmos["length"])
             nfet = gmid.load("nfet", corner, nmos["length"])
-            gm_p = gmid.at_current_density(pfet, p_current / (pmos["width"] * pmos["fingers"]))["gm_id"]
             gm_n = gmid.at_current_density(nfet, light / (nmos["width"] * nmos["fingers"]))["gm_id"]
-            terms["PMOS replica"] = 100 * replica_vt_sigma(AVT_PFET, pmos, ratio) * gm_p * p_current / load
+            terms["PMOS replica"] = pmos_light_pct(corner, pmos, ratio, load)
             terms["NMOS replica"] = 100 * replica_vt_sigma(AVT_NFET, nmos, ratio) * gm_n * light / load
             terms["amplifier offset"] = 100 * offset / (load * LOAD_OHM) * light / load
         terms["damping resistor"] = 100 * offset / SENSE_DAMPING_OHM / (load / ratio)
@@ -1117,10 +1130,9 @@ def constants(changes):
         OTA_GM_PER_OHM.update(simulated)
 
 
-def extra_quiescent_a(sizes):
-    """Supply current of the output stage, OTA and standing currents above that of 7f848eb."""
-    standing = sizes["ota"]["stand_units"] * REFERENCE_A
-    return QUIESCENT_A - 0.3e-3 + 2 * (TAIL_A - 100e-6) + standing - 80e-6
+def lever_supply_a(sizes):
+    """Supply current that the levers change: output stage, OTA tail and mirrors, standing current."""
+    return QUIESCENT_A + 2 * TAIL_A + sizes["ota"]["stand_units"] * REFERENCE_A
 
 
 def output_levers(record, folder, chosen):
@@ -1128,6 +1140,7 @@ def output_levers(record, folder, chosen):
     layout reserve, loaded and top crossovers on ss, slew, noise, supply current, MIM area and the sense
     sigma at 1 mA."""
     side = chosen["compensation"]["capacitor"]["width"]
+    first = None
     for name, changes in OUTPUT_LEVERS:
         with constants({**changes, "CAPACITOR_SIDES": range(side, side + 1), "UNLOADED_MARGIN_DEG": -math.inf}):
             sizes = size({}, folder, with_levers=False)
@@ -1136,7 +1149,8 @@ def output_levers(record, folder, chosen):
             replica = pmos["fingers"] // SENSE_RATIO
             slews = {corner: slew_prediction(corner, sizes, folder) for corner in ("ss", "ff")}
             top = top_crossover_hz(sizes, top_output(folder, sizes), miller)
-            side = sizes["compensation"]["capacitor"]["width"]
+            supply = lever_supply_a(sizes)
+            first = supply if first is None else first
             record[f"output lever, {name}"] = (
                 f"{pmos['fingers']} x {pmos['width']:g}/{pmos['length']:g} um; unloaded hand margin at ff "
                 f"{unloaded_margin_deg('ff', sizes, miller):.1f} deg less {layout_reserve_deg(sizes, miller):.1f} "
@@ -1145,7 +1159,7 @@ def output_levers(record, folder, chosen):
                 f"{top / 1e6:.2f} MHz; slew V/us " + ", ".join(f"{corner} {rise:.0f}/{fall:.0f}" for corner, (rise, fall)
                                                                 in slews.items())
                 + f"; noise on ss {noise_budget({}, sizes, 'ss')[0] * 1e9:.1f} nV/rtHz; supply "
-                f"{extra_quiescent_a(sizes) * 1e6:+.0f} uA; MIM {2 * side * side:,} um2; sense sigma at 1 mA "
+                f"{(supply - first) * 1e6:+.0f} uA; MIM {2 * side * side:,} um2; sense sigma at 1 mA "
                 f"tt {light_sigma_pct('tt', pmos['width'], replica):.2f} %, ff {light_sigma_pct('ff', pmos['width'], replica):.2f} %")
 
 
