@@ -155,10 +155,9 @@ small signal drives the cascodes' sources once the input error passes about 80 m
 at tt on the stretch row and at least 61.5 V/us on both edges at every corner. THD is −62.2 dB at tt. The
 Doherty envelope row misses at every corner (−35.0 dB on ss, −39.3 dB at ff), where the output PMOS runs in
 triode at the clipped 3.0 V top, and stands in `signoff/pending` with eight attempts in
-`doc/linear_amp_design.rst`. At the top of the input range on ss the output PMOS runs in triode and the
-bandwidth falls under 10 MHz (the loop crossover is 2.25 MHz at VIN = 1.0 V, from the loop probe of
-`test_top_crossover_on_ss` in `tests/test_sizing_predictions.py`), so the bandwidth figure holds at VIN = 0.1
-to 0.9 V.
+`doc/linear_amp_design.rst`. At that top of the input range the bandwidth on ss falls under 10 MHz (the loop
+crossover is 2.25 MHz at VIN = 1.0 V, from the loop probe of `test_top_crossover_on_ss` in
+`tests/test_sizing_predictions.py`), so the bandwidth figure holds at VIN = 0.1 to 0.9 V.
 
 The output stage was revised for the sense ratio's margin over mismatch. The PMOS replica at 1 mA runs in weak
 inversion, so its V_T mismatch times gm/ID sets the ratio's σ there, and the replica now has twice its gate
