@@ -4,7 +4,7 @@ PYTHON ?= python3
 SOURCES := $(shell find tritile -name '*.py' -o -name '*.json')
 TRITILE := PYTHONPATH=. $(PYTHON) -m tritile
 
-.PHONY: all views test unit signoff setup clean size characterize benchmark guard-check
+.PHONY: all views test unit signoff setup clean size characterize benchmark guard-check hvi-check
 
 all: build/stamp
 
@@ -32,6 +32,9 @@ benchmark: setup
 guard-check: build/stamp
 	$(TRITILE).rules.guard_rings $(sort $(wildcard build/gds/*.gds))
 
+hvi-check: build/stamp
+	$(TRITILE).rules.hvi $(sort $(wildcard build/gds/*.gds))
+
 unit: setup
 	$(PYTHON) -m pytest -v tests
 
@@ -41,7 +44,7 @@ signoff: build/stamp
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-test: build/stamp guard-check unit signoff
+test: build/stamp guard-check hvi-check unit signoff
 
 clean:
 	rm -rf build

@@ -6,13 +6,13 @@ MACRO bias_resistor
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN bias_resistor 0 0 ;
-  SIZE 7.860 BY 33.120 ;
+  SIZE 7.970 BY 33.230 ;
   PIN P
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 3.275 31.485 4.585 31.985 ;
+        RECT 3.330 31.540 4.640 32.040 ;
     END
   END P
   PIN N
@@ -20,7 +20,7 @@ MACRO bias_resistor
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 3.275 1.135 4.585 1.635 ;
+        RECT 3.330 1.190 4.640 1.690 ;
     END
   END N
   PIN B
@@ -28,32 +28,32 @@ MACRO bias_resistor
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.125 0.125 7.735 0.535 ;
+        RECT 0.180 0.180 7.790 0.590 ;
       LAYER met1 ;
-        RECT 0.125 32.585 7.735 32.995 ;
+        RECT 0.180 32.640 7.790 33.050 ;
       LAYER met1 ;
-        RECT 0.125 0.535 0.535 32.585 ;
+        RECT 0.180 0.590 0.590 32.640 ;
       LAYER met1 ;
-        RECT 7.325 0.535 7.735 32.585 ;
+        RECT 7.380 0.590 7.790 32.640 ;
     END
   END B
   OBS
     LAYER li1 ;
-      RECT 1.335 2.205 2.745 4.365 ;
-      RECT 3.225 2.205 4.635 4.365 ;
-      RECT 5.115 2.205 6.525 4.365 ;
-      RECT 1.335 28.755 2.745 30.915 ;
-      RECT 3.225 28.755 4.635 30.915 ;
-      RECT 5.115 28.755 6.525 30.915 ;
-      RECT 0.125 0.125 7.735 0.535 ;
-      RECT 0.125 0.535 0.535 32.585 ;
-      RECT 7.325 0.535 7.735 32.585 ;
-      RECT 0.125 32.585 7.735 32.995 ;
+      RECT 1.390 2.260 2.800 4.420 ;
+      RECT 3.280 2.260 4.690 4.420 ;
+      RECT 5.170 2.260 6.580 4.420 ;
+      RECT 1.390 28.810 2.800 30.970 ;
+      RECT 3.280 28.810 4.690 30.970 ;
+      RECT 5.170 28.810 6.580 30.970 ;
+      RECT 0.180 0.180 7.790 0.590 ;
+      RECT 0.180 0.590 0.590 32.640 ;
+      RECT 7.380 0.590 7.790 32.640 ;
+      RECT 0.180 32.640 7.790 33.050 ;
     LAYER met1 ;
-      RECT 3.275 1.135 4.585 4.335 ;
-      RECT 1.385 2.235 2.695 30.885 ;
-      RECT 5.165 2.235 6.475 30.885 ;
-      RECT 3.275 28.785 4.585 31.985 ;
+      RECT 3.330 1.190 4.640 4.390 ;
+      RECT 1.440 2.290 2.750 30.940 ;
+      RECT 5.220 2.290 6.530 30.940 ;
+      RECT 3.330 28.840 4.640 32.040 ;
   END
 END bias_resistor
 

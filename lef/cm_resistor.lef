@@ -6,13 +6,13 @@ MACRO cm_resistor
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN cm_resistor 0 0 ;
-  SIZE 9.750 BY 49.970 ;
+  SIZE 9.860 BY 50.080 ;
   PIN P
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 3.275 47.435 4.585 47.935 ;
+        RECT 3.330 47.490 4.640 47.990 ;
     END
   END P
   PIN CM
@@ -20,7 +20,7 @@ MACRO cm_resistor
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 3.275 1.135 6.475 1.635 ;
+        RECT 3.330 1.190 6.530 1.690 ;
     END
   END CM
   PIN N
@@ -28,7 +28,7 @@ MACRO cm_resistor
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 5.165 48.335 6.475 48.835 ;
+        RECT 5.220 48.390 6.530 48.890 ;
     END
   END N
   PIN B
@@ -36,36 +36,36 @@ MACRO cm_resistor
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.125 0.125 9.625 0.535 ;
+        RECT 0.180 0.180 9.680 0.590 ;
       LAYER met1 ;
-        RECT 0.125 49.435 9.625 49.845 ;
+        RECT 0.180 49.490 9.680 49.900 ;
       LAYER met1 ;
-        RECT 0.125 0.535 0.535 49.435 ;
+        RECT 0.180 0.590 0.590 49.490 ;
       LAYER met1 ;
-        RECT 9.215 0.535 9.625 49.435 ;
+        RECT 9.270 0.590 9.680 49.490 ;
     END
   END B
   OBS
     LAYER li1 ;
-      RECT 1.335 2.205 2.745 4.365 ;
-      RECT 3.225 2.205 4.635 4.365 ;
-      RECT 5.115 2.205 6.525 4.365 ;
-      RECT 7.005 2.205 8.415 4.365 ;
-      RECT 1.335 44.705 2.745 46.865 ;
-      RECT 3.225 44.705 4.635 46.865 ;
-      RECT 5.115 44.705 6.525 46.865 ;
-      RECT 7.005 44.705 8.415 46.865 ;
-      RECT 0.125 0.125 9.625 0.535 ;
-      RECT 0.125 0.535 0.535 49.435 ;
-      RECT 9.215 0.535 9.625 49.435 ;
-      RECT 0.125 49.435 9.625 49.845 ;
+      RECT 1.390 2.260 2.800 4.420 ;
+      RECT 3.280 2.260 4.690 4.420 ;
+      RECT 5.170 2.260 6.580 4.420 ;
+      RECT 7.060 2.260 8.470 4.420 ;
+      RECT 1.390 44.760 2.800 46.920 ;
+      RECT 3.280 44.760 4.690 46.920 ;
+      RECT 5.170 44.760 6.580 46.920 ;
+      RECT 7.060 44.760 8.470 46.920 ;
+      RECT 0.180 0.180 9.680 0.590 ;
+      RECT 0.180 0.590 0.590 49.490 ;
+      RECT 9.270 0.590 9.680 49.490 ;
+      RECT 0.180 49.490 9.680 49.900 ;
     LAYER met1 ;
-      RECT 3.275 1.135 4.585 4.335 ;
-      RECT 5.165 1.135 6.475 4.335 ;
-      RECT 1.385 2.235 2.695 46.835 ;
-      RECT 7.055 2.235 8.365 46.835 ;
-      RECT 3.275 44.735 4.585 47.935 ;
-      RECT 5.165 44.735 6.475 48.835 ;
+      RECT 3.330 1.190 4.640 4.390 ;
+      RECT 5.220 1.190 6.530 4.390 ;
+      RECT 1.440 2.290 2.750 46.890 ;
+      RECT 7.110 2.290 8.420 46.890 ;
+      RECT 3.330 44.790 4.640 47.990 ;
+      RECT 5.220 44.790 6.530 48.890 ;
   END
 END cm_resistor
 

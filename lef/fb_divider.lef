@@ -6,13 +6,13 @@ MACRO fb_divider
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN fb_divider 0 0 ;
-  SIZE 28.830 BY 31.920 ;
+  SIZE 28.940 BY 32.030 ;
   PIN VFB
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 4.715 28.485 7.465 28.985 ;
+        RECT 4.770 28.540 7.520 29.040 ;
     END
   END VFB
   PIN FB
@@ -20,7 +20,7 @@ MACRO fb_divider
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 11.375 28.485 24.115 28.985 ;
+        RECT 11.430 28.540 24.170 29.040 ;
     END
   END FB
   PIN VSS
@@ -28,7 +28,7 @@ MACRO fb_divider
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 14.705 30.285 17.455 30.785 ;
+        RECT 14.760 30.340 17.510 30.840 ;
     END
   END VSS
   PIN B
@@ -36,57 +36,57 @@ MACRO fb_divider
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.125 0.125 28.705 0.535 ;
+        RECT 0.180 0.180 28.760 0.590 ;
       LAYER met1 ;
-        RECT 0.125 31.385 28.705 31.795 ;
+        RECT 0.180 31.440 28.760 31.850 ;
       LAYER met1 ;
-        RECT 0.125 0.535 0.535 31.385 ;
+        RECT 0.180 0.590 0.590 31.440 ;
       LAYER met1 ;
-        RECT 28.295 0.535 28.705 31.385 ;
+        RECT 28.350 0.590 28.760 31.440 ;
     END
   END B
   OBS
     LAYER li1 ;
-      RECT 1.335 3.105 4.185 5.265 ;
-      RECT 4.665 3.105 7.515 5.265 ;
-      RECT 7.995 3.105 10.845 5.265 ;
-      RECT 11.325 3.105 14.175 5.265 ;
-      RECT 14.655 3.105 17.505 5.265 ;
-      RECT 17.985 3.105 20.835 5.265 ;
-      RECT 21.315 3.105 24.165 5.265 ;
-      RECT 24.645 3.105 27.495 5.265 ;
-      RECT 1.335 25.755 4.185 27.915 ;
-      RECT 4.665 25.755 7.515 27.915 ;
-      RECT 7.995 25.755 10.845 27.915 ;
-      RECT 11.325 25.755 14.175 27.915 ;
-      RECT 14.655 25.755 17.505 27.915 ;
-      RECT 17.985 25.755 20.835 27.915 ;
-      RECT 21.315 25.755 24.165 27.915 ;
-      RECT 24.645 25.755 27.495 27.915 ;
-      RECT 0.125 0.125 28.705 0.535 ;
-      RECT 0.125 0.535 0.535 31.385 ;
-      RECT 28.295 0.535 28.705 31.385 ;
-      RECT 0.125 31.385 28.705 31.795 ;
+      RECT 1.390 3.160 4.240 5.320 ;
+      RECT 4.720 3.160 7.570 5.320 ;
+      RECT 8.050 3.160 10.900 5.320 ;
+      RECT 11.380 3.160 14.230 5.320 ;
+      RECT 14.710 3.160 17.560 5.320 ;
+      RECT 18.040 3.160 20.890 5.320 ;
+      RECT 21.370 3.160 24.220 5.320 ;
+      RECT 24.700 3.160 27.550 5.320 ;
+      RECT 1.390 25.810 4.240 27.970 ;
+      RECT 4.720 25.810 7.570 27.970 ;
+      RECT 8.050 25.810 10.900 27.970 ;
+      RECT 11.380 25.810 14.230 27.970 ;
+      RECT 14.710 25.810 17.560 27.970 ;
+      RECT 18.040 25.810 20.890 27.970 ;
+      RECT 21.370 25.810 24.220 27.970 ;
+      RECT 24.700 25.810 27.550 27.970 ;
+      RECT 0.180 0.180 28.760 0.590 ;
+      RECT 0.180 0.590 0.590 31.440 ;
+      RECT 28.350 0.590 28.760 31.440 ;
+      RECT 0.180 31.440 28.760 31.850 ;
     LAYER met1 ;
-      RECT 4.715 2.035 7.465 5.235 ;
-      RECT 8.045 2.035 10.795 5.235 ;
-      RECT 11.375 1.135 14.125 5.235 ;
-      RECT 14.705 1.135 17.455 5.235 ;
-      RECT 18.035 2.035 20.785 5.235 ;
-      RECT 21.365 2.035 24.115 5.235 ;
-      RECT 1.385 3.135 4.135 27.885 ;
-      RECT 24.695 3.135 27.445 27.885 ;
-      RECT 4.715 25.785 7.465 28.985 ;
-      RECT 11.375 25.785 14.125 28.985 ;
-      RECT 21.365 25.785 24.115 28.985 ;
-      RECT 8.045 25.785 10.795 29.885 ;
-      RECT 18.035 25.785 20.785 29.885 ;
-      RECT 14.705 25.785 17.455 30.785 ;
+      RECT 4.770 2.090 7.520 5.290 ;
+      RECT 8.100 2.090 10.850 5.290 ;
+      RECT 11.430 1.190 14.180 5.290 ;
+      RECT 14.760 1.190 17.510 5.290 ;
+      RECT 18.090 2.090 20.840 5.290 ;
+      RECT 21.420 2.090 24.170 5.290 ;
+      RECT 1.440 3.190 4.190 27.940 ;
+      RECT 24.750 3.190 27.500 27.940 ;
+      RECT 4.770 25.840 7.520 29.040 ;
+      RECT 11.430 25.840 14.180 29.040 ;
+      RECT 21.420 25.840 24.170 29.040 ;
+      RECT 8.100 25.840 10.850 29.940 ;
+      RECT 18.090 25.840 20.840 29.940 ;
+      RECT 14.760 25.840 17.510 30.840 ;
     LAYER met2 ;
-      RECT 11.375 1.135 17.455 1.635 ;
-      RECT 4.715 2.035 10.795 2.535 ;
-      RECT 18.035 2.035 24.115 2.535 ;
-      RECT 8.045 29.385 20.785 29.885 ;
+      RECT 11.430 1.190 17.510 1.690 ;
+      RECT 4.770 2.090 10.850 2.590 ;
+      RECT 18.090 2.090 24.170 2.590 ;
+      RECT 8.100 29.440 20.840 29.940 ;
   END
 END fb_divider
 

@@ -6,13 +6,13 @@ MACRO narray_w0p42_l2p335_aba
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN narray_w0p42_l2p335_aba 0 0 ;
-  SIZE 20.355 BY 7.570 ;
+  SIZE 20.465 BY 7.680 ;
   PIN D
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.135 5.435 19.220 6.435 ;
+        RECT 1.190 5.490 19.275 6.490 ;
     END
   END D
   PIN E
@@ -20,7 +20,7 @@ MACRO narray_w0p42_l2p335_aba
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.135 3.935 19.220 4.935 ;
+        RECT 1.190 3.990 19.275 4.990 ;
     END
   END E
   PIN G
@@ -28,7 +28,7 @@ MACRO narray_w0p42_l2p335_aba
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 5.985 1.135 14.365 2.035 ;
+        RECT 6.040 1.190 14.420 2.090 ;
     END
   END G
   PIN S
@@ -36,7 +36,7 @@ MACRO narray_w0p42_l2p335_aba
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.135 2.435 19.220 3.435 ;
+        RECT 1.190 2.490 19.275 3.490 ;
     END
   END S
   PIN B
@@ -44,56 +44,56 @@ MACRO narray_w0p42_l2p335_aba
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.125 0.125 20.230 0.535 ;
+        RECT 0.180 0.180 20.285 0.590 ;
       LAYER met1 ;
-        RECT 0.125 7.035 20.230 7.445 ;
+        RECT 0.180 7.090 20.285 7.500 ;
       LAYER met1 ;
-        RECT 0.125 0.535 0.535 7.035 ;
+        RECT 0.180 0.590 0.590 7.090 ;
       LAYER met1 ;
-        RECT 19.820 0.535 20.230 7.035 ;
+        RECT 19.875 0.590 20.285 7.090 ;
     END
   END B
   OBS
     LAYER li1 ;
-      RECT 6.155 1.705 14.195 2.035 ;
-      RECT 2.220 1.705 3.700 2.035 ;
-      RECT 2.220 2.035 2.390 2.775 ;
-      RECT 4.845 2.315 5.015 2.775 ;
-      RECT 7.470 2.315 7.640 2.775 ;
-      RECT 10.095 2.315 10.265 2.775 ;
-      RECT 12.715 2.315 12.885 2.775 ;
-      RECT 15.340 2.315 15.510 2.775 ;
-      RECT 16.650 1.705 18.135 2.035 ;
-      RECT 17.965 2.035 18.135 2.775 ;
-      RECT 0.125 0.125 20.230 0.535 ;
-      RECT 0.125 0.535 0.535 3.155 ;
-      RECT 19.820 0.535 20.230 3.155 ;
-      RECT 0.125 3.155 20.230 3.565 ;
-      RECT 0.125 3.565 0.535 7.035 ;
-      RECT 19.820 3.565 20.230 7.035 ;
-      RECT 0.125 7.035 20.230 7.445 ;
+      RECT 6.210 1.760 14.250 2.090 ;
+      RECT 2.275 1.760 3.755 2.090 ;
+      RECT 2.275 2.090 2.445 2.830 ;
+      RECT 4.900 2.370 5.070 2.830 ;
+      RECT 7.525 2.370 7.695 2.830 ;
+      RECT 10.150 2.370 10.320 2.830 ;
+      RECT 12.770 2.370 12.940 2.830 ;
+      RECT 15.395 2.370 15.565 2.830 ;
+      RECT 16.705 1.760 18.190 2.090 ;
+      RECT 18.020 2.090 18.190 2.830 ;
+      RECT 0.180 0.180 20.285 0.590 ;
+      RECT 0.180 0.590 0.590 3.210 ;
+      RECT 19.875 0.590 20.285 3.210 ;
+      RECT 0.180 3.210 20.285 3.620 ;
+      RECT 0.180 3.620 0.590 7.090 ;
+      RECT 19.875 3.620 20.285 7.090 ;
+      RECT 0.180 7.090 20.285 7.500 ;
     LAYER met1 ;
-      RECT 5.985 1.135 14.365 2.035 ;
-      RECT 1.135 2.335 3.475 3.435 ;
-      RECT 6.385 2.335 8.725 3.435 ;
-      RECT 14.255 2.335 16.595 3.435 ;
-      RECT 16.880 2.335 19.220 3.435 ;
-      RECT 9.010 2.335 11.350 4.935 ;
-      RECT 3.760 2.335 6.100 6.435 ;
-      RECT 11.630 2.335 13.970 6.435 ;
+      RECT 6.040 1.190 14.420 2.090 ;
+      RECT 1.190 2.390 3.530 3.490 ;
+      RECT 6.440 2.390 8.780 3.490 ;
+      RECT 14.310 2.390 16.650 3.490 ;
+      RECT 16.935 2.390 19.275 3.490 ;
+      RECT 9.065 2.390 11.405 4.990 ;
+      RECT 3.815 2.390 6.155 6.490 ;
+      RECT 11.685 2.390 14.025 6.490 ;
     LAYER met2 ;
-      RECT 5.985 1.135 14.365 2.035 ;
-      RECT 1.135 2.335 3.475 3.435 ;
-      RECT 6.385 2.335 8.725 3.435 ;
-      RECT 14.255 2.335 16.595 3.435 ;
-      RECT 16.880 2.335 19.220 3.435 ;
-      RECT 9.010 2.335 11.350 4.935 ;
-      RECT 3.760 2.335 6.100 6.435 ;
-      RECT 11.630 2.335 13.970 6.435 ;
+      RECT 6.040 1.190 14.420 2.090 ;
+      RECT 1.190 2.390 3.530 3.490 ;
+      RECT 6.440 2.390 8.780 3.490 ;
+      RECT 14.310 2.390 16.650 3.490 ;
+      RECT 16.935 2.390 19.275 3.490 ;
+      RECT 9.065 2.390 11.405 4.990 ;
+      RECT 3.815 2.390 6.155 6.490 ;
+      RECT 11.685 2.390 14.025 6.490 ;
     LAYER met3 ;
-      RECT 1.135 2.435 19.220 3.435 ;
-      RECT 1.135 3.935 19.220 4.935 ;
-      RECT 1.135 5.435 19.220 6.435 ;
+      RECT 1.190 2.490 19.275 3.490 ;
+      RECT 1.190 3.990 19.275 4.990 ;
+      RECT 1.190 5.490 19.275 6.490 ;
   END
 END narray_w0p42_l2p335_aba
 

@@ -6,13 +6,13 @@ MACRO narray_w5_l0p5_aba
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN narray_w5_l0p5_aba 0 0 ;
-  SIZE 7.670 BY 9.410 ;
+  SIZE 7.780 BY 9.520 ;
   PIN D
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.210 5.435 6.460 6.435 ;
+        RECT 1.265 5.490 6.515 6.490 ;
     END
   END D
   PIN E
@@ -20,7 +20,7 @@ MACRO narray_w5_l0p5_aba
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.210 3.935 6.460 4.935 ;
+        RECT 1.265 3.990 6.515 4.990 ;
     END
   END E
   PIN G
@@ -28,7 +28,7 @@ MACRO narray_w5_l0p5_aba
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 2.395 1.135 5.275 2.035 ;
+        RECT 2.450 1.190 5.330 2.090 ;
     END
   END G
   PIN S
@@ -36,7 +36,7 @@ MACRO narray_w5_l0p5_aba
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.210 2.435 6.460 3.435 ;
+        RECT 1.265 2.490 6.515 3.490 ;
     END
   END S
   PIN B
@@ -44,56 +44,56 @@ MACRO narray_w5_l0p5_aba
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.125 0.125 7.545 0.535 ;
+        RECT 0.180 0.180 7.600 0.590 ;
       LAYER met1 ;
-        RECT 0.125 8.875 7.545 9.285 ;
+        RECT 0.180 8.930 7.600 9.340 ;
       LAYER met1 ;
-        RECT 0.125 0.535 0.535 8.875 ;
+        RECT 0.180 0.590 0.590 8.930 ;
       LAYER met1 ;
-        RECT 7.135 0.535 7.545 8.875 ;
+        RECT 7.190 0.590 7.600 8.930 ;
     END
   END B
   OBS
     LAYER li1 ;
-      RECT 2.565 1.705 5.105 2.035 ;
-      RECT 1.380 1.705 1.945 2.035 ;
-      RECT 1.380 2.035 1.550 7.355 ;
-      RECT 2.170 2.315 2.340 7.355 ;
-      RECT 2.960 2.315 3.130 7.355 ;
-      RECT 3.750 2.315 3.920 7.355 ;
-      RECT 4.540 2.315 4.710 7.355 ;
-      RECT 5.330 2.315 5.500 7.355 ;
-      RECT 5.725 1.705 6.290 2.035 ;
-      RECT 6.120 2.035 6.290 7.355 ;
-      RECT 0.125 0.125 7.545 0.535 ;
-      RECT 0.125 0.535 0.535 7.735 ;
-      RECT 7.135 0.535 7.545 7.735 ;
-      RECT 0.125 7.735 7.545 8.145 ;
-      RECT 0.125 8.145 0.535 8.875 ;
-      RECT 7.135 8.145 7.545 8.875 ;
-      RECT 0.125 8.875 7.545 9.285 ;
+      RECT 2.620 1.760 5.160 2.090 ;
+      RECT 1.435 1.760 2.000 2.090 ;
+      RECT 1.435 2.090 1.605 7.410 ;
+      RECT 2.225 2.370 2.395 7.410 ;
+      RECT 3.015 2.370 3.185 7.410 ;
+      RECT 3.805 2.370 3.975 7.410 ;
+      RECT 4.595 2.370 4.765 7.410 ;
+      RECT 5.385 2.370 5.555 7.410 ;
+      RECT 5.780 1.760 6.345 2.090 ;
+      RECT 6.175 2.090 6.345 7.410 ;
+      RECT 0.180 0.180 7.600 0.590 ;
+      RECT 0.180 0.590 0.590 7.790 ;
+      RECT 7.190 0.590 7.600 7.790 ;
+      RECT 0.180 7.790 7.600 8.200 ;
+      RECT 0.180 8.200 0.590 8.930 ;
+      RECT 7.190 8.200 7.600 8.930 ;
+      RECT 0.180 8.930 7.600 9.340 ;
     LAYER met1 ;
-      RECT 2.395 1.135 5.275 2.035 ;
-      RECT 1.210 2.335 1.720 7.335 ;
-      RECT 2.000 2.335 2.510 7.335 ;
-      RECT 2.790 2.335 3.300 7.335 ;
-      RECT 3.580 2.335 4.090 7.335 ;
-      RECT 4.370 2.335 4.880 7.335 ;
-      RECT 5.160 2.335 5.670 7.335 ;
-      RECT 5.950 2.335 6.460 7.335 ;
+      RECT 2.450 1.190 5.330 2.090 ;
+      RECT 1.265 2.390 1.775 7.390 ;
+      RECT 2.055 2.390 2.565 7.390 ;
+      RECT 2.845 2.390 3.355 7.390 ;
+      RECT 3.635 2.390 4.145 7.390 ;
+      RECT 4.425 2.390 4.935 7.390 ;
+      RECT 5.215 2.390 5.725 7.390 ;
+      RECT 6.005 2.390 6.515 7.390 ;
     LAYER met2 ;
-      RECT 2.395 1.135 5.275 2.035 ;
-      RECT 1.210 2.335 1.720 7.335 ;
-      RECT 2.000 2.335 2.510 7.335 ;
-      RECT 2.790 2.335 3.300 7.335 ;
-      RECT 3.580 2.335 4.090 7.335 ;
-      RECT 4.370 2.335 4.880 7.335 ;
-      RECT 5.160 2.335 5.670 7.335 ;
-      RECT 5.950 2.335 6.460 7.335 ;
+      RECT 2.450 1.190 5.330 2.090 ;
+      RECT 1.265 2.390 1.775 7.390 ;
+      RECT 2.055 2.390 2.565 7.390 ;
+      RECT 2.845 2.390 3.355 7.390 ;
+      RECT 3.635 2.390 4.145 7.390 ;
+      RECT 4.425 2.390 4.935 7.390 ;
+      RECT 5.215 2.390 5.725 7.390 ;
+      RECT 6.005 2.390 6.515 7.390 ;
     LAYER met3 ;
-      RECT 1.210 2.435 6.460 3.435 ;
-      RECT 1.210 3.935 6.460 4.935 ;
-      RECT 1.210 5.435 6.460 6.435 ;
+      RECT 1.265 2.490 6.515 3.490 ;
+      RECT 1.265 3.990 6.515 4.990 ;
+      RECT 1.265 5.490 6.515 6.490 ;
   END
 END narray_w5_l0p5_aba
 

@@ -6,13 +6,13 @@ MACRO nmos_pair_placed
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN nmos_pair_placed 0 0 ;
-  SIZE 12.600 BY 6.070 ;
+  SIZE 12.820 BY 6.180 ;
   PIN D1
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.210 3.935 4.090 4.935 ;
+        RECT 1.265 3.990 4.145 4.990 ;
     END
   END D1
   PIN D2
@@ -20,7 +20,7 @@ MACRO nmos_pair_placed
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 8.510 3.935 11.390 4.935 ;
+        RECT 8.675 3.990 11.555 4.990 ;
     END
   END D2
   PIN G
@@ -28,7 +28,7 @@ MACRO nmos_pair_placed
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 2.395 1.135 2.905 2.035 ;
+        RECT 2.450 1.190 2.960 2.090 ;
     END
   END G
   PIN S
@@ -36,7 +36,7 @@ MACRO nmos_pair_placed
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.210 2.435 4.090 3.435 ;
+        RECT 1.265 2.490 4.145 3.490 ;
     END
   END S
   PIN B
@@ -44,80 +44,80 @@ MACRO nmos_pair_placed
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 4.765 0.535 5.175 5.535 ;
+        RECT 4.820 0.590 5.230 5.590 ;
     END
   END B
   OBS
     LAYER li1 ;
-      RECT 2.565 1.705 2.735 2.035 ;
-      RECT 9.865 1.705 10.035 2.035 ;
-      RECT 1.380 1.705 1.945 2.035 ;
-      RECT 1.380 2.035 1.550 2.775 ;
-      RECT 2.170 2.315 2.340 2.775 ;
-      RECT 2.960 2.315 3.130 2.775 ;
-      RECT 3.355 1.705 3.920 2.035 ;
-      RECT 3.750 2.035 3.920 2.775 ;
-      RECT 8.680 1.705 9.245 2.035 ;
-      RECT 8.680 2.035 8.850 2.775 ;
-      RECT 9.470 2.315 9.640 2.775 ;
-      RECT 10.260 2.315 10.430 2.775 ;
-      RECT 10.655 1.705 11.220 2.035 ;
-      RECT 11.050 2.035 11.220 2.775 ;
-      RECT 0.125 0.125 5.175 0.535 ;
-      RECT 0.125 0.535 0.535 3.155 ;
-      RECT 4.765 0.535 5.175 3.155 ;
-      RECT 0.125 3.155 5.175 3.565 ;
-      RECT 0.125 3.565 0.535 5.535 ;
-      RECT 4.765 3.565 5.175 5.535 ;
-      RECT 0.125 5.535 5.175 5.945 ;
-      RECT 7.425 0.125 12.475 0.535 ;
-      RECT 7.425 0.535 7.835 3.155 ;
-      RECT 12.065 0.535 12.475 3.155 ;
-      RECT 7.425 3.155 12.475 3.565 ;
-      RECT 7.425 3.565 7.835 5.535 ;
-      RECT 12.065 3.565 12.475 5.535 ;
-      RECT 7.425 5.535 12.475 5.945 ;
+      RECT 2.620 1.760 2.790 2.090 ;
+      RECT 10.030 1.760 10.200 2.090 ;
+      RECT 1.435 1.760 2.000 2.090 ;
+      RECT 1.435 2.090 1.605 2.830 ;
+      RECT 2.225 2.370 2.395 2.830 ;
+      RECT 3.015 2.370 3.185 2.830 ;
+      RECT 3.410 1.760 3.975 2.090 ;
+      RECT 3.805 2.090 3.975 2.830 ;
+      RECT 8.845 1.760 9.410 2.090 ;
+      RECT 8.845 2.090 9.015 2.830 ;
+      RECT 9.635 2.370 9.805 2.830 ;
+      RECT 10.425 2.370 10.595 2.830 ;
+      RECT 10.820 1.760 11.385 2.090 ;
+      RECT 11.215 2.090 11.385 2.830 ;
+      RECT 0.180 0.180 5.230 0.590 ;
+      RECT 0.180 0.590 0.590 3.210 ;
+      RECT 4.820 0.590 5.230 3.210 ;
+      RECT 0.180 3.210 5.230 3.620 ;
+      RECT 0.180 3.620 0.590 5.590 ;
+      RECT 4.820 3.620 5.230 5.590 ;
+      RECT 0.180 5.590 5.230 6.000 ;
+      RECT 7.590 0.180 12.640 0.590 ;
+      RECT 7.590 0.590 8.000 3.210 ;
+      RECT 12.230 0.590 12.640 3.210 ;
+      RECT 7.590 3.210 12.640 3.620 ;
+      RECT 7.590 3.620 8.000 5.590 ;
+      RECT 12.230 3.620 12.640 5.590 ;
+      RECT 7.590 5.590 12.640 6.000 ;
     LAYER met1 ;
-      RECT 2.395 1.135 2.905 2.035 ;
-      RECT 9.695 1.135 10.205 2.035 ;
-      RECT 1.210 2.335 1.720 3.435 ;
-      RECT 2.790 2.335 3.300 3.435 ;
-      RECT 3.580 2.335 4.090 3.435 ;
-      RECT 8.510 2.335 9.020 3.435 ;
-      RECT 9.300 2.335 9.810 3.435 ;
-      RECT 10.880 2.335 11.390 3.435 ;
-      RECT 2.000 2.335 2.510 4.935 ;
-      RECT 10.090 2.335 10.600 4.935 ;
-      RECT 0.125 0.125 5.175 0.535 ;
-      RECT 0.125 0.535 0.535 5.535 ;
-      RECT 0.125 5.535 5.175 5.945 ;
-      RECT 7.425 0.125 12.475 0.535 ;
-      RECT 7.425 0.535 7.835 2.830 ;
-      RECT 5.175 2.830 7.835 3.240 ;
-      RECT 7.425 3.240 7.835 5.535 ;
-      RECT 12.065 0.535 12.475 5.535 ;
-      RECT 7.425 5.535 12.475 5.945 ;
+      RECT 2.450 1.190 2.960 2.090 ;
+      RECT 9.860 1.190 10.370 2.090 ;
+      RECT 1.265 2.390 1.775 3.490 ;
+      RECT 2.845 2.390 3.355 3.490 ;
+      RECT 3.635 2.390 4.145 3.490 ;
+      RECT 8.675 2.390 9.185 3.490 ;
+      RECT 9.465 2.390 9.975 3.490 ;
+      RECT 11.045 2.390 11.555 3.490 ;
+      RECT 2.055 2.390 2.565 4.990 ;
+      RECT 10.255 2.390 10.765 4.990 ;
+      RECT 0.180 0.180 5.230 0.590 ;
+      RECT 0.180 0.590 0.590 5.590 ;
+      RECT 0.180 5.590 5.230 6.000 ;
+      RECT 7.590 0.180 12.640 0.590 ;
+      RECT 7.590 0.590 8.000 2.885 ;
+      RECT 5.230 2.885 8.000 3.295 ;
+      RECT 7.590 3.295 8.000 5.590 ;
+      RECT 12.230 0.590 12.640 5.590 ;
+      RECT 7.590 5.590 12.640 6.000 ;
     LAYER met2 ;
-      RECT 2.395 1.135 2.905 2.035 ;
-      RECT 9.695 1.135 10.205 2.035 ;
-      RECT 1.210 2.335 1.720 3.435 ;
-      RECT 2.790 2.335 3.300 3.435 ;
-      RECT 3.580 2.335 4.090 3.435 ;
-      RECT 8.510 2.335 9.020 3.435 ;
-      RECT 9.300 2.335 9.810 3.435 ;
-      RECT 10.880 2.335 11.390 3.435 ;
-      RECT 2.000 2.335 2.510 4.935 ;
-      RECT 10.090 2.335 10.600 4.935 ;
+      RECT 2.450 1.190 2.960 2.090 ;
+      RECT 9.860 1.190 10.370 2.090 ;
+      RECT 1.265 2.390 1.775 3.490 ;
+      RECT 2.845 2.390 3.355 3.490 ;
+      RECT 3.635 2.390 4.145 3.490 ;
+      RECT 8.675 2.390 9.185 3.490 ;
+      RECT 9.465 2.390 9.975 3.490 ;
+      RECT 11.045 2.390 11.555 3.490 ;
+      RECT 2.055 2.390 2.565 4.990 ;
+      RECT 10.255 2.390 10.765 4.990 ;
     LAYER met3 ;
-      RECT 9.695 1.135 10.205 1.335 ;
-      RECT 2.905 1.335 10.205 1.835 ;
-      RECT 9.695 1.835 10.205 2.035 ;
-      RECT 1.210 2.435 4.090 3.435 ;
-      RECT 8.510 2.435 11.390 3.435 ;
-      RECT 1.210 3.935 4.090 4.935 ;
-      RECT 8.510 3.935 11.390 4.935 ;
+      RECT 9.860 1.190 10.370 1.390 ;
+      RECT 2.960 1.390 10.370 1.890 ;
+      RECT 9.860 1.890 10.370 2.090 ;
+      RECT 1.265 2.490 4.145 3.490 ;
+      RECT 8.675 2.490 11.555 3.490 ;
+      RECT 1.265 3.990 4.145 4.990 ;
+      RECT 8.675 3.990 11.555 4.990 ;
     LAYER met4 ;
-      RECT 4.090 2.435 11.390 3.435 ;
+      RECT 4.145 2.490 11.555 3.490 ;
   END
 END nmos_pair_placed
 

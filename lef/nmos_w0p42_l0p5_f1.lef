@@ -6,13 +6,13 @@ MACRO nmos_w0p42_l0p5_f1
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN nmos_w0p42_l0p5_f1 0 0 ;
-  SIZE 5.300 BY 6.070 ;
+  SIZE 5.410 BY 6.180 ;
   PIN D
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.210 3.935 4.090 4.935 ;
+        RECT 1.265 3.990 4.145 4.990 ;
     END
   END D
   PIN G
@@ -20,7 +20,7 @@ MACRO nmos_w0p42_l0p5_f1
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 2.395 1.135 2.905 2.035 ;
+        RECT 2.450 1.190 2.960 2.090 ;
     END
   END G
   PIN S
@@ -28,7 +28,7 @@ MACRO nmos_w0p42_l0p5_f1
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.210 2.435 4.090 3.435 ;
+        RECT 1.265 2.490 4.145 3.490 ;
     END
   END S
   PIN B
@@ -36,46 +36,46 @@ MACRO nmos_w0p42_l0p5_f1
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.125 0.125 5.175 0.535 ;
+        RECT 0.180 0.180 5.230 0.590 ;
       LAYER met1 ;
-        RECT 0.125 5.535 5.175 5.945 ;
+        RECT 0.180 5.590 5.230 6.000 ;
       LAYER met1 ;
-        RECT 0.125 0.535 0.535 5.535 ;
+        RECT 0.180 0.590 0.590 5.590 ;
       LAYER met1 ;
-        RECT 4.765 0.535 5.175 5.535 ;
+        RECT 4.820 0.590 5.230 5.590 ;
     END
   END B
   OBS
     LAYER li1 ;
-      RECT 2.565 1.705 2.735 2.035 ;
-      RECT 1.380 1.705 1.945 2.035 ;
-      RECT 1.380 2.035 1.550 2.775 ;
-      RECT 2.170 2.315 2.340 2.775 ;
-      RECT 2.960 2.315 3.130 2.775 ;
-      RECT 3.355 1.705 3.920 2.035 ;
-      RECT 3.750 2.035 3.920 2.775 ;
-      RECT 0.125 0.125 5.175 0.535 ;
-      RECT 0.125 0.535 0.535 3.155 ;
-      RECT 4.765 0.535 5.175 3.155 ;
-      RECT 0.125 3.155 5.175 3.565 ;
-      RECT 0.125 3.565 0.535 5.535 ;
-      RECT 4.765 3.565 5.175 5.535 ;
-      RECT 0.125 5.535 5.175 5.945 ;
+      RECT 2.620 1.760 2.790 2.090 ;
+      RECT 1.435 1.760 2.000 2.090 ;
+      RECT 1.435 2.090 1.605 2.830 ;
+      RECT 2.225 2.370 2.395 2.830 ;
+      RECT 3.015 2.370 3.185 2.830 ;
+      RECT 3.410 1.760 3.975 2.090 ;
+      RECT 3.805 2.090 3.975 2.830 ;
+      RECT 0.180 0.180 5.230 0.590 ;
+      RECT 0.180 0.590 0.590 3.210 ;
+      RECT 4.820 0.590 5.230 3.210 ;
+      RECT 0.180 3.210 5.230 3.620 ;
+      RECT 0.180 3.620 0.590 5.590 ;
+      RECT 4.820 3.620 5.230 5.590 ;
+      RECT 0.180 5.590 5.230 6.000 ;
     LAYER met1 ;
-      RECT 2.395 1.135 2.905 2.035 ;
-      RECT 1.210 2.335 1.720 3.435 ;
-      RECT 2.790 2.335 3.300 3.435 ;
-      RECT 3.580 2.335 4.090 3.435 ;
-      RECT 2.000 2.335 2.510 4.935 ;
+      RECT 2.450 1.190 2.960 2.090 ;
+      RECT 1.265 2.390 1.775 3.490 ;
+      RECT 2.845 2.390 3.355 3.490 ;
+      RECT 3.635 2.390 4.145 3.490 ;
+      RECT 2.055 2.390 2.565 4.990 ;
     LAYER met2 ;
-      RECT 2.395 1.135 2.905 2.035 ;
-      RECT 1.210 2.335 1.720 3.435 ;
-      RECT 2.790 2.335 3.300 3.435 ;
-      RECT 3.580 2.335 4.090 3.435 ;
-      RECT 2.000 2.335 2.510 4.935 ;
+      RECT 2.450 1.190 2.960 2.090 ;
+      RECT 1.265 2.390 1.775 3.490 ;
+      RECT 2.845 2.390 3.355 3.490 ;
+      RECT 3.635 2.390 4.145 3.490 ;
+      RECT 2.055 2.390 2.565 4.990 ;
     LAYER met3 ;
-      RECT 1.210 2.435 4.090 3.435 ;
-      RECT 1.210 3.935 4.090 4.935 ;
+      RECT 1.265 2.490 4.145 3.490 ;
+      RECT 1.265 3.990 4.145 4.990 ;
   END
 END nmos_w0p42_l0p5_f1
 

@@ -6,13 +6,13 @@ MACRO nmos_w27p39_l0p5_f40
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN nmos_w27p39_l0p5_f40 0 0 ;
-  SIZE 36.110 BY 31.800 ;
+  SIZE 36.220 BY 31.910 ;
   PIN D
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.210 3.935 34.900 4.935 ;
+        RECT 1.265 3.990 34.955 4.990 ;
     END
   END D
   PIN G
@@ -20,7 +20,7 @@ MACRO nmos_w27p39_l0p5_f40
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 2.395 1.135 33.715 2.035 ;
+        RECT 2.450 1.190 33.770 2.090 ;
     END
   END G
   PIN S
@@ -28,7 +28,7 @@ MACRO nmos_w27p39_l0p5_f40
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.210 2.435 34.900 3.435 ;
+        RECT 1.265 2.490 34.955 3.490 ;
     END
   END S
   PIN B
@@ -36,163 +36,163 @@ MACRO nmos_w27p39_l0p5_f40
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.125 0.125 35.985 0.535 ;
+        RECT 0.180 0.180 36.040 0.590 ;
       LAYER met1 ;
-        RECT 0.125 31.265 35.985 31.675 ;
+        RECT 0.180 31.320 36.040 31.730 ;
       LAYER met1 ;
-        RECT 0.125 0.535 0.535 31.265 ;
+        RECT 0.180 0.590 0.590 31.320 ;
       LAYER met1 ;
-        RECT 35.575 0.535 35.985 31.265 ;
+        RECT 35.630 0.590 36.040 31.320 ;
     END
   END B
   OBS
     LAYER li1 ;
-      RECT 2.565 1.705 33.545 2.035 ;
-      RECT 1.380 1.705 1.945 2.035 ;
-      RECT 1.380 2.035 1.550 29.745 ;
-      RECT 2.170 2.315 2.340 29.745 ;
-      RECT 2.960 2.315 3.130 29.745 ;
-      RECT 3.750 2.315 3.920 29.745 ;
-      RECT 4.540 2.315 4.710 29.745 ;
-      RECT 5.330 2.315 5.500 29.745 ;
-      RECT 6.120 2.315 6.290 29.745 ;
-      RECT 6.910 2.315 7.080 29.745 ;
-      RECT 7.700 2.315 7.870 29.745 ;
-      RECT 8.490 2.315 8.660 29.745 ;
-      RECT 9.280 2.315 9.450 29.745 ;
-      RECT 10.070 2.315 10.240 29.745 ;
-      RECT 10.860 2.315 11.030 29.745 ;
-      RECT 11.650 2.315 11.820 29.745 ;
-      RECT 12.440 2.315 12.610 29.745 ;
-      RECT 13.230 2.315 13.400 29.745 ;
-      RECT 14.020 2.315 14.190 29.745 ;
-      RECT 14.810 2.315 14.980 29.745 ;
-      RECT 15.600 2.315 15.770 29.745 ;
-      RECT 16.390 2.315 16.560 29.745 ;
-      RECT 17.180 2.315 17.350 29.745 ;
-      RECT 17.970 2.315 18.140 29.745 ;
-      RECT 18.760 2.315 18.930 29.745 ;
-      RECT 19.550 2.315 19.720 29.745 ;
-      RECT 20.340 2.315 20.510 29.745 ;
-      RECT 21.130 2.315 21.300 29.745 ;
-      RECT 21.920 2.315 22.090 29.745 ;
-      RECT 22.710 2.315 22.880 29.745 ;
-      RECT 23.500 2.315 23.670 29.745 ;
-      RECT 24.290 2.315 24.460 29.745 ;
-      RECT 25.080 2.315 25.250 29.745 ;
-      RECT 25.870 2.315 26.040 29.745 ;
-      RECT 26.660 2.315 26.830 29.745 ;
-      RECT 27.450 2.315 27.620 29.745 ;
-      RECT 28.240 2.315 28.410 29.745 ;
-      RECT 29.030 2.315 29.200 29.745 ;
-      RECT 29.820 2.315 29.990 29.745 ;
-      RECT 30.610 2.315 30.780 29.745 ;
-      RECT 31.400 2.315 31.570 29.745 ;
-      RECT 32.190 2.315 32.360 29.745 ;
-      RECT 32.980 2.315 33.150 29.745 ;
-      RECT 33.770 2.315 33.940 29.745 ;
-      RECT 34.165 1.705 34.730 2.035 ;
-      RECT 34.560 2.035 34.730 29.745 ;
-      RECT 0.125 0.125 35.985 0.535 ;
-      RECT 0.125 0.535 0.535 30.125 ;
-      RECT 35.575 0.535 35.985 30.125 ;
-      RECT 0.125 30.125 35.985 30.535 ;
-      RECT 0.125 30.535 0.535 31.265 ;
-      RECT 35.575 30.535 35.985 31.265 ;
-      RECT 0.125 31.265 35.985 31.675 ;
+      RECT 2.620 1.760 33.600 2.090 ;
+      RECT 1.435 1.760 2.000 2.090 ;
+      RECT 1.435 2.090 1.605 29.800 ;
+      RECT 2.225 2.370 2.395 29.800 ;
+      RECT 3.015 2.370 3.185 29.800 ;
+      RECT 3.805 2.370 3.975 29.800 ;
+      RECT 4.595 2.370 4.765 29.800 ;
+      RECT 5.385 2.370 5.555 29.800 ;
+      RECT 6.175 2.370 6.345 29.800 ;
+      RECT 6.965 2.370 7.135 29.800 ;
+      RECT 7.755 2.370 7.925 29.800 ;
+      RECT 8.545 2.370 8.715 29.800 ;
+      RECT 9.335 2.370 9.505 29.800 ;
+      RECT 10.125 2.370 10.295 29.800 ;
+      RECT 10.915 2.370 11.085 29.800 ;
+      RECT 11.705 2.370 11.875 29.800 ;
+      RECT 12.495 2.370 12.665 29.800 ;
+      RECT 13.285 2.370 13.455 29.800 ;
+      RECT 14.075 2.370 14.245 29.800 ;
+      RECT 14.865 2.370 15.035 29.800 ;
+      RECT 15.655 2.370 15.825 29.800 ;
+      RECT 16.445 2.370 16.615 29.800 ;
+      RECT 17.235 2.370 17.405 29.800 ;
+      RECT 18.025 2.370 18.195 29.800 ;
+      RECT 18.815 2.370 18.985 29.800 ;
+      RECT 19.605 2.370 19.775 29.800 ;
+      RECT 20.395 2.370 20.565 29.800 ;
+      RECT 21.185 2.370 21.355 29.800 ;
+      RECT 21.975 2.370 22.145 29.800 ;
+      RECT 22.765 2.370 22.935 29.800 ;
+      RECT 23.555 2.370 23.725 29.800 ;
+      RECT 24.345 2.370 24.515 29.800 ;
+      RECT 25.135 2.370 25.305 29.800 ;
+      RECT 25.925 2.370 26.095 29.800 ;
+      RECT 26.715 2.370 26.885 29.800 ;
+      RECT 27.505 2.370 27.675 29.800 ;
+      RECT 28.295 2.370 28.465 29.800 ;
+      RECT 29.085 2.370 29.255 29.800 ;
+      RECT 29.875 2.370 30.045 29.800 ;
+      RECT 30.665 2.370 30.835 29.800 ;
+      RECT 31.455 2.370 31.625 29.800 ;
+      RECT 32.245 2.370 32.415 29.800 ;
+      RECT 33.035 2.370 33.205 29.800 ;
+      RECT 33.825 2.370 33.995 29.800 ;
+      RECT 34.220 1.760 34.785 2.090 ;
+      RECT 34.615 2.090 34.785 29.800 ;
+      RECT 0.180 0.180 36.040 0.590 ;
+      RECT 0.180 0.590 0.590 30.180 ;
+      RECT 35.630 0.590 36.040 30.180 ;
+      RECT 0.180 30.180 36.040 30.590 ;
+      RECT 0.180 30.590 0.590 31.320 ;
+      RECT 35.630 30.590 36.040 31.320 ;
+      RECT 0.180 31.320 36.040 31.730 ;
     LAYER met1 ;
-      RECT 2.395 1.135 33.715 2.035 ;
-      RECT 1.210 2.335 1.720 29.725 ;
-      RECT 2.000 2.335 2.510 29.725 ;
-      RECT 2.790 2.335 3.300 29.725 ;
-      RECT 3.580 2.335 4.090 29.725 ;
-      RECT 4.370 2.335 4.880 29.725 ;
-      RECT 5.160 2.335 5.670 29.725 ;
-      RECT 5.950 2.335 6.460 29.725 ;
-      RECT 6.740 2.335 7.250 29.725 ;
-      RECT 7.530 2.335 8.040 29.725 ;
-      RECT 8.320 2.335 8.830 29.725 ;
-      RECT 9.110 2.335 9.620 29.725 ;
-      RECT 9.900 2.335 10.410 29.725 ;
-      RECT 10.690 2.335 11.200 29.725 ;
-      RECT 11.480 2.335 11.990 29.725 ;
-      RECT 12.270 2.335 12.780 29.725 ;
-      RECT 13.060 2.335 13.570 29.725 ;
-      RECT 13.850 2.335 14.360 29.725 ;
-      RECT 14.640 2.335 15.150 29.725 ;
-      RECT 15.430 2.335 15.940 29.725 ;
-      RECT 16.220 2.335 16.730 29.725 ;
-      RECT 17.010 2.335 17.520 29.725 ;
-      RECT 17.800 2.335 18.310 29.725 ;
-      RECT 18.590 2.335 19.100 29.725 ;
-      RECT 19.380 2.335 19.890 29.725 ;
-      RECT 20.170 2.335 20.680 29.725 ;
-      RECT 20.960 2.335 21.470 29.725 ;
-      RECT 21.750 2.335 22.260 29.725 ;
-      RECT 22.540 2.335 23.050 29.725 ;
-      RECT 23.330 2.335 23.840 29.725 ;
-      RECT 24.120 2.335 24.630 29.725 ;
-      RECT 24.910 2.335 25.420 29.725 ;
-      RECT 25.700 2.335 26.210 29.725 ;
-      RECT 26.490 2.335 27.000 29.725 ;
-      RECT 27.280 2.335 27.790 29.725 ;
-      RECT 28.070 2.335 28.580 29.725 ;
-      RECT 28.860 2.335 29.370 29.725 ;
-      RECT 29.650 2.335 30.160 29.725 ;
-      RECT 30.440 2.335 30.950 29.725 ;
-      RECT 31.230 2.335 31.740 29.725 ;
-      RECT 32.020 2.335 32.530 29.725 ;
-      RECT 32.810 2.335 33.320 29.725 ;
-      RECT 33.600 2.335 34.110 29.725 ;
-      RECT 34.390 2.335 34.900 29.725 ;
+      RECT 2.450 1.190 33.770 2.090 ;
+      RECT 1.265 2.390 1.775 29.780 ;
+      RECT 2.055 2.390 2.565 29.780 ;
+      RECT 2.845 2.390 3.355 29.780 ;
+      RECT 3.635 2.390 4.145 29.780 ;
+      RECT 4.425 2.390 4.935 29.780 ;
+      RECT 5.215 2.390 5.725 29.780 ;
+      RECT 6.005 2.390 6.515 29.780 ;
+      RECT 6.795 2.390 7.305 29.780 ;
+      RECT 7.585 2.390 8.095 29.780 ;
+      RECT 8.375 2.390 8.885 29.780 ;
+      RECT 9.165 2.390 9.675 29.780 ;
+      RECT 9.955 2.390 10.465 29.780 ;
+      RECT 10.745 2.390 11.255 29.780 ;
+      RECT 11.535 2.390 12.045 29.780 ;
+      RECT 12.325 2.390 12.835 29.780 ;
+      RECT 13.115 2.390 13.625 29.780 ;
+      RECT 13.905 2.390 14.415 29.780 ;
+      RECT 14.695 2.390 15.205 29.780 ;
+      RECT 15.485 2.390 15.995 29.780 ;
+      RECT 16.275 2.390 16.785 29.780 ;
+      RECT 17.065 2.390 17.575 29.780 ;
+      RECT 17.855 2.390 18.365 29.780 ;
+      RECT 18.645 2.390 19.155 29.780 ;
+      RECT 19.435 2.390 19.945 29.780 ;
+      RECT 20.225 2.390 20.735 29.780 ;
+      RECT 21.015 2.390 21.525 29.780 ;
+      RECT 21.805 2.390 22.315 29.780 ;
+      RECT 22.595 2.390 23.105 29.780 ;
+      RECT 23.385 2.390 23.895 29.780 ;
+      RECT 24.175 2.390 24.685 29.780 ;
+      RECT 24.965 2.390 25.475 29.780 ;
+      RECT 25.755 2.390 26.265 29.780 ;
+      RECT 26.545 2.390 27.055 29.780 ;
+      RECT 27.335 2.390 27.845 29.780 ;
+      RECT 28.125 2.390 28.635 29.780 ;
+      RECT 28.915 2.390 29.425 29.780 ;
+      RECT 29.705 2.390 30.215 29.780 ;
+      RECT 30.495 2.390 31.005 29.780 ;
+      RECT 31.285 2.390 31.795 29.780 ;
+      RECT 32.075 2.390 32.585 29.780 ;
+      RECT 32.865 2.390 33.375 29.780 ;
+      RECT 33.655 2.390 34.165 29.780 ;
+      RECT 34.445 2.390 34.955 29.780 ;
     LAYER met2 ;
-      RECT 2.395 1.135 33.715 2.035 ;
-      RECT 1.210 2.335 1.720 29.725 ;
-      RECT 2.000 2.335 2.510 29.725 ;
-      RECT 2.790 2.335 3.300 29.725 ;
-      RECT 3.580 2.335 4.090 29.725 ;
-      RECT 4.370 2.335 4.880 29.725 ;
-      RECT 5.160 2.335 5.670 29.725 ;
-      RECT 5.950 2.335 6.460 29.725 ;
-      RECT 6.740 2.335 7.250 29.725 ;
-      RECT 7.530 2.335 8.040 29.725 ;
-      RECT 8.320 2.335 8.830 29.725 ;
-      RECT 9.110 2.335 9.620 29.725 ;
-      RECT 9.900 2.335 10.410 29.725 ;
-      RECT 10.690 2.335 11.200 29.725 ;
-      RECT 11.480 2.335 11.990 29.725 ;
-      RECT 12.270 2.335 12.780 29.725 ;
-      RECT 13.060 2.335 13.570 29.725 ;
-      RECT 13.850 2.335 14.360 29.725 ;
-      RECT 14.640 2.335 15.150 29.725 ;
-      RECT 15.430 2.335 15.940 29.725 ;
-      RECT 16.220 2.335 16.730 29.725 ;
-      RECT 17.010 2.335 17.520 29.725 ;
-      RECT 17.800 2.335 18.310 29.725 ;
-      RECT 18.590 2.335 19.100 29.725 ;
-      RECT 19.380 2.335 19.890 29.725 ;
-      RECT 20.170 2.335 20.680 29.725 ;
-      RECT 20.960 2.335 21.470 29.725 ;
-      RECT 21.750 2.335 22.260 29.725 ;
-      RECT 22.540 2.335 23.050 29.725 ;
-      RECT 23.330 2.335 23.840 29.725 ;
-      RECT 24.120 2.335 24.630 29.725 ;
-      RECT 24.910 2.335 25.420 29.725 ;
-      RECT 25.700 2.335 26.210 29.725 ;
-      RECT 26.490 2.335 27.000 29.725 ;
-      RECT 27.280 2.335 27.790 29.725 ;
-      RECT 28.070 2.335 28.580 29.725 ;
-      RECT 28.860 2.335 29.370 29.725 ;
-      RECT 29.650 2.335 30.160 29.725 ;
-      RECT 30.440 2.335 30.950 29.725 ;
-      RECT 31.230 2.335 31.740 29.725 ;
-      RECT 32.020 2.335 32.530 29.725 ;
-      RECT 32.810 2.335 33.320 29.725 ;
-      RECT 33.600 2.335 34.110 29.725 ;
-      RECT 34.390 2.335 34.900 29.725 ;
+      RECT 2.450 1.190 33.770 2.090 ;
+      RECT 1.265 2.390 1.775 29.780 ;
+      RECT 2.055 2.390 2.565 29.780 ;
+      RECT 2.845 2.390 3.355 29.780 ;
+      RECT 3.635 2.390 4.145 29.780 ;
+      RECT 4.425 2.390 4.935 29.780 ;
+      RECT 5.215 2.390 5.725 29.780 ;
+      RECT 6.005 2.390 6.515 29.780 ;
+      RECT 6.795 2.390 7.305 29.780 ;
+      RECT 7.585 2.390 8.095 29.780 ;
+      RECT 8.375 2.390 8.885 29.780 ;
+      RECT 9.165 2.390 9.675 29.780 ;
+      RECT 9.955 2.390 10.465 29.780 ;
+      RECT 10.745 2.390 11.255 29.780 ;
+      RECT 11.535 2.390 12.045 29.780 ;
+      RECT 12.325 2.390 12.835 29.780 ;
+      RECT 13.115 2.390 13.625 29.780 ;
+      RECT 13.905 2.390 14.415 29.780 ;
+      RECT 14.695 2.390 15.205 29.780 ;
+      RECT 15.485 2.390 15.995 29.780 ;
+      RECT 16.275 2.390 16.785 29.780 ;
+      RECT 17.065 2.390 17.575 29.780 ;
+      RECT 17.855 2.390 18.365 29.780 ;
+      RECT 18.645 2.390 19.155 29.780 ;
+      RECT 19.435 2.390 19.945 29.780 ;
+      RECT 20.225 2.390 20.735 29.780 ;
+      RECT 21.015 2.390 21.525 29.780 ;
+      RECT 21.805 2.390 22.315 29.780 ;
+      RECT 22.595 2.390 23.105 29.780 ;
+      RECT 23.385 2.390 23.895 29.780 ;
+      RECT 24.175 2.390 24.685 29.780 ;
+      RECT 24.965 2.390 25.475 29.780 ;
+      RECT 25.755 2.390 26.265 29.780 ;
+      RECT 26.545 2.390 27.055 29.780 ;
+      RECT 27.335 2.390 27.845 29.780 ;
+      RECT 28.125 2.390 28.635 29.780 ;
+      RECT 28.915 2.390 29.425 29.780 ;
+      RECT 29.705 2.390 30.215 29.780 ;
+      RECT 30.495 2.390 31.005 29.780 ;
+      RECT 31.285 2.390 31.795 29.780 ;
+      RECT 32.075 2.390 32.585 29.780 ;
+      RECT 32.865 2.390 33.375 29.780 ;
+      RECT 33.655 2.390 34.165 29.780 ;
+      RECT 34.445 2.390 34.955 29.780 ;
     LAYER met3 ;
-      RECT 1.210 2.435 34.900 3.435 ;
-      RECT 1.210 3.935 34.900 4.935 ;
+      RECT 1.265 2.490 34.955 3.490 ;
+      RECT 1.265 3.990 34.955 4.990 ;
   END
 END nmos_w27p39_l0p5_f40
 

@@ -6,13 +6,13 @@ MACRO nmos_w2_l20_f1
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN nmos_w2_l20_f1 0 0 ;
-  SIZE 83.150 BY 6.410 ;
+  SIZE 83.260 BY 6.520 ;
   PIN D
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.135 3.935 82.015 4.935 ;
+        RECT 1.190 3.990 82.070 4.990 ;
     END
   END D
   PIN G
@@ -20,7 +20,7 @@ MACRO nmos_w2_l20_f1
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 41.320 1.135 41.830 2.035 ;
+        RECT 41.375 1.190 41.885 2.090 ;
     END
   END G
   PIN S
@@ -28,7 +28,7 @@ MACRO nmos_w2_l20_f1
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.135 2.435 82.015 3.435 ;
+        RECT 1.190 2.490 82.070 3.490 ;
     END
   END S
   PIN B
@@ -36,46 +36,46 @@ MACRO nmos_w2_l20_f1
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.125 0.125 83.025 0.535 ;
+        RECT 0.180 0.180 83.080 0.590 ;
       LAYER met1 ;
-        RECT 0.125 5.875 83.025 6.285 ;
+        RECT 0.180 5.930 83.080 6.340 ;
       LAYER met1 ;
-        RECT 0.125 0.535 0.535 5.875 ;
+        RECT 0.180 0.590 0.590 5.930 ;
       LAYER met1 ;
-        RECT 82.615 0.535 83.025 5.875 ;
+        RECT 82.670 0.590 83.080 5.930 ;
     END
   END B
   OBS
     LAYER li1 ;
-      RECT 41.490 1.705 41.660 2.035 ;
-      RECT 11.055 1.705 21.370 2.035 ;
-      RECT 11.055 2.035 11.225 4.355 ;
-      RECT 31.345 2.315 31.515 4.355 ;
-      RECT 51.635 2.315 51.805 4.355 ;
-      RECT 61.780 1.705 72.095 2.035 ;
-      RECT 71.925 2.035 72.095 4.355 ;
-      RECT 0.125 0.125 83.025 0.535 ;
-      RECT 0.125 0.535 0.535 4.735 ;
-      RECT 82.615 0.535 83.025 4.735 ;
-      RECT 0.125 4.735 83.025 5.145 ;
-      RECT 0.125 5.145 0.535 5.875 ;
-      RECT 82.615 5.145 83.025 5.875 ;
-      RECT 0.125 5.875 83.025 6.285 ;
+      RECT 41.545 1.760 41.715 2.090 ;
+      RECT 11.110 1.760 21.425 2.090 ;
+      RECT 11.110 2.090 11.280 4.410 ;
+      RECT 31.400 2.370 31.570 4.410 ;
+      RECT 51.690 2.370 51.860 4.410 ;
+      RECT 61.835 1.760 72.150 2.090 ;
+      RECT 71.980 2.090 72.150 4.410 ;
+      RECT 0.180 0.180 83.080 0.590 ;
+      RECT 0.180 0.590 0.590 4.790 ;
+      RECT 82.670 0.590 83.080 4.790 ;
+      RECT 0.180 4.790 83.080 5.200 ;
+      RECT 0.180 5.200 0.590 5.930 ;
+      RECT 82.670 5.200 83.080 5.930 ;
+      RECT 0.180 5.930 83.080 6.340 ;
     LAYER met1 ;
-      RECT 41.320 1.135 41.830 2.035 ;
-      RECT 1.135 2.335 21.145 4.335 ;
-      RECT 41.715 2.335 61.725 4.335 ;
-      RECT 62.005 2.335 82.015 4.335 ;
-      RECT 21.425 2.335 41.435 4.935 ;
+      RECT 41.375 1.190 41.885 2.090 ;
+      RECT 1.190 2.390 21.200 4.390 ;
+      RECT 41.770 2.390 61.780 4.390 ;
+      RECT 62.060 2.390 82.070 4.390 ;
+      RECT 21.480 2.390 41.490 4.990 ;
     LAYER met2 ;
-      RECT 41.320 1.135 41.830 2.035 ;
-      RECT 1.135 2.335 21.145 4.335 ;
-      RECT 41.715 2.335 61.725 4.335 ;
-      RECT 62.005 2.335 82.015 4.335 ;
-      RECT 21.425 2.335 41.435 4.935 ;
+      RECT 41.375 1.190 41.885 2.090 ;
+      RECT 1.190 2.390 21.200 4.390 ;
+      RECT 41.770 2.390 61.780 4.390 ;
+      RECT 62.060 2.390 82.070 4.390 ;
+      RECT 21.480 2.390 41.490 4.990 ;
     LAYER met3 ;
-      RECT 1.135 2.435 82.015 3.435 ;
-      RECT 1.135 3.935 82.015 4.935 ;
+      RECT 1.190 2.490 82.070 3.490 ;
+      RECT 1.190 3.990 82.070 4.990 ;
   END
 END nmos_w2_l20_f1
 

@@ -6,13 +6,13 @@ MACRO nmos_w5_l0p5_f7
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN nmos_w5_l0p5_f7 0 0 ;
-  SIZE 10.040 BY 9.410 ;
+  SIZE 10.150 BY 9.520 ;
   PIN D
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.210 3.935 8.830 4.935 ;
+        RECT 1.265 3.990 8.885 4.990 ;
     END
   END D
   PIN G
@@ -20,7 +20,7 @@ MACRO nmos_w5_l0p5_f7
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 2.395 1.135 7.645 2.035 ;
+        RECT 2.450 1.190 7.700 2.090 ;
     END
   END G
   PIN S
@@ -28,7 +28,7 @@ MACRO nmos_w5_l0p5_f7
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.210 2.435 8.830 3.435 ;
+        RECT 1.265 2.490 8.885 3.490 ;
     END
   END S
   PIN B
@@ -36,64 +36,64 @@ MACRO nmos_w5_l0p5_f7
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.125 0.125 9.915 0.535 ;
+        RECT 0.180 0.180 9.970 0.590 ;
       LAYER met1 ;
-        RECT 0.125 8.875 9.915 9.285 ;
+        RECT 0.180 8.930 9.970 9.340 ;
       LAYER met1 ;
-        RECT 0.125 0.535 0.535 8.875 ;
+        RECT 0.180 0.590 0.590 8.930 ;
       LAYER met1 ;
-        RECT 9.505 0.535 9.915 8.875 ;
+        RECT 9.560 0.590 9.970 8.930 ;
     END
   END B
   OBS
     LAYER li1 ;
-      RECT 2.565 1.705 7.475 2.035 ;
-      RECT 1.380 1.705 1.945 2.035 ;
-      RECT 1.380 2.035 1.550 7.355 ;
-      RECT 2.170 2.315 2.340 7.355 ;
-      RECT 2.960 2.315 3.130 7.355 ;
-      RECT 3.750 2.315 3.920 7.355 ;
-      RECT 4.540 2.315 4.710 7.355 ;
-      RECT 5.330 2.315 5.500 7.355 ;
-      RECT 6.120 2.315 6.290 7.355 ;
-      RECT 6.910 2.315 7.080 7.355 ;
-      RECT 7.700 2.315 7.870 7.355 ;
-      RECT 8.095 1.705 8.660 2.035 ;
-      RECT 8.490 2.035 8.660 7.355 ;
-      RECT 0.125 0.125 9.915 0.535 ;
-      RECT 0.125 0.535 0.535 7.735 ;
-      RECT 9.505 0.535 9.915 7.735 ;
-      RECT 0.125 7.735 9.915 8.145 ;
-      RECT 0.125 8.145 0.535 8.875 ;
-      RECT 9.505 8.145 9.915 8.875 ;
-      RECT 0.125 8.875 9.915 9.285 ;
+      RECT 2.620 1.760 7.530 2.090 ;
+      RECT 1.435 1.760 2.000 2.090 ;
+      RECT 1.435 2.090 1.605 7.410 ;
+      RECT 2.225 2.370 2.395 7.410 ;
+      RECT 3.015 2.370 3.185 7.410 ;
+      RECT 3.805 2.370 3.975 7.410 ;
+      RECT 4.595 2.370 4.765 7.410 ;
+      RECT 5.385 2.370 5.555 7.410 ;
+      RECT 6.175 2.370 6.345 7.410 ;
+      RECT 6.965 2.370 7.135 7.410 ;
+      RECT 7.755 2.370 7.925 7.410 ;
+      RECT 8.150 1.760 8.715 2.090 ;
+      RECT 8.545 2.090 8.715 7.410 ;
+      RECT 0.180 0.180 9.970 0.590 ;
+      RECT 0.180 0.590 0.590 7.790 ;
+      RECT 9.560 0.590 9.970 7.790 ;
+      RECT 0.180 7.790 9.970 8.200 ;
+      RECT 0.180 8.200 0.590 8.930 ;
+      RECT 9.560 8.200 9.970 8.930 ;
+      RECT 0.180 8.930 9.970 9.340 ;
     LAYER met1 ;
-      RECT 2.395 1.135 7.645 2.035 ;
-      RECT 1.210 2.335 1.720 7.335 ;
-      RECT 2.000 2.335 2.510 7.335 ;
-      RECT 2.790 2.335 3.300 7.335 ;
-      RECT 3.580 2.335 4.090 7.335 ;
-      RECT 4.370 2.335 4.880 7.335 ;
-      RECT 5.160 2.335 5.670 7.335 ;
-      RECT 5.950 2.335 6.460 7.335 ;
-      RECT 6.740 2.335 7.250 7.335 ;
-      RECT 7.530 2.335 8.040 7.335 ;
-      RECT 8.320 2.335 8.830 7.335 ;
+      RECT 2.450 1.190 7.700 2.090 ;
+      RECT 1.265 2.390 1.775 7.390 ;
+      RECT 2.055 2.390 2.565 7.390 ;
+      RECT 2.845 2.390 3.355 7.390 ;
+      RECT 3.635 2.390 4.145 7.390 ;
+      RECT 4.425 2.390 4.935 7.390 ;
+      RECT 5.215 2.390 5.725 7.390 ;
+      RECT 6.005 2.390 6.515 7.390 ;
+      RECT 6.795 2.390 7.305 7.390 ;
+      RECT 7.585 2.390 8.095 7.390 ;
+      RECT 8.375 2.390 8.885 7.390 ;
     LAYER met2 ;
-      RECT 2.395 1.135 7.645 2.035 ;
-      RECT 1.210 2.335 1.720 7.335 ;
-      RECT 2.000 2.335 2.510 7.335 ;
-      RECT 2.790 2.335 3.300 7.335 ;
-      RECT 3.580 2.335 4.090 7.335 ;
-      RECT 4.370 2.335 4.880 7.335 ;
-      RECT 5.160 2.335 5.670 7.335 ;
-      RECT 5.950 2.335 6.460 7.335 ;
-      RECT 6.740 2.335 7.250 7.335 ;
-      RECT 7.530 2.335 8.040 7.335 ;
-      RECT 8.320 2.335 8.830 7.335 ;
+      RECT 2.450 1.190 7.700 2.090 ;
+      RECT 1.265 2.390 1.775 7.390 ;
+      RECT 2.055 2.390 2.565 7.390 ;
+      RECT 2.845 2.390 3.355 7.390 ;
+      RECT 3.635 2.390 4.145 7.390 ;
+      RECT 4.425 2.390 4.935 7.390 ;
+      RECT 5.215 2.390 5.725 7.390 ;
+      RECT 6.005 2.390 6.515 7.390 ;
+      RECT 6.795 2.390 7.305 7.390 ;
+      RECT 7.585 2.390 8.095 7.390 ;
+      RECT 8.375 2.390 8.885 7.390 ;
     LAYER met3 ;
-      RECT 1.210 2.435 8.830 3.435 ;
-      RECT 1.210 3.935 8.830 4.935 ;
+      RECT 1.265 2.490 8.885 3.490 ;
+      RECT 1.265 3.990 8.885 4.990 ;
   END
 END nmos_w5_l0p5_f7
 

@@ -6,13 +6,13 @@ MACRO nmos_w5_l8_f2
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN nmos_w5_l8_f2 0 0 ;
-  SIZE 43.440 BY 9.410 ;
+  SIZE 43.550 BY 9.520 ;
   PIN D
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.135 3.935 42.305 4.935 ;
+        RECT 1.190 3.990 42.360 4.990 ;
     END
   END D
   PIN G
@@ -20,7 +20,7 @@ MACRO nmos_w5_l8_f2
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 17.320 1.135 26.120 2.035 ;
+        RECT 17.375 1.190 26.175 2.090 ;
     END
   END G
   PIN S
@@ -28,7 +28,7 @@ MACRO nmos_w5_l8_f2
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.135 2.435 42.305 3.435 ;
+        RECT 1.190 2.490 42.360 3.490 ;
     END
   END S
   PIN B
@@ -36,49 +36,49 @@ MACRO nmos_w5_l8_f2
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.125 0.125 43.315 0.535 ;
+        RECT 0.180 0.180 43.370 0.590 ;
       LAYER met1 ;
-        RECT 0.125 8.875 43.315 9.285 ;
+        RECT 0.180 8.930 43.370 9.340 ;
       LAYER met1 ;
-        RECT 0.125 0.535 0.535 8.875 ;
+        RECT 0.180 0.590 0.590 8.930 ;
       LAYER met1 ;
-        RECT 42.905 0.535 43.315 8.875 ;
+        RECT 42.960 0.590 43.370 8.930 ;
     END
   END B
   OBS
     LAYER li1 ;
-      RECT 17.490 1.705 25.950 2.035 ;
-      RECT 5.055 1.705 9.370 2.035 ;
-      RECT 5.055 2.035 5.225 7.355 ;
-      RECT 13.345 2.315 13.515 7.355 ;
-      RECT 21.635 2.315 21.805 7.355 ;
-      RECT 29.925 2.315 30.095 7.355 ;
-      RECT 34.070 1.705 38.385 2.035 ;
-      RECT 38.215 2.035 38.385 7.355 ;
-      RECT 0.125 0.125 43.315 0.535 ;
-      RECT 0.125 0.535 0.535 7.735 ;
-      RECT 42.905 0.535 43.315 7.735 ;
-      RECT 0.125 7.735 43.315 8.145 ;
-      RECT 0.125 8.145 0.535 8.875 ;
-      RECT 42.905 8.145 43.315 8.875 ;
-      RECT 0.125 8.875 43.315 9.285 ;
+      RECT 17.545 1.760 26.005 2.090 ;
+      RECT 5.110 1.760 9.425 2.090 ;
+      RECT 5.110 2.090 5.280 7.410 ;
+      RECT 13.400 2.370 13.570 7.410 ;
+      RECT 21.690 2.370 21.860 7.410 ;
+      RECT 29.980 2.370 30.150 7.410 ;
+      RECT 34.125 1.760 38.440 2.090 ;
+      RECT 38.270 2.090 38.440 7.410 ;
+      RECT 0.180 0.180 43.370 0.590 ;
+      RECT 0.180 0.590 0.590 7.790 ;
+      RECT 42.960 0.590 43.370 7.790 ;
+      RECT 0.180 7.790 43.370 8.200 ;
+      RECT 0.180 8.200 0.590 8.930 ;
+      RECT 42.960 8.200 43.370 8.930 ;
+      RECT 0.180 8.930 43.370 9.340 ;
     LAYER met1 ;
-      RECT 17.320 1.135 26.120 2.035 ;
-      RECT 1.135 2.335 9.145 7.335 ;
-      RECT 9.425 2.335 17.435 7.335 ;
-      RECT 17.715 2.335 25.725 7.335 ;
-      RECT 26.005 2.335 34.015 7.335 ;
-      RECT 34.295 2.335 42.305 7.335 ;
+      RECT 17.375 1.190 26.175 2.090 ;
+      RECT 1.190 2.390 9.200 7.390 ;
+      RECT 9.480 2.390 17.490 7.390 ;
+      RECT 17.770 2.390 25.780 7.390 ;
+      RECT 26.060 2.390 34.070 7.390 ;
+      RECT 34.350 2.390 42.360 7.390 ;
     LAYER met2 ;
-      RECT 17.320 1.135 26.120 2.035 ;
-      RECT 1.135 2.335 9.145 7.335 ;
-      RECT 9.425 2.335 17.435 7.335 ;
-      RECT 17.715 2.335 25.725 7.335 ;
-      RECT 26.005 2.335 34.015 7.335 ;
-      RECT 34.295 2.335 42.305 7.335 ;
+      RECT 17.375 1.190 26.175 2.090 ;
+      RECT 1.190 2.390 9.200 7.390 ;
+      RECT 9.480 2.390 17.490 7.390 ;
+      RECT 17.770 2.390 25.780 7.390 ;
+      RECT 26.060 2.390 34.070 7.390 ;
+      RECT 34.350 2.390 42.360 7.390 ;
     LAYER met3 ;
-      RECT 1.135 2.435 42.305 3.435 ;
-      RECT 1.135 3.935 42.305 4.935 ;
+      RECT 1.190 2.490 42.360 3.490 ;
+      RECT 1.190 3.990 42.360 4.990 ;
   END
 END nmos_w5_l8_f2
 

@@ -6,13 +6,13 @@ MACRO npair_w0p42_l0p5_f2
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN npair_w0p42_l0p5_f2 0 0 ;
-  SIZE 11.840 BY 13.470 ;
+  SIZE 11.950 BY 13.580 ;
   PIN D1
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 8.205 2.635 9.205 10.835 ;
+        RECT 8.260 2.690 9.260 10.890 ;
     END
   END D1
   PIN D2
@@ -20,7 +20,7 @@ MACRO npair_w0p42_l0p5_f2
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 9.705 1.135 10.705 12.335 ;
+        RECT 9.760 1.190 10.760 12.390 ;
     END
   END D2
   PIN G1
@@ -28,7 +28,7 @@ MACRO npair_w0p42_l0p5_f2
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.135 6.035 2.135 6.435 ;
+        RECT 1.190 6.090 2.190 6.490 ;
     END
   END G1
   PIN G2
@@ -36,7 +36,7 @@ MACRO npair_w0p42_l0p5_f2
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.135 7.035 2.135 7.435 ;
+        RECT 1.190 7.090 2.190 7.490 ;
     END
   END G2
   PIN S
@@ -44,7 +44,7 @@ MACRO npair_w0p42_l0p5_f2
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 6.705 4.135 7.705 9.335 ;
+        RECT 6.760 4.190 7.760 9.390 ;
     END
   END S
   PIN B
@@ -52,89 +52,89 @@ MACRO npair_w0p42_l0p5_f2
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.125 0.125 11.715 0.535 ;
+        RECT 0.180 0.180 11.770 0.590 ;
       LAYER met1 ;
-        RECT 0.125 12.935 11.715 13.345 ;
+        RECT 0.180 12.990 11.770 13.400 ;
       LAYER met1 ;
-        RECT 0.125 0.535 0.535 12.935 ;
+        RECT 0.180 0.590 0.590 12.990 ;
       LAYER met1 ;
-        RECT 11.305 0.535 11.715 12.935 ;
+        RECT 11.360 0.590 11.770 12.990 ;
     END
   END B
   OBS
     LAYER li1 ;
-      RECT 3.595 4.795 3.765 5.255 ;
-      RECT 4.385 4.795 4.555 5.255 ;
-      RECT 5.175 4.795 5.345 5.255 ;
-      RECT 2.805 4.795 2.975 5.535 ;
-      RECT 2.805 5.535 3.370 5.865 ;
-      RECT 3.910 5.535 4.240 5.865 ;
-      RECT 4.700 5.535 5.030 5.865 ;
-      RECT 5.965 4.795 6.135 5.535 ;
-      RECT 5.570 5.535 6.135 5.865 ;
-      RECT 3.910 7.605 4.240 7.935 ;
-      RECT 4.700 7.605 5.030 7.935 ;
-      RECT 2.805 7.605 3.370 7.935 ;
-      RECT 2.805 7.935 2.975 8.675 ;
-      RECT 3.595 8.215 3.765 8.675 ;
-      RECT 4.385 8.215 4.555 8.675 ;
-      RECT 5.175 8.215 5.345 8.675 ;
-      RECT 5.570 7.605 6.135 7.935 ;
-      RECT 5.965 7.935 6.135 8.675 ;
-      RECT 0.125 0.125 11.715 0.535 ;
-      RECT 0.125 0.535 0.535 4.005 ;
-      RECT 11.305 0.535 11.715 4.005 ;
-      RECT 0.125 4.005 11.715 4.415 ;
-      RECT 0.125 4.415 0.535 6.530 ;
-      RECT 11.305 4.415 11.715 6.530 ;
-      RECT 0.125 6.530 11.715 6.940 ;
-      RECT 0.125 6.940 0.535 9.055 ;
-      RECT 11.305 6.940 11.715 9.055 ;
-      RECT 0.125 9.055 11.715 9.465 ;
-      RECT 0.125 9.465 0.535 12.935 ;
-      RECT 11.305 9.465 11.715 12.935 ;
-      RECT 0.125 12.935 11.715 13.345 ;
+      RECT 3.650 4.850 3.820 5.310 ;
+      RECT 4.440 4.850 4.610 5.310 ;
+      RECT 5.230 4.850 5.400 5.310 ;
+      RECT 2.860 4.850 3.030 5.590 ;
+      RECT 2.860 5.590 3.425 5.920 ;
+      RECT 3.965 5.590 4.295 5.920 ;
+      RECT 4.755 5.590 5.085 5.920 ;
+      RECT 6.020 4.850 6.190 5.590 ;
+      RECT 5.625 5.590 6.190 5.920 ;
+      RECT 3.965 7.660 4.295 7.990 ;
+      RECT 4.755 7.660 5.085 7.990 ;
+      RECT 2.860 7.660 3.425 7.990 ;
+      RECT 2.860 7.990 3.030 8.730 ;
+      RECT 3.650 8.270 3.820 8.730 ;
+      RECT 4.440 8.270 4.610 8.730 ;
+      RECT 5.230 8.270 5.400 8.730 ;
+      RECT 5.625 7.660 6.190 7.990 ;
+      RECT 6.020 7.990 6.190 8.730 ;
+      RECT 0.180 0.180 11.770 0.590 ;
+      RECT 0.180 0.590 0.590 4.060 ;
+      RECT 11.360 0.590 11.770 4.060 ;
+      RECT 0.180 4.060 11.770 4.470 ;
+      RECT 0.180 4.470 0.590 6.585 ;
+      RECT 11.360 4.470 11.770 6.585 ;
+      RECT 0.180 6.585 11.770 6.995 ;
+      RECT 0.180 6.995 0.590 9.110 ;
+      RECT 11.360 6.995 11.770 9.110 ;
+      RECT 0.180 9.110 11.770 9.520 ;
+      RECT 0.180 9.520 0.590 12.990 ;
+      RECT 11.360 9.520 11.770 12.990 ;
+      RECT 0.180 12.990 11.770 13.400 ;
     LAYER met1 ;
-      RECT 2.635 4.135 3.145 5.235 ;
-      RECT 3.425 2.635 3.935 5.235 ;
-      RECT 4.215 4.135 4.725 5.235 ;
-      RECT 5.005 1.135 5.515 5.235 ;
-      RECT 5.795 4.135 6.305 5.235 ;
-      RECT 4.700 5.535 5.030 5.865 ;
-      RECT 3.910 7.605 4.240 7.935 ;
-      RECT 3.910 5.535 4.240 5.865 ;
-      RECT 3.930 5.865 4.220 6.035 ;
-      RECT 2.135 6.035 6.305 6.435 ;
-      RECT 4.720 6.435 5.010 7.605 ;
-      RECT 4.700 7.605 5.030 7.935 ;
-      RECT 2.635 8.235 3.145 9.335 ;
-      RECT 4.215 8.235 4.725 9.335 ;
-      RECT 5.795 8.235 6.305 9.335 ;
-      RECT 5.005 8.235 5.515 10.835 ;
-      RECT 3.425 8.235 3.935 12.335 ;
+      RECT 2.690 4.190 3.200 5.290 ;
+      RECT 3.480 2.690 3.990 5.290 ;
+      RECT 4.270 4.190 4.780 5.290 ;
+      RECT 5.060 1.190 5.570 5.290 ;
+      RECT 5.850 4.190 6.360 5.290 ;
+      RECT 4.755 5.590 5.085 5.920 ;
+      RECT 3.965 7.660 4.295 7.990 ;
+      RECT 3.965 5.590 4.295 5.920 ;
+      RECT 3.985 5.920 4.275 6.090 ;
+      RECT 2.190 6.090 6.360 6.490 ;
+      RECT 4.775 6.490 5.065 7.660 ;
+      RECT 4.755 7.660 5.085 7.990 ;
+      RECT 2.690 8.290 3.200 9.390 ;
+      RECT 4.270 8.290 4.780 9.390 ;
+      RECT 5.850 8.290 6.360 9.390 ;
+      RECT 5.060 8.290 5.570 10.890 ;
+      RECT 3.480 8.290 3.990 12.390 ;
     LAYER met2 ;
-      RECT 2.635 4.135 3.145 5.235 ;
-      RECT 3.425 2.635 3.935 5.235 ;
-      RECT 4.215 4.135 4.725 5.235 ;
-      RECT 5.005 1.135 5.515 5.235 ;
-      RECT 5.795 4.135 6.305 5.235 ;
-      RECT 4.700 5.535 5.030 5.865 ;
-      RECT 4.720 5.865 5.010 7.035 ;
-      RECT 2.135 7.035 6.305 7.435 ;
-      RECT 3.930 7.435 4.220 7.605 ;
-      RECT 3.910 7.605 4.240 7.935 ;
-      RECT 2.635 8.235 3.145 9.335 ;
-      RECT 4.215 8.235 4.725 9.335 ;
-      RECT 5.795 8.235 6.305 9.335 ;
-      RECT 5.005 8.235 5.515 10.835 ;
-      RECT 3.425 8.235 3.935 12.335 ;
+      RECT 2.690 4.190 3.200 5.290 ;
+      RECT 3.480 2.690 3.990 5.290 ;
+      RECT 4.270 4.190 4.780 5.290 ;
+      RECT 5.060 1.190 5.570 5.290 ;
+      RECT 5.850 4.190 6.360 5.290 ;
+      RECT 4.755 5.590 5.085 5.920 ;
+      RECT 4.775 5.920 5.065 7.090 ;
+      RECT 2.190 7.090 6.360 7.490 ;
+      RECT 3.985 7.490 4.275 7.660 ;
+      RECT 3.965 7.660 4.295 7.990 ;
+      RECT 2.690 8.290 3.200 9.390 ;
+      RECT 4.270 8.290 4.780 9.390 ;
+      RECT 5.850 8.290 6.360 9.390 ;
+      RECT 5.060 8.290 5.570 10.890 ;
+      RECT 3.480 8.290 3.990 12.390 ;
     LAYER met3 ;
-      RECT 2.635 1.135 10.705 2.135 ;
-      RECT 2.635 2.635 10.705 3.635 ;
-      RECT 2.635 4.135 10.705 5.135 ;
-      RECT 2.635 8.335 10.705 9.335 ;
-      RECT 2.635 9.835 10.705 10.835 ;
-      RECT 2.635 11.335 10.705 12.335 ;
+      RECT 2.690 1.190 10.760 2.190 ;
+      RECT 2.690 2.690 10.760 3.690 ;
+      RECT 2.690 4.190 10.760 5.190 ;
+      RECT 2.690 8.390 10.760 9.390 ;
+      RECT 2.690 9.890 10.760 10.890 ;
+      RECT 2.690 11.390 10.760 12.390 ;
   END
 END npair_w0p42_l0p5_f2
 

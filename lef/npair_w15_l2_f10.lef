@@ -6,13 +6,13 @@ MACRO npair_w15_l2_f10
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN npair_w15_l2_f10 0 0 ;
-  SIZE 37.660 BY 37.150 ;
+  SIZE 37.770 BY 37.260 ;
   PIN D1
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 34.025 14.475 35.025 22.675 ;
+        RECT 34.080 14.530 35.080 22.730 ;
     END
   END D1
   PIN D2
@@ -20,7 +20,7 @@ MACRO npair_w15_l2_f10
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 35.525 12.975 36.525 24.175 ;
+        RECT 35.580 13.030 36.580 24.230 ;
     END
   END D2
   PIN G1
@@ -28,7 +28,7 @@ MACRO npair_w15_l2_f10
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.135 17.875 2.135 18.275 ;
+        RECT 1.190 17.930 2.190 18.330 ;
     END
   END G1
   PIN G2
@@ -36,7 +36,7 @@ MACRO npair_w15_l2_f10
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.135 18.875 2.135 19.275 ;
+        RECT 1.190 18.930 2.190 19.330 ;
     END
   END G2
   PIN S
@@ -44,7 +44,7 @@ MACRO npair_w15_l2_f10
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 32.525 15.975 33.525 21.175 ;
+        RECT 32.580 16.030 33.580 21.230 ;
     END
   END S
   PIN B
@@ -52,193 +52,193 @@ MACRO npair_w15_l2_f10
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.125 0.125 37.535 0.535 ;
+        RECT 0.180 0.180 37.590 0.590 ;
       LAYER met1 ;
-        RECT 0.125 36.615 37.535 37.025 ;
+        RECT 0.180 36.670 37.590 37.080 ;
       LAYER met1 ;
-        RECT 0.125 0.535 0.535 36.615 ;
+        RECT 0.180 0.590 0.590 36.670 ;
       LAYER met1 ;
-        RECT 37.125 0.535 37.535 36.615 ;
+        RECT 37.180 0.590 37.590 36.670 ;
     END
   END B
   OBS
     LAYER li1 ;
-      RECT 5.845 2.055 6.015 17.095 ;
-      RECT 8.135 2.055 8.305 17.095 ;
-      RECT 10.425 2.055 10.595 17.095 ;
-      RECT 12.715 2.055 12.885 17.095 ;
-      RECT 15.005 2.055 15.175 17.095 ;
-      RECT 17.295 2.055 17.465 17.095 ;
-      RECT 19.585 2.055 19.755 17.095 ;
-      RECT 21.875 2.055 22.045 17.095 ;
-      RECT 24.165 2.055 24.335 17.095 ;
-      RECT 26.455 2.055 26.625 17.095 ;
-      RECT 28.745 2.055 28.915 17.095 ;
-      RECT 3.555 2.055 3.725 17.375 ;
-      RECT 3.555 17.375 4.870 17.705 ;
-      RECT 6.910 17.375 7.240 17.705 ;
-      RECT 9.200 17.375 9.530 17.705 ;
-      RECT 11.490 17.375 11.820 17.705 ;
-      RECT 13.780 17.375 14.110 17.705 ;
-      RECT 16.070 17.375 16.400 17.705 ;
-      RECT 18.360 17.375 18.690 17.705 ;
-      RECT 20.650 17.375 20.980 17.705 ;
-      RECT 22.940 17.375 23.270 17.705 ;
-      RECT 25.230 17.375 25.560 17.705 ;
-      RECT 27.520 17.375 27.850 17.705 ;
-      RECT 31.035 2.055 31.205 17.375 ;
-      RECT 29.890 17.375 31.205 17.705 ;
-      RECT 6.910 19.445 7.240 19.775 ;
-      RECT 9.200 19.445 9.530 19.775 ;
-      RECT 11.490 19.445 11.820 19.775 ;
-      RECT 13.780 19.445 14.110 19.775 ;
-      RECT 16.070 19.445 16.400 19.775 ;
-      RECT 18.360 19.445 18.690 19.775 ;
-      RECT 20.650 19.445 20.980 19.775 ;
-      RECT 22.940 19.445 23.270 19.775 ;
-      RECT 25.230 19.445 25.560 19.775 ;
-      RECT 27.520 19.445 27.850 19.775 ;
-      RECT 3.555 19.445 4.870 19.775 ;
-      RECT 3.555 19.775 3.725 35.095 ;
-      RECT 5.845 20.055 6.015 35.095 ;
-      RECT 8.135 20.055 8.305 35.095 ;
-      RECT 10.425 20.055 10.595 35.095 ;
-      RECT 12.715 20.055 12.885 35.095 ;
-      RECT 15.005 20.055 15.175 35.095 ;
-      RECT 17.295 20.055 17.465 35.095 ;
-      RECT 19.585 20.055 19.755 35.095 ;
-      RECT 21.875 20.055 22.045 35.095 ;
-      RECT 24.165 20.055 24.335 35.095 ;
-      RECT 26.455 20.055 26.625 35.095 ;
-      RECT 28.745 20.055 28.915 35.095 ;
-      RECT 29.890 19.445 31.205 19.775 ;
-      RECT 31.035 19.775 31.205 35.095 ;
-      RECT 0.125 0.125 37.535 0.535 ;
-      RECT 0.125 0.535 0.535 1.265 ;
-      RECT 37.125 0.535 37.535 1.265 ;
-      RECT 0.125 1.265 37.535 1.675 ;
-      RECT 0.125 1.675 0.535 18.370 ;
-      RECT 37.125 1.675 37.535 18.370 ;
-      RECT 0.125 18.370 37.535 18.780 ;
-      RECT 0.125 18.780 0.535 35.475 ;
-      RECT 37.125 18.780 37.535 35.475 ;
-      RECT 0.125 35.475 37.535 35.885 ;
-      RECT 0.125 35.885 0.535 36.615 ;
-      RECT 37.125 35.885 37.535 36.615 ;
-      RECT 0.125 36.615 37.535 37.025 ;
+      RECT 5.900 2.110 6.070 17.150 ;
+      RECT 8.190 2.110 8.360 17.150 ;
+      RECT 10.480 2.110 10.650 17.150 ;
+      RECT 12.770 2.110 12.940 17.150 ;
+      RECT 15.060 2.110 15.230 17.150 ;
+      RECT 17.350 2.110 17.520 17.150 ;
+      RECT 19.640 2.110 19.810 17.150 ;
+      RECT 21.930 2.110 22.100 17.150 ;
+      RECT 24.220 2.110 24.390 17.150 ;
+      RECT 26.510 2.110 26.680 17.150 ;
+      RECT 28.800 2.110 28.970 17.150 ;
+      RECT 3.610 2.110 3.780 17.430 ;
+      RECT 3.610 17.430 4.925 17.760 ;
+      RECT 6.965 17.430 7.295 17.760 ;
+      RECT 9.255 17.430 9.585 17.760 ;
+      RECT 11.545 17.430 11.875 17.760 ;
+      RECT 13.835 17.430 14.165 17.760 ;
+      RECT 16.125 17.430 16.455 17.760 ;
+      RECT 18.415 17.430 18.745 17.760 ;
+      RECT 20.705 17.430 21.035 17.760 ;
+      RECT 22.995 17.430 23.325 17.760 ;
+      RECT 25.285 17.430 25.615 17.760 ;
+      RECT 27.575 17.430 27.905 17.760 ;
+      RECT 31.090 2.110 31.260 17.430 ;
+      RECT 29.945 17.430 31.260 17.760 ;
+      RECT 6.965 19.500 7.295 19.830 ;
+      RECT 9.255 19.500 9.585 19.830 ;
+      RECT 11.545 19.500 11.875 19.830 ;
+      RECT 13.835 19.500 14.165 19.830 ;
+      RECT 16.125 19.500 16.455 19.830 ;
+      RECT 18.415 19.500 18.745 19.830 ;
+      RECT 20.705 19.500 21.035 19.830 ;
+      RECT 22.995 19.500 23.325 19.830 ;
+      RECT 25.285 19.500 25.615 19.830 ;
+      RECT 27.575 19.500 27.905 19.830 ;
+      RECT 3.610 19.500 4.925 19.830 ;
+      RECT 3.610 19.830 3.780 35.150 ;
+      RECT 5.900 20.110 6.070 35.150 ;
+      RECT 8.190 20.110 8.360 35.150 ;
+      RECT 10.480 20.110 10.650 35.150 ;
+      RECT 12.770 20.110 12.940 35.150 ;
+      RECT 15.060 20.110 15.230 35.150 ;
+      RECT 17.350 20.110 17.520 35.150 ;
+      RECT 19.640 20.110 19.810 35.150 ;
+      RECT 21.930 20.110 22.100 35.150 ;
+      RECT 24.220 20.110 24.390 35.150 ;
+      RECT 26.510 20.110 26.680 35.150 ;
+      RECT 28.800 20.110 28.970 35.150 ;
+      RECT 29.945 19.500 31.260 19.830 ;
+      RECT 31.090 19.830 31.260 35.150 ;
+      RECT 0.180 0.180 37.590 0.590 ;
+      RECT 0.180 0.590 0.590 1.320 ;
+      RECT 37.180 0.590 37.590 1.320 ;
+      RECT 0.180 1.320 37.590 1.730 ;
+      RECT 0.180 1.730 0.590 18.425 ;
+      RECT 37.180 1.730 37.590 18.425 ;
+      RECT 0.180 18.425 37.590 18.835 ;
+      RECT 0.180 18.835 0.590 35.530 ;
+      RECT 37.180 18.835 37.590 35.530 ;
+      RECT 0.180 35.530 37.590 35.940 ;
+      RECT 0.180 35.940 0.590 36.670 ;
+      RECT 37.180 35.940 37.590 36.670 ;
+      RECT 0.180 36.670 37.590 37.080 ;
     LAYER met1 ;
-      RECT 2.635 2.075 4.645 17.075 ;
-      RECT 4.925 2.075 6.935 17.075 ;
-      RECT 7.215 2.075 9.225 17.075 ;
-      RECT 9.505 2.075 11.515 17.075 ;
-      RECT 11.795 2.075 13.805 17.075 ;
-      RECT 14.085 2.075 16.095 17.075 ;
-      RECT 16.375 2.075 18.385 17.075 ;
-      RECT 18.665 2.075 20.675 17.075 ;
-      RECT 20.955 2.075 22.965 17.075 ;
-      RECT 23.245 2.075 25.255 17.075 ;
-      RECT 25.535 2.075 27.545 17.075 ;
-      RECT 27.825 2.075 29.835 17.075 ;
-      RECT 30.115 2.075 32.125 17.075 ;
-      RECT 9.200 17.375 9.530 17.705 ;
-      RECT 11.490 17.375 11.820 17.705 ;
-      RECT 18.360 17.375 18.690 17.705 ;
-      RECT 20.650 17.375 20.980 17.705 ;
-      RECT 27.520 17.375 27.850 17.705 ;
-      RECT 6.910 19.445 7.240 19.775 ;
-      RECT 13.780 19.445 14.110 19.775 ;
-      RECT 16.070 19.445 16.400 19.775 ;
-      RECT 22.940 19.445 23.270 19.775 ;
-      RECT 25.230 19.445 25.560 19.775 ;
-      RECT 6.910 17.375 7.240 17.705 ;
-      RECT 13.780 17.375 14.110 17.705 ;
-      RECT 16.070 17.375 16.400 17.705 ;
-      RECT 22.940 17.375 23.270 17.705 ;
-      RECT 25.230 17.375 25.560 17.705 ;
-      RECT 6.930 17.705 7.220 17.875 ;
-      RECT 13.800 17.705 14.090 17.875 ;
-      RECT 16.090 17.705 16.380 17.875 ;
-      RECT 22.960 17.705 23.250 17.875 ;
-      RECT 25.250 17.705 25.540 17.875 ;
-      RECT 2.135 17.875 32.125 18.275 ;
-      RECT 9.220 18.275 9.510 19.445 ;
-      RECT 11.510 18.275 11.800 19.445 ;
-      RECT 18.380 18.275 18.670 19.445 ;
-      RECT 20.670 18.275 20.960 19.445 ;
-      RECT 27.540 18.275 27.830 19.445 ;
-      RECT 9.200 19.445 9.530 19.775 ;
-      RECT 11.490 19.445 11.820 19.775 ;
-      RECT 18.360 19.445 18.690 19.775 ;
-      RECT 20.650 19.445 20.980 19.775 ;
-      RECT 27.520 19.445 27.850 19.775 ;
-      RECT 2.635 20.075 4.645 35.075 ;
-      RECT 4.925 20.075 6.935 35.075 ;
-      RECT 7.215 20.075 9.225 35.075 ;
-      RECT 9.505 20.075 11.515 35.075 ;
-      RECT 11.795 20.075 13.805 35.075 ;
-      RECT 14.085 20.075 16.095 35.075 ;
-      RECT 16.375 20.075 18.385 35.075 ;
-      RECT 18.665 20.075 20.675 35.075 ;
-      RECT 20.955 20.075 22.965 35.075 ;
-      RECT 23.245 20.075 25.255 35.075 ;
-      RECT 25.535 20.075 27.545 35.075 ;
-      RECT 27.825 20.075 29.835 35.075 ;
-      RECT 30.115 20.075 32.125 35.075 ;
+      RECT 2.690 2.130 4.700 17.130 ;
+      RECT 4.980 2.130 6.990 17.130 ;
+      RECT 7.270 2.130 9.280 17.130 ;
+      RECT 9.560 2.130 11.570 17.130 ;
+      RECT 11.850 2.130 13.860 17.130 ;
+      RECT 14.140 2.130 16.150 17.130 ;
+      RECT 16.430 2.130 18.440 17.130 ;
+      RECT 18.720 2.130 20.730 17.130 ;
+      RECT 21.010 2.130 23.020 17.130 ;
+      RECT 23.300 2.130 25.310 17.130 ;
+      RECT 25.590 2.130 27.600 17.130 ;
+      RECT 27.880 2.130 29.890 17.130 ;
+      RECT 30.170 2.130 32.180 17.130 ;
+      RECT 9.255 17.430 9.585 17.760 ;
+      RECT 11.545 17.430 11.875 17.760 ;
+      RECT 18.415 17.430 18.745 17.760 ;
+      RECT 20.705 17.430 21.035 17.760 ;
+      RECT 27.575 17.430 27.905 17.760 ;
+      RECT 6.965 19.500 7.295 19.830 ;
+      RECT 13.835 19.500 14.165 19.830 ;
+      RECT 16.125 19.500 16.455 19.830 ;
+      RECT 22.995 19.500 23.325 19.830 ;
+      RECT 25.285 19.500 25.615 19.830 ;
+      RECT 6.965 17.430 7.295 17.760 ;
+      RECT 13.835 17.430 14.165 17.760 ;
+      RECT 16.125 17.430 16.455 17.760 ;
+      RECT 22.995 17.430 23.325 17.760 ;
+      RECT 25.285 17.430 25.615 17.760 ;
+      RECT 6.985 17.760 7.275 17.930 ;
+      RECT 13.855 17.760 14.145 17.930 ;
+      RECT 16.145 17.760 16.435 17.930 ;
+      RECT 23.015 17.760 23.305 17.930 ;
+      RECT 25.305 17.760 25.595 17.930 ;
+      RECT 2.190 17.930 32.180 18.330 ;
+      RECT 9.275 18.330 9.565 19.500 ;
+      RECT 11.565 18.330 11.855 19.500 ;
+      RECT 18.435 18.330 18.725 19.500 ;
+      RECT 20.725 18.330 21.015 19.500 ;
+      RECT 27.595 18.330 27.885 19.500 ;
+      RECT 9.255 19.500 9.585 19.830 ;
+      RECT 11.545 19.500 11.875 19.830 ;
+      RECT 18.415 19.500 18.745 19.830 ;
+      RECT 20.705 19.500 21.035 19.830 ;
+      RECT 27.575 19.500 27.905 19.830 ;
+      RECT 2.690 20.130 4.700 35.130 ;
+      RECT 4.980 20.130 6.990 35.130 ;
+      RECT 7.270 20.130 9.280 35.130 ;
+      RECT 9.560 20.130 11.570 35.130 ;
+      RECT 11.850 20.130 13.860 35.130 ;
+      RECT 14.140 20.130 16.150 35.130 ;
+      RECT 16.430 20.130 18.440 35.130 ;
+      RECT 18.720 20.130 20.730 35.130 ;
+      RECT 21.010 20.130 23.020 35.130 ;
+      RECT 23.300 20.130 25.310 35.130 ;
+      RECT 25.590 20.130 27.600 35.130 ;
+      RECT 27.880 20.130 29.890 35.130 ;
+      RECT 30.170 20.130 32.180 35.130 ;
     LAYER met2 ;
-      RECT 2.635 2.075 4.645 17.075 ;
-      RECT 4.925 2.075 6.935 17.075 ;
-      RECT 7.215 2.075 9.225 17.075 ;
-      RECT 9.505 2.075 11.515 17.075 ;
-      RECT 11.795 2.075 13.805 17.075 ;
-      RECT 14.085 2.075 16.095 17.075 ;
-      RECT 16.375 2.075 18.385 17.075 ;
-      RECT 18.665 2.075 20.675 17.075 ;
-      RECT 20.955 2.075 22.965 17.075 ;
-      RECT 23.245 2.075 25.255 17.075 ;
-      RECT 25.535 2.075 27.545 17.075 ;
-      RECT 27.825 2.075 29.835 17.075 ;
-      RECT 30.115 2.075 32.125 17.075 ;
-      RECT 9.200 17.375 9.530 17.705 ;
-      RECT 11.490 17.375 11.820 17.705 ;
-      RECT 18.360 17.375 18.690 17.705 ;
-      RECT 20.650 17.375 20.980 17.705 ;
-      RECT 27.520 17.375 27.850 17.705 ;
-      RECT 9.220 17.705 9.510 18.875 ;
-      RECT 11.510 17.705 11.800 18.875 ;
-      RECT 18.380 17.705 18.670 18.875 ;
-      RECT 20.670 17.705 20.960 18.875 ;
-      RECT 27.540 17.705 27.830 18.875 ;
-      RECT 2.135 18.875 32.125 19.275 ;
-      RECT 6.930 19.275 7.220 19.445 ;
-      RECT 13.800 19.275 14.090 19.445 ;
-      RECT 16.090 19.275 16.380 19.445 ;
-      RECT 22.960 19.275 23.250 19.445 ;
-      RECT 25.250 19.275 25.540 19.445 ;
-      RECT 6.910 19.445 7.240 19.775 ;
-      RECT 13.780 19.445 14.110 19.775 ;
-      RECT 16.070 19.445 16.400 19.775 ;
-      RECT 22.940 19.445 23.270 19.775 ;
-      RECT 25.230 19.445 25.560 19.775 ;
-      RECT 2.635 20.075 4.645 35.075 ;
-      RECT 4.925 20.075 6.935 35.075 ;
-      RECT 7.215 20.075 9.225 35.075 ;
-      RECT 9.505 20.075 11.515 35.075 ;
-      RECT 11.795 20.075 13.805 35.075 ;
-      RECT 14.085 20.075 16.095 35.075 ;
-      RECT 16.375 20.075 18.385 35.075 ;
-      RECT 18.665 20.075 20.675 35.075 ;
-      RECT 20.955 20.075 22.965 35.075 ;
-      RECT 23.245 20.075 25.255 35.075 ;
-      RECT 25.535 20.075 27.545 35.075 ;
-      RECT 27.825 20.075 29.835 35.075 ;
-      RECT 30.115 20.075 32.125 35.075 ;
+      RECT 2.690 2.130 4.700 17.130 ;
+      RECT 4.980 2.130 6.990 17.130 ;
+      RECT 7.270 2.130 9.280 17.130 ;
+      RECT 9.560 2.130 11.570 17.130 ;
+      RECT 11.850 2.130 13.860 17.130 ;
+      RECT 14.140 2.130 16.150 17.130 ;
+      RECT 16.430 2.130 18.440 17.130 ;
+      RECT 18.720 2.130 20.730 17.130 ;
+      RECT 21.010 2.130 23.020 17.130 ;
+      RECT 23.300 2.130 25.310 17.130 ;
+      RECT 25.590 2.130 27.600 17.130 ;
+      RECT 27.880 2.130 29.890 17.130 ;
+      RECT 30.170 2.130 32.180 17.130 ;
+      RECT 9.255 17.430 9.585 17.760 ;
+      RECT 11.545 17.430 11.875 17.760 ;
+      RECT 18.415 17.430 18.745 17.760 ;
+      RECT 20.705 17.430 21.035 17.760 ;
+      RECT 27.575 17.430 27.905 17.760 ;
+      RECT 9.275 17.760 9.565 18.930 ;
+      RECT 11.565 17.760 11.855 18.930 ;
+      RECT 18.435 17.760 18.725 18.930 ;
+      RECT 20.725 17.760 21.015 18.930 ;
+      RECT 27.595 17.760 27.885 18.930 ;
+      RECT 2.190 18.930 32.180 19.330 ;
+      RECT 6.985 19.330 7.275 19.500 ;
+      RECT 13.855 19.330 14.145 19.500 ;
+      RECT 16.145 19.330 16.435 19.500 ;
+      RECT 23.015 19.330 23.305 19.500 ;
+      RECT 25.305 19.330 25.595 19.500 ;
+      RECT 6.965 19.500 7.295 19.830 ;
+      RECT 13.835 19.500 14.165 19.830 ;
+      RECT 16.125 19.500 16.455 19.830 ;
+      RECT 22.995 19.500 23.325 19.830 ;
+      RECT 25.285 19.500 25.615 19.830 ;
+      RECT 2.690 20.130 4.700 35.130 ;
+      RECT 4.980 20.130 6.990 35.130 ;
+      RECT 7.270 20.130 9.280 35.130 ;
+      RECT 9.560 20.130 11.570 35.130 ;
+      RECT 11.850 20.130 13.860 35.130 ;
+      RECT 14.140 20.130 16.150 35.130 ;
+      RECT 16.430 20.130 18.440 35.130 ;
+      RECT 18.720 20.130 20.730 35.130 ;
+      RECT 21.010 20.130 23.020 35.130 ;
+      RECT 23.300 20.130 25.310 35.130 ;
+      RECT 25.590 20.130 27.600 35.130 ;
+      RECT 27.880 20.130 29.890 35.130 ;
+      RECT 30.170 20.130 32.180 35.130 ;
     LAYER met3 ;
-      RECT 2.635 12.975 36.525 13.975 ;
-      RECT 2.635 14.475 36.525 15.475 ;
-      RECT 2.635 15.975 36.525 16.975 ;
-      RECT 2.635 20.175 36.525 21.175 ;
-      RECT 2.635 21.675 36.525 22.675 ;
-      RECT 2.635 23.175 36.525 24.175 ;
+      RECT 2.690 13.030 36.580 14.030 ;
+      RECT 2.690 14.530 36.580 15.530 ;
+      RECT 2.690 16.030 36.580 17.030 ;
+      RECT 2.690 20.230 36.580 21.230 ;
+      RECT 2.690 21.730 36.580 22.730 ;
+      RECT 2.690 23.230 36.580 24.230 ;
   END
 END npair_w15_l2_f10
 

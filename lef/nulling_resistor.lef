@@ -6,13 +6,13 @@ MACRO nulling_resistor
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN nulling_resistor 0 0 ;
-  SIZE 7.860 BY 19.270 ;
+  SIZE 7.970 BY 19.380 ;
   PIN P
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 3.275 17.635 4.585 18.135 ;
+        RECT 3.330 17.690 4.640 18.190 ;
     END
   END P
   PIN N
@@ -20,7 +20,7 @@ MACRO nulling_resistor
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 3.275 1.135 4.585 1.635 ;
+        RECT 3.330 1.190 4.640 1.690 ;
     END
   END N
   PIN B
@@ -28,32 +28,32 @@ MACRO nulling_resistor
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.125 0.125 7.735 0.535 ;
+        RECT 0.180 0.180 7.790 0.590 ;
       LAYER met1 ;
-        RECT 0.125 18.735 7.735 19.145 ;
+        RECT 0.180 18.790 7.790 19.200 ;
       LAYER met1 ;
-        RECT 0.125 0.535 0.535 18.735 ;
+        RECT 0.180 0.590 0.590 18.790 ;
       LAYER met1 ;
-        RECT 7.325 0.535 7.735 18.735 ;
+        RECT 7.380 0.590 7.790 18.790 ;
     END
   END B
   OBS
     LAYER li1 ;
-      RECT 1.335 2.205 2.745 4.365 ;
-      RECT 3.225 2.205 4.635 4.365 ;
-      RECT 5.115 2.205 6.525 4.365 ;
-      RECT 1.335 14.905 2.745 17.065 ;
-      RECT 3.225 14.905 4.635 17.065 ;
-      RECT 5.115 14.905 6.525 17.065 ;
-      RECT 0.125 0.125 7.735 0.535 ;
-      RECT 0.125 0.535 0.535 18.735 ;
-      RECT 7.325 0.535 7.735 18.735 ;
-      RECT 0.125 18.735 7.735 19.145 ;
+      RECT 1.390 2.260 2.800 4.420 ;
+      RECT 3.280 2.260 4.690 4.420 ;
+      RECT 5.170 2.260 6.580 4.420 ;
+      RECT 1.390 14.960 2.800 17.120 ;
+      RECT 3.280 14.960 4.690 17.120 ;
+      RECT 5.170 14.960 6.580 17.120 ;
+      RECT 0.180 0.180 7.790 0.590 ;
+      RECT 0.180 0.590 0.590 18.790 ;
+      RECT 7.380 0.590 7.790 18.790 ;
+      RECT 0.180 18.790 7.790 19.200 ;
     LAYER met1 ;
-      RECT 3.275 1.135 4.585 4.335 ;
-      RECT 1.385 2.235 2.695 17.035 ;
-      RECT 5.165 2.235 6.475 17.035 ;
-      RECT 3.275 14.935 4.585 18.135 ;
+      RECT 3.330 1.190 4.640 4.390 ;
+      RECT 1.440 2.290 2.750 17.090 ;
+      RECT 5.220 2.290 6.530 17.090 ;
+      RECT 3.330 14.990 4.640 18.190 ;
   END
 END nulling_resistor
 

@@ -6,15 +6,15 @@ MACRO out_nmos
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN out_nmos 0 0 ;
-  SIZE 134.860 BY 43.070 ;
+  SIZE 134.970 BY 43.180 ;
   PIN D
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.135 25.935 133.725 40.935 ;
+        RECT 1.190 25.990 133.780 40.990 ;
       LAYER met4 ;
-        RECT 66.930 42.070 67.930 43.070 ;
+        RECT 66.985 42.180 67.985 43.180 ;
     END
   END D
   PIN DS
@@ -22,7 +22,7 @@ MACRO out_nmos
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.135 21.685 133.725 25.435 ;
+        RECT 1.190 21.740 133.780 25.490 ;
     END
   END DS
   PIN G
@@ -30,7 +30,7 @@ MACRO out_nmos
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 3.320 1.135 131.540 2.035 ;
+        RECT 3.375 1.190 131.595 2.090 ;
     END
   END G
   PIN S
@@ -38,7 +38,7 @@ MACRO out_nmos
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.135 2.435 133.725 21.185 ;
+        RECT 1.190 2.490 133.780 21.240 ;
     END
   END S
   PIN B
@@ -46,346 +46,346 @@ MACRO out_nmos
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.125 0.125 134.735 0.535 ;
+        RECT 0.180 0.180 134.790 0.590 ;
       LAYER met1 ;
-        RECT 0.125 41.535 134.735 41.945 ;
+        RECT 0.180 41.590 134.790 42.000 ;
       LAYER met1 ;
-        RECT 0.125 0.535 0.535 41.535 ;
+        RECT 0.180 0.590 0.590 41.590 ;
       LAYER met1 ;
-        RECT 134.325 0.535 134.735 41.535 ;
+        RECT 134.380 0.590 134.790 41.590 ;
     END
   END B
   OBS
     LAYER li1 ;
-      RECT 3.490 1.705 131.370 2.035 ;
-      RECT 67.345 2.315 67.515 7.355 ;
-      RECT 0.125 0.125 134.735 0.535 ;
-      RECT 0.125 0.535 0.535 7.735 ;
-      RECT 134.325 0.535 134.735 7.735 ;
-      RECT 0.125 7.735 134.735 8.145 ;
-      RECT 0.125 8.145 0.535 41.535 ;
-      RECT 134.325 8.145 134.735 41.535 ;
-      RECT 0.125 41.535 134.735 41.945 ;
-      RECT 4.135 2.315 4.305 7.355 ;
-      RECT 5.425 2.315 5.595 7.355 ;
-      RECT 6.715 2.315 6.885 7.355 ;
-      RECT 8.005 2.315 8.175 7.355 ;
-      RECT 9.295 2.315 9.465 7.355 ;
-      RECT 10.585 2.315 10.755 7.355 ;
-      RECT 11.875 2.315 12.045 7.355 ;
-      RECT 13.165 2.315 13.335 7.355 ;
-      RECT 14.455 2.315 14.625 7.355 ;
-      RECT 15.745 2.315 15.915 7.355 ;
-      RECT 17.035 2.315 17.205 7.355 ;
-      RECT 18.325 2.315 18.495 7.355 ;
-      RECT 19.615 2.315 19.785 7.355 ;
-      RECT 20.905 2.315 21.075 7.355 ;
-      RECT 22.195 2.315 22.365 7.355 ;
-      RECT 23.485 2.315 23.655 7.355 ;
-      RECT 24.775 2.315 24.945 7.355 ;
-      RECT 26.065 2.315 26.235 7.355 ;
-      RECT 27.355 2.315 27.525 7.355 ;
-      RECT 28.645 2.315 28.815 7.355 ;
-      RECT 29.935 2.315 30.105 7.355 ;
-      RECT 31.225 2.315 31.395 7.355 ;
-      RECT 32.515 2.315 32.685 7.355 ;
-      RECT 33.805 2.315 33.975 7.355 ;
-      RECT 35.095 2.315 35.265 7.355 ;
-      RECT 36.385 2.315 36.555 7.355 ;
-      RECT 37.675 2.315 37.845 7.355 ;
-      RECT 38.965 2.315 39.135 7.355 ;
-      RECT 40.255 2.315 40.425 7.355 ;
-      RECT 41.545 2.315 41.715 7.355 ;
-      RECT 42.835 2.315 43.005 7.355 ;
-      RECT 44.125 2.315 44.295 7.355 ;
-      RECT 45.415 2.315 45.585 7.355 ;
-      RECT 46.705 2.315 46.875 7.355 ;
-      RECT 47.995 2.315 48.165 7.355 ;
-      RECT 49.285 2.315 49.455 7.355 ;
-      RECT 50.575 2.315 50.745 7.355 ;
-      RECT 51.865 2.315 52.035 7.355 ;
-      RECT 53.155 2.315 53.325 7.355 ;
-      RECT 54.445 2.315 54.615 7.355 ;
-      RECT 55.735 2.315 55.905 7.355 ;
-      RECT 57.025 2.315 57.195 7.355 ;
-      RECT 58.315 2.315 58.485 7.355 ;
-      RECT 59.605 2.315 59.775 7.355 ;
-      RECT 60.895 2.315 61.065 7.355 ;
-      RECT 62.185 2.315 62.355 7.355 ;
-      RECT 63.475 2.315 63.645 7.355 ;
-      RECT 64.765 2.315 64.935 7.355 ;
-      RECT 66.055 2.315 66.225 7.355 ;
-      RECT 1.555 1.705 2.370 2.035 ;
-      RECT 1.555 2.035 1.725 7.355 ;
-      RECT 2.845 2.315 3.015 7.355 ;
-      RECT 69.925 2.315 70.095 7.355 ;
-      RECT 71.215 2.315 71.385 7.355 ;
-      RECT 72.505 2.315 72.675 7.355 ;
-      RECT 73.795 2.315 73.965 7.355 ;
-      RECT 75.085 2.315 75.255 7.355 ;
-      RECT 76.375 2.315 76.545 7.355 ;
-      RECT 77.665 2.315 77.835 7.355 ;
-      RECT 78.955 2.315 79.125 7.355 ;
-      RECT 80.245 2.315 80.415 7.355 ;
-      RECT 81.535 2.315 81.705 7.355 ;
-      RECT 82.825 2.315 82.995 7.355 ;
-      RECT 84.115 2.315 84.285 7.355 ;
-      RECT 85.405 2.315 85.575 7.355 ;
-      RECT 86.695 2.315 86.865 7.355 ;
-      RECT 87.985 2.315 88.155 7.355 ;
-      RECT 89.275 2.315 89.445 7.355 ;
-      RECT 90.565 2.315 90.735 7.355 ;
-      RECT 91.855 2.315 92.025 7.355 ;
-      RECT 93.145 2.315 93.315 7.355 ;
-      RECT 94.435 2.315 94.605 7.355 ;
-      RECT 95.725 2.315 95.895 7.355 ;
-      RECT 97.015 2.315 97.185 7.355 ;
-      RECT 98.305 2.315 98.475 7.355 ;
-      RECT 99.595 2.315 99.765 7.355 ;
-      RECT 100.885 2.315 101.055 7.355 ;
-      RECT 102.175 2.315 102.345 7.355 ;
-      RECT 103.465 2.315 103.635 7.355 ;
-      RECT 104.755 2.315 104.925 7.355 ;
-      RECT 106.045 2.315 106.215 7.355 ;
-      RECT 107.335 2.315 107.505 7.355 ;
-      RECT 108.625 2.315 108.795 7.355 ;
-      RECT 109.915 2.315 110.085 7.355 ;
-      RECT 111.205 2.315 111.375 7.355 ;
-      RECT 112.495 2.315 112.665 7.355 ;
-      RECT 113.785 2.315 113.955 7.355 ;
-      RECT 115.075 2.315 115.245 7.355 ;
-      RECT 116.365 2.315 116.535 7.355 ;
-      RECT 117.655 2.315 117.825 7.355 ;
-      RECT 118.945 2.315 119.115 7.355 ;
-      RECT 120.235 2.315 120.405 7.355 ;
-      RECT 121.525 2.315 121.695 7.355 ;
-      RECT 122.815 2.315 122.985 7.355 ;
-      RECT 124.105 2.315 124.275 7.355 ;
-      RECT 125.395 2.315 125.565 7.355 ;
-      RECT 126.685 2.315 126.855 7.355 ;
-      RECT 127.975 2.315 128.145 7.355 ;
-      RECT 129.265 2.315 129.435 7.355 ;
-      RECT 130.555 2.315 130.725 7.355 ;
-      RECT 131.845 2.315 132.015 7.355 ;
-      RECT 132.490 1.705 133.305 2.035 ;
-      RECT 133.135 2.035 133.305 7.355 ;
-      RECT 68.635 2.315 68.805 7.355 ;
+      RECT 3.545 1.760 131.425 2.090 ;
+      RECT 67.400 2.370 67.570 7.410 ;
+      RECT 0.180 0.180 134.790 0.590 ;
+      RECT 0.180 0.590 0.590 7.790 ;
+      RECT 134.380 0.590 134.790 7.790 ;
+      RECT 0.180 7.790 134.790 8.200 ;
+      RECT 0.180 8.200 0.590 41.590 ;
+      RECT 134.380 8.200 134.790 41.590 ;
+      RECT 0.180 41.590 134.790 42.000 ;
+      RECT 4.190 2.370 4.360 7.410 ;
+      RECT 5.480 2.370 5.650 7.410 ;
+      RECT 6.770 2.370 6.940 7.410 ;
+      RECT 8.060 2.370 8.230 7.410 ;
+      RECT 9.350 2.370 9.520 7.410 ;
+      RECT 10.640 2.370 10.810 7.410 ;
+      RECT 11.930 2.370 12.100 7.410 ;
+      RECT 13.220 2.370 13.390 7.410 ;
+      RECT 14.510 2.370 14.680 7.410 ;
+      RECT 15.800 2.370 15.970 7.410 ;
+      RECT 17.090 2.370 17.260 7.410 ;
+      RECT 18.380 2.370 18.550 7.410 ;
+      RECT 19.670 2.370 19.840 7.410 ;
+      RECT 20.960 2.370 21.130 7.410 ;
+      RECT 22.250 2.370 22.420 7.410 ;
+      RECT 23.540 2.370 23.710 7.410 ;
+      RECT 24.830 2.370 25.000 7.410 ;
+      RECT 26.120 2.370 26.290 7.410 ;
+      RECT 27.410 2.370 27.580 7.410 ;
+      RECT 28.700 2.370 28.870 7.410 ;
+      RECT 29.990 2.370 30.160 7.410 ;
+      RECT 31.280 2.370 31.450 7.410 ;
+      RECT 32.570 2.370 32.740 7.410 ;
+      RECT 33.860 2.370 34.030 7.410 ;
+      RECT 35.150 2.370 35.320 7.410 ;
+      RECT 36.440 2.370 36.610 7.410 ;
+      RECT 37.730 2.370 37.900 7.410 ;
+      RECT 39.020 2.370 39.190 7.410 ;
+      RECT 40.310 2.370 40.480 7.410 ;
+      RECT 41.600 2.370 41.770 7.410 ;
+      RECT 42.890 2.370 43.060 7.410 ;
+      RECT 44.180 2.370 44.350 7.410 ;
+      RECT 45.470 2.370 45.640 7.410 ;
+      RECT 46.760 2.370 46.930 7.410 ;
+      RECT 48.050 2.370 48.220 7.410 ;
+      RECT 49.340 2.370 49.510 7.410 ;
+      RECT 50.630 2.370 50.800 7.410 ;
+      RECT 51.920 2.370 52.090 7.410 ;
+      RECT 53.210 2.370 53.380 7.410 ;
+      RECT 54.500 2.370 54.670 7.410 ;
+      RECT 55.790 2.370 55.960 7.410 ;
+      RECT 57.080 2.370 57.250 7.410 ;
+      RECT 58.370 2.370 58.540 7.410 ;
+      RECT 59.660 2.370 59.830 7.410 ;
+      RECT 60.950 2.370 61.120 7.410 ;
+      RECT 62.240 2.370 62.410 7.410 ;
+      RECT 63.530 2.370 63.700 7.410 ;
+      RECT 64.820 2.370 64.990 7.410 ;
+      RECT 66.110 2.370 66.280 7.410 ;
+      RECT 1.610 1.760 2.425 2.090 ;
+      RECT 1.610 2.090 1.780 7.410 ;
+      RECT 2.900 2.370 3.070 7.410 ;
+      RECT 69.980 2.370 70.150 7.410 ;
+      RECT 71.270 2.370 71.440 7.410 ;
+      RECT 72.560 2.370 72.730 7.410 ;
+      RECT 73.850 2.370 74.020 7.410 ;
+      RECT 75.140 2.370 75.310 7.410 ;
+      RECT 76.430 2.370 76.600 7.410 ;
+      RECT 77.720 2.370 77.890 7.410 ;
+      RECT 79.010 2.370 79.180 7.410 ;
+      RECT 80.300 2.370 80.470 7.410 ;
+      RECT 81.590 2.370 81.760 7.410 ;
+      RECT 82.880 2.370 83.050 7.410 ;
+      RECT 84.170 2.370 84.340 7.410 ;
+      RECT 85.460 2.370 85.630 7.410 ;
+      RECT 86.750 2.370 86.920 7.410 ;
+      RECT 88.040 2.370 88.210 7.410 ;
+      RECT 89.330 2.370 89.500 7.410 ;
+      RECT 90.620 2.370 90.790 7.410 ;
+      RECT 91.910 2.370 92.080 7.410 ;
+      RECT 93.200 2.370 93.370 7.410 ;
+      RECT 94.490 2.370 94.660 7.410 ;
+      RECT 95.780 2.370 95.950 7.410 ;
+      RECT 97.070 2.370 97.240 7.410 ;
+      RECT 98.360 2.370 98.530 7.410 ;
+      RECT 99.650 2.370 99.820 7.410 ;
+      RECT 100.940 2.370 101.110 7.410 ;
+      RECT 102.230 2.370 102.400 7.410 ;
+      RECT 103.520 2.370 103.690 7.410 ;
+      RECT 104.810 2.370 104.980 7.410 ;
+      RECT 106.100 2.370 106.270 7.410 ;
+      RECT 107.390 2.370 107.560 7.410 ;
+      RECT 108.680 2.370 108.850 7.410 ;
+      RECT 109.970 2.370 110.140 7.410 ;
+      RECT 111.260 2.370 111.430 7.410 ;
+      RECT 112.550 2.370 112.720 7.410 ;
+      RECT 113.840 2.370 114.010 7.410 ;
+      RECT 115.130 2.370 115.300 7.410 ;
+      RECT 116.420 2.370 116.590 7.410 ;
+      RECT 117.710 2.370 117.880 7.410 ;
+      RECT 119.000 2.370 119.170 7.410 ;
+      RECT 120.290 2.370 120.460 7.410 ;
+      RECT 121.580 2.370 121.750 7.410 ;
+      RECT 122.870 2.370 123.040 7.410 ;
+      RECT 124.160 2.370 124.330 7.410 ;
+      RECT 125.450 2.370 125.620 7.410 ;
+      RECT 126.740 2.370 126.910 7.410 ;
+      RECT 128.030 2.370 128.200 7.410 ;
+      RECT 129.320 2.370 129.490 7.410 ;
+      RECT 130.610 2.370 130.780 7.410 ;
+      RECT 131.900 2.370 132.070 7.410 ;
+      RECT 132.545 1.760 133.360 2.090 ;
+      RECT 133.190 2.090 133.360 7.410 ;
+      RECT 68.690 2.370 68.860 7.410 ;
     LAYER met1 ;
-      RECT 3.320 1.135 131.540 2.035 ;
-      RECT 1.135 2.335 2.145 21.185 ;
-      RECT 2.425 2.335 3.435 21.185 ;
-      RECT 5.005 2.335 6.015 21.185 ;
-      RECT 7.585 2.335 8.595 21.185 ;
-      RECT 10.165 2.335 11.175 21.185 ;
-      RECT 12.745 2.335 13.755 21.185 ;
-      RECT 15.325 2.335 16.335 21.185 ;
-      RECT 17.905 2.335 18.915 21.185 ;
-      RECT 20.485 2.335 21.495 21.185 ;
-      RECT 23.065 2.335 24.075 21.185 ;
-      RECT 25.645 2.335 26.655 21.185 ;
-      RECT 28.225 2.335 29.235 21.185 ;
-      RECT 30.805 2.335 31.815 21.185 ;
-      RECT 33.385 2.335 34.395 21.185 ;
-      RECT 35.965 2.335 36.975 21.185 ;
-      RECT 38.545 2.335 39.555 21.185 ;
-      RECT 41.125 2.335 42.135 21.185 ;
-      RECT 43.705 2.335 44.715 21.185 ;
-      RECT 46.285 2.335 47.295 21.185 ;
-      RECT 48.865 2.335 49.875 21.185 ;
-      RECT 51.445 2.335 52.455 21.185 ;
-      RECT 54.025 2.335 55.035 21.185 ;
-      RECT 56.605 2.335 57.615 21.185 ;
-      RECT 59.185 2.335 60.195 21.185 ;
-      RECT 61.765 2.335 62.775 21.185 ;
-      RECT 64.345 2.335 65.355 21.185 ;
-      RECT 66.925 2.335 67.935 21.185 ;
-      RECT 69.505 2.335 70.515 21.185 ;
-      RECT 72.085 2.335 73.095 21.185 ;
-      RECT 74.665 2.335 75.675 21.185 ;
-      RECT 77.245 2.335 78.255 21.185 ;
-      RECT 79.825 2.335 80.835 21.185 ;
-      RECT 82.405 2.335 83.415 21.185 ;
-      RECT 84.985 2.335 85.995 21.185 ;
-      RECT 87.565 2.335 88.575 21.185 ;
-      RECT 90.145 2.335 91.155 21.185 ;
-      RECT 92.725 2.335 93.735 21.185 ;
-      RECT 95.305 2.335 96.315 21.185 ;
-      RECT 97.885 2.335 98.895 21.185 ;
-      RECT 100.465 2.335 101.475 21.185 ;
-      RECT 103.045 2.335 104.055 21.185 ;
-      RECT 105.625 2.335 106.635 21.185 ;
-      RECT 108.205 2.335 109.215 21.185 ;
-      RECT 110.785 2.335 111.795 21.185 ;
-      RECT 113.365 2.335 114.375 21.185 ;
-      RECT 115.945 2.335 116.955 21.185 ;
-      RECT 118.525 2.335 119.535 21.185 ;
-      RECT 121.105 2.335 122.115 21.185 ;
-      RECT 123.685 2.335 124.695 21.185 ;
-      RECT 126.265 2.335 127.275 21.185 ;
-      RECT 128.845 2.335 129.855 21.185 ;
-      RECT 131.425 2.335 132.435 21.185 ;
-      RECT 132.715 2.335 133.725 21.185 ;
-      RECT 8.875 2.335 9.885 25.435 ;
-      RECT 21.775 2.335 22.785 25.435 ;
-      RECT 34.675 2.335 35.685 25.435 ;
-      RECT 47.575 2.335 48.585 25.435 ;
-      RECT 60.475 2.335 61.485 25.435 ;
-      RECT 73.375 2.335 74.385 25.435 ;
-      RECT 86.275 2.335 87.285 25.435 ;
-      RECT 99.175 2.335 100.185 25.435 ;
-      RECT 112.075 2.335 113.085 25.435 ;
-      RECT 124.975 2.335 125.985 25.435 ;
-      RECT 3.715 2.335 4.725 40.935 ;
-      RECT 6.295 2.335 7.305 40.935 ;
-      RECT 11.455 2.335 12.465 40.935 ;
-      RECT 14.035 2.335 15.045 40.935 ;
-      RECT 16.615 2.335 17.625 40.935 ;
-      RECT 19.195 2.335 20.205 40.935 ;
-      RECT 24.355 2.335 25.365 40.935 ;
-      RECT 26.935 2.335 27.945 40.935 ;
-      RECT 29.515 2.335 30.525 40.935 ;
-      RECT 32.095 2.335 33.105 40.935 ;
-      RECT 37.255 2.335 38.265 40.935 ;
-      RECT 39.835 2.335 40.845 40.935 ;
-      RECT 42.415 2.335 43.425 40.935 ;
-      RECT 44.995 2.335 46.005 40.935 ;
-      RECT 50.155 2.335 51.165 40.935 ;
-      RECT 52.735 2.335 53.745 40.935 ;
-      RECT 55.315 2.335 56.325 40.935 ;
-      RECT 57.895 2.335 58.905 40.935 ;
-      RECT 63.055 2.335 64.065 40.935 ;
-      RECT 65.635 2.335 66.645 40.935 ;
-      RECT 68.215 2.335 69.225 40.935 ;
-      RECT 70.795 2.335 71.805 40.935 ;
-      RECT 75.955 2.335 76.965 40.935 ;
-      RECT 78.535 2.335 79.545 40.935 ;
-      RECT 81.115 2.335 82.125 40.935 ;
-      RECT 83.695 2.335 84.705 40.935 ;
-      RECT 88.855 2.335 89.865 40.935 ;
-      RECT 91.435 2.335 92.445 40.935 ;
-      RECT 94.015 2.335 95.025 40.935 ;
-      RECT 96.595 2.335 97.605 40.935 ;
-      RECT 101.755 2.335 102.765 40.935 ;
-      RECT 104.335 2.335 105.345 40.935 ;
-      RECT 106.915 2.335 107.925 40.935 ;
-      RECT 109.495 2.335 110.505 40.935 ;
-      RECT 114.655 2.335 115.665 40.935 ;
-      RECT 117.235 2.335 118.245 40.935 ;
-      RECT 119.815 2.335 120.825 40.935 ;
-      RECT 122.395 2.335 123.405 40.935 ;
-      RECT 127.555 2.335 128.565 40.935 ;
-      RECT 130.135 2.335 131.145 40.935 ;
+      RECT 3.375 1.190 131.595 2.090 ;
+      RECT 1.190 2.390 2.200 21.240 ;
+      RECT 2.480 2.390 3.490 21.240 ;
+      RECT 5.060 2.390 6.070 21.240 ;
+      RECT 7.640 2.390 8.650 21.240 ;
+      RECT 10.220 2.390 11.230 21.240 ;
+      RECT 12.800 2.390 13.810 21.240 ;
+      RECT 15.380 2.390 16.390 21.240 ;
+      RECT 17.960 2.390 18.970 21.240 ;
+      RECT 20.540 2.390 21.550 21.240 ;
+      RECT 23.120 2.390 24.130 21.240 ;
+      RECT 25.700 2.390 26.710 21.240 ;
+      RECT 28.280 2.390 29.290 21.240 ;
+      RECT 30.860 2.390 31.870 21.240 ;
+      RECT 33.440 2.390 34.450 21.240 ;
+      RECT 36.020 2.390 37.030 21.240 ;
+      RECT 38.600 2.390 39.610 21.240 ;
+      RECT 41.180 2.390 42.190 21.240 ;
+      RECT 43.760 2.390 44.770 21.240 ;
+      RECT 46.340 2.390 47.350 21.240 ;
+      RECT 48.920 2.390 49.930 21.240 ;
+      RECT 51.500 2.390 52.510 21.240 ;
+      RECT 54.080 2.390 55.090 21.240 ;
+      RECT 56.660 2.390 57.670 21.240 ;
+      RECT 59.240 2.390 60.250 21.240 ;
+      RECT 61.820 2.390 62.830 21.240 ;
+      RECT 64.400 2.390 65.410 21.240 ;
+      RECT 66.980 2.390 67.990 21.240 ;
+      RECT 69.560 2.390 70.570 21.240 ;
+      RECT 72.140 2.390 73.150 21.240 ;
+      RECT 74.720 2.390 75.730 21.240 ;
+      RECT 77.300 2.390 78.310 21.240 ;
+      RECT 79.880 2.390 80.890 21.240 ;
+      RECT 82.460 2.390 83.470 21.240 ;
+      RECT 85.040 2.390 86.050 21.240 ;
+      RECT 87.620 2.390 88.630 21.240 ;
+      RECT 90.200 2.390 91.210 21.240 ;
+      RECT 92.780 2.390 93.790 21.240 ;
+      RECT 95.360 2.390 96.370 21.240 ;
+      RECT 97.940 2.390 98.950 21.240 ;
+      RECT 100.520 2.390 101.530 21.240 ;
+      RECT 103.100 2.390 104.110 21.240 ;
+      RECT 105.680 2.390 106.690 21.240 ;
+      RECT 108.260 2.390 109.270 21.240 ;
+      RECT 110.840 2.390 111.850 21.240 ;
+      RECT 113.420 2.390 114.430 21.240 ;
+      RECT 116.000 2.390 117.010 21.240 ;
+      RECT 118.580 2.390 119.590 21.240 ;
+      RECT 121.160 2.390 122.170 21.240 ;
+      RECT 123.740 2.390 124.750 21.240 ;
+      RECT 126.320 2.390 127.330 21.240 ;
+      RECT 128.900 2.390 129.910 21.240 ;
+      RECT 131.480 2.390 132.490 21.240 ;
+      RECT 132.770 2.390 133.780 21.240 ;
+      RECT 8.930 2.390 9.940 25.490 ;
+      RECT 21.830 2.390 22.840 25.490 ;
+      RECT 34.730 2.390 35.740 25.490 ;
+      RECT 47.630 2.390 48.640 25.490 ;
+      RECT 60.530 2.390 61.540 25.490 ;
+      RECT 73.430 2.390 74.440 25.490 ;
+      RECT 86.330 2.390 87.340 25.490 ;
+      RECT 99.230 2.390 100.240 25.490 ;
+      RECT 112.130 2.390 113.140 25.490 ;
+      RECT 125.030 2.390 126.040 25.490 ;
+      RECT 3.770 2.390 4.780 40.990 ;
+      RECT 6.350 2.390 7.360 40.990 ;
+      RECT 11.510 2.390 12.520 40.990 ;
+      RECT 14.090 2.390 15.100 40.990 ;
+      RECT 16.670 2.390 17.680 40.990 ;
+      RECT 19.250 2.390 20.260 40.990 ;
+      RECT 24.410 2.390 25.420 40.990 ;
+      RECT 26.990 2.390 28.000 40.990 ;
+      RECT 29.570 2.390 30.580 40.990 ;
+      RECT 32.150 2.390 33.160 40.990 ;
+      RECT 37.310 2.390 38.320 40.990 ;
+      RECT 39.890 2.390 40.900 40.990 ;
+      RECT 42.470 2.390 43.480 40.990 ;
+      RECT 45.050 2.390 46.060 40.990 ;
+      RECT 50.210 2.390 51.220 40.990 ;
+      RECT 52.790 2.390 53.800 40.990 ;
+      RECT 55.370 2.390 56.380 40.990 ;
+      RECT 57.950 2.390 58.960 40.990 ;
+      RECT 63.110 2.390 64.120 40.990 ;
+      RECT 65.690 2.390 66.700 40.990 ;
+      RECT 68.270 2.390 69.280 40.990 ;
+      RECT 70.850 2.390 71.860 40.990 ;
+      RECT 76.010 2.390 77.020 40.990 ;
+      RECT 78.590 2.390 79.600 40.990 ;
+      RECT 81.170 2.390 82.180 40.990 ;
+      RECT 83.750 2.390 84.760 40.990 ;
+      RECT 88.910 2.390 89.920 40.990 ;
+      RECT 91.490 2.390 92.500 40.990 ;
+      RECT 94.070 2.390 95.080 40.990 ;
+      RECT 96.650 2.390 97.660 40.990 ;
+      RECT 101.810 2.390 102.820 40.990 ;
+      RECT 104.390 2.390 105.400 40.990 ;
+      RECT 106.970 2.390 107.980 40.990 ;
+      RECT 109.550 2.390 110.560 40.990 ;
+      RECT 114.710 2.390 115.720 40.990 ;
+      RECT 117.290 2.390 118.300 40.990 ;
+      RECT 119.870 2.390 120.880 40.990 ;
+      RECT 122.450 2.390 123.460 40.990 ;
+      RECT 127.610 2.390 128.620 40.990 ;
+      RECT 130.190 2.390 131.200 40.990 ;
     LAYER met2 ;
-      RECT 3.320 1.135 131.540 2.035 ;
-      RECT 1.135 2.335 2.145 21.185 ;
-      RECT 2.425 2.335 3.435 21.185 ;
-      RECT 5.005 2.335 6.015 21.185 ;
-      RECT 7.585 2.335 8.595 21.185 ;
-      RECT 10.165 2.335 11.175 21.185 ;
-      RECT 12.745 2.335 13.755 21.185 ;
-      RECT 15.325 2.335 16.335 21.185 ;
-      RECT 17.905 2.335 18.915 21.185 ;
-      RECT 20.485 2.335 21.495 21.185 ;
-      RECT 23.065 2.335 24.075 21.185 ;
-      RECT 25.645 2.335 26.655 21.185 ;
-      RECT 28.225 2.335 29.235 21.185 ;
-      RECT 30.805 2.335 31.815 21.185 ;
-      RECT 33.385 2.335 34.395 21.185 ;
-      RECT 35.965 2.335 36.975 21.185 ;
-      RECT 38.545 2.335 39.555 21.185 ;
-      RECT 41.125 2.335 42.135 21.185 ;
-      RECT 43.705 2.335 44.715 21.185 ;
-      RECT 46.285 2.335 47.295 21.185 ;
-      RECT 48.865 2.335 49.875 21.185 ;
-      RECT 51.445 2.335 52.455 21.185 ;
-      RECT 54.025 2.335 55.035 21.185 ;
-      RECT 56.605 2.335 57.615 21.185 ;
-      RECT 59.185 2.335 60.195 21.185 ;
-      RECT 61.765 2.335 62.775 21.185 ;
-      RECT 64.345 2.335 65.355 21.185 ;
-      RECT 66.925 2.335 67.935 21.185 ;
-      RECT 69.505 2.335 70.515 21.185 ;
-      RECT 72.085 2.335 73.095 21.185 ;
-      RECT 74.665 2.335 75.675 21.185 ;
-      RECT 77.245 2.335 78.255 21.185 ;
-      RECT 79.825 2.335 80.835 21.185 ;
-      RECT 82.405 2.335 83.415 21.185 ;
-      RECT 84.985 2.335 85.995 21.185 ;
-      RECT 87.565 2.335 88.575 21.185 ;
-      RECT 90.145 2.335 91.155 21.185 ;
-      RECT 92.725 2.335 93.735 21.185 ;
-      RECT 95.305 2.335 96.315 21.185 ;
-      RECT 97.885 2.335 98.895 21.185 ;
-      RECT 100.465 2.335 101.475 21.185 ;
-      RECT 103.045 2.335 104.055 21.185 ;
-      RECT 105.625 2.335 106.635 21.185 ;
-      RECT 108.205 2.335 109.215 21.185 ;
-      RECT 110.785 2.335 111.795 21.185 ;
-      RECT 113.365 2.335 114.375 21.185 ;
-      RECT 115.945 2.335 116.955 21.185 ;
-      RECT 118.525 2.335 119.535 21.185 ;
-      RECT 121.105 2.335 122.115 21.185 ;
-      RECT 123.685 2.335 124.695 21.185 ;
-      RECT 126.265 2.335 127.275 21.185 ;
-      RECT 128.845 2.335 129.855 21.185 ;
-      RECT 131.425 2.335 132.435 21.185 ;
-      RECT 132.715 2.335 133.725 21.185 ;
-      RECT 8.875 2.335 9.885 25.435 ;
-      RECT 21.775 2.335 22.785 25.435 ;
-      RECT 34.675 2.335 35.685 25.435 ;
-      RECT 47.575 2.335 48.585 25.435 ;
-      RECT 60.475 2.335 61.485 25.435 ;
-      RECT 73.375 2.335 74.385 25.435 ;
-      RECT 86.275 2.335 87.285 25.435 ;
-      RECT 99.175 2.335 100.185 25.435 ;
-      RECT 112.075 2.335 113.085 25.435 ;
-      RECT 124.975 2.335 125.985 25.435 ;
-      RECT 3.715 2.335 4.725 40.935 ;
-      RECT 6.295 2.335 7.305 40.935 ;
-      RECT 11.455 2.335 12.465 40.935 ;
-      RECT 14.035 2.335 15.045 40.935 ;
-      RECT 16.615 2.335 17.625 40.935 ;
-      RECT 19.195 2.335 20.205 40.935 ;
-      RECT 24.355 2.335 25.365 40.935 ;
-      RECT 26.935 2.335 27.945 40.935 ;
-      RECT 29.515 2.335 30.525 40.935 ;
-      RECT 32.095 2.335 33.105 40.935 ;
-      RECT 37.255 2.335 38.265 40.935 ;
-      RECT 39.835 2.335 40.845 40.935 ;
-      RECT 42.415 2.335 43.425 40.935 ;
-      RECT 44.995 2.335 46.005 40.935 ;
-      RECT 50.155 2.335 51.165 40.935 ;
-      RECT 52.735 2.335 53.745 40.935 ;
-      RECT 55.315 2.335 56.325 40.935 ;
-      RECT 57.895 2.335 58.905 40.935 ;
-      RECT 63.055 2.335 64.065 40.935 ;
-      RECT 65.635 2.335 66.645 40.935 ;
-      RECT 68.215 2.335 69.225 40.935 ;
-      RECT 70.795 2.335 71.805 40.935 ;
-      RECT 75.955 2.335 76.965 40.935 ;
-      RECT 78.535 2.335 79.545 40.935 ;
-      RECT 81.115 2.335 82.125 40.935 ;
-      RECT 83.695 2.335 84.705 40.935 ;
-      RECT 88.855 2.335 89.865 40.935 ;
-      RECT 91.435 2.335 92.445 40.935 ;
-      RECT 94.015 2.335 95.025 40.935 ;
-      RECT 96.595 2.335 97.605 40.935 ;
-      RECT 101.755 2.335 102.765 40.935 ;
-      RECT 104.335 2.335 105.345 40.935 ;
-      RECT 106.915 2.335 107.925 40.935 ;
-      RECT 109.495 2.335 110.505 40.935 ;
-      RECT 114.655 2.335 115.665 40.935 ;
-      RECT 117.235 2.335 118.245 40.935 ;
-      RECT 119.815 2.335 120.825 40.935 ;
-      RECT 122.395 2.335 123.405 40.935 ;
-      RECT 127.555 2.335 128.565 40.935 ;
-      RECT 130.135 2.335 131.145 40.935 ;
+      RECT 3.375 1.190 131.595 2.090 ;
+      RECT 1.190 2.390 2.200 21.240 ;
+      RECT 2.480 2.390 3.490 21.240 ;
+      RECT 5.060 2.390 6.070 21.240 ;
+      RECT 7.640 2.390 8.650 21.240 ;
+      RECT 10.220 2.390 11.230 21.240 ;
+      RECT 12.800 2.390 13.810 21.240 ;
+      RECT 15.380 2.390 16.390 21.240 ;
+      RECT 17.960 2.390 18.970 21.240 ;
+      RECT 20.540 2.390 21.550 21.240 ;
+      RECT 23.120 2.390 24.130 21.240 ;
+      RECT 25.700 2.390 26.710 21.240 ;
+      RECT 28.280 2.390 29.290 21.240 ;
+      RECT 30.860 2.390 31.870 21.240 ;
+      RECT 33.440 2.390 34.450 21.240 ;
+      RECT 36.020 2.390 37.030 21.240 ;
+      RECT 38.600 2.390 39.610 21.240 ;
+      RECT 41.180 2.390 42.190 21.240 ;
+      RECT 43.760 2.390 44.770 21.240 ;
+      RECT 46.340 2.390 47.350 21.240 ;
+      RECT 48.920 2.390 49.930 21.240 ;
+      RECT 51.500 2.390 52.510 21.240 ;
+      RECT 54.080 2.390 55.090 21.240 ;
+      RECT 56.660 2.390 57.670 21.240 ;
+      RECT 59.240 2.390 60.250 21.240 ;
+      RECT 61.820 2.390 62.830 21.240 ;
+      RECT 64.400 2.390 65.410 21.240 ;
+      RECT 66.980 2.390 67.990 21.240 ;
+      RECT 69.560 2.390 70.570 21.240 ;
+      RECT 72.140 2.390 73.150 21.240 ;
+      RECT 74.720 2.390 75.730 21.240 ;
+      RECT 77.300 2.390 78.310 21.240 ;
+      RECT 79.880 2.390 80.890 21.240 ;
+      RECT 82.460 2.390 83.470 21.240 ;
+      RECT 85.040 2.390 86.050 21.240 ;
+      RECT 87.620 2.390 88.630 21.240 ;
+      RECT 90.200 2.390 91.210 21.240 ;
+      RECT 92.780 2.390 93.790 21.240 ;
+      RECT 95.360 2.390 96.370 21.240 ;
+      RECT 97.940 2.390 98.950 21.240 ;
+      RECT 100.520 2.390 101.530 21.240 ;
+      RECT 103.100 2.390 104.110 21.240 ;
+      RECT 105.680 2.390 106.690 21.240 ;
+      RECT 108.260 2.390 109.270 21.240 ;
+      RECT 110.840 2.390 111.850 21.240 ;
+      RECT 113.420 2.390 114.430 21.240 ;
+      RECT 116.000 2.390 117.010 21.240 ;
+      RECT 118.580 2.390 119.590 21.240 ;
+      RECT 121.160 2.390 122.170 21.240 ;
+      RECT 123.740 2.390 124.750 21.240 ;
+      RECT 126.320 2.390 127.330 21.240 ;
+      RECT 128.900 2.390 129.910 21.240 ;
+      RECT 131.480 2.390 132.490 21.240 ;
+      RECT 132.770 2.390 133.780 21.240 ;
+      RECT 8.930 2.390 9.940 25.490 ;
+      RECT 21.830 2.390 22.840 25.490 ;
+      RECT 34.730 2.390 35.740 25.490 ;
+      RECT 47.630 2.390 48.640 25.490 ;
+      RECT 60.530 2.390 61.540 25.490 ;
+      RECT 73.430 2.390 74.440 25.490 ;
+      RECT 86.330 2.390 87.340 25.490 ;
+      RECT 99.230 2.390 100.240 25.490 ;
+      RECT 112.130 2.390 113.140 25.490 ;
+      RECT 125.030 2.390 126.040 25.490 ;
+      RECT 3.770 2.390 4.780 40.990 ;
+      RECT 6.350 2.390 7.360 40.990 ;
+      RECT 11.510 2.390 12.520 40.990 ;
+      RECT 14.090 2.390 15.100 40.990 ;
+      RECT 16.670 2.390 17.680 40.990 ;
+      RECT 19.250 2.390 20.260 40.990 ;
+      RECT 24.410 2.390 25.420 40.990 ;
+      RECT 26.990 2.390 28.000 40.990 ;
+      RECT 29.570 2.390 30.580 40.990 ;
+      RECT 32.150 2.390 33.160 40.990 ;
+      RECT 37.310 2.390 38.320 40.990 ;
+      RECT 39.890 2.390 40.900 40.990 ;
+      RECT 42.470 2.390 43.480 40.990 ;
+      RECT 45.050 2.390 46.060 40.990 ;
+      RECT 50.210 2.390 51.220 40.990 ;
+      RECT 52.790 2.390 53.800 40.990 ;
+      RECT 55.370 2.390 56.380 40.990 ;
+      RECT 57.950 2.390 58.960 40.990 ;
+      RECT 63.110 2.390 64.120 40.990 ;
+      RECT 65.690 2.390 66.700 40.990 ;
+      RECT 68.270 2.390 69.280 40.990 ;
+      RECT 70.850 2.390 71.860 40.990 ;
+      RECT 76.010 2.390 77.020 40.990 ;
+      RECT 78.590 2.390 79.600 40.990 ;
+      RECT 81.170 2.390 82.180 40.990 ;
+      RECT 83.750 2.390 84.760 40.990 ;
+      RECT 88.910 2.390 89.920 40.990 ;
+      RECT 91.490 2.390 92.500 40.990 ;
+      RECT 94.070 2.390 95.080 40.990 ;
+      RECT 96.650 2.390 97.660 40.990 ;
+      RECT 101.810 2.390 102.820 40.990 ;
+      RECT 104.390 2.390 105.400 40.990 ;
+      RECT 106.970 2.390 107.980 40.990 ;
+      RECT 109.550 2.390 110.560 40.990 ;
+      RECT 114.710 2.390 115.720 40.990 ;
+      RECT 117.290 2.390 118.300 40.990 ;
+      RECT 119.870 2.390 120.880 40.990 ;
+      RECT 122.450 2.390 123.460 40.990 ;
+      RECT 127.610 2.390 128.620 40.990 ;
+      RECT 130.190 2.390 131.200 40.990 ;
     LAYER met3 ;
-      RECT 1.135 2.435 133.725 21.185 ;
-      RECT 1.135 21.685 133.725 25.435 ;
-      RECT 1.135 25.935 133.725 40.935 ;
+      RECT 1.190 2.490 133.780 21.240 ;
+      RECT 1.190 21.740 133.780 25.490 ;
+      RECT 1.190 25.990 133.780 40.990 ;
     LAYER met4 ;
-      RECT 66.930 40.935 67.930 42.070 ;
+      RECT 66.985 40.990 67.985 42.180 ;
   END
 END out_nmos
 

@@ -6,15 +6,15 @@ MACRO out_pmos
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN out_pmos 0 0 ;
-  SIZE 112.945 BY 106.150 ;
+  SIZE 113.055 BY 106.260 ;
   PIN D
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 3.285 56.825 110.555 71.825 ;
+        RECT 3.340 56.880 110.610 71.880 ;
       LAYER met4 ;
-        RECT 56.420 105.150 57.420 106.150 ;
+        RECT 56.475 105.260 57.475 106.260 ;
     END
   END D
   PIN DS
@@ -22,7 +22,7 @@ MACRO out_pmos
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 3.285 52.575 110.555 56.325 ;
+        RECT 3.340 52.630 110.610 56.380 ;
     END
   END DS
   PIN G
@@ -30,7 +30,7 @@ MACRO out_pmos
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 2.375 2.375 107.950 3.275 ;
+        RECT 2.430 2.430 108.005 3.330 ;
     END
   END G
   PIN S
@@ -38,15 +38,15 @@ MACRO out_pmos
     USE POWER ;
     PORT
       LAYER met4 ;
-        RECT 3.285 33.325 110.555 52.075 ;
+        RECT 3.340 33.380 110.610 52.130 ;
       LAYER met1 ;
-        RECT 1.365 1.365 111.580 1.775 ;
+        RECT 1.420 1.420 111.635 1.830 ;
       LAYER met1 ;
-        RECT 1.365 103.375 111.580 103.785 ;
+        RECT 1.420 103.430 111.635 103.840 ;
       LAYER met1 ;
-        RECT 1.365 1.775 1.775 103.375 ;
+        RECT 1.420 1.830 1.830 103.430 ;
       LAYER met1 ;
-        RECT 111.170 1.775 111.580 103.375 ;
+        RECT 111.225 1.830 111.635 103.430 ;
     END
   END S
   PIN SUB
@@ -54,324 +54,324 @@ MACRO out_pmos
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.125 0.125 112.820 0.535 ;
+        RECT 0.180 0.180 112.875 0.590 ;
       LAYER met1 ;
-        RECT 0.125 104.615 112.820 105.025 ;
+        RECT 0.180 104.670 112.875 105.080 ;
       LAYER met1 ;
-        RECT 0.125 0.535 0.535 104.615 ;
+        RECT 0.180 0.590 0.590 104.670 ;
       LAYER met1 ;
-        RECT 112.410 0.535 112.820 104.615 ;
+        RECT 112.465 0.590 112.875 104.670 ;
     END
   END SUB
   OBS
     LAYER li1 ;
-      RECT 6.060 2.945 107.780 3.275 ;
-      RECT 3.455 2.945 4.730 3.275 ;
-      RECT 3.455 3.275 4.335 101.530 ;
-      RECT 4.955 3.620 5.835 101.530 ;
-      RECT 7.245 3.620 8.125 101.530 ;
-      RECT 9.535 3.620 10.415 101.530 ;
-      RECT 11.825 3.620 12.705 101.530 ;
-      RECT 14.115 3.620 14.995 101.530 ;
-      RECT 16.405 3.620 17.285 101.530 ;
-      RECT 18.695 3.620 19.575 101.530 ;
-      RECT 20.985 3.620 21.865 101.530 ;
-      RECT 23.275 3.620 24.155 101.530 ;
-      RECT 25.565 3.620 26.445 101.530 ;
-      RECT 27.855 3.620 28.735 101.530 ;
-      RECT 30.145 3.620 31.025 101.530 ;
-      RECT 32.435 3.620 33.315 101.530 ;
-      RECT 34.725 3.620 35.605 101.530 ;
-      RECT 37.015 3.620 37.895 101.530 ;
-      RECT 39.305 3.620 40.185 101.530 ;
-      RECT 41.595 3.620 42.475 101.530 ;
-      RECT 43.885 3.620 44.765 101.530 ;
-      RECT 46.175 3.620 47.055 101.530 ;
-      RECT 48.465 3.620 49.345 101.530 ;
-      RECT 50.755 3.620 51.635 101.530 ;
-      RECT 53.045 3.620 53.925 101.530 ;
-      RECT 55.335 3.620 56.215 101.530 ;
-      RECT 57.625 3.620 58.505 101.530 ;
-      RECT 59.915 3.620 60.795 101.530 ;
-      RECT 62.205 3.620 63.085 101.530 ;
-      RECT 64.495 3.620 65.375 101.530 ;
-      RECT 66.785 3.620 67.665 101.530 ;
-      RECT 69.075 3.620 69.955 101.530 ;
-      RECT 71.365 3.620 72.245 101.530 ;
-      RECT 73.655 3.620 74.535 101.530 ;
-      RECT 75.945 3.620 76.825 101.530 ;
-      RECT 78.235 3.620 79.115 101.530 ;
-      RECT 80.525 3.620 81.405 101.530 ;
-      RECT 82.815 3.620 83.695 101.530 ;
-      RECT 85.105 3.620 85.985 101.530 ;
-      RECT 87.395 3.620 88.275 101.530 ;
-      RECT 89.685 3.620 90.565 101.530 ;
-      RECT 91.975 3.620 92.855 101.530 ;
-      RECT 94.265 3.620 95.145 101.530 ;
-      RECT 96.555 3.620 97.435 101.530 ;
-      RECT 98.845 3.620 99.725 101.530 ;
-      RECT 101.135 3.620 102.015 101.530 ;
-      RECT 103.425 3.620 104.305 101.530 ;
-      RECT 105.715 3.620 106.595 101.530 ;
-      RECT 108.005 3.620 108.885 101.530 ;
-      RECT 109.110 2.945 110.385 3.275 ;
-      RECT 109.505 3.275 110.385 101.530 ;
-      RECT 6.455 3.555 6.625 101.595 ;
-      RECT 8.745 3.555 8.915 101.595 ;
-      RECT 11.035 3.555 11.205 101.595 ;
-      RECT 13.325 3.555 13.495 101.595 ;
-      RECT 15.615 3.555 15.785 101.595 ;
-      RECT 17.905 3.555 18.075 101.595 ;
-      RECT 20.195 3.555 20.365 101.595 ;
-      RECT 22.485 3.555 22.655 101.595 ;
-      RECT 24.775 3.555 24.945 101.595 ;
-      RECT 27.065 3.555 27.235 101.595 ;
-      RECT 29.355 3.555 29.525 101.595 ;
-      RECT 31.645 3.555 31.815 101.595 ;
-      RECT 33.935 3.555 34.105 101.595 ;
-      RECT 36.225 3.555 36.395 101.595 ;
-      RECT 38.515 3.555 38.685 101.595 ;
-      RECT 40.805 3.555 40.975 101.595 ;
-      RECT 43.095 3.555 43.265 101.595 ;
-      RECT 45.385 3.555 45.555 101.595 ;
-      RECT 47.675 3.555 47.845 101.595 ;
-      RECT 49.965 3.555 50.135 101.595 ;
-      RECT 52.255 3.555 52.425 101.595 ;
-      RECT 54.545 3.555 54.715 101.595 ;
-      RECT 56.835 3.555 57.005 101.595 ;
-      RECT 59.125 3.555 59.295 101.595 ;
-      RECT 61.415 3.555 61.585 101.595 ;
-      RECT 63.705 3.555 63.875 101.595 ;
-      RECT 65.995 3.555 66.165 101.595 ;
-      RECT 68.285 3.555 68.455 101.595 ;
-      RECT 70.575 3.555 70.745 101.595 ;
-      RECT 72.865 3.555 73.035 101.595 ;
-      RECT 75.155 3.555 75.325 101.595 ;
-      RECT 77.445 3.555 77.615 101.595 ;
-      RECT 79.735 3.555 79.905 101.595 ;
-      RECT 82.025 3.555 82.195 101.595 ;
-      RECT 84.315 3.555 84.485 101.595 ;
-      RECT 86.605 3.555 86.775 101.595 ;
-      RECT 88.895 3.555 89.065 101.595 ;
-      RECT 91.185 3.555 91.355 101.595 ;
-      RECT 93.475 3.555 93.645 101.595 ;
-      RECT 95.765 3.555 95.935 101.595 ;
-      RECT 98.055 3.555 98.225 101.595 ;
-      RECT 100.345 3.555 100.515 101.595 ;
-      RECT 102.635 3.555 102.805 101.595 ;
-      RECT 104.925 3.555 105.095 101.595 ;
-      RECT 107.215 3.555 107.385 101.595 ;
-      RECT 6.060 101.875 107.780 102.205 ;
-      RECT 1.365 1.365 111.580 1.775 ;
-      RECT 1.365 1.775 1.775 103.375 ;
-      RECT 111.170 1.775 111.580 103.375 ;
-      RECT 1.365 103.375 111.580 103.785 ;
-      RECT 0.125 0.125 112.820 0.535 ;
-      RECT 0.125 0.535 0.535 104.615 ;
-      RECT 112.410 0.535 112.820 104.615 ;
-      RECT 0.125 104.615 112.820 105.025 ;
+      RECT 6.115 3.000 107.835 3.330 ;
+      RECT 3.510 3.000 4.785 3.330 ;
+      RECT 3.510 3.330 4.390 101.585 ;
+      RECT 5.010 3.675 5.890 101.585 ;
+      RECT 7.300 3.675 8.180 101.585 ;
+      RECT 9.590 3.675 10.470 101.585 ;
+      RECT 11.880 3.675 12.760 101.585 ;
+      RECT 14.170 3.675 15.050 101.585 ;
+      RECT 16.460 3.675 17.340 101.585 ;
+      RECT 18.750 3.675 19.630 101.585 ;
+      RECT 21.040 3.675 21.920 101.585 ;
+      RECT 23.330 3.675 24.210 101.585 ;
+      RECT 25.620 3.675 26.500 101.585 ;
+      RECT 27.910 3.675 28.790 101.585 ;
+      RECT 30.200 3.675 31.080 101.585 ;
+      RECT 32.490 3.675 33.370 101.585 ;
+      RECT 34.780 3.675 35.660 101.585 ;
+      RECT 37.070 3.675 37.950 101.585 ;
+      RECT 39.360 3.675 40.240 101.585 ;
+      RECT 41.650 3.675 42.530 101.585 ;
+      RECT 43.940 3.675 44.820 101.585 ;
+      RECT 46.230 3.675 47.110 101.585 ;
+      RECT 48.520 3.675 49.400 101.585 ;
+      RECT 50.810 3.675 51.690 101.585 ;
+      RECT 53.100 3.675 53.980 101.585 ;
+      RECT 55.390 3.675 56.270 101.585 ;
+      RECT 57.680 3.675 58.560 101.585 ;
+      RECT 59.970 3.675 60.850 101.585 ;
+      RECT 62.260 3.675 63.140 101.585 ;
+      RECT 64.550 3.675 65.430 101.585 ;
+      RECT 66.840 3.675 67.720 101.585 ;
+      RECT 69.130 3.675 70.010 101.585 ;
+      RECT 71.420 3.675 72.300 101.585 ;
+      RECT 73.710 3.675 74.590 101.585 ;
+      RECT 76.000 3.675 76.880 101.585 ;
+      RECT 78.290 3.675 79.170 101.585 ;
+      RECT 80.580 3.675 81.460 101.585 ;
+      RECT 82.870 3.675 83.750 101.585 ;
+      RECT 85.160 3.675 86.040 101.585 ;
+      RECT 87.450 3.675 88.330 101.585 ;
+      RECT 89.740 3.675 90.620 101.585 ;
+      RECT 92.030 3.675 92.910 101.585 ;
+      RECT 94.320 3.675 95.200 101.585 ;
+      RECT 96.610 3.675 97.490 101.585 ;
+      RECT 98.900 3.675 99.780 101.585 ;
+      RECT 101.190 3.675 102.070 101.585 ;
+      RECT 103.480 3.675 104.360 101.585 ;
+      RECT 105.770 3.675 106.650 101.585 ;
+      RECT 108.060 3.675 108.940 101.585 ;
+      RECT 109.165 3.000 110.440 3.330 ;
+      RECT 109.560 3.330 110.440 101.585 ;
+      RECT 6.510 3.610 6.680 101.650 ;
+      RECT 8.800 3.610 8.970 101.650 ;
+      RECT 11.090 3.610 11.260 101.650 ;
+      RECT 13.380 3.610 13.550 101.650 ;
+      RECT 15.670 3.610 15.840 101.650 ;
+      RECT 17.960 3.610 18.130 101.650 ;
+      RECT 20.250 3.610 20.420 101.650 ;
+      RECT 22.540 3.610 22.710 101.650 ;
+      RECT 24.830 3.610 25.000 101.650 ;
+      RECT 27.120 3.610 27.290 101.650 ;
+      RECT 29.410 3.610 29.580 101.650 ;
+      RECT 31.700 3.610 31.870 101.650 ;
+      RECT 33.990 3.610 34.160 101.650 ;
+      RECT 36.280 3.610 36.450 101.650 ;
+      RECT 38.570 3.610 38.740 101.650 ;
+      RECT 40.860 3.610 41.030 101.650 ;
+      RECT 43.150 3.610 43.320 101.650 ;
+      RECT 45.440 3.610 45.610 101.650 ;
+      RECT 47.730 3.610 47.900 101.650 ;
+      RECT 50.020 3.610 50.190 101.650 ;
+      RECT 52.310 3.610 52.480 101.650 ;
+      RECT 54.600 3.610 54.770 101.650 ;
+      RECT 56.890 3.610 57.060 101.650 ;
+      RECT 59.180 3.610 59.350 101.650 ;
+      RECT 61.470 3.610 61.640 101.650 ;
+      RECT 63.760 3.610 63.930 101.650 ;
+      RECT 66.050 3.610 66.220 101.650 ;
+      RECT 68.340 3.610 68.510 101.650 ;
+      RECT 70.630 3.610 70.800 101.650 ;
+      RECT 72.920 3.610 73.090 101.650 ;
+      RECT 75.210 3.610 75.380 101.650 ;
+      RECT 77.500 3.610 77.670 101.650 ;
+      RECT 79.790 3.610 79.960 101.650 ;
+      RECT 82.080 3.610 82.250 101.650 ;
+      RECT 84.370 3.610 84.540 101.650 ;
+      RECT 86.660 3.610 86.830 101.650 ;
+      RECT 88.950 3.610 89.120 101.650 ;
+      RECT 91.240 3.610 91.410 101.650 ;
+      RECT 93.530 3.610 93.700 101.650 ;
+      RECT 95.820 3.610 95.990 101.650 ;
+      RECT 98.110 3.610 98.280 101.650 ;
+      RECT 100.400 3.610 100.570 101.650 ;
+      RECT 102.690 3.610 102.860 101.650 ;
+      RECT 104.980 3.610 105.150 101.650 ;
+      RECT 107.270 3.610 107.440 101.650 ;
+      RECT 6.115 101.930 107.835 102.260 ;
+      RECT 1.420 1.420 111.635 1.830 ;
+      RECT 1.420 1.830 1.830 103.430 ;
+      RECT 111.225 1.830 111.635 103.430 ;
+      RECT 1.420 103.430 111.635 103.840 ;
+      RECT 0.180 0.180 112.875 0.590 ;
+      RECT 0.180 0.590 0.590 104.670 ;
+      RECT 112.465 0.590 112.875 104.670 ;
+      RECT 0.180 104.670 112.875 105.080 ;
     LAYER met1 ;
-      RECT 3.285 3.575 4.505 101.575 ;
-      RECT 4.785 3.575 6.005 101.575 ;
-      RECT 6.285 3.575 6.795 101.575 ;
-      RECT 7.075 3.575 8.295 101.575 ;
-      RECT 8.575 3.575 9.085 101.575 ;
-      RECT 9.365 3.575 10.585 101.575 ;
-      RECT 10.865 3.575 11.375 101.575 ;
-      RECT 11.655 3.575 12.875 101.575 ;
-      RECT 13.155 3.575 13.665 101.575 ;
-      RECT 13.945 3.575 15.165 101.575 ;
-      RECT 15.445 3.575 15.955 101.575 ;
-      RECT 16.235 3.575 17.455 101.575 ;
-      RECT 17.735 3.575 18.245 101.575 ;
-      RECT 18.525 3.575 19.745 101.575 ;
-      RECT 20.025 3.575 20.535 101.575 ;
-      RECT 20.815 3.575 22.035 101.575 ;
-      RECT 22.315 3.575 22.825 101.575 ;
-      RECT 23.105 3.575 24.325 101.575 ;
-      RECT 24.605 3.575 25.115 101.575 ;
-      RECT 25.395 3.575 26.615 101.575 ;
-      RECT 26.895 3.575 27.405 101.575 ;
-      RECT 27.685 3.575 28.905 101.575 ;
-      RECT 29.185 3.575 29.695 101.575 ;
-      RECT 29.975 3.575 31.195 101.575 ;
-      RECT 31.475 3.575 31.985 101.575 ;
-      RECT 32.265 3.575 33.485 101.575 ;
-      RECT 33.765 3.575 34.275 101.575 ;
-      RECT 34.555 3.575 35.775 101.575 ;
-      RECT 36.055 3.575 36.565 101.575 ;
-      RECT 36.845 3.575 38.065 101.575 ;
-      RECT 38.345 3.575 38.855 101.575 ;
-      RECT 39.135 3.575 40.355 101.575 ;
-      RECT 40.635 3.575 41.145 101.575 ;
-      RECT 41.425 3.575 42.645 101.575 ;
-      RECT 42.925 3.575 43.435 101.575 ;
-      RECT 43.715 3.575 44.935 101.575 ;
-      RECT 45.215 3.575 45.725 101.575 ;
-      RECT 46.005 3.575 47.225 101.575 ;
-      RECT 47.505 3.575 48.015 101.575 ;
-      RECT 48.295 3.575 49.515 101.575 ;
-      RECT 49.795 3.575 50.305 101.575 ;
-      RECT 50.585 3.575 51.805 101.575 ;
-      RECT 52.085 3.575 52.595 101.575 ;
-      RECT 52.875 3.575 54.095 101.575 ;
-      RECT 54.375 3.575 54.885 101.575 ;
-      RECT 55.165 3.575 56.385 101.575 ;
-      RECT 56.665 3.575 57.175 101.575 ;
-      RECT 57.455 3.575 58.675 101.575 ;
-      RECT 58.955 3.575 59.465 101.575 ;
-      RECT 59.745 3.575 60.965 101.575 ;
-      RECT 61.245 3.575 61.755 101.575 ;
-      RECT 62.035 3.575 63.255 101.575 ;
-      RECT 63.535 3.575 64.045 101.575 ;
-      RECT 64.325 3.575 65.545 101.575 ;
-      RECT 65.825 3.575 66.335 101.575 ;
-      RECT 66.615 3.575 67.835 101.575 ;
-      RECT 68.115 3.575 68.625 101.575 ;
-      RECT 68.905 3.575 70.125 101.575 ;
-      RECT 70.405 3.575 70.915 101.575 ;
-      RECT 71.195 3.575 72.415 101.575 ;
-      RECT 72.695 3.575 73.205 101.575 ;
-      RECT 73.485 3.575 74.705 101.575 ;
-      RECT 74.985 3.575 75.495 101.575 ;
-      RECT 75.775 3.575 76.995 101.575 ;
-      RECT 77.275 3.575 77.785 101.575 ;
-      RECT 78.065 3.575 79.285 101.575 ;
-      RECT 79.565 3.575 80.075 101.575 ;
-      RECT 80.355 3.575 81.575 101.575 ;
-      RECT 81.855 3.575 82.365 101.575 ;
-      RECT 82.645 3.575 83.865 101.575 ;
-      RECT 84.145 3.575 84.655 101.575 ;
-      RECT 84.935 3.575 86.155 101.575 ;
-      RECT 86.435 3.575 86.945 101.575 ;
-      RECT 87.225 3.575 88.445 101.575 ;
-      RECT 88.725 3.575 89.235 101.575 ;
-      RECT 89.515 3.575 90.735 101.575 ;
-      RECT 91.015 3.575 91.525 101.575 ;
-      RECT 91.805 3.575 93.025 101.575 ;
-      RECT 93.305 3.575 93.815 101.575 ;
-      RECT 94.095 3.575 95.315 101.575 ;
-      RECT 95.595 3.575 96.105 101.575 ;
-      RECT 96.385 3.575 97.605 101.575 ;
-      RECT 97.885 3.575 98.395 101.575 ;
-      RECT 98.675 3.575 99.895 101.575 ;
-      RECT 100.175 3.575 100.685 101.575 ;
-      RECT 100.965 3.575 102.185 101.575 ;
-      RECT 102.465 3.575 102.975 101.575 ;
-      RECT 103.255 3.575 104.475 101.575 ;
-      RECT 104.755 3.575 105.265 101.575 ;
-      RECT 105.545 3.575 106.765 101.575 ;
-      RECT 107.045 3.575 107.555 101.575 ;
-      RECT 107.835 3.575 109.055 101.575 ;
-      RECT 109.335 3.575 110.555 101.575 ;
-      RECT 2.375 2.375 107.950 3.275 ;
-      RECT 2.375 3.275 2.885 101.875 ;
-      RECT 2.375 101.875 107.950 102.775 ;
+      RECT 3.340 3.630 4.560 101.630 ;
+      RECT 4.840 3.630 6.060 101.630 ;
+      RECT 6.340 3.630 6.850 101.630 ;
+      RECT 7.130 3.630 8.350 101.630 ;
+      RECT 8.630 3.630 9.140 101.630 ;
+      RECT 9.420 3.630 10.640 101.630 ;
+      RECT 10.920 3.630 11.430 101.630 ;
+      RECT 11.710 3.630 12.930 101.630 ;
+      RECT 13.210 3.630 13.720 101.630 ;
+      RECT 14.000 3.630 15.220 101.630 ;
+      RECT 15.500 3.630 16.010 101.630 ;
+      RECT 16.290 3.630 17.510 101.630 ;
+      RECT 17.790 3.630 18.300 101.630 ;
+      RECT 18.580 3.630 19.800 101.630 ;
+      RECT 20.080 3.630 20.590 101.630 ;
+      RECT 20.870 3.630 22.090 101.630 ;
+      RECT 22.370 3.630 22.880 101.630 ;
+      RECT 23.160 3.630 24.380 101.630 ;
+      RECT 24.660 3.630 25.170 101.630 ;
+      RECT 25.450 3.630 26.670 101.630 ;
+      RECT 26.950 3.630 27.460 101.630 ;
+      RECT 27.740 3.630 28.960 101.630 ;
+      RECT 29.240 3.630 29.750 101.630 ;
+      RECT 30.030 3.630 31.250 101.630 ;
+      RECT 31.530 3.630 32.040 101.630 ;
+      RECT 32.320 3.630 33.540 101.630 ;
+      RECT 33.820 3.630 34.330 101.630 ;
+      RECT 34.610 3.630 35.830 101.630 ;
+      RECT 36.110 3.630 36.620 101.630 ;
+      RECT 36.900 3.630 38.120 101.630 ;
+      RECT 38.400 3.630 38.910 101.630 ;
+      RECT 39.190 3.630 40.410 101.630 ;
+      RECT 40.690 3.630 41.200 101.630 ;
+      RECT 41.480 3.630 42.700 101.630 ;
+      RECT 42.980 3.630 43.490 101.630 ;
+      RECT 43.770 3.630 44.990 101.630 ;
+      RECT 45.270 3.630 45.780 101.630 ;
+      RECT 46.060 3.630 47.280 101.630 ;
+      RECT 47.560 3.630 48.070 101.630 ;
+      RECT 48.350 3.630 49.570 101.630 ;
+      RECT 49.850 3.630 50.360 101.630 ;
+      RECT 50.640 3.630 51.860 101.630 ;
+      RECT 52.140 3.630 52.650 101.630 ;
+      RECT 52.930 3.630 54.150 101.630 ;
+      RECT 54.430 3.630 54.940 101.630 ;
+      RECT 55.220 3.630 56.440 101.630 ;
+      RECT 56.720 3.630 57.230 101.630 ;
+      RECT 57.510 3.630 58.730 101.630 ;
+      RECT 59.010 3.630 59.520 101.630 ;
+      RECT 59.800 3.630 61.020 101.630 ;
+      RECT 61.300 3.630 61.810 101.630 ;
+      RECT 62.090 3.630 63.310 101.630 ;
+      RECT 63.590 3.630 64.100 101.630 ;
+      RECT 64.380 3.630 65.600 101.630 ;
+      RECT 65.880 3.630 66.390 101.630 ;
+      RECT 66.670 3.630 67.890 101.630 ;
+      RECT 68.170 3.630 68.680 101.630 ;
+      RECT 68.960 3.630 70.180 101.630 ;
+      RECT 70.460 3.630 70.970 101.630 ;
+      RECT 71.250 3.630 72.470 101.630 ;
+      RECT 72.750 3.630 73.260 101.630 ;
+      RECT 73.540 3.630 74.760 101.630 ;
+      RECT 75.040 3.630 75.550 101.630 ;
+      RECT 75.830 3.630 77.050 101.630 ;
+      RECT 77.330 3.630 77.840 101.630 ;
+      RECT 78.120 3.630 79.340 101.630 ;
+      RECT 79.620 3.630 80.130 101.630 ;
+      RECT 80.410 3.630 81.630 101.630 ;
+      RECT 81.910 3.630 82.420 101.630 ;
+      RECT 82.700 3.630 83.920 101.630 ;
+      RECT 84.200 3.630 84.710 101.630 ;
+      RECT 84.990 3.630 86.210 101.630 ;
+      RECT 86.490 3.630 87.000 101.630 ;
+      RECT 87.280 3.630 88.500 101.630 ;
+      RECT 88.780 3.630 89.290 101.630 ;
+      RECT 89.570 3.630 90.790 101.630 ;
+      RECT 91.070 3.630 91.580 101.630 ;
+      RECT 91.860 3.630 93.080 101.630 ;
+      RECT 93.360 3.630 93.870 101.630 ;
+      RECT 94.150 3.630 95.370 101.630 ;
+      RECT 95.650 3.630 96.160 101.630 ;
+      RECT 96.440 3.630 97.660 101.630 ;
+      RECT 97.940 3.630 98.450 101.630 ;
+      RECT 98.730 3.630 99.950 101.630 ;
+      RECT 100.230 3.630 100.740 101.630 ;
+      RECT 101.020 3.630 102.240 101.630 ;
+      RECT 102.520 3.630 103.030 101.630 ;
+      RECT 103.310 3.630 104.530 101.630 ;
+      RECT 104.810 3.630 105.320 101.630 ;
+      RECT 105.600 3.630 106.820 101.630 ;
+      RECT 107.100 3.630 107.610 101.630 ;
+      RECT 107.890 3.630 109.110 101.630 ;
+      RECT 109.390 3.630 110.610 101.630 ;
+      RECT 2.430 2.430 108.005 3.330 ;
+      RECT 2.430 3.330 2.940 101.930 ;
+      RECT 2.430 101.930 108.005 102.830 ;
     LAYER met2 ;
-      RECT 3.285 3.575 4.505 101.575 ;
-      RECT 4.785 3.575 6.005 101.575 ;
-      RECT 6.285 3.575 6.795 101.575 ;
-      RECT 7.075 3.575 8.295 101.575 ;
-      RECT 8.575 3.575 9.085 101.575 ;
-      RECT 9.365 3.575 10.585 101.575 ;
-      RECT 10.865 3.575 11.375 101.575 ;
-      RECT 11.655 3.575 12.875 101.575 ;
-      RECT 13.155 3.575 13.665 101.575 ;
-      RECT 13.945 3.575 15.165 101.575 ;
-      RECT 15.445 3.575 15.955 101.575 ;
-      RECT 16.235 3.575 17.455 101.575 ;
-      RECT 17.735 3.575 18.245 101.575 ;
-      RECT 18.525 3.575 19.745 101.575 ;
-      RECT 20.025 3.575 20.535 101.575 ;
-      RECT 20.815 3.575 22.035 101.575 ;
-      RECT 22.315 3.575 22.825 101.575 ;
-      RECT 23.105 3.575 24.325 101.575 ;
-      RECT 24.605 3.575 25.115 101.575 ;
-      RECT 25.395 3.575 26.615 101.575 ;
-      RECT 26.895 3.575 27.405 101.575 ;
-      RECT 27.685 3.575 28.905 101.575 ;
-      RECT 29.185 3.575 29.695 101.575 ;
-      RECT 29.975 3.575 31.195 101.575 ;
-      RECT 31.475 3.575 31.985 101.575 ;
-      RECT 32.265 3.575 33.485 101.575 ;
-      RECT 33.765 3.575 34.275 101.575 ;
-      RECT 34.555 3.575 35.775 101.575 ;
-      RECT 36.055 3.575 36.565 101.575 ;
-      RECT 36.845 3.575 38.065 101.575 ;
-      RECT 38.345 3.575 38.855 101.575 ;
-      RECT 39.135 3.575 40.355 101.575 ;
-      RECT 40.635 3.575 41.145 101.575 ;
-      RECT 41.425 3.575 42.645 101.575 ;
-      RECT 42.925 3.575 43.435 101.575 ;
-      RECT 43.715 3.575 44.935 101.575 ;
-      RECT 45.215 3.575 45.725 101.575 ;
-      RECT 46.005 3.575 47.225 101.575 ;
-      RECT 47.505 3.575 48.015 101.575 ;
-      RECT 48.295 3.575 49.515 101.575 ;
-      RECT 49.795 3.575 50.305 101.575 ;
-      RECT 50.585 3.575 51.805 101.575 ;
-      RECT 52.085 3.575 52.595 101.575 ;
-      RECT 52.875 3.575 54.095 101.575 ;
-      RECT 54.375 3.575 54.885 101.575 ;
-      RECT 55.165 3.575 56.385 101.575 ;
-      RECT 56.665 3.575 57.175 101.575 ;
-      RECT 57.455 3.575 58.675 101.575 ;
-      RECT 58.955 3.575 59.465 101.575 ;
-      RECT 59.745 3.575 60.965 101.575 ;
-      RECT 61.245 3.575 61.755 101.575 ;
-      RECT 62.035 3.575 63.255 101.575 ;
-      RECT 63.535 3.575 64.045 101.575 ;
-      RECT 64.325 3.575 65.545 101.575 ;
-      RECT 65.825 3.575 66.335 101.575 ;
-      RECT 66.615 3.575 67.835 101.575 ;
-      RECT 68.115 3.575 68.625 101.575 ;
-      RECT 68.905 3.575 70.125 101.575 ;
-      RECT 70.405 3.575 70.915 101.575 ;
-      RECT 71.195 3.575 72.415 101.575 ;
-      RECT 72.695 3.575 73.205 101.575 ;
-      RECT 73.485 3.575 74.705 101.575 ;
-      RECT 74.985 3.575 75.495 101.575 ;
-      RECT 75.775 3.575 76.995 101.575 ;
-      RECT 77.275 3.575 77.785 101.575 ;
-      RECT 78.065 3.575 79.285 101.575 ;
-      RECT 79.565 3.575 80.075 101.575 ;
-      RECT 80.355 3.575 81.575 101.575 ;
-      RECT 81.855 3.575 82.365 101.575 ;
-      RECT 82.645 3.575 83.865 101.575 ;
-      RECT 84.145 3.575 84.655 101.575 ;
-      RECT 84.935 3.575 86.155 101.575 ;
-      RECT 86.435 3.575 86.945 101.575 ;
-      RECT 87.225 3.575 88.445 101.575 ;
-      RECT 88.725 3.575 89.235 101.575 ;
-      RECT 89.515 3.575 90.735 101.575 ;
-      RECT 91.015 3.575 91.525 101.575 ;
-      RECT 91.805 3.575 93.025 101.575 ;
-      RECT 93.305 3.575 93.815 101.575 ;
-      RECT 94.095 3.575 95.315 101.575 ;
-      RECT 95.595 3.575 96.105 101.575 ;
-      RECT 96.385 3.575 97.605 101.575 ;
-      RECT 97.885 3.575 98.395 101.575 ;
-      RECT 98.675 3.575 99.895 101.575 ;
-      RECT 100.175 3.575 100.685 101.575 ;
-      RECT 100.965 3.575 102.185 101.575 ;
-      RECT 102.465 3.575 102.975 101.575 ;
-      RECT 103.255 3.575 104.475 101.575 ;
-      RECT 104.755 3.575 105.265 101.575 ;
-      RECT 105.545 3.575 106.765 101.575 ;
-      RECT 107.045 3.575 107.555 101.575 ;
-      RECT 107.835 3.575 109.055 101.575 ;
-      RECT 109.335 3.575 110.555 101.575 ;
-      RECT 2.375 2.375 107.950 3.275 ;
-      RECT 2.375 3.275 2.885 101.875 ;
-      RECT 2.375 101.875 107.950 102.775 ;
+      RECT 3.340 3.630 4.560 101.630 ;
+      RECT 4.840 3.630 6.060 101.630 ;
+      RECT 6.340 3.630 6.850 101.630 ;
+      RECT 7.130 3.630 8.350 101.630 ;
+      RECT 8.630 3.630 9.140 101.630 ;
+      RECT 9.420 3.630 10.640 101.630 ;
+      RECT 10.920 3.630 11.430 101.630 ;
+      RECT 11.710 3.630 12.930 101.630 ;
+      RECT 13.210 3.630 13.720 101.630 ;
+      RECT 14.000 3.630 15.220 101.630 ;
+      RECT 15.500 3.630 16.010 101.630 ;
+      RECT 16.290 3.630 17.510 101.630 ;
+      RECT 17.790 3.630 18.300 101.630 ;
+      RECT 18.580 3.630 19.800 101.630 ;
+      RECT 20.080 3.630 20.590 101.630 ;
+      RECT 20.870 3.630 22.090 101.630 ;
+      RECT 22.370 3.630 22.880 101.630 ;
+      RECT 23.160 3.630 24.380 101.630 ;
+      RECT 24.660 3.630 25.170 101.630 ;
+      RECT 25.450 3.630 26.670 101.630 ;
+      RECT 26.950 3.630 27.460 101.630 ;
+      RECT 27.740 3.630 28.960 101.630 ;
+      RECT 29.240 3.630 29.750 101.630 ;
+      RECT 30.030 3.630 31.250 101.630 ;
+      RECT 31.530 3.630 32.040 101.630 ;
+      RECT 32.320 3.630 33.540 101.630 ;
+      RECT 33.820 3.630 34.330 101.630 ;
+      RECT 34.610 3.630 35.830 101.630 ;
+      RECT 36.110 3.630 36.620 101.630 ;
+      RECT 36.900 3.630 38.120 101.630 ;
+      RECT 38.400 3.630 38.910 101.630 ;
+      RECT 39.190 3.630 40.410 101.630 ;
+      RECT 40.690 3.630 41.200 101.630 ;
+      RECT 41.480 3.630 42.700 101.630 ;
+      RECT 42.980 3.630 43.490 101.630 ;
+      RECT 43.770 3.630 44.990 101.630 ;
+      RECT 45.270 3.630 45.780 101.630 ;
+      RECT 46.060 3.630 47.280 101.630 ;
+      RECT 47.560 3.630 48.070 101.630 ;
+      RECT 48.350 3.630 49.570 101.630 ;
+      RECT 49.850 3.630 50.360 101.630 ;
+      RECT 50.640 3.630 51.860 101.630 ;
+      RECT 52.140 3.630 52.650 101.630 ;
+      RECT 52.930 3.630 54.150 101.630 ;
+      RECT 54.430 3.630 54.940 101.630 ;
+      RECT 55.220 3.630 56.440 101.630 ;
+      RECT 56.720 3.630 57.230 101.630 ;
+      RECT 57.510 3.630 58.730 101.630 ;
+      RECT 59.010 3.630 59.520 101.630 ;
+      RECT 59.800 3.630 61.020 101.630 ;
+      RECT 61.300 3.630 61.810 101.630 ;
+      RECT 62.090 3.630 63.310 101.630 ;
+      RECT 63.590 3.630 64.100 101.630 ;
+      RECT 64.380 3.630 65.600 101.630 ;
+      RECT 65.880 3.630 66.390 101.630 ;
+      RECT 66.670 3.630 67.890 101.630 ;
+      RECT 68.170 3.630 68.680 101.630 ;
+      RECT 68.960 3.630 70.180 101.630 ;
+      RECT 70.460 3.630 70.970 101.630 ;
+      RECT 71.250 3.630 72.470 101.630 ;
+      RECT 72.750 3.630 73.260 101.630 ;
+      RECT 73.540 3.630 74.760 101.630 ;
+      RECT 75.040 3.630 75.550 101.630 ;
+      RECT 75.830 3.630 77.050 101.630 ;
+      RECT 77.330 3.630 77.840 101.630 ;
+      RECT 78.120 3.630 79.340 101.630 ;
+      RECT 79.620 3.630 80.130 101.630 ;
+      RECT 80.410 3.630 81.630 101.630 ;
+      RECT 81.910 3.630 82.420 101.630 ;
+      RECT 82.700 3.630 83.920 101.630 ;
+      RECT 84.200 3.630 84.710 101.630 ;
+      RECT 84.990 3.630 86.210 101.630 ;
+      RECT 86.490 3.630 87.000 101.630 ;
+      RECT 87.280 3.630 88.500 101.630 ;
+      RECT 88.780 3.630 89.290 101.630 ;
+      RECT 89.570 3.630 90.790 101.630 ;
+      RECT 91.070 3.630 91.580 101.630 ;
+      RECT 91.860 3.630 93.080 101.630 ;
+      RECT 93.360 3.630 93.870 101.630 ;
+      RECT 94.150 3.630 95.370 101.630 ;
+      RECT 95.650 3.630 96.160 101.630 ;
+      RECT 96.440 3.630 97.660 101.630 ;
+      RECT 97.940 3.630 98.450 101.630 ;
+      RECT 98.730 3.630 99.950 101.630 ;
+      RECT 100.230 3.630 100.740 101.630 ;
+      RECT 101.020 3.630 102.240 101.630 ;
+      RECT 102.520 3.630 103.030 101.630 ;
+      RECT 103.310 3.630 104.530 101.630 ;
+      RECT 104.810 3.630 105.320 101.630 ;
+      RECT 105.600 3.630 106.820 101.630 ;
+      RECT 107.100 3.630 107.610 101.630 ;
+      RECT 107.890 3.630 109.110 101.630 ;
+      RECT 109.390 3.630 110.610 101.630 ;
+      RECT 2.430 2.430 108.005 3.330 ;
+      RECT 2.430 3.330 2.940 101.930 ;
+      RECT 2.430 101.930 108.005 102.830 ;
     LAYER met3 ;
-      RECT 3.285 33.325 110.555 52.075 ;
-      RECT 3.285 52.575 110.555 56.325 ;
-      RECT 3.285 56.825 110.555 71.825 ;
-      RECT 2.375 3.275 2.885 101.875 ;
-      RECT 2.375 101.875 107.950 102.775 ;
+      RECT 3.340 33.380 110.610 52.130 ;
+      RECT 3.340 52.630 110.610 56.380 ;
+      RECT 3.340 56.880 110.610 71.880 ;
+      RECT 2.430 3.330 2.940 101.930 ;
+      RECT 2.430 101.930 108.005 102.830 ;
     LAYER met4 ;
-      RECT 56.420 71.825 57.420 105.150 ;
+      RECT 56.475 71.880 57.475 105.260 ;
   END
 END out_pmos
 

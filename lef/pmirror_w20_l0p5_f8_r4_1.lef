@@ -6,13 +6,13 @@ MACRO pmirror_w20_l0p5_f8_r4_1
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN pmirror_w20_l0p5_f8_r4_1 0 0 ;
-  SIZE 14.770 BY 26.890 ;
+  SIZE 14.880 BY 27.000 ;
   PIN D
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 2.390 7.055 12.380 8.160 ;
+        RECT 2.445 7.110 12.435 8.215 ;
     END
   END D
   PIN DS
@@ -20,7 +20,7 @@ MACRO pmirror_w20_l0p5_f8_r4_1
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 2.390 5.555 12.380 6.555 ;
+        RECT 2.445 5.610 12.435 6.610 ;
     END
   END DS
   PIN G
@@ -28,7 +28,7 @@ MACRO pmirror_w20_l0p5_f8_r4_1
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 3.575 2.375 11.195 3.275 ;
+        RECT 3.630 2.430 11.250 3.330 ;
     END
   END G
   PIN S
@@ -36,7 +36,7 @@ MACRO pmirror_w20_l0p5_f8_r4_1
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 2.390 3.675 12.380 5.055 ;
+        RECT 2.445 3.730 12.435 5.110 ;
     END
   END S
   PIN B
@@ -44,13 +44,13 @@ MACRO pmirror_w20_l0p5_f8_r4_1
     USE POWER ;
     PORT
       LAYER met1 ;
-        RECT 1.365 1.365 13.405 1.775 ;
+        RECT 1.420 1.420 13.460 1.830 ;
       LAYER met1 ;
-        RECT 1.365 25.115 13.405 25.525 ;
+        RECT 1.420 25.170 13.460 25.580 ;
       LAYER met1 ;
-        RECT 1.365 1.775 1.775 25.115 ;
+        RECT 1.420 1.830 1.830 25.170 ;
       LAYER met1 ;
-        RECT 12.995 1.775 13.405 25.115 ;
+        RECT 13.050 1.830 13.460 25.170 ;
     END
   END B
   PIN SUB
@@ -58,78 +58,78 @@ MACRO pmirror_w20_l0p5_f8_r4_1
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.125 0.125 14.645 0.535 ;
+        RECT 0.180 0.180 14.700 0.590 ;
       LAYER met1 ;
-        RECT 0.125 26.355 14.645 26.765 ;
+        RECT 0.180 26.410 14.700 26.820 ;
       LAYER met1 ;
-        RECT 0.125 0.535 0.535 26.355 ;
+        RECT 0.180 0.590 0.590 26.410 ;
       LAYER met1 ;
-        RECT 14.235 0.535 14.645 26.355 ;
+        RECT 14.290 0.590 14.700 26.410 ;
     END
   END SUB
   OBS
     LAYER li1 ;
-      RECT 3.745 2.945 11.025 3.275 ;
-      RECT 2.560 2.945 3.125 3.275 ;
-      RECT 2.560 3.275 2.730 23.595 ;
-      RECT 3.350 3.555 3.520 23.595 ;
-      RECT 4.140 3.555 4.310 23.595 ;
-      RECT 4.930 3.555 5.100 23.595 ;
-      RECT 5.720 3.555 5.890 23.595 ;
-      RECT 6.510 3.555 6.680 23.595 ;
-      RECT 7.300 3.555 7.470 23.595 ;
-      RECT 8.090 3.555 8.260 23.595 ;
-      RECT 8.880 3.555 9.050 23.595 ;
-      RECT 9.670 3.555 9.840 23.595 ;
-      RECT 10.460 3.555 10.630 23.595 ;
-      RECT 11.250 3.555 11.420 23.595 ;
-      RECT 11.645 2.945 12.210 3.275 ;
-      RECT 12.040 3.275 12.210 23.595 ;
-      RECT 1.365 1.365 13.405 1.775 ;
-      RECT 1.365 1.775 1.775 23.975 ;
-      RECT 12.995 1.775 13.405 23.975 ;
-      RECT 1.365 23.975 13.405 24.385 ;
-      RECT 1.365 24.385 1.775 25.115 ;
-      RECT 12.995 24.385 13.405 25.115 ;
-      RECT 1.365 25.115 13.405 25.525 ;
-      RECT 0.125 0.125 14.645 0.535 ;
-      RECT 0.125 0.535 0.535 26.355 ;
-      RECT 14.235 0.535 14.645 26.355 ;
-      RECT 0.125 26.355 14.645 26.765 ;
+      RECT 3.800 3.000 11.080 3.330 ;
+      RECT 2.615 3.000 3.180 3.330 ;
+      RECT 2.615 3.330 2.785 23.650 ;
+      RECT 3.405 3.610 3.575 23.650 ;
+      RECT 4.195 3.610 4.365 23.650 ;
+      RECT 4.985 3.610 5.155 23.650 ;
+      RECT 5.775 3.610 5.945 23.650 ;
+      RECT 6.565 3.610 6.735 23.650 ;
+      RECT 7.355 3.610 7.525 23.650 ;
+      RECT 8.145 3.610 8.315 23.650 ;
+      RECT 8.935 3.610 9.105 23.650 ;
+      RECT 9.725 3.610 9.895 23.650 ;
+      RECT 10.515 3.610 10.685 23.650 ;
+      RECT 11.305 3.610 11.475 23.650 ;
+      RECT 11.700 3.000 12.265 3.330 ;
+      RECT 12.095 3.330 12.265 23.650 ;
+      RECT 1.420 1.420 13.460 1.830 ;
+      RECT 1.420 1.830 1.830 24.030 ;
+      RECT 13.050 1.830 13.460 24.030 ;
+      RECT 1.420 24.030 13.460 24.440 ;
+      RECT 1.420 24.440 1.830 25.170 ;
+      RECT 13.050 24.440 13.460 25.170 ;
+      RECT 1.420 25.170 13.460 25.580 ;
+      RECT 0.180 0.180 14.700 0.590 ;
+      RECT 0.180 0.590 0.590 26.410 ;
+      RECT 14.290 0.590 14.700 26.410 ;
+      RECT 0.180 26.410 14.700 26.820 ;
     LAYER met1 ;
-      RECT 3.575 2.375 11.195 3.275 ;
-      RECT 2.390 3.575 2.900 23.575 ;
-      RECT 3.180 3.575 3.690 23.575 ;
-      RECT 3.970 3.575 4.480 23.575 ;
-      RECT 4.760 3.575 5.270 23.575 ;
-      RECT 5.550 3.575 6.060 23.575 ;
-      RECT 6.340 3.575 6.850 23.575 ;
-      RECT 7.130 3.575 7.640 23.575 ;
-      RECT 7.920 3.575 8.430 23.575 ;
-      RECT 8.710 3.575 9.220 23.575 ;
-      RECT 9.500 3.575 10.010 23.575 ;
-      RECT 10.290 3.575 10.800 23.575 ;
-      RECT 11.080 3.575 11.590 23.575 ;
-      RECT 11.870 3.575 12.380 23.575 ;
+      RECT 3.630 2.430 11.250 3.330 ;
+      RECT 2.445 3.630 2.955 23.630 ;
+      RECT 3.235 3.630 3.745 23.630 ;
+      RECT 4.025 3.630 4.535 23.630 ;
+      RECT 4.815 3.630 5.325 23.630 ;
+      RECT 5.605 3.630 6.115 23.630 ;
+      RECT 6.395 3.630 6.905 23.630 ;
+      RECT 7.185 3.630 7.695 23.630 ;
+      RECT 7.975 3.630 8.485 23.630 ;
+      RECT 8.765 3.630 9.275 23.630 ;
+      RECT 9.555 3.630 10.065 23.630 ;
+      RECT 10.345 3.630 10.855 23.630 ;
+      RECT 11.135 3.630 11.645 23.630 ;
+      RECT 11.925 3.630 12.435 23.630 ;
     LAYER met2 ;
-      RECT 3.575 2.375 11.195 3.275 ;
-      RECT 2.390 3.575 2.900 23.575 ;
-      RECT 3.180 3.575 3.690 23.575 ;
-      RECT 3.970 3.575 4.480 23.575 ;
-      RECT 4.760 3.575 5.270 23.575 ;
-      RECT 5.550 3.575 6.060 23.575 ;
-      RECT 6.340 3.575 6.850 23.575 ;
-      RECT 7.130 3.575 7.640 23.575 ;
-      RECT 7.920 3.575 8.430 23.575 ;
-      RECT 8.710 3.575 9.220 23.575 ;
-      RECT 9.500 3.575 10.010 23.575 ;
-      RECT 10.290 3.575 10.800 23.575 ;
-      RECT 11.080 3.575 11.590 23.575 ;
-      RECT 11.870 3.575 12.380 23.575 ;
+      RECT 3.630 2.430 11.250 3.330 ;
+      RECT 2.445 3.630 2.955 23.630 ;
+      RECT 3.235 3.630 3.745 23.630 ;
+      RECT 4.025 3.630 4.535 23.630 ;
+      RECT 4.815 3.630 5.325 23.630 ;
+      RECT 5.605 3.630 6.115 23.630 ;
+      RECT 6.395 3.630 6.905 23.630 ;
+      RECT 7.185 3.630 7.695 23.630 ;
+      RECT 7.975 3.630 8.485 23.630 ;
+      RECT 8.765 3.630 9.275 23.630 ;
+      RECT 9.555 3.630 10.065 23.630 ;
+      RECT 10.345 3.630 10.855 23.630 ;
+      RECT 11.135 3.630 11.645 23.630 ;
+      RECT 11.925 3.630 12.435 23.630 ;
     LAYER met3 ;
-      RECT 2.390 3.675 12.380 5.055 ;
-      RECT 2.390 5.555 12.380 6.555 ;
-      RECT 2.390 7.055 12.380 8.160 ;
+      RECT 2.445 3.730 12.435 5.110 ;
+      RECT 2.445 5.610 12.435 6.610 ;
+      RECT 2.445 7.110 12.435 8.215 ;
   END
 END pmirror_w20_l0p5_f8_r4_1
 

@@ -6,13 +6,13 @@ MACRO pmos_w0p42_l0p5_f1_double
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN pmos_w0p42_l0p5_f1_double 0 0 ;
-  SIZE 7.660 BY 8.550 ;
+  SIZE 7.770 BY 8.660 ;
   PIN D
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 2.390 5.175 5.270 6.175 ;
+        RECT 2.445 5.230 5.325 6.230 ;
     END
   END D
   PIN G
@@ -20,7 +20,7 @@ MACRO pmos_w0p42_l0p5_f1_double
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 3.575 2.375 4.085 3.275 ;
+        RECT 3.630 2.430 4.140 3.330 ;
     END
   END G
   PIN S
@@ -28,7 +28,7 @@ MACRO pmos_w0p42_l0p5_f1_double
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 2.390 3.675 5.270 4.675 ;
+        RECT 2.445 3.730 5.325 4.730 ;
     END
   END S
   PIN B
@@ -36,13 +36,13 @@ MACRO pmos_w0p42_l0p5_f1_double
     USE POWER ;
     PORT
       LAYER met1 ;
-        RECT 1.365 1.365 6.295 1.775 ;
+        RECT 1.420 1.420 6.350 1.830 ;
       LAYER met1 ;
-        RECT 1.365 6.775 6.295 7.185 ;
+        RECT 1.420 6.830 6.350 7.240 ;
       LAYER met1 ;
-        RECT 1.365 1.775 1.775 6.775 ;
+        RECT 1.420 1.830 1.830 6.830 ;
       LAYER met1 ;
-        RECT 5.885 1.775 6.295 6.775 ;
+        RECT 5.940 1.830 6.350 6.830 ;
     END
   END B
   PIN SUB
@@ -50,50 +50,50 @@ MACRO pmos_w0p42_l0p5_f1_double
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.125 0.125 7.535 0.535 ;
+        RECT 0.180 0.180 7.590 0.590 ;
       LAYER met1 ;
-        RECT 0.125 8.015 7.535 8.425 ;
+        RECT 0.180 8.070 7.590 8.480 ;
       LAYER met1 ;
-        RECT 0.125 0.535 0.535 8.015 ;
+        RECT 0.180 0.590 0.590 8.070 ;
       LAYER met1 ;
-        RECT 7.125 0.535 7.535 8.015 ;
+        RECT 7.180 0.590 7.590 8.070 ;
     END
   END SUB
   OBS
     LAYER li1 ;
-      RECT 3.745 2.945 3.915 3.275 ;
-      RECT 2.560 2.945 3.125 3.275 ;
-      RECT 2.560 3.275 2.730 4.015 ;
-      RECT 3.350 3.555 3.520 4.015 ;
-      RECT 4.140 3.555 4.310 4.015 ;
-      RECT 4.535 2.945 5.100 3.275 ;
-      RECT 4.930 3.275 5.100 4.015 ;
-      RECT 1.365 1.365 6.295 1.775 ;
-      RECT 1.365 1.775 1.775 4.395 ;
-      RECT 5.885 1.775 6.295 4.395 ;
-      RECT 1.365 4.395 6.295 4.805 ;
-      RECT 1.365 4.805 1.775 6.775 ;
-      RECT 5.885 4.805 6.295 6.775 ;
-      RECT 1.365 6.775 6.295 7.185 ;
-      RECT 0.125 0.125 7.535 0.535 ;
-      RECT 0.125 0.535 0.535 8.015 ;
-      RECT 7.125 0.535 7.535 8.015 ;
-      RECT 0.125 8.015 7.535 8.425 ;
+      RECT 3.800 3.000 3.970 3.330 ;
+      RECT 2.615 3.000 3.180 3.330 ;
+      RECT 2.615 3.330 2.785 4.070 ;
+      RECT 3.405 3.610 3.575 4.070 ;
+      RECT 4.195 3.610 4.365 4.070 ;
+      RECT 4.590 3.000 5.155 3.330 ;
+      RECT 4.985 3.330 5.155 4.070 ;
+      RECT 1.420 1.420 6.350 1.830 ;
+      RECT 1.420 1.830 1.830 4.450 ;
+      RECT 5.940 1.830 6.350 4.450 ;
+      RECT 1.420 4.450 6.350 4.860 ;
+      RECT 1.420 4.860 1.830 6.830 ;
+      RECT 5.940 4.860 6.350 6.830 ;
+      RECT 1.420 6.830 6.350 7.240 ;
+      RECT 0.180 0.180 7.590 0.590 ;
+      RECT 0.180 0.590 0.590 8.070 ;
+      RECT 7.180 0.590 7.590 8.070 ;
+      RECT 0.180 8.070 7.590 8.480 ;
     LAYER met1 ;
-      RECT 3.575 2.375 4.085 3.275 ;
-      RECT 2.390 3.575 2.900 4.675 ;
-      RECT 3.970 3.575 4.480 4.675 ;
-      RECT 4.760 3.575 5.270 4.675 ;
-      RECT 3.180 3.575 3.690 6.175 ;
+      RECT 3.630 2.430 4.140 3.330 ;
+      RECT 2.445 3.630 2.955 4.730 ;
+      RECT 4.025 3.630 4.535 4.730 ;
+      RECT 4.815 3.630 5.325 4.730 ;
+      RECT 3.235 3.630 3.745 6.230 ;
     LAYER met2 ;
-      RECT 3.575 2.375 4.085 3.275 ;
-      RECT 2.390 3.575 2.900 4.675 ;
-      RECT 3.970 3.575 4.480 4.675 ;
-      RECT 4.760 3.575 5.270 4.675 ;
-      RECT 3.180 3.575 3.690 6.175 ;
+      RECT 3.630 2.430 4.140 3.330 ;
+      RECT 2.445 3.630 2.955 4.730 ;
+      RECT 4.025 3.630 4.535 4.730 ;
+      RECT 4.815 3.630 5.325 4.730 ;
+      RECT 3.235 3.630 3.745 6.230 ;
     LAYER met3 ;
-      RECT 2.390 3.675 5.270 4.675 ;
-      RECT 2.390 5.175 5.270 6.175 ;
+      RECT 2.445 3.730 5.325 4.730 ;
+      RECT 2.445 5.230 5.325 6.230 ;
   END
 END pmos_w0p42_l0p5_f1_double
 

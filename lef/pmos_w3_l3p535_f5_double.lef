@@ -6,13 +6,13 @@ MACRO pmos_w3_l3p535_f5_double
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN pmos_w3_l3p535_f5_double 0 0 ;
-  SIZE 35.065 BY 9.890 ;
+  SIZE 35.175 BY 10.000 ;
   PIN D
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 2.375 5.175 32.690 6.175 ;
+        RECT 2.430 5.230 32.745 6.230 ;
     END
   END D
   PIN G
@@ -20,7 +20,7 @@ MACRO pmos_w3_l3p535_f5_double
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 9.625 2.375 25.435 3.275 ;
+        RECT 9.680 2.430 25.490 3.330 ;
     END
   END G
   PIN S
@@ -28,7 +28,7 @@ MACRO pmos_w3_l3p535_f5_double
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 2.375 3.675 32.690 4.675 ;
+        RECT 2.430 3.730 32.745 4.730 ;
     END
   END S
   PIN B
@@ -36,13 +36,13 @@ MACRO pmos_w3_l3p535_f5_double
     USE POWER ;
     PORT
       LAYER met1 ;
-        RECT 1.365 1.365 33.700 1.775 ;
+        RECT 1.420 1.420 33.755 1.830 ;
       LAYER met1 ;
-        RECT 1.365 8.115 33.700 8.525 ;
+        RECT 1.420 8.170 33.755 8.580 ;
       LAYER met1 ;
-        RECT 1.365 1.775 1.775 8.115 ;
+        RECT 1.420 1.830 1.830 8.170 ;
       LAYER met1 ;
-        RECT 33.290 1.775 33.700 8.115 ;
+        RECT 33.345 1.830 33.755 8.170 ;
     END
   END B
   PIN SUB
@@ -50,62 +50,62 @@ MACRO pmos_w3_l3p535_f5_double
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.125 0.125 34.940 0.535 ;
+        RECT 0.180 0.180 34.995 0.590 ;
       LAYER met1 ;
-        RECT 0.125 9.355 34.940 9.765 ;
+        RECT 0.180 9.410 34.995 9.820 ;
       LAYER met1 ;
-        RECT 0.125 0.535 0.535 9.355 ;
+        RECT 0.180 0.590 0.590 9.410 ;
       LAYER met1 ;
-        RECT 34.530 0.535 34.940 9.355 ;
+        RECT 34.585 0.590 34.995 9.410 ;
     END
   END SUB
   OBS
     LAYER li1 ;
-      RECT 9.795 2.945 25.265 3.275 ;
-      RECT 4.060 2.945 6.140 3.275 ;
-      RECT 4.060 3.275 4.230 6.595 ;
-      RECT 7.885 3.555 8.055 6.595 ;
-      RECT 11.710 3.555 11.880 6.595 ;
-      RECT 15.535 3.555 15.705 6.595 ;
-      RECT 19.360 3.555 19.530 6.595 ;
-      RECT 23.185 3.555 23.355 6.595 ;
-      RECT 27.010 3.555 27.180 6.595 ;
-      RECT 28.920 2.945 31.005 3.275 ;
-      RECT 30.835 3.275 31.005 6.595 ;
-      RECT 1.365 1.365 33.700 1.775 ;
-      RECT 1.365 1.775 1.775 6.975 ;
-      RECT 33.290 1.775 33.700 6.975 ;
-      RECT 1.365 6.975 33.700 7.385 ;
-      RECT 1.365 7.385 1.775 8.115 ;
-      RECT 33.290 7.385 33.700 8.115 ;
-      RECT 1.365 8.115 33.700 8.525 ;
-      RECT 0.125 0.125 34.940 0.535 ;
-      RECT 0.125 0.535 0.535 9.355 ;
-      RECT 34.530 0.535 34.940 9.355 ;
-      RECT 0.125 9.355 34.940 9.765 ;
+      RECT 9.850 3.000 25.320 3.330 ;
+      RECT 4.115 3.000 6.195 3.330 ;
+      RECT 4.115 3.330 4.285 6.650 ;
+      RECT 7.940 3.610 8.110 6.650 ;
+      RECT 11.765 3.610 11.935 6.650 ;
+      RECT 15.590 3.610 15.760 6.650 ;
+      RECT 19.415 3.610 19.585 6.650 ;
+      RECT 23.240 3.610 23.410 6.650 ;
+      RECT 27.065 3.610 27.235 6.650 ;
+      RECT 28.975 3.000 31.060 3.330 ;
+      RECT 30.890 3.330 31.060 6.650 ;
+      RECT 1.420 1.420 33.755 1.830 ;
+      RECT 1.420 1.830 1.830 7.030 ;
+      RECT 33.345 1.830 33.755 7.030 ;
+      RECT 1.420 7.030 33.755 7.440 ;
+      RECT 1.420 7.440 1.830 8.170 ;
+      RECT 33.345 7.440 33.755 8.170 ;
+      RECT 1.420 8.170 33.755 8.580 ;
+      RECT 0.180 0.180 34.995 0.590 ;
+      RECT 0.180 0.590 0.590 9.410 ;
+      RECT 34.585 0.590 34.995 9.410 ;
+      RECT 0.180 9.410 34.995 9.820 ;
     LAYER met1 ;
-      RECT 9.625 2.375 25.435 3.275 ;
-      RECT 2.375 3.575 5.915 6.575 ;
-      RECT 6.200 3.575 9.740 6.575 ;
-      RECT 10.025 3.575 13.565 6.575 ;
-      RECT 13.850 3.575 17.390 6.575 ;
-      RECT 17.675 3.575 21.215 6.575 ;
-      RECT 21.500 3.575 25.040 6.575 ;
-      RECT 25.325 3.575 28.865 6.575 ;
-      RECT 29.150 3.575 32.690 6.575 ;
+      RECT 9.680 2.430 25.490 3.330 ;
+      RECT 2.430 3.630 5.970 6.630 ;
+      RECT 6.255 3.630 9.795 6.630 ;
+      RECT 10.080 3.630 13.620 6.630 ;
+      RECT 13.905 3.630 17.445 6.630 ;
+      RECT 17.730 3.630 21.270 6.630 ;
+      RECT 21.555 3.630 25.095 6.630 ;
+      RECT 25.380 3.630 28.920 6.630 ;
+      RECT 29.205 3.630 32.745 6.630 ;
     LAYER met2 ;
-      RECT 9.625 2.375 25.435 3.275 ;
-      RECT 2.375 3.575 5.915 6.575 ;
-      RECT 6.200 3.575 9.740 6.575 ;
-      RECT 10.025 3.575 13.565 6.575 ;
-      RECT 13.850 3.575 17.390 6.575 ;
-      RECT 17.675 3.575 21.215 6.575 ;
-      RECT 21.500 3.575 25.040 6.575 ;
-      RECT 25.325 3.575 28.865 6.575 ;
-      RECT 29.150 3.575 32.690 6.575 ;
+      RECT 9.680 2.430 25.490 3.330 ;
+      RECT 2.430 3.630 5.970 6.630 ;
+      RECT 6.255 3.630 9.795 6.630 ;
+      RECT 10.080 3.630 13.620 6.630 ;
+      RECT 13.905 3.630 17.445 6.630 ;
+      RECT 17.730 3.630 21.270 6.630 ;
+      RECT 21.555 3.630 25.095 6.630 ;
+      RECT 25.380 3.630 28.920 6.630 ;
+      RECT 29.205 3.630 32.745 6.630 ;
     LAYER met3 ;
-      RECT 2.375 3.675 32.690 4.675 ;
-      RECT 2.375 5.175 32.690 6.175 ;
+      RECT 2.430 3.730 32.745 4.730 ;
+      RECT 2.430 5.230 32.745 6.230 ;
   END
 END pmos_w3_l3p535_f5_double
 

@@ -6,13 +6,13 @@ MACRO res_w0p35_l3p22_a6_parallel
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN res_w0p35_l3p22_a6_parallel 0 0 ;
-  SIZE 8.830 BY 11.790 ;
+  SIZE 8.940 BY 11.900 ;
   PIN P
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 2.180 10.155 6.650 10.655 ;
+        RECT 2.235 10.210 6.705 10.710 ;
     END
   END P
   PIN N
@@ -20,7 +20,7 @@ MACRO res_w0p35_l3p22_a6_parallel
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 2.180 1.135 6.650 1.635 ;
+        RECT 2.235 1.190 6.705 1.690 ;
     END
   END N
   PIN B
@@ -28,52 +28,52 @@ MACRO res_w0p35_l3p22_a6_parallel
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.125 0.125 8.705 0.535 ;
+        RECT 0.180 0.180 8.760 0.590 ;
       LAYER met1 ;
-        RECT 0.125 11.255 8.705 11.665 ;
+        RECT 0.180 11.310 8.760 11.720 ;
       LAYER met1 ;
-        RECT 0.125 0.535 0.535 11.255 ;
+        RECT 0.180 0.590 0.590 11.310 ;
       LAYER met1 ;
-        RECT 8.295 0.535 8.705 11.255 ;
+        RECT 8.350 0.590 8.760 11.310 ;
     END
   END B
   OBS
     LAYER li1 ;
-      RECT 1.335 2.205 1.685 4.365 ;
-      RECT 2.165 2.205 2.515 4.365 ;
-      RECT 2.995 2.205 3.345 4.365 ;
-      RECT 3.825 2.205 4.175 4.365 ;
-      RECT 4.655 2.205 5.005 4.365 ;
-      RECT 5.485 2.205 5.835 4.365 ;
-      RECT 6.315 2.205 6.665 4.365 ;
-      RECT 7.145 2.205 7.495 4.365 ;
-      RECT 1.335 7.425 1.685 9.585 ;
-      RECT 2.165 7.425 2.515 9.585 ;
-      RECT 2.995 7.425 3.345 9.585 ;
-      RECT 3.825 7.425 4.175 9.585 ;
-      RECT 4.655 7.425 5.005 9.585 ;
-      RECT 5.485 7.425 5.835 9.585 ;
-      RECT 6.315 7.425 6.665 9.585 ;
-      RECT 7.145 7.425 7.495 9.585 ;
-      RECT 0.125 0.125 8.705 0.535 ;
-      RECT 0.125 0.535 0.535 11.255 ;
-      RECT 8.295 0.535 8.705 11.255 ;
-      RECT 0.125 11.255 8.705 11.665 ;
+      RECT 1.390 2.260 1.740 4.420 ;
+      RECT 2.220 2.260 2.570 4.420 ;
+      RECT 3.050 2.260 3.400 4.420 ;
+      RECT 3.880 2.260 4.230 4.420 ;
+      RECT 4.710 2.260 5.060 4.420 ;
+      RECT 5.540 2.260 5.890 4.420 ;
+      RECT 6.370 2.260 6.720 4.420 ;
+      RECT 7.200 2.260 7.550 4.420 ;
+      RECT 1.390 7.480 1.740 9.640 ;
+      RECT 2.220 7.480 2.570 9.640 ;
+      RECT 3.050 7.480 3.400 9.640 ;
+      RECT 3.880 7.480 4.230 9.640 ;
+      RECT 4.710 7.480 5.060 9.640 ;
+      RECT 5.540 7.480 5.890 9.640 ;
+      RECT 6.370 7.480 6.720 9.640 ;
+      RECT 7.200 7.480 7.550 9.640 ;
+      RECT 0.180 0.180 8.760 0.590 ;
+      RECT 0.180 0.590 0.590 11.310 ;
+      RECT 8.350 0.590 8.760 11.310 ;
+      RECT 0.180 11.310 8.760 11.720 ;
     LAYER met1 ;
-      RECT 2.180 1.135 2.500 4.335 ;
-      RECT 3.010 1.135 3.330 4.335 ;
-      RECT 3.840 1.135 4.160 4.335 ;
-      RECT 4.670 1.135 4.990 4.335 ;
-      RECT 5.500 1.135 5.820 4.335 ;
-      RECT 6.330 1.135 6.650 4.335 ;
-      RECT 1.385 2.235 1.635 9.555 ;
-      RECT 7.195 2.235 7.445 9.555 ;
-      RECT 2.180 7.455 2.500 10.655 ;
-      RECT 3.010 7.455 3.330 10.655 ;
-      RECT 3.840 7.455 4.160 10.655 ;
-      RECT 4.670 7.455 4.990 10.655 ;
-      RECT 5.500 7.455 5.820 10.655 ;
-      RECT 6.330 7.455 6.650 10.655 ;
+      RECT 2.235 1.190 2.555 4.390 ;
+      RECT 3.065 1.190 3.385 4.390 ;
+      RECT 3.895 1.190 4.215 4.390 ;
+      RECT 4.725 1.190 5.045 4.390 ;
+      RECT 5.555 1.190 5.875 4.390 ;
+      RECT 6.385 1.190 6.705 4.390 ;
+      RECT 1.440 2.290 1.690 9.610 ;
+      RECT 7.250 2.290 7.500 9.610 ;
+      RECT 2.235 7.510 2.555 10.710 ;
+      RECT 3.065 7.510 3.385 10.710 ;
+      RECT 3.895 7.510 4.215 10.710 ;
+      RECT 4.725 7.510 5.045 10.710 ;
+      RECT 5.555 7.510 5.875 10.710 ;
+      RECT 6.385 7.510 6.705 10.710 ;
   END
 END res_w0p35_l3p22_a6_parallel
 

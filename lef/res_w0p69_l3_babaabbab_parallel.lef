@@ -6,13 +6,13 @@ MACRO res_w0p69_l3_babaabbab_parallel
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN res_w0p69_l3_babaabbab_parallel 0 0 ;
-  SIZE 15.960 BY 13.370 ;
+  SIZE 16.070 BY 13.480 ;
   PIN X
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 3.725 11.735 11.335 12.235 ;
+        RECT 3.780 11.790 11.390 12.290 ;
     END
   END X
   PIN M
@@ -20,9 +20,9 @@ MACRO res_w0p69_l3_babaabbab_parallel
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 3.725 1.135 14.825 1.635 ;
+        RECT 3.780 1.190 14.880 1.690 ;
       LAYER met2 ;
-        RECT 2.555 10.835 14.825 11.335 ;
+        RECT 2.610 10.890 14.880 11.390 ;
     END
   END M
   PIN Y
@@ -30,7 +30,7 @@ MACRO res_w0p69_l3_babaabbab_parallel
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 2.555 2.035 12.505 2.535 ;
+        RECT 2.610 2.090 12.560 2.590 ;
     END
   END Y
   PIN B
@@ -38,66 +38,66 @@ MACRO res_w0p69_l3_babaabbab_parallel
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.125 0.125 15.835 0.535 ;
+        RECT 0.180 0.180 15.890 0.590 ;
       LAYER met1 ;
-        RECT 0.125 12.835 15.835 13.245 ;
+        RECT 0.180 12.890 15.890 13.300 ;
       LAYER met1 ;
-        RECT 0.125 0.535 0.535 12.835 ;
+        RECT 0.180 0.590 0.590 12.890 ;
       LAYER met1 ;
-        RECT 15.425 0.535 15.835 12.835 ;
+        RECT 15.480 0.590 15.890 12.890 ;
     END
   END B
   OBS
     LAYER li1 ;
-      RECT 1.335 3.105 2.025 5.265 ;
-      RECT 2.505 3.105 3.195 5.265 ;
-      RECT 3.675 3.105 4.365 5.265 ;
-      RECT 4.845 3.105 5.535 5.265 ;
-      RECT 6.015 3.105 6.705 5.265 ;
-      RECT 7.185 3.105 7.875 5.265 ;
-      RECT 8.355 3.105 9.045 5.265 ;
-      RECT 9.525 3.105 10.215 5.265 ;
-      RECT 10.695 3.105 11.385 5.265 ;
-      RECT 11.865 3.105 12.555 5.265 ;
-      RECT 13.035 3.105 13.725 5.265 ;
-      RECT 1.335 8.105 2.025 10.265 ;
-      RECT 2.505 8.105 3.195 10.265 ;
-      RECT 3.675 8.105 4.365 10.265 ;
-      RECT 4.845 8.105 5.535 10.265 ;
-      RECT 6.015 8.105 6.705 10.265 ;
-      RECT 7.185 8.105 7.875 10.265 ;
-      RECT 8.355 8.105 9.045 10.265 ;
-      RECT 9.525 8.105 10.215 10.265 ;
-      RECT 10.695 8.105 11.385 10.265 ;
-      RECT 11.865 8.105 12.555 10.265 ;
-      RECT 13.035 8.105 13.725 10.265 ;
-      RECT 0.125 0.125 15.835 0.535 ;
-      RECT 0.125 0.535 0.535 12.835 ;
-      RECT 15.425 0.535 15.835 12.835 ;
-      RECT 0.125 12.835 15.835 13.245 ;
+      RECT 1.390 3.160 2.080 5.320 ;
+      RECT 2.560 3.160 3.250 5.320 ;
+      RECT 3.730 3.160 4.420 5.320 ;
+      RECT 4.900 3.160 5.590 5.320 ;
+      RECT 6.070 3.160 6.760 5.320 ;
+      RECT 7.240 3.160 7.930 5.320 ;
+      RECT 8.410 3.160 9.100 5.320 ;
+      RECT 9.580 3.160 10.270 5.320 ;
+      RECT 10.750 3.160 11.440 5.320 ;
+      RECT 11.920 3.160 12.610 5.320 ;
+      RECT 13.090 3.160 13.780 5.320 ;
+      RECT 1.390 8.160 2.080 10.320 ;
+      RECT 2.560 8.160 3.250 10.320 ;
+      RECT 3.730 8.160 4.420 10.320 ;
+      RECT 4.900 8.160 5.590 10.320 ;
+      RECT 6.070 8.160 6.760 10.320 ;
+      RECT 7.240 8.160 7.930 10.320 ;
+      RECT 8.410 8.160 9.100 10.320 ;
+      RECT 9.580 8.160 10.270 10.320 ;
+      RECT 10.750 8.160 11.440 10.320 ;
+      RECT 11.920 8.160 12.610 10.320 ;
+      RECT 13.090 8.160 13.780 10.320 ;
+      RECT 0.180 0.180 15.890 0.590 ;
+      RECT 0.180 0.590 0.590 12.890 ;
+      RECT 15.480 0.590 15.890 12.890 ;
+      RECT 0.180 12.890 15.890 13.300 ;
     LAYER met1 ;
-      RECT 2.555 2.035 3.145 5.235 ;
-      RECT 3.725 1.135 4.315 5.235 ;
-      RECT 4.895 2.035 5.485 5.235 ;
-      RECT 6.065 1.135 6.655 5.235 ;
-      RECT 7.235 1.135 7.825 5.235 ;
-      RECT 8.405 2.035 8.995 5.235 ;
-      RECT 9.575 2.035 10.165 5.235 ;
-      RECT 10.745 1.135 11.335 5.235 ;
-      RECT 11.915 2.035 12.505 5.235 ;
-      RECT 1.385 3.135 1.975 10.235 ;
-      RECT 13.085 3.135 13.675 10.235 ;
-      RECT 2.555 8.135 3.145 11.335 ;
-      RECT 4.895 8.135 5.485 11.335 ;
-      RECT 8.405 8.135 8.995 11.335 ;
-      RECT 9.575 8.135 10.165 11.335 ;
-      RECT 11.915 8.135 12.505 11.335 ;
-      RECT 3.725 8.135 4.315 12.235 ;
-      RECT 6.065 8.135 6.655 12.235 ;
-      RECT 7.235 8.135 7.825 12.235 ;
-      RECT 10.745 8.135 11.335 12.235 ;
+      RECT 2.610 2.090 3.200 5.290 ;
+      RECT 3.780 1.190 4.370 5.290 ;
+      RECT 4.950 2.090 5.540 5.290 ;
+      RECT 6.120 1.190 6.710 5.290 ;
+      RECT 7.290 1.190 7.880 5.290 ;
+      RECT 8.460 2.090 9.050 5.290 ;
+      RECT 9.630 2.090 10.220 5.290 ;
+      RECT 10.800 1.190 11.390 5.290 ;
+      RECT 11.970 2.090 12.560 5.290 ;
+      RECT 1.440 3.190 2.030 10.290 ;
+      RECT 13.140 3.190 13.730 10.290 ;
+      RECT 2.610 8.190 3.200 11.390 ;
+      RECT 4.950 8.190 5.540 11.390 ;
+      RECT 8.460 8.190 9.050 11.390 ;
+      RECT 9.630 8.190 10.220 11.390 ;
+      RECT 11.970 8.190 12.560 11.390 ;
+      RECT 3.780 8.190 4.370 12.290 ;
+      RECT 6.120 8.190 6.710 12.290 ;
+      RECT 7.290 8.190 7.880 12.290 ;
+      RECT 10.800 8.190 11.390 12.290 ;
     LAYER met3 ;
-      RECT 14.325 1.135 14.825 11.335 ;
+      RECT 14.380 1.190 14.880 11.390 ;
   END
 END res_w0p69_l3_babaabbab_parallel
 

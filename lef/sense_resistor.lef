@@ -6,13 +6,13 @@ MACRO sense_resistor
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN sense_resistor 0 0 ;
-  SIZE 101.550 BY 31.970 ;
+  SIZE 101.660 BY 32.080 ;
   PIN ISNS
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 7.595 30.335 93.955 30.835 ;
+        RECT 7.650 30.390 94.010 30.890 ;
     END
   END ISNS
   PIN ISNS_RTN
@@ -20,7 +20,7 @@ MACRO sense_resistor
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 7.595 1.135 93.955 1.635 ;
+        RECT 7.650 1.190 94.010 1.690 ;
     END
   END ISNS_RTN
   PIN B
@@ -28,84 +28,84 @@ MACRO sense_resistor
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.125 0.125 101.425 0.535 ;
+        RECT 0.180 0.180 101.480 0.590 ;
       LAYER met1 ;
-        RECT 0.125 31.435 101.425 31.845 ;
+        RECT 0.180 31.490 101.480 31.900 ;
       LAYER met1 ;
-        RECT 0.125 0.535 0.535 31.435 ;
+        RECT 0.180 0.590 0.590 31.490 ;
       LAYER met1 ;
-        RECT 101.015 0.535 101.425 31.435 ;
+        RECT 101.070 0.590 101.480 31.490 ;
     END
   END B
   OBS
     LAYER li1 ;
-      RECT 1.335 2.205 7.065 4.365 ;
-      RECT 7.545 2.205 13.275 4.365 ;
-      RECT 13.755 2.205 19.485 4.365 ;
-      RECT 19.965 2.205 25.695 4.365 ;
-      RECT 26.175 2.205 31.905 4.365 ;
-      RECT 32.385 2.205 38.115 4.365 ;
-      RECT 38.595 2.205 44.325 4.365 ;
-      RECT 44.805 2.205 50.535 4.365 ;
-      RECT 51.015 2.205 56.745 4.365 ;
-      RECT 57.225 2.205 62.955 4.365 ;
-      RECT 63.435 2.205 69.165 4.365 ;
-      RECT 69.645 2.205 75.375 4.365 ;
-      RECT 75.855 2.205 81.585 4.365 ;
-      RECT 82.065 2.205 87.795 4.365 ;
-      RECT 88.275 2.205 94.005 4.365 ;
-      RECT 94.485 2.205 100.215 4.365 ;
-      RECT 1.335 27.605 7.065 29.765 ;
-      RECT 7.545 27.605 13.275 29.765 ;
-      RECT 13.755 27.605 19.485 29.765 ;
-      RECT 19.965 27.605 25.695 29.765 ;
-      RECT 26.175 27.605 31.905 29.765 ;
-      RECT 32.385 27.605 38.115 29.765 ;
-      RECT 38.595 27.605 44.325 29.765 ;
-      RECT 44.805 27.605 50.535 29.765 ;
-      RECT 51.015 27.605 56.745 29.765 ;
-      RECT 57.225 27.605 62.955 29.765 ;
-      RECT 63.435 27.605 69.165 29.765 ;
-      RECT 69.645 27.605 75.375 29.765 ;
-      RECT 75.855 27.605 81.585 29.765 ;
-      RECT 82.065 27.605 87.795 29.765 ;
-      RECT 88.275 27.605 94.005 29.765 ;
-      RECT 94.485 27.605 100.215 29.765 ;
-      RECT 0.125 0.125 101.425 0.535 ;
-      RECT 0.125 0.535 0.535 31.435 ;
-      RECT 101.015 0.535 101.425 31.435 ;
-      RECT 0.125 31.435 101.425 31.845 ;
+      RECT 1.390 2.260 7.120 4.420 ;
+      RECT 7.600 2.260 13.330 4.420 ;
+      RECT 13.810 2.260 19.540 4.420 ;
+      RECT 20.020 2.260 25.750 4.420 ;
+      RECT 26.230 2.260 31.960 4.420 ;
+      RECT 32.440 2.260 38.170 4.420 ;
+      RECT 38.650 2.260 44.380 4.420 ;
+      RECT 44.860 2.260 50.590 4.420 ;
+      RECT 51.070 2.260 56.800 4.420 ;
+      RECT 57.280 2.260 63.010 4.420 ;
+      RECT 63.490 2.260 69.220 4.420 ;
+      RECT 69.700 2.260 75.430 4.420 ;
+      RECT 75.910 2.260 81.640 4.420 ;
+      RECT 82.120 2.260 87.850 4.420 ;
+      RECT 88.330 2.260 94.060 4.420 ;
+      RECT 94.540 2.260 100.270 4.420 ;
+      RECT 1.390 27.660 7.120 29.820 ;
+      RECT 7.600 27.660 13.330 29.820 ;
+      RECT 13.810 27.660 19.540 29.820 ;
+      RECT 20.020 27.660 25.750 29.820 ;
+      RECT 26.230 27.660 31.960 29.820 ;
+      RECT 32.440 27.660 38.170 29.820 ;
+      RECT 38.650 27.660 44.380 29.820 ;
+      RECT 44.860 27.660 50.590 29.820 ;
+      RECT 51.070 27.660 56.800 29.820 ;
+      RECT 57.280 27.660 63.010 29.820 ;
+      RECT 63.490 27.660 69.220 29.820 ;
+      RECT 69.700 27.660 75.430 29.820 ;
+      RECT 75.910 27.660 81.640 29.820 ;
+      RECT 82.120 27.660 87.850 29.820 ;
+      RECT 88.330 27.660 94.060 29.820 ;
+      RECT 94.540 27.660 100.270 29.820 ;
+      RECT 0.180 0.180 101.480 0.590 ;
+      RECT 0.180 0.590 0.590 31.490 ;
+      RECT 101.070 0.590 101.480 31.490 ;
+      RECT 0.180 31.490 101.480 31.900 ;
     LAYER met1 ;
-      RECT 7.595 1.135 13.225 4.335 ;
-      RECT 13.805 1.135 19.435 4.335 ;
-      RECT 20.015 1.135 25.645 4.335 ;
-      RECT 26.225 1.135 31.855 4.335 ;
-      RECT 32.435 1.135 38.065 4.335 ;
-      RECT 38.645 1.135 44.275 4.335 ;
-      RECT 44.855 1.135 50.485 4.335 ;
-      RECT 51.065 1.135 56.695 4.335 ;
-      RECT 57.275 1.135 62.905 4.335 ;
-      RECT 63.485 1.135 69.115 4.335 ;
-      RECT 69.695 1.135 75.325 4.335 ;
-      RECT 75.905 1.135 81.535 4.335 ;
-      RECT 82.115 1.135 87.745 4.335 ;
-      RECT 88.325 1.135 93.955 4.335 ;
-      RECT 1.385 2.235 7.015 29.735 ;
-      RECT 94.535 2.235 100.165 29.735 ;
-      RECT 7.595 27.635 13.225 30.835 ;
-      RECT 13.805 27.635 19.435 30.835 ;
-      RECT 20.015 27.635 25.645 30.835 ;
-      RECT 26.225 27.635 31.855 30.835 ;
-      RECT 32.435 27.635 38.065 30.835 ;
-      RECT 38.645 27.635 44.275 30.835 ;
-      RECT 44.855 27.635 50.485 30.835 ;
-      RECT 51.065 27.635 56.695 30.835 ;
-      RECT 57.275 27.635 62.905 30.835 ;
-      RECT 63.485 27.635 69.115 30.835 ;
-      RECT 69.695 27.635 75.325 30.835 ;
-      RECT 75.905 27.635 81.535 30.835 ;
-      RECT 82.115 27.635 87.745 30.835 ;
-      RECT 88.325 27.635 93.955 30.835 ;
+      RECT 7.650 1.190 13.280 4.390 ;
+      RECT 13.860 1.190 19.490 4.390 ;
+      RECT 20.070 1.190 25.700 4.390 ;
+      RECT 26.280 1.190 31.910 4.390 ;
+      RECT 32.490 1.190 38.120 4.390 ;
+      RECT 38.700 1.190 44.330 4.390 ;
+      RECT 44.910 1.190 50.540 4.390 ;
+      RECT 51.120 1.190 56.750 4.390 ;
+      RECT 57.330 1.190 62.960 4.390 ;
+      RECT 63.540 1.190 69.170 4.390 ;
+      RECT 69.750 1.190 75.380 4.390 ;
+      RECT 75.960 1.190 81.590 4.390 ;
+      RECT 82.170 1.190 87.800 4.390 ;
+      RECT 88.380 1.190 94.010 4.390 ;
+      RECT 1.440 2.290 7.070 29.790 ;
+      RECT 94.590 2.290 100.220 29.790 ;
+      RECT 7.650 27.690 13.280 30.890 ;
+      RECT 13.860 27.690 19.490 30.890 ;
+      RECT 20.070 27.690 25.700 30.890 ;
+      RECT 26.280 27.690 31.910 30.890 ;
+      RECT 32.490 27.690 38.120 30.890 ;
+      RECT 38.700 27.690 44.330 30.890 ;
+      RECT 44.910 27.690 50.540 30.890 ;
+      RECT 51.120 27.690 56.750 30.890 ;
+      RECT 57.330 27.690 62.960 30.890 ;
+      RECT 63.540 27.690 69.170 30.890 ;
+      RECT 69.750 27.690 75.380 30.890 ;
+      RECT 75.960 27.690 81.590 30.890 ;
+      RECT 82.170 27.690 87.800 30.890 ;
+      RECT 88.380 27.690 94.010 30.890 ;
   END
 END sense_resistor
 

@@ -11,6 +11,7 @@ import pytest
 from copies import copy_project
 
 TAP = (65, 44)
+HVI = (75, 20)
 
 
 def build(project, cells):
@@ -25,10 +26,10 @@ def counts(netlist, pattern):
     return [int(found) for found in re.findall(rf"^{pattern}.* m=(\d+)", netlist, re.M)]
 
 
-def tap_area(gds):
+def area(gds, layer):
     layout = db.Layout()
     layout.read(str(gds))
-    index = layout.find_layer(*TAP)
+    index = layout.find_layer(*layer)
     return 0 if index is None else db.Region(layout.top_cell().begin_shapes_rec(index)).area()
 
 
@@ -47,7 +48,7 @@ def tail_fingers(folder, cell):
 
 
 # Fault, cells to build, what to read, and the figure without and with the fault: None for a count that
-# halves, "less" for a tap area that shrinks (the ring's taps go, the tap row's stay)
+# halves, "less" for an area that shrinks (the ring's taps go and the tap row's stay; hvi moves in to the tap)
 FAULTS = [
     ("faults/sense_finger_dropped.patch", ["out_pmos"], lambda f: replica_fingers(f, "out_pmos"), [18], [17]),
     ("faults/replica_finger_dropped.patch", ["out_pmos", "out_nmos"],
@@ -56,8 +57,10 @@ FAULTS = [
     ("faults/pair_finger_dropped.patch", ["ppair_w10_l1_f28"], lambda f: pair_fingers(f, "ppair_w10_l1_f28"),
      [28], [27]),
     ("faults/ota_tail_halved.patch", ["linear_amp"], lambda f: tail_fingers(f, "linear_amp"), None, None),
-    ("faults/ring_deleted.patch", ["nmos_w5_l0p5_f7"], lambda f: [tap_area(f / "gds" / "nmos_w5_l0p5_f7.gds")],
+    ("faults/ring_deleted.patch", ["nmos_w5_l0p5_f7"], lambda f: [area(f / "gds" / "nmos_w5_l0p5_f7.gds", TAP)],
      "less", None),
+    ("faults/hvi_at_tap_edge.patch", ["nmos_w5_l0p5_f7"],
+     lambda f: [area(f / "gds" / "nmos_w5_l0p5_f7.gds", HVI)], "less", None),
 ]
 
 

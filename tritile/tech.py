@@ -88,6 +88,7 @@ class Rule:
     butted_tap_to_gate = 300       # poly.6
     tap_contact_to_diff = 60       # licon.5b, a tap's contact to the diffusion butted to it
     hvntm_over_ndiff = 185         # hvntm.3
+    hvi_over_difftap = 180         # diff/tap.22, hvdifftap.22 in the kit's full KLayout deck
 
     # metals, from the kit's KLayout deck and Magic technology file (area in nm2)
     metal_width = {"li": 170, "met1": 140, "met2": 140, "met3": 300, "met4": 300}

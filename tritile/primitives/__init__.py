@@ -95,13 +95,16 @@ def guard_ring(cell, kind, bulk="B", substrate="SUB", double=False, name=None):
     for y0, y1 in cell.tap_rows:
         guard.draw_tap_row(ringed, inner, y0, y1, kind, bulk)
     guard.check_latchup(ringed, kind)
+    # hvi marks every diffusion and tap of the cell as thick-oxide and reaches 0.18 um past the outer ring's
+    # tap (diff/tap.22); a single n+ ring's well already reaches 0.33 um past it
+    hvi = outer.grow(Rule.hvi_over_difftap)
     if kind == "n":
         well = outer.grow(Rule.nwell_over_mv)
         ringed.add("nwell", well, bulk)
-        outer = well
+        hvi = well
         if double:
-            outer = guard.draw_ring(ringed, well.grow(NWELL_TO_PTAP), "p", substrate)
-    ringed.add("hvi", outer)
+            hvi = guard.draw_ring(ringed, well.grow(NWELL_TO_PTAP), "p", substrate).grow(Rule.hvi_over_difftap)
+    ringed.add("hvi", hvi)
     return ringed
 
 

@@ -1,0 +1,81 @@
+"""Thick-oxide marking rule diff/tap.22: hvi encloses every diffusion and tap by 0.18 um
+
+The kit's manufacturing deck, which signoff runs, has no check of this rule; the kit's full KLayout deck has it
+as hvdifftap.22, in its front-end section. Every diffusion and tap of a cell here belongs to a thick-oxide device
+or its ring, so each must lie inside hvi with 0.18 um of it on every side.
+"""
+
+import argparse
+import sys
+
+import klayout.db as db
+
+from ..tech import Rule
+from .guard_rings import RuleError, read
+
+RULE = "diff/tap.22"
+MESSAGE = f"{RULE}: hvi encloses diffusion or tap by less than {Rule.hvi_over_difftap / 1000:.2f} um"
+
+
+def where(box):
+    return f"({box.left / 1000:.3f}, {box.bottom / 1000:.3f})"
+
+
+def check_layout(name, region):
+    """One line for each cell that breaks the rule, with its count of markers, the least enclosure and up to
+    three places; None for a cell with no diffusion or tap, which the rule does not judge."""
+    hvi = region("hvi")
+    difftap = (region("diff") + region("tap")).merged()
+    if difftap.is_empty():
+        return None
+    outside = difftap - hvi
+    pairs = list(hvi.enclosing_check(difftap, Rule.hvi_over_difftap).each())
+    if outside.is_empty() and not pairs:
+        return []
+    faults = []
+    if not outside.is_empty():
+        places = [where(polygon.bbox()) for polygon in outside.each()]
+        faults.append(f"{name}/{RULE}: {len(places)} pieces of diffusion or tap outside hvi at "
+                      f"{', '.join(places[:3])}{' and more' if len(places) > 3 else ''}")
+    if pairs:
+        least = min(pair.distance() for pair in pairs)
+        places = [where(pair.bbox()) for pair in pairs]
+        faults.append(f"{name}/{RULE}: {len(pairs)} edges of diffusion or tap enclosed by hvi under "
+                      f"{Rule.hvi_over_difftap / 1000:.2f} um, the least {least / 1000:.3f} um, at "
+                      f"{', '.join(places[:3])}{' and more' if len(places) > 3 else ''}")
+    return faults
+
+
+def check(paths):
+    """Check every GDS; return the faults and the number of cells judged."""
+    if not paths:
+        raise RuleError("no GDS to check")
+    faults, judged = [], 0
+    for path in paths:
+        found = check_layout(*read(path))
+        if found is not None:
+            judged += 1
+            faults += found
+    return faults, judged
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="hvi-check", description=MESSAGE.split(": ", 1)[1])
+    parser.add_argument("gds", nargs="*")
+    arguments = parser.parse_args(argv)
+    try:
+        faults, judged = check(arguments.gds)
+    except RuleError as error:
+        print(f"hvi-check: {error}", file=sys.stderr)
+        return 2
+    for fault in faults:
+        print(fault)
+    if faults:
+        print(f"hvi-check: {len(faults)} faults of {RULE} in {len(arguments.gds)} cells")
+        return 1
+    print(f"hvi-check: {RULE} holds in the {judged} of {len(arguments.gds)} cells that have diffusion or tap")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
