@@ -396,7 +396,7 @@ margins with the changes below. Its target is a mean + 3σ of at most
      - 882 um²
    * - ``out_pmos`` LEF area
      - 6,284 um²
-     - 11,989 um²
+     - 12,013 um²
    * - ``out_nmos``
      - 40 + 10 fingers of 10/2 um
      - 80 + 20 fingers of 5/1 um
@@ -670,7 +670,7 @@ fault ``sense_finger_dropped_mismatch`` by ``ratio_error_mismatch``
 (-8.7 % at tt at c434881), so neither stands in ``signoff/pending``.
 
 ``out_pmos`` is one row of 92 fingers (two dummies) of 98/0.5 um, and its
-LEF view as built at commit 875ec32 is 112.9 x 106.2 um (11,989 um²,
+LEF view as built at commit 2dedb15 is 113.1 x 106.3 um (12,013 um²,
 against 6,284 um² for 49 um fingers and 4,673 um² for two rows of 20 um
 fingers). The source is the body (``VDD``), so a strip of n+ tap sits in
 every source region between two strips of source diffusion (butted taps,

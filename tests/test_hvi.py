@@ -109,7 +109,7 @@ def test_command_exit_codes(ringed, tmp_path):
         return subprocess.run([sys.executable, "-m", "tritile.rules.hvi", *map(str, paths)], cwd=ROOT,
                               capture_output=True, text=True)
     passed = run(ringed)
-    assert passed.returncode == 0 and "holds in the 1 of 1 cells" in passed.stdout
+    assert passed.returncode == 0 and "of the 1 of 1 cells" in passed.stdout and hvi.RULE not in passed.stdout
     failed = run(redraw_hvi(ringed, (0, 0, 0, 0), tmp_path / "edge.gds"))
     assert failed.returncode == 1 and "diff/tap.22" in failed.stdout
     assert run(tmp_path / "absent.gds").returncode == 2

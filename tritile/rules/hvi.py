@@ -14,7 +14,6 @@ from ..tech import Rule
 from .guard_rings import RuleError, read
 
 RULE = "diff/tap.22"
-MESSAGE = f"{RULE}: hvi encloses diffusion or tap by less than {Rule.hvi_over_difftap / 1000:.2f} um"
 
 
 def where(box):
@@ -60,7 +59,8 @@ def check(paths):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="hvi-check", description=MESSAGE.split(": ", 1)[1])
+    parser = argparse.ArgumentParser(prog="hvi-check", description=f"{RULE}: hvi encloses every diffusion and "
+                                     f"tap by {Rule.hvi_over_difftap / 1000:.2f} um")
     parser.add_argument("gds", nargs="*")
     arguments = parser.parse_args(argv)
     try:
@@ -73,7 +73,8 @@ def main(argv=None):
     if faults:
         print(f"hvi-check: {len(faults)} faults of {RULE} in {len(arguments.gds)} cells")
         return 1
-    print(f"hvi-check: {RULE} holds in the {judged} of {len(arguments.gds)} cells that have diffusion or tap")
+    print(f"hvi-check: hvi reaches {Rule.hvi_over_difftap / 1000:.2f} um past every diffusion and tap of the "
+          f"{judged} of {len(arguments.gds)} cells that have them")
     return 0
 
 

@@ -16,8 +16,9 @@ and every part that is not built or not met stands in `signoff/pending`.
 | command | what it does |
 |---|---|
 | `make` | installs a missing Python package, then builds every GDS, netlist and LEF under `build/` |
-| `make test` | what CI runs: the build, the guard-ring rule, the unit tests, `signoff run` on both configurations, and the open items |
+| `make test` | what CI runs: the build, the guard-ring rule, the hvi rule, the unit tests, `signoff run` on both configurations, and the open items |
 | `make guard-check` | checks that every device of every built GDS lies in a closed, contacted tap ring of its own type |
+| `make hvi-check` | checks that hvi encloses every diffusion and tap of every built GDS by 0.18 um (diff/tap.22) |
 | `make views` | copies the built netlists and LEF into the committed `netlist/` and `lef/` |
 | `make size` | sizes the linear amplifier and rewrites `tritile/sizing/linear_amp_sizes.json` and its record |
 | `make characterize` | runs 300 mismatch samples of the sense bench at tt, ss and ff and rewrites `doc/linear_amp_mismatch.csv` |
@@ -210,8 +211,8 @@ tap row would sit where the upper bar goes), and where the straps do not fit bet
 `out_pmos` uses it. Its finger count is fixed, so each 98 um finger has twice the poly and twice the gate
 capacitance of a 49 um one. Contacting both ends cuts a distributed gate's resistance by four (R/12 in place
 of R/3), and the resistance that Magic's extraction sees, with the gate terminal at mid-height, by two. The
-LEF view of `out_pmos` that `make` builds at commit 875ec32 is 112.945 × 106.150 um (11,989 um², which is
-also the `out_pmos.area_um2` figure of `signoff run signoff/primitives.toml -j 3` at that commit). That
+LEF view of `out_pmos` that `make` builds at commit 2dedb15 is 113.055 × 106.260 um (12,013 um², which is
+also the `out_pmos.area_um2` figure of `signoff run signoff/primitives.toml` at that commit). That
 includes the 1 um of Kelvin tap above the outer ring, and it compares with 6,284 um² for the 49 um fingers
 contacted below the row (c434881) and 4,673 um² for the earlier two rows of 176 + 44 fingers of 20 um.
 
@@ -332,6 +333,18 @@ PMOS. A tap row that joins both sides of a ring closes it as well. Extraction me
 node, so LVS cannot see a missing ring. A GDS that is missing or cannot be read, or a device whose implant is
 unclear, stops the check with an error. An implant counts where it covers a diffusion, so the tap implant
 that only abuts the source diffusion of a butted tap is not a second one.
+
+Every diffusion and tap of a cell belongs to a thick-oxide device or its ring, so `guard_ring` draws hvi
+(75/20), which marks them as thick-oxide, 0.18 um past the outer tap of a p+ ring, as rule diff/tap.22 asks.
+A single n+ ring keeps its n-well as hvi, 0.33 um past the tap. The kit's manufacturing deck, which `signoff`
+runs, has no check of diff/tap.22 (the kit's full KLayout deck has it as `hvdifftap.22`, in the front-end
+section that it leaves off by default), and Magic's rules do not flag it either. So `make hvi-check` runs
+`tritile/rules/hvi.py` on every GDS under `build/gds`. It fails a cell with a piece of diffusion or tap outside
+hvi, or with hvi less than 0.18 um past one, naming the cell, the count of edges, the least enclosure and the
+places, and it stops with an error on a GDS that is missing or cannot be read. A cell with no diffusion or tap
+(the MIM capacitors) is not judged. The planted fault `hvi_at_tap_edge` (`tests/faults/hvi_at_tap_edge.patch`)
+draws hvi on the tap's outer edge of every p+ ring, and `make hvi-check` fails on it with
+`enclosed by hvi under 0.18 um`.
 
 ### Edge sizes
 
@@ -489,8 +502,8 @@ table are from the run at 5252056). Note that Magic's extraction of `cc_mim` add
 model, about what the metal 4 top plates would give over metal 3 if the capacitor were not there. The row keeps
 0.4 % of margin at tt, as it did at 29 um.
 
-By the sizes of their LEF views as built at commit 53a2e8d, the cells cover 920 um² (`fb_divider`), 260 um²
-(`bias_resistor`) and 3,247 um² (`sense_resistor`), and `cc_mim` covers 3,456 um² as built at 50a91d9. The planted fault `ring_deleted` (`tests/faults/ring_deleted.patch`) draws the ring of
+By the sizes of their LEF views as built at commit 2dedb15, the cells cover 927 um² (`fb_divider`), 265 um²
+(`bias_resistor`), 3,261 um² (`sense_resistor`) and 3,456 um² (`cc_mim`). The planted fault `ring_deleted` (`tests/faults/ring_deleted.patch`) draws the ring of
 `nmos_w5_l0p5_f7` without its tap diffusion, and `make guard-check` fails on it with `guard ring missing`.
 
 ## Continuous integration
