@@ -71,7 +71,7 @@ def test_enclosure_just_under_the_limit_fails(ringed, tmp_path):
 
 
 def test_hvi_at_the_tap_edge_fails_on_every_side(ringed, tmp_path):
-    # the drawing that the rule was written for: hvi on the ring's outer edge
+    # hvi on the ring's outer edge, 0 um past the tap on all four sides
     found, _ = faults(redraw_hvi(ringed, (0, 0, 0, 0), tmp_path / "edge.gds"))
     assert len(found) == 1
     assert "4 edges" in found[0] and "the least 0.000 um" in found[0]

@@ -8,8 +8,6 @@ or its ring, so each must lie inside hvi with 0.18 um of it on every side.
 import argparse
 import sys
 
-import klayout.db as db
-
 from ..tech import Rule
 from .guard_rings import RuleError, read
 
@@ -21,16 +19,15 @@ def where(box):
 
 
 def check_layout(name, region):
-    """One line for each cell that breaks the rule, with its count of markers, the least enclosure and up to
-    three places; None for a cell with no diffusion or tap, which the rule does not judge."""
+    """The faults of one cell: a line for diffusion or tap outside hvi and one for hvi under 0.18 um past it,
+    each with its count, up to three places and, for the second, the least enclosure; no line for a cell that
+    keeps the rule, and None for one with no diffusion or tap, which the rule does not judge."""
     hvi = region("hvi")
     difftap = (region("diff") + region("tap")).merged()
     if difftap.is_empty():
         return None
     outside = difftap - hvi
     pairs = list(hvi.enclosing_check(difftap, Rule.hvi_over_difftap).each())
-    if outside.is_empty() and not pairs:
-        return []
     faults = []
     if not outside.is_empty():
         places = [where(polygon.bbox()) for polygon in outside.each()]

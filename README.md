@@ -503,8 +503,9 @@ model, about what the metal 4 top plates would give over metal 3 if the capacito
 0.4 % of margin at tt, as it did at 29 um.
 
 By the sizes of their LEF views as built at commit 2dedb15, the cells cover 927 um² (`fb_divider`), 265 um²
-(`bias_resistor`), 3,261 um² (`sense_resistor`) and 3,456 um² (`cc_mim`). The planted fault `ring_deleted` (`tests/faults/ring_deleted.patch`) draws the ring of
-`nmos_w5_l0p5_f7` without its tap diffusion, and `make guard-check` fails on it with `guard ring missing`.
+(`bias_resistor`), 3,261 um² (`sense_resistor`) and 3,456 um² (`cc_mim`). The planted fault `ring_deleted`
+(`tests/faults/ring_deleted.patch`) draws the ring of `nmos_w5_l0p5_f7` without its tap diffusion, and
+`make guard-check` fails on it with `guard ring missing`.
 
 ## Continuous integration
 
