@@ -11,7 +11,7 @@ from tritile import tech
 from tritile.cells import catalogue
 from tritile.primitives import mos
 from tritile.rules import hvi
-from tritile.rules.guard_rings import RuleError
+from tritile.rules import RuleError
 
 ROOT = Path(__file__).resolve().parents[1]
 

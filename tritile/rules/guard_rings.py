@@ -1,41 +1,13 @@
 """Guard-ring rule"""
 
-import argparse
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
-from ..tech import DEVICES, LAYERS
+from ..tech import DEVICES
+from . import RuleError, command, read
 
 MESSAGE = "guard ring missing"
-
-
-class RuleError(Exception):
-    """A layout that the rule cannot judge."""
-
-
-def read(path):
-    """Top cell name of a GDS and a function that returns one layer of it, flattened and merged."""
-    path = Path(path)
-    if not path.is_file():
-        raise RuleError(f"{path}: no such GDS")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RuleError(f"{path}: cannot read GDS: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise RuleError(f"{path}: {len(tops)} top cells, expected one")
-    top = tops[0]
-
-    def region(layer):
-        index = layout.find_layer(*LAYERS[layer])
-        if index is None:
-            return db.Region()
-        return db.Region(top.begin_shapes_rec(index)).merged()
-    return top.name, region
 
 
 def check_layout(name, region):
@@ -73,21 +45,12 @@ def check(paths):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="guard-check", description="every device in a closed, contacted tap ring")
-    parser.add_argument("gds", nargs="*")
-    arguments = parser.parse_args(argv)
-    try:
-        faults = check(arguments.gds)
-    except RuleError as error:
-        print(f"guard-check: {error}", file=sys.stderr)
-        return 2
-    for fault in faults:
-        print(fault)
-    if faults:
-        print(f"guard-check: {len(faults)} devices without a guard ring in {len(arguments.gds)} cells")
-        return 1
-    print(f"guard-check: every device of {len(arguments.gds)} cells is in its guard ring")
-    return 0
+    def judge(paths):
+        faults = check(paths)
+        if faults:
+            return faults, f"{len(faults)} devices without a guard ring in {len(paths)} cells"
+        return faults, f"every device of {len(paths)} cells is in its guard ring"
+    return command("guard-check", "every device in a closed, contacted tap ring", argv, judge)
 
 
 if __name__ == "__main__":

@@ -5,11 +5,10 @@ as hvdifftap.22, in its front-end section. Every diffusion and tap of a cell her
 or its ring, so each must lie inside hvi with 0.18 um of it on every side.
 """
 
-import argparse
 import sys
 
 from ..tech import Rule
-from .guard_rings import RuleError, read
+from . import RuleError, command, read
 
 RULE = "diff/tap.22"
 
@@ -56,23 +55,14 @@ def check(paths):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="hvi-check", description=f"{RULE}: hvi encloses every diffusion and "
-                                     f"tap by {Rule.hvi_over_difftap / 1000:.2f} um")
-    parser.add_argument("gds", nargs="*")
-    arguments = parser.parse_args(argv)
-    try:
-        faults, judged = check(arguments.gds)
-    except RuleError as error:
-        print(f"hvi-check: {error}", file=sys.stderr)
-        return 2
-    for fault in faults:
-        print(fault)
-    if faults:
-        print(f"hvi-check: {len(faults)} faults of {RULE} in {len(arguments.gds)} cells")
-        return 1
-    print(f"hvi-check: hvi reaches {Rule.hvi_over_difftap / 1000:.2f} um past every diffusion and tap of the "
-          f"{judged} of {len(arguments.gds)} cells that have them")
-    return 0
+    def judge(paths):
+        faults, judged = check(paths)
+        if faults:
+            return faults, f"{len(faults)} faults of {RULE} in {len(paths)} cells"
+        return faults, (f"hvi reaches {Rule.hvi_over_difftap / 1000:.2f} um past every diffusion and tap of the "
+                        f"{judged} of {len(paths)} cells that have them")
+    return command("hvi-check", f"{RULE}: hvi encloses every diffusion and tap by "
+                   f"{Rule.hvi_over_difftap / 1000:.2f} um", argv, judge)
 
 
 if __name__ == "__main__":
