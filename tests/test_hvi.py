@@ -10,8 +10,7 @@ import pytest
 from tritile import tech
 from tritile.cells import catalogue
 from tritile.primitives import mos
-from tritile.rules import hvi
-from tritile.rules import RuleError
+from tritile.rules import RuleError, hvi
 
 ROOT = Path(__file__).resolve().parents[1]
 
